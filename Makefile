@@ -1,0 +1,61 @@
+# Kutani: build, main run and tests.
+#   make loop     the main job: the closed transistor loop at typical, then its plots
+#   make test     every test: the project's own tests, then `signoff run` on each configuration in signoff/
+#   make sweeps   longer runs whose results are recorded in docs/ (not part of CI)
+SHELL      := /bin/bash
+PYTHON     ?= python3
+IVERILOG   ?= iverilog
+BUILD      := build
+CONFIGS    := $(wildcard signoff/*.toml)
+export TMPDIR := /tmp
+
+RTL        := rtl/kutani_mash2.sv
+
+.PHONY: all rtl test unit rtl-test signoff pending loop plots vco-plot clean
+
+all: rtl
+
+# ---- Logic, compiled for ngspice's d_cosim (Icarus) --------------------------------------------
+rtl: $(BUILD)/rtl/loop_mash
+
+$(BUILD)/rtl/loop_mash: benches/loop_mash.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ benches/loop_mash.sv $(RTL)
+
+# ---- Tests --------------------------------------------------------------------------------------
+test: unit rtl-test signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+rtl-test:
+	bash tests/rtl/run_mash2.sh
+
+# signoff runs every bench at its corners; only its last line SIGNOFF PASS is signed off. OPEN (every
+# failing item on signoff/pending) passes this target; FAIL or ERROR stops it.
+signoff: rtl
+	@set -o pipefail; for c in $(CONFIGS); do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c | tee $(BUILD)/signoff-$$(basename $$c .toml).log || exit 1; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending: figures not yet met and parts not yet built"
+	@cat signoff/pending
+
+# ---- Main job: the closed loop at typical and its plots ------------------------------------------
+loop: rtl
+	signoff sim signoff/kutani.toml loop --corner typical
+	$(MAKE) plots
+
+plots:
+	$(PYTHON) benches/plot_loop.py $(BUILD)/signoff/kutani.sim.loop/spec/loop/typical docs/plots/lock_transient.png
+
+vco-plot:
+	signoff sim signoff/kutani.toml vco --corner typical
+	$(PYTHON) benches/plot_vco.py $(BUILD)/signoff/kutani.sim.vco/spec/vco/typical/vco_table.csv docs/plots/vco_tuning.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Figures of the div bench (benches/div.sp): div2 and mmd from a VCO-like source.
+
+Reads the files that the deck wrote with wrdata in $SIGNOFF_DIR (or the folder given as the first
+argument): one per input frequency, columns time, v(vd2), v(src), v(outn), v(div), v(p0..p2),
+v(rst_n), v(xmmd.pc). Edges are crossings of half the supply, interpolated linearly.
+
+For every divided period (from one rising edge of div to the next) the VCO cycles are counted and
+compared with twice the modulus that was sent: 8 + p, p read on the pins 0.1 ns before the edge
+that starts the period (the contract: p set after div edge k takes effect from edge k+1, so the
+value standing at edge k+1 is the one sent for that period). Prints "name = number" lines; exits
+non-zero when a file is missing or garbled.
+"""
+import os
+import sys
+
+import numpy as np
+
+# (file, nominal input frequency in GHz, least number of periods the run must show, required):
+# 2.4 GHz is the band; 3.4 GHz is 1.2 x the top band at the fast corner (the slow corner's is
+# 3.2 GHz, typical's 2.95 GHz); 4.0 GHz only shows the margin and counts toward fmax alone.
+RUNS = [("div_f24.txt", 2.4, 11, True), ("div_f34.txt", 3.4, 2, True),
+        ("div_f40.txt", 4.0, 2, False)]
+COLUMNS = ["v(vd2)", "v(src)", "v(outn)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(rst_n)",
+           "v(xmmd.pc)"]
+P_SAMPLE_BEFORE = 0.1e-9      # p is read this long before the edge that starts a period
+CK2_SKIP = 2e-9               # div2 is judged after this start-up time
+
+
+class BenchError(Exception):
+    """The deck's output cannot be measured."""
+
+
+def load(path):
+    """Read a wrdata file (single scale, names in the first line) into a dict of arrays."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise BenchError(f"{path}: not numeric ({e})")
+    if not header or header[0] != "time":
+        raise BenchError(f"{path}: first line is not a header starting with time")
+    if data.shape[1] != len(header):
+        raise BenchError(f"{path}: {data.shape[1]} columns for {len(header)} names")
+    if data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: too few rows or values not finite")
+    cols = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    for c in ["time"] + COLUMNS:
+        if c not in cols:
+            raise BenchError(f"{path}: no column {c}")
+    if np.any(np.diff(cols["time"]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return cols
+
+
+def rising(t, v, th):
+    """Times at which v crosses th going up."""
+    i = np.where((v[:-1] < th) & (v[1:] >= th))[0]
+    return t[i] + (th - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def falling(t, v, th):
+    """Times at which v crosses th going down."""
+    return rising(t, -v, -th)
+
+
+def last_before(times, x):
+    """The last of the sorted times that is <= x, or None."""
+    j = np.searchsorted(times, x, side="right") - 1
+    return times[j] if j >= 0 else None
+
+
+def analyse(cols, nominal_ghz, min_periods):
+    """Measure one run. Returns a dict of results; raises BenchError on unusable data."""
+    t = cols["time"]
+    vdd = float(np.mean(cols["v(vd2)"]))
+    if not 1.5 < vdd < 2.0:
+        raise BenchError(f"supply {vdd:.3f} V is not a 1.8 V corner")
+    th = vdd / 2
+    vco = rising(t, cols["v(src)"], th)
+    if len(vco) < 20:
+        raise BenchError("the source has fewer than 20 cycles")
+    tvco = float(np.median(np.diff(vco)))
+    fin = 1.0 / tvco
+    if abs(fin / (nominal_ghz * 1e9) - 1) > 0.01:
+        raise BenchError(f"source at {fin / 1e9:.3f} GHz, run named {nominal_ghz} GHz")
+    rst = rising(t, cols["v(rst_n)"], th)
+    if len(rst) != 1:
+        raise BenchError(f"rst_n rises {len(rst)} times, the deck releases it once")
+    t_rst = rst[0]
+
+    res = {"fin_ghz": fin / 1e9}
+    # div2: every ck2 period (outn rising to rising) holds two VCO cycles
+    ck2 = rising(t, cols["v(outn)"], th)
+    ck2_ok = ck2[ck2 > CK2_SKIP]
+    n_ck2 = np.rint(np.diff(ck2_ok) / tvco) if len(ck2_ok) > 1 else np.array([])
+    expected_ck2 = int((t[-1] - CK2_SKIP) / (2 * tvco)) - 2
+    res["div2_errors"] = int(np.sum(n_ck2 != 2) + max(0, expected_ck2 - len(n_ck2)))
+
+    # div edges after release; each period against the modulus sent
+    div = rising(t, cols["v(div)"], th)
+    div = div[div > t_rst]
+    fall = falling(t, cols["v(div)"], th)
+    res["edges"] = len(div)
+    periods = []
+    for k in range(len(div) - 1):
+        ts = div[k] - P_SAMPLE_BEFORE
+        bits = []
+        for b in ("v(p0)", "v(p1)", "v(p2)"):
+            v = float(np.interp(ts, t, cols[b]))
+            if abs(v - th) < 0.3 * vdd:
+                raise BenchError(f"p pin {b} at {v:.2f} V, mid-swing, at {ts * 1e9:.2f} ns")
+            bits.append(1 if v > th else 0)
+        modulus = 8 + bits[0] + 2 * bits[1] + 4 * bits[2]
+        span = (div[k + 1] - div[k]) / tvco
+        count = int(np.rint(span))
+        on_grid = abs(span - count) < 0.25
+        periods.append({"start": div[k], "modulus": modulus, "count": count,
+                        "ok": on_grid and count == 2 * modulus})
+    res["periods"] = periods
+    missing = max(0, min_periods - len(periods))
+    res["count_errors"] = sum(not p["ok"] for p in periods) + missing
+
+    # delay from the VCO edge to div's edge: the VCO edge before the ck2 edge before div's edge
+    delays = []
+    for k, te in enumerate(div):
+        tc = last_before(ck2, te)
+        tv = last_before(vco, tc) if tc is not None else None
+        if tv is None:
+            raise BenchError(f"no ck2 or VCO edge before div edge {k}")
+        ends = periods[k - 1]["modulus"] if k >= 1 else None
+        delays.append((ends, te - tv))
+    res["delays"] = delays
+
+    # reset latency: from the falling ck2 edge that takes rst_n to the rising ck2 edge that times
+    # div's first edge, in ck2 periods (mmd's reset flip-flop is clocked on ck2's falling edge)
+    if len(div):
+        ck2f = falling(t, cols["v(outn)"], th)
+        take = ck2f[ck2f > t_rst]
+        times = last_before(ck2, div[0])
+        if len(take) == 0 or times is None or times < take[0]:
+            raise BenchError("no ck2 edge between rst_n's release and div's first edge")
+        res["latency_ck2"] = round(2 * (times - take[0]) / (2 * tvco)) / 2
+        res["rst_margin_ps"] = (take[0] - t_rst) * 1e12
+    # p capture (pc rising) ahead of the div edge that starts the period it sets
+    pc = rising(t, cols["v(xmmd.pc)"], th)
+    leads = [te - last_before(pc, te) for te in div[1:] if last_before(pc, te) is not None]
+    res["p_lead"] = leads
+    # p pin changes after each div edge
+    changes = []
+    for b in ("v(p0)", "v(p1)", "v(p2)"):
+        edges = np.concatenate([rising(t, cols[b], th), falling(t, cols[b], th)])
+        for e in edges:
+            tk = last_before(div, e)
+            if tk is not None:
+                changes.append(e - tk)
+    res["p_changes"] = changes
+    # high time of div
+    highs = []
+    for te in div:
+        nxt = fall[fall > te]
+        if len(nxt):
+            highs.append(nxt[0] - te)
+    res["highs"] = highs
+    return res
+
+
+def spread(delays):
+    """Max minus min of the mean delay of each modulus group (edges ending a period of it)."""
+    groups = {}
+    for m, d in delays:
+        if m is not None:
+            groups.setdefault(m, []).append(d)
+    if len(groups) < 2:
+        raise BenchError("fewer than two moduli to compare delays")
+    means = {m: float(np.mean(v)) for m, v in groups.items()}
+    return max(means.values()) - min(means.values()), means
+
+
+def figures(folder):
+    """All figures of the bench as an ordered list of (name, value)."""
+    results = [(ghz, analyse(load(os.path.join(folder, f)), ghz, n), req)
+               for f, ghz, n, req in RUNS]
+    main = results[0][1]
+    required = [r for _, r, req in results if req]
+    out = []
+    out.append(("count_errors", sum(r["count_errors"] for r in required)))
+    out.append(("count_errors_2g4", main["count_errors"]))
+    out.append(("periods_checked", sum(len(r["periods"]) for r in required)))
+    out.append(("div2_errors", sum(r["div2_errors"] for r in required)))
+    fmax = fmax_div2 = 0.0
+    for ghz, r, _ in results:         # ascending; the highest that passes with all below it
+        if r["count_errors"] or r["div2_errors"]:
+            break
+        fmax = ghz
+    for ghz, r, _ in results:
+        if r["div2_errors"]:
+            break
+        fmax_div2 = ghz
+    out.append(("fmax_ghz", fmax))
+    out.append(("div2_fmax_ghz", fmax_div2))
+    sp, means = spread(main["delays"])
+    out.append(("delay_spread_ps", sp * 1e12))
+    all_d = [d for m, d in main["delays"]]
+    out.append(("delay_ps", float(np.mean(all_d)) * 1e12))
+    out.append(("delay_pp_ps", (max(all_d) - min(all_d)) * 1e12))
+    for m in sorted(means):
+        out.append((f"delay_m{m:02d}_ps", means[m] * 1e12))
+    if "latency_ck2" not in main:
+        raise BenchError("no div edge after release in the 2.4 GHz run")
+    out.append(("latency_ck2", main["latency_ck2"]))
+    out.append(("rst_margin_ps", main["rst_margin_ps"]))
+    if not main["p_lead"] or not main["p_changes"] or not main["highs"]:
+        raise BenchError("no p capture, p change or div high time in the 2.4 GHz run")
+    out.append(("p_lead_ns", min(main["p_lead"]) * 1e9))
+    out.append(("p_change_min_ns", min(main["p_changes"]) * 1e9))
+    out.append(("p_change_max_ns", max(main["p_changes"]) * 1e9))
+    out.append(("high_min_ns", min(main["highs"]) * 1e9))
+    return out
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = figures(folder)
+    except BenchError as e:
+        print(f"div_post: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs:
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

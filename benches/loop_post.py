@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Post script of the `loop` bench: lock figures of the closed transistor loop.
+
+Reads loop.raw (written by benches/loop.sp) and the deck's fractional word, and prints:
+
+  lock_ppm      |mean VCO frequency over the last N reference cycles / commanded - 1| x 1e6
+  lock_err_ppm  the same error with its sign (positive: VCO fast)
+  mod_min, mod_max, mod_mean, mod_changes
+                moduli of the divided periods in that window, counted in VCO cycles (half of the VCO
+                cycles between successive divided edges); mod_changes counts periods whose modulus
+                differs from the one before, which shows the MASH acting
+  pfd_lag_ns    mean lag of the divided edge behind the reference edge in the window (the lock offset)
+  phase_err_start_ns
+                first divided edge's lag less pfd_lag_ns: the phase error the run started from
+  time_steps, sim_minutes, ms_per_step
+                the run's cost from ngspice's rusage lines in run.log (DR-14)
+
+The mean frequency is measured on the VCO itself: the VCO phase (its cycle count, interpolated between
+rising zero crossings of outp - outn) at the reference edge that ends the window and at the one N cycles
+before; mean frequency = cycles / time. The commanded frequency is 2 x word x f_ref with f_ref measured
+from the same two reference edges, so the ratio is (VCO cycles per reference cycle) / (2 x word).
+The word is nint + (frac + 1/2) / 2^20: the MASH's LSB dither adds half an LSB on average.
+It also writes loop_trace.csv (time, vctl, decimated) and loop_phase.csv (per reference cycle) for plots.
+Any missing or garbled input exits non-zero.
+"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rawfile import RawError, read_raw, vector  # noqa: E402
+
+FRAC_BITS = 20
+
+
+class MeasureError(Exception):
+    """The waveform does not hold what the figure needs."""
+
+
+def rising_crossings(t, v, level=None):
+    """Times where v rises through level (default: the middle of its range), linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 3:
+        raise MeasureError("waveform too short or time and value differ in length")
+    if level is None:
+        level = 0.5 * (np.max(v) + np.min(v))
+    below = v[:-1] < level
+    above = v[1:] >= level
+    idx = np.nonzero(below & above)[0]
+    if idx.size == 0:
+        return np.array([])
+    t0, t1 = t[idx], t[idx + 1]
+    v0, v1 = v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycles_at(crossings, times):
+    """VCO phase in cycles at each time: index of the last crossing plus the interpolated fraction."""
+    c = np.asarray(crossings, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if c.size < 2 or np.any(times < c[0]) or np.any(times >= c[-1]):
+        raise MeasureError("the VCO crossings do not span the window")
+    k = np.searchsorted(c, times, side="right") - 1
+    return k + (times - c[k]) / (c[k + 1] - c[k])
+
+
+def lock_error_ppm(vco_cross, ref_edges, word, ncycles=200):
+    """Signed error (ppm) of the mean VCO frequency over the last ncycles reference cycles.
+
+    The window ends at the last reference edge that the VCO crossings cover.
+    """
+    r = np.asarray(ref_edges, dtype=float)
+    c = np.asarray(vco_cross, dtype=float)
+    if c.size < 2:
+        raise MeasureError("fewer than two VCO crossings")
+    r = r[(r > c[0]) & (r < c[-1])]
+    if r.size < ncycles + 1:
+        raise MeasureError(f"only {r.size} reference edges inside the VCO record; {ncycles + 1} needed")
+    t0, t1 = r[-ncycles - 1], r[-1]
+    n0, n1 = cycles_at(c, [t0, t1])
+    ratio = (n1 - n0) / ncycles / (2.0 * word)
+    return (ratio - 1.0) * 1e6, (t0, t1)
+
+
+def divided_moduli(vco_cross, div_edges, t0, t1):
+    """Modulus of each divided period that lies inside [t0, t1]: half its VCO-cycle count, rounded."""
+    d = np.asarray(div_edges, dtype=float)
+    d = d[(d >= t0) & (d <= t1)]
+    if d.size < 3:
+        raise MeasureError("fewer than three divided edges in the window")
+    n = cycles_at(vco_cross, d)
+    counts = np.diff(n)
+    mods = counts / 2.0
+    return np.rint(mods).astype(int), counts
+
+
+def pfd_lags(ref_edges, div_edges):
+    """For each divided edge, its lag behind the nearest reference edge (s)."""
+    r = np.asarray(ref_edges, dtype=float)
+    d = np.asarray(div_edges, dtype=float)
+    if r.size < 2 or d.size < 1:
+        raise MeasureError("too few reference or divided edges")
+    k = np.clip(np.searchsorted(r, d), 1, r.size - 1)
+    nearer = np.where(np.abs(d - r[k - 1]) <= np.abs(d - r[k]), k - 1, k)
+    return d - r[nearer]
+
+
+def run_cost(path):
+    """(accepted time points, transient seconds) from ngspice's `rusage all` lines in the run's log."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read the run log {path}: {e}") from e
+    steps = re.findall(r"^Accepted timepoints\s*=\s*(\d+)", text, re.M)
+    secs = re.findall(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", text, re.M)
+    if len(steps) != 1 or len(secs) != 1:
+        raise MeasureError(f"{path}: expected one rusage report, found {len(steps)} and {len(secs)}")
+    return int(steps[0]), float(secs[0])
+
+
+def word_from_deck(path):
+    """The fractional word from the d_cosim line's +nint= and +frac= arguments."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read the deck {path}: {e}") from e
+    m_int = re.findall(r"\+nint=(\d+)", text)
+    m_frac = re.findall(r"\+frac=(\d+)", text)
+    if len(m_int) != 1 or len(m_frac) != 1:
+        raise MeasureError(f"{path}: expected one +nint= and one +frac= argument, found {m_int} {m_frac}")
+    nint, frac = int(m_int[0]), int(m_frac[0])
+    if not (0 <= frac < 2 ** FRAC_BITS) or not (8 <= nint <= 15):
+        raise MeasureError(f"{path}: word out of range: nint {nint}, frac {frac}")
+    return nint + (frac + 0.5) / 2 ** FRAC_BITS
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--raw", default="loop.raw")
+    ap.add_argument("--deck", default="run.sp")
+    ap.add_argument("--log", default="run.log")
+    ap.add_argument("--ncycles", type=int, default=200)
+    a = ap.parse_args(argv)
+    raw_path = os.path.join(a.dir, a.raw)
+    deck_path = os.path.join(a.dir, a.deck)
+    try:
+        word = word_from_deck(deck_path)
+        v = read_raw(raw_path)
+        t = vector(v, "time")
+        vco = rising_crossings(t, vector(v, "vcod"), level=0.0)
+        ref = rising_crossings(t, vector(v, "vref"))
+        div = rising_crossings(t, vector(v, "vdiv"))
+        err, (t0, t1) = lock_error_ppm(vco, ref, word, a.ncycles)
+        mods, _ = divided_moduli(vco, div, t0, t1)
+        lags = pfd_lags(ref, div)
+        div_in = (div >= t0) & (div <= t1)
+        lag_lock = float(np.mean(lags[div_in]))
+        vctl = vector(v, "vctl")
+        steps, secs = run_cost(os.path.join(a.dir, a.log))
+    except (RawError, MeasureError) as e:
+        print(f"loop_post: error: {e}", file=sys.stderr)
+        return 1
+    print(f"lock_ppm = {abs(err):.4f}")
+    print(f"lock_err_ppm = {err:.4f}")
+    print(f"mod_min = {mods.min()}")
+    print(f"mod_max = {mods.max()}")
+    print(f"mod_mean = {mods.mean():.5f}")
+    print(f"mod_changes = {int(np.count_nonzero(np.diff(mods)))}")
+    print(f"pfd_lag_ns = {lag_lock * 1e9:.4f}")
+    print(f"phase_err_start_ns = {(lags[0] - lag_lock) * 1e9:.4f}")
+    print(f"word = {word:.10f}")
+    print(f"time_steps = {steps}")
+    print(f"sim_minutes = {secs / 60:.1f}")
+    print(f"ms_per_step = {1e3 * secs / steps:.2f}")
+    # Traces for the plots: vctl decimated to about 4000 points, and the lag of each divided edge.
+    step = max(1, t.size // 4000)
+    np.savetxt(os.path.join(a.dir, "loop_trace.csv"), np.column_stack([t[::step], vctl[::step]]),
+               delimiter=",", header="time_s,vctl_v", comments="")
+    np.savetxt(os.path.join(a.dir, "loop_phase.csv"), np.column_stack([div, lags]),
+               delimiter=",", header="div_edge_s,lag_s", comments="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+* kutani: the IP. 2.34 to 2.46 GHz fractional-N synthesizer, SKY130, 1.8 V, 100 MHz reference.
+*
+*  ref --> pfd --up/dn--> cp --> lf --vctl--> vco ==outp==> div2 --ck/ck2--> mmd --div--> pfd, logic
+*                                               \==outn==> buf --> clk_out (200 fF clock tree)
+*  bias: ib_cp (pump reference k vdd / R), ib_vco (VCO tail), vpre (vctl presets)
+*
+* Ports
+*   vdd vss       analog supply and ground (every block)
+*   ref           reference clock, full swing, after the chip's input inverter
+*   pfd_rst_n     0 holds the PFD clear (wake, DR-1)
+*   div_rst_n     0 holds the divider; released through a flip-flop on the /2 clock (DR-8)
+*   bias_en vco_en cp_en   block enables from the logic's reference side and sequencer
+*   pre psel0 psel1        preset: pre = 1 ties vctl's filter input to vpre, psel picks 0.7/0.9/1.1 V
+*   b0..b3        VCO band (b3 = MSB; code 15 is the highest band)
+*   trim0..trim4  pump current trim (trim4 = MSB): Icp = 3.125 uA x (16 + code)
+*   p0..p2        modulus - 8 from the MASH (p0 = LSB)
+*   clk_out       the ADC's sampling clock (the buffer drives the 200 fF tree outside this cell)
+*   div           divided clock: the logic's clock and the PFD's second input
+*   vctl          the VCO's control node (observation only)
+* Logic outputs reach these ports through kit cells (sky130_fd_sc_hd) outside this cell.
+* The MASH-error cancellation DAC of the pump (q0..q5, qen) is not in this cut of the IP.
+
+.subckt kutani vdd vss ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl
+xbias vdd vss bias_en ib_cp ib_vco psel0 psel1 vpre bias
+xpfd  vdd vss pfd_rst_n ref div up upb dn dnb pfd
+xcp   vdd vss up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp
+xlf   cpout vctl vss lf
+xvco  vdd vss vco_en ib_vco vctl b0 b1 b2 b3 outp outn vco
+xdiv2 vdd vss vco_en outp ck ck2 div2
+xmmd  vdd vss div_rst_n ck2 ck p0 p1 p2 div mmd
+xbuf  vdd vss vco_en outn clk_out buf
+* Wire loads between blocks (estimates for a compact floor plan; removed once the top is drawn)
+cw_div   div   vss 15f   $ about 150 um to the PFD and the logic's clock buffer
+cw_cpout cpout vss 10f   $ pump to filter, about 100 um of wide metal
+cw_vctl  vctl  vss 10f   $ filter to varactors, about 100 um
+cw_ref   ref   vss 8f    $ input inverter to the PFD
+* The PFD-to-pump wires are carried in pfd.spice (cw_o, cw_ob on each output).
+.ends kutani

@@ -1,0 +1,266 @@
+// mash2_tb: self-checking bench of kutani_mash2 against the unpipelined model mash2_ref.
+//
+// At the falling edge after every rising edge:
+//   (e) p is never x or z once reset has been applied (checked too between edges on each asynchronous
+//       reset, before any clock edge), and in reset every register of the RTL holds its reset value;
+//   (c) after the k-th enabled edge since reset, p equals the model's p after its edge k - 12 (latency
+//       12 edges), and 4 (modulus 12) for k < 12;
+//   (b) y = modulus - nint of that sample lies in -1..+2;
+//   E1(n) = sum(y) - sum(frac + d)/2^20 lies in (-1, 1] and E2(n) = sum(E1) in (-1, 0], from reset:
+//       E1 = c2 - s1/2^20 and E2 = -s2/2^20 for a true second-order MASH 1-1, whatever the words, so
+//       these bounds hold the modulator to its equations without the model;
+//   (d) on an edge with en = 0, p, the model's p and every register of the RTL keep their values; the
+//       resumed sequence is checked by (c), which counts enabled edges only.
+// Over a window of M samples of one word:
+//   (a) mean modulus = nint + (frac + D/M)/2^20, D being the dither's ones in the window, within 1/M for
+//       a window from reset (within 2/M from mid-run): sum(y) differs from the sum of the input by E1 at
+//       the window's ends only. 2^16 samples give 1.5e-5; the one-LSB word runs 2^21 samples, two periods
+//       of its 2^20-sample cycle, where a word off by one LSB would be off by 2/M and fails. For M >= 2^16
+//       D/M must lie within 1/2 +- 0.001, the dither's documented mean.
+// The short cases with word changes, en and reset run first, the long fixed-word runs last; the bench
+// stops at 1000 failures. The last line is "mash2: N checks, F failures".
+`timescale 1ns / 1ps
+
+module mash2_tb;
+  localparam int     LAT     = 12;                 // edges from the word's capture to p
+  localparam longint ONE     = 64'd1 << 20;        // one modulus step in LSBs of frac
+  localparam int     STATE_W = 170 + 15 + 1 + 36 + 1 + 1 + 3;  // every register of the RTL: 227
+
+  logic        clk = 1'b0;
+  logic        rst_n, en;
+  logic [3:0]  nint;
+  logic [19:0] frac;
+  logic [2:0]  p, p_ref;
+  logic        d_ref;
+
+  always #5 clk = ~clk;                            // 100 MHz divided clock (the logic's period >= 7 ns)
+
+  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p));
+  mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref),
+                      .d_used(d_ref));
+
+  // ---- every register of the RTL, for (d) and the reset checks ----------------------------------------
+  `define SLICE_ST(k) dut.g_slice[k].x_q, dut.g_slice[k].s1_q, dut.g_slice[k].s2_q, \
+                      dut.g_slice[k].c1_q, dut.g_slice[k].c2_q
+
+  function automatic logic [STATE_W-1:0] dut_state();
+    return {`SLICE_ST(0), `SLICE_ST(1), `SLICE_ST(2), `SLICE_ST(3), `SLICE_ST(4),
+            `SLICE_ST(5), `SLICE_ST(6), `SLICE_ST(7), `SLICE_ST(8), `SLICE_ST(9),
+            dut.lfsr_q, dut.d_q, dut.nd_q, dut.c1d_q, dut.c2d_q, dut.p};
+  endfunction
+
+  function automatic logic [STATE_W-1:0] reset_state();
+    return {170'd0, 15'h2A6D, 1'b0, {12{3'd4}}, 1'b0, 1'b0, 3'd4};
+  endfunction
+
+  function automatic logic [3:0] clampn(input logic [3:0] n);
+    return (n < 4'd9) ? 4'd9 : (n > 4'd13) ? 4'd13 : n;
+  endfunction
+
+  // ---- bookkeeping ------------------------------------------------------------------------------------
+  longint      n_checks = 0, n_fail = 0;
+  longint      nedge = 0;                          // enabled edges since reset = samples taken
+  logic [2:0]  h_p [16];                           // ring, by sample: the model's p,
+  longint      h_x [16];                           //   frac + dither bit,
+  int          h_d [16];                           //   the dither bit,
+  logic [3:0]  h_n [16];                           //   the clamped nint
+  longint      tot_y = 0, tot_x = 0, tot_d = 0;    // sums since reset over the samples checked: y, frac + d, d
+  longint      acc_e1, acc_e2 = 0;                 // 2^20 x E1, 2^20 x E2
+  longint      hist [4] = '{0, 0, 0, 0};           // samples with y = -1, 0, 1, 2
+  string       phase = "start";
+
+  `define CHECK(cond, msg) begin n_checks++; if (!(cond)) fail(msg); end
+
+  function automatic void fail(input string msg);
+    n_fail++;
+    if (n_fail <= 20) $display("FAIL [%s] t=%0t, edge %0d since reset: %s", phase, $realtime, nedge, msg);
+    if (n_fail == 1000) begin                      // a broken design: no need to run on
+      $display("mash2: stopped after %0d failures", n_fail);
+      $display("mash2: %0d checks, %0d failures", n_checks, n_fail);
+      $finish;
+    end
+  endfunction
+
+  // ---- at the rising edge: the inputs it samples, and the state before its updates ------------------
+  logic               e_en, e_rst;
+  logic [3:0]         e_nint;                      // clamped
+  logic [19:0]        e_frac;
+  logic [2:0]         p_before, pref_before;
+  logic [STATE_W-1:0] st_before;
+  logic [3:0]         nint_c;                      // clampn(nint), kept up to date
+
+  always @(nint) nint_c = clampn(nint);
+
+  always @(posedge clk) begin
+    e_en = en; e_rst = rst_n; e_nint = nint_c; e_frac = frac;
+    if (!en) begin                                 // the NBA updates of this edge come later
+      p_before = p; pref_before = p_ref; st_before = dut_state();
+    end
+  end
+
+  // ---- at the falling edge: the checks --------------------------------------------------------------
+  logic [3:0] wi = 4'd0, ri;                       // ring slots of samples nedge and nedge - LAT
+  int         y;
+
+  always @(negedge clk) begin
+    if (e_en && e_rst && rst_n) begin              // an enabled edge: sample nedge taken
+      h_p[wi] = p_ref; h_x[wi] = longint'(e_frac) + longint'(d_ref); h_d[wi] = int'(d_ref); h_n[wi] = e_nint;
+      if (nedge >= LAT) begin
+        ri = wi - 4'(LAT);
+        y  = int'(p) + 8 - int'(h_n[ri]);
+        tot_y  += y;
+        tot_x  += h_x[ri];
+        tot_d  += h_d[ri];
+        acc_e1  = tot_y * ONE - tot_x;
+        acc_e2 += acc_e1;
+        hist[y + 1]++;
+        n_checks += 4;
+        if (p !== h_p[ri] || $isunknown(p)) fail($sformatf("(c)/(e) p = %b, model %0d", p, h_p[ri]));
+        if (y < -1 || y > 2) fail($sformatf("(b) y = %0d", y));
+        if (acc_e1 <= -ONE || acc_e1 > ONE) fail($sformatf("E1 = %0d/2^20 outside (-1, 1]", acc_e1));
+        if (acc_e2 <= -ONE || acc_e2 > 0) fail($sformatf("E2 = %0d/2^20 outside (-1, 0]", acc_e2));
+      end else begin
+        n_checks += 1;
+        if (p !== 3'd4) fail($sformatf("(c)/(e) p = %b before the first sample, expected 4", p));
+      end
+      wi = wi + 4'd1;
+      nedge++;
+    end else if (!e_rst || !rst_n) begin           // in reset
+      `CHECK(p === 3'd4 && p_ref === 3'd4, $sformatf("(e) in reset p = %b, model %b", p, p_ref))
+      `CHECK(dut_state() === reset_state(), "in reset, a register is not at its reset value")
+      nedge = 0; wi = 4'd0; acc_e2 = 0; tot_y = 0; tot_x = 0; tot_d = 0;
+    end else begin                                 // en = 0 at this edge
+      `CHECK(p === p_before && p_ref === pref_before && !$isunknown(p), "(d) p moved with en = 0")
+      `CHECK(dut_state() === st_before, "(d) a register moved with en = 0")
+    end
+  end
+
+  // ---- drivers: inputs change 1 ns after a falling edge, after the checks ----------------------------
+  task automatic ticks(input longint n);
+    repeat (n) @(negedge clk);
+    #1;
+  endtask
+
+  // (a): the window holds the M samples from the next one taken; the sums since reset are read when
+  // the first and the last of them have been checked at the output. The word stays put meanwhile.
+  task automatic mean_window(input string name, input longint m, input bit from_reset);
+    real         mean, word, nominal, ones;
+    longint      first, y0, x0, d0, err, tol, h0 [4];
+    logic [3:0]  wn;
+    logic [19:0] wf;
+    first = nedge; wn = clampn(nint); wf = frac;
+    while (nedge - LAT < first) ticks(1);
+    y0 = tot_y; x0 = tot_x; d0 = tot_d;
+    for (int i = 0; i < 4; i++) h0[i] = hist[i];
+    while (nedge - LAT < first + m) ticks(1);
+    err     = (tot_y - y0) * ONE - (tot_x - x0);   // 2^20 x (sum of y - sum of the input)
+    tol     = from_reset ? ONE : 2 * ONE;
+    mean    = real'(wn) + real'(tot_y - y0) / real'(m);
+    word    = real'(wn) + real'(tot_x - x0) / real'(m) / real'(ONE);
+    nominal = real'(wn) + (real'(wf) + 0.5) / real'(ONE);
+    ones    = real'(tot_d - d0) / real'(m);
+    $display("%-14s M=2^%0d  mean %.9f  word %.9f  nominal %.9f  error %+.2e (tol %.2e)  D/M %.5f  y=-1/0/1/2: %0d/%0d/%0d/%0d",
+             name, $clog2(m), mean, word, nominal, mean - word, real'(tol) / real'(ONE) / real'(m), ones,
+             hist[0] - h0[0], hist[1] - h0[1], hist[2] - h0[2], hist[3] - h0[3]);
+    `CHECK(err > -tol && (from_reset ? err <= tol : err < tol),
+           $sformatf("(a) %s: mean %.9f, word %.9f, beyond %0d/M", name, mean, word, tol / ONE))
+    if (m >= 64'd1 << 16) `CHECK(ones > 0.499 && ones < 0.501, $sformatf("(a) %s: dither mean %.5f", name, ones))
+  endtask
+
+  // Asynchronous reset between edges: p and every register take their reset values at once.
+  task automatic async_reset();
+    #2 rst_n = 1'b0;
+    #0.5;
+    `CHECK(!$isunknown(p), $sformatf("(e) p = %b right after reset", p))
+    `CHECK(p == 3'd4, $sformatf("p = %0d right after an asynchronous reset", p))
+    `CHECK(dut_state() === reset_state(), "a register missed the asynchronous reset")
+  endtask
+
+  // Reset, set the word, release after a falling edge (a synchronised release), run a mean window.
+  task automatic run_word(input string name, input logic [3:0] n, input logic [19:0] f, input longint m);
+    phase = name;
+    async_reset();
+    en = 1'b1; nint = n; frac = f;
+    ticks(2);
+    rst_n = 1'b1;
+    mean_window(name, m, 1'b1);
+  endtask
+
+  integer     seed = 32'h4B55_5441;                // fixed: every run repeats
+  logic [3:0] nl [6] = '{4'd0, 4'd8, 4'd9, 4'd13, 4'd14, 4'd15};
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    $display("mash2: latency %0d edges from the word's capture to p; model's p compared %0d enabled edges late",
+             LAT, LAT);
+    rst_n = 1'b1; en = 1'b1; nint = 4'd12; frac = 20'd0;
+    #1 rst_n = 1'b0;                               // asynchronous reset before any clock edge
+    #1;
+    `CHECK(!$isunknown(p) && p == 3'd4, $sformatf("(e) p = %b at reset, before any clock", p))
+    `CHECK(dut_state() === reset_state(), "a register is not at its reset value before any clock")
+    ticks(3);
+
+    // ---- word changes mid-run: 11.7 to 12.3, 12.3 to 11.3 (nint alone), then carry-chain extremes
+    //      (all ones against one LSB, nint toggling): (c) holds through each, (a) on the new words --
+    run_word("11.7 first",     4'd11, 20'd734003, 64'd1 << 14);
+    phase = "11.7 -> 12.3"; nint = 4'd12; frac = 20'd314573;
+    mean_window("12.3 after",  64'd1 << 16, 1'b0);
+    phase = "12.3 -> 11.3"; nint = 4'd11;
+    mean_window("11.3 after",  64'd1 << 14, 1'b0);
+    phase = "carry extremes";
+    for (int i = 0; i < 64; i++) begin
+      frac = (i % 2) ? 20'hFFFFF : 20'h00001;
+      nint = (i % 4 < 2) ? 4'd11 : 4'd12;
+      ticks(1 + i % 13);
+    end
+
+    // ---- words changing every 1 to 8 cycles: the pipe shift keeps (c) -------------------------------
+    phase = "word walk";
+    for (int i = 0; i < 4000; i++) begin
+      frac = $random(seed);
+      nint = ($random(seed) & 1) ? 4'd12 : 4'd11;
+      ticks(1 + ($random(seed) & 7));
+    end
+
+    // ---- en: single-cycle and long freezes, words changed while frozen -------------------------------
+    phase = "en pattern";
+    nint = 4'd11; frac = 20'd734003;
+    for (int i = 0; i < 3000; i++) begin
+      en = 1'b0;
+      if (($random(seed) & 3) == 0) begin
+        frac = $random(seed);
+        nint = ($random(seed) & 1) ? 4'd12 : 4'd11;
+      end
+      ticks(((i % 10) == 0) ? 1 + ($random(seed) & 63) : 1 + ($random(seed) & 1));
+      en = 1'b1;
+      ticks(1 + ($random(seed) & 7));
+    end
+    phase = "standby";
+    en = 1'b0; ticks(200);
+    en = 1'b1; mean_window("after standby", 64'd1 << 14, 1'b0);
+
+    // ---- reset during standby, released with en = 0, then run ------------------------------------
+    phase = "reset in standby";
+    en = 1'b0;
+    async_reset();
+    ticks(2);
+    rst_n = 1'b1;
+    ticks(5);
+    en = 1'b1;
+    ticks(100);
+
+    // ---- nint outside 11..12: clamped to 9..13; p follows the model, (b) on the clamped nint -------
+    for (int i = 0; i < 6; i++) run_word($sformatf("nint %0d", nl[i]), nl[i], $random(seed), 64'd1 << 12);
+
+    // ---- fixed words from reset, long runs last: (a) to (e) ---------------------------------------
+    run_word("11.7",           4'd11, 20'd734003, 64'd1 << 16);  // frac = round(0.7 x 2^20)
+    run_word("12 + 2^-14",     4'd12, 20'd64,     64'd1 << 16);
+    run_word("12.3",           4'd12, 20'd314573, 64'd1 << 16);  // round(0.3 x 2^20)
+    run_word("11.5",           4'd11, 20'd524288, 64'd1 << 16);
+    run_word("12.0",           4'd12, 20'd0,      64'd1 << 16);  // the dither alone moves the states
+    run_word("12.0 + 1 LSB",   4'd12, 20'd1,      64'd1 << 21);  // two periods of 2^20
+
+    $display("mash2: %0d checks, %0d failures", n_checks, n_fail);
+    $finish;
+  end
+endmodule

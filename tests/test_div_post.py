@@ -1,0 +1,212 @@
+"""Tests of benches/div_post.py on synthetic waveforms with known answers."""
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import div_post  # noqa: E402
+
+VDD = 1.8
+RAMP = 20e-12
+NAMES = ["time"] + div_post.COLUMNS
+SEQ = [12, 11, 13, 14, 10, 12, 8, 15, 9, 14, 10, 12]
+
+
+def pwl(t, edges, start):
+    """A 0/VDD waveform on grid t from sorted (time, level) edges with RAMP-long ramps."""
+    v = np.full_like(t, VDD if start else 0.0)
+    level = VDD if start else 0.0
+    for te, new in edges:
+        new_v = VDD if new else 0.0
+        ramp = np.clip((t - te) / RAMP + 0.5, 0.0, 1.0)
+        v = np.where(t >= te - RAMP / 2, level + (new_v - level) * ramp, v)
+        level = new_v
+    return v
+
+
+def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
+             late_ck2=0, t_rst=4.0e-9, drop_ck2=None, p_delay=0.5e-9, lead=1.7e-9, high=3.3e-9):
+    """Columns of one run: VCO sine, ck2 = VCO/2, div edges from the modulus sequence."""
+    T = 1e-9 / ghz
+    t = np.arange(0.0, tend, T / 50)
+    cols = {"time": t, "v(vd2)": np.full_like(t, VDD)}
+    cols["v(src)"] = VDD / 2 + 0.5 * np.sin(2 * np.pi * ghz * 1e9 * t)
+    ck2_r = [(2 * j + 1) * T + d2 for j in range(int(tend / (2 * T)) + 1)]
+    ck2_f = [2 * j * T + d2 for j in range(1, int(tend / (2 * T)) + 1)]
+    if drop_ck2 is not None:
+        ck2_r = [x for x in ck2_r if abs(x - drop_ck2) > T]
+        ck2_f = [x for x in ck2_f if abs(x - drop_ck2) > T]
+    ck2_edges = sorted([(x, 1) for x in ck2_r] + [(x, 0) for x in ck2_f])
+    cols["v(outn)"] = pwl(t, ck2_edges, False)
+    cols["v(rst_n)"] = pwl(t, [(t_rst, 1)], False)
+    take = min(x for x in ck2_f if x > t_rst)
+    first = take + (2.5 + late_ck2) * 2 * T + dm
+    div = [first]
+    for j in range(len(seq)):
+        m = seq[max(0, j - lag)]
+        div.append(div[-1] + factor * m * T)
+    div = [x for x in div if x < tend - 0.5e-9]
+    if bump:
+        div = [x + (bump[1] if j >= 1 and seq[j - 1] == bump[0] else 0.0)
+               for j, x in enumerate(div)]
+    cols["v(div)"] = pwl(t, sorted([(x, 1) for x in div] + [(x + high, 0) for x in div]), False)
+    cols["v(xmmd.pc)"] = pwl(t, sorted([(x - lead, 1) for x in div]
+                                       + [(x - lead + T, 0) for x in div]), False)
+    for b in range(3):
+        edges, level = [], (seq[0] - 8) >> b & 1
+        for j, x in enumerate(div[:-1]):
+            new = (seq[min(j + 1, len(seq) - 1)] - 8) >> b & 1
+            if new != level:
+                edges.append((x + p_delay, new))
+                level = new
+        cols[f"v(p{b})"] = pwl(t, edges, (seq[0] - 8) >> b & 1)
+    return cols
+
+
+def write(folder, name, cols):
+    with open(os.path.join(folder, name), "w") as f:
+        f.write(" ".join(NAMES) + "\n")
+        np.savetxt(f, np.column_stack([cols[n] for n in NAMES]), fmt="%.6e")
+
+
+def make_folder(folder, main=None, f34=None, f40=None):
+    write(folder, "div_f24.txt", main or make_run(2.4, SEQ, 114e-9))
+    write(folder, "div_f34.txt", f34 or make_run(3.4, [12, 11, 13], 20.88e-9))
+    write(folder, "div_f40.txt", f40 or make_run(4.0, [12, 11, 13], 18e-9))
+
+
+def figs(**kw):
+    with tempfile.TemporaryDirectory() as d:
+        make_folder(d, **kw)
+        return dict(div_post.figures(d))
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_clean_run(self):
+        f = figs()
+        self.assertEqual(f["count_errors"], 0)
+        self.assertEqual(f["div2_errors"], 0)
+        self.assertEqual(f["periods_checked"], 11 + 2)
+        self.assertEqual(f["fmax_ghz"], 4.0)
+        self.assertAlmostEqual(f["delay_ps"], 350.0, delta=1.0)
+        self.assertLess(f["delay_spread_ps"], 0.5)
+        self.assertEqual(f["latency_ck2"], 2.5)
+        self.assertAlmostEqual(f["p_lead_ns"], 1.7, delta=0.02)
+        self.assertAlmostEqual(f["p_change_min_ns"], 0.5, delta=0.02)
+        self.assertAlmostEqual(f["p_change_max_ns"], 0.5, delta=0.02)
+        self.assertAlmostEqual(f["high_min_ns"], 3.3, delta=0.02)
+
+    def test_counts_in_vco_cycles_not_half(self):
+        # a divider that counts VCO periods instead of /2 periods: every period wrong
+        f = figs(main=make_run(2.4, SEQ, 114e-9, factor=1))
+        self.assertGreaterEqual(f["count_errors_2g4"], 11)
+
+    def test_modulus_one_period_late(self):
+        # p taking effect one period late: wrong wherever the modulus changes
+        f = figs(main=make_run(2.4, SEQ, 114e-9, lag=1))
+        changes = sum(1 for a, b in zip(SEQ[:11], SEQ[1:12]) if a != b)
+        self.assertGreaterEqual(f["count_errors_2g4"], changes - 1)
+        self.assertGreater(f["count_errors_2g4"], 5)
+
+    def test_spread_either_sign_and_group(self):
+        up = figs(main=make_run(2.4, SEQ, 114e-9, bump=(12, 4e-12)))
+        self.assertAlmostEqual(up["delay_spread_ps"], 4.0, delta=0.3)
+        self.assertAlmostEqual(up["delay_m12_ps"] - up["delay_m09_ps"], 4.0, delta=0.3)
+        down = figs(main=make_run(2.4, SEQ, 114e-9, bump=(9, -6e-12)))
+        self.assertAlmostEqual(down["delay_spread_ps"], 6.0, delta=0.3)
+        self.assertAlmostEqual(down["delay_m12_ps"] - down["delay_m09_ps"], 6.0, delta=0.3)
+
+    def test_latency_one_more_cycle(self):
+        f = figs(main=make_run(2.4, SEQ, 114e-9, late_ck2=1))
+        self.assertEqual(f["latency_ck2"], 3.5)
+
+    def test_fmax_takes_the_highest_passing(self):
+        f = figs(f40=make_run(4.0, [12, 11, 13], 18e-9, factor=1))
+        self.assertEqual(f["fmax_ghz"], 3.4)
+        self.assertEqual(f["count_errors"], 0)       # 4.0 GHz is margin only
+        g = figs(f34=make_run(3.4, [12, 11, 13], 20.88e-9, factor=1))
+        self.assertEqual(g["fmax_ghz"], 2.4)
+        self.assertGreater(g["count_errors"], 0)
+
+    def test_div2_missing_edge(self):
+        f = figs(f34=make_run(3.4, [12, 11, 13], 20.88e-9, drop_ck2=12e-9))
+        self.assertGreater(f["div2_errors"], 0)
+        self.assertEqual(f["div2_fmax_ghz"], 2.4)
+
+    def test_dead_divider_counts_as_errors(self):
+        cols = make_run(2.4, SEQ, 114e-9)
+        cols["v(div)"] = np.zeros_like(cols["time"])
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d, main=cols)
+            with self.assertRaises(div_post.BenchError):
+                div_post.figures(d)       # no edge: no delay to measure, so it cannot pass
+            r = div_post.analyse(div_post.load(os.path.join(d, "div_f24.txt")), 2.4, 11)
+            self.assertEqual(r["count_errors"], 11)
+
+
+class BadInput(unittest.TestCase):
+    def run_main(self, folder):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            rc = div_post.main(["div_post.py", folder])
+        return rc, out.getvalue(), err.getvalue()
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d)
+            os.remove(os.path.join(d, "div_f34.txt"))
+            rc, out, err = self.run_main(d)
+            self.assertNotEqual(rc, 0)
+            self.assertEqual(out, "")
+            self.assertIn("missing", err)
+
+    def test_garbled_file(self):
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d)
+            path = os.path.join(d, "div_f24.txt")
+            with open(path) as f:
+                lines = f.readlines()
+            lines[500] = "1.0e-9 nan oops\n"
+            with open(path, "w") as f:
+                f.writelines(lines)
+            rc, out, _ = self.run_main(d)
+            self.assertNotEqual(rc, 0)
+            self.assertEqual(out, "")
+
+    def test_missing_column(self):
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d)
+            path = os.path.join(d, "div_f40.txt")
+            with open(path) as f:
+                lines = f.readlines()
+            lines[0] = lines[0].replace("v(xmmd.pc)", "v(other)")
+            with open(path, "w") as f:
+                f.writelines(lines)
+            rc, _, err = self.run_main(d)
+            self.assertNotEqual(rc, 0)
+            self.assertIn("v(xmmd.pc)", err)
+
+    def test_p_changing_at_the_sample(self):
+        # p moving 0.1 ns before the edge that ends the modulus-8 period (6.67 ns long) cannot be
+        # read: the bench's stimulus is broken and the script must say so
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d, main=make_run(2.4, SEQ, 114e-9, p_delay=6.567e-9))
+            rc, out, _ = self.run_main(d)
+            self.assertNotEqual(rc, 0)
+
+    def test_clean_prints_figures(self):
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d)
+            rc, out, _ = self.run_main(d)
+            self.assertEqual(rc, 0)
+            self.assertIn("count_errors = 0\n", out)
+            self.assertIn("delay_spread_ps = ", out)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,194 @@
+"""Tests of the loop bench's measurement (benches/loop_post.py) and the raw reader (benches/rawfile.py)."""
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop_post  # noqa: E402
+from rawfile import RawError, read_raw  # noqa: E402
+
+FREF = 100e6
+
+
+def put(path, text):
+    with open(path, "wb" if isinstance(text, bytes) else "w") as f:
+        f.write(text)
+
+
+def write_raw(path, vectors):
+    """Write {name: array} as an ngspice binary raw file (real), time first."""
+    names = list(vectors)
+    n = len(vectors[names[0]])
+    head = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
+    head += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
+    data = np.column_stack([np.asarray(vectors[k], dtype="<f8") for k in names])
+    with open(path, "wb") as f:
+        f.write(("\n".join(head) + "\nBinary:\n").encode())
+        f.write(data.tobytes())
+
+
+def square(t, period, delay, vdd=1.8, edge=50e-12):
+    """A clock with linear edges: high for the first half of each period after delay."""
+    ph = np.mod(t - delay, period) / period
+    rise = np.clip(ph * period / edge, 0, 1)
+    fall = np.clip((ph - 0.5) * period / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def loop_waves(word, err_ppm, ncycles=205, step=8e-12, lag=1.2e-9):
+    t = np.arange(0, ncycles / FREF, step)
+    fvco = 2 * word * FREF * (1 + err_ppm * 1e-6)
+    vcod = 0.8 * np.sin(2 * np.pi * fvco * t + 0.3)
+    vref = square(t, 1 / FREF, 1e-9)
+    # Divided clock: period 2 x word VCO cycles on average, here the reference period, lagging by lag.
+    vdiv = square(t, 1 / FREF, 1e-9 + lag)
+    vctl = 0.9 + 0 * t
+    return {"time": t, "vcod": vcod, "vref": vref, "vdiv": vdiv, "vctl": vctl}
+
+
+LOG = "Total iterations = 100\nAccepted timepoints = 4000\nRejected timepoints = 7\nTransient analysis time = 120.5\n"
+DECK = ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/loop_mash\" \"+nint={n}\" \"+frac={f}\"]\n"
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_only_and_interpolated(self):
+        t = np.linspace(0, 10e-9, 10001)
+        v = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)  # rises through 0 at 0.25 ns + k ns
+        c = loop_post.rising_crossings(t, v, level=0.0)
+        self.assertEqual(c.size, 10)
+        self.assertAlmostEqual(c[0], 0.25e-9, delta=1e-14)
+        self.assertAlmostEqual(float(np.mean(np.diff(c))), 1e-9, delta=1e-15)
+
+    def test_short_wave_fails(self):
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.rising_crossings([0, 1], [0, 1])
+
+
+class LockError(unittest.TestCase):
+    def test_known_offsets_with_sign(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        for ppm in (+20.0, -7.0):
+            w = loop_waves(word, ppm)
+            vco = loop_post.rising_crossings(w["time"], w["vcod"], level=0.0)
+            ref = loop_post.rising_crossings(w["time"], w["vref"])
+            err, _ = loop_post.lock_error_ppm(vco, ref, word)
+            self.assertAlmostEqual(err, ppm, delta=0.3)
+
+    def test_wrong_word_shows(self):
+        # Judged against the word of 12.1 a VCO at 2 x 12.05 x f_ref is about -4100 ppm off, not near zero.
+        w = loop_waves(12.05, 0.0, ncycles=203)
+        vco = loop_post.rising_crossings(w["time"], w["vcod"], level=0.0)
+        ref = loop_post.rising_crossings(w["time"], w["vref"])
+        err, _ = loop_post.lock_error_ppm(vco, ref, 12.1)
+        self.assertAlmostEqual(err, (12.05 / 12.1 - 1) * 1e6, delta=1.0)
+
+    def test_too_few_reference_edges(self):
+        w = loop_waves(12.1, 0.0, ncycles=150)
+        vco = loop_post.rising_crossings(w["time"], w["vcod"], level=0.0)
+        ref = loop_post.rising_crossings(w["time"], w["vref"])
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.lock_error_ppm(vco, ref, 12.1)
+
+
+class Moduli(unittest.TestCase):
+    def test_counts_in_order(self):
+        vco = np.arange(0, 400) * 1e-9 / 2.4  # 2.4 GHz crossings
+        counts = [24, 26, 22, 28, 24]
+        idx = np.concatenate([[10], 10 + np.cumsum(counts)])
+        div = vco[idx] + 0.1e-9  # each divided edge a little after a VCO crossing
+        mods, c = loop_post.divided_moduli(vco, div, 0, 1)
+        self.assertEqual(list(mods), [12, 13, 11, 14, 12])
+        self.assertEqual(list(np.rint(c).astype(int)), counts)
+
+    def test_lags_both_signs(self):
+        ref = np.arange(10) * 10e-9
+        div = ref[1:] + np.array([1.2, -0.4, 0.5, 1.0, -1.0, 0.0, 2.0, 1.5, 0.1]) * 1e-9
+        lags = loop_post.pfd_lags(ref, div)
+        np.testing.assert_allclose(lags * 1e9, [1.2, -0.4, 0.5, 1.0, -1.0, 0.0, 2.0, 1.5, 0.1], atol=1e-9)
+
+
+class Deck(unittest.TestCase):
+    def test_word_parsed_with_dither(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "run.sp")
+            put(p, DECK.format(n=11, f=734003))
+            self.assertAlmostEqual(loop_post.word_from_deck(p), 11 + 734003.5 / 2 ** 20, places=12)
+
+    def test_missing_or_double_word_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "run.sp")
+            put(p, "no word here\n")
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.word_from_deck(p)
+            put(p, DECK.format(n=12, f=1) + DECK.format(n=12, f=2))
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.word_from_deck(p)
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.word_from_deck(os.path.join(d, "absent.sp"))
+
+
+class Main(unittest.TestCase):
+    def run_main(self, d):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            rc = loop_post.main(["--dir", d])
+        return rc, out.getvalue()
+
+    def test_whole_run(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        with tempfile.TemporaryDirectory() as d:
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            put(os.path.join(d, "run.log"), LOG)
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 5.0))
+            rc, out = self.run_main(d)
+            self.assertEqual(rc, 0, out)
+            figs = dict(line.split(" = ") for line in out.strip().splitlines())
+            self.assertAlmostEqual(float(figs["lock_ppm"]), 5.0, delta=0.3)
+            self.assertAlmostEqual(float(figs["pfd_lag_ns"]), 1.2, delta=0.01)
+            self.assertTrue(os.path.exists(os.path.join(d, "loop_trace.csv")))
+            self.assertEqual(figs["time_steps"], "4000")
+            self.assertAlmostEqual(float(figs["ms_per_step"]), 30.125, places=2)
+
+    def test_missing_garbled_and_short_inputs_fail(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        with tempfile.TemporaryDirectory() as d:
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            put(os.path.join(d, "run.log"), LOG)
+            self.assertEqual(self.run_main(d)[0], 1)  # no raw file
+            put(os.path.join(d, "loop.raw"), b"Title: x\nNo. Variables: 2\ngarbage")
+            self.assertEqual(self.run_main(d)[0], 1)
+            w = loop_waves(word, 0.0)
+            write_raw(os.path.join(d, "loop.raw"), w)
+            with open(os.path.join(d, "loop.raw"), "r+b") as f:  # cut the data short
+                f.truncate(os.path.getsize(os.path.join(d, "loop.raw")) - 100)
+            self.assertEqual(self.run_main(d)[0], 1)
+            del w["vdiv"]
+            write_raw(os.path.join(d, "loop.raw"), w)
+            self.assertEqual(self.run_main(d)[0], 1)
+
+    def test_missing_cost_report_fails(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        with tempfile.TemporaryDirectory() as d:
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0))
+            self.assertEqual(self.run_main(d)[0], 1)  # no run.log
+            put(os.path.join(d, "run.log"), "Transient analysis time = 1\n")
+            self.assertEqual(self.run_main(d)[0], 1)  # no time points
+
+    def test_raw_reader_rejects_nan(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "x.raw")
+            write_raw(p, {"time": np.array([0.0, 1.0, 2.0]), "a": np.array([0.0, np.nan, 1.0])})
+            with self.assertRaises(RawError):
+                read_raw(p)
+
+
+if __name__ == "__main__":
+    unittest.main()
