@@ -59,3 +59,10 @@ vco-plot:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- Development decks (benches/dev): the loop closed on behavioural blocks -------------------
+dev-rtl: $(BUILD)/rtl/dev_div
+
+$(BUILD)/rtl/dev_div: benches/dev/dev_div.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ benches/dev/dev_div.sv $(RTL)

@@ -6,17 +6,25 @@
 * Loads    div drives a kit inv_2 (the PFD input's stand-in) and a kit clkbuf_2 (the logic's clock).
 * Logic    two XSPICE state machines clocked by the clkbuf_2 output, as the MASH is, read
 *          benches/div_seq.txt: machine A changes its bits about 0.2 ns after each div edge, machine
-*          B about 2 ns after it; p = a or b reaches mmd through kit inverters.  The period that
-*          starts at div edge j has the modulus of state j: 12 11 13 14 10 12 with early changes,
-*          then 8 15 9 14 10 with late ones, so p changes every period and every modulus appears.
+*          B about 4.7 ns after it, which at 2.4 GHz is 2.0 ns before the end of a modulus-8 period
+*          (the latest change the p contract allows); p = a or b reaches mmd through kit inverters.
+*          The period that starts at div edge j has the modulus of state j: 12 11 13 14 10 12 with
+*          early changes, then 8 15 9 14 10 with late ones (15 is set 2.0 ns before the edge that
+*          starts it), so p changes every period and every modulus appears.
 * Runs     1. 2.4 GHz, 114 ns (11 periods): every period's VCO count, the delay from the VCO
 *             edge to div for each modulus, the reset latency, the p capture instant, power.
 *          2. 3.4 GHz, 21 ns: 1.2 x the top band at the fast corner, above the slow corner's
 *             3.2 GHz and typical's 2.95 GHz; div2 must halve the input and mmd count 12 and 11.
 *          3. 4.0 GHz, 18 ns: the same, for the margin only (fmax_ghz).
+*          4. 2.4 GHz, 71 ns: two periods, reset, div2 disabled for 17 ns (the clocks stop with
+*             in = 1, ck2 = 0), restart, release, two periods: every node of mmd that drives a
+*             gate must sit at a rail while the clocks are stopped, div must stay low in reset,
+*             and the periods after the wake must count right; mmd's standby current.
 *          Time steps are at most 1/50 of the input period (trap).
-* div_post.py reads div_f24.txt, div_f34.txt and div_f40.txt and prints count_errors,
-* delay_spread_ps and the other figures; this deck prints the power.
+* div_post.py reads div_f24.txt, div_f34.txt, div_f40.txt, div_sb.txt and div_sb_nodes.txt and
+* prints count_errors, delay_spread_ps, the standby figures and the others; this deck prints the
+* power and mmd's standby current. rusage after runs 1 and 4 prints ngspice's cost (run 1:
+* 13,800 time points for 114 ns).
 
 .param fin=2.4e9 ain=0.5
 
@@ -29,10 +37,15 @@ vs    src 0 sin({vdd/2} {ain} {fin} 0 0 0)
 rs    src vin 150
 cs    vin 0 20f
 
-* en held high and rst_n released at 4 ns, each through a kit inverter
-ven   enb 0 0
+* en and rst_n, each through a kit inverter. rst_n is released at 4.35 ns: at 2.4 GHz that is
+* 0.35 to 0.5 ns from the rising ck2 edges on either side at every corner, clear of the edge that
+* takes it. Run 4 (standby) sets tas, tsb, tsw and trw: rst_n falls at tas, en falls at tsb and
+* rises at tsw (a whole number of VCO periods, so div2 restarts in the same phase) and rst_n rises
+* again at trw; runs 1 to 3 leave them past the end of the run.
+.param tas=1u tsb=1.1u tsw=1.2u trw=1.3u
+ven   enb 0 pwl(0 0 {tsb} 0 {tsb+50e-12} {vdd} {tsw} {vdd} {tsw+50e-12} 0)
 xien  enb 0 0 vb vb en sky130_fd_sc_hd__inv_1
-vrs   rsts 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
+vrs   rsts 0 pwl(0 {vdd} 4.3n {vdd} 4.35n 0 {tas} 0 {tas+50e-12} {vdd} {trw} {vdd} {trw+50e-12} 0)
 xirs  rsts 0 0 vb vb rst_n sky130_fd_sc_hd__inv_1
 
 * the dividers
@@ -51,7 +64,7 @@ aclk  [clkl] [dclk] adcb
 aseqa NULL dclk NULL [a2 a1 a0 xa2 xa1 xa0] seqa
 .model seqa d_state(clk_delay=0.1n reset_delay=0.1n state_file="$ROOT/benches/div_seq.txt" reset_state=0)
 aseqb NULL dclk NULL [xb2 xb1 xb0 b2 b1 b0] seqb
-.model seqb d_state(clk_delay=1.85n reset_delay=0.1n state_file="$ROOT/benches/div_seq.txt" reset_state=0)
+.model seqb d_state(clk_delay=4.47n reset_delay=0.1n state_file="$ROOT/benches/div_seq.txt" reset_state=0)
 anr2  [a2 b2] pn2 dnor
 anr1  [a1 b1] pn1 dnor
 anr0  [a0 b0] pn0 dnor
@@ -93,6 +106,21 @@ alterparam fin=4.0e9
 reset
 tran 5p 18n 0 5p
 wrdata div_f40.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
+
+* run 4: standby and wake at 2.4 GHz: two periods, rst_n = 0 at 17 ns, div2 off from 18 to 35 ns
+* (84 VCO periods), rst_n released at 45.35 ns (as at 4.35 ns), two periods after it
+alterparam fin=2.4e9
+alterparam tas=17n
+alterparam tsb=18n
+alterparam tsw=35n
+alterparam trw=45.3n
+reset
+tran 8.3p 71n 0 8.3p
+meas tran i_sb avg i(vmmd) from=22n to=34n
+let standby_mmd_na = -i_sb*1e9
+print standby_mmd_na
+wrdata div_sb.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
+wrdata div_sb_nodes.txt v(xmmd.ci) v(xmmd.inb) v(xmmd.ck2b) v(xmmd.ck2i) v(xmmd.frx) v(xmmd.xfrs.y) v(xmmd.runb) v(xmmd.run) v(xmmd.x1) v(xmmd.xq1s.y) v(xmmd.q1b) v(xmmd.c2) v(xmmd.x2) v(xmmd.xq2s.y) v(xmmd.q2) v(xmmd.pc) v(xmmd.f) v(xmmd.m0b) v(xmmd.x12) v(xmmd.xa2s.y) v(xmmd.q12) v(xmmd.x22) v(xmmd.xb2s.y) v(xmmd.q22b) v(xmmd.mo2) v(xmmd.q12n) v(xmmd.c3) v(xmmd.x13) v(xmmd.xa3s.y) v(xmmd.q13) v(xmmd.x23) v(xmmd.xb3s.y) v(xmmd.mo3b) v(xmmd.mo3) v(xmmd.p1s) v(xmmd.p2s) v(xmmd.r1x) v(xmmd.xr1s.y) v(xmmd.l1) v(div)
 rusage all
 .endc
 

@@ -8,8 +8,14 @@ v(rst_n), v(xmmd.pc). Edges are crossings of half the supply, interpolated linea
 For every divided period (from one rising edge of div to the next) the VCO cycles are counted and
 compared with twice the modulus that was sent: 8 + p, p read on the pins 0.1 ns before the edge
 that starts the period (the contract: p set after div edge k takes effect from edge k+1, so the
-value standing at edge k+1 is the one sent for that period). Prints "name = number" lines; exits
-non-zero when a file is missing or garbled.
+value standing at edge k+1 is the one sent for that period). mmd takes rst_n on a rising ck2 edge
+and times div's rising edge on a falling one; the delay and the latency are measured on those edges.
+
+Run 4 (div_sb.txt, div_sb_nodes.txt) holds a standby: rst_n falls, div2 stops the clocks, restarts
+them, rst_n rises again. While the clocks are stopped every node of mmd listed in div_sb_nodes.txt
+(each one that drives a gate, and div) must sit at a rail; div must stay low from the reset on; the
+periods after the wake are counted as above. Prints "name = number" lines; exits non-zero when a
+file is missing or garbled.
 """
 import os
 import sys
@@ -25,13 +31,19 @@ COLUMNS = ["v(vd2)", "v(src)", "v(outn)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "
            "v(xmmd.pc)"]
 P_SAMPLE_BEFORE = 0.1e-9      # p is read this long before the edge that starts a period
 CK2_SKIP = 2e-9               # div2 is judged after this start-up time
+SB_FILE, SB_NODES = "div_sb.txt", "div_sb_nodes.txt"
+SB_NODE_COUNT = 40            # mmd's nodes that drive a gate (39) and div
+SB_SETTLE = 2e-9              # the stopped clocks are judged from this long after ck2's last edge
+SB_END = 0.5e-9               # ... to this long before the first edge after the restart
+SB_MIN_STOP = 5e-9            # a stop shorter than this is no standby
+SB_WAKE_PERIODS = 2           # periods that must follow the wake
 
 
 class BenchError(Exception):
     """The deck's output cannot be measured."""
 
 
-def load(path):
+def load(path, required=COLUMNS):
     """Read a wrdata file (single scale, names in the first line) into a dict of arrays."""
     if not os.path.isfile(path):
         raise BenchError(f"missing {path}")
@@ -48,7 +60,7 @@ def load(path):
     if data.shape[0] < 100 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: too few rows or values not finite")
     cols = {name.lower(): data[:, i] for i, name in enumerate(header)}
-    for c in ["time"] + COLUMNS:
+    for c in ["time"] + list(required):
         if c not in cols:
             raise BenchError(f"{path}: no column {c}")
     if np.any(np.diff(cols["time"]) <= 0):
@@ -71,6 +83,35 @@ def last_before(times, x):
     """The last of the sorted times that is <= x, or None."""
     j = np.searchsorted(times, x, side="right") - 1
     return times[j] if j >= 0 else None
+
+
+def count_periods(t, cols, div, tvco, th, vdd):
+    """Each period between consecutive div edges against the modulus read on the p pins."""
+    periods = []
+    for k in range(len(div) - 1):
+        ts = div[k] - P_SAMPLE_BEFORE
+        bits = []
+        for b in ("v(p0)", "v(p1)", "v(p2)"):
+            v = float(np.interp(ts, t, cols[b]))
+            if abs(v - th) < 0.3 * vdd:
+                raise BenchError(f"p pin {b} at {v:.2f} V, mid-swing, at {ts * 1e9:.2f} ns")
+            bits.append(1 if v > th else 0)
+        modulus = 8 + bits[0] + 2 * bits[1] + 4 * bits[2]
+        span = (div[k + 1] - div[k]) / tvco
+        count = int(np.rint(span))
+        on_grid = abs(span - count) < 0.25
+        periods.append({"start": div[k], "modulus": modulus, "count": count,
+                        "ok": on_grid and count == 2 * modulus})
+    return periods
+
+
+def latency(ck2r, ck2f, t_rel, first_div, tvco):
+    """ck2 periods from the rising ck2 edge that takes rst_n to the falling one timing div."""
+    take = ck2r[ck2r > t_rel]
+    times = last_before(ck2f, first_div)
+    if len(take) == 0 or times is None or times < take[0]:
+        raise BenchError("no ck2 edge between rst_n's release and div's first edge")
+    return round(2 * (times - take[0]) / (2 * tvco)) / 2, take[0] - t_rel
 
 
 def analyse(cols, nominal_ghz, min_periods):
@@ -105,29 +146,17 @@ def analyse(cols, nominal_ghz, min_periods):
     div = div[div > t_rst]
     fall = falling(t, cols["v(div)"], th)
     res["edges"] = len(div)
-    periods = []
-    for k in range(len(div) - 1):
-        ts = div[k] - P_SAMPLE_BEFORE
-        bits = []
-        for b in ("v(p0)", "v(p1)", "v(p2)"):
-            v = float(np.interp(ts, t, cols[b]))
-            if abs(v - th) < 0.3 * vdd:
-                raise BenchError(f"p pin {b} at {v:.2f} V, mid-swing, at {ts * 1e9:.2f} ns")
-            bits.append(1 if v > th else 0)
-        modulus = 8 + bits[0] + 2 * bits[1] + 4 * bits[2]
-        span = (div[k + 1] - div[k]) / tvco
-        count = int(np.rint(span))
-        on_grid = abs(span - count) < 0.25
-        periods.append({"start": div[k], "modulus": modulus, "count": count,
-                        "ok": on_grid and count == 2 * modulus})
+    periods = count_periods(t, cols, div, tvco, th, vdd)
     res["periods"] = periods
     missing = max(0, min_periods - len(periods))
     res["count_errors"] = sum(not p["ok"] for p in periods) + missing
 
-    # delay from the VCO edge to div's edge: the VCO edge before the ck2 edge before div's edge
+    # delay from the VCO edge to div's edge: mmd retimes div on ck2's falling edge, so the delay
+    # runs from the VCO edge before the falling ck2 edge before div's edge
+    ck2f = falling(t, cols["v(outn)"], th)
     delays = []
     for k, te in enumerate(div):
-        tc = last_before(ck2, te)
+        tc = last_before(ck2f, te)
         tv = last_before(vco, tc) if tc is not None else None
         if tv is None:
             raise BenchError(f"no ck2 or VCO edge before div edge {k}")
@@ -135,17 +164,13 @@ def analyse(cols, nominal_ghz, min_periods):
         delays.append((ends, te - tv))
     res["delays"] = delays
 
-    # reset latency: from the falling ck2 edge that takes rst_n to the rising ck2 edge that times
-    # div's first edge, in ck2 periods (mmd's reset flip-flop is clocked on ck2's falling edge)
+    # reset latency: from the rising ck2 edge that takes rst_n (mmd's reset flip-flop is clocked on
+    # ck2's rising edge) to the falling ck2 edge that times div's first edge, in ck2 periods
     if len(div):
-        ck2f = falling(t, cols["v(outn)"], th)
-        take = ck2f[ck2f > t_rst]
-        times = last_before(ck2, div[0])
-        if len(take) == 0 or times is None or times < take[0]:
-            raise BenchError("no ck2 edge between rst_n's release and div's first edge")
-        res["latency_ck2"] = round(2 * (times - take[0]) / (2 * tvco)) / 2
-        res["rst_margin_ps"] = (take[0] - t_rst) * 1e12
-    # p capture (pc rising) ahead of the div edge that starts the period it sets
+        res["latency_ck2"], margin = latency(ck2, ck2f, t_rst, div[0], tvco)
+        res["rst_margin_ps"] = margin * 1e12
+    # p capture (pc rising: mmd's p latches close) ahead of the div edge that starts the period
+    # it sets
     pc = rising(t, cols["v(xmmd.pc)"], th)
     leads = [te - last_before(pc, te) for te in div[1:] if last_before(pc, te) is not None]
     res["p_lead"] = leads
@@ -158,13 +183,58 @@ def analyse(cols, nominal_ghz, min_periods):
             if tk is not None:
                 changes.append(e - tk)
     res["p_changes"] = changes
-    # high time of div
+    # high time of div, and its low time before each rising edge after the first
     highs = []
     for te in div:
         nxt = fall[fall > te]
         if len(nxt):
             highs.append(nxt[0] - te)
     res["highs"] = highs
+    res["lows"] = [te - last_before(fall, te) for te in div[1:]
+                   if last_before(fall, te) is not None and last_before(fall, te) > div[0]]
+    return res
+
+
+def standby(cols, nodes):
+    """Figures of run 4: nodes at the rails with the clocks stopped in reset, div low, the wake."""
+    t = cols["time"]
+    vdd = float(np.mean(cols["v(vd2)"]))
+    if not 1.5 < vdd < 2.0:
+        raise BenchError(f"supply {vdd:.3f} V is not a 1.8 V corner")
+    th = vdd / 2
+    rise, fall = rising(t, cols["v(rst_n)"], th), falling(t, cols["v(rst_n)"], th)
+    if len(rise) != 2 or len(fall) != 1 or not rise[0] < fall[0] < rise[1]:
+        raise BenchError("run 4's rst_n must rise, fall and rise again")
+    t_as, t_rw = fall[0], rise[1]
+    ck2r, ck2f = rising(t, cols["v(outn)"], th), falling(t, cols["v(outn)"], th)
+    edges = np.sort(np.concatenate([ck2r, ck2f]))
+    inside = edges[(edges > t_as) & (edges < t_rw)]
+    bounds = np.concatenate([[t_as], inside, [t_rw]])
+    k = int(np.argmax(np.diff(bounds)))
+    start, end = bounds[k] + SB_SETTLE, bounds[k + 1] - SB_END
+    if bounds[k + 1] - bounds[k] < SB_MIN_STOP or end <= start:
+        raise BenchError("the clocks did not stop in run 4's reset")
+    tn = nodes["time"]
+    if len(tn) != len(t) or not np.allclose(tn, t):
+        raise BenchError("run 4's two files have different time points")
+    names = [n for n in nodes if n != "time"]
+    if len(names) != SB_NODE_COUNT:
+        raise BenchError(f"{len(names)} node columns in run 4, not {SB_NODE_COUNT}")
+    window = (t >= start) & (t <= end)
+    offrail = max(float(np.max(np.minimum(np.abs(nodes[n][window]),
+                                          np.abs(nodes[n][window] - vdd)))) for n in names)
+    in_reset = (t >= t_as + SB_SETTLE) & (t <= t_rw)
+    res = {"offrail": offrail, "stop": bounds[k + 1] - bounds[k],
+           "div_max": float(np.max(cols["v(div)"][in_reset]))}
+    vco = rising(t, cols["v(src)"], th)
+    tvco = float(np.median(np.diff(vco)))
+    div = rising(t, cols["v(div)"], th)
+    wake = div[div > t_rw]
+    if len(wake) < SB_WAKE_PERIODS + 1:
+        raise BenchError(f"{max(0, len(wake) - 1)} periods after the wake, not {SB_WAKE_PERIODS}")
+    periods = count_periods(t, cols, wake, tvco, th, vdd)
+    res["wake_errors"] = sum(not p["ok"] for p in periods)
+    res["wake_latency"], _ = latency(ck2r, ck2f, t_rw, wake[0], tvco)
     return res
 
 
@@ -213,12 +283,20 @@ def figures(folder):
         raise BenchError("no div edge after release in the 2.4 GHz run")
     out.append(("latency_ck2", main["latency_ck2"]))
     out.append(("rst_margin_ps", main["rst_margin_ps"]))
-    if not main["p_lead"] or not main["p_changes"] or not main["highs"]:
-        raise BenchError("no p capture, p change or div high time in the 2.4 GHz run")
+    if not main["p_lead"] or not main["p_changes"] or not main["highs"] or not main["lows"]:
+        raise BenchError("no p capture, p change or div high or low time in the 2.4 GHz run")
     out.append(("p_lead_ns", min(main["p_lead"]) * 1e9))
     out.append(("p_change_min_ns", min(main["p_changes"]) * 1e9))
     out.append(("p_change_max_ns", max(main["p_changes"]) * 1e9))
     out.append(("high_min_ns", min(main["highs"]) * 1e9))
+    out.append(("low_min_ns", min(main["lows"]) * 1e9))
+    sb = standby(load(os.path.join(folder, SB_FILE)),
+                 load(os.path.join(folder, SB_NODES), required=[]))
+    out.append(("standby_offrail_mv", sb["offrail"] * 1e3))
+    out.append(("standby_stop_ns", sb["stop"] * 1e9))
+    out.append(("standby_div_max_mv", sb["div_max"] * 1e3))
+    out.append(("wake_count_errors", sb["wake_errors"]))
+    out.append(("wake_latency_ck2", sb["wake_latency"]))
     return out
 
 

@@ -94,9 +94,14 @@ xip2 pa2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
+* Cost (DR-14): about 650,000 time points of 5 to 9 ps, set by the IP's own edges at 2.4 GHz. KLU, device
+* bypass and reltol = 2e-3 cut the cost of a point by about a third against the defaults (60 ns trials);
+* the loop measures its frequency against the reference, so the VCO's small numerical frequency error is
+* taken up by the loop like any other tuning offset.
 option method=trap
 option klu
 option bypass=1
+option reltol=2e-3
 tran 8p 5.4u 0 8p
 meas tran iavg avg i(vdda) from=3.4u to=5.4u
 meas tran vavg avg v(vdda) from=3.4u to=5.4u

@@ -1,46 +1,61 @@
 * mmd: multi-modulus divider 8..15 after div2 (Kutani, SKY130, 1.8 V)
 *
 * Ports    vdd vss rst_n ck2 in p0 p1 p2 div
-* in       div2 outp (1.17 to 1.23 GHz in operation): clock of the first 2/3 cell
-* ck2      div2 outn, the complement of in: clocks the reset flip-flop (falling edge) and the
-*          output retiming (rising edge)
+* in       div2 outp (1.17 to 1.23 GHz in operation): the clock of cell 1 (rising edge)
+* ck2      div2 outn, the complement of in, one inverter earlier: the reset flip-flop takes rst_n
+*          on its rising edge, R1 retimes div on its falling edge
 * p2..p0   modulus - 8 (p0 = LSB), full-swing from kit inverters
 * rst_n    0 holds the divider (div = 0); released through a flip-flop on ck2
-* div      divided clock, one rising edge each 8 + p periods of in (16 + 2p VCO periods), high
-*          for 4 periods of in; its rising edge is the divided edge of the PFD and the logic
+* div      divided clock, one rising edge each 8 + p periods of in (16 + 2p VCO periods); high
+*          for 7 + p periods of in and low for one (0.83 ns at 2.4 GHz); its rising edge is the
+*          divided edge of the PFD and the logic
 *
-* Structure
-*   cell 1  2/3 cell clocked by in, three TSPC flip-flops (nfet_01v8_lvt) with their logic merged
-*           into stage 1: q1 <= not(q1 or q2 and m1), q2 <= q1, mark <= mo2 and q2, m1 = mo2 and p0r
-*           (the flip-flop holds not mark, on net zmb).
-*   cell 2  static 2/3 cell clocked by q1 (c2): q1_2 <= not(q1_2 or q2_2 and mo3 and p1r),
-*           q2_2 <= q1_2, mo2 <= mo3 and q1_2.
-*   cell 3  static 2/3 cell clocked by q1_2 (c3): q1_3 <= not(q1_3 or q2_3 and p2r), q2_3 <= q1_3;
-*           its mod input is tied high, so mo3 = q2_3.
+* Structure (132 transistors, every flip-flop a 9-transistor TSPC with merged logic)
+*   cell 1  TSPC on ci (in, buffered): q1 <= not(q1 or (f and p0)), q2 <= q1, with
+*           f = mo2 and q2 (static), the decision state. z of Q1 is q1b.
+*   cell 2  TSPC on c2 = q1: q12 <= not(q12 or (mo2 and p1s)), q22 <= q12;
+*           mo2 = q22 and mo3 (static nor: the state of cell 2 before its decision, inside
+*           cell 3's), glitch-free because q22 falls before mo3 can change.
+*   cell 3  TSPC on c3 = q12: q13 <= not(q13 or (mo3 and p2s)), mo3 = q23 <= q13; its mod
+*           input is high.
 *   Each cell swallows one input period at its decision edge (state q1 = 0, q2 = 1) when its mod
-*   input and its p bit are both high: period = 8 + 4 p2 + 2 p1 + p0 input periods.
-*   p register  three static flip-flops load p on the rising edge of mo2 and run (pc). mo2 rises
-*           once a period, two periods of in before mark; every swallow decision of the next
-*           output period comes after it, every one of the present period before it.
-*   p timing  pc rises 2.5 periods of in (5 VCO periods) before the div edge that starts the
-*           period its value sets, less the in-to-mo2 delay, plus the ck2-to-div delay: 1.73 to
-*           1.89 ns at 2.4 GHz over the corners (benches/div.sp). So p set after div edge k sets
-*           the period from edge k+1 to edge k+2, and p may change from edge k (1.7 ns after the
-*           previous load) until 2.0 ns before edge k+1 (the load less the p flip-flops' setup).
-*           The logic changes p 0.2 to 2 ns after edge k: at modulus 10 that leaves 4 ns spare.
-*   reset   a static flip-flop on the falling edge of ck2 (which is the rising edge of in), with
-*           asynchronous clear from rst_n, gives run. run = 0 forces cell 1 synchronously (q1 = 1,
-*           q2 = 0) and cells 2 and 3 asynchronously (q1 = 0, q2 = 1, mo = 1): the state just
-*           after mo2 rises. Cell 1 sees the release one full period of in after the edge that
-*           took rst_n, mark rises one period later, and div rises on the third rising edge of
-*           ck2 after the falling edge that took rst_n: a fixed 2.5 periods of ck2.
-*   output  mark (one period of in wide, timed by in) is retimed by r1 on ck2 half a period
-*           later; r2..r4 stretch it; div = r1 or r2 or r3 or r4. Only the ck2 edge and r1
-*           set the delay of div's rising edge, whatever the modulus.
+*   input and its p bit are both high: period = 8 + 4 p2 + 2 p1 + p0 periods of in. All three
+*   decisions of a period follow one rising edge of in, D, at which cell 1 leaves the state f:
+*   cell 1 decides at D, cell 2 at the next rise of c2 (D or D + 1 period), cell 3 at the next
+*   rise of c3 (up to D + 3 periods).
+*   latches p1s, p2s: transmission gates open while f = 1 (the period of in before D), so the
+*           decisions of cells 2 and 3, however late, use the p of this period.
+*   output  R1 (TSPC on ck2b, ck2 inverted) takes pc = not f as ck2 falls, before cell 1's edge
+*           launches a new pc (in lags ck2 by div2's inverter, ci and Q2 add about 150 ps: a
+*           hold margin of 150 ps at fast, 270 ps at slow, 2.4 GHz). l1 = f one period late;
+*           div = not(l1 or runb) rises on the first ck2 falling edge after D + 1 period. Only
+*           that ck2 edge and R1 time it, whatever the modulus (delay spread 0.31 ps or less).
+*   reset   FR (TSPC on ck2i, ck2 buffered) takes rst_n as ck2 rises; runb = z of FR (gates
+*           only), run = not runb; run rises between two rising edges of in, 0.28 to 0.34 ns
+*           before the next one at 2.4 GHz, so cell 1 sees the release whole on that edge.
+*           run = 0 holds cell 1 in its decision state (q1 = 0, q2 = 1: reset feet and x
+*           pull-ups), cells 2 and 3 in theirs (q12 = q13 = 0, q22 = q23 = 1: z pull-downs, their
+*           clocks c2 and c3 then low), so mo2 = f = 1 and the latches follow p; l1 = 1, div = 0.
 *
-* Static flip-flops (reset, cells 2 and 3, p register) are transmission-gate master-slave on
-* shared clock nets and hold their state with any clock stopped; cell 1 and the r chain are TSPC,
-* clocked all through reset, and div is gated by run, so div stays low through standby.
+* p timing  p0 is taken by Q1 at D; p1 and p2 pass the latches until pc rises, 0.18 to 0.32 ns
+*           after D. D (in's rising edge at the pin) is one period of in plus 0.08 to 0.12 ns
+*           before the div edge that starts the period p sets. So p set after div edge k sets the
+*           period from edge k+1 to edge k+2; it may change any time from edge k (the latches
+*           closed 0.6 ns before it) until 1.2 ns before edge k+1 at 2.4 GHz: one period of in
+*           plus 0.35 ns. benches/div.sp changes p
+*           0.2 ns after an edge and 2.0 ns before the next one. With its late changes moved later
+*           (one-off runs, not kept as a bench), p settling 1.04 ns before the edge still counted
+*           right at slow and 0.94 ns did not; 1.0 ns counted right at typical and fast.
+* latency   rst_n taken on a rising edge of ck2; the first decision D is on the next rising edge
+*           of in, div rises on the ck2 falling edge one period later: 1.5 periods of ck2 from the
+*           edge that takes rst_n to the edge that times div's first rising edge.
+* standby   rst_n = 0 drives every node that drives a gate to a rail with the clocks stopped in
+*           div2's disabled state (in = 1, ck2 = 0): benches/div.sp run 4 finds all 40 within
+*           0.5 mV of a rail at every corner, div low, and the periods after the wake right. Only
+*           nodes between series devices float, as in any static gate. With the clocks running in
+*           reset the state is held and div stays low. The logic holds the divider in reset
+*           through standby, so the clocks may stop only while rst_n = 0 (and only in div2's
+*           disabled state: with in = 0, ck2 = 1 some TSPC nodes would float).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um) (single finger, end contact).
 
 * ============================ leaf cells used only by mmd ====================================
@@ -55,77 +70,39 @@ XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 .subckt mmd_nand2 a b y vdd vss wp=0.84 wn=0.84
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up, width from the instance
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up, width from the instance
-XMna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair, twice a lone nfet by default
+XMna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair, b next to the rail
 XMnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair
 .ends mmd_nand2
 
-* 2-input nor; widths from the instance
+* 2-input nor; widths from the instance; b sits next to the output (the later input)
 .subckt mmd_nor2 a b y vdd vss wp=1.68 wn=0.42
-XMpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, twice a lone pfet by default
-XMpb y b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair
+XMpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, width from the instance
+XMpb y b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, next to the output
 XMna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ parallel pull-down, width from the instance
 XMnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ parallel pull-down, width from the instance
 .ends mmd_nor2
 
-* transmission gate, on when gn = 1 and gp = 0; minimum devices (loads of a few fF)
-.subckt mmd_tg a b gn gp vdd vss
-XMn a gn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: passes a few fF in under 30 ps
-XMp a gp b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: restores the high level the nfet leaves short
-.ends mmd_tg
+* TSPC stages 2 and 3 on nfet_01v8_lvt (fast clocks): y = not x, z = not y, so z = x as sampled on
+* the rising edge of ck; y is precharged while ck = 0 and z holds while ck = 0
+.subckt mmd_t23f x z ck vdd vss wy=1 wn2=1.5 wp3=1.5 wn3=0.42
+XM4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wy} l=0.15 ad={0.29*wy} as={0.29*wy} pd={2*(wy+0.29)} ps={2*(wy+0.29)} $ precharge of y, width from the instance
+XM5 y x y1 vss sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)} $ evaluation stack: y falls fast so a high z dips little
+XM6 y1 ck vss vss sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)} $ clocked foot, same width
+XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)} $ raises z, width from its load
+XM8 z ck z1 vss sky130_fd_pr__nfet_01v8_lvt w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)} $ lowering stack, width from its load
+XM9 z1 y vss vss sky130_fd_pr__nfet_01v8_lvt w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)} $ as M8
+.ends mmd_t23f
 
-* static D flip-flop, rising edge of ck (ckb its complement), no reset
-.subckt mmd_dff d q ck ckb vdd vss
-Xtm  d m ckb ck vdd vss mmd_tg $ master input, open while ck = 0
-Xim  m mb vdd vss mmd_inv wp=0.84 wn=0.42 $ master, drives the slave gate and its keeper
-Xfm  mb mf vdd vss mmd_inv wp=0.42 wn=0.42 $ master keeper, minimum
-Xtmf mf m ck ckb vdd vss mmd_tg $ closes the master loop while ck = 1
-Xts  mb s ck ckb vdd vss mmd_tg $ slave input, open while ck = 1
-Xis  s q vdd vss mmd_inv wp=0.84 wn=0.42 $ output, a few fF of load
-Xfs  q sf vdd vss mmd_inv wp=0.42 wn=0.42 $ slave keeper, minimum
-Xtsf sf s ckb ck vdd vss mmd_tg $ closes the slave loop while ck = 0
-.ends mmd_dff
-
-* static D flip-flop with asynchronous clear (rst = 1, rstb = 0 gives q = 0); wq sizes the output nor
-.subckt mmd_dffr d q ck ckb rst rstb vdd vss wq=0.84
-Xtm  d m ckb ck vdd vss mmd_tg $ master input, open while ck = 0
-Xnm  m rstb mb vdd vss mmd_nand2 wp=0.42 wn=0.84 $ master: mb = 1 on clear, q = 0 stays after release
-Xfm  mb mf vdd vss mmd_inv wp=0.42 wn=0.42 $ master keeper, minimum
-Xtmf mf m ck ckb vdd vss mmd_tg $ closes the master loop while ck = 1
-Xts  mb s ck ckb vdd vss mmd_tg $ slave input, open while ck = 1
-Xns  s rst q vdd vss mmd_nor2 wp={2*wq} wn={wq/2} $ output nor, q = 0 on clear; series pfets twice the lone width
-Xfs  q sf vdd vss mmd_inv wp=0.42 wn=0.42 $ slave keeper, minimum
-Xtsf sf s ckb ck vdd vss mmd_tg $ closes the slave loop while ck = 0
-.ends mmd_dffr
-
-* static D flip-flop with asynchronous set (set = 1, setb = 0 gives q = 1)
-.subckt mmd_dffs d q ck ckb set setb vdd vss
-Xtm  d m ckb ck vdd vss mmd_tg $ master input, open while ck = 0
-Xnm  m set mb vdd vss mmd_nor2 wp=0.84 wn=0.42 $ master: mb = 0 on set, q = 1 stays after release
-Xfm  mb mf vdd vss mmd_inv wp=0.42 wn=0.42 $ master keeper, minimum
-Xtmf mf m ck ckb vdd vss mmd_tg $ closes the master loop while ck = 1
-Xts  mb s ck ckb vdd vss mmd_tg $ slave input, open while ck = 1
-Xns  s setb q vdd vss mmd_nand2 wp=0.84 wn=0.84 $ output nand, q = 1 on set
-Xfs  q sf vdd vss mmd_inv wp=0.42 wn=0.42 $ slave keeper, minimum
-Xtsf sf s ckb ck vdd vss mmd_tg $ closes the slave loop while ck = 0
-.ends mmd_dffs
-
-* TSPC stages 2 and 3: y = not x, z = not y, so z = x as sampled on the rising edge of ck
-.subckt mmd_tspc23 x z ck vdd vss
-XM4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges y within the low half of a 1.7 GHz clock
-XM5 y x y1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ strong two-high lvt stack: y must fall before M8-M9 pull a high z far down
-XM6 y1 ck vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ clocked foot, same width as the stack
-XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ raises z and its output inverter in about 40 ps
-XM8 z ck z1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: a weak lowering stack keeps the dip of a high z small while y falls
-XM9 z1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as M8
-.ends mmd_tspc23
-
-* TSPC flip-flop, rising edge of ck: z = not d after the edge (z is dynamic while ck = 0)
-.subckt mmd_tspc_dff d z ck vdd vss
-XM1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair raises x in the low half of a 1.7 GHz clock: 2x the nfet
-XM2 x ck x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device of the pair
-XM3 x d vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lowers x at any time
-Xs  x z ck vdd vss mmd_tspc23 $ stages 2 and 3
-.ends mmd_tspc_dff
+* TSPC stages 2 and 3 on nfet_01v8 (cells 2 and 3, clocks of 850 MHz and less): as mmd_t23f, with
+* standard-Vt nfets for less leakage on nodes that float for up to 9 periods of in
+.subckt mmd_t23s x z ck vdd vss wy=0.84 wn2=0.84 wp3=1 wn3=0.42
+XM4 y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wy} l=0.15 ad={0.29*wy} as={0.29*wy} pd={2*(wy+0.29)} ps={2*(wy+0.29)} $ precharge of y, width from the instance
+XM5 y x y1 vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)} $ evaluation stack, width from the instance
+XM6 y1 ck vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)} $ clocked foot, same width
+XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)} $ raises z, width from its load
+XM8 z ck z1 vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)} $ lowering stack, width from its load
+XM9 z1 y vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)} $ as M8
+.ends mmd_t23s
 
 * ============================ the divider ===================================================
 
@@ -133,116 +110,107 @@ Xs  x z ck vdd vss mmd_tspc23 $ stages 2 and 3
 
 * ---- clock buffers -------------------------------------------------------------------------
 Xbi1  in inb vdd vss mmd_inv wp=1 wn=0.5 $ light load on div2's outp
-Xbi2  inb ci vdd vss mmd_inv wp=4 wn=2 $ drives the three TSPC clocks, about 20 fF, with 30 ps edges
+Xbi2  inb ci vdd vss mmd_inv wp=4 wn=2 $ ci: two TSPC clocks, about 22 fF, with 30 ps edges
 cw_ci ci vss 3f $ clock wire along cell 1
-Xbk1  ck2 ck2b vdd vss mmd_inv wp=1 wn=0.5 $ ck2b: the reset flip-flop's clock and the next inverter, about 5 fF
-Xbk2  ck2b ck2c vdd vss mmd_inv wp=1 wn=0.5 $ three inverters to ck2i, not one: r1 samples mark 95 ps later, 134 ps after it settles at 4 GHz, slow corner
-Xbk3  ck2c ck2d vdd vss mmd_inv wp=1.5 wn=0.75 $ taper to the clock driver
-Xbk4  ck2d ck2i vdd vss mmd_inv wp=3 wn=1.5 $ ck2i: four TSPC clocks, about 20 fF, with 30 ps edges
-cw_k1 ck2b vss 2f $ clock wire to the reset flip-flop
-cw_k2 ck2i vss 3f $ clock wire along the retiming chain
+Xbk1  ck2 ck2b vdd vss mmd_inv wp=2 wn=1 $ ck2b rises as ck2 falls: R1's clock and the next inverter, about 12 fF
+Xbk2  ck2b ck2i vdd vss mmd_inv wp=1 wn=0.5 $ ck2i rises with ck2: the reset flip-flop's clock, about 6 fF
+cw_k1 ck2b vss 2f $ clock wire to R1
+cw_k2 ck2i vss 1f $ clock wire to the reset flip-flop
 
-* ---- reset: rst_n taken on the falling edge of ck2 -------------------------------------------
-Xrin  rst_n rstx vdd vss mmd_inv wp=0.84 wn=0.42 $ local complement of rst_n for the clear
-Xsync vdd run0 ck2b ck2 rstx rst_n vdd vss mmd_dffr $ takes rst_n as ck2 falls (in rises), so cell 1 sees the release a full period later; ck2 itself is its complement clock
-Xrb1  run0 runb vdd vss mmd_inv wp=3 wn=1.5 $ clear of cells 2 and 3 and div's gate, about 25 fF
-Xrb2  runb run vdd vss mmd_inv wp=3 wn=1.5 $ cell 1's stage 1 gates, the static flip-flops and the p clock, about 25 fF; with Xrb1 it holds run back past the in edge that comes with the sampling one
-cw_rn run vss 2f $ wire to cell 1
+* ---- reset flip-flop FR: takes rst_n as ck2 rises; z = runb ------------------------------
+XFRp1 frp rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 series pair, 2x the nfet
+XFRp2 frx ck2i frp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock device of the pair
+XFRn1 frx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lowers frx when rst_n = 1
+XFRs  frx runb ck2i vdd vss mmd_t23f wy=0.84 wn2=1 wp3=1 wn3=0.42 $ stages 2 and 3; runb drives gates only (four resets, run's inverter, div's nor)
+XFRr  runb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: runb = 1 within 0.2 ns when rst_n falls (div low 0.2 ns later), and held while ck2i is low (standby)
+Xrun  runb run vdd vss mmd_inv wp=1 wn=0.5 $ run: four cell-1 reset devices and two output pull-ups, about 8 fF
+cw_rn run vss 2f $ wire to cell 1 and the output
 
-* ---- cell 1 (TSPC, clock ci) -----------------------------------------------------------------
-* F_Q1: x1 = not(run and (q1 or q2 and m1)) while ci = 0; zq1 = q1 after the edge
-XQ1pa pa1 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds x1 high in reset; off in operation
-XQ1pb pb1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three pfets in series to x1: each 3 um so x1 rises in the low half period
-XQ1pc pa1 q2 pb1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as above
-XQ1pd pa1 m1 pb1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as above
-XQ1pk x1 ci pa1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock device next to x1, same width as the stack
-XQ1na x1 q1 na1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ q1 arrives last, so it sits next to x1
-XQ1nb x1 q2 nb1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ three-high branch (run, m1, q2): 1.5 um to match the two-high one
-XQ1nc nb1 m1 na1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as above
-XQ1nd na1 run vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ shared foot of both branches
-XQ1s  x1 zq1 ci vdd vss mmd_tspc23 $ stages 2 and 3
-XQ1i1 zq1 q1b vdd vss mmd_inv wp=1.5 wn=0.75 $ buffers the dynamic node zq1
-XQ1i2 q1b q1 vdd vss mmd_inv wp=1.5 wn=0.75 $ q1 to the stage 1 gates of F_Q1 and F_Q2 only, about 6 fF
-XQ1i3 q1b c2 vdd vss mmd_inv wp=2 wn=1 $ c2 clocks cell 2: three flip-flops and c2b, about 12 fF
-XQ1i4 c2 c2b vdd vss mmd_inv wp=1.5 wn=0.75 $ c2b, three flip-flops
+* ---- cell 1: TSPC on ci; state q1 (z = q1b) and q2 ---------------------------------------
+* Q1: q1 <= not(q1 or (f and p0)); stage 1 x1 = not(q1b and m0b and run), z = q1b
+XQ1p1 q1p q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pair then the clock device: x1 rises in a 0.29 ns half period
+XQ1p2 q1p m0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+XQ1pk x1 ci q1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device next to x1
+XQ1n1 x1 m0b q1na vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high lvt stack, 1.5 um; m0b next to x1, so a rising x1 does not swing the channel of the q1b device
+XQ1n2 q1na q1b q1nb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
+XQ1n3 q1nb run vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset foot: off while run = 0
+XQ1r  x1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds x1 high in reset at either clock level, so q1b = 1
+XQ1s  x1 q1b ci vdd vss mmd_t23f wy=1.5 wn2=2 wp3=2 wn3=1 $ q1b drives about 17 fF (Q1, Q2, c2 driver): wide stage 3, fast y so a high q1b dips little
+Xc2   q1b c2 vdd vss mmd_inv wp=2 wn=1 $ c2 = q1 clocks cell 2: two flip-flops, about 14 fF
 cw_c2 c2 vss 2f $ clock wire to cell 2
 
-* F_Q2: x2 = not(run and q1) while ci = 0; zq2b = not q2 after the edge
-XQ2pa pa2 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pair before the clock device, 2 um for a 2-high stack
-XQ2pb pa2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XQ2pk x2 ci pa2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device next to x2
-XQ2na x2 q1 na2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high lvt stack, q1 next to x2
-XQ2nb na2 run vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-XQ2s  x2 zq2b ci vdd vss mmd_tspc23 $ stages 2 and 3
-XQ2i1 zq2b q2 vdd vss mmd_inv wp=1.5 wn=0.75 $ q2 to F_Q1 and F_M, about 5 fF
+* Q2: q2 <= q1; stage 1 x2 = not(q1b and run), z = q2
+XQ2p1 q2p q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, 1.5x the nfets
+XQ2pk x2 ci q2p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device next to x2
+XQ2n1 x2 q1b q2na vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high lvt stack
+XQ2n2 q2na run vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset foot
+XQ2r  x2 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds x2 high in reset, so q2 = 1
+XQ2s  x2 q2 ci vdd vss mmd_t23f wy=1 wn2=1.5 wp3=1 wn3=0.42 $ q2 drives one nand input, about 4 fF
 
-* F_M: xm = not(mo2 and q2) while ci = 0; zmb = not mark after the edge
-XMpa  pam mo2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pair before the clock device, 2 um for a 2-high stack
-XMpb  pam q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-XMpk  xm ci pam vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock device next to xm
-XMna  xm q2 nam vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high lvt stack, q2 next to xm
-XMnb  nam mo2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-XMs   xm zmb ci vdd vss mmd_tspc23 $ stages 2 and 3
+* f = mo2 and q2: the decision state; pc = not f
+Xpc   mo2 q2 pc vdd vss mmd_nand2 wp=1.5 wn=1.5 $ q2 next to the rail: the in-timed edge; pc drives R1, f's inverter and the latch pfet
+Xf    pc f vdd vss mmd_inv wp=1 wn=0.5 $ f: m0b's nand and the latch nfet, about 4 fF
+Xm0   f p0 m0b vdd vss mmd_nand2 wp=1 wn=1 $ m0b = not(f and p0): Q1's stage 1, about 6 fF
+cw_pc pc vss 2f $ wire from cell 1 to R1 and the latches
+cw_m2 mo2 vss 1f $ wire from cell 2 to cell 1
 
-* m1 = mo2 and p0r
-Xm1a  mo2 p0r m1b vdd vss mmd_nand2 wp=0.84 wn=0.84 $ static, settles two periods of in before use
-Xm1b  m1b m1 vdd vss mmd_inv wp=1 wn=0.5 $ drives two stage 1 gates, about 4 fF
+* ---- cell 2: TSPC on c2; state q12 and q22 (z = q22b) -----------------------------------
+* Q12: q12 <= not(q12 or (mo2 and p1s)); stage 1 x12 = not(q12 or mo2 and p1s), z = q12
+XA2p1 a2p mo2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ parallel pair at vdd: an on pfet here sees no swing, so p1s (a dynamic node) is not kicked; three pfets in series to x12, 3x minimum
+XA2p2 a2p p1s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as above
+XA2p3 a2q q12 a2p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series with the pair, same width
+XA2pk x12 c2 a2q vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clock device next to x12
+XA2n1 x12 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lone branch, minimum
+XA2n2 x12 mo2 a2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high branch, 2x minimum
+XA2n3 a2n p1s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above; p1s at the rail end, as in the pull-up
+XA2s  x12 q12 c2 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1.26 wn3=0.6 $ q12 drives about 8 fF (Q12, Q22, c3 buffer)
+XA2r  q12 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: q12 = 0 in reset (c2 is low then, so nothing fights it)
+* Q22: q22 <= q12; z = q22b
+XB2p1 b2p q12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x the nfet
+XB2pk x22 c2 b2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock device
+XB2n1 x22 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XB2s  x22 q22b c2 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1 wn3=0.42 $ q22b drives one nor input
+XB2r  q22b runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: q22 = 1 in reset
+* mo2 = q22 and mo3: cell 2's state (0,1) inside cell 3's (0,1)
+Xmo2  mo3b q22b mo2 vdd vss mmd_nor2 wp=2 wn=0.5 $ drives pc's nand and Q12's stage 1, about 9 fF
+* c3 = q12, buffered
+Xc3a  q12 q12n vdd vss mmd_inv wp=0.84 wn=0.42 $ light load on the dynamic q12
+Xc3b  q12n c3 vdd vss mmd_inv wp=1.5 wn=0.75 $ c3 clocks cell 3: two flip-flops, about 9 fF
+cw_c3 c3 vss 1f $ clock wire to cell 3
 
-* ---- cell 2 (static, clock c2) ---------------------------------------------------------------
-* d = not(q1_2 or q2_2 and mo3 and p1r)
-XA2p1 a2p q1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series with the parallel three: 2x a lone pfet
-XA2p2 d12 q2_2 a2p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ parallel three, same width
-XA2p3 d12 mo3 a2p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as above
-XA2p4 d12 p1r a2p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as above
-XA2n1 d12 q1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lone branch, minimum
-XA2n2 d12 q2_2 a2n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.16 ps=3.16 $ three-high branch, 3x minimum
-XA2n3 a2n1 mo3 a2n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.16 ps=3.16 $ as above
-XA2n4 a2n2 p1r vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.16 ps=3.16 $ as above
-XF12  d12 q1_2 c2 c2b runb run vdd vss mmd_dffr wq=1.5 $ q1_2 clocks cell 3 and feeds back: output nor 1.5x
-XF22  q1_2 q2_2 c2 c2b runb run vdd vss mmd_dffs $ q2_2
-Xmo2a mo3 q1_2 mo2i vdd vss mmd_nand2 wp=0.84 wn=0.84 $ mo3 and q1_2
-Xmo2b mo2i dmo2 vdd vss mmd_inv wp=0.84 wn=0.42 $ to a master input only
-XFm2  dmo2 mo2 c2 c2b runb run vdd vss mmd_dffs $ mo2
-Xc3a  q1_2 c3b vdd vss mmd_inv wp=1 wn=0.5 $ c3b, two flip-flops
-Xc3b  c3b c3 vdd vss mmd_inv wp=1 wn=0.5 $ c3, two flip-flops
+* ---- cell 3: TSPC on c3; state q13 and q23 (z = mo3b); its mod input is high --------------
+* Q13: q13 <= not(q13 or (mo3 and p2s)); z = q13
+XA3p1 a3p mo3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pair at vdd, as in Q12; three pfets in series, c3 runs at 425 MHz and less
+XA3p2 a3p p2s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+XA3p3 a3q q13 a3p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with the pair
+XA3pk x13 c3 a3q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock device
+XA3n1 x13 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lone branch, minimum
+XA3n2 x13 mo3 a3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high branch, 2x minimum
+XA3n3 a3n p2s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above; p2s at the rail end
+XA3s  x13 q13 c3 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1 wn3=0.42 $ q13 drives Q13 and Q23, about 5 fF
+XA3r  q13 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: q13 = 0 in reset
+* Q23: q23 <= q13; z = mo3b
+XB3p1 b3p q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x the nfet
+XB3pk x23 c3 b3p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock device
+XB3n1 x23 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XB3s  x23 mo3b c3 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1 wn3=0.42 $ mo3b drives the nor and mo3's inverter
+XB3r  mo3b runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: mo3 = 1 in reset
+Xmo3  mo3b mo3 vdd vss mmd_inv wp=0.84 wn=0.42 $ Q13's stage 1, about 3 fF
 
-* ---- cell 3 (static, clock c3; mod input high) -----------------------------------------------
-* d = not(q1_3 or q2_3 and p2r), q2_3 being the net mo3
-XA3p1 a3p q1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series with the parallel pair: 2x a lone pfet
-XA3p2 d13 mo3 a3p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ parallel pair, same width
-XA3p3 d13 p2r a3p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as above
-XA3n1 d13 q1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lone branch, minimum
-XA3n2 d13 mo3 a3n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high branch, 2x minimum
-XA3n3 a3n1 p2r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as above
-XF13  d13 q1_3 c3 c3b runb run vdd vss mmd_dffr $ q1_3
-XF23  q1_3 mo3 c3 c3b runb run vdd vss mmd_dffs $ q2_3, which is also mo3
+* ---- p1 and p2 latches: open while f = 1 (cell 1 in its decision state), closed from the
+* decision on, so cells 2 and 3 decide on the p of this period however late they clock ---------
+XL1n  p1 f p1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: charges about 3 fF in one period of in
+XL1p  p1 pc p1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: passes the high level the nfet leaves short
+XL2n  p2 f p2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XL1n
+XL2p  p2 pc p2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XL1p
 
-* ---- p register, loaded on the rising edge of mo2 while run ----------------------------------
-Xpc1  mo2 run pcb vdd vss mmd_nand2 wp=0.84 wn=0.84 $ pcb, three flip-flops
-Xpc2  pcb pc vdd vss mmd_inv wp=0.84 wn=0.42 $ pc, three flip-flops
-XP0   p0 p0r pc pcb vdd vss mmd_dff $ p0r
-XP1   p1 p1r pc pcb vdd vss mmd_dff $ p1r
-XP2   p2 p2r pc pcb vdd vss mmd_dff $ p2r
-
-* ---- output: mark retimed on ck2 and stretched to four periods of in ------------------------
-* r1..r4: TSPC shift register on ck2i; ck2 runs through any reset, so r2..r4 hold zeros from r1
-* before release; div is gated by run, so it stays low however long ck2 stops
-XR1   zmb r1 ck2i vdd vss mmd_tspc_dff $ the retiming flip-flop: takes not(mark), gives mark half a period later; its edge is div's edge
-XR1i  r1 r1b vdd vss mmd_inv wp=0.84 wn=0.42 $ restores the polarity for the next inverting TSPC stage
-XR2   r1b r2 ck2i vdd vss mmd_tspc_dff $ stretch
-XR2i  r2 r2b vdd vss mmd_inv wp=0.84 wn=0.42 $ as XR1i
-XR3   r2b r3 ck2i vdd vss mmd_tspc_dff $ stretch
-XR3i  r3 r3b vdd vss mmd_inv wp=0.84 wn=0.42 $ as XR1i
-XR4   r3b r4 ck2i vdd vss mmd_tspc_dff $ stretch
-Xo1   r1 r2 o12b vdd vss mmd_nor2 wp=1.68 wn=0.84 $ r1's rise pulls o12b down through one 0.84 um nfet
-Xo2   r3 r4 o34b vdd vss mmd_nor2 wp=1.68 wn=0.42 $ falling edge of div only: minimum
-* div = run and (r1 or r2 or r3 or r4) = not(runb or o12b and o34b)
-XOp1  od runb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-high pull-up drives about 10 fF with 40 ps edges
-XOp2  div o12b od vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the device of div's rising edge
-XOp3  div o34b od vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ parallel to it, same width
-XOn1  div o12b on1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ two-high pull-down, 1.5 um: falling edge, not timed
-XOn2  on1 o34b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as above
-XOn3  div runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds div low in reset
+* ---- output: R1 takes pc as ck2 falls, before cell 1's edge launches the new pc -------------
+XR1p1 r1p pc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, 1.5x the nfet
+XR1pk r1x ck2b r1p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock device
+XR1n1 r1x pc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: r1x settles early in the period
+XR1r  r1x run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds r1x high in reset with ck2b high (standby), so l1 = 1 and div = 0
+XR1s  r1x l1 ck2b vdd vss mmd_t23f wy=1 wn2=1.5 wp3=2 wn3=1 $ l1's fall is div's rising edge: 1 um lowering stack into div's nor, about 9 fF
+Xdiv  runb l1 div vdd vss mmd_nor2 wp=4 wn=1 $ div = not(l1 or runb): two 4 um pfets raise about 25 fF (PFD, logic clock, wire) in about 80 ps; runb holds div low in reset, where l1 dips each cycle
 cw_dv div vss 3f $ output wire
 
 .ends mmd

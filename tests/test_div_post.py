@@ -31,7 +31,10 @@ def pwl(t, edges, start):
 
 def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
              late_ck2=0, t_rst=4.0e-9, drop_ck2=None, p_delay=0.5e-9, lead=1.7e-9, high=3.3e-9):
-    """Columns of one run: VCO sine, ck2 = VCO/2, div edges from the modulus sequence."""
+    """Columns of one run: VCO sine, ck2 = VCO/2, div edges from the modulus sequence.
+
+    As in mmd: rst_n is taken on a rising ck2 edge and div follows a falling ck2 edge by dm,
+    1.5 ck2 periods (plus late_ck2) after the taking edge."""
     T = 1e-9 / ghz
     t = np.arange(0.0, tend, T / 50)
     cols = {"time": t, "v(vd2)": np.full_like(t, VDD)}
@@ -44,8 +47,8 @@ def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
     ck2_edges = sorted([(x, 1) for x in ck2_r] + [(x, 0) for x in ck2_f])
     cols["v(outn)"] = pwl(t, ck2_edges, False)
     cols["v(rst_n)"] = pwl(t, [(t_rst, 1)], False)
-    take = min(x for x in ck2_f if x > t_rst)
-    first = take + (2.5 + late_ck2) * 2 * T + dm
+    take = min(x for x in ck2_r if x > t_rst)
+    first = take + (1.5 + late_ck2) * 2 * T + dm
     div = [first]
     for j in range(len(seq)):
         m = seq[max(0, j - lag)]
@@ -68,16 +71,74 @@ def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
     return cols
 
 
-def write(folder, name, cols):
+NODES = [f"v(xmmd.n{i})" for i in range(39)] + ["v(div)"]
+
+
+def make_sb(t_as=17e-9, t_stop=(18.5e-9, 35.5e-9), t_rw=45.35e-9, tend=71e-9, d2=150e-12,
+            dm=200e-12, wake=(13, 14), factor=2, offsets=(), div_in_reset=False, lead=1.0e-9):
+    """Columns of run 4 and its node file: ck2 = VCO/2 except while stopped (low), rst_n low from
+    t_as to t_rw, two periods of div before the reset and the wake periods after the release;
+    every node at a rail but those in offsets, (index, volts off the rail) during the stop."""
+    ghz = 2.4
+    T = 1e-9 / ghz
+    t = np.arange(0.0, tend, T / 50)
+    cols = {"time": t, "v(vd2)": np.full_like(t, VDD)}
+    cols["v(src)"] = VDD / 2 + 0.5 * np.sin(2 * np.pi * ghz * 1e9 * t)
+    stopped = lambda x: t_stop[0] - T < x < t_stop[1] + T
+    ck2_r = [x for x in ((2 * j + 1) * T + d2 for j in range(int(tend / (2 * T)) + 1))
+             if not stopped(x)]
+    ck2_f = [x for x in (2 * j * T + d2 for j in range(1, int(tend / (2 * T)) + 1))
+             if not stopped(x)]
+    cols["v(outn)"] = pwl(t, sorted([(x, 1) for x in ck2_r] + [(x, 0) for x in ck2_f]), False)
+    cols["v(rst_n)"] = pwl(t, [(4.35e-9, 1), (t_as, 0), (t_rw, 1)], False)
+    div = [min(x for x in ck2_f if x > 4.35e-9) + 2 * T + dm]
+    div.append(div[-1] + 2 * 12 * T)
+    take = min(x for x in ck2_r if x > t_rw)
+    first = take + 1.5 * 2 * T + dm
+    seq = [12, 11] + list(wake) + [12]
+    after = [first]
+    for m in wake:
+        after.append(after[-1] + factor * m * T)
+    edges = div + [x for x in after if x < tend - 0.5e-9]
+    down = [(x + 2 * T, 0) for x in edges]
+    if div_in_reset:
+        down = [(x, v) for x, v in down] + [(25e-9, 1), (26e-9, 0)]
+    cols["v(div)"] = pwl(t, sorted([(x, 1) for x in edges] + down), False)
+    cols["v(xmmd.pc)"] = pwl(t, sorted([(x - lead, 1) for x in edges]
+                                       + [(x - lead + T, 0) for x in edges]), False)
+    for b in range(3):
+        level, ev = (seq[0] - 8) >> b & 1, []
+        for j, x in enumerate(edges[:-1]):
+            new = (seq[min(j + 1, len(seq) - 1)] - 8) >> b & 1
+            if new != level:
+                ev.append((x + 0.3e-9, new))
+                level = new
+        cols[f"v(p{b})"] = pwl(t, ev, (seq[0] - 8) >> b & 1)
+    nodes = {"time": t}
+    in_stop = (t > t_stop[0]) & (t < t_stop[1])
+    for i, n in enumerate(NODES):
+        v = np.full_like(t, VDD if i % 2 else 0.0)
+        for k, off in offsets:
+            if k == i:
+                v = np.where(in_stop, v + (-off if i % 2 else off), v)
+        nodes[n] = v
+    nodes["v(div)"] = cols["v(div)"]
+    return cols, nodes
+
+
+def write(folder, name, cols, names=NAMES):
     with open(os.path.join(folder, name), "w") as f:
-        f.write(" ".join(NAMES) + "\n")
-        np.savetxt(f, np.column_stack([cols[n] for n in NAMES]), fmt="%.6e")
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, np.column_stack([cols[n] for n in names]), fmt="%.6e")
 
 
-def make_folder(folder, main=None, f34=None, f40=None):
+def make_folder(folder, main=None, f34=None, f40=None, sb=None):
     write(folder, "div_f24.txt", main or make_run(2.4, SEQ, 114e-9))
     write(folder, "div_f34.txt", f34 or make_run(3.4, [12, 11, 13], 20.88e-9))
     write(folder, "div_f40.txt", f40 or make_run(4.0, [12, 11, 13], 18e-9))
+    cols, nodes = sb or make_sb()
+    write(folder, "div_sb.txt", cols)
+    write(folder, "div_sb_nodes.txt", nodes, ["time"] + NODES)
 
 
 def figs(**kw):
@@ -95,11 +156,21 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(f["fmax_ghz"], 4.0)
         self.assertAlmostEqual(f["delay_ps"], 350.0, delta=1.0)
         self.assertLess(f["delay_spread_ps"], 0.5)
-        self.assertEqual(f["latency_ck2"], 2.5)
+        self.assertEqual(f["latency_ck2"], 1.5)
+        # rst_n rises at 4.0 ns; the next rising ck2 edge is 11 T + 150 ps = 4.733 ns (the next
+        # falling one, 4.317 ns, is not the taking edge)
+        self.assertAlmostEqual(f["rst_margin_ps"], 733.3, delta=2.0)
         self.assertAlmostEqual(f["p_lead_ns"], 1.7, delta=0.02)
         self.assertAlmostEqual(f["p_change_min_ns"], 0.5, delta=0.02)
         self.assertAlmostEqual(f["p_change_max_ns"], 0.5, delta=0.02)
         self.assertAlmostEqual(f["high_min_ns"], 3.3, delta=0.02)
+        # shortest period: modulus 8, 16 VCO periods = 6.667 ns, less 3.3 ns high
+        self.assertAlmostEqual(f["low_min_ns"], 3.367, delta=0.02)
+
+    def test_low_time_of_a_long_high(self):
+        f = figs(main=make_run(2.4, SEQ, 114e-9, high=5.8e-9))
+        self.assertAlmostEqual(f["high_min_ns"], 5.8, delta=0.02)
+        self.assertAlmostEqual(f["low_min_ns"], 0.867, delta=0.02)
 
     def test_counts_in_vco_cycles_not_half(self):
         # a divider that counts VCO periods instead of /2 periods: every period wrong
@@ -123,7 +194,7 @@ class KnownAnswers(unittest.TestCase):
 
     def test_latency_one_more_cycle(self):
         f = figs(main=make_run(2.4, SEQ, 114e-9, late_ck2=1))
-        self.assertEqual(f["latency_ck2"], 3.5)
+        self.assertEqual(f["latency_ck2"], 2.5)
 
     def test_fmax_takes_the_highest_passing(self):
         f = figs(f40=make_run(4.0, [12, 11, 13], 18e-9, factor=1))
@@ -149,6 +220,48 @@ class KnownAnswers(unittest.TestCase):
             self.assertEqual(r["count_errors"], 11)
 
 
+class Standby(unittest.TestCase):
+    def test_clean_standby(self):
+        f = figs()
+        self.assertLess(f["standby_offrail_mv"], 0.01)
+        self.assertAlmostEqual(f["standby_stop_ns"], 17.0, delta=1.0)
+        self.assertLess(f["standby_div_max_mv"], 0.01)
+        self.assertEqual(f["wake_count_errors"], 0)
+        self.assertEqual(f["wake_latency_ck2"], 1.5)
+
+    def test_worst_node_either_order(self):
+        a = figs(sb=make_sb(offsets=[(5, 0.030), (22, 0.050)]))
+        b = figs(sb=make_sb(offsets=[(5, 0.050), (22, 0.030)]))
+        self.assertAlmostEqual(a["standby_offrail_mv"], 50.0, delta=0.5)
+        self.assertAlmostEqual(b["standby_offrail_mv"], 50.0, delta=0.5)
+
+    def test_floating_node_mid_rail(self):
+        f = figs(sb=make_sb(offsets=[(8, 0.9)]))
+        self.assertAlmostEqual(f["standby_offrail_mv"], 900.0, delta=1.0)
+
+    def test_wake_miscount(self):
+        f = figs(sb=make_sb(factor=1))
+        self.assertEqual(f["wake_count_errors"], 2)
+
+    def test_div_pulse_in_reset(self):
+        f = figs(sb=make_sb(div_in_reset=True))
+        self.assertAlmostEqual(f["standby_div_max_mv"], VDD * 1e3, delta=1.0)
+
+    def test_clock_never_stops(self):
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d, sb=make_sb(t_stop=(30e-9, 30.5e-9)))
+            with self.assertRaises(div_post.BenchError):
+                div_post.figures(d)
+
+    def test_node_column_missing(self):
+        cols, nodes = make_sb()
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d, sb=(cols, nodes))
+            write(d, "div_sb_nodes.txt", nodes, ["time"] + NODES[1:])
+            with self.assertRaises(div_post.BenchError):
+                div_post.figures(d)
+
+
 class BadInput(unittest.TestCase):
     def run_main(self, folder):
         out, err = io.StringIO(), io.StringIO()
@@ -157,13 +270,14 @@ class BadInput(unittest.TestCase):
         return rc, out.getvalue(), err.getvalue()
 
     def test_missing_file(self):
-        with tempfile.TemporaryDirectory() as d:
-            make_folder(d)
-            os.remove(os.path.join(d, "div_f34.txt"))
-            rc, out, err = self.run_main(d)
-            self.assertNotEqual(rc, 0)
-            self.assertEqual(out, "")
-            self.assertIn("missing", err)
+        for name in ("div_f34.txt", "div_sb_nodes.txt"):
+            with tempfile.TemporaryDirectory() as d:
+                make_folder(d)
+                os.remove(os.path.join(d, name))
+                rc, out, err = self.run_main(d)
+                self.assertNotEqual(rc, 0)
+                self.assertEqual(out, "")
+                self.assertIn("missing", err)
 
     def test_garbled_file(self):
         with tempfile.TemporaryDirectory() as d:

@@ -32,6 +32,75 @@ schematic runs of the bench named.
   duty. Fix: 5 stages, a replica of the input stage with its footer always on (duty holds at every
   corner), and a 2.4:1 third stage.
 
+## PFD (blocks/pfd.spice, bench pfd)
+
+- **Output fight on the latch node.** The output transmission gate and cross-coupled pair first hung on
+  the latch's q node: clock-to-q 320 ps and a reset pulse of 335 to 370 ps. Fix: buffer q first, split
+  behind the buffer.
+- **Gate-only reset delay.** Gate delay moves 1.86x from fast to slow, leaving about 4 % margin in the
+  150 to 300 ps window. Fix: an RC delay (res_high_po into a MOS gate capacitor), 1.40x spread.
+- **Receiver on a slow RC ramp.** A plain inverter after the RC spread 3.5x over the corners because its
+  trip point moves. Fix: the rst_n NAND itself is the receiver, with a high threshold on the falling ramp.
+- **NAND stack order.** One series stack made the pulse asymmetric between up and dn (-11/+17 ps). Fix:
+  two stacks in swapped order.
+- **Slow lagging edge.** The last flip-flop to set was slowed by the reset NAND's Miller load and a weak
+  series pull-up: a 22 ps step in up-minus-dn at slow. Fix: 3.3 um slave pull-up and clear, smaller NAND
+  inputs; linearity 8 to 13 ps.
+- **Skew under the pump's load.** up/upb skew grew to 10 to 16 ps. Fix: the inverting half resized and a
+  narrow transmission-gate nfet; at most 8 ps.
+- **Bench run time.** Fifteen separate runs took 6 minutes. Fix: one sweep from a piecewise-linear source,
+  `alter` between runs. An ngspice control block cannot evaluate `{vdd}`: the bench reads `@vdd[dc]`.
+
+## Bias and charge pump (blocks/bias.spice, blocks/cp.spice, bench cp)
+
+- **Bench too slow.** signoff runs ngspice in HSPICE-compatible mode, where each `.dc` point starts from
+  zero: 150 s a sample. Fix: a settled transient staircase (1 us a point), 14 s a sample, within 0.01 % of
+  Icp of a true `.dc` sweep.
+- **Current ringing.** Trapezoidal integration rang +-5 uA in the current of the source holding out. Fix:
+  Gear integration in the bench.
+- **Systematic mismatch up to -1.3 % at code 31.** The off switches leaked, differently on the up and
+  down sides. Fix: the replica's off copies drain into the dummy node x, a larger swing, reference diodes
+  at lower density.
+- **Swing collapse in operation.** A resistor-set drive swing lost about 45 % to switching charge. Fix:
+  the swing is a diode drop, which moves by millivolts.
+- **OTA out of range.** The 5-transistor OTA's input device went into triode at out = 1.3 V (vrep and x
+  errors up to 156 mV). Fix: folded-cascode OTAs.
+- **Break-before-make in the PMOS drivers.** The source node jumped 150 mV, giving 1.5 ns glitches. Fix:
+  skewed drivers.
+- **Standby droop of 312 mV.** Gate lines held through standby let the lvt switches leak 375 nA at 125 C.
+  Fix: gate lines off in standby, the NMOS switch node and the bleed node pulled to vdd; out leaks 0.13
+  to 0.21 nA at 125 C.
+- **Preset switch leaking 53 nA at 125 C.** The ladder floated to vdd in standby through its lvt top
+  switch. Fix: standard-Vt top switch, always-on bottom switch, preset NMOS lengthened to 1 um.
+- **Bleed pulling the preset about 90 mV** through the ladder's resistance. Fix: the bleed is off while
+  pre = 1.
+- **Bleed series switch too narrow** (0.42/1 cut the offset at 0.5 V). Fix: 2/0.5.
+- **Beta-multiplier PMOS in triode** at W/L 1 (|Vt| about 1 V): the core found a low-current state. Fix:
+  W/L 10. The 0.42/20 start-up device hit a model error at slow (Pclm < 0): 0.42/8.
+- **Ladder mid-tap 4 mV low** from unequal switch drops. Fix: balanced switch resistances.
+
+## Dividers (blocks/div2.spice, blocks/mmd.spice, bench div)
+
+- **Retiming chain of the wrong polarity.** The 9-transistor TSPC flip-flop inverts; div went high at
+  release and stayed. Fix: the retiming takes the complement, with inverters between stretch stages.
+- **TSPC output dip** to 0.8 V at each clock edge. Fix: stronger stage 2, weaker clocked stage-3 nfets.
+- **Reset release race.** Released on ck2's rising edge, cell 1 had half an input period to see it; at
+  slow, 3.4 GHz, the first period was 18 VCO cycles instead of 16. Fix (first design): rst_n taken on
+  ck2's falling edge.
+- **Bench voided at fast** ("Timestep too small" at a stop time not a whole number of steps). Fix: stop
+  times are whole numbers of steps.
+- **The divider dominated the loop's simulation cost.** The first mmd had 325 transistors (static
+  transmission-gate flip-flops), about 1.1 s of ngspice time a simulated ns in the div bench, and the
+  whole loop about 20 ms a time point. Fix: every flip-flop a 9-transistor TSPC with its logic merged,
+  p1/p2 latched by transmission gates, 132 transistors: 0.3 to 0.4 s a ns (2.7x at equal load). Rules
+  that came with it: rst_n = 0 holds every node static, so the clock may stop only in reset.
+- **Retiming on ck2's rising edge lost div at 4 GHz, slow** (`in` high 37 % of the period). Fix: the
+  retiming takes ck2's falling edge, with 150 to 270 ps of hold margin.
+- **div rose to 0.41 V in reset at fast** (the TSPC dip). Fix: div = NOR(l1, runb).
+- **Latched p1/p2 went to -0.53 V at fast**: pfets mid-stack coupled the clock into the floating node.
+  Fix: pfets to the vdd end, nfets to the vss end (-0.19 V).
+- **q1b overshot vdd by 0.40 V at fast.** Fix: device order and a 2 um stage-3 pfet (+0.16 V).
+
 ## MASH (rtl/kutani_mash2.sv, tests/rtl)
 
 - **First form too slow to test.** Unpacked arrays and loops inside `always_comb` ran about 5,000

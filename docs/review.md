@@ -23,3 +23,21 @@ signoff/pending with its reason).
 | DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | filter zero at fc/5 built (`lf`); the row not yet built |
 | DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only, filter preset; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown: docs/datasheet.md records the loop run's time steps, wall time and cost of one step |
 | DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | the `loop` bench drives p through kit inverters; the ten-cycle deck and flow not yet built |
+
+## Second review of the plan
+
+Six cases found by reading the plan and the specification. Each was checked by the shortest run that
+shows it: the parts they concern are not built yet, so the runs are on the MASH's equations
+(`python3 model/review2_cases.py`, model/mash.py, which tests/test_mash_model.py holds equal to the RTL's
+reference MASH) or on the loop bench's figures. Every case held for the plan; the rule that fixes each is
+in the description of its part (docs/architecture.md) and the case stands in signoff/pending until that
+part is built.
+
+| case | what was run | result | fix, carried by | state |
+|---|---|---|---|---|
+| 1. plain 6-bit truncation of the cancellation code | review2_cases.py, word 12 + 2^-14, 2^17 cycles | -24.1 dBc line at 197 kHz, inside the loop; a 5-bit truncated acc2 residue sent as its first difference gives -62 dBc on the same sequence | noise-shaped DAC code (cp's DAC, kutani_mash2 q) | not built yet (review2-case-1) |
+| 2. standby waits for an error under a quarter step | review2_cases.py, word 12.0, e1 preset 0.5 | first cycle with the error at most 1/4 step after 524,271 cycles (5.2 ms); at most 1/2 step at once | freeze at the first cycle within half a step (kutani_seq) | not built yet (review2-case-2) |
+| 3. a committed word keeps the old band and trim | arithmetic on the VCO bench's gain (36 MHz at 60 to 70 MHz/V is 0.5 to 0.6 V of vctl) | vctl leaves the pump's 0.5 to 1.3 V range | every commit of a changed word drops lock and recalibrates (kutani_regs, _seq, _lockdet) | not built yet (review2-case-3) |
+| 4. the DAC pulse follows the modulus | review2_cases.py, word 12.2996 | correction 0.41 step rms, modulus 0.70 rms, width-borne error 0.029 step (24 ps) rms before the loop's filtering | pulse of a fixed number of ck2 cycles beside the mmd; model with the DAC's charge against code and modulus | not built yet (review2-case-4) |
+| 5. lock reported 830 ppm off | review2_cases.py, W = 1024, divided clock 830 ppm slow | every window counts 1023 or 1024 (within +-1); the accumulated count error reaches -54 after 64 windows | loss of lock on the accumulated edge difference (kutani_lockdet) | not built yet (review2-case-5) |
+| 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | LOOP_LAG | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | not built yet (review2-case-6) |
