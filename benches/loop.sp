@@ -15,12 +15,12 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 
 * Word 12 + (104858 + 1/2) / 2^20 = 12.1000008583 (the MASH adds half an LSB of dither on average):
 * 2.420000172 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
-* Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.901 V in the VCO bench's table at typical
-* (2.41991 GHz at 0.9 V, 70 MHz/V); trim 16 is the nominal pump current (100 uA); vctl and the filter's
+* Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.891 V in the VCO bench's table at typical
+* (2.4206 GHz at 0.9 V, about 70 MHz/V); trim 16 is the nominal pump current (100 uA); vctl and the filter's
 * nodes start at that voltage.
-.param band=9 trim=16 vpre0=0.901
+.param band=9 trim=16 vpre0=0.891
 * Reference phase: the delay puts the first divided edge at least 0.5 ns off its locked lag.
-.param tref=2.32n
+.param tref=1.38n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -94,17 +94,17 @@ xip2 pa2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-* Cost (DR-14): about 650,000 time points of 5 to 9 ps, set by the IP's own edges at 2.4 GHz. KLU, device
-* bypass and reltol = 2e-3 cut the cost of a point by about a third against the defaults (60 ns trials);
-* the loop measures its frequency against the reference, so the VCO's small numerical frequency error is
-* taken up by the loop like any other tuning offset.
+* Cost (DR-14): about 650,000 time points of 5 to 9 ps, set by the IP's own edges at 2.4 GHz. KLU and
+* reltol = 2e-3 cut the cost of a point against the defaults (60 ns trials); the loop measures its frequency
+* against the reference, so the VCO's small numerical frequency error is taken up by the loop like any
+* other tuning offset. Device bypass stays off: it does not conserve the varactors' charge and pumped
+* 25 uA out of vctl in a trial.
 option method=trap
 option klu
-option bypass=1
 option reltol=2e-3
-tran 8p 5.4u 0 8p
-meas tran iavg avg i(vdda) from=3.4u to=5.4u
-meas tran vavg avg v(vdda) from=3.4u to=5.4u
+tran 8p 5.2u 0 8p
+meas tran iavg avg i(vdda) from=3.2u to=5.2u
+meas tran vavg avg v(vdda) from=3.2u to=5.2u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 let vcod = v(xip.outp) - v(xip.outn)

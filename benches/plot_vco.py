@@ -2,11 +2,14 @@
 
 usage: python3 benches/plot_vco.py RUN_DIR/vco_table.csv docs/plots/vco_tuning.png [LABEL]
 
+Without LABEL, the title names the corner of the run folder (signoff's .../spec/vco/CORNER/).
+
 Solid lines are the 0.5..1.3 V range that the rows read; the dotted tail runs to the step at vdd.
 The shaded strip is the 2.34..2.46 GHz output range.
 """
 
 import csv
+import os
 import sys
 
 import matplotlib
@@ -30,6 +33,9 @@ def main(argv):
         raise SystemExit(__doc__)
     bands = load(argv[1])
     label = argv[3] if len(argv) > 3 else ""
+    corner = os.path.basename(os.path.dirname(os.path.abspath(argv[1])))
+    if not label and corner in ("typical", "slow", "fast"):
+        label = corner + " corner, schematic"
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     ax.axhspan(2.34, 2.46, color="0.88", zorder=0, label="2.34..2.46 GHz")
     cmap = plt.get_cmap("viridis")

@@ -1,34 +1,62 @@
-Kutani vco bench: tuning curves of the 16 bands, start-up, power, and the buffer's clock edges
+Kutani vco bench: tuning curves of the 16 bands, start-up, power, the buffer's clock edges, and the DC current and small-signal load that the VCO puts on vctl
 *
 * The VCO with its real loads: outn drives buf (its out into 200 fF of clock tree), outp drives
 * div2 (whose outputs carry mmd's input load). Enable, band bits and the bias cell's controls come
 * through kit inverters; ib is sunk by the bias cell (blocks/bias.spice, ib_vco), whose pump
 * reference ib_cp feeds a diode-connected PMOS that stands in for the pump's input. vctl is a
-* stepped voltage source (the loop filter's output node in the IP).
+* stepped voltage source (the loop filter's output node in the IP) behind a 0 V meter, vm, whose
+* current is the current INTO the VCO's vctl pin.
 *
 * Runs (ngspice, trap integration, at most 7 ps a step: 50 or more steps a cycle up to 2.85 GHz):
-*  0. start-up: band 8, vctl 0.9 V; en rises at about 1 ns; 1.6 fC kicks into outp every 2 ns from
-*     1.2 ns on stand in for noise and mismatch (0.36 mV each on the tank; a noiseless, symmetric
-*     tank never starts); start-up time is from en's mid-rail crossing to the differential swing
-*     reaching 90 % of its value over 44..50 ns.
+*  0. start-up and control-node load: band 8, vctl 0.9 V; en rises at about 1 ns; twenty 1.6 fC
+*     kicks into outp, one every 2 ns from 1.2 ns to 39.2 ns, stand in for noise and mismatch
+*     (0.36 mV each on the tank; a noiseless, symmetric tank never starts; none after, so that
+*     they do not stir the holds); start-up time is from en's mid-rail
+*     crossing to the differential swing reaching 90 % of its value over 44..50 ns. Then vctl
+*     holds 0.9 V to 56 ns, steps by +20 mV (56..64 ns), goes to 0.5 V (64..78), +20 mV (78..86),
+*     1.3 V (86..100), +20 mV (100..108): the charge that vm delivers on each 20 mV step, over a
+*     whole number of divider periods and less the current before the step, over the step read
+*     back, is the load capacitance at 0.51, 0.91 and 1.31 V with the VCO oscillating (what the
+*     loop filter's third pole sees). reltol 1e-4 in this run.
 *  1..16. one run a band (code 0..15): a 0.5 pC kick at 50 ps starts the tank near its final swing,
 *     then vctl steps 0.5, 0.7, 0.9, 1.1, 1.3 V and vdd, 5 ns a step; the frequency is read over the
 *     last 3.8 ns of each step (the first 1.2 ns let the swing and common mode settle), from six
-*     periods between rising zero crossings of outp - outn.
+*     periods between rising zero crossings of outp - outn. Default tolerances.
+*  17, 18. DC current into vctl, bands 15 and 0 (largest and smallest swing, highest and lowest
+*     frequency): started as runs 1..16 at vctl 0.5 V, held to 36 ns, then 1.3 V to 60 ns; the
+*     average of i(vm) over whole divider periods in 28..36 ns and in 52..60 ns. The holds are
+*     this long because the tank's swing and common mode, the tail bias and the AC-coupled input
+*     stages of buf and div2 settle with time constants of 3 to 4 ns after a start or a step, and
+*     their settling moves charge through vctl: 5 ns steps read -710 to +1090 nA at the three
+*     corners, an 8 ns window 20 ns after the start still 10 nA at the fast corner (band 15).
+*     reltol 2e-5: the current into vctl swings by milliamperes at 2 f0 while the figure is a few
+*     nanoamperes, and at reltol 1e-4 Newton's tolerance alone left a steady 5.7 nA (band 15,
+*     1.3 V, typical; 1.9 nA at 3e-5, under 1.5 nA at 1e-5).
 * Written to the run folder:
 *  vco_tune.txt   band, vctl_v, f_hz, vdiff_pk_v, vcm_v, vpk_v (highest outp) for every step, vctl
 *                 read back; nan where no oscillation was found
 *  vco_point.txt  name = value lines: power, swing, start-up and the buffer's figures at band 8,
 *                 vctl 0.9 V; a -1 marks a measurement that failed
-* benches/vco_post.py reads both and prints the figures; benches/plot_vco.py plots vco_table.csv.
-* Cost: 17 transient runs of 4,800 to 7,200 steps, about 3.5 minutes a corner on one thread.
-* At 50 steps a cycle the frequency reads about 0.07 % (1.6 MHz) low against 100 steps a cycle
-* (trap's phase error, checked at band 8), alike for every band and step: fmin and fmax carry it,
-* overlaps and Kvco move by under 0.1 MHz and 0.1 MHz/V.
+*  vco_hold.txt   the hold windows of runs 0, 17 and 18: kind (leak or cap), raw file, band,
+*                 nominal vctl, window start and end (s), and for cap the step time and end (s)
+*  vco_r0.raw, vco_leak15.raw, vco_leak0.raw   time, vd = outp - outn, i(vm), v(vctl)
+* benches/vco_post.py reads them and prints the figures; benches/plot_vco.py plots vco_table.csv.
+* Cost: 19 transient runs on one thread: 4.8 minutes at typical and 4.0 at the slow corner (run
+* side by side), 6.0 at the fast one (alone), of which runs 17 and 18 take 1.8 minutes at the fast
+* corner; runs 1..16 are as before (3.3 minutes at the fast corner). At 50 steps a cycle the
+* frequency reads about 0.07 % (1.6 MHz) low against 100 steps a cycle (trap's phase error,
+* checked at band 8), alike for every band and step: fmin and fmax carry it, overlaps and Kvco
+* move by under 0.1 MHz and 0.1 MHz/V. Step 0 of runs 1..16 is read 4 to 8 ns after the start,
+* before the tank has quite settled: up to 0.3 MHz low at band 0, typical (1.8 MHz with a
+* 4.6 kOhm tail filter in the VCO, which raised the first segment's Kvco by several MHz/V).
 
 .option method=trap
+.csparam vddc={vdd}
 .param bit0=0 bit1=0 bit2=0 bit3=0
-.param enoff=0 ik=5m tk=0.05n tkp=1 v0=0.5 tsh=0
+.param enoff=0 ik=5m tk=0.05n tkp=1 nk=1
+* vctl levels a0..a7, held from t(k) to t(k+1); unused step times lie past the run's end
+.param a0=0.5 a1=0.7 a2=0.9 a3=1.1 a4=1.3 a5={vdd} a6={vdd} a7={vdd}
+.param t1=7.8n t2=12.8n t3=17.8n t4=22.8n t5=27.8n t6=1000n t7=1010n
 
 * ---- supplies: one per block, so each block's power reads alone ----
 vvco vddv 0 {vdd}
@@ -58,9 +86,10 @@ xbias vdd 0 bias_en ib_cp ib psel0 psel1 vpre bias
 xcpin ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cpre vpre 0 1p
 
-* ---- vctl: 0.5, 0.7, 0.9, 1.1, 1.3 V, vdd; steps at 7.8 ns + 5 ns k (tsh shifts them out) ----
-vctl vctl 0 pwl(0 {v0} {7.8n+tsh} {v0} {7.9n+tsh} 0.7 {12.8n+tsh} 0.7 {12.9n+tsh} 0.9
-+ {17.8n+tsh} 0.9 {17.9n+tsh} 1.1 {22.8n+tsh} 1.1 {22.9n+tsh} 1.3 {27.8n+tsh} 1.3 {27.9n+tsh} {vdd})
+* ---- vctl: level a(k) from t(k) to t(k+1), 0.1 ns edges; vm meters the current into the pin ----
+vctl vctls 0 pwl(0 {a0} {t1} {a0} {t1+0.1n} {a1} {t2} {a1} {t2+0.1n} {a2} {t3} {a2} {t3+0.1n} {a3}
++ {t4} {a3} {t4+0.1n} {a4} {t5} {a4} {t5+0.1n} {a5} {t6} {a5} {t6+0.1n} {a6} {t7} {a6} {t7+0.1n} {a7})
+vm vctls vctl 0
 
 * ---- the VCO and its loads ----
 xdut vddv 0 en ib vctl b0 b1 b2 b3 outp outn vco
@@ -70,16 +99,18 @@ xdiv vddd 0 en outp d2p d2n div2
 cw_mmdp d2p 0 6f
 cw_mmdn d2n 0 6f
 
-* ---- start-up kicks into outp (stand in for noise; see run 0 and runs 1..16) ----
-ikick 0 outp pulse(0 {ik} {tk} 10p 10p 80p {tkp})
+* ---- start-up kicks into outp (stand in for noise; see run 0 and runs 1..16); nk kicks ----
+ikick 0 outp pulse(0 {ik} {tk} 10p 10p 80p {tkp} {nk})
 
 .control
 set num_threads=1
-save outp outn clk vctl en vddv vvco#branch vbuf#branch
+set filetype=binary
+save outp outn clk vctl en vddv vvco#branch vbuf#branch vm#branch
 echo "band vctl_v f_hz vdiff_pk_v vcm_v vpk_v" > vco_tune.txt
 echo "# vco bench point figures" > vco_point.txt
+echo "# kind raw band vctl_nom_v t_from_s t_to_s [t_step_s t_end_s]" > vco_hold.txt
 
-* ---- run 0: start-up at band 8, vctl 0.9 V ----
+* ---- run 0: start-up at band 8, vctl 0.9 V, then the 20 mV load steps ----
 alterparam bit0=0
 alterparam bit1=0
 alterparam bit2=0
@@ -88,10 +119,21 @@ alterparam enoff=1
 alterparam ik=20u
 alterparam tk=1.2n
 alterparam tkp=2n
-alterparam v0=0.9
-alterparam tsh=100n
+alterparam nk=20
+alterparam a0=0.9
+alterparam a1=0.92
+alterparam a2=0.5
+alterparam a3=0.52
+alterparam a4=1.3
+alterparam a5=1.32
+alterparam t1=56n
+alterparam t2=64n
+alterparam t3=78n
+alterparam t4=86n
+alterparam t5=100n
 reset
-tran 7p 50n 0 7p
+option reltol=1e-4
+tran 7p 108n 0 7p
 let vd = v(outp) - v(outn)
 let vh = 0.5*v(vddv)[0]
 let ten = -1
@@ -109,6 +151,10 @@ else
   let su = -1
 end
 echo "startup_ns = $&su" >> vco_point.txt
+write vco_r0.raw vd i(vm) v(vctl)
+echo "cap vco_r0.raw 8 0.9 51.5e-9 56e-9 56e-9 64e-9" >> vco_hold.txt
+echo "cap vco_r0.raw 8 0.5 73.5e-9 78e-9 78e-9 86e-9" >> vco_hold.txt
+echo "cap vco_r0.raw 8 1.3 95.5e-9 100e-9 100e-9 108e-9" >> vco_hold.txt
 destroy all
 
 * ---- runs 1..16: every band, vctl stepped ----
@@ -116,8 +162,18 @@ alterparam enoff=0
 alterparam ik=5m
 alterparam tk=0.05n
 alterparam tkp=1
-alterparam v0=0.5
-alterparam tsh=0
+alterparam nk=1
+alterparam a0=0.5
+alterparam a1=0.7
+alterparam a2=0.9
+alterparam a3=1.1
+alterparam a4=1.3
+alterparam a5=$&vddc
+alterparam t1=7.8n
+alterparam t2=12.8n
+alterparam t3=17.8n
+alterparam t4=22.8n
+alterparam t5=27.8n
 let band = 0
 while band < 16
   let r = band
@@ -221,6 +277,33 @@ while band < 16
   end
   destroy all
   let band = band + 1
+end
+
+* ---- runs 17, 18: DC current into vctl, bands 15 and 0, 0.5 V then 1.3 V ----
+alterparam a1=1.3
+alterparam a2=1.3
+alterparam t1=36n
+alterparam t2=990n
+alterparam t3=992n
+alterparam t4=994n
+alterparam t5=996n
+foreach lb 15 0
+  let r = $lb
+  let bk = 0
+  while bk < 4
+    let bit = r - 2*floor(r/2)
+    let r = floor(r/2)
+    alterparam bit$&bk = $&bit
+    let bk = bk + 1
+  end
+  reset
+  option reltol=2e-5
+  tran 7p 60n 0 7p
+  let vd = v(outp) - v(outn)
+  write vco_leak{$lb}.raw vd i(vm) v(vctl)
+  echo "leak vco_leak{$lb}.raw $lb 0.5 28e-9 36e-9" >> vco_hold.txt
+  echo "leak vco_leak{$lb}.raw $lb 1.3 52e-9 60e-9" >> vco_hold.txt
+  destroy all
 end
 .endc
 .end

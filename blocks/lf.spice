@@ -12,8 +12,9 @@
 * Resistors are res_high_po of width 1 um, the width of the bias cell's pump reference, so Icp x R1
 * ignores the resistor corner; body terminals to vss. Capacitors are cap_mim_m3_1, 2.00 fF/um2 plus
 * 0.15 fF/um of edge at typical; C1 is 66 units of 30 x 30 um.
-* The VCO's control-node load is taken as 0.5 pF, an estimate until the VCO's varactor load is measured,
-* so C3 here is 1.5 pF for 2.0 pF in all; benches add the VCO's load.
+* C3 here is 1.5 pF, sized for 2.0 pF in all with an estimated 0.5 pF of VCO load; the VCO bench has since
+* measured that load at 0.59 pF at 0.9 V, typical (0.27 to 0.79 pF over 0.5..1.3 V and the corners), which
+* moves the typical margin by under 0.5 deg. Benches add the VCO's load.
 *
 * Elements simulated one by one at the sign-off corners (R at DC, C at 10 kHz):
 *            R1 kOhm  R3 kOhm  C1 pF  C2 pF  C3 pF
@@ -31,5 +32,5 @@ xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=2   $ C2 = 4.0 pF (C1/30):
 xr1 in n1 vss sky130_fd_pr__res_high_po w=1 l=40.1       $ R1 = 13.4 kOhm: sets fc with Icp Kvco / N
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=66     $ C1 = 120 pF: zero R1 C1 at fc/5 (99 kHz)
 xr3 in vctl vss sky130_fd_pr__res_high_po w=1 l=31.8     $ R3 = 10.7 kOhm: third pole at 15 fc with C3
-xc3 vctl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3     $ C3 = 1.5 pF, plus 0.5 pF of VCO load (estimate)
+xc3 vctl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3     $ C3 = 1.5 pF, plus the VCO's load (0.59 pF at 0.9 V, typical)
 .ends lf

@@ -1,16 +1,19 @@
-* vco: complementary cross-coupled LC oscillator, 2.18 to 2.63 GHz at typical (Kutani, SKY130, 1.8 V)
+* vco: complementary cross-coupled LC oscillator, 2.19 to 2.63 GHz at typical (Kutani, SKY130, 1.8 V)
 *
 * en    1 runs; 0 cuts the tail (no core current; the ib diode still carries what the bias sinks)
 * ib    a diode-connected PMOS to vdd: the bias cell sinks 50 uA here; the tail is 66 x that (3.3 mA)
 *       through a 1:2 PMOS mirror and a 1:33 NMOS mirror
-* vctl  varactor control: frequency RISES with vctl (43 to 80 MHz/V over 0.5 to 1.3 V at typical;
-*       20 to 96 at the slow corner, 33 to 69 at the fast one). Load on vctl about 0.6 pF at 0.9 V
-*       (0.84 pF at 0.5 V, 0.35 pF at 1.3 V; small signal, oscillator stopped)
+* vctl  varactor control: frequency RISES with vctl (40 to 79 MHz/V over 0.5 to 1.3 V at typical;
+*       20 to 95 at the slow corner, 27 to 70 at the fast one). Band 9 at typical: 2.4206 GHz at
+*       0.9 V, 2.42 GHz at 0.891 V. Load on vctl with the VCO oscillating (band 8, charge of a
+*       20 mV step): 0.77 / 0.59 / 0.31 pF at 0.5 / 0.9 / 1.3 V typical, 0.71 / 0.39 / 0.27 slow,
+*       0.79 / 0.68 / 0.36 fast. DC current into vctl, oscillating: at most 1.8 nA typical, 0.9 slow,
+*       4.9 fast (bench vco, runs 17 and 18: bands 0 and 15 at 0.5 and 1.3 V); see below.
 * b3..b0 band code, b3 = MSB; a bit at 1 opens its switch and removes its capacitor: code 15 is
-*       the highest band. 21 to 32 MHz a step at typical, each band covering 1.85 to 2.1 steps
-*       over 0.5 to 1.3 V (1.7 at the slow corner, 1.55 at the fast one; bench vco, schematic).
+*       the highest band. 21 to 32 MHz a step at typical; smallest overlap of adjacent bands over
+*       0.5 to 1.3 V: 21.5 MHz typical, 19.7 slow, 13.9 fast (bench vco, schematic).
 * outp  tank side to div2's input stage; outn  tank side to buf's input stage (equal loads).
-*       Swing at typical, band 8, vctl 0.9 V: 0.55 V peak on each side around 1.16 V.
+*       Swing at typical, band 8, vctl 0.9 V: 0.55 V peak on each side around 1.17 V.
 *
 * Tank, single-ended half circuit: L/2 = 1 nH against about 4.4 pF (band 8, 2.39 GHz). Fixed and band
 * capacitors are MIM placed differentially (a differential C counts twice per side, at a quarter
@@ -22,11 +25,31 @@
 * Varactor: pfet_01v8 with its gate on the tank, n-well (body) on vctl and its p+ source/drain at
 * vss: Vgb = v(tank) - vctl, so raising vctl moves it from accumulation (large C) into depletion
 * (small C) and the frequency rises. The source/drain at vss keep the channel from ever inverting
-* (the gate never falls below vss - |Vt|), so C falls monotonically all the way to vctl = vdd; tied
-* to vctl instead, the inversion layer returns at vctl > 1.1 V and the frequency folds back.
+* (the gate never falls below vss - |Vt|), so C falls monotonically all the way to vctl = vdd at
+* every corner. Tied to vctl instead (which takes the junction's leakage away), the inversion
+* layer returns: with pfet_01v8 the frequency flattens above 1.1 V and falls before vdd at the
+* slow corner, and even with pfet_01v8_hvt bands 0 and 15 peak at vctl 1.4 V at the slow corner
+* and fall above it (bench vco's band runs on a copy with the source/drain on vctl), which would
+* latch a loop whose vctl overshoots there. The varactor's flavour moves its C-V step, not the
+* corners' spread: pfet_01v8_hvt sits about 0.1 V higher, pfet_01v8_lvt 0.4 V lower (out of the
+* range; band 8 on copies, source/drain at vss).
+* DC current into vctl: its only DC path in the models is the p+ source/drain to n-well junction,
+* reverse biased by vctl. 18 gates per side share 19 p+ strips, which halves the junction area and
+* cuts its non-gate edge to a tenth of separate strips; static, both sides: 0.05 nA at typical (the
+* simulator's gmin), 0.4 nA at the slow corner's 125 C (3.0 nA with separate strips). Oscillating,
+* the bench reads no more than that beyond its floor (the tank's, the tail's and the loads' slow
+* settling, 2 to 5 nA in an 8 ns window). The n-well to substrate junction adds its own leakage
+* and capacitance on vctl; the kit's models have no device for it, so it is left out here and
+* comes back with the extracted layout.
+* Simulation note: run this cell with ngspice's device bypass off (the default, option bypass=0).
+* With bypass=1 BSIM4 keeps a device's old charges when its voltages move less than the
+* tolerances, charge is no longer conserved, and the varactors "pump" 26 to 44 uA from vctl into
+* the tank (band 9, typical, vctl 0.5 to 1.3 V from an ideal source), which drags a loop filter's
+* vctl to the bottom of its range; with bypass off, bench vco's holds read under 5 nA.
 * Bank switches: off nodes biased at about 0.9 V (hb = b - Vt through a weak follower), which keeps
 * their junctions reverse biased and their drain-gate stress under 1.8 V with a 0.85 V tank swing.
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um), per finger (m = fingers).
+* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um), per finger (m = fingers),
+* except the varactors (shared strips, above).
 * Wire loads cw_* are estimates for a compact floor plan, removed once the block is drawn.
 
 .subckt vco vdd vss en ib vctl b0 b1 b2 b3 outp outn
@@ -41,7 +64,7 @@ xpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 xps nb enb pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ en switch in the mirror's output: wide, so the mirror keeps most of its Vsd (2 um dropped 0.5 V)
 xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ NMOS diode: two units of the tail, same W and L
 xno nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pulls the tail gate to vss
-xrf nb ng vss sky130_fd_pr__res_high_po w=0.35 l=4 $ about 4 kOhm: with the 1.1 pF of tail gates a 36 MHz low-pass that keeps the tail node's 2 f0 ripple off the diode; 4 ns, so start-up stays short
+xrf nb ng vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1.0 kOhm: 120 MHz with the 1.3 pF of tail gates, 40x down at 2 f0; with the diode's 1 kOhm a 2.6 ns pole. 4.6 kOhm (w=0.35 l=4) gave 7 ns: tail current and swing crept for 40 ns after each start or step, and start-up took 21 ns (12 now)
 xnt tail ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=66 $ tail, 66 units = 33 x 100 uA = 3.3 mA; L = 0.5 for output resistance, 264 um for 0.25 V of headroom
 cw_ng ng vss 2f $ wire from the filter to the tail gates
 cw_tail tail vss 10f $ wide wire joining the tail to both NMOS sources
@@ -67,8 +90,8 @@ rsubn sn vss 300 $ substrate loss under the coil, outn side
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ 1.23 pF differential (2.46 pF per side): places band 15 at 2.63 GHz (typical, 1.3 V)
 
 * ---- varactors: gate on the tank, n-well on vctl, p+ source/drain at vss ---------------------
-xvp vss outp vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 $ 45 um2: about 0.16 pF change per side over vctl 0.5..1.3 V, about 2 band steps; L = 0.5 keeps its Q high
-xvn vss outn vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 $ mirror of xvp
+xvp vss outp vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=18 $ 45 um2: about 0.16 pF change per side over vctl 0.5..1.3 V, about 2 band steps; L = 0.5 keeps its Q high. 18 gates on 19 shared p+ strips (0.29 x 5 um), areas per finger: half the junction of separate strips, a tenth of its non-gate edge
+xvn vss outn vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=18 $ mirror of xvp
 cw_vctl vctl vss 5f $ wire joining the varactor wells
 
 * ---- 4-bit binary MIM bank: outp - C - switch - C - outn, bit k has 2^k units ---------------

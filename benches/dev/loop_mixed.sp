@@ -3,7 +3,7 @@ Kutani development deck: transistor PFD, pump, filter and bias around a behaviou
 * transistor cells; the VCO is a quadrature oscillator at the VCO bench's local gain and the dividers and
 * MASH are Verilog (benches/dev/dev_div.sv). Run through a configuration that lists the cells, e.g.
 *   signoff sim build/dev/dev.toml mixed --corner typical   (with this deck as bench "mixed")
-.param f0=2.42e9 kv=70e6 v0=0.901 trel=100n tref=2.32n
+.param f0=2.42e9 kv=70e6 v0=0.891 trel=100n tref=2.32n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -61,7 +61,6 @@ xdivb vdivb 0 0 vddd vddd div sky130_fd_sc_hd__buf_2
 set num_threads=1
 option method=trap
 option klu
-option bypass=1
 tran 8p 5.4u 0 8p
 let vcod = v(x)
 let vref = v(ref)

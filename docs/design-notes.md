@@ -23,6 +23,16 @@ schematic runs of the bench named.
   fast. Fix: off-node bias of about 0.9 V from a follower.
 - **Kit model bin.** nfet W = 0.42, L = 20 fails the model check at ss ("Pclm not positive"); W = 0.5,
   L = 8 is used instead.
+- **Tail bias filter too slow.** The 4.6 kOhm filter (its comment said 4 kOhm, missing the kit's contact
+  heads) made a 7 ns pole: the tank crept for about 40 ns after each start or step and start-up took 21 ns.
+  Fix: about 1.0 kOhm; start-up 12.4 ns at typical.
+- **Varactor junction leakage 3.0 nA at 125 C.** Fix: the 18 gates a side share 19 p+ strips (smaller
+  junctions): 0.4 nA. Source/drain tied to vctl with pfet_01v8_hvt removed the leakage but folded back
+  above vctl 1.4 V at slow, which a loop that overshoots there could latch on: rejected.
+- **Leak readings inside the tuning steps** gave -710 to +1090 nA: settling, not DC. Fix: dedicated holds
+  of 24 ns or more, even numbers of periods (div2's f0/2 pattern), reltol 2e-5 for those runs (Newton's
+  tolerance left 5 to 8 nA of error), charge interpolated with a cubic, averages computed in Python
+  (ngspice's `meas avg` snaps the window's end to a time point: 34 nA read against 3.9 nA).
 - **A control vector named `ne`** is ngspice's not-equal operator: the syntax error left the buffer edges
   at 0 without failing the run. Fix: renamed.
 
@@ -111,7 +121,19 @@ schematic runs of the bench named.
 - **Slang warning on slice 0.** Shifting the 2-bit slice-0 register by 2 overflowed the shift count.
   Fix: a concatenation cast to the register's width.
 
-## Closed loop (benches/dev/loop_behav.sp, benches/loop.sp)
+## Closed loop (benches/dev/loop_behav.sp, benches/dev/loop_mixed.sp, benches/loop.sp)
+
+- **vctl fell from 0.9 V to 0.38 V in 100 ns with the pump off.** The VCO appeared to sink 25 uA DC from
+  vctl. Cause: `option bypass=1`, taken into the loop bench to save time: BSIM4 then reuses a device's old
+  charges when its voltages move slightly, so charge is not conserved and the varactors pumped current
+  from vctl into the tank. With bypass off the VCO draws at most 4.9 nA from vctl (bench vco,
+  vctl_leak_na) and vctl holds. Fix: bypass off in every deck; the VCO bench now measures the vctl current.
+- **The whole loop cost 30 ms a time point** (first 30 to 60 ns trials, about 700 transistors), hours for
+  the 5.4 us that settling and the 200-cycle window need. Fix: the divider rewritten with 132 transistors
+  (it had 325, all switching at 1.2 GHz or its divisions), KLU, reltol 2e-3.
+- **The mixed development deck (transistor PFD, pump, filter and bias; analog quadrature VCO) timed out
+  at 30 minutes:** an analog 2.4 GHz oscillator needs 8 ps steps whatever drives it. The settling run that
+  the model needs will emit divided edges from an event-driven VCO and divider instead.
 
 - **The behavioural loop settled 0.3 V from its preset.** At 20 ps a step (20 steps a VCO cycle) trap
   integration runs the behavioural quadrature VCO about 0.8 % slow ((w h)^2 / 12), so vctl settled at
