@@ -1,7 +1,7 @@
 # Kutani: build, main run and tests.
 #   make loop     the main job: the closed transistor loop at typical, then its plots
-#   make test     every test: the project's own tests, then `signoff run` on each configuration in signoff/
-#   make sweeps   longer runs whose results are recorded in docs/ (not part of CI)
+#   make test     every test: the unit tests, the MASH test and `signoff run` on each configuration in signoff/
+#   make datasheet  docs/datasheet.md from the last signoff run
 SHELL      := /bin/bash
 PYTHON     ?= python3
 IVERILOG   ?= iverilog
@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 RTL        := rtl/kutani_mash2.sv
 
-.PHONY: all rtl test unit rtl-test signoff pending loop plots vco-plot clean
+.PHONY: setup all rtl test unit rtl-test signoff pending loop plots vco-plot clean dev-rtl datasheet
 
 all: rtl
 
@@ -23,7 +23,8 @@ $(BUILD)/rtl/loop_mash: benches/loop_mash.sv $(RTL)
 	$(IVERILOG) -g2012 -o $@ benches/loop_mash.sv $(RTL)
 
 # ---- Tests --------------------------------------------------------------------------------------
-test: unit rtl-test signoff pending
+test: unit rtl-test signoff
+	@$(MAKE) --no-print-directory pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -34,6 +35,7 @@ rtl-test:
 # signoff runs every bench at its corners; only its last line SIGNOFF PASS is signed off. OPEN (every
 # failing item on signoff/pending) passes this target; FAIL or ERROR stops it.
 signoff: rtl
+	@mkdir -p $(BUILD)
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; \
@@ -45,8 +47,12 @@ pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
 
+# ---- Set-up: the Python packages that the project imports (scipy, numba and cocotb join with the model)
+setup:
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy matplotlib
+
 # ---- Main job: the closed loop at typical and its plots ------------------------------------------
-loop: rtl
+loop: setup rtl
 	signoff sim signoff/kutani.toml loop --corner typical
 	$(MAKE) plots
 
@@ -66,3 +72,7 @@ dev-rtl: $(BUILD)/rtl/dev_div
 $(BUILD)/rtl/dev_div: benches/dev/dev_div.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ benches/dev/dev_div.sv $(RTL)
+
+# ---- Datasheet: generated from the last `signoff run` (make test) ------------------------------
+datasheet:
+	$(PYTHON) benches/datasheet.py $(BUILD)/signoff/kutani docs/datasheet.md "the signoff run of make test ($$(git log -1 --format='%h, %cs'))"

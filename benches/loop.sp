@@ -92,6 +92,9 @@ xip2 pa2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 * ---- start: filter nodes near their settled values, the tank pushed off balance to start ----
 .ic v(vctl)={vpre0} v(xip.cpout)={vpre0} v(xip.xlf.n1)={vpre0} v(xip.outp)={vdd/2+0.1} v(xip.outn)={vdd/2-0.1}
 
+* Only the vectors that the figures need are kept (every node would take gigabytes over the run).
+.save v(xip.outp) v(xip.outn) v(ref) v(div) v(vctl) i(vdda) v(vdda)
+
 .control
 set num_threads=1
 * Cost (DR-14): about 650,000 time points of 5 to 9 ps, set by the IP's own edges at 2.4 GHz. KLU and

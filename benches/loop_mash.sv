@@ -38,4 +38,11 @@ module loop_mash (
   );
 
   assign pn = ~p;
+
+  // Progress in the run's log: a line every 50 divided edges (0.5 us of simulated time).
+  integer edges = 0;
+  always @(posedge clk) begin
+    edges = edges + 1;
+    if (edges % 50 == 0) $display("loop_mash: %0d divided edges at %0t ps", edges, $time);
+  end
 endmodule

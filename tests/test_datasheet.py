@@ -1,0 +1,49 @@
+"""Tests of benches/datasheet.py: figures land in their corner's column; a missing input fails."""
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import datasheet  # noqa: E402
+
+
+def put(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+class Datasheet(unittest.TestCase):
+    def make_run(self, d):
+        put(os.path.join(d, "spec", "values.csv"),
+            "row,where,value,unit,netlist\nrange_low,typical,2.18,GHz,schematic\nrange_low,fast,2.27,GHz,schematic\n")
+        put(os.path.join(d, "spec", "vco", "typical", "run.log"), "junk line\nfmin_ghz = 2.18\npower_mw = 5.9\n")
+        put(os.path.join(d, "spec", "vco", "slow", "run.log"), "fmin_ghz = 2.05\n")
+        put(os.path.join(d, "spec", "vco", "fast", "run.log"), "fmin_ghz = 2.27\nfmin_ghz = 2.271\n")
+
+    def test_columns_in_corner_order(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(datasheet.main(["x", d, out, "a test run"]), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz |", text)
+            self.assertIn("| vco | power_mw | 5.9 | not run | not run | mW |", text)
+            self.assertIn("| range_low | fast | 2.27 | GHz | schematic |", text)
+            self.assertIn("a test run", text)
+
+    def test_missing_or_empty_rows_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
+                put(os.path.join(d, "spec", "values.csv"), "row,where,value,unit,netlist\nrange_low,typical,,GHz,schematic\n")
+                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -30,7 +30,7 @@ item stands on signoff/pending with its reason. The rows and parts not yet built
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`), ngspice 45
 with Icarus Verilog for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3
-with numpy, scipy and matplotlib. On a fresh machine two commands do all the set-up:
+with numpy and matplotlib (installed by both commands below). On a fresh machine two commands do all the set-up:
 
 ```
 make loop    # the main job: the closed transistor loop at typical, then docs/plots/lock_transient.png
