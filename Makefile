@@ -1,7 +1,7 @@
 # Kutani: build, main run and tests.
 #   make loop     the main job: the closed transistor loop at typical, then its plots
 #   make test     every test: the unit tests, the MASH test and `signoff run` on each configuration in signoff/
-#   make datasheet  docs/datasheet.md from the last signoff run
+#   make datasheet  docs/datasheet.md and the README's table of results from the last signoff run
 SHELL      := /bin/bash
 PYTHON     ?= python3
 IVERILOG   ?= iverilog
@@ -49,7 +49,7 @@ pending:
 
 # ---- Set-up: the Python packages that the project imports (scipy, numba and cocotb join with the model)
 setup:
-	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy matplotlib
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy scipy matplotlib
 
 # ---- Main job: the closed loop at typical and its plots ------------------------------------------
 loop: setup rtl
@@ -75,4 +75,4 @@ $(BUILD)/rtl/dev_div: benches/dev/dev_div.sv $(RTL)
 
 # ---- Datasheet: generated from the last `signoff run` (make test) ------------------------------
 datasheet:
-	$(PYTHON) benches/datasheet.py $(BUILD)/signoff/kutani docs/datasheet.md "the signoff run of make test ($$(git log -1 --format='%h, %cs'))"
+	$(PYTHON) benches/datasheet.py $(BUILD)/signoff/kutani docs/datasheet.md "the signoff run of make test ($$(git log -1 --format='%h, %cs'))" README.md

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Write docs/datasheet.md from a `signoff run` (or `signoff sim`) output folder.
 
-Usage: datasheet.py RUN_DIR OUT.md "RUN NAME"
-Reads RUN_DIR/spec/values.csv (each row's figure at each corner and sample, as signoff judged it) and the
-figures that each bench printed in RUN_DIR/spec/BENCH/CORNER/run.log ("name = value" lines, nominal runs
-only: mismatch samples are the rows' business). Every figure is a schematic simulation unless values.csv
-says otherwise. A missing folder, a row with no value or a garbled line fails.
+Usage: datasheet.py RUN_DIR OUT.md "RUN NAME" [README.md]
+Reads RUN_DIR/spec/values.csv (each row's figure at each corner and sample, as signoff judged it),
+RUN_DIR/spec/table.md (signoff's own table of the rows, with its status for each, copied as it stands) and
+the figures that each bench printed in RUN_DIR/spec/BENCH/CORNER/run.log and post.log ("name = value"
+lines, nominal runs only: mismatch samples are the rows' business; post.log, the post script's output,
+wins). Every figure is a schematic simulation unless values.csv says otherwise. With README.md, the lines
+between its markers "<!-- results:begin -->" and "<!-- results:end -->" are rewritten with the rows that
+signoff measured (its table's lines whose status is not "not measured"). A missing folder or table, a row
+with no value or missing markers fails.
 """
 import csv
 import os
@@ -55,18 +59,56 @@ class DatasheetError(Exception):
     pass
 
 
-def bench_figures(path):
-    """Every 'name = number' line of a run log; the last value of a name wins."""
+def bench_figures(*paths):
+    """Every 'name = number' line of the logs that exist, in order; the last value of a name wins."""
     out = {}
-    with open(path, encoding="utf-8", errors="replace") as f:
-        for line in f:
-            m = LINE.match(line)
-            if m:
-                try:
-                    out[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    continue
+    for path in paths:
+        if not os.path.exists(path):
+            continue
+        with open(path, encoding="utf-8", errors="replace") as f:
+            for line in f:
+                m = LINE.match(line)
+                if m:
+                    try:
+                        out[m.group(1)] = float(m.group(2))
+                    except ValueError:
+                        continue
     return out
+
+
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+
+
+def read_table(path):
+    """signoff's spec/table.md: its header and its rows, as lines."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"no {path}")
+    with open(path, encoding="utf-8") as f:
+        lines = [ln.rstrip("\n") for ln in f if ln.startswith("|")]
+    if len(lines) < 3 or "Status" not in lines[0]:
+        raise DatasheetError(f"{path}: no table with a Status column")
+    return lines[:2], lines[2:]
+
+
+def measured_rows(rows):
+    """Rows of signoff's table that it measured: the last cell (Status) is not 'not measured...'."""
+    out = []
+    for ln in rows:
+        status = ln.rstrip().rstrip("|").rsplit("|", 1)[-1].strip()
+        if not status.startswith("not measured"):
+            out.append(ln)
+    return out
+
+
+def write_readme(path, block):
+    with open(path, encoding="utf-8") as f:
+        text = f.read()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{path}: the markers {BEGIN} and {END} are missing or out of order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail)
 
 
 def read_rows(path):
@@ -90,21 +132,24 @@ def fmt(v):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
-    run, out, name = argv[1:]
+    run, out, name = argv[1:4]
+    readme = argv[4] if len(argv) == 5 else None
     try:
         rows = read_rows(os.path.join(run, "spec", "values.csv"))
+        table_head, table_rows = read_table(os.path.join(run, "spec", "table.md"))
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     figs = {}
     for bench in {b for b, _, _, _ in FIGURES}:
         for corner in CORNERS:
-            log = os.path.join(run, "spec", bench, corner, "run.log")
-            if os.path.exists(log):
-                figs[(bench, corner)] = bench_figures(log)
+            folder = os.path.join(run, "spec", bench, corner)
+            if os.path.isdir(folder):
+                figs[(bench, corner)] = bench_figures(os.path.join(folder, "run.log"),
+                                                      os.path.join(folder, "post.log"))
     lines = [
         "# Kutani datasheet",
         "",
@@ -113,7 +158,11 @@ def main(argv):
         "1.71 V, 125 C, resistors and capacitors high) and fast (ff, 1.89 V, -40 C, low). Rows not yet",
         "measured stand in signoff/pending.",
         "",
-        "## Rows of the specification that this run measured",
+        "## The specification's rows, as signoff judged them (its spec/table.md)",
+        "",
+    ] + table_head + table_rows + [
+        "",
+        "## Each measured row at each corner and sample (signoff's spec/values.csv)",
         "",
         "| row | where | value | unit | netlist |",
         "|---|---|---|---|---|",
@@ -131,6 +180,15 @@ def main(argv):
     lines += ["", "Area is not reported yet: no block is drawn.", ""]
     with open(out, "w") as f:
         f.write("\n".join(lines))
+    if readme:
+        block = [f"Rows that {name} measured, as signoff judged them (schematic simulations;",
+                 "docs/datasheet.md has every row, corner and block figure):", ""]
+        block += table_head + measured_rows(table_rows)
+        try:
+            write_readme(readme, block)
+        except DatasheetError as e:
+            print(f"datasheet: {e}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -8,7 +8,7 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 *   logic       the MASH (rtl/kutani_mash2.sv in benches/loop_mash.sv) under d_cosim, clocked by the
 *               transistor divider's output through a kit clock buffer; its modulus bits leave through
 *               bridges and reach the divider through kit inverters (DR-15)
-*   controls    band, trim, enables and resets from sources through kit inverters
+*   controls    band, trim and enables held by sources; the releases (resets, cp_en) through kit inverters
 *   supplies    vdda feeds the IP alone (its power is the row); vddd feeds the kit cells
 *   load        clk_out drives the 200 fF clock tree
 .include blocks/top.spice
@@ -16,9 +16,11 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 * Word 12 + (104858 + 1/2) / 2^20 = 12.1000008583 (the MASH adds half an LSB of dither on average):
 * 2.420000172 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
 * Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.891 V in the VCO bench's table at typical
-* (2.4206 GHz at 0.9 V, about 70 MHz/V); trim 16 is the nominal pump current (100 uA); vctl and the filter's
-* nodes start at that voltage.
-.param band=9 trim=16 vpre0=0.891
+* (2.4206 GHz at 0.9 V, about 70 MHz/V). At this deck's time steps (below) the same VCO, with the divider
+* running and the pump off, measured 2.41661, 2.41939 and 2.42218 GHz at vctl 0.964, 1.004 and 1.043 V
+* over 200 to 300 ns (70 MHz/V): 2.42000 GHz at 1.012 V. The tank's start-up leaves about 1 mV on the
+* filter, so vctl and the filter's nodes start at 1.011 V. Trim 16 is the nominal pump current (100 uA).
+.param band=9 trim=16 vpre0=1.011
 * Reference phase: the delay puts the first divided edge at least 0.5 ns off its locked lag.
 .param tref=1.38n
 
@@ -31,38 +33,29 @@ Rrefs refs refr 50
 xrefi refr 0 0 vddd vddd refb sky130_fd_sc_hd__inv_2
 xrefj refb 0 0 vddd vddd ref sky130_fd_sc_hd__inv_4
 
-* ---- control bits through kit inverters (each source states the inverted bit) ----
-.param b0v={vdd*(1-(band-2*floor(band/2)))} b1v={vdd*(1-(floor(band/2)-2*floor(band/4)))}
-.param b2v={vdd*(1-(floor(band/4)-2*floor(band/8)))} b3v={vdd*(1-(floor(band/8)-2*floor(band/16)))}
-.param t0v={vdd*(1-(trim-2*floor(trim/2)))} t1v={vdd*(1-(floor(trim/2)-2*floor(trim/4)))}
-.param t2v={vdd*(1-(floor(trim/4)-2*floor(trim/8)))} t3v={vdd*(1-(floor(trim/8)-2*floor(trim/16)))}
-.param t4v={vdd*(1-(floor(trim/16)-2*floor(trim/32)))}
-Vb0 b0n 0 {b0v}
-Vb1 b1n 0 {b1v}
-Vb2 b2n 0 {b2v}
-Vb3 b3n 0 {b3v}
-Vt0 t0n 0 {t0v}
-Vt1 t1n 0 {t1v}
-Vt2 t2n 0 {t2v}
-Vt3 t3n 0 {t3v}
-Vt4 t4n 0 {t4v}
-xib0 b0n 0 0 vddd vddd b0 sky130_fd_sc_hd__inv_1
-xib1 b1n 0 0 vddd vddd b1 sky130_fd_sc_hd__inv_1
-xib2 b2n 0 0 vddd vddd b2 sky130_fd_sc_hd__inv_1
-xib3 b3n 0 0 vddd vddd b3 sky130_fd_sc_hd__inv_1
-xit0 t0n 0 0 vddd vddd trim0 sky130_fd_sc_hd__inv_1
-xit1 t1n 0 0 vddd vddd trim1 sky130_fd_sc_hd__inv_1
-xit2 t2n 0 0 vddd vddd trim2 sky130_fd_sc_hd__inv_1
-xit3 t3n 0 0 vddd vddd trim3 sky130_fd_sc_hd__inv_1
-xit4 t4n 0 0 vddd vddd trim4 sky130_fd_sc_hd__inv_1
+* ---- static controls: codes and enables held by sources at the inputs' gates ----
+* They do not switch during the run, so a source at a gate is what a driving gate would present; kit
+* inverters here cost 34 transistors' evaluations at every time point for nothing (0.9x the run's time).
+.param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
+.param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*(floor(band/8)-2*floor(band/16))}
+.param t0v={vdd*(trim-2*floor(trim/2))} t1v={vdd*(floor(trim/2)-2*floor(trim/4))}
+.param t2v={vdd*(floor(trim/4)-2*floor(trim/8))} t3v={vdd*(floor(trim/8)-2*floor(trim/16))}
+.param t4v={vdd*(floor(trim/16)-2*floor(trim/32))}
+Vb0 b0 0 {b0v}
+Vb1 b1 0 {b1v}
+Vb2 b2 0 {b2v}
+Vb3 b3 0 {b3v}
+Vt0 trim0 0 {t0v}
+Vt1 trim1 0 {t1v}
+Vt2 trim2 0 {t2v}
+Vt3 trim3 0 {t3v}
+Vt4 trim4 0 {t4v}
 * Enables on from the start; preset off; psel = 1 (0.9 V).
-Vone onen 0 0
-Vzero offn 0 {vdd}
-xibias onen 0 0 vddd vddd bias_en sky130_fd_sc_hd__inv_1
-xivco  onen 0 0 vddd vddd vco_en sky130_fd_sc_hd__inv_1
-xipre  offn 0 0 vddd vddd pre sky130_fd_sc_hd__inv_1
-xips0  onen 0 0 vddd vddd psel0 sky130_fd_sc_hd__inv_1
-xips1  offn 0 0 vddd vddd psel1 sky130_fd_sc_hd__inv_1
+Vbias_en bias_en 0 {vdd}
+Vvco_en  vco_en  0 {vdd}
+Vpre     pre     0 0
+Vpsel0   psel0   0 {vdd}
+Vpsel1   psel1   0 0
 * The pump is enabled, and the PFD and divider released, after the VCO has started (as the sequencer
 * does): resets and cp_en rise at trel, between reference edges.
 .param trel=100n
@@ -97,17 +90,21 @@ xip2 pa2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-* Cost (DR-14): about 650,000 time points of 5 to 9 ps, set by the IP's own edges at 2.4 GHz. KLU and
-* reltol = 2e-3 cut the cost of a point against the defaults (60 ns trials); the loop measures its frequency
-* against the reference, so the VCO's small numerical frequency error is taken up by the loop like any
-* other tuning offset. Device bypass stays off: it does not conserve the varactors' charge and pumped
-* 25 uA out of vctl in a trial.
+* Cost (DR-14): time points of 8 to 16 ps, set by the IP's own edges at 2.4 GHz and the 16 ps ceiling.
+* Trials of 60 to 300 ns (docs/design-notes.md) chose reltol = 1e-2 with abstol 1e-10 and vntol 1e-5
+* (about half the cost of reltol = 2e-3) and the 16 ps ceiling (0.8x the cost of 8 ps). Trapezoidal
+* integration at these settings runs the LC VCO about 0.35 % slow against the VCO bench, so the loop locks
+* with vctl about 120 mV higher than the silicon would; the loop measures its frequency against the
+* reference, so lock_ppm is not moved by it, and the presets above come from the VCO at these settings.
+* Device bypass stays off: it does not conserve the varactors' charge and pumped 25 uA out of vctl.
 option method=trap
 option klu
-option reltol=2e-3
-tran 8p 5.2u 0 8p
-meas tran iavg avg i(vdda) from=3.2u to=5.2u
-meas tran vavg avg v(vdda) from=3.2u to=5.2u
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p 6.0u 0 16p
+meas tran iavg avg i(vdda) from=4.0u to=6.0u
+meas tran vavg avg v(vdda) from=4.0u to=6.0u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 let vcod = v(xip.outp) - v(xip.outn)

@@ -24,6 +24,13 @@ class Datasheet(unittest.TestCase):
         put(os.path.join(d, "spec", "vco", "typical", "run.log"), "junk line\nfmin_ghz = 2.18\npower_mw = 5.9\n")
         put(os.path.join(d, "spec", "vco", "slow", "run.log"), "fmin_ghz = 2.05\n")
         put(os.path.join(d, "spec", "vco", "fast", "run.log"), "fmin_ghz = 2.27\nfmin_ghz = 2.271\n")
+        # The post script's figures (post.log) win over the deck's for the same name.
+        put(os.path.join(d, "spec", "vco", "typical", "post.log"), "overlap_min_mhz = 21.5\npower_mw = 6.1\n")
+        put(os.path.join(d, "spec", "table.md"),
+            "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+            "| output range (transistors): lowest | at most 2.34 | 2.27 | GHz | fast | 2.18 | 2.27 | pass |\n"
+            "| reference spur | at most -45 |  | dBc |  |  |  | not measured |\n"
+            "| overlap | at least 1 | 0.5 | MHz | slow | 0.5 | 3 | fail, pending |\n")
 
     def test_columns_in_corner_order(self):
         with tempfile.TemporaryDirectory() as d:
@@ -33,9 +40,41 @@ class Datasheet(unittest.TestCase):
             with open(out) as f:
                 text = f.read()
             self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz |", text)
-            self.assertIn("| vco | power_mw | 5.9 | not run | not run | mW |", text)
+            self.assertIn("| vco | power_mw | 6.1 | not run | not run | mW |", text)
+            self.assertIn("| vco | overlap_min_mhz | 21.5 | not run | not run | MHz |", text)
+            self.assertIn("| reference spur | at most -45 |", text)
             self.assertIn("| range_low | fast | 2.27 | GHz | schematic |", text)
             self.assertIn("a test run", text)
+
+    def test_readme_block_holds_measured_rows_only(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            readme = os.path.join(d, "README.md")
+            put(readme, "# X\n<!-- results:begin -->\nold\n<!-- results:end -->\ntail\n")
+            self.assertEqual(datasheet.main(["x", d, os.path.join(d, "ds.md"), "run R", readme]), 0)
+            with open(readme) as f:
+                text = f.read()
+            self.assertNotIn("old", text)
+            self.assertIn("lowest | at most 2.34 | 2.27", text)
+            self.assertIn("| overlap | at least 1 | 0.5", text)
+            self.assertNotIn("reference spur", text)
+            self.assertTrue(text.startswith("# X\n") and text.endswith("tail\n"))
+            self.assertIn("run R", text)
+
+    def test_readme_without_markers_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            readme = os.path.join(d, "README.md")
+            put(readme, "# X\nno markers\n")
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "ds.md"), "r", readme]), 1)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            os.remove(os.path.join(d, "spec", "table.md"))
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
 
     def test_missing_or_empty_rows_fail(self):
         with tempfile.TemporaryDirectory() as d:

@@ -21,7 +21,9 @@ hand-written SPICE on the kit's devices; the logic is SystemVerilog.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+(written by `make datasheet` from the last `signoff run`)
+<!-- results:end -->
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.

@@ -135,6 +135,24 @@ schematic runs of the bench named.
   at 30 minutes:** an analog 2.4 GHz oscillator needs 8 ps steps whatever drives it. The settling run that
   the model needs will emit divided edges from an event-driven VCO and divider instead.
 
+- **The loop bench ran past CI's two hours** (5.2 us at about 1.3 s of ngspice time a simulated ns,
+  with reltol 2e-3 and 8 ps steps). Trials of 60 to 300 ns at typical (development decks, not kept)
+  showed: tightening trtol or raising itl4 changed nothing (the step is not set by truncation error or
+  failed Newton solves); the adc_bridge that feeds the MASH's clock alone adds about 40 % more time points
+  and seven times the rejected ones, even while no edge reaches it (a deck without it, p held by sources,
+  took 0.65x the time, but the MASH must be in the loop); reltol 5e-3 with abstol 1e-10 and vntol 1e-5
+  about halved the cost, reltol 1e-2 took 0.9x of that; a 16 ps ceiling on the step cost 0.8x of an
+  8 ps one; the 14 kit inverters that held static codes and enables cost 0.9x of the run's time. Fix:
+  reltol 1e-2, abstol 1e-10, vntol 1e-5, a 16 ps ceiling, static controls from sources at the gates.
+- **Those settings move the simulated VCO's frequency.** Trapezoidal integration at 8 to 16 ps steps
+  and reltol 1e-2 runs the LC VCO 0.35 % slower than the VCO bench (121 mV of vctl), and the preset of
+  0.891 V taken from the VCO bench would have started the loop 8 MHz off. Start errors settle with the
+  loop's slow pole (123 kHz, beside the filter's zero): in `python3 model/loop_linear.py`, a preset error
+  of 10 mV alone leaves 3.8 ppm in the 200-cycle window of a 5.2 us run, and a 0.55 ns phase step
+  5.7 ppm. Fix: the presets come from 300 ns runs of the same deck at the same settings with the pump
+  off (vctl 0.964, 1.004, 1.043 V: 2.42 GHz at 1.012 V), and the run is 6.0 us long (the model: 3.1 ppm
+  for the phase step, 2.1 ppm for 10 mV of preset error).
+
 - **The behavioural loop settled 0.3 V from its preset.** At 20 ps a step (20 steps a VCO cycle) trap
   integration runs the behavioural quadrature VCO about 0.8 % slow ((w h)^2 / 12), so vctl settled at
   1.195 V instead of 0.9 V and the run spent its time on a frequency step. Fix: 8 ps a step (50 a cycle,
