@@ -21,8 +21,11 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 * over 200 to 300 ns (70 MHz/V): 2.42000 GHz at 1.012 V. The tank's start-up leaves about 1 mV on the
 * filter, so vctl and the filter's nodes start at 1.011 V. Trim 16 is the nominal pump current (100 uA).
 .param band=9 trim=16 vpre0=1.011
-* Reference phase: the delay puts the first divided edge at least 0.5 ns off its locked lag.
-.param tref=1.38n
+* Reference phase: sets the phase error at the close. With the reference at 1.38 ns, a 500 ns run of this
+* deck had the divided edges' mean lag at -0.37 ns over the 20 periods before tclose (the MASH's period
+* of 10 edges twice), against 1.22 ns in lock (first 6 us run): 0.94 ns earlier puts the close at about
+* -0.65 ns, the divided clock early.
+.param tref=0.44n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -56,13 +59,18 @@ Vvco_en  vco_en  0 {vdd}
 Vpre     pre     0 0
 Vpsel0   psel0   0 {vdd}
 Vpsel1   psel1   0 0
-* The pump is enabled, and the PFD and divider released, after the VCO has started (as the sequencer
-* does): resets and cp_en rise at trel, between reference edges.
+* Releases, in the sequencer's order (the ref side releases the divider, then the PFD: DR-1): the divider
+* and the MASH at trel, once the VCO has started; the PFD and the pump at tclose, between reference
+* edges, once the MASH's pipeline has filled. Its first 16 divided periods hold modulus 12 (the reset
+* value) against the word's 12.1, a walk of 1.3 ns that the loop must not take as its start error; the
+* loop is closed on a divided clock that already runs at the word, as after band search and trim.
 .param trel=100n
+.param tclose=405n
 Vrel reln 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
+Vcls clsn 0 pwl(0 {vdd} {tclose} {vdd} {tclose+0.1n} 0)
 xirel1 reln 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__inv_1
-xirel2 reln 0 0 vddd vddd pfd_rst_n sky130_fd_sc_hd__inv_1
-xirel3 reln 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
+xirel2 clsn 0 0 vddd vddd pfd_rst_n sky130_fd_sc_hd__inv_1
+xirel3 clsn 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
 
 * ---- the IP ----
 xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1

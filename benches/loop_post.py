@@ -11,7 +11,11 @@ Reads loop.raw (written by benches/loop.sp) and the deck's fractional word, and 
                 differs from the one before, which shows the MASH acting
   pfd_lag_ns    mean lag of the divided edge behind the reference edge in the window (the lock offset)
   phase_err_start_ns
-                first divided edge's lag less pfd_lag_ns: the phase error the run started from
+                the phase error that the closed loop started from: the VCO's phase against the reference
+                at the first reference edge after the PFD and pump are released (the deck's tclose), less
+                its mean in the window, in ns, signed as a lag of the divided edge (positive: the VCO
+                behind). Taken on the VCO, not on the divided edges, so the MASH's quantization error,
+                up to a modulus step (0.8 ns) on a single divided edge, does not enter it
   time_steps, sim_minutes, ms_per_step
                 the run's cost from ngspice's rusage lines in run.log (DR-14)
 
@@ -123,6 +127,40 @@ def run_cost(path):
     return int(steps[0]), float(secs[0])
 
 
+def vco_phase_error(vco_cross, ref_edges, word, t_start, ncycles=200):
+    """Phase error (s) at the first reference edge after t_start, against its mean in the lock window.
+
+    theta_k = VCO cycles at reference edge k less 2 x word x k. In lock theta is constant on average, so
+    (theta_start - mean theta over the last ncycles + 1 edges) / f_vco is how far the VCO stood from its
+    locked phase; the sign is that of a divided edge's lag (VCO behind: the divided edge comes late).
+    """
+    r = np.asarray(ref_edges, dtype=float)
+    c = np.asarray(vco_cross, dtype=float)
+    r = r[(r > c[0]) & (r < c[-1])]
+    if r.size < ncycles + 1:
+        raise MeasureError(f"only {r.size} reference edges inside the VCO record; {ncycles + 1} needed")
+    after = np.nonzero(r > t_start)[0]
+    if after.size == 0 or after[0] >= r.size - ncycles - 1:
+        raise MeasureError("the loop is closed inside or after the lock window")
+    theta = cycles_at(c, r) - 2.0 * word * np.arange(r.size)
+    tref = (r[-1] - r[0]) / (r.size - 1)
+    fvco = 2.0 * word / tref
+    return -(theta[after[0]] - np.mean(theta[-ncycles - 1:])) / fvco
+
+
+def param_from_deck(path, name):
+    """A `.param NAME=VALUEn` of the deck, in seconds (the value is written in ns)."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read the deck {path}: {e}") from e
+    found = re.findall(r"^\.param\s+" + re.escape(name) + r"\s*=\s*([0-9.]+)n\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one line '.param {name}=<ns>n', found {len(found)}")
+    return float(found[0]) * 1e-9
+
+
 def word_from_deck(path):
     """The fractional word from the d_cosim line's +nint= and +frac= arguments."""
     try:
@@ -152,6 +190,7 @@ def main(argv=None):
     deck_path = os.path.join(a.dir, a.deck)
     try:
         word = word_from_deck(deck_path)
+        t_close = param_from_deck(deck_path, "tclose")
         v = read_raw(raw_path)
         t = vector(v, "time")
         vco = rising_crossings(t, vector(v, "vcod"), level=0.0)
@@ -162,6 +201,7 @@ def main(argv=None):
         lags = pfd_lags(ref, div)
         div_in = (div >= t0) & (div <= t1)
         lag_lock = float(np.mean(lags[div_in]))
+        err_start = vco_phase_error(vco, ref, word, t_close, a.ncycles)
         vctl = vector(v, "vctl")
         steps, secs = run_cost(os.path.join(a.dir, a.log))
     except (RawError, MeasureError) as e:
@@ -174,7 +214,7 @@ def main(argv=None):
     print(f"mod_mean = {mods.mean():.5f}")
     print(f"mod_changes = {int(np.count_nonzero(np.diff(mods)))}")
     print(f"pfd_lag_ns = {lag_lock * 1e9:.4f}")
-    print(f"phase_err_start_ns = {(lags[0] - lag_lock) * 1e9:.4f}")
+    print(f"phase_err_start_ns = {err_start * 1e9:.4f}")
     print(f"word = {word:.10f}")
     print(f"time_steps = {steps}")
     print(f"sim_minutes = {secs / 60:.1f}")

@@ -46,14 +46,20 @@ class Datasheet(unittest.TestCase):
             self.assertIn("| range_low | fast | 2.27 | GHz | schematic |", text)
             self.assertIn("a test run", text)
 
+    def with_readme(self, d, text, name="run R"):
+        """Run the datasheet on a made-up run with a README of this text: (exit code, README after)."""
+        self.make_run(d)
+        readme = os.path.join(d, "README.md")
+        put(readme, text)
+        with redirect_stderr(io.StringIO()):
+            code = datasheet.main(["x", d, os.path.join(d, "ds.md"), name, readme])
+        with open(readme) as f:
+            return code, f.read()
+
     def test_readme_block_holds_measured_rows_only(self):
         with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            readme = os.path.join(d, "README.md")
-            put(readme, "# X\n<!-- results:begin -->\nold\n<!-- results:end -->\ntail\n")
-            self.assertEqual(datasheet.main(["x", d, os.path.join(d, "ds.md"), "run R", readme]), 0)
-            with open(readme) as f:
-                text = f.read()
+            code, text = self.with_readme(d, "# X\n<!-- results:begin -->\nold\n<!-- results:end -->\ntail\n")
+            self.assertEqual(code, 0)
             self.assertNotIn("old", text)
             self.assertIn("lowest | at most 2.34 | 2.27", text)
             self.assertIn("| overlap | at least 1 | 0.5", text)
@@ -63,11 +69,9 @@ class Datasheet(unittest.TestCase):
 
     def test_readme_without_markers_fails(self):
         with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            readme = os.path.join(d, "README.md")
-            put(readme, "# X\nno markers\n")
-            with redirect_stderr(io.StringIO()):
-                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "ds.md"), "r", readme]), 1)
+            code, text = self.with_readme(d, "# X\nno markers\n")
+            self.assertEqual(code, 1)
+            self.assertEqual(text, "# X\nno markers\n")
 
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as d:

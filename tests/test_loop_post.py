@@ -55,6 +55,7 @@ def loop_waves(word, err_ppm, ncycles=205, step=8e-12, lag=1.2e-9):
 
 LOG = "Total iterations = 100\nAccepted timepoints = 4000\nRejected timepoints = 7\nTransient analysis time = 120.5\n"
 DECK = ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/loop_mash\" \"+nint={n}\" \"+frac={f}\"]\n"
+CLOSE = ".param tclose=5n\n"
 
 
 class Crossings(unittest.TestCase):
@@ -114,7 +115,69 @@ class Moduli(unittest.TestCase):
         np.testing.assert_allclose(lags * 1e9, [1.2, -0.4, 0.5, 1.0, -1.0, 0.0, 2.0, 1.5, 0.1], atol=1e-9)
 
 
+def shifted_vco(word, delta_cycles, t1, t2, ncycles=500):
+    """Rising crossings of a VCO at exactly 2 x word x FREF whose phase leads by delta_cycles before t1,
+    then returns linearly to the reference by t2 (delta negative: it lags)."""
+    f = 2 * word * FREF
+    t = np.linspace(0, ncycles / FREF, 400001)
+    off = delta_cycles * np.clip((t2 - t) / (t2 - t1), 0.0, 1.0)
+    phase = f * t + off
+    j = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(j, phase, t)
+
+
+class StartError(unittest.TestCase):
+    WORD = 12 + (104858 + 0.5) / 2 ** 20
+
+    def ref(self):
+        return np.arange(500) / FREF + 1e-9
+
+    def test_known_error_both_signs(self):
+        fvco = 2 * self.WORD * FREF
+        for delta in (1.5, -1.5, 0.4):
+            vco = shifted_vco(self.WORD, delta, 300e-9, 600e-9)
+            err = loop_post.vco_phase_error(vco, self.ref(), self.WORD, 45e-9)
+            # Leading by delta cycles: the divided edge comes early, a lag of -delta / f_vco.
+            self.assertAlmostEqual(err * 1e9, -delta / fvco * 1e9, delta=0.002)
+        self.assertAlmostEqual(-1.5 / fvco * 1e9, -0.6198, places=3)
+
+    def test_start_taken_after_the_close(self):
+        # Before 100 ns the VCO lags by 1 cycle, from 100 to 300 ns it leads by 0.5: a close at 150 ns
+        # must read the lead, one at 50 ns the lag.
+        fvco = 2 * self.WORD * FREF
+        f = fvco
+        t = np.linspace(0, 500 / FREF, 800001)
+        off = np.where(t < 100e-9, -1.0 + 1.5 * np.clip((t - 60e-9) / 40e-9, 0, 1), 0.5)
+        off = np.where(t > 300e-9, 0.5 * np.clip((600e-9 - t) / 300e-9, 0, 1), off)
+        phase = f * t + off
+        vco = np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1), phase, t)
+        early = loop_post.vco_phase_error(vco, self.ref(), self.WORD, 35e-9)
+        late = loop_post.vco_phase_error(vco, self.ref(), self.WORD, 150e-9)
+        self.assertAlmostEqual(early * 1e9, 1.0 / fvco * 1e9, delta=0.002)
+        self.assertAlmostEqual(late * 1e9, -0.5 / fvco * 1e9, delta=0.002)
+
+    def test_close_inside_window_fails(self):
+        vco = shifted_vco(self.WORD, 1.0, 300e-9, 600e-9)
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.vco_phase_error(vco, self.ref(), self.WORD, 3.5e-6)
+
+
 class Deck(unittest.TestCase):
+    def test_close_time_parsed(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "run.sp")
+            put(p, "* tclose in a comment\n.param tclose=405n\n.param trel=100n\n")
+            self.assertAlmostEqual(loop_post.param_from_deck(p, "tclose"), 405e-9, places=15)
+            put(p, ".param trel=100n\n")
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.param_from_deck(p, "tclose")
+            put(p, ".param tclose=405n\n.param tclose=300n\n")
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.param_from_deck(p, "tclose")
+            put(p, ".param tclose=405u\n")
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.param_from_deck(p, "tclose")
+
     def test_word_parsed_with_dither(self):
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "run.sp")
@@ -144,7 +207,7 @@ class Main(unittest.TestCase):
     def test_whole_run(self):
         word = 12 + (104858 + 0.5) / 2 ** 20
         with tempfile.TemporaryDirectory() as d:
-            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
             put(os.path.join(d, "run.log"), LOG)
             write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 5.0))
             rc, out = self.run_main(d)
@@ -152,6 +215,7 @@ class Main(unittest.TestCase):
             figs = dict(line.split(" = ") for line in out.strip().splitlines())
             self.assertAlmostEqual(float(figs["lock_ppm"]), 5.0, delta=0.3)
             self.assertAlmostEqual(float(figs["pfd_lag_ns"]), 1.2, delta=0.01)
+            self.assertAlmostEqual(float(figs["phase_err_start_ns"]), 0.0, delta=0.02)
             self.assertTrue(os.path.exists(os.path.join(d, "loop_trace.csv")))
             self.assertEqual(figs["time_steps"], "4000")
             self.assertAlmostEqual(float(figs["ms_per_step"]), 30.125, places=2)
@@ -159,7 +223,7 @@ class Main(unittest.TestCase):
     def test_missing_garbled_and_short_inputs_fail(self):
         word = 12 + (104858 + 0.5) / 2 ** 20
         with tempfile.TemporaryDirectory() as d:
-            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
             put(os.path.join(d, "run.log"), LOG)
             self.assertEqual(self.run_main(d)[0], 1)  # no raw file
             put(os.path.join(d, "loop.raw"), b"Title: x\nNo. Variables: 2\ngarbage")
@@ -173,10 +237,18 @@ class Main(unittest.TestCase):
             write_raw(os.path.join(d, "loop.raw"), w)
             self.assertEqual(self.run_main(d)[0], 1)
 
-    def test_missing_cost_report_fails(self):
+    def test_missing_close_time_fails(self):
         word = 12 + (104858 + 0.5) / 2 ** 20
         with tempfile.TemporaryDirectory() as d:
             put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
+            put(os.path.join(d, "run.log"), LOG)
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0))
+            self.assertEqual(self.run_main(d)[0], 1)
+
+    def test_missing_cost_report_fails(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        with tempfile.TemporaryDirectory() as d:
+            put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
             write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0))
             self.assertEqual(self.run_main(d)[0], 1)  # no run.log
             put(os.path.join(d, "run.log"), "Transient analysis time = 1\n")

@@ -153,6 +153,17 @@ schematic runs of the bench named.
   off (vctl 0.964, 1.004, 1.043 V: 2.42 GHz at 1.012 V), and the run is 6.0 us long (the model: 3.1 ppm
   for the phase step, 2.1 ppm for 10 mV of preset error).
 
+- **The first whole-transistor run to 6 us missed lock by 0.24 ppm** (lock_ppm 10.24, VCO fast; 89 minutes
+  of ngspice time, 406,970 time points, 13.2 ms a point). Cause: the divider, the MASH, the PFD and the pump
+  were released together, so the loop was closed on the MASH's pipeline fill: its first 16 divided
+  periods held the reset modulus 12 against the word's 12.1, a walk of 1.3 ns on top of the 0.5 ns start
+  error. vctl swung 170 mV, and the slow pole carried the disturbance into the window (47 ppm over the
+  200 cycles ending at 4 us, 16 at 5.5 us, decaying with 1.4 us as the linear model's 1.3 us). Fix: the
+  sequencer's order (DR-1): the divider and the MASH are released first, the PFD and pump 300 ns later,
+  between reference edges, when the divided clock runs at the word; phase_err_start_ns is now taken on
+  the VCO's phase at the first reference edge after the close (a single divided edge carries up to 0.8 ns
+  of MASH quantization error).
+
 - **The behavioural loop settled 0.3 V from its preset.** At 20 ps a step (20 steps a VCO cycle) trap
   integration runs the behavioural quadrature VCO about 0.8 % slow ((w h)^2 / 12), so vctl settled at
   1.195 V instead of 0.9 V and the run spent its time on a frequency step. Fix: 8 ps a step (50 a cycle,
