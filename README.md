@@ -22,25 +22,55 @@ hand-written SPICE on the kit's devices; the logic is SystemVerilog.
 ## Results
 
 <!-- results:begin -->
-(written by `make datasheet` from the last `signoff run`)
+Rows that the signoff run of .ci/run on a clean clone of commit 9c33ad3 (2026-12-20, 88 minutes on 8 cores) measured, as signoff judged them (schematic simulations;
+docs/datasheet.md has every row, corner and block figure):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output range (transistors): lowest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at most 2.34 | 2.2703 | GHz | fast | 2.0555 | 2.2703 | met on the schematic |
+| output range (transistors): highest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at least 2.46 | 2.546 | GHz | slow | 2.546 | 2.6879 | met on the schematic |
+| adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.89 | MHz | fast | 13.89 | 21.52 | met on the schematic |
+| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.95978 | % | fast sample 11 | 0.016181 | 0.95978 | met on the schematic |
+| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.188 | mW | typical | 13.188 | 13.188 | met on the schematic |
+| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.0143 | ppm | typical | 3.0143 | 3.0143 | met on the schematic |
 <!-- results:end -->
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
+**The closed loop** (bench `loop`, benches/loop.sp; schematic, typical corner; the run above): every analog
+cell on transistors, the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits
+through kit inverters, the 100 MHz reference through 50 ohm and a kit inverter. Word 12 + (104858 + 1/2)/2^20
+(2.420000172 GHz), band 9 and trim 16 preset, filter nodes preset at 1.011 V. The divider and the MASH are
+released at 100 ns, the PFD and pump at 405 ns with the VCO 0.67 ns ahead of its locked phase
+(phase_err_start_ns -0.67: the divided clock early); the run lasts
+6.0 us. Over the last 200 reference cycles: lock_ppm 3.01 (limit 10), analog power 13.2 mW (limit 50),
+moduli 11 to 13 with 118 changes between successive periods, mean lag of the divided edge
+1.209 ns. Cost (DR-14): 406,948 time points, 82 minutes of ngspice transient time, 12.1 ms a
+point, 82 minutes of wall time in a CI run of 88 minutes on 8 cores (one ngspice thread a
+run). It runs at typical only: at over 30 minutes a corner, the slow and fast corners were not run; the
+settling and ten-cycle runs (not built yet) stand in there. The run's time steps make the simulated VCO
+about 0.35 % slower than the VCO bench (vctl locks near 1.01 V, not 0.89 V): docs/design-notes.md.
+
+![lock transient](docs/plots/lock_transient.png) ![VCO tuning](docs/plots/vco_tuning.png)
+
 ## Set-up and use
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`), ngspice 45
 with Icarus Verilog for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3
-with numpy and matplotlib (installed by both commands below). On a fresh machine two commands do all the set-up:
+with numpy, scipy and matplotlib (installed by both commands below). On a fresh machine two commands do all
+the set-up:
 
 ```
-make loop    # the main job: the closed transistor loop at typical, then docs/plots/lock_transient.png
+make loop    # the main job: the closed transistor loop at typical (about 80 minutes, one core),
+             # then docs/plots/lock_transient.png
 .ci/run      # installs the Python packages it uses, then `make test`: unit tests, the MASH's Icarus
              # test, and `signoff run` on each configuration in signoff/; prints signoff/pending
+             # (88 minutes on 8 cores, nearly all of it the loop bench)
 ```
 
-`make test` alone runs the tests on a machine already set up. `make vco-plot` remakes the tuning curves.
+`make test` alone runs the tests on a machine already set up. `make vco-plot` remakes the tuning curves;
+`make datasheet` rewrites docs/datasheet.md and the table above from the last `signoff run`.
 
 ## Layout of the repository
 
@@ -49,7 +79,7 @@ make loop    # the main job: the closed transistor loop at typical, then docs/pl
 | blocks/ | the eight cells, one subcircuit a file, and top.spice (the IP) |
 | rtl/ | kutani_mash2.sv |
 | benches/ | ngspice decks for signoff, their post scripts (measurements), benches/dev (development decks) |
-| model/ | the MASH's equations (model/mash.py) and the checks of the second review's cases |
+| model/ | the MASH's equations (model/mash.py), the checks of the second review's cases, and the linear model of the loop's start (model/loop_linear.py) |
 | signoff/ | kutani.toml, the locked limits, pending |
 | tests/ | unit tests of every measurement, the MASH's Icarus test (tests/rtl) |
 | docs/ | datasheet, review table, design notes, architecture and rules, plots |

@@ -164,6 +164,15 @@ schematic runs of the bench named.
   the VCO's phase at the first reference edge after the close (a single divided edge carries up to 0.8 ns
   of MASH quantization error).
 
+- **Open: the loop answers its close three times harder than the linear model.** In the locked run
+  (lock_ppm 3.01), vctl fell 190 mV in the 330 ns after the PFD and pump were released with the VCO
+  0.67 ns early, and the divided edge overshot to 2.0 ns of lag (1.21 ns in lock); `model/loop_linear.py`
+  gives a 66 mV dip and 0.1 ns of overshoot for the same start. The slope is a net sink of about 70 uA,
+  where the start error accounts for about 7 uA. The first run (all released at once) fell 170 mV the
+  same way. Cause not yet found: the pump bench measures settled currents only, and the pump's turn-on
+  (cp_en rising with its servo amplifiers settling) is the first suspect. Listed in signoff/pending
+  (cp-enable-transient) until a pump run across cp_en shows it.
+
 - **The behavioural loop settled 0.3 V from its preset.** At 20 ps a step (20 steps a VCO cycle) trap
   integration runs the behavioural quadrature VCO about 0.8 % slow ((w h)^2 / 12), so vctl settled at
   1.195 V instead of 0.9 V and the run spent its time on a frequency step. Fix: 8 ps a step (50 a cycle,
