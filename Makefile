@@ -47,7 +47,7 @@ pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
 
-# ---- Set-up: the Python packages that the project imports (scipy, numba and cocotb join with the model)
+# ---- Set-up: the Python packages that the project imports (numba and cocotb join with the model)
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy scipy matplotlib
 

@@ -72,11 +72,8 @@ def cycles_at(crossings, times):
     return k + (times - c[k]) / (c[k + 1] - c[k])
 
 
-def lock_error_ppm(vco_cross, ref_edges, word, ncycles=200):
-    """Signed error (ppm) of the mean VCO frequency over the last ncycles reference cycles.
-
-    The window ends at the last reference edge that the VCO crossings cover.
-    """
+def refs_in_record(vco_cross, ref_edges, ncycles):
+    """(VCO crossings, reference edges inside them) as arrays; at least ncycles + 1 edges, or it fails."""
     r = np.asarray(ref_edges, dtype=float)
     c = np.asarray(vco_cross, dtype=float)
     if c.size < 2:
@@ -84,6 +81,15 @@ def lock_error_ppm(vco_cross, ref_edges, word, ncycles=200):
     r = r[(r > c[0]) & (r < c[-1])]
     if r.size < ncycles + 1:
         raise MeasureError(f"only {r.size} reference edges inside the VCO record; {ncycles + 1} needed")
+    return c, r
+
+
+def lock_error_ppm(vco_cross, ref_edges, word, ncycles=200):
+    """Signed error (ppm) of the mean VCO frequency over the last ncycles reference cycles.
+
+    The window ends at the last reference edge that the VCO crossings cover.
+    """
+    c, r = refs_in_record(vco_cross, ref_edges, ncycles)
     t0, t1 = r[-ncycles - 1], r[-1]
     n0, n1 = cycles_at(c, [t0, t1])
     ratio = (n1 - n0) / ncycles / (2.0 * word)
@@ -134,11 +140,7 @@ def vco_phase_error(vco_cross, ref_edges, word, t_start, ncycles=200):
     (theta_start - mean theta over the last ncycles + 1 edges) / f_vco is how far the VCO stood from its
     locked phase; the sign is that of a divided edge's lag (VCO behind: the divided edge comes late).
     """
-    r = np.asarray(ref_edges, dtype=float)
-    c = np.asarray(vco_cross, dtype=float)
-    r = r[(r > c[0]) & (r < c[-1])]
-    if r.size < ncycles + 1:
-        raise MeasureError(f"only {r.size} reference edges inside the VCO record; {ncycles + 1} needed")
+    c, r = refs_in_record(vco_cross, ref_edges, ncycles)
     after = np.nonzero(r > t_start)[0]
     if after.size == 0 or after[0] >= r.size - ncycles - 1:
         raise MeasureError("the loop is closed inside or after the lock window")
@@ -148,13 +150,17 @@ def vco_phase_error(vco_cross, ref_edges, word, t_start, ncycles=200):
     return -(theta[after[0]] - np.mean(theta[-ncycles - 1:])) / fvco
 
 
-def param_from_deck(path, name):
-    """A `.param NAME=VALUEn` of the deck, in seconds (the value is written in ns)."""
+def read_deck(path):
     try:
         with open(path, encoding="utf-8", errors="replace") as f:
-            text = f.read()
+            return f.read()
     except OSError as e:
         raise MeasureError(f"cannot read the deck {path}: {e}") from e
+
+
+def param_from_deck(path, name):
+    """A `.param NAME=VALUEn` of the deck, in seconds (the value is written in ns)."""
+    text = read_deck(path)
     found = re.findall(r"^\.param\s+" + re.escape(name) + r"\s*=\s*([0-9.]+)n\s*$", text, re.M | re.I)
     if len(found) != 1:
         raise MeasureError(f"{path}: expected one line '.param {name}=<ns>n', found {len(found)}")
@@ -163,11 +169,7 @@ def param_from_deck(path, name):
 
 def word_from_deck(path):
     """The fractional word from the d_cosim line's +nint= and +frac= arguments."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasureError(f"cannot read the deck {path}: {e}") from e
+    text = read_deck(path)
     m_int = re.findall(r"\+nint=(\d+)", text)
     m_frac = re.findall(r"\+frac=(\d+)", text)
     if len(m_int) != 1 or len(m_frac) != 1:

@@ -153,7 +153,8 @@ schematic runs of the bench named.
   off (vctl 0.964, 1.004, 1.043 V: 2.42 GHz at 1.012 V), and the run is 6.0 us long (the model: 3.1 ppm
   for the phase step, 2.1 ppm for 10 mV of preset error).
 
-- **The first whole-transistor run to 6 us missed lock by 0.24 ppm** (lock_ppm 10.24, VCO fast; 89 minutes
+- **The first whole-transistor run to 6 us missed lock by 0.24 ppm** (schematic, `signoff sim` of the
+  `loop` bench at commit 14fb050 and in that commit's `.ci/run`: lock_ppm 10.24, VCO fast; 89 minutes
   of ngspice time, 406,970 time points, 13.2 ms a point). Cause: the divider, the MASH, the PFD and the pump
   were released together, so the loop was closed on the MASH's pipeline fill: its first 16 divided
   periods held the reset modulus 12 against the word's 12.1, a walk of 1.3 ns on top of the 0.5 ns start
@@ -165,7 +166,7 @@ schematic runs of the bench named.
   of MASH quantization error).
 
 - **Open: the loop answers its close three times harder than the linear model.** In the locked run
-  (lock_ppm 3.01), vctl fell 190 mV in the 330 ns after the PFD and pump were released with the VCO
+  (lock_ppm 3.01; schematic, the `loop` bench in the `.ci/run` of commit 9c33ad3), vctl fell 190 mV in the 330 ns after the PFD and pump were released with the VCO
   0.67 ns early, and the divided edge overshot to 2.0 ns of lag (1.21 ns in lock); `model/loop_linear.py`
   gives a 66 mV dip and 0.1 ns of overshoot for the same start. The slope is a net sink of about 70 uA,
   where the start error accounts for about 7 uA. The first run (all released at once) fell 170 mV the

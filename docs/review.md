@@ -21,7 +21,7 @@ signoff/pending with its reason).
 | DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp` | rows frac_spur, ref_spur with the offset in the circuit | offset built in `cp` (figure offset_pct in the `cp` bench; the loop's pfd_lag_ns shows the up-only lag); the rows not yet built |
 | DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC in `cp`; model carries the MASH error | row jitter with noise by source, DAC on and off | not yet built (DAC, model) |
 | DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | filter zero at fc/5 built (`lf`); the row not yet built |
-| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only, filter preset; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown: the loop run at typical took 406,948 time points, 82 minutes of ngspice time (12.1 ms a point) and 82 minutes of wall time in a CI run of 88 minutes (README, docs/datasheet.md); its cost was halved by the simulator settings in docs/design-notes.md; the settling and ten-cycle runs are not yet built |
+| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only, filter preset; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the `.ci/run` of commit 9c33ad3 on a clean clone): the loop run at typical took 406,948 time points, 82 minutes of ngspice time (12.1 ms a point) and 82 minutes of wall time in a CI run of 88 minutes (README, docs/datasheet.md); its cost was halved by the simulator settings in docs/design-notes.md; the settling and ten-cycle runs are not yet built |
 | DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | the `loop` bench drives p through kit inverters; the ten-cycle deck and flow not yet built |
 
 ## Second review of the plan
@@ -40,4 +40,4 @@ part is built.
 | 3. a committed word keeps the old band and trim | arithmetic on the VCO bench's gain (36 MHz at 60 to 70 MHz/V is 0.5 to 0.6 V of vctl) | vctl leaves the pump's 0.5 to 1.3 V range | every commit of a changed word drops lock and recalibrates (kutani_regs, _seq, _lockdet) | not built yet (review2-case-3) |
 | 4. the DAC pulse follows the modulus | review2_cases.py, word 12.2996 | correction 0.41 step rms, modulus 0.70 rms, width-borne error 0.029 step (24 ps) rms before the loop's filtering | pulse of a fixed number of ck2 cycles beside the mmd; model with the DAC's charge against code and modulus | not built yet (review2-case-4) |
 | 5. lock reported 830 ppm off | review2_cases.py, W = 1024, divided clock 830 ppm slow | every window counts 1023 or 1024 (within +-1); the accumulated count error reaches -54 after 64 windows | loss of lock on the accumulated edge difference (kutani_lockdet) | not built yet (review2-case-5) |
-| 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | 1.209 ns mean lag of the divided edge in lock, at typical (word 12.1, trim 16, offset 0.12 Icp); the release must put the first divided edge there, not at zero | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | not built yet (review2-case-6) |
+| 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | 1.209 ns mean lag of the divided edge in lock (schematic, `loop` bench in the `.ci/run` of commit 9c33ad3), at typical (word 12.1, trim 16, offset 0.12 Icp); the release must put the first divided edge there, not at zero | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | not built yet (review2-case-6) |
