@@ -1,0 +1,131 @@
+"""The loop model's parameters at one corner: what the block simulations measure and the model reads.
+
+Every quantity is in SI units (V, A, s, Hz, F, ohm, C). The characterisation (benches/model_bench.py)
+fills one CornerParams from block simulations made in the same command at the same corner; the model
+(model/*.py) reads nothing else. Test inputs written here live in tests/cases/ as JSON (to_json and
+from_json below).
+
+Sign conventions
+    phase error  phi = t_div - t_ref: the divided edge's time after the reference edge. phi > 0 (the
+                 divided clock late, the VCO slow) makes the PFD's up pulse wider; with the offset
+                 (bleed) current the loop locks at phi = +lag, every PFD interval up-only (DR-11).
+    pump charge  positive charge flows into the filter's input and raises vctl; vctl up raises the
+                 VCO's frequency (the vco table's slope is positive).
+
+Parts
+    VcoTable  f_hz[i, j]: VCO output frequency of band bands[i] at control voltage vctl[j].
+    Pump      icp_a: pump current at the trimmed code (the up source's current into out);
+              icp_code_a(code) by the measured points codes / icp_at_codes_a (linear in 16 + code);
+              i_bleed_a: the offset current sunk from out while en = 1 and pre = 0;
+              phase_s / q_up_c / q_dn_c: charge that the up and down paths move in one reference cycle
+              against the phase error, from PFD-and-pump transients at the trimmed code (q_dn_c is the
+              positive magnitude removed); the model applies the mismatch m as
+              Q(phi) = (1 + m/2) q_up(phi) - (1 - m/2) q_dn(phi) - i_bleed_a T_ref;
+              t_ready_s: cp_en until Iup and Idn are within 2 % of settled.
+    Filter    r1, c1, c2, r3 and c3, simulated one by one; c3 includes the VCO's control-node load.
+    Noise     f_hz grid; pump_a2_hz: the pump's output current noise (one-sided, A^2/Hz, averaged over
+              the reference cycle in lock); bias_a2_hz: the bias's share, referred to the pump output;
+              filter_v2_hz: the filter's own noise at vctl with its input open (V^2/Hz);
+              vco_dbc_hz: the free-running VCO's phase noise L(f) at offset f_hz (dBc/Hz), from the
+              impulse sensitivity function and .noise at the cycle's bias points.
+    Wake      after 100 us of standby: droop_v (vctl's change), vco_restart_s (vco_en to a steady
+              swing), first_edge_err_s (the first divided edge after the release against the locked lag,
+              signed as phi), pump_ready_s (as Pump.t_ready_s, from the wake run).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+F_REF = 100e6
+
+
+@dataclass
+class VcoTable:
+    bands: np.ndarray
+    vctl: np.ndarray
+    f_hz: np.ndarray
+
+
+@dataclass
+class Pump:
+    icp_a: float
+    codes: np.ndarray
+    icp_at_codes_a: np.ndarray
+    i_bleed_a: float
+    phase_s: np.ndarray
+    q_up_c: np.ndarray
+    q_dn_c: np.ndarray
+    t_ready_s: float
+
+
+@dataclass
+class Filter:
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+
+@dataclass
+class Noise:
+    f_hz: np.ndarray
+    pump_a2_hz: np.ndarray
+    bias_a2_hz: np.ndarray
+    filter_v2_hz: np.ndarray
+    vco_dbc_hz: np.ndarray
+
+
+@dataclass
+class Wake:
+    droop_v: float
+    vco_restart_s: float
+    first_edge_err_s: float
+    pump_ready_s: float
+
+
+@dataclass
+class CornerParams:
+    corner: str
+    vdd: float
+    temp_c: float
+    vco: VcoTable
+    pump: Pump
+    filt: Filter
+    noise: Noise
+    wake: Wake
+    f_ref: float = F_REF
+    sources: dict = field(default_factory=dict)   # figure -> the simulation (deck and run) it came from
+
+
+_ARRAYS = {"bands", "vctl", "f_hz", "codes", "icp_at_codes_a", "phase_s", "q_up_c", "q_dn_c",
+           "pump_a2_hz", "bias_a2_hz", "filter_v2_hz", "vco_dbc_hz"}
+
+
+def _plain(x):
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    return x
+
+
+def to_json(p: CornerParams) -> str:
+    return json.dumps(_plain(asdict(p)), indent=1)
+
+
+def from_json(text: str) -> CornerParams:
+    """Read a CornerParams; a missing part or field raises KeyError or TypeError (never a default)."""
+    d = json.loads(text)
+
+    def arr(sub):
+        return {k: (np.asarray(v, dtype=float) if k in _ARRAYS else v) for k, v in sub.items()}
+
+    return CornerParams(
+        corner=d["corner"], vdd=d["vdd"], temp_c=d["temp_c"],
+        vco=VcoTable(**arr(d["vco"])), pump=Pump(**arr(d["pump"])), filt=Filter(**d["filt"]),
+        noise=Noise(**arr(d["noise"])), wake=Wake(**d["wake"]),
+        f_ref=d.get("f_ref", F_REF), sources=d.get("sources", {}))
