@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+"""The model's rows at one corner: fractional spur, bandwidth and phase margin, jitter, relock.
+
+Every word is calibrated first as the logic does (model/cal.py: band search, trim, lock voltage). A word
+is M = nint + frac / 2^20 with a 20-bit frac; the MASH's LSB dither adds half an LSB on average.
+
+frac_spur_dbc. For each word of SPUR_WORDS and each pump mismatch m = +2 % and -2 %, the edge-by-edge
+loop (model/loop.py) runs N_SETTLE cycles from lock and then records the VCO's phase at N_RECORD
+reference edges (655 us). A line of that record that stands LINE_DB above the MASH's noise around it
+(model/spectrum.py: 4-term Blackman-Harris window, resolution bandwidth 2 bins = 3.1 kHz) is a
+fractional spur; its level is 20 log10(beta / 2) dBc for a phase line of peak beta rad. The row is the
+strongest line over words and signs; where no line stands out anywhere, the largest lobe level of the
+spectra, an upper bound for a line hidden in the noise, is printed instead (frac_spur_is_bound = 1).
+
+bandwidth_khz, phase_margin_deg. For every word of BW_WORDS (11.7 to 12.3 in steps of 0.005, so the
+words that lock farthest from the band's centre are among them, and 11.7, 12.0 and 12.3 themselves),
+the open loop (model/transfer.py) with Kpd the slope of the trimmed pump's charge at the lock phase,
+Kvco the slope of the kept band's f(v) at the lock voltage and N = 2 M gives fc and the margin.
+bandwidth_khz is the fc farthest from 500 kHz; bandwidth_min_khz and bandwidth_max_khz bound it. A word
+that fails calibration has no loop: both rows then print 0 and cal_fail_words counts the words.
+
+jitter_ps. An estimate from sensitivities and device noise, not a noise transient: for each word of
+JITTER_WORDS the one-sided phase spectra at the VCO (model/transfer.py)
+
+    pump    S_i,pump(f) s |theta/i_n|^2      s = Icp(code) / Icp(table): the pump's noise taken as
+    bias    S_i,bias(f) s |theta/i_n|^2          proportional to its current
+    filter  S_v(f) |theta/v_n|^2
+    vco     2 10^(L(f)/10) |1 / (1 + G)|^2
+    mash    the phase spectrum of the edge-by-edge run at m = 0 (Hann window, 655 us), which carries
+            the MASH's quantization through the loop
+
+are integrated from 10 kHz to 50 MHz and summed in power; the row is the worst word, printed with each
+source's share. The record starts N_SETTLE cycles after the MASH's reset. At 12.0 the dither's half-LSB
+mean makes the word 12 + 2^-21: acc2's carries come at a rate that sweeps from 0 to 1 and back over
+2^21 cycles (21 ms), through the loop's band in the first and last few hundred us of each period; the
+record covers the first, the worst window of that period (7.4 ps in a 327 us window against 1.0 ps in
+the middle, typical test parameters, build/model runs).
+
+relock_us. For each word of RELOCK_WORDS, from lock: the MASH is frozen at the first cycle whose
+accumulated error |E| is at most half a step, holding that cycle's output, which sets the divider's
+first period after wake (so the first divided edge carries that small error); the pump is tri-stated
+for 100 us (the filter's charge redistributes with no current, then every node moves by
+Wake.droop_v); on wake the VCO restarts
+(Wake.vco_restart_s, counted in whole reference cycles), cp_en waits Wake.pump_ready_s (whole cycles;
+the offset current is taken to start with the PFD, as the pump's enable fix R-1 asks), the divider is
+released on reference edge 0 so that its first divided edge lands at the lock phase plus an error
+err = +-Wake.first_edge_err_s + delta, delta swept over one ck2 period (2 VCO periods, 9 points), and the
+PFD is released: its first pair is reference edge 1 and that divided edge. The MASH resumes from the
+frozen state. The same MASH sequence drives a run that never left lock. With f_avg the VCO's mean
+frequency over a 1 us window, relock is the time from wake to the end of the first window after which
+|f_avg,wake - f_avg,no standby| / f stays within 1 ppm to the end of the N_WAKE-cycle run; the row is the
+worst over words, signs and delta. A run that never settles prints the run's length (relock_settled 0).
+
+A word that fails calibration has no loop, and the rows that need it print a failing value with a flag
+(bandwidth and margin 0 with cal_fail_words; frac_spur 0 dBc with frac_spur_cal_fail; jitter 1000 ps
+with jitter_cal_fail; relock 1000 us with relock_cal_fail). Parameters that are missing or garbled raise.
+
+pump_table_resid_fc, a diagnostic: the rms deviation of the pump table's points inside the MASH's swing
+from their cubic. Point errors act as kinks: on the ideal pump, 0.3 fC rms of error at the 20 points of
+a 0.25 ns grid made a -37 dBc spur and 1 fC a -29 dBc one (build/model runs of model/rows.py's spur_rows).
+
+Run: python3 model/rows.py PARAMS.json [--plot PNG]   prints "name = value" lines.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import mash, spectrum, transfer  # noqa: E402
+from model.cal import calibrate  # noqa: E402
+from model.loop import Loop, filter_step, filter_modes  # noqa: E402
+from model.params import CornerParams, from_json  # noqa: E402
+
+SPUR_WORDS = (11.7, 11.8, 11.9, 12 - 2 ** -6, 12 - 2 ** -8, 12 - 2 ** -10, 12 + 2 ** -10, 12 + 2 ** -8,
+              12 + 2 ** -6, 12.1, 12.2, 12.3)
+SPUR_M = (0.02, -0.02)
+BW_WORDS = tuple(np.round(np.arange(11.7, 12.3 + 1e-9, 0.005), 6))
+JITTER_WORDS = SPUR_WORDS + (12.0,)
+RELOCK_WORDS = (11.7, 12.0, 12.1, 12.3)
+N_SETTLE = 3000
+N_RECORD = 2 ** 16
+N_WAKE = 3000
+STANDBY_S = 100e-6
+WINDOW_CYCLES = 100        # 1 us
+RELOCK_PPM = 1.0
+N_DELTA = 9
+F1, F2 = 10e3, 50e6
+
+
+class RowError(Exception):
+    """A row cannot be computed from these parameters."""
+
+
+# ---------------------------------------------------------------------------------------------------
+def word_bits(word):
+    """(nint, frac) of a word: frac the nearest 20-bit fraction."""
+    nint = int(math.floor(word))
+    frac = int(round((word - nint) * 2 ** mash.FRAC_BITS))
+    if frac == 2 ** mash.FRAC_BITS:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def word_mean(word):
+    nint, frac = word_bits(word)
+    return nint + (frac + 0.5) / 2 ** mash.FRAC_BITS
+
+
+_MASH_CACHE = {}
+
+
+def mash_run(word, n):
+    """The MASH's moduli and accumulated error E for n divided periods from reset."""
+    key = (word_bits(word), n)
+    if key not in _MASH_CACHE:
+        nint, frac = key[0]
+        mod, s1, c2, _ = mash.mash2(nint, frac, n)
+        _MASH_CACHE[key] = (mod.astype(float), mash.accumulated_error(s1, c2))
+    return _MASH_CACHE[key]
+
+
+def settled_loop(p, word, cal, m):
+    """A loop set up as locked at the word N_SETTLE reference cycles before t = 0 (every filter node at
+    the lock voltage, the divided edge at the lock phase); the caller runs the settling cycles."""
+    loop = Loop(p, cal.band, cal.code, m)
+    loop.start_locked(word_mean(word), t0=-N_SETTLE / p.f_ref)
+    return loop
+
+
+def vco_phase_rad(rec, word):
+    """The VCO's phase at each reference edge less the commanded 2 M cycles a reference cycle, rad."""
+    k = np.arange(rec.theta.size)
+    return 2 * np.pi * (rec.theta - rec.theta[0] - 2.0 * word_mean(word) * k)
+
+
+# ---------------------------------------------------------------------------------------------------
+def calibrate_words(p, words):
+    out = {}
+    for w in words:
+        out[w] = calibrate(p, word_mean(w))
+    return out
+
+
+def loop_gains(p, cal, word):
+    """(Kpd in A, Kvco in Hz/V, N) at the word's lock point after its trim."""
+    loop = Loop(p, cal.band, cal.code, 0.0)
+    phi0 = loop.pump.lock_phase(1.0 / p.f_ref)
+    kpd = loop.pump.slope(phi0)
+    kvco = float(loop.vco.kvco(cal.v_lock))
+    return kpd, kvco, 2.0 * word_mean(word)
+
+
+def dynamics_rows(p, cals):
+    fails = [w for w, c in cals.items() if not (c.ok and np.isfinite(c.v_lock))]
+    rows = {"cal_fail_words": len(fails)}
+    if fails:
+        rows.update(bandwidth_khz=0.0, bandwidth_min_khz=0.0, bandwidth_max_khz=0.0,
+                    phase_margin_deg=0.0, cal_fail_first_word=float(fails[0]))
+        return rows
+    res = []
+    for w, c in cals.items():
+        kpd, kvco, n = loop_gains(p, c, w)
+        fc, pm = transfer.fc_pm(p.filt, kpd, kvco, n)
+        res.append((w, fc, pm, c.v_lock, c.band, c.code))
+    fcs = np.array([r[1] for r in res])
+    pms = np.array([r[2] for r in res])
+    far = int(np.argmax(np.abs(fcs - 500e3)))
+    vl = np.array([r[3] for r in res])
+    rows.update(
+        bandwidth_khz=fcs[far] / 1e3, bandwidth_word=res[far][0],
+        bandwidth_min_khz=fcs.min() / 1e3, bandwidth_min_word=res[int(np.argmin(fcs))][0],
+        bandwidth_max_khz=fcs.max() / 1e3, bandwidth_max_word=res[int(np.argmax(fcs))][0],
+        phase_margin_deg=pms.min(), phase_margin_word=res[int(np.argmin(pms))][0],
+        lock_v_min=vl.min(), lock_v_min_word=res[int(np.argmin(vl))][0],
+        lock_v_max=vl.max(), lock_v_max_word=res[int(np.argmax(vl))][0],
+        trim_code_min=min(r[5] for r in res), trim_code_max=max(r[5] for r in res))
+    return rows
+
+
+# ---------------------------------------------------------------------------------------------------
+def record_run(p, word, cal, m, n_record=N_RECORD):
+    """The settled loop's record over n_record reference cycles at the word (MASH running)."""
+    mods, _ = mash_run(word, N_SETTLE + n_record)
+    loop = settled_loop(p, word, cal, m)
+    loop.run(mods[:N_SETTLE])
+    return loop.run(mods[N_SETTLE:N_SETTLE + n_record])
+
+
+def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD):
+    worst = None
+    bound = None
+    rbw = None
+    for w in words:
+        c = cals[w]
+        if not (c.ok and np.isfinite(c.v_lock)):
+            return {"frac_spur_dbc": 0.0, "frac_spur_word": w, "frac_spur_cal_fail": 1}
+        for m in ms:
+            rec = record_run(p, w, c, m, n_record)
+            lines, b, rbw = spectrum.find_lines(vco_phase_rad(rec, w), p.f_ref, f_min=F1)
+            if lines and (worst is None or lines[0].dbc > worst[0]):
+                worst = (lines[0].dbc, w, m, lines[0].f_hz)
+            if bound is None or b.dbc > bound[0]:
+                bound = (b.dbc, w, m, b.f_hz)
+    pick, is_bound = (worst, 0) if worst is not None else (bound, 1)
+    resid = pump_table_residual(p, cals[words[0]])
+    diag = {} if resid is None else {"pump_table_resid_fc": resid * 1e15}
+    return {**diag, "frac_spur_dbc": pick[0], "frac_spur_word": pick[1], "frac_spur_m_pct": pick[2] * 100,
+            "frac_spur_f_khz": pick[3] / 1e3, "frac_spur_is_bound": is_bound,
+            "frac_spur_rbw_khz": rbw / 1e3, "frac_spur_record_us": n_record / p.f_ref * 1e6}
+
+
+def pump_table_residual(p, cal):
+    """rms deviation (C) of the pump table's net charge points inside the MASH's swing (the lock phase
+    +- 1.2 steps) from their least-squares cubic: a diagnostic. Point-to-point errors act as kinks; on
+    the ideal pump 0.3 fC rms of error at the 20 points of a 0.25 ns grid made a -37 dBc spur."""
+    ph = np.asarray(p.pump.phase_s, dtype=float)
+    q = np.asarray(p.pump.q_up_c, dtype=float) - np.asarray(p.pump.q_dn_c, dtype=float)
+    loop = Loop(p, cal.band, cal.code, 0.0)
+    phi0 = loop.pump.lock_phase(1.0 / p.f_ref)
+    step = 2.0 / (2.0 * 12.0 * p.f_ref)
+    sel = np.abs(ph - phi0) <= 1.2 * step
+    if np.count_nonzero(sel) < 6:
+        return None                 # too few points in the swing for a residual
+    x = (ph[sel] - phi0) / step
+    c = np.polyfit(x, q[sel], 3)
+    return float(np.sqrt(np.mean((q[sel] - np.polyval(c, x)) ** 2)))
+
+
+# ---------------------------------------------------------------------------------------------------
+def _interp_noise(f_src, y, f, log_values):
+    f_src = np.asarray(f_src, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if log_values:
+        if np.all(y > 0):
+            return np.exp(np.interp(np.log(f), np.log(f_src), np.log(y)))
+        return np.interp(np.log(f), np.log(f_src), y)
+    return np.interp(np.log(f), np.log(f_src), y)
+
+
+def check_noise(p):
+    nz = p.noise
+    f = np.asarray(nz.f_hz, dtype=float)
+    if f.ndim != 1 or f.size < 2 or not np.all(np.diff(f) > 0) or not np.all(f > 0):
+        raise RowError("noise.f_hz must be positive and rising")
+    if f[0] > F1 or f[-1] < F2:
+        raise RowError(f"noise spectra span {f[0]:.3g} to {f[-1]:.3g} Hz, not 10 kHz to 50 MHz")
+    for name in ("pump_a2_hz", "bias_a2_hz", "filter_v2_hz", "vco_dbc_hz"):
+        y = np.asarray(getattr(nz, name), dtype=float)
+        if y.shape != f.shape or not np.all(np.isfinite(y)):
+            raise RowError(f"noise.{name} missing, garbled or not on noise.f_hz")
+        if name != "vco_dbc_hz" and np.any(y < 0):
+            raise RowError(f"noise.{name} negative")
+
+
+def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None):
+    """One-sided phase spectra at the VCO (rad^2/Hz) by source on a log grid from 10 kHz to 50 MHz,
+    and the MASH's spectrum on its own FFT grid. Returns (f, dict of arrays, (f_mash, s_mash), f_vco)."""
+    check_noise(p)
+    kpd, kvco, n = loop_gains(p, cal, word)
+    loop = Loop(p, cal.band, cal.code, 0.0)
+    s = loop.pump.scale
+    f = np.logspace(np.log10(F1), np.log10(F2), 400)
+    hi = np.abs(transfer.current_to_phase(p.filt, kpd, kvco, n, f)) ** 2
+    hv = np.abs(transfer.vctl_to_phase(p.filt, kpd, kvco, n, f)) ** 2
+    hvco = np.abs(transfer.vco_to_phase(p.filt, kpd, kvco, n, f)) ** 2
+    nz = p.noise
+    spec = {
+        "pump": s * _interp_noise(nz.f_hz, nz.pump_a2_hz, f, True) * hi,
+        "bias": s * _interp_noise(nz.f_hz, nz.bias_a2_hz, f, True) * hi,
+        "filter": _interp_noise(nz.f_hz, nz.filter_v2_hz, f, True) * hv,
+        "vco": 2 * 10 ** (_interp_noise(nz.f_hz, nz.vco_dbc_hz, f, False) / 10) * hvco,
+    }
+    if rec is None:
+        rec = record_run(p, word, cal, 0.0, n_record)
+    fm, sm = spectrum.phase_psd(vco_phase_rad(rec, word), p.f_ref)
+    return f, spec, (fm, sm), 2 * word_mean(word) * p.f_ref
+
+
+def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD):
+    worst = None
+    for w in words:
+        c = cals[w]
+        if not (c.ok and np.isfinite(c.v_lock)):
+            return {"jitter_ps": 1e3, "jitter_cal_fail": 1, "jitter_word": w}, None
+        f, spec, (fm, sm), fv = noise_spectra(p, w, c, n_record)
+        parts = {k: transfer.integrate_jitter_s(f, v, fv, F1, F2) for k, v in spec.items()}
+        parts["mash"] = transfer.integrate_jitter_s(fm, sm, fv, F1, F2)
+        tot = math.sqrt(sum(v ** 2 for v in parts.values()))
+        if worst is None or tot > worst[0]:
+            worst = (tot, w, parts, (f, spec, fm, sm, fv))
+    tot, w, parts, data = worst
+    rows = {"jitter_ps": tot * 1e12, "jitter_word": w}
+    for k in ("pump", "filter", "vco", "mash", "bias"):
+        rows[f"jitter_{k}_ps"] = parts[k] * 1e12
+    return rows, data
+
+
+# ---------------------------------------------------------------------------------------------------
+def freeze_cycle(e, start=N_SETTLE, span=4 * 2 ** 12):
+    """The first cycle from `start` whose accumulated error |E| is at most half a step: the MASH is
+    frozen holding that cycle's output, so the first divided period after wake is that cycle's."""
+    cand = np.nonzero(np.abs(e[start:start + span]) <= 0.5)[0]
+    if cand.size == 0:
+        raise RowError(f"MASH: no cycle with |E| <= 1/2 step in {span} cycles")
+    return start + int(cand[0])
+
+
+def relock_one(p, word, cal, err_s, base):
+    """Relock time (s from wake) of one wake with first-edge error err_s, against the no-standby run
+    `base` = (filter state x, MASH moduli after the freeze, record of the run without standby)."""
+    x_freeze, mods_after, rec_base = base
+    th_base = rec_base.theta
+    t_ref = 1.0 / p.f_ref
+    fm = filter_modes(p.filt)
+    x = filter_step(fm, x_freeze, STANDBY_S, 0.0) + p.wake.droop_v
+    n_restart = int(math.ceil(p.wake.vco_restart_s * p.f_ref - 1e-9))
+    n_ready = int(math.ceil(p.wake.pump_ready_s * p.f_ref - 1e-9))
+    x = filter_step(fm, x, (n_restart + n_ready) * t_ref, 0.0)
+    loop = Loop(p, cal.band, cal.code, 0.0)
+    loop.set_x(x)
+    phi0 = loop.pump.lock_phase(t_ref)
+    f_now = float(loop.vco.f(x[2]))
+    loop.t = 0.0
+    # the divider is released at reference edge 0 and its first edge lands at t_ref + phi0 + err
+    loop.theta = 2.0 * mods_after[0] - f_now * (t_ref + phi0 + err_s)
+    loop.thr = 0.0
+    t_refs = (1 + np.arange(N_WAKE)) * t_ref
+    rec = loop.run(mods_after[:N_WAKE], t_refs=t_refs)
+    th = rec.theta
+    w = WINDOW_CYCLES
+    f_target = 2.0 * word_mean(word) * p.f_ref
+    fa_w = (th[w:] - th[:-w]) / (w * t_ref)
+    fa_b = (th_base[w:] - th_base[:-w]) / (w * t_ref)
+    ppm = np.abs(fa_w - fa_b) / f_target * 1e6
+    bad = np.nonzero(ppm > RELOCK_PPM)[0]
+    t_wait = (n_restart + n_ready) * t_ref
+    if bad.size == 0:
+        j = 0
+    else:
+        j = int(bad[-1]) + 1
+    if j >= ppm.size - 10:
+        return t_wait + t_refs[-1], False, phi0
+    return t_wait + t_refs[j + w], True, phi0
+
+
+def relock_rows(p, cals, words=RELOCK_WORDS):
+    worst = None
+    for word in words:
+        c = cals[word]
+        if not (c.ok and np.isfinite(c.v_lock)):
+            return {"relock_us": 1e3, "relock_cal_fail": 1, "relock_word": word}
+        n_tot = N_SETTLE + 4 * 2 ** 12 + N_WAKE + 1
+        mods, e = mash_run(word, n_tot)
+        i_f = freeze_cycle(e)
+        loop = settled_loop(p, word, c, 0.0)
+        loop.run(mods[:i_f])                         # cycles before the freeze
+        x_freeze = loop.x.copy()
+        mods_after = mods[i_f:i_f + N_WAKE]          # the frozen cycle's modulus is the first after wake
+        rec_b = loop.run(mods_after)
+        base = (x_freeze, mods_after, rec_b)
+        t2 = 2.0 / (2.0 * word_mean(word) * p.f_ref)
+        for sign in (1.0, -1.0):
+            for delta in np.linspace(-t2 / 2, t2 / 2, N_DELTA):
+                err = sign * p.wake.first_edge_err_s + delta
+                t, ok, _ = relock_one(p, word, c, err, base)
+                if worst is None or t > worst[0]:
+                    worst = (t, ok, word, err, abs(e[i_f]))
+    t, ok, word, err, e_f = worst
+    return {"relock_us": t * 1e6, "relock_settled": int(ok), "relock_word": word,
+            "relock_first_edge_err_ns": err * 1e9, "relock_freeze_err_steps": e_f}
+
+
+# ---------------------------------------------------------------------------------------------------
+def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD) -> dict:
+    """Every row of the model at the corner of p, as figures by name (see the module's docstring);
+    n_record shorter than N_RECORD only for tests (the row's record is N_RECORD)."""
+    words = sorted(set(BW_WORDS) | set(SPUR_WORDS) | set(JITTER_WORDS) | set(RELOCK_WORDS))
+    cals = calibrate_words(p, words)
+    rows = {}
+    rows.update(dynamics_rows(p, {w: cals[w] for w in BW_WORDS}))
+    rows.update(spur_rows(p, cals, n_record=n_record))
+    jr, data = jitter_rows(p, cals, n_record=n_record)
+    rows.update(jr)
+    rows.update(relock_rows(p, cals))
+    if plot_path and data is not None:
+        from model.plot_noise import plot_phase_noise
+        f, spec, fm, sm, fv = data
+        plot_phase_noise(f, spec, fm, sm, plot_path,
+                         title=f"{p.corner}, word {rows['jitter_word']:.6g}: "
+                               f"{rows['jitter_ps']:.2f} ps rms (model estimate)")
+    return rows
+
+
+def format_rows(rows):
+    out = []
+    for k, v in rows.items():
+        if isinstance(v, (int, np.integer)):
+            out.append(f"{k} = {int(v)}")
+        else:
+            out.append(f"{k} = {float(v):.10g}")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("params", help="CornerParams as JSON (model.params.to_json)")
+    ap.add_argument("--plot", help="write the phase noise by source to this PNG")
+    a = ap.parse_args(argv)
+    with open(a.params) as fh:
+        p = from_json(fh.read())
+    print(format_rows(model_rows(p, a.plot)))
+
+
+if __name__ == "__main__":
+    main()
