@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 RTL        := rtl/kutani_mash2.sv
 
-.PHONY: setup all rtl test unit rtl-test signoff pending loop plots vco-plot clean dev-rtl datasheet
+.PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet
 
 all: rtl
 
@@ -31,6 +31,11 @@ unit:
 
 rtl-test:
 	bash tests/rtl/run_mash2.sh
+	bash tests/rtl/run_logic_reset.sh
+
+# The logic's cocotb bench around the plant model and its reset test (bench `logic`).
+logic:
+	$(PYTHON) benches/logic_bench.py
 
 # signoff runs every bench at its corners; only its last line SIGNOFF PASS is signed off. OPEN (every
 # failing item on signoff/pending) passes this target; FAIL or ERROR stops it.
@@ -47,9 +52,9 @@ pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
 
-# ---- Set-up: the Python packages that the project imports (numba and cocotb join with the model)
+# ---- Set-up: the Python packages that the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy scipy matplotlib
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy scipy matplotlib numba cocotb
 
 # ---- Main job: the closed loop at typical and its plots ------------------------------------------
 loop: setup rtl

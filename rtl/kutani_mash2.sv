@@ -39,6 +39,14 @@
 // nint delay line (4: modulus 12). After the release, p stays 4 until the first sample arrives at edge 12,
 // then follows the sequence that the unpipelined MASH starts from zero state.
 // en = 0 holds every register, the LFSR included; en = 1 resumes the same sequence.
+// Freeze flag ok (the standby rule): ok is registered with p and is 1 when the accumulated error of the
+// sample at p, E = c2 - s1/2^20 in modulus steps, lies within half a step: |E| <= 1/2, which is
+//   c2 = 0:  s1 <= 2^19   (E = -s1/2^20 >= -1/2)    i.e.  s1[19] = 0, or s1[19] = 1 with s1[18:0] = 0
+//   c2 = 1:  s1 >= 2^19   (E = 1 - s1/2^20 <= 1/2)  i.e.  s1[19] = 1
+// s1[18:0] = 0 is found by a zero flag that rides the carry pipeline (zf: one register a slice, beside
+// c1), so s1[19], the zero flag and c2 of one sample meet in cycle m+11 and ok is registered with p at
+// edge m+12. A caller that sets en = 0 on the edge after ok = 1 holds p at the next sample, whose period
+// then follows an accumulated error within half a step (kutani_seq's standby rule). Reset: ok = 1 (E = 0).
 // nint outside 9..13 is clamped to 9 or 13, so the modulus stays within the divider's 8..15 and p never
 // wraps; the product words use nint 11 and 12 (modulus 10..14).
 //
@@ -52,7 +60,8 @@ module kutani_mash2 (
   input  logic        en,      // 1: run; 0: freeze every register (standby)
   input  logic [3:0]  nint,    // integer part of the modulus: 11 or 12 (9..13 usable, others clamped)
   input  logic [19:0] frac,    // fractional word, 20 bits
-  output logic [2:0]  p        // modulus - 8, registered
+  output logic [2:0]  p,       // modulus - 8, registered
+  output logic        ok       // |E| <= 1/2 for the sample at p, registered with p
 );
   localparam int          W         = 20;          // accumulator width
   localparam int          S         = 2;           // bits a pipeline slice
@@ -67,6 +76,8 @@ module kutani_mash2 (
   logic [LAT-1:0][2:0]  nd_q;                      // nint_m8 delayed to meet its y (nd_q[LAT-1])
   logic [K:0]           c1, c2;                    // c*[k]: carry into slice k (c1[0] the dither);
                                                    // c*[K]: carry out of the top slice
+  logic [K:0]           zf;                        // zf[k]: acc1's bits below slice k all zero
+  logic                 s1b19_d, zlow_d;           // s1[19] and s1[18:0] == 0, aligned with c2[K]
   logic                 c1d_q;                     // c1 delayed to meet c2 (the paper's delay D)
   logic                 c2d_q;                     // c2 of the previous sample: the 1 - z^-1
   logic [2:0]           p_n;
@@ -79,6 +90,7 @@ module kutani_mash2 (
 
   assign c1[0] = d_q;
   assign c2[0] = 1'b0;
+  assign zf[0] = 1'b1;
 
   // ---- skewed domain: slice k holds bits 2k+1:2k of both accumulators ------------------------------
   for (genvar k = 0; k < K; k++) begin : g_slice
@@ -88,6 +100,11 @@ module kutani_mash2 (
     logic [S-1:0]       s2_q;     // acc2 bits of sample c-k-2 in cycle c
     logic               c1_q;     // acc1 carry out of this slice, one register in the carry path
     logic               c2_q;     // acc2 carry out of this slice
+    logic [S:0]         sum1;     // acc1's 2-bit add with carry
+    logic               zf_q;     // this slice's acc1 bits and all below are zero (the top slice:
+                                  // its lower bit only, so zf[K] means s1[18:0] == 0)
+
+    assign sum1 = s1_q + x_q[S*k +: S] + c1[k];
 
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin
@@ -96,15 +113,18 @@ module kutani_mash2 (
         s2_q <= '0;
         c1_q <= 1'b0;
         c2_q <= 1'b0;
+        zf_q <= 1'b1;
       end else if (en) begin
         x_q          <= XW'({x_q, frac[S*k +: S]});   // shift in at the bottom
-        {c1_q, s1_q} <= s1_q + x_q[S*k +: S] + c1[k];  // acc1: sample c-k, carry from slice k-1
+        {c1_q, s1_q} <= sum1;                          // acc1: sample c-k, carry from slice k-1
+        zf_q         <= zf[k] & ((k == K-1) ? ~sum1[0] : (sum1[S-1:0] == '0));
         {c2_q, s2_q} <= s2_q + s1_q + c2[k];           // acc2: fed acc1's registered sum, sample c-k-1
       end
     end
 
     assign c1[k+1] = c1_q;
     assign c2[k+1] = c2_q;
+    assign zf[k+1] = zf_q;
   end
 
   // ---- output domain: y = c1 + c2 - c2(z^-1) in -1..+2; nd_q is 1..5, so p_n lies in 0..7 ---------
@@ -118,7 +138,13 @@ module kutani_mash2 (
       c1d_q  <= 1'b0;
       c2d_q  <= 1'b0;
       p      <= P_RESET;
+      s1b19_d <= 1'b0;
+      zlow_d  <= 1'b1;
+      ok      <= 1'b1;
     end else if (en) begin
+      s1b19_d <= g_slice[K-1].s1_q[S-1];            // s1[19] of sample m, in cycle m+11
+      zlow_d  <= zf[K];                             // s1[18:0] == 0 of sample m, in cycle m+11
+      ok      <= c2[K] ? s1b19_d : (~s1b19_d | zlow_d);
       lfsr_q <= {lfsr_q[13:0], lfsr_q[14] ^ lfsr_q[13]};
       d_q    <= lfsr_q[14];
       nd_q   <= {nd_q[LAT-2:0], nint_m8};

@@ -9,6 +9,8 @@
 //   E1(n) = sum(y) - sum(frac + d)/2^20 lies in (-1, 1] and E2(n) = sum(E1) in (-1, 0], from reset:
 //       E1 = c2 - s1/2^20 and E2 = -s2/2^20 for a true second-order MASH 1-1, whatever the words, so
 //       these bounds hold the modulator to its equations without the model;
+//   (f) ok, registered with p, is 1 exactly when |E1| <= 1/2 for the sample at p (the standby freeze
+//       rule), and 1 before the first sample;
 //   (d) on an edge with en = 0, p, the model's p and every register of the RTL keep their values; the
 //       resumed sequence is checked by (c), which counts enabled edges only.
 // Over a window of M samples of one word:
@@ -31,11 +33,12 @@ module mash2_tb;
   logic [3:0]  nint;
   logic [19:0] frac;
   logic [2:0]  p, p_ref;
+  logic        ok;
   logic        d_ref;
 
   always #5 clk = ~clk;                            // 100 MHz divided clock (the logic's period >= 7 ns)
 
-  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p));
+  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .ok(ok));
   mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref),
                       .d_used(d_ref));
 
@@ -119,9 +122,13 @@ module mash2_tb;
         if (y < -1 || y > 2) fail($sformatf("(b) y = %0d", y));
         if (acc_e1 <= -ONE || acc_e1 > ONE) fail($sformatf("E1 = %0d/2^20 outside (-1, 1]", acc_e1));
         if (acc_e2 <= -ONE || acc_e2 > 0) fail($sformatf("E2 = %0d/2^20 outside (-1, 0]", acc_e2));
-      end else begin
         n_checks += 1;
+        if (ok !== (acc_e1 >= -ONE / 2 && acc_e1 <= ONE / 2))
+          fail($sformatf("(f) ok = %b with E1 = %0d/2^20", ok, acc_e1));
+      end else begin
+        n_checks += 2;
         if (p !== 3'd4) fail($sformatf("(c)/(e) p = %b before the first sample, expected 4", p));
+        if (ok !== 1'b1) fail($sformatf("(f) ok = %b before the first sample", ok));
       end
       wi = wi + 4'd1;
       nedge++;

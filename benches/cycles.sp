@@ -1,0 +1,273 @@
+Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a fractional word
+* Every analog block of the IP (blocks/top.spice) on transistors, started in lock at the word 12.1
+* (2.42 GHz), the modulus bits from a fixed MASH-like pattern through kit flip-flops clocked by the
+* divided clock. Four runs in one deck (alterparam):
+*   k1, k2   the PFD held clear (no pump current flows: the offset current starts with the first up
+*            pulse), vctl preset 0.1 V below and above the corner's guess: the VCO's frequency at two
+*            vctl (Kvco and its sign, DR-15), the divided edges and the reference's path delay
+*   lag,lead vctl preset at the lock voltage interpolated from k1 and k2; the reference placed so that
+*            the divided edges of the ten cycles lag it on average by the locked lag plus or minus
+*            0.5 ns; the PFD released one reference cycle before the ten cycles
+* benches/cycles_post.py reads the four records and prints count_errors (divided periods whose VCO
+* cycle count differs from twice the modulus sent) and correction_fc (the net pump charge over the ten
+* cycles, signed by the measured sign of Kvco so that a correcting charge is positive; the smaller of
+* the lead and the lag case).
+*
+* Around the IP, as in benches/loop.sp:
+*   reference   100 MHz pulse source through 50 ohm into kit inverters (the chip's input inverter)
+*   modulus     the pattern's complement at the D inputs of three kit flip-flops (dfxtp_1) clocked by
+*               div through a kit clock buffer, their Q through kit inverters (inv_2) to p0..p2: the
+*               MASH's output register and drivers (DR-15)
+*   controls    band and trim held by sources at the gates; the releases through kit inverters
+*   supplies    vdda feeds the IP, vddd the kit cells
+*   load        clk_out drives the 200 fF clock tree
+*
+* This deck's runs (schematic, `signoff sim` of bench cycles at each corner):
+*            k1 / k2 (GHz at V)                 lock     count  charge lag / lead   correction  time
+*   typical  2.41441 at 0.91, 2.42805 at 1.11   0.992 V    0    +587 / -375 fC      375 fC      5.7 min
+*   slow     2.41579 at 0.93, 2.42695 at 1.13   1.005 V    0    +525 / -289 fC      289 fC      5.3 min
+*   fast     2.41448 at 1.02, 2.42571 at 1.22   1.118 V    0    +698 / -490 fC      490 fC      6.7 min
+* The VCO's start (the tank released from its kick) lifts vctl by about 45 mV for some 10 ns through the
+* varactors; k1 and k2 see the same start, so the lock voltage interpolated from them holds the VCO
+* within about 0.1 % of 2.42 GHz over the ten cycles (2.4218 / 2.4181 GHz in the lag / lead runs at
+* typical, each with its correction under way).
+.include blocks/top.spice
+
+* ---- the corner's presets ----
+* Band and the guess of the lock voltage for 2.42 GHz at this deck's time steps (reltol 1e-2, 16 ps
+* ceiling: the LC VCO runs about 0.35 % slow against the VCO bench, some 0.12 V of vctl).
+*   typical (1.80 V, 27 C)   band 9: 2.4206 GHz at 0.9 V in the VCO bench's table; 1.012 V at the loop
+*                            deck's steps (benches/loop.sp)
+*   slow    (1.71 V, 125 C)  band 12: 2.4205 GHz at 0.9 V in the VCO bench's table (vco bench, slow,
+*                            schematic), 65 MHz/V: guess 1.03 V at this deck's steps
+*   fast    (1.89 V, -40 C)  band 6: 2.4157 / 2.4266 GHz at 0.9 / 1.1 V in the VCO bench's table (vco
+*                            bench, fast, schematic): 0.98 V, guess 1.12 V at this deck's steps
+* k1 and k2 run 0.1 V either side of the guess; the lock voltage is interpolated between them.
+.param band={vdd < 1.75 ? 12 : (vdd > 1.85 ? 6 : 9)}
+.param vguess={vdd < 1.75 ? 1.03 : (vdd > 1.85 ? 1.12 : 1.01)}
+Vguess vguess 0 {vguess}   $ read by the control block (@vguess[dc]); drives nothing
+.param trim=16
+* Run parameters, set by the control block before each run: vctl preset, reference delay at the
+* source, PFD release time (beyond the run: held clear).
+.param vk=1.0 tdref=1.0n tcls=1
+* Divider release; the ten cycles' timing is in the control block.
+.param trel=12n
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+
+* ---- reference ----
+Vrefs refs 0 pulse(0 {vdd} {tdref} 100p 100p 4.9n 10n)
+Rrefs refs refr 50
+xrefi refr 0 0 vddd vddd refb sky130_fd_sc_hd__inv_2
+xrefj refb 0 0 vddd vddd ref sky130_fd_sc_hd__inv_4
+
+* ---- static controls, held by sources at the inputs' gates (as in benches/loop.sp) ----
+.param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
+.param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*(floor(band/8)-2*floor(band/16))}
+.param t0v={vdd*(trim-2*floor(trim/2))} t1v={vdd*(floor(trim/2)-2*floor(trim/4))}
+.param t2v={vdd*(floor(trim/4)-2*floor(trim/8))} t3v={vdd*(floor(trim/8)-2*floor(trim/16))}
+.param t4v={vdd*(floor(trim/16)-2*floor(trim/32))}
+Vb0 b0 0 {b0v}
+Vb1 b1 0 {b1v}
+Vb2 b2 0 {b2v}
+Vb3 b3 0 {b3v}
+Vt0 trim0 0 {t0v}
+Vt1 trim1 0 {t1v}
+Vt2 trim2 0 {t2v}
+Vt3 trim3 0 {t3v}
+Vt4 trim4 0 {t4v}
+Vbias_en bias_en 0 {vdd}
+Vvco_en  vco_en  0 {vdd}
+Vcp_en   cp_en   0 {vdd}
+Vpsel0   psel0   0 {vdd}
+Vpsel1   psel1   0 0
+* The pump is enabled from the operating point (its servo and gate lines settled there). pre = 1 at the
+* operating point clears the offset current's latch and falls at once; the latch then waits for the
+* first up pulse, so no charge leaves the filter while the PFD is held clear.
+Vpren pren 0 pwl(0 0 0.1n 0 0.2n {vdd})
+xipre pren 0 0 vddd vddd pre sky130_fd_sc_hd__inv_1
+* Releases through kit inverters: the divider at trel, once the VCO runs; the PFD at tcls, between a
+* divided edge and the next reference edge.
+Vrel reln 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
+Vcls clsn 0 pwl(0 {vdd} {tcls} {vdd} {tcls+0.1n} 0)
+xirel1 reln 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__inv_1
+xirel2 clsn 0 0 vddd vddd pfd_rst_n sky130_fd_sc_hd__inv_1
+
+* ---- the IP ----
+xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani
+ctree clk_out 0 200f
+
+* ---- the modulus bits: kit flip-flops clocked by div, kit inverters to p ----
+* Pattern (period 10, mean 12.1): 12 12 13 11 13 11 13 12 12 12, the MASH 1-1's output at 0.1 from its
+* zero state. The flip-flops start (.ic) holding the first modulus, which sets the divider's first
+* period after its release; the flip-flop that samples at divided edge j takes pattern[j mod 10] (the
+* p contract: p set after edge j sets the period from edge j+1). Q is the complement of p (inv_2 after
+* it). The D sources change 5 ns after each expected divided edge (edge 1 comes about 4.4 ns after
+* the release at typical: 1.9 ns, k1 of this deck) (the edges walk at most 1.1 ns from
+* a 10 ns grid over the pattern), far from the sampling edge.
+* p = modulus - 8: 12 -> 100, 13 -> 101, 11 -> 011 (p2 p1 p0). D = not p. Edge j samples pattern[j mod 10];
+* dfor(j) is when D takes the value for edge j (5 ns after the expected edge j-1).
+*   edge j   1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17
+*   modulus 12 13 11 13 11 13 12 12 12 12 12 13 11 13 11 13 12
+.param tdd={trel+7n} tde=0.1n vdh={vdd}
+.func dfor(j) {tdd+10n*(j-2)}
+* D0 = not p0: p0 is 1 for moduli 13 and 11, at edges 2..6 and 12..16
+Vd0 d0 0 pwl(0 {vdh} {dfor(2)} {vdh} {dfor(2)+tde} 0 {dfor(7)} 0 {dfor(7)+tde} {vdh}
++ {dfor(12)} {vdh} {dfor(12)+tde} 0 {dfor(17)} 0 {dfor(17)+tde} {vdh})
+* D1 = not p1: p1 is 1 for modulus 11, at edges 3, 5, 13, 15
+Vd1 d1 0 pwl(0 {vdh} {dfor(3)} {vdh} {dfor(3)+tde} 0 {dfor(4)} 0 {dfor(4)+tde} {vdh}
++ {dfor(5)} {vdh} {dfor(5)+tde} 0 {dfor(6)} 0 {dfor(6)+tde} {vdh}
++ {dfor(13)} {vdh} {dfor(13)+tde} 0 {dfor(14)} 0 {dfor(14)+tde} {vdh}
++ {dfor(15)} {vdh} {dfor(15)+tde} 0 {dfor(16)} 0 {dfor(16)+tde} {vdh})
+* D2 = not p2: p2 is 0 for modulus 11, at edges 3, 5, 13, 15
+Vd2 d2 0 pwl(0 0 {dfor(3)} 0 {dfor(3)+tde} {vdh} {dfor(4)} {vdh} {dfor(4)+tde} 0
++ {dfor(5)} 0 {dfor(5)+tde} {vdh} {dfor(6)} {vdh} {dfor(6)+tde} 0
++ {dfor(13)} 0 {dfor(13)+tde} {vdh} {dfor(14)} {vdh} {dfor(14)+tde} 0
++ {dfor(15)} 0 {dfor(15)+tde} {vdh} {dfor(16)} {vdh} {dfor(16)+tde} 0)
+xclkb div 0 0 vddd vddd clkd sky130_fd_sc_hd__clkbuf_2
+xff0 clkd d0 0 0 vddd vddd q0 sky130_fd_sc_hd__dfxtp_1
+xff1 clkd d1 0 0 vddd vddd q1 sky130_fd_sc_hd__dfxtp_1
+xff2 clkd d2 0 0 vddd vddd q2 sky130_fd_sc_hd__dfxtp_1
+xip0 q0 0 0 vddd vddd p0 sky130_fd_sc_hd__inv_2
+xip1 q1 0 0 vddd vddd p1 sky130_fd_sc_hd__inv_2
+xip2 q2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
+
+* ---- start: the filter's nodes at the preset, the flip-flops holding 12 (q = not 100), the tank
+* pushed off balance near its running swing so that it starts within a few ns. The flip-flops' state
+* is their slave latch node (a_891_413# of the kit's dfxtp_1, equal to Q): q = 1 1 0 ----
+.ic v(vctl)={vk} v(xip.cpout)={vk} v(xip.xlf.n1)={vk} v(xip.outp)={vdd/2+0.3} v(xip.outn)={vdd/2-0.3}
++ v(xff0.a_891_413#)={vdd} v(xff1.a_891_413#)={vdd} v(xff2.a_891_413#)=0
+
+.save v(xip.outp) v(xip.outn) v(ref) v(div) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2)
++ @r.xip.xlf.xr1.rbody[i] @r.xip.xlf.xr3.rbody[i] @c.xip.xlf.xc2.c1[i] v(pfd_rst_n)
+
+.control
+set num_threads=1
+* The loop bench's settings (benches/loop.sp: reltol 1e-2, 16 ps ceiling, bypass off, trap); the
+* frequency error they cause is taken out by presetting vctl from k1 and k2 at the same settings.
+* `reset` reloads the circuit and its options, so they are set again before each run.
+set filetype=binary
+let vh = @vdda[dc] / 2
+let vg = @vguess[dc]
+let fref = 100e6
+let ftgt = 2 * 12.1 * fref
+* k1 and k2: 60 ns each, the PFD held clear
+let va = vg - 0.1
+let vb = vg + 0.1
+let tdk = 1n
+alterparam vk = $&va
+alterparam tdref = $&tdk
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p 60n 0 16p
+let vd = v(xip.outp) - v(xip.outn)
+meas tran ka0 when vd=0 rise=1 td=32n
+meas tran ka1 when vd=0 rise=41 td=32n
+meas tran da4 when v(div)=vh rise=4
+meas tran ra when v(ref)=vh rise=2
+* a measure's result lives in its run's plot: keep it in variables for the runs that follow
+set fa = "$&ka0"
+set fa1 = "$&ka1"
+set da4 = "$&da4"
+set ra = "$&ra"
+write cycles_k1.raw vd v(div) v(ref) v(vctl) v(p0) v(p1) v(p2)
+alterparam vk = $&vb
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p 60n 0 16p
+let vd = v(xip.outp) - v(xip.outn)
+meas tran kb0 when vd=0 rise=1 td=32n
+meas tran kb1 when vd=0 rise=41 td=32n
+meas tran db4 when v(div)=vh rise=4
+set fb = "$&kb0"
+set fb1 = "$&kb1"
+set db4 = "$&db4"
+write cycles_k2.raw vd v(div) v(ref) v(vctl) v(p0) v(p1) v(p2)
+let fa = 40 / ($fa1 - $fa)
+let fb = 40 / ($fb1 - $fb)
+let vlock = va + (ftgt - fa) * (vb - va) / (fb - fa)
+let x = (vlock - va) / (vb - va)
+let t4 = $da4 + x * ($db4 - $da4)
+* reference path delay: the source's edge (tdref + 10 ns + 50 ps at half swing) to ref at the IP
+let dref = $ra - (tdk + 10n + 50p)
+echo "k1: vctl $&va f $&fa  k2: vctl $&vb f $&fb  lock at $&vlock  edge 4 at $&t4  ref delay $&dref"
+* Divided edges j = 4 .. 13 at the lock voltage: t4 + 2 T sum of the moduli from period 4 on; period
+* [j, j+1] holds pattern[(j - 1) mod 10] (period [1, 2] is the flip-flops' start value, pattern[0]).
+* Moduli of periods 4 .. 12: 11 13 11 13 12 12 12 12 12; cumulative from edge 4: 0 11 24 35 48 60 72
+* 84 96 108.
+compose cum values 0 11 24 35 48 60 72 84 96 108
+let tj = t4 + 2 * cum / ftgt
+let kk = vector(10)
+let tmean = mean(tj - kk / fref)
+* The ten cycles: reference edges paired with divided edges 4 .. 13 (edge 1 is the divider's first
+* after its release). The locked lag of the divided edge behind the reference is Tref x Ibleed / Icp =
+* 10 ns / 8 = 1.25 ns (the loop bench measured 1.22 ns at typical); the offset is 0.5 ns each way.
+let lag0 = 1.25n
+let dphi = 0.5n
+* Both cases' settings are computed here and kept in variables (a vector lives in its run's plot).
+let tr0 = tmean - lag0 - dphi
+let tsrc = tr0 - dref - 50p
+let tsrc = tsrc - 10n * floor(tsrc / 10n)
+set vlock = "$&vlock"
+set tsrc_lag = "$&tsrc"
+let tc = tr0 - 13n
+set tc_lag = "$&tc"
+let tstop = tr0 + 100n
+set tstop_lag = "$&tstop"
+set tr0_lag = "$&tr0"
+let tr0 = tmean - lag0 + dphi
+let tsrc = tr0 - dref - 50p
+let tsrc = tsrc - 10n * floor(tsrc / 10n)
+set tsrc_lead = "$&tsrc"
+let tc = tr0 - 13n
+set tc_lead = "$&tc"
+let tstop = tr0 + 100n
+set tstop_lead = "$&tstop"
+set tr0_lead = "$&tr0"
+* lag case: the reference edge paired with divided edge 4 sits lag0 + dphi before it on average
+echo "lag: reference source delay $tsrc_lag, PFD released at $tc_lag, first of the ten reference edges at $tr0_lag"
+alterparam vk = $vlock
+alterparam tdref = $tsrc_lag
+alterparam tcls = $tc_lag
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p $tstop_lag 0 16p
+let vd = v(xip.outp) - v(xip.outn)
+let ir1 = @r.xip.xlf.xr1.rbody[i]
+let ir3 = @r.xip.xlf.xr3.rbody[i]
+let ic2 = @c.xip.xlf.xc2.c1[i]
+write cycles_lag.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n)
+* lead case: lag0 - dphi
+echo "lead: reference source delay $tsrc_lead, PFD released at $tc_lead, first of the ten reference edges at $tr0_lead"
+alterparam vk = $vlock
+alterparam tdref = $tsrc_lead
+alterparam tcls = $tc_lead
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p $tstop_lead 0 16p
+let vd = v(xip.outp) - v(xip.outn)
+let ir1 = @r.xip.xlf.xr1.rbody[i]
+let ir3 = @r.xip.xlf.xr3.rbody[i]
+let ic2 = @c.xip.xlf.xc2.c1[i]
+write cycles_lead.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n)
+rusage all
+.endc
+.end

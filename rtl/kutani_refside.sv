@@ -1,0 +1,310 @@
+// kutani_refside: the reference-clock side of Kutani's logic (clk_ref, 100 MHz, always running).
+//
+// Owns the analog enables and releases, all changed on rising edges of clk_ref (DR-1, DR-6):
+//   bias_en, vco_en, div_rst_n (the divider), pfd_rst_n (the PFD), cp_en (the pump), pre and psel (the
+//   vctl presets); the divided side's reset (d_run) and its thaw (below); the counting time base (tick);
+//   the watchdog of clk_div; standby entry and wake.
+//
+// Counting time base: tick_tgl flips every TICK = 64 reference cycles. The divided side counts divided
+// edges between ticks, so every window it measures is a whole number of ticks: W_B = W_L = 1024 = 16
+// ticks, W_T = 16384 = 256 ticks, exactly, whatever the divided clock does.
+//
+// Cold start (after reset): bias_en; T_BIAS cycles; vco_en; T_VCO cycles; divider released together with
+// the divided side's reset (d_run), with pre = 1 at psel = 0.9 V and the pump off. The divided side then
+// runs band search and trim and asks for each preset and for the close through its mode word
+// {close, psel}, a quasi-static word behind mode_tgl:
+//   close = 0:  pre = 1 at psel, cp_en = 0, PFD held in reset (at once);
+//   close = 1:  cp_en = 1 first (pre still 1: the preset holds vctl and the offset current is off);
+//               T_CP cycles later (the pump's ready time) pre = 0, and pfd_rst_n = 1 half a cycle
+//               later.
+//
+// Standby (the pin, synchronised): cp_en = 0 and the PFD held in reset at once (half a cycle later), then stby_req to the
+// divided side, which freezes the MASH at a cycle within half a step and answers stby_ack; then
+// div_rst_n = 0, and one cycle later vco_en = 0 and thaw = 1. Band, trim and the MASH keep their values
+// (their clock has stopped). Bias stays on.
+// Wake: vco_en = 1; T_VCO cycles (the VCO's restart); cp_en = 1 if the loop was closed; T_CP cycles (the
+// pump's ready time); div_rst_n = 1 with thaw = 0 and stby_req = 0 on reference edge k; pfd_rst_n = 1 on
+// the falling edge half a cycle later (below). The divider (blocks/mmd.spice) takes its reset release on a rising edge of ck2 and gives
+// its first divided edge 1.5 ck2 periods after that edge plus its retiming: at 2.4 GHz the first edge
+// lands t_cq + (1.5 to 2.5) x 0.83 ns + the mmd's delay after edge k, about 1.6 to 2.5 ns, while the
+// locked lag is about 1.2 ns. The divided side therefore shortens the first period after a wake by
+// WAKE_STEP modulus steps (two VCO periods, 0.83 ns, each: kutani_seq, p = MASH - 1 for that period), so
+// the first divided edge that the PFD pairs (the second, with reference edge k+2; the PFD ignores the
+// first, being released after it, so pairs never skip a cycle: DR-1) lands 0.8 to 1.7 ns after its
+// reference edge: within +-0.45 ns of the lag. Assumed: the kit flip-flop's clock-to-q and inverter
+// (0.3 ns) and the mmd's retiming (0.1 ns), and a ck2 phase uniform over its period.
+// thaw clears, asynchronously, the divided side's freeze and sets its wake step while the divider is
+// held (no divided edge can occur then); it is released on the same edge as the divider, 1.5 ck2
+// periods or more before the first divided edge.
+//
+// Watchdog of clk_div (DR-6): dalive (a bit of the divided side's edge counter, toggling every 4 divided
+// edges) arrives through two flip-flops; if it has not changed for T_WD cycles while the divider runs,
+// the divided clock has stopped: the divided side is reset (its outputs to their reset values, lock = 0),
+// the divider stopped and the presets reapplied; after T_RESTART cycles it is started again, up to
+// N_RETRY times, then cal_fail. A commit leaves the failure and starts again.
+//
+// Timing constants, in reference cycles (10 ns), with the budgets they come from:
+//   T_BIAS    = 100  bias start-up: the beta multiplier and the preset ladder, about 0.3 us (bias bench),
+//                    with margin
+//   T_VCO     = 20   the VCO's (re)start: 12 to 30 ns measured at typical (design notes: vco start-up);
+//                    a parameter while the restart time is being measured at every corner
+//   T_CP      = 100  the pump's ready time after cp_en (R-2); a parameter while it is being measured
+//   T_WD      = 64   no change of dalive (4 divided edges, 30 to 60 ns) for 0.64 us: clk_div stopped
+//   T_RESTART = 64   divider held this long before a restart
+//   T_ACK     = 1024 longest wait for the divided side's standby acknowledgement (the half-step rule
+//                    takes a few divided cycles); past it, standby goes on
+`timescale 1ns / 1ps
+
+module kutani_refside #(
+  parameter int T_BIAS    = 100,
+  parameter int T_VCO     = 20,
+  parameter int T_CP      = 100,
+  parameter int T_WD      = 64,
+  parameter int T_RESTART = 64,
+  parameter int T_ACK     = 1024,
+  parameter int N_RETRY   = 3
+) (
+  input  logic       clk,            // clk_ref
+  input  logic       rst_n,          // synchronised reset of this domain
+  input  logic       standby_s,      // the standby pin, synchronised
+  input  logic       commit,         // a register commit (leaves a failure)
+  // from the divided side, synchronised where marked _s; mode_close/mode_psel are quasi-static
+  input  logic       mode_tgl_s,
+  input  logic       mode_close,
+  input  logic [1:0] mode_psel,
+  input  logic       stby_ack_s,
+  input  logic       dalive_s,
+  // to the analog blocks
+  output logic       bias_en,
+  output logic       vco_en,
+  output logic       div_rst_n,
+  output logic       pfd_rst_n,
+  output logic       cp_en,
+  output logic       pre,
+  output logic [1:0] psel,
+  // to the divided side
+  output logic       d_run,          // 0 resets the divided side (asynchronous assert)
+  output logic       thaw,           // clears the MASH freeze, sets the wake step (asynchronous)
+  output logic       stby_req,
+  output logic       tick_tgl,
+  // status
+  output logic       fail_ref,       // the divided clock could not be restarted
+  output logic       div_lost_ev,    // one-cycle pulse when the watchdog fires
+  output logic [3:0] div_restarts,
+  output logic       standby_state,  // 1 from standby entry to the end of the wake
+  output logic       closed          // the loop is closed (pump on, pre = 0, PFD running)
+);
+  localparam logic [1:0] PS_07 = 2'd0, PS_09 = 2'd1, PS_11 = 2'd2;  // bias cell: 7/18, 9/18, 11/18 vdd
+  localparam int         CW    = 11;                                // cycle counter width (T_ACK)
+
+  typedef enum logic [3:0] {
+    R_BIAS, R_VCO, R_REL, R_RUN, R_CLOSE, R_SACK, R_SSTOP, R_STBY,
+    R_WVCO, R_WCP, R_WDIV, R_WPFD, R_LOST, R_FAIL
+  } rstate_t;
+
+  rstate_t        st;
+  logic [CW-1:0]  cnt;
+  logic [5:0]     tick_cnt;
+  logic           mode_seen;
+  logic           dalive_q;
+  logic [6:0]     wd_cnt;
+  logic           was_closed;
+  logic [2:0]     retries;
+  logic           pfd_en;          // the PFD's release as decided on rising edges
+
+  // pfd_rst_n follows pfd_en on the falling edge of clk_ref: half a reference cycle after the
+  // divider's release (rising edge k), after the mmd's first divided edge (1.6 to 2.5 ns after edge k)
+  // and before reference edge k+1, so the PFD's first event is reference edge k+1 and its first pair
+  // (k+1, the second divided edge) never skips a cycle (DR-1). Likewise half a cycle after pre = 0 at
+  // the close, and after cp_en = 0 at standby.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) pfd_rst_n <= 1'b0;
+    else        pfd_rst_n <= pfd_en;
+  end
+
+  // ---- counting time base: a tick every 64 reference cycles ------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tick_cnt <= '0;
+      tick_tgl <= 1'b0;
+    end else begin
+      tick_cnt <= tick_cnt + 6'd1;
+      if (tick_cnt == 6'd63) tick_tgl <= ~tick_tgl;
+    end
+  end
+
+  // ---- watchdog of clk_div: cycles since dalive last changed -----------------------------------------
+  logic wd_fire;
+  assign wd_fire = (wd_cnt >= 7'(T_WD));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dalive_q <= 1'b0;
+      wd_cnt   <= '0;
+    end else begin
+      dalive_q <= dalive_s;
+      if ((dalive_s != dalive_q) || !(st == R_RUN || st == R_CLOSE)) wd_cnt <= '0;
+      else if (!wd_fire)                                              wd_cnt <= wd_cnt + 7'd1;
+    end
+  end
+
+  // ---- sequence ---------------------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st            <= R_BIAS;
+      cnt           <= '0;
+      bias_en       <= 1'b0;
+      vco_en        <= 1'b0;
+      div_rst_n     <= 1'b0;
+      pfd_en        <= 1'b0;
+      cp_en         <= 1'b0;
+      pre           <= 1'b1;
+      psel          <= PS_09;
+      d_run         <= 1'b0;
+      thaw          <= 1'b1;
+      stby_req      <= 1'b0;
+      mode_seen     <= 1'b0;
+      was_closed    <= 1'b0;
+      retries       <= '0;
+      fail_ref      <= 1'b0;
+      div_lost_ev   <= 1'b0;
+      div_restarts  <= '0;
+      standby_state <= 1'b0;
+      closed        <= 1'b0;
+    end else begin
+      div_lost_ev <= 1'b0;
+      cnt         <= cnt + CW'(1);
+      case (st)
+        R_BIAS: begin
+          bias_en <= 1'b1;
+          if (cnt >= CW'(T_BIAS - 1)) begin
+            vco_en <= 1'b1;
+            cnt    <= '0;
+            st     <= R_VCO;
+          end
+        end
+        R_VCO: if (cnt >= CW'(T_VCO - 1)) st <= R_REL;
+        R_REL: begin                              // divider and divided side released on this edge
+          div_rst_n <= 1'b1;
+          d_run     <= 1'b1;
+          thaw      <= 1'b0;
+          mode_seen <= 1'b0;                      // the divided side starts with its toggle at 0
+          st        <= R_RUN;
+        end
+        R_RUN: begin
+          if (wd_fire) begin
+            st <= R_LOST;
+          end else if (standby_s) begin          // standby: pump off and PFD held at once
+            cp_en         <= 1'b0;
+            pfd_en        <= 1'b0;
+            stby_req      <= 1'b1;
+            was_closed    <= closed;
+            closed        <= 1'b0;
+            standby_state <= 1'b1;
+            cnt           <= '0;
+            st            <= R_SACK;
+          end else if (mode_tgl_s != mode_seen) begin
+            mode_seen <= mode_tgl_s;
+            if (mode_close) begin                 // close: pump first, pre and PFD after T_CP
+              cp_en <= 1'b1;
+              cnt   <= '0;
+              st    <= R_CLOSE;
+            end else begin                        // a preset: at once
+              pre       <= 1'b1;
+              psel      <= mode_psel;
+              cp_en     <= 1'b0;
+              pfd_en <= 1'b0;
+              closed    <= 1'b0;
+            end
+          end
+        end
+        R_CLOSE: begin
+          if (wd_fire) begin
+            st <= R_LOST;
+          end else if (cnt >= CW'(T_CP - 1)) begin
+            pre       <= 1'b0;
+            pfd_en <= 1'b1;
+            closed    <= 1'b1;
+            retries   <= '0;                      // the divided clock ran through a calibration
+            st        <= R_RUN;
+          end
+        end
+        R_SACK: begin                             // wait for the MASH to freeze
+          if (stby_ack_s || cnt >= CW'(T_ACK - 1)) begin
+            div_rst_n <= 1'b0;
+            st        <= R_SSTOP;
+          end
+        end
+        R_SSTOP: begin                            // divider stopped one cycle ago: no edge can come
+          vco_en <= 1'b0;
+          thaw   <= 1'b1;
+          st     <= R_STBY;
+        end
+        R_STBY: begin
+          if (!standby_s) begin
+            vco_en <= 1'b1;
+            cnt    <= '0;
+            st     <= R_WVCO;
+          end
+        end
+        R_WVCO: begin
+          if (cnt >= CW'(T_VCO - 1)) begin
+            cnt <= '0;
+            if (was_closed) begin
+              cp_en <= 1'b1;
+              st    <= R_WCP;
+            end else begin
+              st    <= R_WDIV;
+            end
+          end
+        end
+        R_WCP: if (cnt >= CW'(T_CP - 1)) st <= R_WDIV;
+        R_WDIV: begin                             // reference edge k: divider released, and the PFD
+          div_rst_n <= 1'b1;                      // half a cycle later (pfd_rst_n on the falling edge)
+          thaw      <= 1'b0;
+          stby_req  <= 1'b0;
+          pfd_en    <= was_closed;
+          st        <= R_WPFD;
+        end
+        R_WPFD: begin
+          closed        <= was_closed;
+          standby_state <= 1'b0;
+          st            <= R_RUN;
+        end
+        R_LOST: begin                             // divided clock stopped: reset that side, stop, preset
+          d_run        <= 1'b0;
+          div_rst_n    <= 1'b0;
+          pfd_en       <= 1'b0;
+          cp_en        <= 1'b0;
+          pre          <= 1'b1;
+          psel         <= PS_09;
+          thaw         <= 1'b1;
+          closed       <= 1'b0;
+          div_lost_ev  <= 1'b1;
+          div_restarts <= (div_restarts == 4'hF) ? div_restarts : div_restarts + 4'd1;
+          cnt          <= '0;
+          if (retries >= 3'(N_RETRY)) begin
+            fail_ref <= 1'b1;
+            st       <= R_FAIL;
+          end else begin
+            retries  <= retries + 3'd1;
+            st       <= R_FAIL;                   // R_FAIL doubles as the restart wait
+          end
+        end
+        R_FAIL: begin
+          if (fail_ref) vco_en <= ~standby_s;    // failed: standby still stops the VCO
+          if (commit) begin
+            vco_en   <= 1'b1;
+            fail_ref <= 1'b0;
+            retries  <= '0;
+            cnt      <= '0;
+            st       <= R_VCO;                    // the VCO's (re)start time, then the release
+          end else if (!fail_ref && cnt >= CW'(T_RESTART - 1)) begin
+            st <= R_REL;
+          end
+        end
+        default: st <= R_BIAS;
+      endcase
+    end
+  end
+endmodule

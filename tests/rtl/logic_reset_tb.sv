@@ -1,0 +1,83 @@
+// logic_reset_tb: Kutani's logic after reset, in Icarus: no output may be unknown (x or z).
+//
+// rst_n is low from time 0 (the asynchronous reset takes the 0 at once) for 50 ns, clk_ref runs at
+// 100 MHz from time 0, standby and the bus inputs are 0, and clk_div stays at 0 (silent) until
+// div_rst_n rises; from then on it runs at 98 MHz. The read address walks over all 16 addresses, one a
+// reference cycle, so every read path is seen. Every output bit is sampled 1 ns after each edge of
+// clk_ref and of clk_div, from 1 ns after time 0 to 3 us after the divider's release.
+// Last lines: "reset: div_rst_n rose at T ns" (or "reset: error: ..." and $fatal when it never does)
+// and "reset_unknowns = N", N being the number of output bits that were ever unknown.
+`timescale 1ns / 1ps
+
+module logic_reset_tb;
+  logic       clk_ref = 1'b0, clk_div = 1'b0, rst_n;  // rst_n: x until the 0 at time 0 (a falling edge)
+  logic       standby = 1'b0, we = 1'b0;
+  logic [3:0] addr = 4'h0;
+  logic [7:0] wdata = 8'h00;
+  logic [7:0] rdata;
+  logic [3:0] band;
+  logic [4:0] trim;
+  logic [2:0] p;
+  logic [1:0] psel;
+  logic       cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock, cal_fail;
+
+  kutani_logic dut (
+    .clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
+    .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
+    .band(band), .trim(trim), .p(p), .cp_en(cp_en), .pre(pre), .psel(psel),
+    .bias_en(bias_en), .vco_en(vco_en), .div_rst_n(div_rst_n), .pfd_rst_n(pfd_rst_n),
+    .lock(lock), .cal_fail(cal_fail));
+
+  localparam int NB = 8 + 4 + 5 + 3 + 2 + 8;     // output bits: 30
+  logic [NB-1:0] outs, ever_unknown = '0;
+  assign outs = {rdata, band, trim, p, psel, cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock,
+                 cal_fail};
+
+  integer samples_unknown = 0;
+  real    t_rel = -1.0;
+
+  always #5 clk_ref = ~clk_ref;
+  always @(posedge clk_ref) addr <= addr + 4'h1;
+
+  // clk_div: silent until div_rst_n rises, then 98 MHz
+  initial begin
+    wait (div_rst_n === 1'b1);
+    t_rel = $realtime;
+    forever begin
+      #5.1 clk_div = 1'b1;
+      #5.1 clk_div = 1'b0;
+    end
+  end
+
+  task automatic sample();
+    for (int i = 0; i < NB; i++)
+      if (outs[i] !== 1'b0 && outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
+    if ((^outs) === 1'bx) samples_unknown++;
+  endtask
+
+  initial begin
+    #1 sample();
+    forever @(clk_ref or clk_div) begin
+      #1 sample();
+    end
+  end
+
+  initial begin
+    rst_n = 1'b0;
+    #50 rst_n = 1'b1;
+    fork
+      wait (div_rst_n === 1'b1);
+      #20000;
+    join_any
+    if (div_rst_n !== 1'b1) begin
+      $display("reset: error: div_rst_n never rose within 20 us");
+      $fatal(1);
+    end
+    $display("reset: div_rst_n rose at %0.1f ns", t_rel);
+    #3000;
+    $display("reset: %0d samples with an unknown output; unknown bits %b (rdata band trim p psel cp_en pre bias_en vco_en div_rst_n pfd_rst_n lock cal_fail)",
+             samples_unknown, ever_unknown);
+    $display("reset_unknowns = %0d", $countones(ever_unknown));
+    $finish;
+  end
+endmodule
