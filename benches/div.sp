@@ -1,7 +1,10 @@
 * div: div2 and mmd driven like the VCO drives them (Kutani)
 *
-* Source   a 0.5 V peak sine around vdd/2 (the low end of one VCO side's swing) through 150 Ohm
-*          with 20 fF at the node, into div2's AC-coupled input; en and rst_n through kit inverters.
+* Source   one VCO side as the divider sees it: a sine at the VCO's smallest measured single-ended
+*          swing at this corner (half the smallest differential peak over all bands and vctl steps,
+*          vco bench's vdiff_min_v) through the VCO's single-ended output resistance at this corner,
+*          with 20 fF at the node, into div2's AC-coupled input (so its mean, vdd/2 here, does not
+*          matter); en and rst_n through kit inverters. Per-corner values below, picked by vdd.
 * DUT      div2 (outp -> mmd in, outn -> mmd ck2) and mmd, each on its own supply for power.
 * Loads    div drives a kit inv_2 (the PFD input's stand-in) and a kit clkbuf_2 (the logic's clock).
 * Logic    two XSPICE state machines clocked by the clkbuf_2 output, as the MASH is, read
@@ -13,20 +16,38 @@
 *          starts it), so p changes every period and every modulus appears.
 * Runs     1. 2.4 GHz, 114 ns (11 periods): every period's VCO count, the delay from the VCO
 *             edge to div for each modulus, the reset latency, the p capture instant, power.
-*          2. 3.4 GHz, 21 ns: 1.2 x the top band at the fast corner, above the slow corner's
-*             3.2 GHz and typical's 2.95 GHz; div2 must halve the input and mmd count 12 and 11.
+*          2. 1.2 x the top band's frequency at this corner (band 15, vctl at vdd, vco bench),
+*             71 input cycles: div2 must halve the input and mmd count 12 and 11. The deck writes
+*             the frequency to div_fin.txt for div_post.py.
 *          3. 4.0 GHz, 18 ns: the same, for the margin only (fmax_ghz).
 *          4. 2.4 GHz, 71 ns: two periods, reset, div2 disabled for 17 ns (the clocks stop with
 *             in = 1, ck2 = 0), restart, release, two periods: every node of mmd that drives a
 *             gate must sit at a rail while the clocks are stopped, div must stay low in reset,
 *             and the periods after the wake must count right; mmd's standby current.
 *          Time steps are at most 1/50 of the input period (trap).
-* div_post.py reads div_f24.txt, div_f34.txt, div_f40.txt, div_sb.txt and div_sb_nodes.txt and
+* div_post.py reads div_f24.txt, div_ftop.txt, div_fin.txt, div_f40.txt, div_sb.txt and div_sb_nodes.txt and
 * prints count_errors, delay_spread_ps, the standby figures and the others; this deck prints the
 * power and mmd's standby current. rusage after runs 1 and 4 prints ngspice's cost (run 1:
 * 13,800 time points for 114 ns).
 
-.param fin=2.4e9 ain=0.5
+* Per-corner figures of the VCO (blocks/vco.spice, schematic), picked by the corner's vdd
+* (slow 1.71 V, typical 1.8 V, fast 1.89 V):
+*   ain   smallest single-ended peak swing, V: vco bench vdiff_min_v / 2 at the corner
+*   rout  single-ended output resistance, Ohm: half the tank's parallel resistance from the coil's
+*         own loss, (w L)^2 / (2 Rs) at 2.4 GHz with the corner's series R (rm5, temperature); the
+*         core, varactors and bank only lower it, so this is the highest source resistance the VCO has
+*   ftop  top band's frequency, Hz: vco bench fmax_vdd_ghz at the corner
+* Values from bench vco (signoff sim ... vco --corner CORNER), blocks/vco.spice, schematic (the VCO
+* with AC-coupled varactor sections):
+*            vdiff_min_v  ain V   rout Ohm  fmax_vdd_ghz  ftop run GHz
+*   slow       0.3976     0.199     99        2.5688        3.083
+*   typical    0.8754     0.438    157        2.6736        3.208
+*   fast       1.2608     0.630    250        2.7494        3.299
+.param crn={vdd < 1.755 ? 0 : (vdd > 1.845 ? 2 : 1)}
+.param ain={crn == 0 ? 0.199 : (crn == 2 ? 0.630 : 0.438)}
+.param rout={crn == 0 ? 99 : (crn == 2 ? 250 : 157)}
+.csparam ftop={crn == 0 ? 2.569e9 : (crn == 2 ? 2.749e9 : 2.674e9)}
+.param fin=2.4e9
 
 vdv2  vd2 0 {vdd}
 vmmd  vdm 0 {vdd}
@@ -34,7 +55,7 @@ vbch  vb 0 {vdd}
 
 * VCO-like source
 vs    src 0 sin({vdd/2} {ain} {fin} 0 0 0)
-rs    src vin 150
+rs    src vin {rout}
 cs    vin 0 20f
 
 * en and rst_n, each through a kit inverter. rst_n is released at 4.35 ns: at 2.4 GHz that is
@@ -95,11 +116,16 @@ print power_mw power_div2_mw power_mmd_mw
 wrdata div_f24.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
 rusage all
 
-* run 2: 3.4 GHz
-alterparam fin=3.4e9
+* run 2: 1.2 x the top band at this corner, 71 input cycles at 50 steps a cycle
+let f2 = 1.2*ftop
+let ts2 = 1/(50*f2)
+let te2 = 3550*ts2
+let f2g = f2/1e9
+echo "fin_top_ghz = $&f2g" > div_fin.txt
+alterparam fin=$&f2
 reset
-tran 5.8p 20.88n 0 5.8p
-wrdata div_f34.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
+tran $&ts2 $&te2 0 $&ts2
+wrdata div_ftop.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
 
 * run 3: 4.0 GHz
 alterparam fin=4.0e9

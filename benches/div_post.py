@@ -11,6 +11,10 @@ that starts the period (the contract: p set after div edge k takes effect from e
 value standing at edge k+1 is the one sent for that period). mmd takes rst_n on a rising ck2 edge
 and times div's rising edge on a falling one; the delay and the latency are measured on those edges.
 
+The second run (div_ftop.txt) is at 1.2 x the top band's frequency at the corner; the deck writes
+that input frequency as "fin_top_ghz = X" in div_fin.txt, and a missing or garbled div_fin.txt, or
+a source that is not at that frequency, ends the script with an error.
+
 Run 4 (div_sb.txt, div_sb_nodes.txt) holds a standby: rst_n falls, div2 stops the clocks, restarts
 them, rst_n rises again. While the clocks are stopped every node of mmd listed in div_sb_nodes.txt
 (each one that drives a gate, and div) must sit at a rail; div must stay low from the reset on; the
@@ -23,10 +27,13 @@ import sys
 import numpy as np
 
 # (file, nominal input frequency in GHz, least number of periods the run must show, required):
-# 2.4 GHz is the band; 3.4 GHz is 1.2 x the top band at the fast corner (the slow corner's is
-# 3.2 GHz, typical's 2.95 GHz); 4.0 GHz only shows the margin and counts toward fmax alone.
-RUNS = [("div_f24.txt", 2.4, 11, True), ("div_f34.txt", 3.4, 2, True),
+# 2.4 GHz is the band; div_ftop.txt runs at 1.2 x the top band's frequency at the corner, which
+# the deck writes as "fin_top_ghz = X" in div_fin.txt (None here: read from that file); 4.0 GHz
+# only shows the margin and counts toward fmax alone.
+RUNS = [("div_f24.txt", 2.4, 11, True), ("div_ftop.txt", None, 2, True),
         ("div_f40.txt", 4.0, 2, False)]
+FIN_FILE = "div_fin.txt"
+FIN_RANGE = (2.5, 4.0)        # a top-band run outside this is a garbled div_fin.txt
 COLUMNS = ["v(vd2)", "v(src)", "v(outn)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(rst_n)",
            "v(xmmd.pc)"]
 P_SAMPLE_BEFORE = 0.1e-9      # p is read this long before the edge that starts a period
@@ -250,11 +257,37 @@ def spread(delays):
     return max(means.values()) - min(means.values()), means
 
 
+def read_ftop(folder):
+    """The top-band run's nominal frequency (GHz) from the deck's div_fin.txt."""
+    path = os.path.join(folder, FIN_FILE)
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    found = None
+    with open(path) as f:
+        for line in f:
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, _, val = line.partition("=")
+            if name.strip() != "fin_top_ghz":
+                continue
+            try:
+                found = float(val)
+            except ValueError:
+                raise BenchError(f"{path}: not a number: {line!r}")
+    if found is None or not FIN_RANGE[0] <= found <= FIN_RANGE[1]:
+        raise BenchError(f"{path}: no fin_top_ghz within {FIN_RANGE[0]}..{FIN_RANGE[1]} GHz")
+    return found
+
+
 def figures(folder):
     """All figures of the bench as an ordered list of (name, value)."""
+    ftop = read_ftop(folder)
+    runs = sorted(((f, ftop if ghz is None else ghz, n, req) for f, ghz, n, req in RUNS),
+                  key=lambda r: r[1])
     results = [(ghz, analyse(load(os.path.join(folder, f)), ghz, n), req)
-               for f, ghz, n, req in RUNS]
-    main = results[0][1]
+               for f, ghz, n, req in runs]
+    main = [r for ghz, r, _ in results if ghz == 2.4][0]
     required = [r for _, r, req in results if req]
     out = []
     out.append(("count_errors", sum(r["count_errors"] for r in required)))
@@ -270,6 +303,7 @@ def figures(folder):
         if r["div2_errors"]:
             break
         fmax_div2 = ghz
+    out.append(("fin_top_ghz", ftop))
     out.append(("fmax_ghz", fmax))
     out.append(("div2_fmax_ghz", fmax_div2))
     sp, means = spread(main["delays"])

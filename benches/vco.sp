@@ -13,22 +13,32 @@ Kutani vco bench: tuning curves of the 16 bands, start-up, power, the buffer's c
 *     (0.36 mV each on the tank; a noiseless, symmetric tank never starts; none after, so that
 *     they do not stir the holds); start-up time is from en's mid-rail
 *     crossing to the differential swing reaching 90 % of its value over 44..50 ns. Then vctl
-*     holds 0.9 V to 56 ns, steps by +20 mV (56..64 ns), goes to 0.5 V (64..78), +20 mV (78..86),
-*     1.3 V (86..100), +20 mV (100..108): the charge that vm delivers on each 20 mV step, over a
-*     whole number of divider periods and less the current before the step, over the step read
-*     back, is the load capacitance at 0.51, 0.91 and 1.31 V with the VCO oscillating (what the
-*     loop filter's third pole sees). reltol 1e-4 in this run.
+*     holds 0.9 V to 56 ns, steps by +20 mV (56..76 ns), goes to 0.5 V (76..136), +20 mV
+*     (136..156), 1.3 V (156..216), +20 mV (216..236.25): the charge that vm delivers on each 20 mV
+*     step, over a whole number of divider periods and less the current before the step, over the
+*     step read back, is the load capacitance at 0.51, 0.91 and 1.31 V with the VCO oscillating
+*     (what the loop filter's third pole sees). Each step is read over 20 ns and each new level
+*     is held 60 ns before its step: the varactors' gates are AC-coupled and return to their
+*     ladder taps with a time constant of 3 to 5 ns, and that charge belongs to the load; what
+*     is left of it 55 ns after a 0.4 V jump is under 1 % of the step's charge (estimated from
+*     the time constant). reltol 1e-4.
 *  1..16. one run a band (code 0..15): a 0.5 pC kick at 50 ps starts the tank near its final swing,
-*     then vctl steps 0.5, 0.7, 0.9, 1.1, 1.3 V and vdd, 5 ns a step; the frequency is read over the
-*     last 3.8 ns of each step (the first 1.2 ns let the swing and common mode settle), from six
-*     periods between rising zero crossings of outp - outn. Default tolerances.
+*     then vctl steps 0.5, 0.7, 0.9, 1.1, 1.3 V and vdd, 20 ns a step (22.8 ns the first); the
+*     frequency is read from 15.4 ns into each step (18.2 ns into the first), from six periods
+*     between rising zero crossings of outp - outn. The 15.4 ns let the varactor gates return to
+*     their taps (3 to 5 ns: a 0.2 V step moves a gate by up to 60 mV, about 2 mV at the read,
+*     estimated)
+*     and the swing and common mode settle. Default tolerances.
 *  17, 18. DC current into vctl, bands 15 and 0 (largest and smallest swing, highest and lowest
-*     frequency): started as runs 1..16 at vctl 0.5 V, held to 36 ns, then 1.3 V to 60 ns; the
-*     average of i(vm) over whole divider periods in 28..36 ns and in 52..60 ns. The holds are
-*     this long because the tank's swing and common mode, the tail bias and the AC-coupled input
-*     stages of buf and div2 settle with time constants of 3 to 4 ns after a start or a step, and
-*     their settling moves charge through vctl: 5 ns steps read -710 to +1090 nA at the three
-*     corners, an 8 ns window 20 ns after the start still 10 nA at the fast corner (band 15).
+*     frequency): started as runs 1..16 at vctl 0.5 V, held to 60 ns, then 1.3 V to 140 ns; the
+*     average of i(vm) over whole divider periods in 52..60 ns and in 132..140 ns. The holds are
+*     this long because the varactor gates (AC-coupled, 3 to 5 ns back to their taps; an 8 ns
+*     window 34 ns after the step read 150 nA at the slow corner with a 10 to 15 ns gate bias,
+*     schematic, bench vco on a development copy), the tank's swing
+*     and common mode, the tail bias and the AC-coupled input stages of buf and div2 settle after a
+*     start or a step, and their settling moves charge through vctl: 5 ns steps read -710 to
+*     +1090 nA at the three corners, an 8 ns window 20 ns after the start still 10 nA at the fast
+*     corner (band 15), with the first VCO (varactor gates on the tank).
 *     reltol 2e-5: the current into vctl swings by milliamperes at 2 f0 while the figure is a few
 *     nanoamperes, and at reltol 1e-4 Newton's tolerance alone left a steady 5.7 nA (band 15,
 *     1.3 V, typical; 1.9 nA at 3e-5, under 1.5 nA at 1e-5).
@@ -41,14 +51,13 @@ Kutani vco bench: tuning curves of the 16 bands, start-up, power, the buffer's c
 *                 nominal vctl, window start and end (s), and for cap the step time and end (s)
 *  vco_r0.raw, vco_leak15.raw, vco_leak0.raw   time, vd = outp - outn, i(vm), v(vctl)
 * benches/vco_post.py reads them and prints the figures; benches/plot_vco.py plots vco_table.csv.
-* Cost: 19 transient runs on one thread: 4.8 minutes at typical and 4.0 at the slow corner (run
-* side by side), 6.0 at the fast one (alone), of which runs 17 and 18 take 1.8 minutes at the fast
-* corner; runs 1..16 are as before (3.3 minutes at the fast corner). At 50 steps a cycle the
+* Cost: 19 transient runs on one thread, on a machine shared with other runs: 18 minutes at the slow
+* corner and 24 at the fast one (side by side), 21 at typical; run 0 takes 2 to 3 minutes, runs
+* 1..16 12 to 15, runs 17 and 18 2 to 3 each. (With 5 ns steps and 8 ns holds, before the
+* varactors were AC-coupled, the bench took 4 to 6 minutes.) At 50 steps a cycle the
 * frequency reads about 0.07 % (1.6 MHz) low against 100 steps a cycle (trap's phase error,
 * checked at band 8), alike for every band and step: fmin and fmax carry it, overlaps and Kvco
-* move by under 0.1 MHz and 0.1 MHz/V. Step 0 of runs 1..16 is read 4 to 8 ns after the start,
-* before the tank has quite settled: up to 0.3 MHz low at band 0, typical (1.8 MHz with a
-* 4.6 kOhm tail filter in the VCO, which raised the first segment's Kvco by several MHz/V).
+* move by under 0.1 MHz and 0.1 MHz/V (checked on the first VCO).
 
 .option method=trap
 .csparam vddc={vdd}
@@ -127,13 +136,13 @@ alterparam a3=0.52
 alterparam a4=1.3
 alterparam a5=1.32
 alterparam t1=56n
-alterparam t2=64n
-alterparam t3=78n
-alterparam t4=86n
-alterparam t5=100n
+alterparam t2=76n
+alterparam t3=136n
+alterparam t4=156n
+alterparam t5=216n
 reset
 option reltol=1e-4
-tran 7p 108n 0 7p
+tran 7p 236.25n 0 7p
 let vd = v(outp) - v(outn)
 let vh = 0.5*v(vddv)[0]
 let ten = -1
@@ -152,9 +161,9 @@ else
 end
 echo "startup_ns = $&su" >> vco_point.txt
 write vco_r0.raw vd i(vm) v(vctl)
-echo "cap vco_r0.raw 8 0.9 51.5e-9 56e-9 56e-9 64e-9" >> vco_hold.txt
-echo "cap vco_r0.raw 8 0.5 73.5e-9 78e-9 78e-9 86e-9" >> vco_hold.txt
-echo "cap vco_r0.raw 8 1.3 95.5e-9 100e-9 100e-9 108e-9" >> vco_hold.txt
+echo "cap vco_r0.raw 8 0.9 51.5e-9 56e-9 56e-9 76e-9" >> vco_hold.txt
+echo "cap vco_r0.raw 8 0.5 131.5e-9 136e-9 136e-9 156e-9" >> vco_hold.txt
+echo "cap vco_r0.raw 8 1.3 211.5e-9 216e-9 216e-9 236.25e-9" >> vco_hold.txt
 destroy all
 
 * ---- runs 1..16: every band, vctl stepped ----
@@ -169,11 +178,11 @@ alterparam a2=0.9
 alterparam a3=1.1
 alterparam a4=1.3
 alterparam a5=$&vddc
-alterparam t1=7.8n
-alterparam t2=12.8n
-alterparam t3=17.8n
-alterparam t4=22.8n
-alterparam t5=27.8n
+alterparam t1=22.8n
+alterparam t2=42.8n
+alterparam t3=62.8n
+alterparam t4=82.8n
+alterparam t5=102.8n
 let band = 0
 while band < 16
   let r = band
@@ -185,13 +194,13 @@ while band < 16
     let bk = bk + 1
   end
   reset
-  tran 7p 33n 0 7p
+  tran 7p 122.85n 0 7p
   let vd = v(outp) - v(outn)
   let vc = 0.5*(v(outp) + v(outn))
   let vh = 0.5*v(vddv)[0]
   let step = 0
   while step < 6
-    let td = 4e-9 + step*5e-9
+    let td = 18.2e-9 + step*20e-9
     let ta = -1
     let tb = -1
     meas tran ta when vd=0 rise=1 td=$&td
@@ -282,7 +291,7 @@ end
 * ---- runs 17, 18: DC current into vctl, bands 15 and 0, 0.5 V then 1.3 V ----
 alterparam a1=1.3
 alterparam a2=1.3
-alterparam t1=36n
+alterparam t1=60n
 alterparam t2=990n
 alterparam t3=992n
 alterparam t4=994n
@@ -298,11 +307,11 @@ foreach lb 15 0
   end
   reset
   option reltol=2e-5
-  tran 7p 60n 0 7p
+  tran 7p 140n 0 7p
   let vd = v(outp) - v(outn)
   write vco_leak{$lb}.raw vd i(vm) v(vctl)
-  echo "leak vco_leak{$lb}.raw $lb 0.5 28e-9 36e-9" >> vco_hold.txt
-  echo "leak vco_leak{$lb}.raw $lb 1.3 52e-9 60e-9" >> vco_hold.txt
+  echo "leak vco_leak{$lb}.raw $lb 0.5 52e-9 60e-9" >> vco_hold.txt
+  echo "leak vco_leak{$lb}.raw $lb 1.3 132e-9 140e-9" >> vco_hold.txt
   destroy all
 end
 .endc

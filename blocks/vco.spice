@@ -1,46 +1,41 @@
-* vco: complementary cross-coupled LC oscillator, 2.19 to 2.63 GHz at typical (Kutani, SKY130, 1.8 V)
+* vco: complementary cross-coupled LC oscillator, 2.19 to 2.65 GHz at typical (Kutani, SKY130, 1.8 V)
 *
 * en    1 runs; 0 cuts the tail (no core current; the ib diode still carries what the bias sinks)
 * ib    a diode-connected PMOS to vdd: the bias cell sinks 50 uA here; the tail is 66 x that (3.3 mA)
 *       through a 1:2 PMOS mirror and a 1:33 NMOS mirror
-* vctl  varactor control: frequency RISES with vctl (40 to 79 MHz/V over 0.5 to 1.3 V at typical;
-*       20 to 95 at the slow corner, 27 to 70 at the fast one). Band 9 at typical: 2.4206 GHz at
-*       0.9 V, 2.42 GHz at 0.891 V. Load on vctl with the VCO oscillating (band 8, charge of a
-*       20 mV step): 0.77 / 0.59 / 0.31 pF at 0.5 / 0.9 / 1.3 V typical, 0.71 / 0.39 / 0.27 slow,
-*       0.79 / 0.68 / 0.36 fast. DC current into vctl, oscillating: at most 1.8 nA typical, 0.9 slow,
-*       4.9 fast (bench vco, runs 17 and 18: bands 0 and 15 at 0.5 and 1.3 V); see below.
+* vctl  varactor control: frequency RISES with vctl. Local gain at the lock voltages of the words
+*       11.7, 12.0, 12.3 (band nearest at 0.9 V): 59.5, 69.5, 73.8 MHz/V typical; 48.6, 59.8, 72.6
+*       slow; 58.6, 60.8, 67.8 fast. Over 0.5..1.3 V and every band: 46.6 to 88.1 MHz/V typical, 30.8 to
+*       85.5 slow, 45.5 to 87.6 fast (band 0 at 1.1..1.3 V is the low end at slow). Load on vctl
+*       with the VCO oscillating (band 8, charge of a 20 mV step over 20 ns): 1.43 / 1.03 / 0.68 pF at
+*       0.5 / 0.9 / 1.3 V typical, 1.25 / 0.87 / 0.58 slow, 1.54 / 1.14 / 0.78 fast. DC current
+*       into vctl, oscillating: at most 1.1 nA typical, 1.8 slow, 1.0 fast (runs 17 and 18:
+*       bands 15 and 0 at 0.5 and 1.3 V). All figures: bench vco, schematic, at each corner.
 * b3..b0 band code, b3 = MSB; a bit at 1 opens its switch and removes its capacitor: code 15 is
-*       the highest band. 21 to 32 MHz a step at typical; smallest overlap of adjacent bands over
-*       0.5 to 1.3 V: 21.5 MHz typical, 19.7 slow, 13.9 fast (bench vco, schematic).
+*       the highest band. 21.9 to 32.9 MHz a step at 0.9 V, typical; smallest overlap of adjacent
+*       bands over 0.5 to 1.3 V: 20.2 MHz typical, 12.6 slow, 21.9 fast (bench vco, schematic).
 * outp  tank side to div2's input stage; outn  tank side to buf's input stage (equal loads).
-*       Swing at typical, band 8, vctl 0.9 V: 0.55 V peak on each side around 1.17 V.
+*       Swing at band 8, vctl 0.9 V: 0.51 V peak on each side around 1.17 V typical, 0.29 V around
+*       1.09 V slow, 0.71 V around 1.21 V fast; smallest differential peak over all bands and steps
+*       0.875 / 0.398 / 1.261 V (typical / slow / fast; band 0).
 *
-* Tank, single-ended half circuit: L/2 = 1 nH against about 4.4 pF (band 8, 2.39 GHz). Fixed and band
+* Tank, single-ended half circuit: L/2 = 1 nH against about 4.4 pF (band 8, 2.41 GHz). Fixed and band
 * capacitors are MIM placed differentially (a differential C counts twice per side, at a quarter
 * of the area a grounded pair would need).
 * Core: NMOS and PMOS cross-coupled pairs on lvt devices, because with standard-vt devices
 * Vgs(n) + Vsg(p) at 1.5 mA each leaves no headroom for the tail at 1.8 V (1.88 V measured).
-* The PMOS pair sets the tank's common mode at vdd - Vsg(p), 1.13 to 1.18 V at typical, which
-* centres the varactor's accumulation-to-depletion step on vctl 0.9 V.
-* Varactor: pfet_01v8 with its gate on the tank, n-well (body) on vctl and its p+ source/drain at
-* vss: Vgb = v(tank) - vctl, so raising vctl moves it from accumulation (large C) into depletion
-* (small C) and the frequency rises. The source/drain at vss keep the channel from ever inverting
-* (the gate never falls below vss - |Vt|), so C falls monotonically all the way to vctl = vdd at
-* every corner. Tied to vctl instead (which takes the junction's leakage away), the inversion
-* layer returns: with pfet_01v8 the frequency flattens above 1.1 V and falls before vdd at the
-* slow corner, and even with pfet_01v8_hvt bands 0 and 15 peak at vctl 1.4 V at the slow corner
-* and fall above it (bench vco's band runs on a copy with the source/drain on vctl), which would
-* latch a loop whose vctl overshoots there. The varactor's flavour moves its C-V step, not the
-* corners' spread: pfet_01v8_hvt sits about 0.1 V higher, pfet_01v8_lvt 0.4 V lower (out of the
-* range; band 8 on copies, source/drain at vss).
+* The PMOS pair sets the tank's common mode at vdd - Vsg(p): 1.09 / 1.17 / 1.21 V at slow / typical /
+* fast. The varactors are AC-coupled and no longer depend on it.
+* Varactor: eight sections (four a side) of pfet_01v8 accumulation varactors, each AC-coupled to
+* the tank through a MIM capacitor and biased from a tap of a resistor ladder on vdd; the wells are
+* vctl (see the section below). In the first design one varactor per side had its gate on the tank:
+* its C-V step followed the tank's common mode (1.09 / 1.17 / 1.19 V) and the device's own shift,
+* which moved the step by 0.35 V between the slow and fast corners, and the gain at the lock voltage
+* fell to about 29 MHz/V at slow (85 at 0.6 V), out of the pump trim's reach.
 * DC current into vctl: its only DC path in the models is the p+ source/drain to n-well junction,
-* reverse biased by vctl. 18 gates per side share 19 p+ strips, which halves the junction area and
-* cuts its non-gate edge to a tenth of separate strips; static, both sides: 0.05 nA at typical (the
-* simulator's gmin), 0.4 nA at the slow corner's 125 C (3.0 nA with separate strips). Oscillating,
-* the bench reads no more than that beyond its floor (the tank's, the tail's and the loads' slow
-* settling, 2 to 5 nA in an 8 ns window). The n-well to substrate junction adds its own leakage
-* and capacitance on vctl; the kit's models have no device for it, so it is left out here and
-* comes back with the extracted layout.
+* reverse biased by vctl; each section's gates share their p+ strips. The n-well to substrate
+* junction adds its own leakage and capacitance on vctl; the kit's models have no device for it, so
+* it is left out here and comes back with the extracted layout.
 * Simulation note: run this cell with ngspice's device bypass off (the default, option bypass=0).
 * With bypass=1 BSIM4 keeps a device's old charges when its voltages move less than the
 * tolerances, charge is no longer conserved, and the varactors "pump" 26 to 44 uA from vctl into
@@ -70,7 +65,7 @@ cw_ng ng vss 2f $ wire from the filter to the tail gates
 cw_tail tail vss 10f $ wide wire joining the tail to both NMOS sources
 
 * ---- core: cross-coupled pairs --------------------------------------------------------------
-xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 $ 80 um: with the PMOS pair's 180 um, 0.21 V per side at the slow corner's band 0 (40 and 120 um gave 0.03 V)
+xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 $ 80 um: with the PMOS pair's 180 um, 0.20 V per side at the slow corner's band 0 (40 and 120 um gave 0.03 V with the first varactor)
 xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 $ mirror of xn1
 xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 $ 180 um, lvt minimum L: Vsg about 0.63 V at 1.5 mA sets the tank common mode
 xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 $ mirror of xp1
@@ -87,12 +82,87 @@ ccoiln outn sn 50f $ coil-to-substrate oxide capacitance, outn side
 rsubn sn vss 300 $ substrate loss under the coil, outn side
 
 * ---- fixed capacitance ----------------------------------------------------------------------
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ 1.23 pF differential (2.46 pF per side): places band 15 at 2.63 GHz (typical, 1.3 V)
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 $ 1.18 pF differential (2.36 pF per side): with the varactor sections' mean, places band 15 at 2.65 GHz (typical, 1.3 V)
 
-* ---- varactors: gate on the tank, n-well on vctl, p+ source/drain at vss ---------------------
-xvp vss outp vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=18 $ 45 um2: about 0.16 pF change per side over vctl 0.5..1.3 V, about 2 band steps; L = 0.5 keeps its Q high. 18 gates on 19 shared p+ strips (0.29 x 5 um), areas per finger: half the junction of separate strips, a tenth of its non-gate edge
-xvn vss outn vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=18 $ mirror of xvp
-cw_vctl vctl vss 5f $ wire joining the varactor wells
+* ---- varactors: four sections a side, AC-coupled to the tank, each biased from its own ladder tap ----
+* Section k, each side: tank - Cc - gate node g - pfet_01v8 gate; its n-well (body) on vctl, its p+
+* source/drain at vss; g biased from tap tk through Rb. Vgb = v(tk) - vctl plus the gate's share of
+* the swing, so a section's C-V step sits near vctl = v(tk) - 0.16..0.41 V (fast..slow: the device's
+* own shift, from small-signal C-V runs of the varactor at the three corners) whatever the tank's
+* common mode (1.09 / 1.17 / 1.21 V at slow / typical / fast), which moved the single varactor of the
+* first design (gate on the tank) by 0.1 V more. Taps 1/3, 1/2, 2/3, 5/6 of vdd (0.60, 0.90, 1.20,
+* 1.50 V at 1.8 V) set the four steps 0.3 V apart: their sum tunes nearly linearly from 0.5 to
+* 1.2 V, and a corner's shift of all four moves the curve's ends, not its middle. The lower sections
+* are larger (13, 11, 9, 7 gates): each step's C-V has a long depletion tail on its high-vctl side,
+* which adds to the sections above it, so equal sections gave a gain rising 1.9x over 0.5..1.3 V.
+* The source/drain at vss keep the channel from inverting: the lowest gate, tap 1 less its share of
+* the swing, dips to -0.03 V at most (fast corner, band 15), far above vss - |Vt|.
+* Gate stress: section 4's gate peaks at 2.06 V against its source/drain at vss (fast corner,
+* band 15, vctl 1.4 V; 2.00 V at 0.5 V), above the 1.98 V of 1.8 V + 10 %, for the top of each
+* cycle, when the device is in accumulation and the oxide over the channel sees gate - vctl, at
+* most 1.5 V; the first design's gate, on the tank, peaked at 1.97 V. Both figures: development
+* harness on the same schematic (band 15, fast corner, 8 ns a step).
+* Cc = 1.5 x the section's largest C: the gate sees 0.6..0.8 of the tank's swing, and the series
+* pair passes about half of the varactor's change. Rb x (Cc + Cv/2) = 1.5 ns; with the tap's own
+* resistance (1.1 to 2.0 kOhm, shared by both sides) the gate returns to its tap with a time
+* constant of 3 to 5 ns (estimated from those R and C) after a vctl step or a start; the loop, at
+* 500 kHz, sees the settled gain.
+* Rb's loss, seen at the tank through Cc, is small against the coil's: the slow corner's swing at
+* band 8 is 0.289 V peak, 0.312 V with the first design's varactors (bench vco, schematic).
+* The outp and outn sections of one tap draw opposite RF currents, which cancel in the tap.
+* Ladder: 8 kOhm (0.22 mA, 0.4 mW at 1.8 V). A 20 kOhm ladder left the gates a 10 to 15 ns time
+* constant, and the charge of that slow return flowed through vctl: 150 nA 34 ns after a 0.8 V
+* step (slow corner); a 1 pF MIM at each tap made it slower still (the taps drifted 40 mV over
+* 100 ns after a start, typical, development harness).
+* Thermal noise of the ladder and of Rb moves the gates as vctl noise would: about 9 nV/rtHz a
+* section into about 20 MHz/V each, near -135 dBc/Hz at 1 MHz from all of them (an estimate from
+* the resistances and gains, not a simulation).
+* Junctions: each section's gates share p+ strips (0.29 x 5 um) as in the first design; areas per
+* finger.
+xrl0 t1 vss vss sky130_fd_pr__res_high_po w=2 l=15.17 $ 10 units, 2.67 kOhm: t1 = 10/30 vdd. w = 2 keeps the contact heads (160 Ohm) small against the units, so the ratios hold
+xrl1 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units, 1.33 kOhm: t2 = 15/30 vdd
+xrl2 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units: t3 = 20/30 vdd
+xrl3 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units: t4 = 25/30 vdd
+xrl4 vdd t4 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units
+* outp side
+xccp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ Cc 0.41 pF = 1.5 x section 1's largest C
+xrbp1 gp1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=1.79 $ Rb 2.7 kOhm: Rb (Cc + Cv/2) = 1.5 ns
+xvp1 vss gp1 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=13 $ section 1 (tap 1/3 vdd): 13 gates, 0.27 pF largest; L = 0.5 keeps its Q high
+xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ Cc 0.35 pF
+xrbp2 gp2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=2.29 $ Rb 3.2 kOhm
+xvp2 vss gp2 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=11 $ section 2 (tap 1/2 vdd): 11 gates
+xccp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ Cc 0.28 pF
+xrbp3 gp3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=3.02 $ Rb 4.0 kOhm
+xvp3 vss gp3 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=9 $ section 3 (tap 2/3 vdd): 9 gates
+xccp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ Cc 0.22 pF
+xrbp4 gp4 t4 vss sky130_fd_pr__res_high_po w=0.35 l=4.15 $ Rb 5.1 kOhm
+xvp4 vss gp4 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=7 $ section 4 (tap 5/6 vdd): 7 gates
+* outn side: mirror of the outp side
+xccn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ mirror of xccp1
+xrbn1 gn1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=1.79 $ mirror of xrbp1
+xvn1 vss gn1 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=13 $ mirror of xvp1
+xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ mirror of xccp2
+xrbn2 gn2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=2.29 $ mirror of xrbp2
+xvn2 vss gn2 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=11 $ mirror of xvp2
+xccn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ mirror of xccp3
+xrbn3 gn3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=3.02 $ mirror of xrbp3
+xvn3 vss gn3 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=9 $ mirror of xvp3
+xccn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ mirror of xccp4
+xrbn4 gn4 t4 vss sky130_fd_pr__res_high_po w=0.35 l=4.15 $ mirror of xrbp4
+xvn4 vss gn4 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=7 $ mirror of xvp4
+cw_vctl vctl vss 10f $ wire joining the eight sections' wells
+cw_gp1 gp1 vss 1f $ gate wire, coupling capacitor to varactor
+cw_gp2 gp2 vss 1f $ same
+cw_gp3 gp3 vss 1f $ same
+cw_gp4 gp4 vss 1f $ same
+cw_gn1 gn1 vss 1f $ same
+cw_gn2 gn2 vss 1f $ same
+cw_gn3 gn3 vss 1f $ same
+cw_gn4 gn4 vss 1f $ same
+cw_t1 t1 vss 5f $ tap wire from the ladder to both sides' bias resistors
+cw_t2 t2 vss 5f $ same
+cw_t3 t3 vss 5f $ same
+cw_t4 t4 vss 5f $ same
 
 * ---- 4-bit binary MIM bank: outp - C - switch - C - outn, bit k has 2^k units ---------------
 * Unit: two 7.4 x 7.4 um MIM (about 115 fF each) and a 16 um nfet switch (about 53 Ohm on, Q near 22

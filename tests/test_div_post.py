@@ -132,9 +132,11 @@ def write(folder, name, cols, names=NAMES):
         np.savetxt(f, np.column_stack([cols[n] for n in names]), fmt="%.6e")
 
 
-def make_folder(folder, main=None, f34=None, f40=None, sb=None):
+def make_folder(folder, main=None, f34=None, f40=None, sb=None, ftop=3.4, fin_text=None):
     write(folder, "div_f24.txt", main or make_run(2.4, SEQ, 114e-9))
-    write(folder, "div_f34.txt", f34 or make_run(3.4, [12, 11, 13], 20.88e-9))
+    write(folder, "div_ftop.txt", f34 or make_run(ftop, [12, 11, 13], 71 / ftop * 1e-9))
+    with open(os.path.join(folder, "div_fin.txt"), "w") as f:
+        f.write(fin_text if fin_text is not None else "fin_top_ghz = %g\n" % ftop)
     write(folder, "div_f40.txt", f40 or make_run(4.0, [12, 11, 13], 18e-9))
     cols, nodes = sb or make_sb()
     write(folder, "div_sb.txt", cols)
@@ -204,6 +206,22 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(g["fmax_ghz"], 2.4)
         self.assertGreater(g["count_errors"], 0)
 
+    def test_top_run_at_the_corner_frequency(self):
+        f = figs(ftop=3.1)
+        self.assertEqual(f["fin_top_ghz"], 3.1)
+        self.assertEqual(f["count_errors"], 0)
+        self.assertEqual(f["periods_checked"], 11 + 2)
+        g = figs(ftop=3.1, f34=make_run(3.1, [12, 11, 13], 22.9e-9, factor=1))
+        self.assertGreater(g["count_errors"], 0)
+        self.assertEqual(g["fmax_ghz"], 2.4)
+
+    def test_top_run_not_at_the_written_frequency(self):
+        # the source ran at 3.4 GHz while div_fin.txt says 3.1: the run cannot be judged
+        with tempfile.TemporaryDirectory() as d:
+            make_folder(d, f34=make_run(3.4, [12, 11, 13], 20.88e-9), fin_text="fin_top_ghz = 3.1\n")
+            with self.assertRaises(div_post.BenchError):
+                div_post.figures(d)
+
     def test_div2_missing_edge(self):
         f = figs(f34=make_run(3.4, [12, 11, 13], 20.88e-9, drop_ck2=12e-9))
         self.assertGreater(f["div2_errors"], 0)
@@ -270,7 +288,7 @@ class BadInput(unittest.TestCase):
         return rc, out.getvalue(), err.getvalue()
 
     def test_missing_file(self):
-        for name in ("div_f34.txt", "div_sb_nodes.txt"):
+        for name in ("div_ftop.txt", "div_fin.txt", "div_sb_nodes.txt"):
             with tempfile.TemporaryDirectory() as d:
                 make_folder(d)
                 os.remove(os.path.join(d, name))
@@ -291,6 +309,15 @@ class BadInput(unittest.TestCase):
             rc, out, _ = self.run_main(d)
             self.assertNotEqual(rc, 0)
             self.assertEqual(out, "")
+
+    def test_garbled_fin_file(self):
+        for text in ("fin_top_ghz = fast\n", "f_ghz = 3.1\n", "fin_top_ghz = 31\n", ""):
+            with tempfile.TemporaryDirectory() as d:
+                make_folder(d, fin_text=text)
+                rc, out, err = self.run_main(d)
+                self.assertNotEqual(rc, 0, text)
+                self.assertEqual(out, "")
+                self.assertIn("div_fin.txt", err)
 
     def test_missing_column(self):
         with tempfile.TemporaryDirectory() as d:
