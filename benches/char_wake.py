@@ -42,11 +42,15 @@ Figures (model.params.Wake):
                     (phase_range: the run's wait for that edge taken out). Returned: the end of that
                     span of the larger magnitude, the worst wake (DR-8); the run's own value and the
                     span are in wake_run.last (phase_range, take_edge)
+  restart_dv        vctl's mean over the 2 ns before the release (v_release) less vctl at the end of
+                    the standby: the VCO restart's disturbance that is still on vctl at the release,
+                    WAKE_RELEASE_S (model.params) after vco_en
   pump_ready_s      pump_ready_s if given (the model bench's own pump_ready run: pass it, or the run
                     is made twice), else benches/char_pump.py pump_ready (benches/cpen.sp's held
                     pumps released by cp_en, measured as benches/cpen_post.py measures) at this code
                     and vctl
-wake_run.last holds the parts (standby end, restart dip, vctl at the release, latency) for the record.
+wake_run.last holds the parts (standby end, restart dip, vctl at the release, the filter's other two
+nodes' offsets at the release, latency) for the record.
 Cost at one corner: see COST.
 """
 from __future__ import annotations
@@ -62,7 +66,7 @@ for _p in (HERE, ROOT):
     if _p not in sys.path:
         sys.path.insert(0, _p)
 from rawfile import RawError, read_raw, vector  # noqa: E402
-from model.params import Wake  # noqa: E402
+from model.params import WAKE_RELEASE_S, Wake  # noqa: E402
 
 COST = """One core, `signoff sim build/charvco/try.toml charvco` with the machine's other cores busy:
 standby 100 us at up to 1 us steps (about 120 points, 6 s), wake 47 ns at 7 ps steps: 122 s
@@ -72,7 +76,7 @@ LAG = 1.2e-9              # the divided edge's mean lag behind the reference in 
 T_REF = 10e-9             # reference period
 T_REF0 = 1e-9             # first reference edge at the source
 T_STANDBY = 100e-6
-WAKE_CYCLES = 4           # vco_en on reference edge 0, div_rst_n on edge WAKE_CYCLES
+WAKE_CYCLES = int(round(WAKE_RELEASE_S / T_REF))   # vco_en on reference edge 0, div_rst_n on edge 4
 WAKE_AFTER = 6e-9         # wake run continues this long after the release
 TMAX = 7e-12              # 50 points a cycle up to 2.86 GHz (known traps: trap, 50 a cycle)
 KICK_Q = 0.13e-15         # sqrt(k T C) for about 4 pF: the tank's thermal charge
@@ -197,6 +201,12 @@ def window_mean(t, v, a, b):
     if m.sum() < 2:
         raise WakeError("fewer than two points in %.2f..%.2f ns" % (a * 1e9, b * 1e9))
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def restart_offset(t, v, t_release, v_before):
+    """v's mean over the 2 ns before t_release less v_before: what the VCO's restart leaves on a filter
+    node at the release (restart_dv for vctl)."""
+    return window_mean(t, v, t_release - 2e-9, t_release) - float(v_before)
 
 
 # ---- the decks ----
@@ -328,6 +338,8 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=
     t_take, d_r1 = take_edge(ck2, edges(t, ww["xip.ck2"], vdd / 2, rising=False), trel[0] + latency, t_ck2)
     lo, hi = phase_range(err, t_take - trel[0], t_ck2)
     v_rel = window_mean(t, ww["vctl"], trel[0] - 2e-9, trel[0])
+    restart_dv = restart_offset(t, ww["vctl"], trel[0], standby["vctl"])
+    others = {n: restart_offset(t, ww[n], trel[0], standby[n]) for n in FILTER_NODES[1:]}
     droop = standby["vctl"] - vl
     if pump_ready_s is None:
         import char_pump
@@ -337,6 +349,7 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=
                      "latency_s": float(latency), "first_edge_this_phase_s": float(err),
                      "first_edge_range_s": (float(lo), float(hi)), "t_ck2_s": float(t_ck2),
                      "ck2_wait_s": float(t_take - trel[0]), "ck2_fall_to_div_s": float(d_r1),
-                     "f_wake_hz": float(f_wake), "t_release_s": float(trel[0]), "t_en_s": float(ten[0])}
+                     "f_wake_hz": float(f_wake), "t_release_s": float(trel[0]), "t_en_s": float(ten[0]),
+                     "release_dv_nodes": {n: float(v) for n, v in others.items()}}
     return Wake(droop_v=float(droop), vco_restart_s=float(restart), first_edge_err_s=float(worst(lo, hi)),
-                pump_ready_s=float(pump_ready_s))
+                pump_ready_s=float(pump_ready_s), restart_dv=float(restart_dv))

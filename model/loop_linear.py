@@ -12,18 +12,22 @@ v_ctl, e), with e the divided edge's lag behind its settled lag, in seconds:
 
 The voltages are deviations from the settled ones. lock_ppm over a window [t0, t0 + T] is
 |e(t0 + T) - e(t0)| / T: the mean frequency error of the divided clock, and so of the VCO.
+x(t) = exp(A t) x(0), taken through A's eigenvectors (trajectory); close_response gives vctl's and the
+lag's deviations after a close with a phase error alone, which benches/loop_post.py sets beside the loop
+bench's measured close.
 
-Values: typical elements of blocks/lf.spice (simulated one by one), C3 with the VCO's 0.59 pF load,
-Icp = 100 uA (trim 16), N = 24.2 (word 12.1, with div2), Kvco = 69.7 MHz/V (the loop bench's VCO at its
-own time steps, 0.93 to 1.01 V, band 9).
+Values: typical elements of blocks/lf.spice (simulated one by one), C3 with the VCO's load at the loop
+bench's lock voltage (1.2 pF: the VCO bench's 1.43 and 1.03 pF at 0.5 and 0.9 V, typical, taken at about
+0.7 V), Icp = 100 uA (trim 16), N = 24.2 (word 12.1, with div2), Kvco = 68 MHz/V (band 9 of the VCO
+bench's table near its 2.42 GHz point, 0.7 V, typical).
 """
 import argparse
 
 import numpy as np
 import scipy.linalg as la
 
-TYPICAL = dict(icp=100e-6, kvco=69.7e6, n=24.2, fref=100e6,
-               r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=1.51e-12 + 0.59e-12)
+TYPICAL = dict(icp=100e-6, kvco=68e6, n=24.2, fref=100e6,
+               r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=1.51e-12 + 1.2e-12)
 
 
 def system(p):
@@ -43,6 +47,22 @@ def window_ppm(a, x0, t0, t_window):
     e0 = (la.expm(a * t0) @ x0)[3]
     e1 = (la.expm(a * (t0 + t_window)) @ x0)[3]
     return abs(e1 - e0) / t_window * 1e6
+
+
+def trajectory(a, x0, times):
+    """States x(t) for each t in times (s, t >= 0) from x(0) = x0: rows of an array of shape (len, 4)."""
+    times = np.asarray(times, dtype=float)
+    if np.any(times < 0):
+        raise ValueError("times must not be negative")
+    w, v = np.linalg.eig(a)
+    c = np.linalg.solve(v, x0)
+    return np.real((v[None, :, :] * (c * np.exp(np.outer(times, w)))[:, None, :]).sum(axis=2))
+
+
+def close_response(p, phase_s, times):
+    """(vctl deviation (V), lag deviation (s)) at times after a close with the phase error phase_s."""
+    x = trajectory(system(p), np.array([0.0, 0.0, 0.0, phase_s]), times)
+    return x[:, 2], x[:, 3]
 
 
 def main(argv=None):

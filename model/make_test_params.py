@@ -22,6 +22,7 @@ Run: python3 model/make_test_params.py   (from the project's root)
 """
 from __future__ import annotations
 
+import io
 import os
 import sys
 
@@ -51,7 +52,9 @@ def read_vco_table(corner):
     for rel in TABLES[corner]:
         path = os.path.join(ROOT, rel)
         if os.path.exists(path):
-            d = np.genfromtxt(path, delimiter=",", names=True)
+            with open(path) as fh:          # a generated table's first line is a '#' note
+                lines = [ln for ln in fh if not ln.lstrip().startswith("#")]
+            d = np.genfromtxt(io.StringIO("".join(lines)), delimiter=",", names=True)
             bands = np.unique(d["band"]).astype(int)
             vctl = np.unique(d["vctl_v"])
             f = np.full((bands.size, vctl.size), np.nan)

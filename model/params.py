@@ -29,8 +29,13 @@ Parts
               vco_dbc_hz: the free-running VCO's phase noise L(f) at offset f_hz (dBc/Hz), from the
               impulse sensitivity function and .noise at the cycle's bias points.
     Wake      after 100 us of standby: droop_v (vctl's change), vco_restart_s (vco_en to a steady
-              swing), first_edge_err_s (the first divided edge after the release against the locked lag,
-              signed as phi), pump_ready_s (as Pump.t_ready_s, from the wake run).
+              swing), first_edge_err_s (the first divided edge after the divider's release, which the
+              PFD does not see, less the reference edge that released it, less the locked lag, signed
+              as phi: the end of its span over the VCO's phase at the release, one ck2 period wide,
+              with the larger magnitude, so the span runs from it one ck2 period toward zero),
+              pump_ready_s (as Pump.t_ready_s, from the wake run), restart_dv (vctl at the wake run's
+              divider release, WAKE_RELEASE_S after vco_en, less vctl at the standby's end: what the
+              VCO's restart leaves on vctl through the varactors).
 """
 from __future__ import annotations
 
@@ -40,6 +45,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 F_REF = 100e6
+WAKE_RELEASE_S = 40e-9    # the wake run's divider release after vco_en (benches/char_wake.py)
 
 
 @dataclass
@@ -81,10 +87,15 @@ class Noise:
 
 @dataclass
 class Wake:
+    """The wake figures (see the module). restart_dv alone has a default, 0.0: parameter files written
+    before the wake run measured it carry none, and their replay assumed no restart disturbance, which
+    0.0 reproduces exactly; every other field changes a row whatever value stands in, so its absence
+    raises."""
     droop_v: float
     vco_restart_s: float
     first_edge_err_s: float
     pump_ready_s: float
+    restart_dv: float = 0.0
 
 
 @dataclass
@@ -118,7 +129,8 @@ def to_json(p: CornerParams) -> str:
 
 
 def from_json(text: str) -> CornerParams:
-    """Read a CornerParams; a missing part or field raises KeyError or TypeError (never a default)."""
+    """Read a CornerParams; a missing part or field raises KeyError or TypeError (never a default, but
+    Wake.restart_dv's: see Wake)."""
     d = json.loads(text)
 
     def arr(sub):

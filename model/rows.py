@@ -36,20 +36,36 @@ mean makes the word 12 + 2^-21: acc2's carries come at a rate that sweeps from 0
 record covers the first, the worst window of that period (7.4 ps in a 327 us window against 1.0 ps in
 the middle, typical test parameters, build/model runs).
 
-relock_us. For each word of RELOCK_WORDS, from lock: the MASH is frozen at the first cycle whose
-accumulated error |E| is at most half a step, holding that cycle's output, which sets the divider's
-first period after wake (so the first divided edge carries that small error); the pump is tri-stated
-for 100 us (the filter's charge redistributes with no current, then every node moves by
-Wake.droop_v); on wake the VCO restarts
-(Wake.vco_restart_s, counted in whole reference cycles), cp_en waits Wake.pump_ready_s (whole cycles;
-the offset current is taken to start with the PFD, as the pump's enable fix R-1 asks), the divider is
-released on reference edge 0 so that its first divided edge lands at the lock phase plus an error
-err = +-Wake.first_edge_err_s + delta, delta swept over one ck2 period (2 VCO periods, 9 points), and the
-PFD is released: its first pair is reference edge 1 and that divided edge. The MASH resumes from the
-frozen state. The same MASH sequence drives a run that never left lock. With f_avg the VCO's mean
-frequency over a 1 us window, relock is the time from wake to the end of the first window after which
+relock_us. For each word of RELOCK_WORDS, from lock, the wake as the logic makes it (kutani_refside,
+kutani_seq, kutani_logic):
+  freeze     on the standby request the pump is tri-stated and the PFD held; the MASH runs on until the
+             sample j at its output has |E_j| <= 1/2 (kutani_mash2's ok), advances once more and holds
+             sample h = j + 1 (past T_ACK cycles the divider stops without it: freeze_cycle). The
+             loop's state is taken after divided edge j (the cycles between the request and the
+             freeze move nothing: the pump is off and the divided edges are unpaired).
+  standby    100 us with the pump tri-stated: the filter's charge redistributes with no current, then
+             every node moves by Wake.droop_v.
+  wake       vco_en on reference edge -(T_VCO + T_CP + 1); cp_en T_VCO cycles later; the divider is
+             released on reference edge 0 (kutani_refside's R_WVCO, R_WCP, R_WDIV: 20 + 100 + 1
+             cycles). The pump's offset current waits for the PFD's first up pulse, at reference
+             edge 1 (cp.spice's bleed latch), so the filter only relaxes through the wait. At the
+             release vctl carries Wake.restart_dv, the VCO restart's offset that the wake run saw at
+             its own release (40 ns after vco_en; the chip's comes 1.21 us after, when less of it is
+             left on vctl: the replay is the pessimistic one for vctl; the restart's charge on the
+             filter's other two nodes is not carried).
+             A replay needs Wake.vco_restart_s <= T_VCO and Wake.pump_ready_s <= T_CP cycles; else the
+             row fails (relock_wait_short).
+  edges      the divider's first edge lands at phi0 + err after reference edge 0 (phi0 the pump's lock
+             phase, err the wake run's first-edge error), before the PFD's release on the falling edge
+             half a cycle later, which it therefore does not see; err runs over Wake.first_edge_err_s's
+             span, one ck2 period (two VCO periods) from it toward zero (params.Wake), N_DELTA points.
+             The next period is the held sample's modulus less WAKE_STEP (wake_step), then the MASH
+             goes on from h + 1; the PFD's first pair is reference edge 1 with the second divided edge.
+The same MASH sequence from h drives a run that never left lock. With f_avg the VCO's mean frequency
+over a 1 us window, relock is the time from vco_en to the end of the first window after which
 |f_avg,wake - f_avg,no standby| / f stays within 1 ppm to the end of the N_WAKE-cycle run; the row is the
-worst over words, signs and delta. A run that never settles prints the run's length (relock_settled 0).
+worst over words and err. A run that never settles prints the run's length (relock_settled 0).
+relock_first_pair_ns is the worst run's first pair's phase less the run without standby's.
 
 A word that fails calibration has no loop, and the rows that need it print a failing value with a flag
 (bandwidth and margin 0 with cal_fail_words; frac_spur 0 dBc with frac_spur_cal_fail; jitter 1000 ps
@@ -91,6 +107,10 @@ STANDBY_S = 100e-6
 WINDOW_CYCLES = 100        # 1 us
 RELOCK_PPM = 1.0
 N_DELTA = 9
+T_VCO_CYCLES = 20          # kutani_refside T_VCO: vco_en to cp_en
+T_CP_CYCLES = 100          # kutani_refside T_CP: cp_en to the divider's release
+T_ACK_CYCLES = 1024       # kutani_refside T_ACK: the longest wait for the MASH's freeze
+WAKE_STEP = 1              # the first period after a wake: the held modulus less one step (kutani_logic)
 F1, F2 = 10e3, 50e6
 
 
@@ -303,78 +323,118 @@ def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD):
 
 
 # ---------------------------------------------------------------------------------------------------
-def freeze_cycle(e, start=N_SETTLE, span=4 * 2 ** 12):
-    """The first cycle from `start` whose accumulated error |E| is at most half a step: the MASH is
-    frozen holding that cycle's output, so the first divided period after wake is that cycle's."""
+def freeze_cycle(e, start=N_SETTLE, span=None):
+    """The first sample j from `start` whose accumulated error |E_j| is at most half a step: the MASH
+    freezes one sample later, holding h = j + 1 (kutani_seq's S_SWAIT, kutani_mash2's ok). The reference
+    side waits T_ACK cycles for that (kutani_refside) and then stops the divider anyway: with no such
+    sample in span divided periods (T_ACK_CYCLES, f_div close to f_ref), the MASH stops where it is,
+    holding the sample after the span's last."""
+    span = T_ACK_CYCLES if span is None else span
     cand = np.nonzero(np.abs(e[start:start + span]) <= 0.5)[0]
     if cand.size == 0:
-        raise RowError(f"MASH: no cycle with |E| <= 1/2 step in {span} cycles")
+        return start + span - 1
     return start + int(cand[0])
 
 
-def relock_one(p, word, cal, err_s, base):
-    """Relock time (s from wake) of one wake with first-edge error err_s, against the no-standby run
-    `base` = (filter state x, MASH moduli after the freeze, record of the run without standby)."""
-    x_freeze, mods_after, rec_base = base
-    th_base = rec_base.theta
+def first_edge_span(err_worst, t_ck2):
+    """The first-edge error's span over the VCO's phase at the release: one ck2 period from the worst
+    end toward zero (the wake run returns the end of larger magnitude: a positive one is the late end)."""
+    return (err_worst - t_ck2, err_worst) if err_worst >= 0 else (err_worst, err_worst + t_ck2)
+
+
+def wake_base(p, word, cal):
+    """The run that never left lock, from the freeze: (filter state after edge j, the MASH's moduli from
+    the held sample h = j + 1 on, the record of that run, phi of edge j, |E_j|)."""
+    mods, e = mash_run(word, N_SETTLE + T_ACK_CYCLES + N_WAKE + 2)
+    j = freeze_cycle(e)
+    loop = settled_loop(p, word, cal, 0.0)
+    rec_j = loop.run(mods[:j + 1])                   # through divided edge j
+    x_freeze = loop.x.copy()
+    mods_after = mods[j + 1:j + 1 + N_WAKE]          # h = j + 1 first
+    rec_b = loop.run(mods_after)
+    return x_freeze, mods_after, rec_b, float(rec_j.phi[-1]), float(abs(e[j]))
+
+
+def wake_wait_cycles():
+    """Reference cycles from vco_en to the divider's release (kutani_refside)."""
+    return T_VCO_CYCLES + T_CP_CYCLES + 1
+
+
+def wake_record(p, word, cal, err_s, base):
+    """The wake run (see the module's relock): its record from the PFD's first pair on, and phi0."""
+    x_freeze, mods_after = base[0], base[1]
     t_ref = 1.0 / p.f_ref
     fm = filter_modes(p.filt)
     x = filter_step(fm, x_freeze, STANDBY_S, 0.0) + p.wake.droop_v
-    n_restart = int(math.ceil(p.wake.vco_restart_s * p.f_ref - 1e-9))
-    n_ready = int(math.ceil(p.wake.pump_ready_s * p.f_ref - 1e-9))
-    x = filter_step(fm, x, (n_restart + n_ready) * t_ref, 0.0)
+    x = filter_step(fm, x, wake_wait_cycles() * t_ref, 0.0)
+    x[2] += p.wake.restart_dv
     loop = Loop(p, cal.band, cal.code, 0.0)
     loop.set_x(x)
     phi0 = loop.pump.lock_phase(t_ref)
+    t1 = phi0 + err_s                                # the first divided edge, unpaired
+    if not 0.0 < t1 < 0.5 * t_ref:
+        raise RowError(f"first divided edge {t1 * 1e9:.3f} ns after the release: not before the PFD's "
+                       f"release half a cycle later")
     f_now = float(loop.vco.f(x[2]))
     loop.t = 0.0
-    # the divider is released at reference edge 0 and its first edge lands at t_ref + phi0 + err
-    loop.theta = 2.0 * mods_after[0] - f_now * (t_ref + phi0 + err_s)
     loop.thr = 0.0
-    t_refs = (1 + np.arange(N_WAKE)) * t_ref
-    rec = loop.run(mods_after[:N_WAKE], t_refs=t_refs)
-    th = rec.theta
+    loop.theta = -f_now * t1
+    mods_w = np.array(mods_after[:N_WAKE], dtype=float)
+    mods_w[0] -= WAKE_STEP                           # wake_step: the held modulus less one step
+    t_refs = (1 + np.arange(N_WAKE)) * t_ref         # first pair: reference edge 1
+    q_extra = np.zeros(N_WAKE)
+    q_extra[0] = loop.pump.i_bleed_a * t_ref         # the bleed's latch holds it off until the first up
+    return loop.run(mods_w, t_refs=t_refs, q_extra=q_extra), phi0
+
+
+def relock_one(p, word, cal, err_s, base):
+    """(relock time from vco_en, settled, the first pair's phi less the run without standby's) of one
+    wake with first-edge error err_s, against wake_base's run."""
+    rec_base = base[2]
+    t_ref = 1.0 / p.f_ref
+    rec, _ = wake_record(p, word, cal, err_s, base)
+    th, th_base = rec.theta, rec_base.theta
     w = WINDOW_CYCLES
     f_target = 2.0 * word_mean(word) * p.f_ref
     fa_w = (th[w:] - th[:-w]) / (w * t_ref)
     fa_b = (th_base[w:] - th_base[:-w]) / (w * t_ref)
     ppm = np.abs(fa_w - fa_b) / f_target * 1e6
     bad = np.nonzero(ppm > RELOCK_PPM)[0]
-    t_wait = (n_restart + n_ready) * t_ref
-    if bad.size == 0:
-        j = 0
-    else:
-        j = int(bad[-1]) + 1
+    t_wait = wake_wait_cycles() * t_ref
+    dphi = float(rec.phi[0] - rec_base.phi[0])
+    j = 0 if bad.size == 0 else int(bad[-1]) + 1
     if j >= ppm.size - 10:
-        return t_wait + t_refs[-1], False, phi0
-    return t_wait + t_refs[j + w], True, phi0
+        return t_wait + rec.t_ref[-1], False, dphi
+    return t_wait + rec.t_ref[j + w], True, dphi
 
 
 def relock_rows(p, cals, words=RELOCK_WORDS):
+    t_ref = 1.0 / p.f_ref
+    short = (p.wake.vco_restart_s > T_VCO_CYCLES * t_ref + 1e-15,
+             p.wake.pump_ready_s > T_CP_CYCLES * t_ref + 1e-15)
+    if any(short):
+        return {"relock_us": 1e3, "relock_wait_short": 1, "relock_vco_short": int(short[0]),
+                "relock_pump_short": int(short[1])}
     worst = None
     for word in words:
         c = cals[word]
         if not (c.ok and np.isfinite(c.v_lock)):
             return {"relock_us": 1e3, "relock_cal_fail": 1, "relock_word": word}
-        n_tot = N_SETTLE + 4 * 2 ** 12 + N_WAKE + 1
-        mods, e = mash_run(word, n_tot)
-        i_f = freeze_cycle(e)
-        loop = settled_loop(p, word, c, 0.0)
-        loop.run(mods[:i_f])                         # cycles before the freeze
-        x_freeze = loop.x.copy()
-        mods_after = mods[i_f:i_f + N_WAKE]          # the frozen cycle's modulus is the first after wake
-        rec_b = loop.run(mods_after)
-        base = (x_freeze, mods_after, rec_b)
+        base = wake_base(p, word, c)
         t2 = 2.0 / (2.0 * word_mean(word) * p.f_ref)
-        for sign in (1.0, -1.0):
-            for delta in np.linspace(-t2 / 2, t2 / 2, N_DELTA):
-                err = sign * p.wake.first_edge_err_s + delta
-                t, ok, _ = relock_one(p, word, c, err, base)
-                if worst is None or t > worst[0]:
-                    worst = (t, ok, word, err, abs(e[i_f]))
-    t, ok, word, err, e_f = worst
+        lo, hi = first_edge_span(p.wake.first_edge_err_s, t2)
+        for err in np.linspace(lo, hi, N_DELTA):
+            try:
+                t, ok, dphi = relock_one(p, word, c, err, base)
+            except RowError:
+                return {"relock_us": 1e3, "relock_first_edge_late": 1, "relock_word": word,
+                        "relock_first_edge_err_ns": err * 1e9}
+            if worst is None or t > worst[0]:
+                worst = (t, ok, word, err, dphi, base[4])
+    t, ok, word, err, dphi, e_f = worst
     return {"relock_us": t * 1e6, "relock_settled": int(ok), "relock_word": word,
-            "relock_first_edge_err_ns": err * 1e9, "relock_freeze_err_steps": e_f}
+            "relock_first_edge_err_ns": err * 1e9, "relock_first_pair_ns": dphi * 1e9,
+            "relock_freeze_err_steps": e_f}
 
 
 # ---------------------------------------------------------------------------------------------------

@@ -139,5 +139,25 @@ class WindowMean(unittest.TestCase):
             cw.window_mean(t, t, 20e-9, 30e-9)
 
 
+class RestartOffset(unittest.TestCase):
+    def test_dip_then_offset_at_the_release(self):
+        # vctl at 0.9 V, dips 90 mV at 10 ns and recovers to +15 mV by 30 ns; release at 41 ns
+        t = np.arange(0, 45e-9, 5e-12)
+        v = 0.9 - 0.09 * np.exp(-((t - 10e-9) / 3e-9) ** 2) + 0.015 * (t > 30e-9)
+        self.assertAlmostEqual(cw.restart_offset(t, v, 41e-9, 0.9), 0.015, delta=1e-6)
+        self.assertAlmostEqual(cw.restart_offset(t, v, 41e-9, 0.92), -0.005, delta=1e-6)
+        # a ramp: the mean over the 2 ns before the release, not its end
+        self.assertAlmostEqual(cw.restart_offset(t, 1e6 * t, 41e-9, 0.0), 0.040, delta=1e-5)
+
+    def test_no_points_before_the_release_fails(self):
+        with self.assertRaises(cw.WakeError):
+            cw.restart_offset([0.0, 1e-9], [0.9, 0.9], 41e-9, 0.9)
+
+    def test_release_time_matches_the_model(self):
+        from model.params import WAKE_RELEASE_S
+        self.assertEqual(cw.WAKE_CYCLES * cw.T_REF, WAKE_RELEASE_S)
+        self.assertEqual(cw.WAKE_CYCLES, 4)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -67,48 +67,107 @@ class Jitter(unittest.TestCase):
 
 
 class Relock(unittest.TestCase):
-    def base(self, p, word):
-        c = calibrate(p, rows.word_mean(word))
-        mods, e = rows.mash_run(word, rows.N_SETTLE + 4 * 2 ** 12 + rows.N_WAKE + 1)
-        i_f = rows.freeze_cycle(e)
-        self.assertLessEqual(abs(e[i_f]), 0.5)
-        lp = rows.settled_loop(p, word, c, 0.0)
-        lp.run(mods[:i_f])
-        x = lp.x.copy()
-        after = mods[i_f:i_f + rows.N_WAKE]
-        return c, (x, after, lp.run(after))
-
-    def test_error_droop_and_waits_lengthen_relock(self):
+    def test_freeze_holds_the_sample_after_the_checked_one(self):
+        e = np.array([0.9, -0.7, 0.3, -0.2, 0.8])
+        self.assertEqual(rows.freeze_cycle(e, start=0), 2)
+        self.assertEqual(rows.freeze_cycle(e[::-1], start=0), 1)
+        # none within the reference side's wait: the divider stops anyway, on the span's last sample
+        self.assertEqual(rows.freeze_cycle(np.array([0.9, -0.7, 0.6, 0.1]), start=0, span=3), 2)
+        self.assertEqual(rows.freeze_cycle(np.array([0.9, -0.7, 0.6, 0.1]), start=0, span=4), 3)
         p = synthetic.params()
-        c, base = self.base(p, 12.1)
-        # the run without standby has its first pair at phi_b: a wake edge there is no error at all
+        c = calibrate(p, rows.word_mean(12.1))
+        mods, e = rows.mash_run(12.1, rows.N_SETTLE + rows.T_ACK_CYCLES + rows.N_WAKE + 2)
+        j = rows.freeze_cycle(e)
+        base = rows.wake_base(p, 12.1, c)
+        np.testing.assert_array_equal(base[1][:5], mods[j + 1:j + 6])      # h = j + 1 first
+        self.assertAlmostEqual(base[4], abs(e[j]), places=12)
+        self.assertLessEqual(base[4], 0.5)
+
+    def test_first_edge_span_both_signs(self):
+        t2 = 0.8e-9
+        self.assertEqual(rows.first_edge_span(1.0e-9, t2), (1.0e-9 - t2, 1.0e-9))
+        self.assertEqual(rows.first_edge_span(-1.0e-9, t2), (-1.0e-9, -1.0e-9 + t2))
+        self.assertEqual(rows.first_edge_span(0.3e-9, t2), (0.3e-9 - t2, 0.3e-9))
+
+    def test_first_pair_is_one_step_short(self):
+        # the wake's first pair against the run without standby's: the first edge at phi0 + err, then
+        # 2 (M_h - 1) VCO cycles; the run without standby's edge h follows edge j (at phi_j) by 2 M_h
+        # cycles. So the difference is phi0 + err - phi_j - 2 / f_vco, to the VCO's drift over a cycle.
+        p = synthetic.params()
+        c = calibrate(p, rows.word_mean(12.1))
+        base = rows.wake_base(p, 12.1, c)
+        t_vco2 = 2.0 / (2.0 * rows.word_mean(12.1) * p.f_ref)
         phi0 = 1.25e-9
-        at = base[2].phi[0] - phi0
-        t_small, ok1, _ = rows.relock_one(p, 12.1, c, at + 0.05e-9, base)
+        for err in (0.3e-9, -0.2e-9):
+            _, _, dphi = rows.relock_one(p, 12.1, c, err, base)
+            self.assertAlmostEqual(dphi, phi0 + err - base[3] - t_vco2, delta=5e-12)
+        rec, phi = rows.wake_record(p, 12.1, c, 0.0, base)
+        self.assertAlmostEqual(phi, phi0, delta=2e-12)
+        self.assertAlmostEqual(rec.t_ref[0], 1.0 / p.f_ref, places=15)    # the pair is reference edge 1
+
+    def test_first_edge_after_the_pfd_release_fails(self):
+        p = synthetic.params()
+        c = calibrate(p, rows.word_mean(12.1))
+        base = rows.wake_base(p, 12.1, c)
+        with self.assertRaises(rows.RowError):
+            rows.relock_one(p, 12.1, c, 4.0e-9, base)         # 1.25 + 4 ns: after the PFD's release at 5 ns
+        late = synthetic.params(wake=Wake(0.0, 0.0, 4.0e-9, 0.0))
+        r = rows.relock_rows(late, {12.1: c}, words=(12.1,))
+        self.assertEqual(r["relock_us"], 1e3)
+        self.assertEqual(r["relock_first_edge_late"], 1)
+
+    def test_error_droop_restart_lengthen_relock(self):
+        p = synthetic.params()
+        c = calibrate(p, rows.word_mean(12.1))
+        base = rows.wake_base(p, 12.1, c)
+        t_vco2 = 2.0 / (2.0 * rows.word_mean(12.1) * p.f_ref)
+        at = base[3] + t_vco2 - 1.25e-9          # the first-edge error that leaves the first pair exact
+        t_small, ok1, d1 = rows.relock_one(p, 12.1, c, at, base)
+        self.assertAlmostEqual(d1, 0.0, delta=5e-12)
         t_late, ok2, _ = rows.relock_one(p, 12.1, c, at + 0.6e-9, base)
         t_early, ok3, _ = rows.relock_one(p, 12.1, c, at - 0.6e-9, base)
         self.assertTrue(ok1 and ok2 and ok3)
         self.assertGreater(t_late, t_small + 1e-6)
         self.assertGreater(t_early, t_small + 1e-6)
         self.assertLess(t_small, 10e-6)
+        self.assertGreaterEqual(t_small, 1.21e-6)                  # 121 cycles from vco_en to the release
         pd = dataclasses.replace(p, wake=Wake(droop_v=-20e-3, vco_restart_s=0, first_edge_err_s=0, pump_ready_s=0))
-        t_droop, _, _ = rows.relock_one(pd, 12.1, c, at + 0.05e-9, base)
+        t_droop, _, _ = rows.relock_one(pd, 12.1, c, at, base)
         self.assertGreater(t_droop, t_small)
+        # the restart's offset is on vctl at the release: at reference edge 1 (10 ns on, R3 C3 = 22 ns)
+        # part of it is left, of the offset's sign, the same for +-20 mV
+        v1 = {}
+        for dv in (0.02, 0.0, -0.02):
+            pr = dataclasses.replace(p, wake=Wake(0.0, 0.0, 0.0, 0.0, restart_dv=dv))
+            rec, _ = rows.wake_record(pr, 12.1, c, at, base)
+            v1[dv] = rec.vctl[0]
+        up, down = v1[0.02] - v1[0.0], v1[-0.02] - v1[0.0]
+        self.assertGreater(up, 0.2 * 0.02)
+        self.assertLess(up, 0.02)
+        self.assertAlmostEqual(up, -down, delta=0.01 * up)
+        # restart and pump-ready times within T_VCO and T_CP leave the release where it was
         pw = dataclasses.replace(p, wake=Wake(droop_v=0, vco_restart_s=30e-9, first_edge_err_s=0, pump_ready_s=1e-6))
-        t_wait, _, _ = rows.relock_one(pw, 12.1, c, at + 0.05e-9, base)
-        self.assertAlmostEqual(t_wait - t_small, 1.03e-6, delta=1e-12)   # 3 + 100 whole cycles
+        t_wait, _, _ = rows.relock_one(pw, 12.1, c, at, base)
+        self.assertAlmostEqual(t_wait, t_small, delta=1e-12)
 
-    def test_relock_row_both_signs(self):
-        # the sweep takes +-first_edge_err: the worst of 0.3 ns either way is the same row whichever sign
-        # the wake run measured
-        p = synthetic.params(wake=Wake(0.0, 0.0, 0.3e-9, 0.0))
-        q = synthetic.params(wake=Wake(0.0, 0.0, -0.3e-9, 0.0))
-        cals = {12.1: calibrate(p, rows.word_mean(12.1))}
-        a = rows.relock_rows(p, cals, words=(12.1,))
-        b = rows.relock_rows(q, cals, words=(12.1,))
-        self.assertAlmostEqual(a["relock_us"], b["relock_us"], places=9)
-        self.assertEqual(a["relock_settled"], 1)
-        self.assertGreater(abs(a["relock_first_edge_err_ns"]), 0.3)
+    def test_wait_too_short_fails_the_row(self):
+        c = calibrate(synthetic.params(), rows.word_mean(12.1))
+        for wake, key in ((Wake(0.0, 0.25e-6, 0.3e-9, 0.5e-6), "relock_vco_short"),
+                          (Wake(0.0, 30e-9, 0.3e-9, 1.2e-6), "relock_pump_short")):
+            r = rows.relock_rows(synthetic.params(wake=wake), {12.1: c}, words=(12.1,))
+            self.assertEqual(r["relock_us"], 1e3)
+            self.assertEqual(r[key], 1)
+
+    def test_relock_row_sweeps_the_span(self):
+        # +0.3 ns: the span runs 0.3 ns - t_ck2 .. 0.3 ns; -0.3 ns: -0.3 .. -0.3 + t_ck2 ns
+        t2 = 2.0 / (2.0 * rows.word_mean(12.1) * 100e6)
+        cals = {12.1: calibrate(synthetic.params(), rows.word_mean(12.1))}
+        for err in (0.3e-9, -0.3e-9):
+            r = rows.relock_rows(synthetic.params(wake=Wake(0.0, 0.0, err, 0.0)), cals, words=(12.1,))
+            lo, hi = rows.first_edge_span(err, t2)
+            self.assertEqual(r["relock_settled"], 1)
+            self.assertGreaterEqual(r["relock_first_edge_err_ns"], lo * 1e9 - 1e-9)
+            self.assertLessEqual(r["relock_first_edge_err_ns"], hi * 1e9 + 1e-9)
 
 
 class AllRows(unittest.TestCase):
@@ -166,6 +225,19 @@ class BadParams(unittest.TestCase):
             from_json(json.dumps(d))
         with self.assertRaises(ValueError):
             from_json("{corner: typical")
+        d = self.read()
+        del d["wake"]["first_edge_err_s"]
+        with self.assertRaises(TypeError):
+            from_json(json.dumps(d))
+
+    def test_restart_dv_defaults_to_none_and_round_trips(self):
+        d = self.read()
+        d["wake"].pop("restart_dv", None)
+        self.assertEqual(from_json(json.dumps(d)).wake.restart_dv, 0.0)
+        d["wake"]["restart_dv"] = 0.0148
+        p = from_json(json.dumps(d))
+        self.assertEqual(p.wake.restart_dv, 0.0148)
+        self.assertEqual(from_json(to_json(p)).wake.restart_dv, 0.0148)
 
     def test_garbled_noise_fails(self):
         p = synthetic.params()
