@@ -2,6 +2,7 @@
 import io
 import os
 import sys
+import types
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
@@ -71,6 +72,27 @@ class CheckParamsTest(unittest.TestCase):
         mb.check_params(Wake(droop_v=0.0, vco_restart_s=1e-8, first_edge_err_s=0.0, pump_ready_s=1e-7))
         with self.assertRaises(mb.BenchError):
             mb.check_params(np.array([]))
+
+
+class CharacteriseTest(unittest.TestCase):
+    def test_failed_calibration_stops_the_bench(self):
+        """A VCO table that cannot reach 2.4 GHz: the calibration fails and no part is measured."""
+        from model.params import VcoTable
+        calls = []
+        vctl = np.array([0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5])
+        f = np.array([[1.5e9 + 1e6 * b + 1e7 * v for v in vctl] for b in range(16)])
+        fake_vco = types.SimpleNamespace(
+            vco_table=lambda sim, bands: calls.append("vco") or VcoTable(np.arange(16.0), vctl, f))
+        fake_pump = types.SimpleNamespace(pump_table=lambda *a, **k: calls.append("pump"))
+        fake_wake = types.SimpleNamespace(wake_run=lambda *a, **k: calls.append("wake"))
+        sim = types.SimpleNamespace(corner="typical")
+        env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+        with mock.patch.dict(sys.modules, {"char_vco": fake_vco, "char_pump": fake_pump,
+                                           "char_wake": fake_wake}), \
+                mock.patch.dict(os.environ, env, clear=True):
+            with self.assertRaises(mb.BenchError):
+                mb.characterise(sim, log=lambda *a, **k: None)
+        self.assertEqual(calls, ["vco"])
 
 
 class MainTest(unittest.TestCase):

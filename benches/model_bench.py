@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""The model bench: characterise every block at the corner on transistors, run the loop model, print rows.
+
+    python3 benches/model_bench.py model     bench `model`: rows frac_spur, bandwidth, phase_margin,
+                                             jitter, relock (model/rows.py)
+    python3 benches/model_bench.py agree     bench `agree`: the same characterisation, then the settling
+                                             run and the comparison (benches/agree.py)
+
+Both run inside a signoff command bench with every cell: benches/sim.py's Sim includes the corner's
+$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST in each deck and runs it in its own folder under
+$SIGNOFF_DIR. Nothing is cached: each command simulates what it prints.
+
+characterise(sim) fills one model.params.CornerParams, in this order:
+    vco     benches/char_vco.py vco_table: every band (the calibration's search visits any of them)
+    cal     model/cal.py calibrate at word 12 + 1/2 LSB: the band, the trim code and the lock voltage
+            that the logic computes from that table
+    pump    benches/char_pump.py pump_table at that code and voltage; t_ready_s from pump_ready, the
+            ready-time fixtures of benches/cpen.sp alone (the whole cpen deck, with its two PFD-and-filter
+            fixtures, runs over 6 minutes a corner), read by benches/cpen_post.py's rule
+    filt    benches/char_pump.py filter_elements at that band and voltage (c3 with the VCO's load)
+    noise   benches/char_pump.py loop_noise at the lock's lag and reset pulse (device-noise estimates)
+            and benches/char_vco.py vco_phase_noise at the band and voltage, on F_GRID
+    wake    benches/char_wake.py wake_run at the band, code, voltage and lag, with the pump's ready time
+Each part's run is named in CornerParams.sources. The parameters go to SIGNOFF_DIR/corner_params.json
+(a record of the run) and the phase noise by source to SIGNOFF_DIR/phase_noise.png.
+
+Printed: every figure of model_rows as `name = value` in the unit its name ends with (dBc, kHz, deg,
+ps, us); the rows' figures must be there and finite. Any failure (a simulation, a missing figure, a
+part not built) exits non-zero: a missing part is never printed as a zero.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+import time
+import types
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+for p in (str(HERE), str(ROOT)):
+    if p not in sys.path:
+        sys.path.insert(0, p)
+
+from model.params import F_REF, CornerParams, Noise, to_json  # noqa: E402
+
+WORD_CAL = 12.0            # the word whose calibration sets the pump's code and the lock voltage
+F_GRID = np.logspace(4, math.log10(50e6), 75)    # 10 kHz to 50 MHz, 20 points a decade
+F_GRID[0], F_GRID[-1] = 10e3, 50e6                # the ends exact (logspace leaves 49999999.99...)
+# the model rows' figures and the unit each must carry (the locked rows' units)
+ROW_FIGURES = {"frac_spur_dbc": "dBc", "bandwidth_khz": "kHz", "phase_margin_deg": "deg",
+               "jitter_ps": "ps", "relock_us": "us"}
+AGREE_FIGURES = ("lock_ppm", "phase_step_pct", "freq_step_pct")
+UNIT_SUFFIX = re.compile(r"_(dbc|khz|mhz|ghz|hz|deg|ps|ns|us|ms|s|pct|ppm|mv|v|ua|na|a|pf|ff|fc|mw)$")
+
+
+class BenchError(Exception):
+    """The bench cannot print its figures."""
+
+
+# ---------------------------------------------------------------------------------------------
+# the characterisation
+
+def characterise(sim, log=print) -> CornerParams:
+    """One CornerParams from transistor runs at the sim's corner (see the module's text)."""
+    import char_pump
+    import char_vco
+    import char_wake
+    from model.cal import calibrate
+    from model.rows import word_mean
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (run through signoff)")
+    corner = sim.corner or os.environ.get("SIGNOFF_CORNER", "")
+    sources = {}
+    clock = {}
+
+    def step(name, fn, *a, **k):
+        t0 = time.monotonic()
+        out = fn(*a, **k)
+        clock[name] = time.monotonic() - t0
+        log(f"# {name}: {clock[name]:.0f} s", file=sys.stderr)
+        return out
+
+    vco = step("vco_table", char_vco.vco_table, sim, list(range(16)))
+    sources["vco"] = "charvco_coarse, charvco_table (benches/char_vco.py vco_table, every band)"
+    cal = calibrate(types.SimpleNamespace(vco=vco, vdd=vdd, f_ref=F_REF), word_mean(WORD_CAL))
+    if not (cal.ok and math.isfinite(cal.v_lock)):
+        raise BenchError(f"calibration at word {WORD_CAL} failed: {cal.reason}")
+    band, code, v_lock = int(cal.band), int(cal.code), float(cal.v_lock)
+    sources["lock point"] = (f"model/cal.py at word {WORD_CAL}: band {band}, code {code}, "
+                             f"vctl {v_lock:.4f} V")
+    pump = step("pump_table", char_pump.pump_table, sim, code, v_lock, sources)
+    lag = char_pump.lock_lag(pump)
+    t_reset = char_pump.pump_table.last["t_dn_at"](lag)
+    filt, c_vco = step("filter_elements", char_pump.filter_elements, sim, band, v_lock, sources)
+    pump_a2, bias_a2, filt_v2 = step("loop_noise", char_pump.loop_noise, sim, code, v_lock, lag,
+                                     t_reset, c_vco, F_GRID, char_pump.pump_table.last["dc"], sources)
+    vco_dbc = step("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
+    sources["noise.vco_dbc_hz"] = ("device-noise estimate: charvco_pn_probe, charvco_pn_kick, "
+                                   "charvco_pn_noise (benches/char_vco.py vco_phase_noise)")
+    pump.t_ready_s = step("pump_ready", char_pump.pump_ready, sim, code, v_lock, sources)
+    wake = step("wake_run", char_wake.wake_run, sim, band, code, v_lock, lag_s=lag,
+                pump_ready_s=pump.t_ready_s)
+    sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_run); pump_ready_s "
+                       "from pump_ready")
+    sources["cost_s"] = {k: round(v, 1) for k, v in clock.items()}
+    p = CornerParams(corner=corner, vdd=vdd, temp_c=temp, vco=vco, pump=pump, filt=filt,
+                     noise=Noise(f_hz=F_GRID.copy(), pump_a2_hz=pump_a2, bias_a2_hz=bias_a2,
+                                 filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float)),
+                     wake=wake, f_ref=F_REF, sources=sources)
+    check_params(p)
+    return p
+
+
+def check_params(p: CornerParams):
+    """Every number of p finite (a part that was not measured is never a default)."""
+    def walk(x, name):
+        if isinstance(x, dict):
+            return
+        if hasattr(x, "__dataclass_fields__"):
+            for k in x.__dataclass_fields__:
+                walk(getattr(x, k), f"{name}.{k}")
+            return
+        if isinstance(x, str):
+            return
+        a = np.asarray(x, dtype=float)
+        if a.size == 0 or not np.all(np.isfinite(a)):
+            raise BenchError(f"{name} is empty or not finite")
+    walk(p, "params")
+
+
+# ---------------------------------------------------------------------------------------------
+# printing
+
+def figure_lines(rows, required=ROW_FIGURES):
+    """`name = value` lines of a figures dict; a required figure missing or not finite raises, as
+    does any figure that is not a number."""
+    for name in required:
+        if name not in rows:
+            raise BenchError(f"the model printed no {name}")
+    lines = []
+    for name, v in rows.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise BenchError(f"figure name {name!r} is not a plain name")
+        if isinstance(v, (bool, np.bool_)):
+            raise BenchError(f"{name} is not a number: {v!r}")
+        if isinstance(v, (int, np.integer)):
+            lines.append(f"{name} = {int(v)}")
+            continue
+        try:
+            x = float(v)
+        except (TypeError, ValueError):
+            raise BenchError(f"{name} is not a number: {v!r}") from None
+        if not math.isfinite(x):
+            raise BenchError(f"{name} is not finite: {x}")
+        lines.append(f"{name} = {x:.6g}")
+    return lines
+
+
+def check_units(rows, units=ROW_FIGURES):
+    """The rows' figures carry their units in their names (a figure in s where ps is judged fails)."""
+    for name, unit in units.items():
+        m = UNIT_SUFFIX.search(name)
+        if not m or m.group(1) != unit.lower():
+            raise BenchError(f"{name}: its name does not end in _{unit.lower()}")
+
+
+def agree_lines(pairs):
+    """`name = value` lines of run_agree's (name, value) list; each of AGREE_FIGURES required."""
+    rows = {}
+    for item in pairs:
+        try:
+            name, value = item
+        except (TypeError, ValueError):
+            raise BenchError(f"agree returned {item!r}, not (name, value)") from None
+        if name in rows:
+            raise BenchError(f"agree returned {name} twice")
+        rows[name] = value
+    return figure_lines(rows, required=AGREE_FIGURES)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("model", "agree"):
+        print("usage: model_bench.py model|agree", file=sys.stderr)
+        return 2
+    mode = argv[0]
+    try:
+        from sim import Sim
+        sim = Sim()
+        t0 = time.monotonic()
+        p = characterise(sim, log=print)
+        out_dir = Path(sim.workdir)
+        (out_dir / "corner_params.json").write_text(to_json(p))
+        t1 = time.monotonic()
+        if mode == "model":
+            from model.rows import model_rows
+            rows = model_rows(p, plot_path=str(out_dir / "phase_noise.png"))
+            check_units(rows)
+            lines = figure_lines(rows)
+        else:
+            import agree
+            lines = agree_lines(agree.run_agree(p, sim))
+        t2 = time.monotonic()
+        print(f"# characterisation {t1 - t0:.0f} s, {mode} {t2 - t1:.0f} s", file=sys.stderr)
+    except Exception as e:      # any failure: no figure printed from a part that did not run
+        print(f"model_bench {mode}: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
