@@ -3,7 +3,7 @@
 * The pump (blocks/cp.spice) takes ib and vpre from the bias cell (blocks/bias.spice); every digital
 * input comes through a kit inverter. The output is held by the source vout, which steps from 0.5 to
 * 1.3 V in 0.1 V steps. At each step the inputs take three states, each held for tp = 1 us:
-* neither (up = dn = 0), up only, down only. One run a trim code: 0, 16, 31.
+* up only, neither (up = dn = 0), down only. One run a trim code: 0, 16, 31.
 * Each point is read at the end of its 1 us plateau; every node settles within about 0.3 us of a
 * step, so these are DC values (a .dc sweep of the same circuit gives the same figures to 0.01 % of
 * Icp). The .dc sweep is not used because, under the simulator's HSPICE-compatible mode, it restarts
@@ -17,7 +17,7 @@
 .include ../blocks/bias.spice
 .include ../blocks/cp.spice
 
-.param vdd=1.8
+* vdd comes from the corner's header
 * Gear integration: the trapezoidal rule rings in the current of a source that holds a node
 .option method=gear
 * plateau, edge offset after each sample time, edge time (the tran line below uses tp = 1 us)
@@ -54,10 +54,12 @@ xit3 t3_n 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 vt4 t4_n 0 {vdd}
 xit4 t4_n 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 
-* up and down in a 3 tp cycle: neither, up only, down only (complements through kit inverters)
-vup up_n 0 pulse({vdd} 0 {tp+te} 50p 50p {tp-50p} {3*tp})
+* up and down in a 3 tp cycle: up only, neither, down only (complements through kit inverters). up is on
+* from the start, as the PFD's first pulse sets the pump's bleed latch (the offset flows once the PFD runs),
+* so every plateau, the first included, has the offset current in it.
+vup up_n 0 pulse(0 {vdd} {tp+te} 50p 50p {2*tp-50p} {3*tp})
 xiup up_n 0 0 vdd vdd up sky130_fd_sc_hd__inv_1
-vupb upb_n 0 pulse(0 {vdd} {tp+te} 50p 50p {tp-50p} {3*tp})
+vupb upb_n 0 pulse({vdd} 0 {tp+te} 50p 50p {2*tp-50p} {3*tp})
 xiupb upb_n 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
 vdn dn_n 0 pulse({vdd} 0 {2*tp+te} 50p 50p {tp-50p} {3*tp})
 xidn dn_n 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1
@@ -116,7 +118,9 @@ foreach code 0 16 31
   let iout_a = i(vout)[1,27]
   let pdd_w = pdd[1,27]
   let kk = vector(27)
-  let state_c = kk - 3*floor(kk/3)
+  * plateau k holds up only, neither, down only for k mod 3 = 0, 1, 2: state 1, 0, 2
+  let mm = kk - 3*floor(kk/3)
+  let state_c = 1 - mm + 3*floor(mm/2)
   let code_c = 0*kk + $code
   setscale vout_v
   wrdata cp_table.txt code_c state_c iout_a pdd_w

@@ -1,6 +1,6 @@
 Kutani loop bench: the closed loop with every analog block on transistors and the MASH in Icarus
 * The IP (blocks/top.spice) at a fractional word, started from preset codes and filter voltages with a
-* phase error, run until it has settled. Prints power_mw here; benches/loop_post.py prints lock_ppm from
+* phase error, run until it has settled (6.0 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
 * the VCO's own zero crossings over the last 200 reference cycles.
 *
 * Around the IP, as on the chip:
@@ -15,17 +15,20 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 
 * Word 12 + (104858 + 1/2) / 2^20 = 12.1000008583 (the MASH adds half an LSB of dither on average):
 * 2.420000172 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
-* Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.891 V in the VCO bench's table at typical
-* (2.4206 GHz at 0.9 V, about 70 MHz/V). At this deck's time steps (below) the same VCO, with the divider
-* running and the pump off, measured 2.41661, 2.41939 and 2.42218 GHz at vctl 0.964, 1.004 and 1.043 V
-* over 200 to 300 ns (70 MHz/V): 2.42000 GHz at 1.012 V. The tank's start-up leaves about 1 mV on the
-* filter, so vctl and the filter's nodes start at 1.011 V. Trim 16 is the nominal pump current (100 uA).
-.param band=9 trim=16 vpre0=1.011
-* Reference phase: sets the phase error at the close. With the reference at 1.38 ns, a 500 ns run of this
-* deck had the divided edges' mean lag at -0.37 ns over the 20 periods before tclose (the MASH's period
-* of 10 edges twice), against 1.22 ns in lock (first 6 us run): 0.94 ns earlier puts the close at about
-* -0.65 ns, the divided clock early.
-.param tref=0.44n
+* Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.687 V in the VCO bench's table at typical
+* (blocks/vco.spice with AC-coupled varactors: 2.42092 GHz at 0.7 V, 67 to 72 MHz/V over 0.5 to 0.9 V);
+* band 8, the band nearest at 0.9 V, would lock near 1.2 V at this deck's steps, close to the pump's 1.3 V
+* edge. At this deck's time steps (below) the same VCO, with the divider running and the pump off
+* (scratch copy of this deck, vpre0 = 0.81, tclose past a 420 ns run), measured 2.420536 GHz over 200 to
+* 300 ns with vctl at 0.8108 V in that window (the tank's start-up lifts vctl by about 0.8 mV): 2.42000 GHz
+* at 0.8031 V with 68 MHz/V from the table, so vctl and the filter's nodes start at 0.802 V. Trim 16 is the
+* nominal pump current (100 uA).
+.param band=9 trim=16 vpre0=0.802
+* Reference phase: sets the phase error at the close. In the same 420 ns run the divided edges' mean lag
+* over the 20 periods before tclose was 0.585 ns (reference at 0.44 ns); the preset 8 mV lower adds about
+* 0.07 ns of lag by tclose, and the reference 0.1 ns later takes 0.1 ns off: about 0.55 ns of lag at the
+* close against about 1.2 ns in lock, a start error near -0.65 ns, the divided clock early.
+.param tref=0.54n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -59,18 +62,23 @@ Vvco_en  vco_en  0 {vdd}
 Vpre     pre     0 0
 Vpsel0   psel0   0 {vdd}
 Vpsel1   psel1   0 0
-* Releases, in the sequencer's order (the ref side releases the divider, then the PFD: DR-1): the divider
-* and the MASH at trel, once the VCO has started; the PFD and the pump at tclose, between reference
-* edges, once the MASH's pipeline has filled. Its first 16 divided periods hold modulus 12 (the reset
-* value) against the word's 12.1, a walk of 1.3 ns that the loop must not take as its start error; the
-* loop is closed on a divided clock that already runs at the word, as after band search and trim.
+* Releases, in the sequencer's order (the ref side releases the divider, then the pump, then the PFD:
+* DR-1, R-2): the divider and the MASH at trel, once the VCO has started; the pump (cp_en) at tclose - trdy;
+* the PFD at tclose, between reference edges, once the MASH's pipeline has filled. Its first 16 divided
+* periods hold modulus 12 (the reset value) against the word's 12.1, a walk of 1.3 ns that the loop must
+* not take as its start error; the loop is closed on a divided clock that already runs at the word, as
+* after band search and trim. trdy covers the pump's ready time after cp_en (bench cpen, schematic: under
+* 2 ns at typical, slow and fast; two reference cycles here). The pump's bleed flows from the PFD's first up
+* pulse on, so nothing moves the filter between cp_en and tclose.
 .param trel=100n
+.param trdy=20n
 .param tclose=405n
 Vrel reln 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
+Vcpe cpen_n 0 pwl(0 {vdd} {tclose-trdy} {vdd} {tclose-trdy+0.1n} 0)
 Vcls clsn 0 pwl(0 {vdd} {tclose} {vdd} {tclose+0.1n} 0)
 xirel1 reln 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__inv_1
 xirel2 clsn 0 0 vddd vddd pfd_rst_n sky130_fd_sc_hd__inv_1
-xirel3 clsn 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
+xirel3 cpen_n 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
 
 * ---- the IP ----
 xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
@@ -110,6 +118,11 @@ option klu
 option reltol=1e-2
 option abstol=1e-10
 option vntol=1e-5
+* Run length: the close's start error (at least 0.5 ns) decays with the loop's slow pole (123 kHz, time
+* constant 1.3 us; model/loop_linear.py), so each 0.5 us cut multiplies the window's error by about 1.47.
+* For a 0.65 ns start the model gives 5.1 ppm in the last 200 cycles of a 6.0 us run (close at 0.405 us),
+* 7.5 ppm at 5.5 us and 11.1 ppm at 5.0 us: the run stays at 6.0 us, the shortest that keeps the model's
+* figure near half the 10 ppm limit (the MASH's wander adds about 1.1 ppm rms, DR-10).
 tran 8p 6.0u 0 16p
 meas tran iavg avg i(vdda) from=4.0u to=6.0u
 meas tran vavg avg v(vdda) from=4.0u to=6.0u

@@ -16,6 +16,14 @@ Reads loop.raw (written by benches/loop.sp) and the deck's fractional word, and 
                 its mean in the window, in ns, signed as a lag of the divided edge (positive: the VCO
                 behind). Taken on the VCO, not on the divided edges, so the MASH's quantization error,
                 up to a modulus step (0.8 ns) on a single divided edge, does not enter it
+  close_vctl_extreme_mv, model_vctl_extreme_mv, close_vctl_rms_mv,
+  close_lag_overshoot_ns, model_lag_overshoot_ns, close_lag_rms_ns
+                the close against model/loop_linear.py (typical elements, the measured start error): the
+                signed extreme of vctl's reference-cycle means less its settled value in the 3 us (or to the
+                record's end) after the
+                first reference edge after tclose, measured and model; the lag's overshoot past its settled
+                value (20-edge means, against the start error's sign), measured and model; and the rms of
+                measured less model over those 3 us (vctl in 10 ns means, lag in 20-edge means)
   time_steps, sim_minutes, ms_per_step
                 the run's cost from ngspice's rusage lines in run.log (DR-14)
 
@@ -24,7 +32,8 @@ rising zero crossings of outp - outn) at the reference edge that ends the window
 before; mean frequency = cycles / time. The commanded frequency is 2 x word x f_ref with f_ref measured
 from the same two reference edges, so the ratio is (VCO cycles per reference cycle) / (2 x word).
 The word is nint + (frac + 1/2) / 2^20: the MASH's LSB dither adds half an LSB on average.
-It also writes loop_trace.csv (time, vctl, decimated) and loop_phase.csv (per reference cycle) for plots.
+It also writes loop_trace.csv (time, vctl, decimated), loop_phase.csv (per divided edge) and loop_model.csv
+(the linear model's vctl and lag from the same start, on the settled values) for plots.
 Any missing or garbled input exits non-zero.
 """
 import argparse
@@ -150,6 +159,62 @@ def vco_phase_error(vco_cross, ref_edges, word, t_start, ncycles=200):
     return -(theta[after[0]] - np.mean(theta[-ncycles - 1:])) / fvco
 
 
+def cycle_means(t, y, t_start, period, count):
+    """Mean of the piecewise-linear y(t) over each [t_start + k period, t_start + (k + 1) period]."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    edges = t_start + period * np.arange(count + 1)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("the cycles asked for run outside the record")
+    # integral of y from t[0] to each edge, by the trapezoid rule on the samples and the edge itself
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    k = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    y_edge = y[k] + (edges - t[k]) * (y[k + 1] - y[k]) / (t[k + 1] - t[k])
+    area = cum[k] + 0.5 * (y[k] + y_edge) * (edges - t[k])
+    return np.diff(area) / period
+
+
+def close_comparison(t, vctl, div_edges, lags, t_start, err_start, vctl_settled, lag_settled, params,
+                     span=3e-6, tref=10e-9, group=20):
+    """The loop's close against the linear model (model/loop_linear.py) started from the same phase error.
+
+    Measured: vctl's mean over each reference cycle less its settled value, and the divided edges' lag in
+    groups of `group` edges less its settled value; model: close_response(params, err_start, ...) at the
+    same times after t_start. Returns (volts and seconds)
+      vctl_extreme, model_vctl_extreme   the signed deviation of largest magnitude in the span
+      lag_overshoot, model_lag_overshoot the largest excursion past the settled lag, against the start's sign
+      vctl_rms, lag_rms                  rms of measured less model over the span
+    """
+    import loop_linear  # model/, put on the path by the caller
+    n = int(min(span, float(np.asarray(t)[-1]) - t_start) / tref)
+    if n < 20:
+        raise MeasureError("the record ends within 200 ns of the close")
+    span = n * tref
+    vm = cycle_means(t, vctl, t_start, tref, n) - vctl_settled
+    tc = t_start + tref * (np.arange(n) + 0.5)
+    model_v, _ = loop_linear.close_response(params, err_start, tc - t_start)
+    d = np.asarray(div_edges, dtype=float)
+    lg = np.asarray(lags, dtype=float)
+    keep = (d >= t_start) & (d < t_start + span)
+    d, lg = d[keep], lg[keep]
+    m = (d.size // group) * group
+    if m < 2 * group:
+        raise MeasureError("too few divided edges after the close for the comparison")
+    d_mean = d[:m].reshape(-1, group).mean(axis=1)
+    lag_mean = lg[:m].reshape(-1, group).mean(axis=1) - lag_settled
+    _, model_e = loop_linear.close_response(params, err_start, d_mean - t_start)
+    _, model_e_fine = loop_linear.close_response(params, err_start, tc - t_start)
+    against = -np.sign(err_start) if err_start != 0 else 1.0
+    return {
+        "vctl_extreme": float(vm[np.argmax(np.abs(vm))]),
+        "model_vctl_extreme": float(model_v[np.argmax(np.abs(model_v))]),
+        "lag_overshoot": float(max(0.0, np.max(against * lag_mean))),
+        "model_lag_overshoot": float(max(0.0, np.max(against * model_e_fine))),
+        "vctl_rms": float(np.sqrt(np.mean((vm - model_v) ** 2))),
+        "lag_rms": float(np.sqrt(np.mean((lag_mean - model_e) ** 2))),
+    }
+
+
 def read_deck(path):
     try:
         with open(path, encoding="utf-8", errors="replace") as f:
@@ -206,6 +271,16 @@ def main(argv=None):
         err_start = vco_phase_error(vco, ref, word, t_close, a.ncycles)
         vctl = vector(v, "vctl")
         steps, secs = run_cost(os.path.join(a.dir, a.log))
+        # the close against the linear model, from the first reference edge after tclose
+        t_start = float(ref[ref > t_close][0])
+        win = (t >= t0) & (t <= t1)
+        vctl_settled = float(cycle_means(t, vctl, t0, t1 - t0, 1)[0]) if np.any(win) else None
+        if vctl_settled is None:
+            raise MeasureError("no vctl samples in the window")
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+        import loop_linear  # noqa: E402
+        close = close_comparison(t, vctl, div, lags, t_start, err_start, vctl_settled, lag_lock,
+                                 loop_linear.TYPICAL)
     except (RawError, MeasureError) as e:
         print(f"loop_post: error: {e}", file=sys.stderr)
         return 1
@@ -218,6 +293,12 @@ def main(argv=None):
     print(f"pfd_lag_ns = {lag_lock * 1e9:.4f}")
     print(f"phase_err_start_ns = {err_start * 1e9:.4f}")
     print(f"word = {word:.10f}")
+    print(f"close_vctl_extreme_mv = {close['vctl_extreme'] * 1e3:.2f}")
+    print(f"model_vctl_extreme_mv = {close['model_vctl_extreme'] * 1e3:.2f}")
+    print(f"close_vctl_rms_mv = {close['vctl_rms'] * 1e3:.2f}")
+    print(f"close_lag_overshoot_ns = {close['lag_overshoot'] * 1e9:.4f}")
+    print(f"model_lag_overshoot_ns = {close['model_lag_overshoot'] * 1e9:.4f}")
+    print(f"close_lag_rms_ns = {close['lag_rms'] * 1e9:.4f}")
     print(f"time_steps = {steps}")
     print(f"sim_minutes = {secs / 60:.1f}")
     print(f"ms_per_step = {1e3 * secs / steps:.2f}")
@@ -227,6 +308,12 @@ def main(argv=None):
                delimiter=",", header="time_s,vctl_v", comments="")
     np.savetxt(os.path.join(a.dir, "loop_phase.csv"), np.column_stack([div, lags]),
                delimiter=",", header="div_edge_s,lag_s", comments="")
+    # The linear model's close from the same start, on the settled values, for the plot.
+    tm = t_start + np.linspace(0.0, t[-1] - t_start, 2000)
+    mv, me = loop_linear.close_response(loop_linear.TYPICAL, err_start, tm - t_start)
+    np.savetxt(os.path.join(a.dir, "loop_model.csv"),
+               np.column_stack([tm, vctl_settled + mv, lag_lock + me]),
+               delimiter=",", header="time_s,vctl_v,lag_s", comments="")
     return 0
 
 

@@ -20,13 +20,26 @@
 *           copies xpsrd/xnsrd leak into x, as in the core). The servo OTA drives the gates of xnrp and
 *           xndn until vrep equals out, so the down current equals the up current at out's voltage
 *           over 0.5 to 1.3 V. Miller capacitor xccs splits the vrep and ngate poles.
-* Offset    xbl sinks Idac/2 = Icp/8 from out while en = 1 and pre = 0 (DR-11).
-* en = 0    the DAC, OTA tails and both gate lines turn off, the drive rails go to the supplies
-*           (every switch off), and sn and bld are pulled to vdd so the NMOS switches to out see
-*           Vgs < -0.5 V: out leaks about 0.2 nA at 125 C (0.2 mV in 100 us on 120 pF).
-* pre = 1   ties out to vpre through a transmission gate.
-* Typical, code 16 (Icp = 100 uA): 0.83 mW (ib 25, DAC chain 50, core 100, replica 100, x buffer
-* 125, bleed 12.5, rails 31, OTAs and biases 19 uA).
+* Offset    xbl sinks Idac/2 = Icp/8 from out (DR-11) once a latch (bq) has seen the PFD's first up
+*           pulse after en = 1 and pre = 0: the offset is released with the PFD, never before the up path
+*           (R-1). While the PFD is held clear no current leaves out.
+* en        tri-states out and nothing else (R-2): the references, the DAC, both gate lines, the drive
+*           rails, the replica servo and the x buffer stay biased whenever ib flows (the bias cell on),
+*           with both pairs steering into x. en = 0 pulls the out switches' gates past the rails (guo to
+*           vdd, gdo to vss): with sp and sn a diode drop from the rails, they see Vgs about -0.5 V. So the
+*           pump is ready within the out switches' gate swing of en, at every corner, and wakes without the
+*           15 to 20 pF gate line slewing from a rail. The cost is standby current: the pump's operating
+*           current less the bleed. The PFD is held clear (up = dn = 0) whenever en = 0; the sequencer
+*           releases it after en. Bench cpen (schematic, trim 16, out at 0.9 V), typical / slow / fast:
+*           Iup and Idn within 2 % 1.05 / 1.95 / 1.02 ns after en; out leaks 0.0014 / 0.12 / 0.0013 nA
+*           in standby (0.1 mV in 100 us on 120 pF at 125 C); standby supply power 0.86 / 0.65 / 1.13 mW;
+*           the filter's R1 voltage (out - n1, reference-cycle means) moves 10.6 / 5.9 / 14.6 mV at the
+*           enable and 9.1 / 6.5 / 13.2 mV at a preset release, against 168 mV before (R-1).
+* pre = 1   ties out to vpre through a transmission gate and clears the bleed latch.
+* Typical, code 16 (Icp = 100 uA): 0.81 mW (bench cp, typical, schematic); in standby the same less the
+* bleed.
+* The reference's settling after ib appears (bias cell enabled) takes about 1 us: the sequencer enables
+* the bias cell well before en.
 
 .subckt cp vdd vss up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out
 
@@ -50,40 +63,34 @@ xit3b tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xit4a tb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                       $ tb4 for the DAC switch, static
 xit4b tb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                   $ tb4
 
-* ---- reference: diode at ib, its gate line gated by en, 1/4-scale trim DAC ----
+* ---- reference: diode at ib (its gate line feeds every mirror, on while ib flows), 1/4-scale trim DAC ----
 xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=32 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 32 units of 2/2 carry ib = 25 uA: 0.78 uA a unit
-xpgn ib en pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ gate-line switch (no DC current)
-xpgp ib enb pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ gate-line switch, PMOS half
-xpgu pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ en = 0: every mirror of ib off
-xdf dsum pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ fixed 16 units: 12.5 uA = Icp/4 at code 0
-xd0 db0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ trim0: 1 unit, 0.78125 uA
+xdf dsum ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ fixed 16 units: 12.5 uA = Icp/4 at code 0
+xd0 db0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ trim0: 1 unit, 0.78125 uA
 xds0 dsum tb0 db0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
-xd1 db1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim1: 2 units, 1.5625 uA
+xd1 db1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim1: 2 units, 1.5625 uA
 xds1 dsum tb1 db1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
-xd2 db2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim2: 4 units, 3.125 uA
+xd2 db2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim2: 4 units, 3.125 uA
 xds2 dsum tb2 db2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
-xd3 db3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim3: 8 units, 6.25 uA
+xd3 db3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim3: 8 units, 6.25 uA
 xds3 dsum tb3 db3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
-xd4 db4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ trim4: 16 units, 12.5 uA
+xd4 db4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ trim4: 16 units, 12.5 uA
 xds4 dsum tb4 db4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
 xn0 dsum dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ DAC sink diode, 2 units: Idac = Icp/4 (12.5..36.7 uA)
-xn0pd dsum enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ en = 0: DAC mirrors off
 xn1 pgate dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 1:1 copy of Idac into xp1
 xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=74 l=3 nf=4 ad=10.73 as=16.095 pd=75.16 ps=112.74              $ a unit of xpup less 1.3 %: its Vsd is larger, so xpup carries 4 x Idac
-xpgpu pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ en = 0: up sources off (their sources then float: low leakage)
 cw_pgate pgate vss 30f
 cw_dsum dsum vss 10f
 * fixed OTA biases: 4 units into the NMOS diode nbo (3.1 uA); cascode gate vcas = vdd - Vsg(xpcas)
-xpnb nbo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 units, 3.1 uA
+xpnb nbo ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 units, 3.1 uA
 xnbo nbo nbo vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ OTA tail reference diode
-xnbopd nbo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ en = 0: OTA tails off
 xncas vcas nbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ 1.6 uA into xpcas
 xpcas vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ vcas ~ vdd - 1.0 V: fold nodes sit ~0.5 V below vdd
 
 * ---- low-swing rails (level shifters) ----
 * The swing is a diode drop (xpd2, xnd2): the gate charge that the drivers move from the high rail to
 * the low rail only lowers that diode's current, so the swing moves by millivolts.
-xprn vnh pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ NMOS-drive rail stack, fixed 12.5 uA
+xprn vnh ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ NMOS-drive rail stack, fixed 12.5 uA
 xnd2 vnh vnh vnl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58                   $ swing diode, ~0.6 V: vnh - vnl
 xnd1 vnl vnl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ switch-type diode at 1/3 of the switch density: vnl
 xnsk vpl vnl vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                        $ PMOS-drive rail stack sink, 18.75 uA
@@ -93,26 +100,29 @@ xcph vph vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               
 xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the PMOS-drive rails are decoupled to vdd
 xcnh vnh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the NMOS-drive rails to vss
 xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF
-xpuh vph en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: PMOS-drive rails to vdd
-xpul vpl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: vpl to vdd
-xpdh vnh enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ en = 0: NMOS-drive rails to vss
-xpdl vnl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ en = 0: vnl to vss
 
 * ---- low-swing switch drivers: inverters between the rails ----
 * PMOS pair: lvt pull-downs (on early, strong), std-Vt pull-ups (on late, weak), so the switch that
 * turns on leads the one that turns off and sp never floats. NMOS pair: lvt pull-ups, std pull-downs.
-xduo1 guo up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ up = 1 -> guo = vpl: up current into out; std Vt: turns on late
-xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ lvt: turns on early although its source sits at vpl
+xduo1 guh up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ up = 0 -> guo = vph: switch off; std Vt: turns off the switch late
+xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ tri-state: opens the pull-up while en = 0; twice xduo1 so the pair is as strong as xduo1 was
+xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ up = 1 -> guo = vpl: up current into out; lvt: turns on early although its source sits at vpl
+xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: guo to vdd, Vsg(xpso) ~ -0.5 V: out tri-stated (the PFD is held clear, up = 0)
 xdux1 gux upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ upb = 1 -> gux = vpl: up current into x; std Vt: late
 xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ lvt, twice the pull-up: gux falls fast
 xddo1 gdo dnb vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ dn = 1 (dnb = 0) -> gdo = vnh: down current from out; lvt: early
-xddo2 gdo dnb vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: turns off the switch late
+xddo2 gdl dnb vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: turns off the switch late
+xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ tri-state: opens the pull-down while en = 0; twice xddo2 so the pair is as strong as xddo2 was
+xgdf gdo enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ en = 0: gdo to vss, Vgs(xnso) ~ -0.5 V: out tri-stated (dn = 0)
 xddx1 gdx dn vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ dn = 0 -> gdx = vnh: down current from x; lvt: early
 xddx2 gdx dn vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ std Vt, narrow: gdx falls late
 cw_guo guo vss 3f
 cw_gux gux vss 3f
 cw_gdo gdo vss 3f
 cw_gdx gdx vss 3f
+* a gate load on upb equal to the bleed latch's on up (xlq2, xlq5), so up and upb stay balanced
+xudp udm upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ dummy, as xlq5
+xudn udm upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                       $ dummy, as xlq2
 
 * ---- steering core ----
 xpup sp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=3 nf=4 mult=4 m=4 ad=10.875 as=16.3125 pd=76.16 ps=114.24   $ up source, 4 units, 900 um2: sigma(Vt) 0.2 mV; saturated from Vsd 0.25 V
@@ -121,7 +131,6 @@ xpsx x gux sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd
 xndn sn ngate vss vss sky130_fd_pr__nfet_01v8 w=60 l=6 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74                    $ down sink, W/L = 10, 360 um2: sigma(Vt) 0.18 mV
 xnso out gdo sn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16                   $ switch from out
 xnsx x gdx sn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16                     $ switch from x
-xsnu sn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ en = 0: sn to vdd, so the NMOS switches see Vgs < -0.5 V
 cw_sp sp vss 10f
 cw_sn sn vss 10f
 cw_out out vss 20f
@@ -138,13 +147,12 @@ cw_vrep vrep vss 10f
 xst st nbo vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58                           $ tail 2.3 uA
 xs1 sf1 vrep st vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                         $ + input (vrep); 10 um2: offset sigma ~1.7 mV
 xs2 sf2 out st vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ - input (out)
-xs3 sf1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
-xs4 sf2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
+xs3 sf1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
+xs4 sf2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
 xs5 sm vcas sf1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ PMOS cascode, lvt: room below vcas
 xs6 ngate vcas sf2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ output cascode: the input drains stay ~0.5 V below vdd
 xs7 sm sm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ output mirror, 2 um long for its match
 xs8 ngate sm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ output mirror
-xngpd ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                       $ en = 0: down sinks off
 xccs vrep ngate sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                       $ ~1 pF Miller: splits the vrep and ngate poles
 cw_ngate ngate vss 10f
 
@@ -153,24 +161,35 @@ cw_ngate ngate vss 10f
 xbt bt nbo vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58                           $ tail 2.3 uA
 xb1 bf1 x bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                            $ + input (x); 10 um2: offset sigma ~1.7 mV
 xb2 bf2 out bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ - input (out)
-xb3 bf1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
-xb4 bf2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
+xb3 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
+xb4 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ fold source 3.1 uA
 xb5 bm vcas bf1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ PMOS cascode, lvt: room below vcas
 xb6 gx vcas bf2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ output cascode: the input drains stay ~0.5 V below vdd
 xb7 bm bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ output mirror, 2 um long for its match
 xb8 gx bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ output mirror
-xgxpd gx enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ en = 0: x sink off
 xmxn x gx vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16                        $ sink, up to 330 uA
 xmxp x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=2 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48                 $ source ~1.2 Icp, > Idn by margin (W/L 1.25 of xpup, L 2 for area)
 xccx x gx sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                             $ ~0.5 pF Miller: splits the x and gx poles
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                             $ ~2 pF: takes the steering steps
 cw_x x vss 10f
 
-* ---- offset (bleed) current, sinking Icp/8 from out while en = 1 and pre = 0 (so that it does not
-* pull the preset through the ladder's resistance) ----
+* ---- offset (bleed) current, sinking Icp/8 from out once the PFD runs (R-1) ----
+* The bleed is released with the PFD: a latch (bq) sets on the first up pulse after en = 1 and pre = 0 and
+* clears while en = 0 or pre = 1. Before the PFD's release no current leaves out, so the filter does not
+* step by Ibleed x R1 (168 mV) while the PFD is still held clear; off while pre = 1 so that it does not pull
+* the preset through the ladder's resistance. up pulses at least the PFD's reset width (180 to 250 ps)
+* every reference cycle, so the latch sets in the first cycle.
+xlq1 bqb bon nl1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                     $ bqb = NOT(bon AND (up OR bq)): series NMOS
+xlq2 nl1 up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ set by up: minimum size, 2 fF on up
+xlq3 nl1 bq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ holds the set state
+xlq4 bqb bon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ clears while bon = 0
+xlq5 pl1 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ series pull-up, minimum size: 2 fF on up
+xlq6 bqb bq pl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ series pull-up
+xlq7 bq bqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ bq = NOT bqb
+xlq8 bq bqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ bq
 xbl bld dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ one xn0 unit: Idac/2 = Icp/8
-xbls out bon bld vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ off with en = 0 or pre = 1 (bld then at vdd); ~30 mV drop at 18 uA
-xbldu bld bon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ bleed off: bld to vdd, so xbls sees Vgs < -0.5 V
+xbls out bq bld vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ off until the latch sets (bld then at vdd); ~30 mV drop at 18 uA
+xbldu bld bq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ bleed off: bld to vdd, so xbls sees Vgs < -0.5 V
 
 * ---- preset switch ----
 xpren vpre pre out vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                         $ long: ~10 pA off at 125 C with vpre at 0; ~0.6 kohm with the PMOS half

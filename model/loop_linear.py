@@ -16,8 +16,8 @@ x(t) = exp(A t) x(0), taken through A's eigenvectors (trajectory); close_respons
 lag's deviations after a close with a phase error alone, which benches/loop_post.py sets beside the loop
 bench's measured close.
 
-Values: typical elements of blocks/lf.spice (simulated one by one), C3 with the VCO's load at the loop
-bench's lock voltage (1.2 pF: the VCO bench's 1.43 and 1.03 pF at 0.5 and 0.9 V, typical, taken at about
+Values: typical elements of blocks/lf.spice (simulated one by one; C3 0.97 pF as drawn for the VCO's
+larger load, its corner value taken as nominal), C3 with the VCO's load at the loop bench's lock voltage (1.2 pF: the VCO bench's 1.43 and 1.03 pF at 0.5 and 0.9 V, typical, taken at about
 0.7 V), Icp = 100 uA (trim 16), N = 24.2 (word 12.1, with div2), Kvco = 68 MHz/V (band 9 of the VCO
 bench's table near its 2.42 GHz point, 0.7 V, typical).
 """
@@ -27,7 +27,7 @@ import numpy as np
 import scipy.linalg as la
 
 TYPICAL = dict(icp=100e-6, kvco=68e6, n=24.2, fref=100e6,
-               r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=1.51e-12 + 1.2e-12)
+               r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=0.97e-12 + 1.2e-12)
 
 
 def system(p):

@@ -9,12 +9,16 @@ import scipy.linalg as la
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import loop_linear as ll  # noqa: E402
 
+# A fixed set (the first loop's typical values), so the known answers below do not follow TYPICAL.
+FIXED = dict(icp=100e-6, kvco=69.7e6, n=24.2, fref=100e6,
+             r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=1.51e-12 + 0.59e-12)
+
 
 class LoopLinearTest(unittest.TestCase):
     def test_open_loop_frequency_offset(self):
         # Pump off: a vctl offset of 10 mV runs the VCO Kvco x 10 mV fast, and the divided edge comes
         # earlier at Kvco v / (N fref) seconds a second: 69.7e6 x 0.01 / 24.2e8 = 288.0 ppm.
-        p = dict(ll.TYPICAL, icp=0.0)
+        p = dict(FIXED, icp=0.0)
         a = ll.system(p)
         x0 = np.array([0.01, 0.01, 0.01, 0.0])
         self.assertAlmostEqual(ll.window_ppm(a, x0, 1e-6, 2e-6), 288.02, delta=0.05)
@@ -41,6 +45,28 @@ class LoopLinearTest(unittest.TestCase):
         late = ll.window_ppm(a, x0, 4e-6, 2e-6)
         self.assertGreater(early, 3 * late)
         self.assertLess(late, 10.0)
+
+    def test_trajectory_matches_matrix_exponential(self):
+        a = ll.system(ll.TYPICAL)
+        x0 = np.array([0.003, -0.002, 0.001, 0.4e-9])
+        times = [0.0, 37e-9, 0.5e-6, 2.2e-6]
+        x = ll.trajectory(a, x0, times)
+        for k, t in enumerate(times):
+            np.testing.assert_allclose(x[k], la.expm(a * t) @ x0, rtol=1e-7, atol=1e-15)
+        with self.assertRaises(ValueError):
+            ll.trajectory(a, x0, [-1e-9])
+
+    def test_close_response_signs_and_scale(self):
+        t = np.linspace(0, 2e-6, 401)
+        v_early, e_early = ll.close_response(FIXED, -0.67e-9, t)
+        v_late, e_late = ll.close_response(FIXED, +0.335e-9, t)
+        # divided clock early: the pump sinks, vctl dips (about 66 mV), the lag overshoots past zero
+        self.assertAlmostEqual(v_early.min(), -66.2e-3, delta=1e-3)
+        self.assertAlmostEqual(e_early[0], -0.67e-9)
+        self.assertGreater(e_early.max(), 0.09e-9)
+        # linear: half the start error of the other sign gives minus half the response
+        np.testing.assert_allclose(v_late, -0.5 * v_early, atol=1e-12)
+        np.testing.assert_allclose(e_late, -0.5 * e_early, atol=1e-18)
 
 
 if __name__ == "__main__":

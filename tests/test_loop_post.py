@@ -262,5 +262,68 @@ class Main(unittest.TestCase):
                 read_raw(p)
 
 
+class CloseAgainstModel(unittest.TestCase):
+    """close_comparison: the measured close against model/loop_linear.py."""
+
+    def setUp(self):
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import loop_linear
+        self.ll = loop_linear
+        # the first loop's typical values, fixed so that the known answers do not follow TYPICAL
+        self.p = dict(icp=100e-6, kvco=69.7e6, n=24.2, fref=100e6,
+                      r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=2.1e-12)
+        self.t = np.arange(0.0, 4e-6, 0.5e-9)
+        self.t_start = 0.405e-6
+
+    def waves(self, err, scale_v=1.0, scale_e=1.0, settled_v=1.0, settled_lag=1.2e-9):
+        after = np.clip(self.t - self.t_start, 0.0, None)
+        v, e = self.ll.close_response(self.p, err, after)
+        vctl = settled_v + scale_v * np.where(self.t >= self.t_start, v, 0.0)
+        div = self.t_start + 10e-9 * np.arange(300) + 1.2e-9
+        _, ed = self.ll.close_response(self.p, err, div - self.t_start)
+        lags = settled_lag + scale_e * ed
+        return vctl, div, lags
+
+    def compare(self, err, **kw):
+        vctl, div, lags = self.waves(err, **kw)
+        return loop_post.close_comparison(self.t, vctl, div, lags, self.t_start, err, 1.0, 1.2e-9, self.p)
+
+    def test_model_against_itself(self):
+        c = self.compare(-0.67e-9)
+        self.assertLess(c["vctl_rms"], 0.3e-3)
+        self.assertLess(c["lag_rms"], 10e-12)
+        self.assertAlmostEqual(c["vctl_extreme"], c["model_vctl_extreme"], delta=1.5e-3)
+        # the model's dip for a 0.67 ns early start: about -66 mV, overshoot about 0.10 ns
+        self.assertAlmostEqual(c["model_vctl_extreme"], -66e-3, delta=2e-3)
+        self.assertAlmostEqual(c["model_lag_overshoot"], 0.10e-9, delta=0.01e-9)
+
+    def test_twice_the_model_and_sign(self):
+        once = self.compare(-0.67e-9)
+        twice = self.compare(-0.67e-9, scale_v=2.0, scale_e=2.0)
+        self.assertAlmostEqual(twice["vctl_extreme"], 2 * once["vctl_extreme"], delta=2e-3)
+        self.assertGreater(twice["vctl_rms"], 15e-3)
+        late = self.compare(+0.67e-9)
+        self.assertGreater(late["vctl_extreme"], 0.0)  # divided clock late: vctl rises
+        self.assertLess(once["vctl_extreme"], 0.0)
+        flipped = self.compare(-0.67e-9, scale_v=-1.0)
+        self.assertGreater(flipped["vctl_extreme"], 0.0)
+        self.assertGreater(flipped["vctl_rms"], 20e-3)
+
+    def test_cycle_means_known(self):
+        t = np.linspace(0, 100e-9, 1001)
+        y = np.where(np.mod(t, 10e-9) < 5e-9, 1.0, 3.0)
+        m = loop_post.cycle_means(t, y, 0.0, 10e-9, 5)
+        np.testing.assert_allclose(m, 2.0, atol=0.02)
+        ramp = loop_post.cycle_means(t, t, 10e-9, 20e-9, 2)
+        np.testing.assert_allclose(ramp, [20e-9, 40e-9], rtol=1e-9)
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.cycle_means(t, y, 50e-9, 10e-9, 10)
+
+    def test_record_too_short_fails(self):
+        vctl, div, lags = self.waves(-0.67e-9)
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.close_comparison(self.t, vctl, div, lags, 3.9e-6, -0.67e-9, 1.0, 1.2e-9, self.p)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -36,6 +36,31 @@ schematic runs of the bench named.
 - **A control vector named `ne`** is ngspice's not-equal operator: the syntax error left the buffer edges
   at 0 without failing the run. Fix: renamed.
 
+- **Kvco out of the trim's reach at slow and fast.** The varactor's gate sat on the tank, so its C-V
+  step followed the tank's common mode (1.09 / 1.17 / 1.19 V at slow / typical / fast) and the device's
+  own shift: the step moved 0.35 V across corners and the gain at the slow lock voltage fell to 29 MHz/V
+  (band 9: 85, 88, 58, 29 MHz/V over 0.5 to 1.3 V at slow). Fix: four varactor sections a side (13, 11,
+  9 and 7 gates), each AC-coupled through a MIM capacitor and biased through res_high_po from its own tap
+  of an 8 kOhm res_high_po ladder (1/3, 1/2, 2/3, 5/6 of vdd). Gain at the lock voltages of 11.7, 12.0
+  and 12.3 is 48.6 to 73.8 MHz/V over the corners (bench vco, schematic, the three corners).
+- **Equal sections gave a gain rising 1.9x with vctl** (33 to 62 MHz/V, band 8, typical, development
+  run). Cause: each step's long depletion tail adds to the sections above it. Fix: the lower sections
+  larger and the taps 0.05 vdd lower.
+- **150 nA into vctl 34 ns after a step (slow), and tuning read before the gates settled.** Cause: a
+  20 kOhm ladder gave the gate bias a 10 to 15 ns time constant whose charge flowed through vctl. Fix: an
+  8 kOhm ladder and bias resistors sized for 1.5 ns; the vco bench's steps are 20 ns and its holds start
+  72 ns after a step; 1.8 nA at slow.
+- **Control-node load up from 0.59 to 1.03 pF at 0.9 V, typical** (80 varactor gates instead of 36).
+  Fix: the filter's C3 from 1.5 to 0.97 pF, 2.0 pF in all.
+- **Open: the top varactor section's gate reaches 2.06 V against its source and drain** at fast, band 15
+  (development run on the same schematic), above 1.8 V + 10 %; the first design reached 1.97 V.
+- **Open: the VCO's phase noise is set by the bias cell.** The beta multiplier's noise is mirrored about
+  330 times into the tail and the tank's common mode turns it into phase: at typical the bias alone gives
+  -86.6 dBc/Hz at 1 MHz, everything else -97.0 (estimate from the kick sensitivities and `.noise`,
+  benches/char_vco.py, schematic). A tank common-mode push of 100 uA a node moved the frequency 2.21 MHz
+  where the kick sensitivities predict 2.2 MHz. Fix planned: filter the tail's reference well below
+  100 kHz, or a larger beta-multiplier device for less flicker.
+
 ## Output buffer (blocks/buf.spice, bench vco)
 
 - **Too slow.** A 3-stage taper gave 86 ps rises at typical; 4 stages gave 60 to 64 ps at slow and 44 %
@@ -111,6 +136,11 @@ schematic runs of the bench named.
   Fix: pfets to the vdd end, nfets to the vss end (-0.19 V).
 - **q1b overshot vdd by 0.40 V at fast.** Fix: device order and a 2 um stage-3 pfet (+0.16 V).
 
+- **The div bench drove 0.5 V peak, more than the VCO gives.** The VCO's smallest single-ended swing is
+  0.199 V at slow. Fix: the deck takes the swing, the source resistance (the coil-loss bound, 99 / 157 /
+  250 ohm) and 1.2 times the top band's frequency at each corner; count_errors = 0 at every corner
+  (bench div, schematic). At slow the 4.0 GHz margin run (no row) now miscounts: fmax_ghz 3.083.
+
 ## MASH (rtl/kutani_mash2.sv, tests/rtl)
 
 - **First form too slow to test.** Unpacked arrays and loops inside `always_comb` ran about 5,000
@@ -181,3 +211,160 @@ schematic runs of the bench named.
 - **The MASH never left reset.** With its reset source low from time zero, no falling edge reached
   d_cosim and every register stayed x, so the divider stopped after one edge and the pump ran vctl to
   the rail. Fix: the bench's reset starts high, falls, and rises again after 1 ns.
+
+## Logic (rtl/, tb/, bench logic)
+
+Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (tb/plant.py).
+- **PFD released one reference edge after the divider paired the wrong edges.** The mmd's first divided
+  edge comes 1.6 to 2.5 ns after its release, so the second came just after reference edge k+1, which the
+  PFD (released on that edge) had missed: its first pair was (k+2, second divided edge), about 10 ns off
+  (case standby_wake). Fix: pfd_rst_n from a falling-edge flip-flop, half a reference cycle after the
+  divider's release.
+- **First divided edge after a wake 0.4 to 1.3 ns late** against the 1.2 ns locked lag (1.5 to 2.5 ck2
+  periods plus delays). Fix: the first period after the wake is one modulus step (0.83 ns) short.
+- **Two commits in standby would be lost.** A toggle flipping on each commit flips twice and reads as no
+  change on wake. Fix: the toggle flips only after the divided side acknowledges the previous word; later
+  commits update the word sent next.
+- **Windows gated through a synchroniser add up to one edge at each end,** breaking the +-1 lock rule.
+  Fix: a free-running divided-edge counter sampled on each 64-cycle tick; consecutive windows share ends.
+- **The MASH's accumulated error is spread across its pipeline** (c2 and s1 of one sample exist in
+  different cycles). Fix: a zero flag carried beside the carry chain; `ok` leaves with p and is checked
+  against the unpipelined error in tests/rtl/mash2_tb.sv.
+- **First register write lost after reset.** The register side leaves reset two cycles after rst_n; a
+  write in that time was dropped (11.7 ran at 11.69998, unnoticed by lock). Fix: kutani_regs documents
+  the two cycles; the cold-start cases read the active word back.
+- **Bench faults:** rst_n set to 0 in its declaration gave no falling edge (every output unknown): it
+  starts unknown and is driven to 0 at time 0; a deposit in cocotb's ReadOnly phase raised: deposits are
+  queued to the next falling reference edge; the plant's reference never resumed after a stop: edges
+  inside the stop are skipped; MASH edges were counted while the divided side was in reset: the count uses
+  mash_en and the released reset.
+
+## Loop model (model/, tests/test_model_*.py)
+
+- **Wake replay resumed the MASH one cycle late.** The first divided edge then carried the next cycle's
+  error (0.66 ns at 12.1, test parameters). Fix: the MASH holds the sample after the first one whose
+  error is at most half a step, as kutani_mash2's `ok` makes the logic do.
+- **Pump table read piecewise-linearly.** A slope step at each point acts as a kink: a 5 % kink inside the
+  MASH's swing gives a -29 dBc spur. Fix: a shape-preserving cubic between points and the printed
+  diagnostic pump_table_resid_fc; the characterisation needs about 0.1 fC a point.
+- **MASH's share of jitter above budget** (model, test parameters): 1.6 to 2.1 ps alone at most words,
+  3.1 ps at 12.2, 2.9 ps at 11 + 5/7, where the plan estimated 1.84 ps. Cause: between fc and the C2
+  pole (3 MHz) the closed loop falls only as 1/f, so the first-order-shaped error integrates nearly flat to
+  3 MHz. Fix planned: the cancellation DAC (an ideal one leaves 0.06 ps, one with 5 % gain error 0.17 ps).
+- **Word 12.0 is not an integer word.** The dither's half-LSB mean makes it 12 + 2^-21; acc2's carry rate
+  sweeps through the loop's band at the start and end of every 21 ms period: 7.4 ps in the worst 327 us
+  window against 0.7 to 1.0 ps mid-period (model). Fix planned: a zero-mean dither or none at frac = 0
+  (kutani_mash2); the cancellation DAC would also remove it.
+- **Calibration model out of step with the logic.** Written from the plan's rules, it held each count's
+  phase fixed, computed the trim code in floating point, had no bracket check and no retries: it passed
+  words the logic fails (a 120 MHz gap, lock beyond 0.7 to 1.1 V) and gave codes one off (D = 68 at
+  12.016: 22 against the logic's 23). Fix: model/cal.py carries the divided phase through every window
+  with the RTL's tick and edge timing, uses kutani_trim's integers, counts the off-centre preset first,
+  applies the bracket rule and retries three times. Against the cocotb cold starts (typical table) the
+  band always matches and the trim within the one count that the counting phase moves.
+- **Relock replay out of step with the wake sequence.** Fix: model/rows.py replays kutani_refside,
+  kutani_seq and kutani_logic: the first edge unpaired before the PFD's release, the first period one step
+  short, the first pair at reference edge 1, the fixed 121-cycle wait, the bleed from the first up pulse,
+  the first edge's error over the span that the transistor wake run measures, and the VCO restart's
+  offset on vctl (Wake.restart_dv).
+- **Test-parameter generator crashed on the VCO tables' comment line.** Fix: '#' lines are dropped.
+- **Open: the wake's first pair is at the edge of its budget.** The transistor wake run (benches/
+  char_wake.py, schematic) puts the first divided edge 0.16 to 1.19 ns past the lag over the VCO's phase
+  at the release (one ck2 period); with the one-step wake step and the frozen MASH's half step the first
+  pair is -0.8 to -1.0 ns at worst against the 0.4 ns budget. The release instant moves only by whole
+  modulus steps, so the spread of one ck2 period stays.
+
+## Characterisation for the model (benches/char_vco.py, char_wake.py)
+
+- **Kick sensitivities buried in interpolation error.** Straight-line zero crossings at 80 points a cycle
+  scattered by +-0.3 ps, the size of a 20 fC kick's phase shift. Fix: each crossing is the root of the
+  cubic through the four points around it.
+- **Kick responses still settling at the next kick.** Fix: the offset between kicks is fitted with an
+  exponential settling and its asymptote taken.
+- **Differential and common-mode noise combined as independent.** Fix: noise kept per generator (ngspice's
+  noise summary), with each correlation's sign from a third output, the current into outp alone.
+- **Only resistors counted as noise generators.** ngspice names MOSFET generators `onoise.DEV.GEN`; the
+  first reader took only `onoise_DEV_GEN`, 12 dB low at 1 MHz. Fix: both forms, checked to sum to
+  ngspice's total.
+- **Phase noise stopped at fast on a NaN.** xbias.xmlb's channel thermal noise is NaN there. Fix: a NaN
+  generator is dropped only when the rest sums to ngspice's total within 0.1 %, and named on stderr.
+- **Wake droop read -87 mV that was not leakage.** The first wake run started the VCO from a preset
+  filter and then entered standby; both moved varactor charge onto vctl. Fix: standby starts from the
+  preset filter with the VCO off; droop is leakage only and the restart's disturbance is recorded apart.
+- **First-edge error range wrong at typical.** It took the first rising ck2 edge after the release as
+  the one that took the reset; mmd's reset flip-flop clocks on a buffered ck2. Fix: the edge is found back
+  from the falling ck2 edge that times div, 1.5 periods earlier.
+
+## Ten cycles, reference spur, standby (benches/cycles.sp, spur_bench.py, standby.sp)
+
+- **Options lost on `reset`.** ngspice's `reset` reloads the circuit and drops the control block's
+  options, so the second run used the default solver. Fix: options set again after every `reset`.
+- **Measure results gone after the next run.** A `meas` result and a `let` vector belong to their run's
+  plot. Fix: values kept in control variables (`set x = "$&v"`).
+- **Kit flip-flops started in the wrong state.** `.ic` on Q of sky130_fd_sc_hd__dfxtp_1 only loads its
+  output inverter; the slave latch settled the other way and the first period counted modulus 15. Fix:
+  `.ic` on the slave latch node, the D inputs retimed to 5 ns after each expected edge.
+- **Current vectors renamed in the record.** A current saved as `let ir1 = @r...[i]` is written as
+  `i(ir1)`. Fix: the readers accept `i(name)`.
+- **Standby droop run too slow.** A pulse source at zero amplitude still puts breakpoints at its corners
+  every 10 ns. Fix: the reference's first edge moved past the run; about 2 minutes.
+- **Open: standby power 1.14 mW at typical, 1.48 at fast, 0.89 at slow (stretch 1 mW; bench standby,
+  schematic, the pump before its enable repair).** The pump's core kept about 477 uA with cp_en = 0, the
+  bias 92 uA, and ib_vco's 50 uA flows through the stopped VCO's diode. Fix planned: the VCO's tail
+  reference gated with vco_en; the pump's standby current as its enable repair leaves it.
+
+## Settling run (benches/settle.py, benches/agree.py, bench agree)
+
+- **The lock figure missed at slow: 18.3 ppm, then 12.5 ppm** (450 and 600 lock cycles, 0.55 and
+  0.62 ns start errors). Cause: the slow corner's band 11 sits near the top of its tuning (low local Kvco,
+  trim 12); a closed-loop pole near the filter's zero (about 2.3 us) leaves its tail in the 200-cycle
+  window (the model: 9.8 ppm at 600 cycles, 5.0 at 700). Fix: a 700-cycle lock segment and a 0.58 ns start
+  error; the run measures its start error against the lag in the lock window and refuses one under 0.5 ns.
+- **reltol 3e-3 made the lock figure wander about 10 ppm from the model's** (13.7 ppm at slow against
+  the model's 3.1 for the same start). Cause: Newton's tolerance, about 3 mV on vctl, lets vctl wander by
+  about 1 mV over the 2 us window. Fix: reltol 2e-3 (slow 5.1 ppm; the phase tail 59.6 against the
+  model's 59.4 ps), at 1.2 times the cost.
+- **The run was slow at first: 84 s a simulated us at slow,** about 169 time points a reference cycle,
+  nearly all at the edges. Fix: a 300 ps ceiling and the reference held high for T/2 plus the lag so its
+  falling edge comes with div's (121 to 133 points a cycle). A 1 ns ceiling, abstol 1e-10 with vntol
+  1e-5, or trtol 20 saved nothing.
+- **A 20-cycle mean before a step read 1.5 mV off vctl at the step** (the previous step's tail still
+  drifting). Fix: each response is taken against the last sample before its step.
+- **The AC capacitance reader found no values:** ngspice prints an AC `let` vector as a complex pair.
+  Fix: the real part.
+- **With idealised test parameters the agreement was 14 % and 17 %;** with the corner's characterised
+  pump and filter it is 1 to 8 %: the agree rows need the corner's own figures.
+
+## Model bench (benches/model_bench.py, benches/char_pump.py)
+
+- **Pump table through the loop filter.** With the pump's out into the filter (C1 preset), table points
+  far from lock (net currents up to 35 uA) moved out by 0.3 V across R1, so charges were read at the wrong
+  voltage. Fix: out held by a 1 nF kit capacitor through the meter, its start set so the sweep's net
+  charge leaves it within a few mV of vctl.
+- **Divided-clock stand-in of the wrong polarity:** every phase read 0.79 ns early. Fix: the source's
+  rising edge at the programmed phase; the table takes the programmed phases plus the measured mean offset
+  of the two input paths (13 ps at typical).
+- **Table wobble from the simulator's tolerance.** At reltol 1e-3 the net charge departed from a straight
+  line by up to 0.9 fC in the up-only region and the model read it as pump nonlinearity: frac_spur
+  -33.0 dBc at 12 + 2^-10 (model bench, typical, schematic, the pump before its enable repair). A 20 ps
+  ceiling and trapezoidal integration did not help. Fix: reltol 1e-4 in the pump's phase sweep (residual
+  under 0.14 fC; -45 to -47 dBc at the same words); at 1e-5 the slow corner's table moved under 0.1 fC.
+- **Noise contributions that did not add up.** The raw file names MOS generators `onoise.m.PATH.GEN` and
+  resistor generators `onoise_r.PATH_GEN`. Fix: both recognised, device totals checked against ngspice's
+  total within 1 %.
+- **`.noise` aborted** ("Noise input source vout has no AC value"). Fix: `ac 1` on the holding source.
+- **The pump-enable deck took over 6 minutes a corner.** Fix: its two held-pump fixtures alone (12 to
+  17 s), read by the same 2 % rule.
+- **Offset latch in the pump.** A staircase starting with neither pulse read no offset at its first code,
+  and a `.noise` operating point can find the latch either way. Fix: the up plateau first at each code;
+  `.noise` with the latch set by a nodeset and each state's current checked against the staircase.
+- **Noise grid one ulp short:** np.logspace's last point, 49999999.99 Hz, failed the model's 10 kHz to
+  50 MHz check. Fix: exact ends.
+- **The first circuit fault crashed the model instead of moving the row.** With the offset switch gated
+  wrongly the pump's neither-state current was a -57 pA leak, which model/loop.py rejects. Fix: the fault
+  is the offset sink's width slip (0.8 um for 8 um), which keeps a small positive offset: frac_spur moves
+  from -42.4 to -11.9 dBc at typical (model bench, schematic).
+- **Open: the pump's charge bows at slow.** At ss, 1.71 V, 125 C the up-only charge's slope falls from
+  80 uA (0.3 to 0.5 ns) to 70 uA past 1.3 ns, a 0.8 fC bow over the MASH's swing, unchanged at reltol
+  1e-5: frac_spur -31.4 dBc at 12 + 2^-10 with m = -2 % (model bench, slow, schematic, the VCO and pump
+  of that hour). The up pulse carries a settling charge that grows with its length.
