@@ -1,6 +1,6 @@
 Kutani loop bench: the closed loop with every analog block on transistors and the MASH in Icarus
 * The IP (blocks/top.spice) at a fractional word, started from preset codes and filter voltages with a
-* phase error, run until it has settled (6.0 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
+* phase error, run until it has settled (4.0 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
 * the VCO's own zero crossings over the last 200 reference cycles.
 *
 * Around the IP, as on the chip:
@@ -21,14 +21,17 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 * edge. At this deck's time steps (below) the same VCO, with the divider running and the pump off
 * (scratch copy of this deck, vpre0 = 0.81, tclose past a 420 ns run), measured 2.420536 GHz over 200 to
 * 300 ns with vctl at 0.8108 V in that window (the tank's start-up lifts vctl by about 0.8 mV): 2.42000 GHz
-* at 0.8031 V with 68 MHz/V from the table, so vctl and the filter's nodes start at 0.802 V. Trim 16 is the
-* nominal pump current (100 uA).
-.param band=9 trim=16 vpre0=0.802
+* at 0.8031 V with 68 MHz/V from the table: the settled voltage is about 0.802 V, and the filter's nodes
+* start 18 mV above it (the run length's comment below says why), at 0.820 V. Trim 16 is the nominal pump
+* current (100 uA).
+.param band=9 trim=16 vpre0=0.820
 * Reference phase: sets the phase error at the close. In the same 420 ns run the divided edges' mean lag
 * over the 20 periods before tclose was 0.585 ns (reference at 0.44 ns); the preset 8 mV lower adds about
 * 0.07 ns of lag by tclose, and the reference 0.1 ns later takes 0.1 ns off: about 0.55 ns of lag at the
-* close against about 1.2 ns in lock, a start error near -0.65 ns, the divided clock early.
-.param tref=0.54n
+* close against about 1.2 ns in lock, a start error near -0.65 ns, the divided clock early. The preset
+* 18 mV above 0.802 V runs the VCO 1.2 MHz fast from the divider's release to the close, taking about
+* 0.157 ns more off the lag (8.75 ps a mV); the reference 0.157 ns earlier gives it back.
+.param tref=0.383n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -118,14 +121,17 @@ option klu
 option reltol=1e-2
 option abstol=1e-10
 option vntol=1e-5
-* Run length: the close's start error (at least 0.5 ns) decays with the loop's slow pole (123 kHz, time
-* constant 1.3 us; model/loop_linear.py), so each 0.5 us cut multiplies the window's error by about 1.47.
-* For a 0.65 ns start the model gives 5.1 ppm in the last 200 cycles of a 6.0 us run (close at 0.405 us),
-* 7.5 ppm at 5.5 us and 11.1 ppm at 5.0 us: the run stays at 6.0 us, the shortest that keeps the model's
-* figure near half the 10 ppm limit (the MASH's wander adds about 1.1 ppm rms, DR-10).
-tran 8p 6.0u 0 16p
-meas tran iavg avg i(vdda) from=4.0u to=6.0u
-meas tran vavg avg v(vdda) from=4.0u to=6.0u
+* Run length: a start error excites the loop's slow pole (123 kHz, time constant 1.3 us, beside the
+* filter's zero; model/loop_linear.py), and from a filter preset at the settled voltage a 0.65 ns start
+* leaves 3.7 ppm in the last 200 cycles of a 6.0 us run and 17.6 ppm in those of a 4.0 us one; on the
+* reworked VCO and pump a 6.0 us run costs about 120 minutes (20 minutes a simulated us), past CI's two
+* hours. The filter's preset is therefore taken where the start excites the fast modes only: every filter
+* node 18 mV above the settled voltage (slow_mode_preset in model/loop_linear.py for -0.65 ns), which the
+* model settles to 0.02 ppm in a 4.0 us run's window (under 8 ppm with Kvco or Icp off by 20 %). The
+* loop still corrects the whole start error of at least 0.5 ns through the PFD and pump.
+tran 8p 4.0u 0 16p
+meas tran iavg avg i(vdda) from=2.0u to=4.0u
+meas tran vavg avg v(vdda) from=2.0u to=4.0u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 let vcod = v(xip.outp) - v(xip.outn)

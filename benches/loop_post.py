@@ -175,12 +175,13 @@ def cycle_means(t, y, t_start, period, count):
 
 
 def close_comparison(t, vctl, div_edges, lags, t_start, err_start, vctl_settled, lag_settled, params,
-                     span=3e-6, tref=10e-9, group=20):
+                     span=3e-6, tref=10e-9, group=20, preset_v=0.0):
     """The loop's close against the linear model (model/loop_linear.py) started from the same phase error.
 
     Measured: vctl's mean over each reference cycle less its settled value, and the divided edges' lag in
     groups of `group` edges less its settled value; model: close_response(params, err_start, ...) at the
-    same times after t_start. Returns (volts and seconds)
+    same times after t_start, every filter node starting preset_v from its settled voltage. Returns
+    (volts and seconds)
       vctl_extreme, model_vctl_extreme   the signed deviation of largest magnitude in the span
       lag_overshoot, model_lag_overshoot the largest excursion past the settled lag, against the start's sign
       vctl_rms, lag_rms                  rms of measured less model over the span
@@ -192,7 +193,7 @@ def close_comparison(t, vctl, div_edges, lags, t_start, err_start, vctl_settled,
     span = n * tref
     vm = cycle_means(t, vctl, t_start, tref, n) - vctl_settled
     tc = t_start + tref * (np.arange(n) + 0.5)
-    model_v, _ = loop_linear.close_response(params, err_start, tc - t_start)
+    model_v, _ = loop_linear.close_response(params, err_start, tc - t_start, preset_v)
     d = np.asarray(div_edges, dtype=float)
     lg = np.asarray(lags, dtype=float)
     keep = (d >= t_start) & (d < t_start + span)
@@ -202,8 +203,8 @@ def close_comparison(t, vctl, div_edges, lags, t_start, err_start, vctl_settled,
         raise MeasureError("too few divided edges after the close for the comparison")
     d_mean = d[:m].reshape(-1, group).mean(axis=1)
     lag_mean = lg[:m].reshape(-1, group).mean(axis=1) - lag_settled
-    _, model_e = loop_linear.close_response(params, err_start, d_mean - t_start)
-    _, model_e_fine = loop_linear.close_response(params, err_start, tc - t_start)
+    _, model_e = loop_linear.close_response(params, err_start, d_mean - t_start, preset_v)
+    _, model_e_fine = loop_linear.close_response(params, err_start, tc - t_start, preset_v)
     against = -np.sign(err_start) if err_start != 0 else 1.0
     return {
         "vctl_extreme": float(vm[np.argmax(np.abs(vm))]),
@@ -279,8 +280,11 @@ def main(argv=None):
             raise MeasureError("no vctl samples in the window")
         sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
         import loop_linear  # noqa: E402
+        # the filter's preset against the settled voltage: vctl's mean over the cycle before the close
+        # (the pump is tri-stated until then, so every filter node sits at it)
+        preset_v = float(cycle_means(t, vctl, t_start - 10e-9, 10e-9, 1)[0]) - vctl_settled
         close = close_comparison(t, vctl, div, lags, t_start, err_start, vctl_settled, lag_lock,
-                                 loop_linear.TYPICAL)
+                                 loop_linear.TYPICAL, preset_v=preset_v)
     except (RawError, MeasureError) as e:
         print(f"loop_post: error: {e}", file=sys.stderr)
         return 1
@@ -292,6 +296,7 @@ def main(argv=None):
     print(f"mod_changes = {int(np.count_nonzero(np.diff(mods)))}")
     print(f"pfd_lag_ns = {lag_lock * 1e9:.4f}")
     print(f"phase_err_start_ns = {err_start * 1e9:.4f}")
+    print(f"preset_offset_mv = {preset_v * 1e3:.2f}")
     print(f"word = {word:.10f}")
     print(f"close_vctl_extreme_mv = {close['vctl_extreme'] * 1e3:.2f}")
     print(f"model_vctl_extreme_mv = {close['model_vctl_extreme'] * 1e3:.2f}")
@@ -310,7 +315,7 @@ def main(argv=None):
                delimiter=",", header="div_edge_s,lag_s", comments="")
     # The linear model's close from the same start, on the settled values, for the plot.
     tm = t_start + np.linspace(0.0, t[-1] - t_start, 2000)
-    mv, me = loop_linear.close_response(loop_linear.TYPICAL, err_start, tm - t_start)
+    mv, me = loop_linear.close_response(loop_linear.TYPICAL, err_start, tm - t_start, preset_v)
     np.savetxt(os.path.join(a.dir, "loop_model.csv"),
                np.column_stack([tm, vctl_settled + mv, lag_lock + me]),
                delimiter=",", header="time_s,vctl_v,lag_s", comments="")

@@ -362,7 +362,7 @@ def settling_runs(sim, p, band, code, *, step_s=0.5e-9, df_hz=3e6, start_err_s=-
                                          from the step, which starts with a reference edge
     v_lock, c_vco_f, lag_model_s, step_s, df_hz, t_phase_s, t_freq_s, folder, points, seconds
 
-    Figures below are from schematic runs of this deck (benches/settle_try.py through a scratch command
+    Figures below are from schematic runs of this deck (a development driver, not kept, through a scratch command
     bench, and bench agree itself) and from the model (model/loop.py) at the same start.
     Time steps: trap, reltol 2e-3 and a 300 ps ceiling; 120 to 135 time points a reference cycle, most
     of them at the edges. Trials of 0.6 to 0.8 us from the start of this deck: against reltol 1e-3 and

@@ -59,10 +59,26 @@ def trajectory(a, x0, times):
     return np.real((v[None, :, :] * (c * np.exp(np.outer(times, w)))[:, None, :]).sum(axis=2))
 
 
-def close_response(p, phase_s, times):
-    """(vctl deviation (V), lag deviation (s)) at times after a close with the phase error phase_s."""
-    x = trajectory(system(p), np.array([0.0, 0.0, 0.0, phase_s]), times)
+def close_response(p, phase_s, times, preset_v=0.0):
+    """(vctl deviation (V), lag deviation (s)) at times after a close with the phase error phase_s and
+    every filter node preset_v from its settled voltage."""
+    x = trajectory(system(p), np.array([preset_v, preset_v, preset_v, phase_s]), times)
     return x[:, 2], x[:, 3]
+
+
+def slow_mode_preset(p, phase_s):
+    """The common filter preset (V from the settled voltage) that, with the start error phase_s, leaves
+    the loop's slowest mode unexcited.
+
+    The slowest pole (near the filter's zero) sets how long a start error takes to leave the lock window.
+    With l its left eigenvector of A (l A = lambda l), the mode's amplitude from x0 is l . x0; for
+    x0 = (v, v, v, e) it vanishes at v = -l_e e / (l_in + l_c1 + l_ctl). The other modes decay at
+    fc and above, so a start from this preset settles with them alone (the loop still corrects e).
+    """
+    w, vl = la.eig(system(p), left=True, right=False)
+    k = int(np.argmin(np.abs(w.real)))
+    l = vl[:, k].conj()
+    return float(np.real(-l[3] * phase_s / (l[0] + l[1] + l[2])))
 
 
 def main(argv=None):
@@ -77,7 +93,8 @@ def main(argv=None):
                                      for z in sorted(poles, key=lambda z: z.real)))
     v = args.preset_mv * 1e-3
     x0 = np.array([v, v, v, args.phase_ns * 1e-9])
-    for t_end in (5.2, 5.6, 6.0):
+    print("slow_mode_preset_mv = %.2f" % (slow_mode_preset(TYPICAL, args.phase_ns * 1e-9) * 1e3))
+    for t_end in (3.5, 4.0, 5.2, 5.6, 6.0):
         t0 = (t_end - args.window_us) * 1e-6
         print("run %.1f us: window from %.1f us, lock_ppm = %.2f" %
               (t_end, t0 * 1e6, window_ppm(a, x0, t0, args.window_us * 1e-6)))

@@ -68,6 +68,26 @@ class LoopLinearTest(unittest.TestCase):
         np.testing.assert_allclose(v_late, -0.5 * v_early, atol=1e-12)
         np.testing.assert_allclose(e_late, -0.5 * e_early, atol=1e-18)
 
+    def test_slow_mode_preset(self):
+        a = ll.system(FIXED)
+        e0 = -0.65e-9
+        v = ll.slow_mode_preset(FIXED, e0)
+        # scale and sign: twice the error twice the preset, the other sign the other sign
+        self.assertAlmostEqual(ll.slow_mode_preset(FIXED, 2 * e0), 2 * v, delta=1e-9)
+        self.assertAlmostEqual(ll.slow_mode_preset(FIXED, -e0), -v, delta=1e-9)
+        self.assertGreater(v, 0.0)       # divided clock early: the filter starts high
+        # the preset leaves the window far quieter than the plain start, and nearly still
+        plain = ll.window_ppm(a, np.array([0, 0, 0, e0]), 1.6e-6, 2e-6)
+        cancelled = ll.window_ppm(a, np.array([v, v, v, e0]), 1.6e-6, 2e-6)
+        self.assertGreater(plain, 10.0)
+        self.assertLess(cancelled, 0.1 * plain)
+        # the preset with the wrong sign makes it worse, not better
+        self.assertGreater(ll.window_ppm(a, np.array([-v, -v, -v, e0]), 1.6e-6, 2e-6), plain)
+        # close_response carries the preset: vctl starts at it
+        vr, er = ll.close_response(FIXED, e0, np.array([0.0]), v)
+        self.assertAlmostEqual(vr[0], v, delta=1e-12)
+        self.assertAlmostEqual(er[0], e0, delta=1e-18)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -5,7 +5,9 @@ product IP that supplies the sampling clock of a 10-bit time-interleaved ADC. Fr
 covers 2.34 to 2.46 GHz: an LC VCO, a TSPC divide-by-2, a three-cell 2/3 multi-modulus divider (8 to 15)
 driven by a pipelined second-order MASH, a tri-state PFD, a replica-servoed current-steering charge pump
 with an offset current, and a passive third-order filter for a 500 kHz loop. The analog blocks are
-hand-written SPICE on the kit's devices; the logic is SystemVerilog.
+hand-written SPICE on the kit's devices; the logic (registers, sequencer, band search, pump-current trim,
+lock detection, standby and wake) is SystemVerilog; an edge-by-edge Python model, fed at each corner by
+block simulations, judges the loop's spurs, dynamics, jitter and relock.
 
 ```
  ref 100 MHz ──┬─> PFD ──up/dn──> CP ──icp──> LF ──vctl──> VCO ══outp/outn══╦═> BUF ──> clk_out (200 fF)
@@ -15,7 +17,7 @@ hand-written SPICE on the kit's devices; the logic is SystemVerilog.
                │     ^                                                                           │
                │     └──────── div (retimed by /2) <── MMD 2/3 x3, modulus 8-15 <────────────────┘
                │                                         ^ p[2:0] (MASH 1-1, pipelined, dithered)
-               └─> logic (not built yet: registers, sequencer, calibrations, lock detection)
+               └─> logic: registers, sequencer, band search, trim, lock detection, standby/wake
                    BIAS: beta multiplier; pump reference (vdd/6)/R on res_high_po; vctl presets
 ```
 
@@ -57,19 +59,23 @@ about 0.35 % slower than the VCO bench (vctl locks near 1.01 V, not 0.89 V): doc
 ## Set-up and use
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`), ngspice 45
-with Icarus Verilog for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3
-with numpy, scipy and matplotlib (installed by both commands below). On a fresh machine two commands do all
+with Icarus Verilog for d_cosim, Icarus Verilog, Yosys (with read_slang), the sky130A kit under
+`$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, cocotb and matplotlib (installed by both
+commands below). On a fresh machine two commands do all
 the set-up:
 
 ```
 make loop    # the main job: the closed transistor loop at typical (about 80 minutes, one core),
              # then docs/plots/lock_transient.png
-.ci/run      # installs the Python packages it uses, then `make test`: unit tests, the MASH's Icarus
-             # test, and `signoff run` on each configuration in signoff/; prints signoff/pending
+.ci/run      # installs the Python packages it uses, then `make test`: unit tests (the model's and the
+             # logic's synthesis check among them), the Icarus tests of the MASH and of the logic's
+             # reset, and `signoff run` on each configuration in signoff/ (every bench, the logic's
+             # cocotb bench and the planted faults); prints signoff/pending
              # (88 minutes on 8 cores, nearly all of it the loop bench)
 ```
 
-`make test` alone runs the tests on a machine already set up. `make vco-plot` remakes the tuning curves;
+`make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench
+and reset test alone. `make vco-plot` remakes the tuning curves;
 `make datasheet` rewrites docs/datasheet.md and the table above from the last `signoff run`.
 
 ## Layout of the repository
@@ -77,11 +83,12 @@ make loop    # the main job: the closed transistor loop at typical (about 80 min
 | folder | holds |
 |---|---|
 | blocks/ | the eight cells, one subcircuit a file, and top.spice (the IP) |
-| rtl/ | kutani_mash2.sv |
-| benches/ | ngspice decks for signoff, their post scripts (measurements), benches/dev (development decks) |
-| model/ | the MASH's equations (model/mash.py), the checks of the second review's cases, and the linear model of the loop's start (model/loop_linear.py) |
+| rtl/ | the logic: kutani_logic.sv (top) and its modules, kutani_mash2.sv |
+| tb/ | the logic's cocotb bench (Icarus) and the plant model it closes its loops around (tb/plant.py) |
+| benches/ | ngspice decks for signoff, their post scripts (measurements), the command benches (model, agree, spur, logic) and their characterisation, benches/dev (development decks) |
+| model/ | the edge-by-edge loop model (loop, cal, rows, step, spectrum, transfer), its parameter record (params.py), the MASH's equations (mash.py), the second review's checks and the linear model of the loop's start (loop_linear.py) |
 | signoff/ | kutani.toml, the locked limits, pending |
-| tests/ | unit tests of every measurement, the MASH's Icarus test (tests/rtl) |
+| tests/ | unit tests of every measurement and of the model, the logic's synthesis check, the Icarus tests (tests/rtl), test inputs (tests/cases), planted faults (tests/faults) |
 | docs/ | datasheet, review table, design notes, architecture and rules, plots |
 
 References, cited by title and section, not copied: "A 27-mW CMOS Fractional-N Synthesizer Using Digital

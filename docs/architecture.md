@@ -10,14 +10,17 @@ whoever builds them.
 |---|---|---|
 | bias | blocks/bias.spice | beta multiplier with start-up; ib_vco 50 uA; pump reference ib_cp = (vdd/6) / R on res_high_po w = 1 um (R1's width, DR-9); vctl presets 0.7 / 0.9 / 1.1 V as ratios of vdd through a transmission-gate mux |
 | pfd | blocks/pfd.spice | tri-state PFD of static flip-flops, reset delay an RC on res_high_po (182 to 254 ps over corners), rst_n clears and holds both flip-flops (DR-1) |
-| cp | blocks/cp.spice | replica-servoed current-steering pump with low-swing level-shifted switch drives; Icp = 3.125 uA x (16 + trim); offset (bleed) Icp/8 sinking while en = 1 and pre = 0 (DR-11); en = 0 tri-states; pre ties out to vpre |
-| lf | blocks/lf.spice | passive third-order filter of res_high_po and cap_mim_m3_1: C1 120 pF, R1 13.4 kOhm, C2 4 pF, R3 10.7 kOhm, C3 1.5 pF plus the VCO's load |
-| vco | blocks/vco.spice | complementary cross-coupled LC, pi-model coil (2 nH, Q 10 at 2.4 GHz), pfet MOS varactor, 4-bit MIM bank; frequency rises with vctl and band code |
+| cp | blocks/cp.spice | replica-servoed current-steering pump with low-swing level-shifted switch drives; Icp = 3.125 uA x (16 + trim); offset (bleed) Icp/8, released by a latch at the PFD's first up pulse after en = 1 and pre = 0 (DR-11, R-1); en = 0 tri-states the output switches only, the pump staying biased so it is ready within 2 ns of en (R-2); pre ties out to vpre and clears the offset latch |
+| lf | blocks/lf.spice | passive third-order filter of res_high_po and cap_mim_m3_1: C1 120 pF, R1 13.4 kOhm, C2 4 pF, R3 10.7 kOhm, C3 0.97 pF plus the VCO's load (1.03 pF at 0.9 V, typical) |
+| vco | blocks/vco.spice | complementary cross-coupled LC, pi-model coil (2 nH, Q 10 at 2.4 GHz), pfet MOS varactors in four sections a side, each AC-coupled and biased from its own ladder tap so the tuning no longer follows the tank's common mode (R-3), 4-bit MIM bank; frequency rises with vctl and band code |
 | div2 | blocks/div2.spice | the common AC-coupled self-biased input stage from outp, TSPC /2 on nfet_01v8_lvt |
 | mmd | blocks/mmd.spice | three 2/3 cells of 9-transistor TSPC flip-flops (132 transistors), modulus 8 + p; rst_n released through a flip-flop on ck2, first divided edge 1.5 ck2 periods later (DR-8); output retimed by ck2 |
 | buf | blocks/buf.spice | the common input stage from outn, a replica stage and a five-stage taper into the 200 fF clock tree |
 | top | blocks/top.spice | the IP: the eight cells and the wires between them |
 | MASH | rtl/kutani_mash2.sv | MASH 1-1, 20-bit accumulators pipelined every 2 bits (pipe shift, align shift), LSB dither, p = modulus - 8, latency 12 divided edges |
+| logic | rtl/kutani_logic.sv and its modules | kutani_regs (bus on clk_ref, shadow words, commit), kutani_refside (reset, enables, window ticks, divider and PFD release, watchdog), kutani_seq (start-up, band search, trim, close, lock, standby, wake, retries, cal_fail), kutani_bandcal, kutani_trim, kutani_lockdet, kutani_sync2, kutani_rstsync; the MASH's `ok` flag for the standby freeze; register map at the head of kutani_regs |
+| model | model/*.py | edge-by-edge loop (model/loop.py), the logic's calibration (model/cal.py), rows (model/rows.py), step responses (model/step.py); parameters only from model/params.py's record, filled at each corner by bench `model` |
+| benches | benches/ | vco, cp, cpen, div, pfd, loop, cycles, spur, standby (transistors); model and agree (characterisation, model, settling run); logic (cocotb and the reset test) |
 
 The p contract between the MASH and the divider: the MASH changes p right after a rising edge of div;
 a p set after div edge k sets the period that starts at edge k+1. p may change from edge k until one
@@ -25,28 +28,30 @@ period of `in` plus 0.35 ns before edge k+1 (1.2 ns at 2.4 GHz); the flow times 
 before the next rising edge of div, which keeps a margin (DR-15). div is high for 7 + p periods of `in`
 and low for one; the PFD and the logic use its rising edge only.
 
+## Rules the built logic keeps (and the analog blocks rely on)
+
+- The PFD is held clear (pfd_rst_n = 0) from half a reference cycle after cp_en falls until cp_en is
+  back, and released at least 2 ns after cp_en rises (the
+  pump's ready time, bench cpen): cp_en first, then pre = 0 on a rising reference edge, then pfd_rst_n on
+  the next falling edge.
+- Standby: cp_en = 0, the PFD held clear half a cycle later, the MASH frozen holding the sample after
+  the first whose accumulated error is at most half a step (case 2), the divider stopped on the
+  acknowledgement and the VCO one cycle after; the bias stays on. Wake: vco_en, the VCO's restart time,
+  cp_en, the pump's ready time, the divider released on rising reference edge k with its first period
+  one modulus step short (case 6), the PFD at k + 1/2; the first pair is (k+1, second divided edge).
+- Every commit of a changed word drops lock and reruns band search and trim; one written in standby takes
+  effect on wake (case 3). Loss of lock accumulates divided minus reference edges after lock (case 5).
+- Counting windows are whole ticks of 64 reference cycles; model/cal.py mirrors kutani_bandcal and
+  kutani_trim to the integer (its docstring has the equations).
+
 ## Not built yet, and the rules they carry
 
-- **Cancellation DAC in cp (q0..q5, qen) and kutani_mash2's q[5:0].** The code is the MASH's
-  accumulated error E = c2 - s1 / 2^20 (one step = two VCO periods). It must not be plain 6-bit
+- **Cancellation DAC (cdac, its own cell beside the pump) and kutani_mash2's q[5:0].** The code is the
+  MASH's accumulated error E = c2 - s1 / 2^20 (one step = two VCO periods). It must not be plain 6-bit
   truncation of E: at 12 + 2^-14 the truncation error is a 1/32-step sawtooth at about 195 kHz, inside
   the loop's bandwidth, a -24 dBc spur (model/review2_cases.py). The code is the first difference of
   acc2's residue truncated to 5 bits, which shapes the truncation error out of band and fits six bits.
   The DAC's pulse lasts a fixed number of ck2 cycles, generated beside the mmd, never one divided period
   (whose length follows the modulus and multiplies each correction by modulus / 12, about 20 to 24 ps rms
   unshaped). The model takes the DAC's charge measured against code and modulus, with mismatch.
-- **kutani_seq (standby, DR-8).** Standby freezes the MASH at the first cycle whose accumulated error
-  is at most half a step (a quarter-step rule can wait 5 ms at 12.0, where only the dither moves e1);
-  relock is budgeted from that error; a logic case requests standby at 12.0 with e1 preset to 0.5.
-- **kutani_regs, kutani_seq, kutani_lockdet (commit).** Every commit of a changed frequency word drops
-  lock and reruns band search and trim; a word written in standby takes effect, with calibration, on
-  wake. A logic case commits a 36 MHz change while locked and checks the final vctl stays inside
-  0.5 to 1.3 V.
-- **kutani_lockdet.** Loss of lock accumulates divided edges minus reference edges across windows and
-  trips when the total moves by more than 2; a per-window count within +-1 hides an 830 ppm miss.
-- **kutani_refside (wake, DR-1, DR-8).** The divider's release is timed so that its first divided edge
-  lands at the locked lag of the divided edge behind the reference (about 1.2 ns with the 0.12 Icp
-  offset: the loop bench's pfd_lag_ns), counting the logic's routed delay. Relock is judged at the worst
-  VCO phase across one ck2 period.
-- **The model, the settling and ten-cycle runs, the spur, standby, logic and flow benches, the layouts of
-  pfd and cp, and the four faults**: as listed in signoff/pending.
+- **The flow, the layouts of pfd and cp, and the layout fault**: as listed in signoff/pending.

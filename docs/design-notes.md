@@ -114,6 +114,30 @@ schematic runs of the bench named.
   W/L 10. The 0.42/20 start-up device hit a model error at slow (Pclm < 0): 0.42/8.
 - **Ladder mid-tap 4 mV low** from unequal switch drops. Fix: balanced switch resistances.
 
+- **Offset current stepped the filter at every release.** The bleed, mirrored from dsum and gated only by
+  en and pre, flowed about 70 ns after cp_en while the up path took 400 to 600 ns: 12.5 uA across R1
+  stepped out by 168 mV at every close, wake and preset release (vctl -190 mV after the loop's close:
+  the open "close transient" of the first loop). Fix: a latch in the pump releases the bleed with the
+  PFD's first up pulse after en = 1 and pre = 0 and clears it while en = 0 or pre = 1 (a dummy gate load
+  on upb keeps up and upb balanced). out - n1 now moves 10.6 / 5.9 / 14.6 mV at the enable (reference-
+  cycle means; bench cpen, typical / slow / fast, schematic).
+- **Pump ready over 1 us after cp_en.** en switched off the references: 15 to 20 pF of gate line slewed
+  by Idac, the drive rails charged by 12.5 uA, the servo through its Miller capacitor; sn overshot to
+  2.3 V. Fix: en tri-states only the output switches (guo to vdd, gdo to vss, an en switch in each
+  driver's path to its rail), and the pump stays biased while the bias cell runs. Ready (Iup and Idn
+  within 2 %) 1.05 / 1.95 / 1.02 ns after en; out leaks 0.12 nA at 125 C (bench cpen). Cost: the pump
+  draws 0.65 to 1.13 mW in standby, which puts the stretch row standby_power out of reach. The logic
+  holds the PFD clear while cp_en = 0 and releases it after cp_en.
+- **The cp bench ran every corner at 1.8 V.** The deck's own `.param vdd=1.8` followed the corner's
+  header and overrode it (ngspice keeps the last definition), so pump_mismatch at slow and fast had been
+  judged at 1.8 V. Fix: vdd comes from the header only; at 1.71 and 1.89 V the worst mismatch is 0.90 and
+  1.13 % (bench cp, 20 samples a corner).
+- **The cp bench's first plateau would have read no offset** once the bleed is latched on up. Fix: the
+  plateaus run up only, neither, down only.
+- **The first enable deck, with seven pumps, ran past the 30-minute limit at slow,** and its standalone
+  `op` stalled in gmin stepping because the filter floats (.ic applies only to the transient). Fix: two
+  held pumps give both ready times; the standby figures come from the transient's first point.
+
 ## Dividers (blocks/div2.spice, blocks/mmd.spice, bench div)
 
 - **Retiming chain of the wrong polarity.** The 9-transistor TSPC flip-flop inverts; div went high at
@@ -195,14 +219,16 @@ schematic runs of the bench named.
   the VCO's phase at the first reference edge after the close (a single divided edge carries up to 0.8 ns
   of MASH quantization error).
 
-- **Open: the loop answers its close three times harder than the linear model.** In the locked run
+- **The loop answered its close three times harder than the linear model** (found: the pump's
+  offset current flowed before its up path; fixed in the pump, see above). In the locked run
   (lock_ppm 3.01; schematic, the `loop` bench in the `.ci/run` of commit 9c33ad3), vctl fell 190 mV in the 330 ns after the PFD and pump were released with the VCO
   0.67 ns early, and the divided edge overshot to 2.0 ns of lag (1.21 ns in lock); `model/loop_linear.py`
   gives a 66 mV dip and 0.1 ns of overshoot for the same start. The slope is a net sink of about 70 uA,
   where the start error accounts for about 7 uA. The first run (all released at once) fell 170 mV the
-  same way. Cause not yet found: the pump bench measures settled currents only, and the pump's turn-on
-  (cp_en rising with its servo amplifiers settling) is the first suspect. Listed in signoff/pending
-  (cp-enable-transient) until a pump run across cp_en shows it.
+  same way. Cause, found by a pump run across cp_en (bench cpen): the bleed's 12.5 uA flowed alone for
+  hundreds of ns, only C2 and C3 moving across R1 (the C1 node moved 11 mV); it was not numerical (gear
+  and reltol 1e-4 agreed within 0.2 mV). Fix: the pump's two repairs above; the loop bench now enables
+  the pump 20 ns before it releases the PFD.
 
 - **The behavioural loop settled 0.3 V from its preset.** At 20 ps a step (20 steps a VCO cycle) trap
   integration runs the behavioural quadrature VCO about 0.8 % slow ((w h)^2 / 12), so vctl settled at

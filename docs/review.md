@@ -8,36 +8,50 @@ signoff/pending with its reason).
 
 | DR | fault (short) | fix carried by | shown by | state |
 |---|---|---|---|---|
-| DR-1 | PFD never reset on wake; first pair one cycle apart | `pfd` rst_n clears both flip-flops; ref side releases divider then PFD | transistor wake run in the model command; cocotb wake case | PFD rst_n built and checked by the `pfd` bench (rst_ok); the `loop` bench releases the divider, then the PFD and pump 305 ns later (its first run, with all three released together, closed the loop on the MASH's pipeline fill: docs/design-notes.md); wake run and logic not yet built |
-| DR-2 | band search and trim leave the loop where they never measured | `kutani_bandcal`, `kutani_trim`, model's worst-word rows | cocotb gap and past-top-band cases; rows bandwidth, phase_margin | not yet built (logic, model) |
-| DR-3 | fractional-spur row judged on an ideal pump | model pump from PFD+pump transients, mismatch +2% and -2% | row frac_spur at both signs; the pump-mismatch fault | not yet built (model, fault) |
-| DR-4 | register bus on the divided clock; torn words; no recalibration | `kutani_regs` on clk_ref, shadow registers, commit reruns calibration | cocotb cases: write in standby, commit across an integer boundary, 12.0 to 11.7 | not yet built (logic) |
-| DR-5 | power row counted logic that drew nothing | row power = analog blocks on transistors; logic_power from the flow; goal total_power_mw | rows power, logic_power, goal | power shown by the `loop` bench (vdda feeds the IP alone); logic_power and the goal not yet built |
-| DR-6 | divided-clock logic starts its own clock | ref-side owns reset, enables, divider release; watchdogs | Icarus reset test; cocotb clock-stop cases | not yet built (logic) |
-| DR-7 | calibration that can't hold is never flagged | bounded retries, cal_fail | cocotb non-converging search | not yet built (logic) |
-| DR-8 | wake: window spans standby; frozen MASH, restart phase, unmatched release | window restart and blanking; MASH freeze rule; release through a flip-flop on ck2 in `mmd` | cocotb wake case; wake run; row relock | release through a ck2 flip-flop built in `mmd` (latency in the `div` bench); the rest not yet built |
-| DR-9 | fc moves with the resistor corner and bias; pinned trim not flagged | `bias`: ib_cp = k vdd / R on res_high_po of R1's width; W >= 4096; pinned flag | row bandwidth at every corner; cocotb trim case | bias reference built (res_high_po w = 1 um, as R1); the rows that show it not yet built |
-| DR-10 | lock over 50 cycles sees MASH wander | lock figures are means over the last 200 reference cycles | rows lock_typical, lock_settling | lock_typical shown (benches/loop_post.py, 200 cycles); lock_settling not yet built |
-| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp` | rows frac_spur, ref_spur with the offset in the circuit | offset built in `cp` (figure offset_pct in the `cp` bench; the loop's pfd_lag_ns shows the up-only lag); the rows not yet built |
-| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC in `cp`; model carries the MASH error | row jitter with noise by source, DAC on and off | not yet built (DAC, model) |
-| DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | filter zero at fc/5 built (`lf`); the row not yet built |
+| DR-1 | PFD never reset on wake; first pair one cycle apart | `pfd` rst_n clears both flip-flops; kutani_refside releases the divider on a rising reference edge and the PFD half a cycle later | transistor wake run in the model command; cocotb wake case | built; cocotb case standby_wake passes (bench `logic`); the transistor wake run (benches/char_wake.py, bench `model` at each corner) prints the first divided edge, which lands 0.16 to 1.19 ns past the lag over the VCO's restart phase (row relock, signoff/pending) |
+| DR-2 | band search and trim leave the loop where they never measured | `kutani_bandcal`, `kutani_trim` (model/cal.py mirrors them), model's worst-word rows | cocotb gap and past-top-band cases; rows bandwidth, phase_margin | built; cocotb cases band_gap and band_past_top pass (cal_fail); rows bandwidth and phase_margin from bench `model` (state: README, signoff/pending) |
+| DR-3 | fractional-spur row judged on an ideal pump | model pump from PFD+pump transients (benches/char_pump.py), mismatch +2% and -2% | row frac_spur at both signs; a pump fault that moves it | built; row frac_spur from bench `model`; the fault cp_offset_width (the offset sink's width slip) moves it from -42.4 to -11.9 dBc at typical. With the offset current, +-2 % mismatch alone barely moves the spur, so the pump fault is an offset slip |
+| DR-4 | register bus on the divided clock; torn words; no recalibration | `kutani_regs` on clk_ref, shadow registers, commit reruns calibration | cocotb cases: write in standby, commit across an integer boundary, 12.0 to 11.7 | built; cocotb cases standby_write, commit_across_integer and cold_start_11p7, _12p0, _12p3 (and 12.0 on the slow and fast tables) pass (bench `logic`) |
+| DR-5 | power row counted logic that drew nothing | row power = analog blocks on transistors; logic_power from the flow; goal total_power_mw | rows power, logic_power, goal | power shown by the `loop` bench (vdda feeds the IP alone); logic_power and the goal come with the flow script (not yet built) |
+| DR-6 | divided-clock logic starts its own clock | ref-side owns reset, enables, divider release; watchdogs | Icarus reset test; cocotb clock-stop cases | built; the Icarus reset test (tests/rtl/run_logic_reset.sh, clk_div silent until div_rst_n rises) reads no unknown output; cocotb cases div_stops_mid_search, div_stops_for_good and ref_stops_locked pass |
+| DR-7 | calibration that can't hold is never flagged | bounded retries (3), cal_fail | cocotb non-converging search | built; cocotb cases band_past_top, band_gap and trim_kvco_half (code pinned at 31) end in cal_fail |
+| DR-8 | wake: window spans standby; frozen MASH, restart phase, unmatched release | window restart and blanking; MASH freeze at the first sample within half a step (kutani_mash2's `ok`); release through a flip-flop on ck2 in `mmd`; the first period after wake one step short | cocotb wake case; wake run; row relock | built; cocotb standby_wake: no false loss of lock, frozen error -0.443 step; the model replays the measured span of the first edge (not +- a figure); row relock from bench `model` |
+| DR-9 | fc moves with the resistor corner and bias; pinned trim not flagged | `bias`: ib_cp = k vdd / R on res_high_po of R1's width; W_T = 16384; pinned flag | row bandwidth at every corner; cocotb trim case | built; cocotb trim cases trim_kvco_low and trim_kvco_high at 44 and 110 MHz/V (codes 28 and 1) and 30 MHz/V (pinned, cal_fail); row bandwidth from bench `model` |
+| DR-10 | lock over 50 cycles sees MASH wander | lock figures are means over the last 200 reference cycles | rows lock_typical, lock_settling | lock_typical (benches/loop_post.py) and lock_settling (benches/settle.py) over 200 cycles |
+| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow, frac_spur from bench `model` (typical met; slow pending: the pump's charge bow) |
+| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: bench `model` prints jitter by source with the MASH apart (5.86 ps of 7.06 at typical); the DAC is not yet built (signoff/pending) |
+| DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | built (model/rows.py); row relock from bench `model` (typical met; slow pending) |
 | DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only, filter preset; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the `.ci/run` of commit 9c33ad3 on a clean clone): the loop run at typical took 406,948 time points, 82 minutes of ngspice time (12.1 ms a point) and 82 minutes of wall time in a CI run of 88 minutes (README, docs/datasheet.md); its cost was halved by the simulator settings in docs/design-notes.md; the settling and ten-cycle runs are not yet built |
-| DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | the `loop` bench drives p through kit inverters; the ten-cycle deck and flow not yet built |
+| DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | ten-cycle deck built (benches/cycles.sp: moduli through kit flip-flops clocked by div, sign from the Kvco measured in the deck); flow not yet built |
 
 ## Second review of the plan
 
-Six cases found by reading the plan and the specification. Each was checked by the shortest run that
-shows it: the parts they concern are not built yet, so the runs are on the MASH's equations
+Six cases found by reading the plan and the specification. Each was first checked by the shortest run that
+shows it, before the parts it concerns were built: the runs were on the MASH's equations
 (`python3 model/review2_cases.py`, model/mash.py, which tests/test_mash_model.py holds equal to the RTL's
 reference MASH) or on the loop bench's figures. Every case held for the plan; the rule that fixes each is
-in the description of its part (docs/architecture.md) and the case stands in signoff/pending until that
-part is built.
+in the description of its part (docs/architecture.md); cases 2, 3, 5 and 6 are now built into the logic
+and shown by the cocotb cases named below (bench `logic`); cases 1 and 4 stand in signoff/pending with the
+cancellation DAC.
 
 | case | what was run | result | fix, carried by | state |
 |---|---|---|---|---|
 | 1. plain 6-bit truncation of the cancellation code | review2_cases.py, word 12 + 2^-14, 2^17 cycles | -24.1 dBc line at 197 kHz, inside the loop; a 5-bit truncated acc2 residue sent as its first difference gives -62 dBc on the same sequence | noise-shaped DAC code (cp's DAC, kutani_mash2 q) | not built yet (review2-case-1) |
-| 2. standby waits for an error under a quarter step | review2_cases.py, word 12.0, e1 preset 0.5 | first cycle with the error at most 1/4 step after 524,271 cycles (5.2 ms); at most 1/2 step at once | freeze at the first cycle within half a step (kutani_seq) | not built yet (review2-case-2) |
-| 3. a committed word keeps the old band and trim | arithmetic on the VCO bench's gain (36 MHz at 60 to 70 MHz/V is 0.5 to 0.6 V of vctl) | vctl leaves the pump's 0.5 to 1.3 V range | every commit of a changed word drops lock and recalibrates (kutani_regs, _seq, _lockdet) | not built yet (review2-case-3) |
+| 2. standby waits for an error under a quarter step | review2_cases.py, word 12.0, e1 preset 0.5 | first cycle with the error at most 1/4 step after 524,271 cycles (5.2 ms); at most 1/2 step at once | freeze at the first cycle within half a step (kutani_seq) | built: kutani_mash2's `ok` flags a sample within half a step and kutani_seq freezes there; cocotb case standby_half_step (e1 preset to 1/2) freezes 69.5 ns after the request |
+| 3. a committed word keeps the old band and trim | arithmetic on the VCO bench's gain (36 MHz at 60 to 70 MHz/V is 0.5 to 0.6 V of vctl) | vctl leaves the pump's 0.5 to 1.3 V range | every commit of a changed word drops lock and recalibrates (kutani_regs, _seq, _lockdet) | built: a commit drops lock and reruns band search and trim (kutani_regs, _seq, _lockdet); cocotb case commit_across_integer (11.91 to 12.09, 36 MHz) relocks in 500 us with vctl 1.045 V; a word written in standby takes effect on wake (standby_write) |
 | 4. the DAC pulse follows the modulus | review2_cases.py, word 12.2996 | correction 0.41 step rms, modulus 0.70 rms, width-borne error 0.029 step (24 ps) rms before the loop's filtering | pulse of a fixed number of ck2 cycles beside the mmd; model with the DAC's charge against code and modulus | not built yet (review2-case-4) |
-| 5. lock reported 830 ppm off | review2_cases.py, W = 1024, divided clock 830 ppm slow | every window counts 1023 or 1024 (within +-1); the accumulated count error reaches -54 after 64 windows | loss of lock on the accumulated edge difference (kutani_lockdet) | not built yet (review2-case-5) |
-| 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | 1.209 ns mean lag of the divided edge in lock (schematic, `loop` bench in the `.ci/run` of commit 9c33ad3), at typical (word 12.1, trim 16, offset 0.12 Icp); the release must put the first divided edge there, not at zero | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | not built yet (review2-case-6) |
+| 5. lock reported 830 ppm off | review2_cases.py, W = 1024, divided clock 830 ppm slow | every window counts 1023 or 1024 (within +-1); the accumulated count error reaches -54 after 64 windows | loss of lock on the accumulated edge difference (kutani_lockdet) | built: kutani_lockdet accumulates divided minus reference edges after lock and trips past 2; cocotb case div_slow_830ppm reads loss of lock after 28.7 us; the planted fault logic_lockdet_acc (the sum cleared every window) makes that case miss |
+| 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | 1.209 ns mean lag of the divided edge in lock (schematic, `loop` bench in the `.ci/run` of commit 9c33ad3), at typical (word 12.1, trim 16, offset 0.12 Icp); the release must put the first divided edge there, not at zero | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | logic built: the first period after the release is one modulus step short and the PFD is released half a reference cycle after the divider (cocotb standby_wake: wake error 0.27 ns on the plant); the transistor wake run measures the first edge over one ck2 period and the model's relock replays that span (row relock; signoff/pending) |
+
+## Review of the first loop (R-1 to R-5)
+
+Five faults found in the first whole loop (the shared design review's second part). Each was fixed at its
+cause; the run named shows it (schematic). Figures: docs/datasheet.md and the README, from the runs named.
+
+| R | fault (short) | fix, carried by | shown by | state |
+|---|---|---|---|---|
+| R-1 | the offset current flowed about 70 ns after cp_en, the up path 400 to 600 ns after: 168 mV step of vctl at every close, wake and preset release | `cp`: a latch releases the bleed with the PFD's first up pulse after en = 1 and pre = 0 | bench `cpen` at typical, slow, fast (largest out - n1 excursion in the 1 us after the release); the loop bench's close against model/loop_linear.py | shown by bench cpen: 10.6 / 5.9 / 14.6 mV at the enable, 9.1 / 6.5 / 13.2 mV at a preset release (168 mV before); the loop's close: README's loop paragraph |
+| R-2 | the pump ready over 1 us after cp_en | `cp`: en tri-states only the output switches; the pump stays biased while the bias cell runs (its standby power counted: 0.65 to 1.13 mW) | bench `cpen`: time from cp_en until Iup and Idn are within 2 % | shown: 1.05 / 1.95 / 1.02 ns at typical / slow / fast; the model bench measures it again at each corner for the relock replay |
+| R-3 | the VCO's gain at the lock voltage left the trim's reach at slow and fast (29 MHz/V at slow) | `vco`: four varactor sections a side, AC-coupled, each biased from its own ladder tap | rows bandwidth and phase_margin at the three corners; cocotb trim cases at both ends | shown by the vco bench: 48.6 to 73.8 MHz/V at the lock voltages of 11.7, 12.0, 12.3 over the corners (x0.81 to x1.23 of 60); rows bandwidth and phase_margin from bench `model` (signoff/pending holds what is not met) |
+| R-4 | the divider bench drove 0.5 V peak where the VCO gives 0.31 V at slow | `div.sp` drives the VCO's smallest swing at the corner through its output impedance, at 2.4 GHz and 1.2 times the corner's top band | row div_margin at every corner | shown: count_errors 0 at typical, slow and fast |
+| R-5 | the loop bench started behind the pump's 60 sample runs | the loop bench first in signoff/kutani.toml | CI's recorded wall time | shown: README (CI wall time of the clean-clone run) |
