@@ -26,6 +26,8 @@ class Datasheet(unittest.TestCase):
         put(os.path.join(d, "spec", "vco", "fast", "run.log"), "fmin_ghz = 2.27\nfmin_ghz = 2.271\n")
         # The post script's figures (post.log) win over the deck's for the same name.
         put(os.path.join(d, "spec", "vco", "typical", "post.log"), "overlap_min_mhz = 21.5\npower_mw = 6.1\n")
+        # A command bench's figures come from its command.log.
+        put(os.path.join(d, "spec", "model", "slow", "command.log"), "# vco_table: 177 s\njitter_ps = 4.25\n")
         put(os.path.join(d, "spec", "table.md"),
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
             "| output range (transistors): lowest | at most 2.34 | 2.27 | GHz | fast | 2.18 | 2.27 | pass |\n"
@@ -45,6 +47,7 @@ class Datasheet(unittest.TestCase):
             self.assertIn("| reference spur | at most -45 |", text)
             self.assertIn("| range_low | fast | 2.27 | GHz | schematic |", text)
             self.assertIn("a test run", text)
+            self.assertIn("| model | jitter_ps | not run | 4.25 | not run | ps |", text)
 
     def with_readme(self, d, text, name="run R"):
         """Run the datasheet on a made-up run with a README of this text: (exit code, README after)."""

@@ -394,3 +394,16 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   80 uA (0.3 to 0.5 ns) to 70 uA past 1.3 ns, a 0.8 fC bow over the MASH's swing, unchanged at reltol
   1e-5: frac_spur -31.4 dBc at 12 + 2^-10 with m = -2 % (model bench, slow, schematic, the VCO and pump
   of that hour). The up pulse carries a settling charge that grows with its length.
+
+## Closed loop on the reworked VCO and pump (benches/loop.sp)
+
+- **The whole-transistor loop cost 20 minutes a simulated us** (the `loop` bench in the clean-clone
+  `.ci/run` of commit 186f816: 1.09 us in 22 minutes at typical, one core), against 13.7 before the
+  VCO's varactor rework (four sections a side, their coupling capacitors and bias ladder: more nodes at
+  2.4 GHz) and the pump's repairs. The 6.0 us run would have taken about 120 minutes, past the bench's
+  115-minute limit and CI's two hours, and that CI run was stopped. Fix: the run is 4.0 us and the
+  filter's preset is taken where the 0.65 ns start excites only the loop's fast modes: every filter
+  node 18 mV above the settled voltage (model/loop_linear.py's slow_mode_preset; the reference 0.157 ns
+  earlier keeps the start error). The linear model leaves 0.02 ppm in the window (under 8 ppm with Kvco or
+  Icp off by 20 %), against 17.6 ppm from a preset at the settled voltage. The start error of at least
+  0.5 ns and the 200-cycle window are unchanged, and the loop still corrects the whole error.
