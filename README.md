@@ -24,37 +24,67 @@ block simulations, judges the loop's spurs, dynamics, jitter and relock.
 ## Results
 
 <!-- results:begin -->
-Rows that the signoff run of .ci/run on a clean clone of commit 9c33ad3 (2026-12-20, 88 minutes on 8 cores) measured, as signoff judged them (schematic simulations;
-docs/datasheet.md has every row, corner and block figure):
+Rows that the signoff run of the clean-clone .ci/run of commit 54dbeab (2026-12-21; its spec checks took 76 minutes on 8 cores) measured, as signoff judged them. Rows of figures model.* are the
+model's (the edge-by-edge model on the corner's block simulations; jitter an estimate from
+sensitivities and device noise), agree.* the settling run's against the model, logic.* the
+RTL's in Icarus, the others schematic simulations; docs/datasheet.md has every row, corner
+and block figure:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output range (transistors): lowest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at most 2.34 | 2.2703 | GHz | fast | 2.0555 | 2.2703 | met on the schematic |
-| output range (transistors): highest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at least 2.46 | 2.546 | GHz | slow | 2.546 | 2.6879 | met on the schematic |
-| adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.89 | MHz | fast | 13.89 | 21.52 | met on the schematic |
-| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.95978 | % | fast sample 11 | 0.016181 | 0.95978 | met on the schematic |
-| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.188 | mW | typical | 13.188 | 13.188 | met on the schematic |
-| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.0143 | ppm | typical | 3.0143 | 3.0143 | met on the schematic |
+| output range (transistors): lowest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at most 2.34 | 2.2791 | GHz | fast | 2.0651 | 2.2791 | met on the schematic |
+| output range (transistors): highest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at least 2.46 | 2.5568 | GHz | slow | 2.5568 | 2.7143 | met on the schematic |
+| adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 12.61 | MHz | slow | 12.61 | 21.89 | met on the schematic |
+| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 1.1288 | % | fast sample 16 | 0.048347 | 1.1288 | met on the schematic |
+| reference spur (transistors): the PFD and pump in lock into the loop filter, the control ripple at 100 MHz taken through the VCO's measured gain; extracted once the PFD and pump are drawn | at most -45 | -74.02 | dBc | slow | -74.02 | -74.02 | met on the schematic |
+| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2% | at most -40 | -29.939 | dBc | slow | -42.42 | -29.939 | missed on the schematic |
+| loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 431.27 | kHz | slow | 431.27 | 549.09 | met on the schematic |
+| phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 59.919 | deg | slow | 59.919 | 61.242 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop | at most 2 | 7.0625 | ps | typical | 7.0625 | 7.0625 | missed on the schematic |
+| relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 10.09 | us | slow | 7.3 | 10.09 | missed on the schematic |
+| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.603 | mW | typical | 13.603 | 13.603 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 7.0625 | ps | typical | 7.0625 | 7.0625 | missed on the schematic (stretch) |
+| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.018 | mW | fast | 1.197 | 2.018 | missed on the schematic (stretch) |
+| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.2615 | ppm | typical | 1.2615 | 1.2615 | met on the schematic |
+| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 5.1172 | ppm | slow | 0.080189 | 5.1172 | met on the schematic |
+| divider margin (transistors): divided periods whose VCO-cycle count differs from twice the modulus sent, div2 and mmd driven at 2.4 GHz and at 1.2 times the top band's frequency at this corner, moduli 10 to 14, the input at the VCO's smallest measured swing at this corner through the VCO's output impedance | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| ten reference cycles on transistors alone, started in lock at a fractional word, modulus bits driven through kit cells: divided periods whose VCO cycle count differs from twice the modulus sent | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 282.06 | fC | slow | 282.06 | 536.28 | met on the schematic |
+| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 2.0434 | % | slow | 0.56065 | 2.0434 | met on the schematic |
+| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 3.8681 | % | fast | 2.4626 | 3.8681 | met on the schematic |
+| failed cases of the self-checking logic bench, which closes its loops around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| cases run against the model: cold start to lock at 11.7, 12.0 and 12.3; a band search that cannot converge (target past the top band); a gap between two bands; the trim with Kvco at both ends of its range; standby and wake; loss of lock and recovery; the divided clock stopping mid-search; the reference stopping while locked; a word committed while locked across an integer boundary; a register write during standby | at least 10 | 19 |  | typical | 19 | 19 | met |
+| outputs that are unknown (x or z) after reset in Icarus, with the divided clock silent until the divider is released | at most 0 | 0 |  | typical | 0 | 0 | met |
 <!-- results:end -->
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
-**The closed loop** (bench `loop`, benches/loop.sp; schematic, typical corner; the run above): every analog
-cell on transistors, the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits
-through kit inverters, the 100 MHz reference through 50 ohm and a kit inverter. Word 12 + (104858 + 1/2)/2^20
-(2.420000172 GHz), band 9 and trim 16 preset, filter nodes preset at 1.011 V. The divider and the MASH are
-released at 100 ns, the PFD and pump at 405 ns with the VCO 0.67 ns ahead of its locked phase
-(phase_err_start_ns -0.67: the divided clock early); the run lasts
-6.0 us. Over the last 200 reference cycles: lock_ppm 3.01 (limit 10), analog power 13.2 mW (limit 50),
-moduli 11 to 13 with 118 changes between successive periods, mean lag of the divided edge
-1.209 ns. Cost (DR-14): 406,948 time points, 82 minutes of ngspice transient time, 12.1 ms a
-point, 82 minutes of wall time in a CI run of 88 minutes on 8 cores (one ngspice thread a
-run). It runs at typical only: at over 30 minutes a corner, the slow and fast corners were not run; the
-settling and ten-cycle runs (not built yet) stand in there. The run's time steps make the simulated VCO
-about 0.35 % slower than the VCO bench (vctl locks near 1.01 V, not 0.89 V): docs/design-notes.md.
+**The closed loop** (bench `loop`, benches/loop.sp; schematic, typical corner; the clean-clone run of the
+results table): every analog cell on transistors, the MASH in Icarus through d_cosim clocked by the
+transistor divider, its modulus bits through kit inverters, the 100 MHz reference through 50 ohm and a kit
+inverter. Word 12 + (104858 + 1/2)/2^20 (2.420000172 GHz), band 9 and trim 16 preset. The divider and
+the MASH are released at 100 ns, the pump at 385 ns and the PFD at 405 ns; the filter's nodes start 18 mV
+above the settled voltage, where the start error excites only the loop's fast modes
+(model/loop_linear.py), and the run lasts 4.0 us. Over the last 200 reference cycles: lock_ppm 1.26 (limit 10), analog power 13.6 mW (limit
+50), moduli 11 to 13 with 118 changes between successive periods, mean lag of the divided edge 1.175 ns;
+the start error was -0.675 ns (the divided clock early) and the filter's preset 17.3 mV above the settled
+voltage. The close follows the linear model: vctl's largest excursion -56.1 mV against the model's
+-56.4 mV, the lag's overshoot 7.6 ps against 9.1 ps (2.1 mV and 5 ps rms apart): the pump's offset
+current no longer steps the filter at the close (R-1). Cost (DR-14): 271,099 time points, 70.9 minutes of
+ngspice time, 15.7 ms a point, one core; the reworked VCO costs 20 minutes a simulated us.
+
+**Corners and the model** (bench `model` and `agree`, the same run): at typical, slow and fast the model
+bench simulates the VCO's table and phase noise (impulse sensitivity from charge kicks and `.noise`), the
+pump's charge against phase error at +-2 % mismatch, the filter's elements, device noise and a
+transistor wake after 100 us of standby, then runs the edge-by-edge model with the logic's calibration.
+The settling run (transistor PFD, pump, filter and bias; an XSPICE oscillator fitted to the corner's VCO
+table) agrees with the model within 0.6 to 3.9 % after a 0.5 ns phase step and a 3 MHz frequency step at
+every corner. The ten-cycle deck (every block on transistors, moduli through kit flip-flops) counts every
+period right at every corner. The logic's cocotb bench runs 19 cases around the plant model in Icarus.
 
 ![lock transient](docs/plots/lock_transient.png) ![VCO tuning](docs/plots/vco_tuning.png)
+![phase noise by source](docs/plots/phase_noise.png) ![settling run against the model, slow](docs/plots/agree_slow.png)
 
 ## Set-up and use
 
@@ -65,13 +95,14 @@ commands below). On a fresh machine two commands do all
 the set-up:
 
 ```
-make loop    # the main job: the closed transistor loop at typical (about 80 minutes, one core),
+make loop    # the main job: the closed transistor loop at typical (about 75 minutes, one core),
              # then docs/plots/lock_transient.png
 .ci/run      # installs the Python packages it uses, then `make test`: unit tests (the model's and the
              # logic's synthesis check among them), the Icarus tests of the MASH and of the logic's
              # reset, and `signoff run` on each configuration in signoff/ (every bench, the logic's
              # cocotb bench and the planted faults); prints signoff/pending
-             # (88 minutes on 8 cores, nearly all of it the loop bench)
+             # (about 100 minutes on 8 cores: the spec checks took 76, the loop bench their long
+             # pole; the planted faults follow them)
 ```
 
 `make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench

@@ -21,7 +21,7 @@ signoff/pending with its reason).
 | DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow, frac_spur from bench `model` (typical met; slow pending: the pump's charge bow) |
 | DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: bench `model` prints jitter by source with the MASH apart (5.86 ps of 7.06 at typical); the DAC is not yet built (signoff/pending) |
 | DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | built (model/rows.py); row relock from bench `model` (typical met; slow pending) |
-| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only, filter preset; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the `.ci/run` of commit 9c33ad3 on a clean clone): the loop run at typical took 406,948 time points, 82 minutes of ngspice time (12.1 ms a point) and 82 minutes of wall time in a CI run of 88 minutes (README, docs/datasheet.md); its cost was halved by the simulator settings in docs/design-notes.md; the settling and ten-cycle runs are not yet built |
+| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the clean-clone `.ci/run` of commit 54dbeab): 271,099 time points, 70.9 minutes of ngspice time (15.7 ms a point) for a 4.0 us run whose filter preset leaves the slow mode unexcited (the reworked VCO costs 20 minutes a simulated us); the spec checks of that CI run took 76 minutes on 8 cores, the planted faults after them; the settling run (bench agree) and the ten-cycle deck run at every corner |
 | DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | ten-cycle deck built (benches/cycles.sp: moduli through kit flip-flops clocked by div, sign from the Kvco measured in the deck); flow not yet built |
 
 ## Second review of the plan
