@@ -167,9 +167,7 @@ def load(folder, name):
 
 
 def get(vecs, name):
-    """A vector by name; a current that the deck saved as `let x = @dev[i]` is written as i(x)."""
-    if name not in vecs and f"i({name})" in vecs:
-        name = f"i({name})"
+    """A vector by name (rawfile.vector also finds a saved current written as i(name))."""
     try:
         return vector(vecs, name)
     except RawError as e:

@@ -60,10 +60,13 @@ def read_raw(path):
 
 
 def vector(vectors, name):
-    """One vector by name (a node name matches v(name) too), or RawError naming what the file holds."""
+    """One vector by name (a node name matches v(name) too, and a current that a deck saved as
+    `let x = @dev[i]` matches i(x), as ngspice writes it), or RawError naming what the file holds."""
     key = name.lower()
     if key not in vectors and f"v({key})" in vectors:
         key = f"v({key})"
+    if key not in vectors and f"i({key})" in vectors:
+        key = f"i({key})"
     if key not in vectors:
         raise RawError(f"no vector {name!r}; the file holds {sorted(vectors)}")
     return vectors[key]
