@@ -127,7 +127,7 @@ def _bias_and_pump(code, pre=0):
     s += "xbias vdd 0 bias_en ib_cp ib_vco psel0 psel1 vpre bias\n"
     s += ("xvcoib ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 "
           "pd=20.6 ps=20.6   $ the VCO's ib diode, the bias cell's other output load\n")
-    s += "xcp vdd 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp\n"
+    s += "xcp vdd 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp_tref cp\n"
     return s
 
 
@@ -184,7 +184,7 @@ def pump_dc_deck(code, vctl):
     s += "xbias vdd 0 bias_en ib_cp ib_vco psel0 psel1 vpre bias\n"
     s += ("xvcoib ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 "
           "pd=20.6 ps=20.6\n")
-    s += "xcp vdd 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 out cp\n"
+    s += "xcp vdd 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 out cp_tref cp\n"
     s += "vout out 0 {vctl}    $ holds out; i(vout) is the current the pump delivers into out\n"
     s += (".control\nset num_threads=1\nset filetype=binary\n"
           f"tran 10n {n * PLATEAU:.9g} 0 20n\nwrite pump_dc.raw i(vout)\n.endc\n")
@@ -432,7 +432,7 @@ def pump_ready_deck(code, vctl):
         s += (f"xv{tag} ibv{tag} ibv{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 "
               "as=2.9 pd=20.6 ps=20.6   $ the VCO's ib diode\n")
         s += (f"xc{tag} vdd 0 {up} {upb} {dn} {dnb} ib{tag} cp_en off vpre{tag} "
-              f"trim0 trim1 trim2 trim3 trim4 o{tag} cp\n")
+              f"trim0 trim1 trim2 trim3 trim4 o{tag} tref{tag} cp\n")
         s += f"vh{tag} o{tag} 0 {{vctl}}\n"
     s += ".option method=gear reltol=1e-4\n"
     s += (".control\nset num_threads=1\nset filetype=binary\n"

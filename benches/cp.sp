@@ -67,7 +67,7 @@ vdnb dnb_n 0 pulse(0 {vdd} {2*tp+te} 50p 50p {tp-50p} {3*tp})
 xidnb dnb_n 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
 
 * the pump; its output is held by vout, one 0.1 V step each 3 tp
-xcp vddcp 0 up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out cp
+xcp vddcp 0 up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out tref cp
 vout out 0 pwl(0 0.5 {3*tp+te} 0.5 {3*tp+te+tr} 0.6 {6*tp+te} 0.6 {6*tp+te+tr} 0.7 {9*tp+te} 0.7 
 + {9*tp+te+tr} 0.8 {12*tp+te} 0.8 {12*tp+te+tr} 0.9 {15*tp+te} 0.9 {15*tp+te+tr} 1.0 {18*tp+te} 1.0 
 + {18*tp+te+tr} 1.1 {21*tp+te} 1.1 {21*tp+te+tr} 1.2 {24*tp+te} 1.2 {24*tp+te+tr} 1.3)

@@ -92,7 +92,7 @@ xioff off_n 0 0 vdd vdd off sky130_fd_sc_hd__inv_1
 xbiasa vdd 0 ben iba ibva psel0 psel1 vprea bias
 xvlda ibva ibva vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ the VCO's reference diode
 xpfda vdd 0 rsta_n ref div upa upba dna dnba pfd
-xcpa vdda 0 upa upba dna dnba iba cpen off vprea trim0 trim1 trim2 trim3 trim4 outa cp
+xcpa vdda 0 upa upba dna dnba iba cpen off vprea trim0 trim1 trim2 trim3 trim4 outa trefa cp
 vma outa ina 0
 xlfa ina vctla 0 lf
 xvca vctla 0 sky130_fd_pr__cap_mim_m3_1 w=22.55 l=22.55     $ the VCO's control-node load, 1.03 pF (2.0 fF/um2, 0.15 fF/um)
@@ -101,17 +101,17 @@ xvca vctla 0 sky130_fd_pr__cap_mim_m3_1 w=22.55 l=22.55     $ the VCO's control-
 xbiasp vdd 0 ben ibp ibvp psel0 psel1 vprep bias
 xvldp ibvp ibvp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ the VCO's reference diode
 xpfdp vdd 0 rstp_n ref div upp upbp dnp dnbp pfd
-xcpp vdd 0 upp upbp dnp dnbp ibp on prep vprep trim0 trim1 trim2 trim3 trim4 outp cp
+xcpp vdd 0 upp upbp dnp dnbp ibp on prep vprep trim0 trim1 trim2 trim3 trim4 outp trefp cp
 vmp outp inp 0
 xlfp inp vctlp 0 lf
 xvcp vctlp 0 sky130_fd_pr__cap_mim_m3_1 w=22.55 l=22.55     $ the VCO's control-node load, 1.03 pF (2.0 fF/um2, 0.15 fF/um)
 
 * ---- held pumps for the ready times: out and vpre held at vlev by the metering source ----
 xbu vdd 0 ben ibu ibvu psel0 psel1 vpru bias
-xcu vdd 0 cpen cpenb off on ibu cpen prep ou trim0 trim1 trim2 trim3 trim4 ou cp
+xcu vdd 0 cpen cpenb off on ibu cpen prep ou trim0 trim1 trim2 trim3 trim4 ou trefu cp
 vhu ou 0 {vlev}
 xbd vdd 0 ben ibd ibvd psel0 psel1 vprd bias
-xcd vdd 0 off on cpen cpenb ibd cpen prep od trim0 trim1 trim2 trim3 trim4 od cp
+xcd vdd 0 off on cpen cpenb ibd cpen prep od trim0 trim1 trim2 trim3 trim4 od trefd cp
 vhd od 0 {vlev}
 
 * Fixture A starts with its filter at vlev (out follows through the meter); P's filter follows vpre

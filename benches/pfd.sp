@@ -50,7 +50,7 @@ vlo_in lo_in 0 {vdd}
 vhi_in hi_in 0 0
 xbias vdd 0 hi ib_cp ib_vco lo lo vpre bias
 xvcoib ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the VCO's ib diode
-xcp vdd 0 up upb dn dnb ib_cp hi lo vpre lo lo lo lo hi cpout cp
+xcp vdd 0 up upb dn dnb ib_cp hi lo vpre lo lo lo lo hi cpout cp_tref cp
 vcpo cpout 0 0.9           $ pump output held at mid-rail
 
 * loop filter alone: 1 A of AC current into in, vctl read as the transimpedance

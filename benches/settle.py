@@ -66,6 +66,9 @@ CELLS = ("bias", "pfd", "cp", "lf")
 # with the rest of the IP must not exist (a new port of top.spice would otherwise float here).
 DRIVEN = {"vdd", "vss", "ref", "div", "pfd_rst_n", "bias_en", "cp_en", "pre", "psel0", "psel1",
           "trim0", "trim1", "trim2", "trim3", "trim4", "vctl", "ib_vco"}
+# Outputs of the four cells that only the IP's other cells read, so the settling deck leaves them open:
+# cp_tref is the pump's trimmed-reference line (a diode's gate), read by the cancellation DAC alone.
+READ_ELSEWHERE = {"cp_tref"}
 PWL_STEP = 5e-3                  # V, the behavioural VCO's table points (the model's cubic sampled)
 PRE = 1                          # samples before a step whose mean is the response's zero: the last one,
                                  # as the residue of the segment before still drifts (a mean over 20
@@ -202,7 +205,7 @@ def top_lines(path=TOP):
         if tok and tok[0].lower().startswith("cw_") and tok[1] in nets:
             lines.append(" ".join(tok[:4]))
     # nets used by one cell only are either driven here or belong to the IP's other cells
-    loose = sorted(n for n, c in counts.items() if c == 1 and n not in DRIVEN)
+    loose = sorted(n for n, c in counts.items() if c == 1 and n not in DRIVEN | READ_ELSEWHERE)
     if loose:
         raise SettleError(f"{path}: nets {loose} of {CELLS} are not driven by the settling deck")
     return lines

@@ -218,7 +218,7 @@ xipre pren 0 0 vddd vddd pre sky130_fd_sc_hd__inv_1
 xbias vdd 0 en ib_cp ib_vco psel0 psel1 vpre bias
 xpvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1   $ the VCO's bias diode (xpb of vco), the sink's load
 xpfd vdd 0 en ref div up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb ib_cp en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp
+xcp vdd 0 up upb dn dnb ib_cp en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp_tref cp
 xlf cpout vctl 0 lf
 cw_cpout cpout 0 10f
 cw_vctl vctl 0 10f

@@ -36,12 +36,14 @@
 *           the filter's R1 voltage (out - n1, reference-cycle means) moves 10.6 / 5.9 / 14.6 mV at the
 *           enable and 9.1 / 6.5 / 13.2 mV at a preset release, against 168 mV before (R-1).
 * pre = 1   ties out to vpre through a transmission gate and clears the bleed latch.
+* tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
+*           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
 * Typical, code 16 (Icp = 100 uA): 0.81 mW (bench cp, typical, schematic); in standby the same less the
 * bleed.
 * The reference's settling after ib appears (bias cell enabled) takes about 1 us: the sequencer enables
 * the bias cell well before en.
 
-.subckt cp vdd vss up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out
+.subckt cp vdd vss up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out tref
 
 * ---- control inverters ----
 xie1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ logic inverters, minimum length
@@ -65,22 +67,22 @@ xit4b tb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * ---- reference: diode at ib (its gate line feeds every mirror, on while ib flows), 1/4-scale trim DAC ----
 xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=32 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 32 units of 2/2 carry ib = 25 uA: 0.78 uA a unit
-xdf dsum ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ fixed 16 units: 12.5 uA = Icp/4 at code 0
+xdf tref ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ fixed 16 units: 12.5 uA = Icp/4 at code 0
 xd0 db0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ trim0: 1 unit, 0.78125 uA
-xds0 dsum tb0 db0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
+xds0 tref tb0 db0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
 xd1 db1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim1: 2 units, 1.5625 uA
-xds1 dsum tb1 db1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
+xds1 tref tb1 db1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
 xd2 db2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim2: 4 units, 3.125 uA
-xds2 dsum tb2 db2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
+xds2 tref tb2 db2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
 xd3 db3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ trim3: 8 units, 6.25 uA
-xds3 dsum tb3 db3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
+xds3 tref tb3 db3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
 xd4 db4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ trim4: 16 units, 12.5 uA
-xds4 dsum tb4 db4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
-xn0 dsum dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ DAC sink diode, 2 units: Idac = Icp/4 (12.5..36.7 uA)
-xn1 pgate dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 1:1 copy of Idac into xp1
+xds4 tref tb4 db4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ series switch, on when the bit is 1; drops < 10 mV
+xn0 tref tref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ DAC sink diode, 2 units: Idac = Icp/4 (12.5..36.7 uA)
+xn1 pgate tref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 1:1 copy of Idac into xp1
 xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=74 l=3 nf=4 ad=10.73 as=16.095 pd=75.16 ps=112.74              $ a unit of xpup less 1.3 %: its Vsd is larger, so xpup carries 4 x Idac
 cw_pgate pgate vss 30f
-cw_dsum dsum vss 10f
+cw_tref tref vss 10f
 * fixed OTA biases: 4 units into the NMOS diode nbo (3.1 uA); cascode gate vcas = vdd - Vsg(xpcas)
 xpnb nbo ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 units, 3.1 uA
 xnbo nbo nbo vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ OTA tail reference diode
@@ -187,7 +189,7 @@ xlq5 pl1 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xlq6 bqb bq pl1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ series pull-up
 xlq7 bq bqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ bq = NOT bqb
 xlq8 bq bqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ bq
-xbl bld dsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ one xn0 unit: Idac/2 = Icp/8
+xbl bld tref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ one xn0 unit: Idac/2 = Icp/8
 xbls out bq bld vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ off until the latch sets (bld then at vdd); ~30 mV drop at 18 uA
 xbldu bld bq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ bleed off: bld to vdd, so xbls sees Vgs < -0.5 V
 

@@ -24,7 +24,7 @@
 + b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl
 xbias vdd vss bias_en ib_cp ib_vco psel0 psel1 vpre bias
 xpfd  vdd vss pfd_rst_n ref div up upb dn dnb pfd
-xcp   vdd vss up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp
+xcp   vdd vss up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp_tref cp
 xlf   cpout vctl vss lf
 xvco  vdd vss vco_en ib_vco vctl b0 b1 b2 b3 outp outn vco
 xdiv2 vdd vss vco_en outp ck ck2 div2

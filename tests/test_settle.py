@@ -128,8 +128,8 @@ class Wiring(unittest.TestCase):
 
     def test_a_new_undriven_port_fails(self):
         top = (ROOT / "blocks" / "top.spice").read_text()
-        top = top.replace("cpout cp\n", "q0 cpout cp\n")
-        self.assertIn("q0 cpout cp", top)
+        top = top.replace("cpout cp_tref cp\n", "q0 cpout cp_tref cp\n")
+        self.assertIn("q0 cpout cp_tref cp", top)
         with tempfile.TemporaryDirectory() as d:
             f = Path(d) / "top.spice"
             f.write_text(top)

@@ -32,7 +32,7 @@ xirel3 reln 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
 xbias vdda 0 bias_en ib_cp ib_vco psel0 psel1 vpre bias
 xvib ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xpfd  vdda 0 pfd_rst_n ref div up upb dn dnb pfd
-xcp   vdda 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp
+xcp   vdda 0 up upb dn dnb ib_cp cp_en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp_tref cp
 xlf   cpout vctl 0 lf
 cvco vctl 0 0.6p
 
