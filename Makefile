@@ -8,10 +8,11 @@ IVERILOG   ?= iverilog
 BUILD      := build
 CONFIGS    := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
+PDK_ROOT   ?= /opt/pdk
 
 RTL        := rtl/kutani_mash2.sv
 
-.PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet
+.PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet layout flow
 
 all: rtl
 
@@ -39,7 +40,7 @@ logic:
 
 # signoff runs every bench at its corners; only its last line SIGNOFF PASS is signed off. OPEN (every
 # failing item on signoff/pending) passes this target; FAIL or ERROR stops it.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p $(BUILD)
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
@@ -51,6 +52,20 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built"
 	@cat signoff/pending
+
+# ---- Layout: the drawn PFD and pump, built from their Magic scripts into build/layout ----------
+# every block drawn so far: each layout/NAME.tcl writes build/layout/NAME.gds (pfd, cp)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(foreach c,$(LAYOUTS),$(BUILD)/layout/$(c).gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
+
+# ---- The logic through the kit's OpenROAD flow (bench `flow` runs the same script) --------------
+flow:
+	bash flow/run $(BUILD)/flow
 
 # ---- Set-up: the Python packages that the project imports
 setup:

@@ -12,6 +12,8 @@ Prints, as "name = number":
   power_mw      mean power of the PFD's supply over the whole reference cycles at zero phase error
   fc_khz        open-loop unity-gain frequency with lf's simulated transimpedance
   pm_deg        phase margin there
+With --no-filter (benches/pfd_drawn.sp: the drawn PFD alone, no loop filter in the deck) the last two are
+not printed and lf_ac.txt is not read.
 Phase is t(div edge) - t(ref edge) at the PFD's inputs: positive when div lags, which must widen up.
 """
 import math
@@ -271,7 +273,7 @@ def read_ac(path):
     return freq, z
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, with_filter=True):
     runs = read_runs(os.path.join(folder, "pfd_phase.txt"))
     for r in runs:
         check_transient(r, "pfd_phase.txt")
@@ -307,20 +309,24 @@ def figures(folder, vdd):
     if span <= 0:
         raise BenchError("pfd_phase.txt: no cycle at zero phase error")
     out["power_mw"] = energy_mw_s / span
-    fc, pm = loop_figures(*read_ac(os.path.join(folder, "lf_ac.txt")))
-    out["fc_khz"] = fc / 1e3
-    out["pm_deg"] = pm
+    if with_filter:
+        fc, pm = loop_figures(*read_ac(os.path.join(folder, "lf_ac.txt")))
+        out["fc_khz"] = fc / 1e3
+        out["pm_deg"] = pm
     return out
 
 
-def main():
+def main(argv):
+    args = argv[1:]
+    if args not in ([], ["--no-filter"]):
+        sys.exit("usage: pfd_post.py [--no-filter]")
     folder = os.environ.get("SIGNOFF_DIR")
     vdd_text = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd_text:
         sys.exit("pfd_post: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
         vdd = float(vdd_text)
-        out = figures(folder, vdd)
+        out = figures(folder, vdd, with_filter=not args)
     except (BenchError, ValueError) as e:
         sys.exit(f"pfd_post: {e}")
     bad = [name for name, value in out.items() if not math.isfinite(value)]
@@ -331,4 +337,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

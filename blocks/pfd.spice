@@ -12,10 +12,16 @@
 *
 * up = 1: the divided edge lags the reference edge (ref came first): the loop raises the frequency.
 *
-* Bench benches/pfd.sp (schematic, PFD loaded by the pump): reset pulse 215 ps typical, 254 ps slow,
-* 182 ps fast; about 0.09 mW at 100 MHz.
+* About 0.09 mW at 100 MHz (bench benches/pfd.sp, schematic with the former wire estimates).
+* Bench benches/pfd_drawn.sp (signoff/kutani_pfd.toml, loaded by the pump's switch drives), reset pulse at
+* typical / slow / fast, extracted from layout/pfd.tcl (216 fF of wiring): 230 / 269 / 193 ps (signoff run
+* of signoff/kutani_pfd.toml). The first drawn version, with the delay sized on estimated wire loads
+* (xrd l 14, xcd l 1), gave 321 / 379 / 269 ps: the drawn wires put 6.3 fF on a, 5.3 fF on d, 10.3 fF on rst
+* and 11.3 fF on each q where about 1, 0, 2 and 1 fF had been estimated; the delay was resized (l 5,
+* l 0.75). This schematic without the wires gives about 135 ps at typical: the configurations simulate
+* the extracted PFD.
 * Junction areas: ad = as = w x 0.29 um, pd = ps = 2 w + 0.58 um (one contacted diffusion a side).
-* cw_* are estimated wire loads, to be removed when the block is drawn.
+* Drawn in layout/pfd.tcl (signoff/kutani_pfd.toml): the wire loads are the extraction's, none are estimated here.
 
 .subckt pfd vdd vss rst_n ref div up upb dn dnb
 xfu vdd vss ref rst qu pfd_ff        $ reference flip-flop: set by ref's rising edge
@@ -31,17 +37,15 @@ xan3 a qd an2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xan4 an2 qu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load bends up-minus-dn near zero phase)
 xap1 a qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a's rise only ends the clear: min
 xap2 a qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
-* RC: about 4.9 kOhm into about 15 fF (capacitor and the NAND below)
-xrd a d vss sky130_fd_pr__res_high_po w=1 l=14                                                 $ 4.9 kOhm: sets the pulse in the middle of 150-300 ps
-xcd vss d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ ~8 fF gate capacitor, inverted while d is above Vtn (d's falling edge counts)
+* RC: about 2 kOhm into about 20 fF (the gate capacitor, the NAND below and the drawn wire on d)
+xrd a d vss sky130_fd_pr__res_high_po w=1 l=5                                                  $ about 2 kOhm: with the drawn wires (a 6.3 fF, d 5.3, rst 10.3) the pulse sits in 150-300 ps; l 14 gave 321/379/269 ps extracted
+xcd vss d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ ~6 fF gate capacitor, inverted while d is above Vtn (d's falling edge counts)
 * rst: NAND of d and rst_n with a high switching threshold (strong pfet on d), so it trips early on d's
 * falling ramp; it drives the clear of four latches (about 15 um of gate).
 xrp1 rst d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ starts the clear: strong, trips near 1.1 V
 xrp2 rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rst_n = 0 holds rst high: static, 2x min
 xrn1 rst d rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak series pair: only ends the clear
 xrn2 rn1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
-cw_rst rst vss 2f    $ reset net spans both flip-flops
-cw_a a vss 1f        $ NAND to delay
 .ends pfd
 
 * pfd_ff: rising-edge D=1 flip-flop with asynchronous clear r (active high), static.
@@ -73,7 +77,6 @@ xqp2 q x qp1 vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 
 xqp3 q qb qp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold path only: min
 xin2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch feedback: min
 xip2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch feedback: min
-cw_q q vss 1f     $ q runs to the output pair and the reset NAND
 .ends pfd_ff
 
 * pfd_obuf: o = q and ob = NOT q with equal delay. q is first buffered (so nothing fights the latch),
@@ -94,6 +97,4 @@ xo1n ob ya vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.5
 xo1p ob ya vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2x for equal edges
 xo2n o yb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ equal to the other half
 xo2p o yb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ equal to the other half
-cw_o o vss 3f      $ route to the pump
-cw_ob ob vss 3f    $ route to the pump
 .ends pfd_obuf

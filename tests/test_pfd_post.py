@@ -152,9 +152,9 @@ class Bench:
     def path(self, name):
         return os.path.join(self.dir.name, name)
 
-    def run(self, vdd="1.8"):
+    def run(self, vdd="1.8", args=()):
         env = dict(os.environ, SIGNOFF_DIR=self.dir.name, SIGNOFF_VDD=vdd)
-        p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "pfd_post.py")],
+        p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "pfd_post.py"), *args],
                            capture_output=True, text=True, env=env)
         figs = {}
         for line in p.stdout.splitlines():
@@ -255,6 +255,35 @@ class Checks(BenchCase):
         rc, _, err = self.bench(fup=freq_run(False), fdn=freq_run(True)).run()
         self.assertNotEqual(rc, 0)
         self.assertIn("periods", err)
+
+
+class DrawnBench(BenchCase):
+    """--no-filter: the drawn PFD's deck writes no filter run."""
+
+    def test_no_filter_reads_no_ac_and_prints_no_loop_figures(self):
+        b = self.bench()
+        os.remove(b.path("lf_ac.txt"))
+        rc, figs, err = b.run(args=["--no-filter"])
+        self.assertEqual(rc, 0, err)
+        self.assertNotIn("fc_khz", figs)
+        self.assertNotIn("pm_deg", figs)
+        self.assertIn("reset_ps", figs)
+
+    def test_no_filter_gives_the_same_reset_pulse(self):
+        b = self.bench()
+        self.assertEqual(b.run(args=["--no-filter"])[1]["reset_ps"], b.figures()["reset_ps"])
+
+    def test_no_filter_still_needs_the_transient_files(self):
+        for name in ("pfd_phase.txt", "pfd_rst.txt", "pfd_fup.txt", "pfd_fdn.txt"):
+            b = self.bench()
+            os.remove(b.path(name))
+            rc, _, err = b.run(args=["--no-filter"])
+            self.assertNotEqual(rc, 0, name)
+            self.assertIn("missing", err)
+
+    def test_unknown_argument_fails(self):
+        rc, _, _ = self.bench().run(args=["--no-filters"])
+        self.assertNotEqual(rc, 0)
 
 
 class BadInput(BenchCase):

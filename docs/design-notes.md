@@ -407,3 +407,24 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   earlier keeps the start error). The linear model leaves 0.02 ppm in the window (under 8 ppm with Kvco or
   Icp off by 20 %), against 17.6 ppm from a preset at the settled voltage. The start error of at least
   0.5 ns and the 200-cycle window are unchanged, and the loop still corrects the whole error.
+
+## Drawn PFD (layout/pfd.tcl, signoff/kutani_pfd.toml)
+
+- **LVS, the PMOS sides open** (85 nets against 41): each sideways metal1 jog in the PMOS row met its
+  column only at a corner, because the jog stopped at the column's near edge and the column started at
+  the jog's edge. Fix: jogs run to the column's far edge and columns start inside the jog.
+- **LVS, the gate capacitor drawn inverted**: xcd was drawn with its gate on vss and its drain and source
+  on d, a misreading of its netlist line. Fix: gate on d, drain and source on vss.
+- **DRC, a metal1 notch** (Magic met1.2 x56, KLayout m1.2 x8): 0.05 um between the pass gate's tie-off
+  via pad and its gate pad. Fix: metal1 filled between them at the via pad's width.
+- **The reset pulse too long once extracted**: the first floor plan gave 338 / 400 / 282 ps at typical /
+  slow / fast against at most 300 ps (bench pfd of signoff/kutani_pfd.toml, extracted): the wires put
+  6.3 fF on a, 5.3 fF on d, 15.9 fF on rst and 10.9 fF on each q, where the schematic's estimates were 1,
+  0, 2 and 1 fF. Removing the wire capacitance of a and d alone took typical from 338 to 243 ps. Putting
+  the devices that rst clears at the centre end of each flip-flop cut rst to 10.3 fF (321 / 379 / 269 ps);
+  halving all the wiring would still have left about 272 ps, so the delay was resized at its cause: xrd
+  l 14 -> 5 (about 2 kOhm) and xcd l 1 -> 0.75, giving 230 / 269 / 193 ps extracted (signoff run of
+  signoff/kutani_pfd.toml, SIGNOFF PASS). The cost: the PFD's up-minus-dn linearity error over phase grows
+  from about 19 / 24 / 13 ps to 44 / 50 / 38 ps (a drawn variant run; no row judges it; the model's pump
+  table is taken from the PFD and pump together, so the fractional-spur row carries it). The schematic
+  without wires now gives about 135 ps: every configuration simulates the extracted PFD.
