@@ -14,7 +14,7 @@ pump_table(sim, code, vctl) -> Pump
        latch has seen an up pulse, as in lock). Read at the end of each plateau:
            Iup = I(up) - I(neither),  Idn = I(neither) - I(dn),  i_bleed = -I(neither)
        (I the current that the pump delivers into out).
-    2. pump_phase: PFD and pump at the trimmed code (Gear, reltol 1e-4: see PHASE_OPTIONS), the
+    2. pump_phase: PFD and pump at the trimmed code (Gear, reltol 1e-5: see PHASE_OPTIONS), the
        pump's out through a 0 V meter (vm) into a 1 nF kit capacitor, a node held near vctl (a cycle's
        charge moves it by under 0.4 mV; its start is set so that the run's net charge leaves it within a
        few mV of vctl). The loop filter is not used here: across R1 the table's points far from lock
@@ -30,9 +30,16 @@ pump_table(sim, code, vctl) -> Pump
            q_dn  = Idn t_dn,   q_up = Q + q_dn + i_bleed T_ref        (model/params.py's equation)
        The first cycle after each phase change is dropped; the others are averaged.
 pump_ready(sim, code, vctl) -> t_ready_s
-    The ready-time fixtures of benches/cpen.sp alone: two pumps, each with its own bias cell, out held
-    at vctl by a metering source, up (or dn) held on through kit inverters, cp_en rising at 105 ns;
-    the time until both currents stay within 2 % of settled (the rule of benches/cpen_post.py).
+    The pump as the chip wakes it: bias on, pre = 0, the PFD held clear (up = dn = 0) while cp_en = 0;
+    cp_en rises T_CQ after a reference edge and the PFD is released half a cycle later, the earliest the
+    logic releases it. Two fixtures, each a bias cell, PFD and pump with out held at vctl by a metering
+    source: U's divided edge 3 ns late (up pulses), D's 3 ns early (dn pulses). Per pair, the charge in
+    [t_ref - 4 ns, t_ref + 6 ns] with the offset current taken out from its latch's set on (the pulses'
+    charge); t_ready_s is cp_en to the reference edge of the first pair from which every pair stays
+    within 2 % of the settled charge (the mean of the last 20 of 40 pairs), the later of U and D.
+    (The earlier fixture held up or dn on from t = 0 with cp_en = 0, a state the chip never enters: the
+    held switch's driver then pulls its gate against the tri-state pull-up (cp.spice xguf, xgdf), and
+    the currents took 586 to 855 ns to settle after the enable.)
 filter_elements(sim, band, vctl) -> Filter
     lf_parts: each kit device of the lf cell (its lines read from $SIGNOFF_NETLIST, so the cell as
     simulated is the one measured) alone: R1, R3 at DC across 0.1 V about vctl, body at vss; C1, C2, C3
@@ -84,11 +91,12 @@ CODES = (0, 16, 31)
 PLATEAU = 1e-6             # settled staircase plateau (benches/cp.sp: settles within 0.3 us)
 READ = 100e-9              # read over the last 100 ns of a plateau
 TMAX = 40e-12              # largest time step of pump_phase
-# Gear as benches/cp.sp; reltol 1e-4: at the default 1e-3 the table's net charge departs from a
+# Gear as benches/cp.sp; reltol 1e-5: at the default 1e-3 the table's net charge departs from a
 # straight line by up to 0.9 fC in the up-only region (Newton's tolerance, not the pump), which the
 # model reads as a nonlinearity: a -33 dBc fractional spur at word 12 + 2^-10 (typical); at 1e-4 the
-# departure is under 0.14 fC and the spur -45 dBc (docs/design-notes.md)
-PHASE_OPTIONS = "method=gear reltol=1e-4"
+# departure is 0.17 fC rms at slow, where the spur is -34 dBc once the pump's own bow is gone; at 1e-5
+# 0.08 fC rms, at twice the run time (docs/design-notes.md)
+PHASE_OPTIONS = "method=gear reltol=1e-5"
 F_CAP = 10e3               # capacitors read at 10 kHz
 NOISE_DEC = 20             # .noise points a decade
 
@@ -408,83 +416,164 @@ def lock_lag(pump, t_ref=T_REF):
 
 
 # ---------------------------------------------------------------------------------------------
-# pump_ready: time from cp_en to settled currents
+# pump_ready: the pump's ready time as the chip wakes it
 
-T_EN = 105e-9              # cp_en rises (as benches/cpen.sp's ten)
-T_READY_END = 3.0e-6       # the run: 2.9 us after the release, settled values from its last 100 ns
+T_CQ = 0.3e-9              # the logic's flip-flop clock-to-q (kutani_refside): outputs follow clk_ref's edges
+READY_T0 = 5e-9            # first reference edge at the source
+READY_EN_EDGE = 10         # cp_en rises after reference edge 10
+T_EN = READY_T0 + READY_EN_EDGE * T_REF + T_CQ               # 105.3 ns
+T_PFD_REL = T_EN + 0.5 * T_REF   # the PFD released on the next falling edge: the earliest the logic can
+READY_PHASES_S = (3e-9, -3e-9)   # fixture U: divided edge 3 ns late (up pulses); D: 3 ns early (dn pulses)
+READY_PAIRS = 40           # pairs recorded from the first
+READY_SETTLED = 20         # the settled pair charge: the mean of the last 20 pairs
+READY_BAND = 0.02          # ready: every pair from then on within 2 % of the settled pair charge
+READY_DRIFT = 0.005        # the settled pairs' two halves may differ by 0.5 % of it, or it has not settled
+READY_TMAX = 100e-12       # largest time step; Gear at reltol 1e-3: a pair's charge to about 1 fC of 220
+READY_OPTIONS = "method=gear"
+
+
+def ready_first_edge():
+    """Index of the reference edge of the PFD's first pair: the first after its release."""
+    return int(math.floor((T_PFD_REL - READY_T0) / T_REF)) + 1
+
+
+def ready_end():
+    return READY_T0 + (ready_first_edge() + READY_PAIRS - 1) * T_REF + WIN_AFTER + 1e-9
 
 
 def pump_ready_deck(code, vctl):
-    """benches/cpen.sp's ready-time fixtures alone (its held pumps of the enable release, without
-    the PFD-and-filter fixtures that take most of that bench's time): two pumps, each with its own
-    bias cell, out held at vctl by a metering source, one with up held on (it delivers Iup - Ibleed),
-    one with dn held on (-Idn); cp_en rises at T_EN through a kit inverter, the bias cells on."""
-    s = f"* pump_ready: held pumps released by cp_en at {T_EN * 1e9:.0f} ns\n"
-    s += f".param vctl={vctl:.6g}\nvdd vdd 0 {{vdd}}\n"
+    """The pump as the chip wakes it (kutani_refside R_STBY, R_WAKE, R_WDIV): bias cell on, pre = 0, the
+    PFD held clear (up = dn = 0) while cp_en = 0; cp_en rises T_CQ after reference edge READY_EN_EDGE and
+    the PFD is released half a cycle later (the earliest release the logic makes, so every pair that the
+    chip can see is recorded). Two fixtures, each its own bias cell, PFD and pump with out held at vctl
+    by a metering source (vhu, vhd): U's divided edge lags the reference by 3 ns (its pairs are up
+    pulses), D's leads by 3 ns (dn pulses). Reference and divided stand-ins come through 50 ohm into a
+    kit inverter pair (real edges); each pump's offset latch (bq) is recorded."""
+    e1 = ready_first_edge()
+    s = (f"* pump_ready: cp_en at {T_EN * 1e9:.2f} ns with the PFD held clear, the PFD released at "
+         f"{T_PFD_REL * 1e9:.2f} ns; first pair at reference edge {e1}\n")
+    s += f".param vctl={vctl:.6g}\n.option {READY_OPTIONS}\nvdd vdd 0 {{vdd}}\n"
     s += _static("ben", "bias_en", 1) + _static("ps0", "psel0", 1) + _static("ps1", "psel1", 0)
+    s += _static("pre", "pre", 0)
     for k, b in enumerate(_bits(code)):
         s += _static(f"t{k}", f"trim{k}", b)
-    s += _static("on", "on", 1) + _static("off", "off", 0)
-    s += (f"ven cp_en_n 0 pwl(0 {{vdd}} {T_EN:.9g} {{vdd}} {T_EN + 100e-12:.9g} 0)\n"
-          "xien cp_en_n 0 0 vdd vdd cp_en sky130_fd_sc_hd__inv_1\n")
-    for tag, up, upb, dn, dnb in (("u", "on", "off", "off", "on"), ("d", "off", "on", "on", "off")):
+    s += (f"ven cp_en_n 0 pwl(0 {{vdd}} {T_EN - 50e-12:.12g} {{vdd}} {T_EN + 50e-12:.12g} 0)\n"
+          "xien cp_en_n 0 0 vdd vdd cp_en sky130_fd_sc_hd__inv_1\n"
+          f"vrst pfd_rst_n_n 0 pwl(0 {{vdd}} {T_PFD_REL - 50e-12:.12g} {{vdd}} "
+          f"{T_PFD_REL + 50e-12:.12g} 0)\n"
+          "xirst pfd_rst_n_n 0 0 vdd vdd pfd_rst_n sky130_fd_sc_hd__inv_1\n")
+    s += (f"vrefs refs 0 pulse(0 {{vdd}} {READY_T0 - 25e-12:.12g} 50p 50p 4.95n 10n)\n"
+          "rrefs refs refr 50\n")
+    for tag, phi in zip(("u", "d"), READY_PHASES_S):
+        t_low = READY_T0 + phi - 0.83e-9 - 25e-12          # div low for one VCO/2 period before its edge
+        if t_low < 0:
+            t_low += T_REF
+        s += f"* ---- fixture {tag.upper()}: divided edge {phi * 1e9:+.1f} ns from the reference edge ----\n"
+        s += (f"xrf1{tag} refr 0 0 vdd vdd refb{tag} sky130_fd_sc_hd__inv_2\n"
+              f"xrf2{tag} refb{tag} 0 0 vdd vdd ref{tag} sky130_fd_sc_hd__inv_4\n"
+              f"vdiv{tag} divs{tag} 0 pulse({{vdd}} 0 {t_low:.12g} 50p 50p 0.78n 10n)\n"
+              f"rdiv{tag} divs{tag} divr{tag} 50\n"
+              f"xdv1{tag} divr{tag} 0 0 vdd vdd divb{tag} sky130_fd_sc_hd__inv_2\n"
+              f"xdv2{tag} divb{tag} 0 0 vdd vdd div{tag} sky130_fd_sc_hd__inv_4\n"
+              f"cw_ref{tag} ref{tag} 0 {_top_wire('cw_ref'):.4g}\n"
+              f"cw_div{tag} div{tag} 0 {_top_wire('cw_div'):.4g}\n")
         s += f"xb{tag} vdd 0 bias_en ib{tag} ibv{tag} psel0 psel1 vpre{tag} bias\n"
         s += (f"xv{tag} ibv{tag} ibv{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 "
               "as=2.9 pd=20.6 ps=20.6   $ the VCO's ib diode\n")
-        s += (f"xc{tag} vdd 0 {up} {upb} {dn} {dnb} ib{tag} cp_en off vpre{tag} "
+        s += (f"xpfd{tag} vdd 0 pfd_rst_n ref{tag} div{tag} up{tag} upb{tag} dn{tag} dnb{tag} pfd\n"
+              f"xc{tag} vdd 0 up{tag} upb{tag} dn{tag} dnb{tag} ib{tag} cp_en pre vpre{tag} "
               f"trim0 trim1 trim2 trim3 trim4 o{tag} tref{tag} cp\n")
         s += f"vh{tag} o{tag} 0 {{vctl}}\n"
-    s += ".option method=gear reltol=1e-4\n"
     s += (".control\nset num_threads=1\nset filetype=binary\n"
-          f"tran 100p {T_READY_END:.9g} 0 2n\nwrite pump_ready.raw i(vhu) i(vhd)\n.endc\n")
+          f"tran 5p {ready_end():.12g} 0 {READY_TMAX:.3g}\n"
+          "write pump_ready.raw i(vhu) i(vhd) v(xcu.bq) v(xcd.bq)\n.endc\n")
     return s
 
 
-READY_BAND = 0.02          # ready: within 2 % of the settled current (benches/cpen_post.py's rule)
-READY_TAIL = 100e-9        # the settled current: the mean over the run's last 100 ns
-READY_DRIFT = 0.005        # the two halves of that tail may differ by 0.5 % of it, or it has not settled
-
-
-def ready_time(t, i, t_rel, sign):
-    """Time from t_rel until i stays within READY_BAND of its settled value to the end of the run.
-    sign: the settled value's sign. A current of the wrong sign or still moving at the end raises."""
+def pair_charges(t, i, bq, vdd, edges):
+    """(pair charge, bleed current) for the reference edges `edges` (s). A pair's window is
+    [edge - WIN_BEFORE, edge + WIN_AFTER]. The bleed (cp.spice's offset current) is released by its latch
+    at the first up pulse, by design not before the PFD: its current i_bleed is the settled level of
+    the windows' quiet end (the last 1.5 ns, after every pulse), and a pair's charge is the window's
+    charge with the bleed's taken out over the part of the window after the latch set (bq above vdd/2):
+    the up and dn pulses' charge, which the pump's ready time is about. Where the latch never sets (dn
+    pairs whose up pulse is only the PFD's reset, too short for it) no bleed flows and none is taken
+    out; the third value says which (pair_charges.latch_set)."""
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
-    if t.size < 3 or t.shape != i.shape or not t[0] < t_rel < t[-1] - READY_TAIL:
-        raise CharError("ready: record missing, short or not past the release")
-    t_end = t[-1]
-    settled = _integral(t, i, t_end - READY_TAIL, t_end) / READY_TAIL
-    if settled * sign <= 0:
-        raise CharError(f"ready: settled current {settled * 1e6:.3f} uA has the wrong sign")
-    first = _integral(t, i, t_end - READY_TAIL, t_end - READY_TAIL / 2) / (READY_TAIL / 2)
-    second = _integral(t, i, t_end - READY_TAIL / 2, t_end) / (READY_TAIL / 2)
-    if abs(second - first) > READY_DRIFT * abs(settled):
-        raise CharError(f"ready: current not settled, its mean moves {(second - first) * 1e6:.3f} uA "
-                        f"over the last {READY_TAIL * 1e9:.0f} ns")
-    out = np.nonzero((t >= t_rel) & (np.abs(i - settled) > READY_BAND * abs(settled)))[0]
-    if out.size == 0:
-        return 0.0
-    k = out[-1]
-    if k + 1 >= t.size:
-        raise CharError("ready: the current is outside its band at the end of the run")
-    edge = settled + np.sign(i[k] - settled) * READY_BAND * abs(settled)
-    frac = (edge - i[k]) / (i[k + 1] - i[k]) if i[k + 1] != i[k] else 1.0
-    return float(t[k] + min(max(frac, 0.0), 1.0) * (t[k + 1] - t[k]) - t_rel)
+    bq = np.asarray(bq, dtype=float)
+    if t.size < 3 or t.shape != i.shape or t.shape != bq.shape or not np.all(np.diff(t) > 0):
+        raise CharError("ready: record missing, garbled or not in time order")
+    edges = np.asarray(edges, dtype=float)
+    if edges[0] - WIN_BEFORE < t[0] or edges[-1] + WIN_AFTER > t[-1]:
+        raise CharError("ready: the pairs' windows run outside the record")
+    on = crossings(t, bq, 0.5 * vdd)
+    pair_charges.latch_set = bool(on.size)
+    t_set = float(on[0]) if on.size else math.inf
+    quiet = np.array([_integral(t, i, e + WIN_AFTER - 1.5e-9, e + WIN_AFTER) / 1.5e-9
+                      for e in edges[-READY_SETTLED:]])
+    i_bleed = -float(np.mean(quiet))
+    q = []
+    for e in edges:
+        a, b = e - WIN_BEFORE, e + WIN_AFTER
+        q.append(_integral(t, i, a, b) + i_bleed * max(0.0, b - max(a, t_set)))
+    return np.array(q), i_bleed
+
+
+def ready_from_pairs(q, edges, t_en=T_EN):
+    """Time from t_en to the reference edge of the first pair from which every pair's charge stays within
+    READY_BAND of the settled charge (the mean of the last READY_SETTLED pairs): at most the first pair's
+    edge less t_en when the first pair already is. A settled charge of no size, or one whose halves differ
+    by more than READY_DRIFT, or fewer pairs than the settled span and one, raises."""
+    q = np.asarray(q, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if q.shape != edges.shape or q.size < READY_SETTLED + 1 or not np.all(np.isfinite(q)):
+        raise CharError("ready: too few pairs, or pairs not finite")
+    tail = q[-READY_SETTLED:]
+    settled = float(np.mean(tail))
+    if not abs(settled) > 1e-18:
+        raise CharError("ready: the settled pair charge is zero")
+    h = READY_SETTLED // 2
+    if abs(np.mean(tail[h:]) - np.mean(tail[:h])) > READY_DRIFT * abs(settled):
+        raise CharError(f"ready: pair charge not settled, its mean moves "
+                        f"{(np.mean(tail[h:]) - np.mean(tail[:h])) * 1e15:.2f} fC over the last pairs")
+    out = np.nonzero(np.abs(q - settled) > READY_BAND * abs(settled))[0]
+    k = 0 if out.size == 0 else int(out[-1]) + 1
+    if k >= q.size:
+        raise CharError("ready: the last pair is outside its band")
+    return float(edges[k] - t_en)
 
 
 def pump_ready(sim, code, vctl, sources=None):
-    """Time from cp_en until Iup and Idn both stay within 2 % of settled."""
+    """The pump's ready time as the chip wakes it (pump_ready_deck): the later of fixtures U and D."""
     folder = sim.run("pump_ready", pump_ready_deck(code, vctl), outputs=("pump_ready.raw",))
     try:
         v = read_raw(folder / "pump_ready.raw")
-        t, iu, idn = v["time"], v["i(vhu)"], v["i(vhd)"]
+        vec = {k: v[k] for k in ("time", "i(vhu)", "i(vhd)", "v(xcu.bq)", "v(xcd.bq)")}
     except (RawError, KeyError) as e:
         raise CharError(f"pump_ready: {e}") from e
-    ready = max(ready_time(t, iu, T_EN, +1), ready_time(t, idn, T_EN, -1))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise CharError("pump_ready: SIGNOFF_VDD is not set")
+    edges = READY_T0 + (ready_first_edge() + np.arange(READY_PAIRS)) * T_REF
+    last = {}
+    ready = []
+    for tag in ("u", "d"):
+        q, i_bleed = pair_charges(vec["time"], vec[f"i(vh{tag})"], vec[f"v(xc{tag}.bq)"], vdd, edges)
+        r = ready_from_pairs(q, edges)
+        settled = float(np.mean(q[-READY_SETTLED:]))
+        last[tag] = {"ready_s": r, "first_pair_err": float(q[0] / settled - 1.0),
+                     "settled_c": settled, "i_bleed_a": i_bleed, "latch_set": pair_charges.latch_set}
+        ready.append(r)
+    pump_ready.last = last
     if sources is not None:
-        sources["pump.t_ready_s"] = (f"pump_ready ({_deck(folder)}): benches/cpen.sp's held pumps, "
-                                     "within 2 % of settled as benches/cpen_post.py reads them")
-    return ready
+        sources["pump.t_ready_s"] = (
+            f"pump_ready ({_deck(folder)}): the wake's order (PFD held clear, cp_en, the PFD released "
+            f"half a cycle later); pairs within 2 % of settled from {max(ready) * 1e9:.1f} ns after cp_en; "
+            "first pair's error U {:+.2%}, D {:+.2%}; offset latch set: U {}, D {}".format(
+                last['u']['first_pair_err'], last['d']['first_pair_err'], last['u']['latch_set'],
+                last['d']['latch_set']))
+    return max(ready)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -663,6 +752,62 @@ def split_noise(vectors, groups):
     return out
 
 
+# Devices whose noise moves the up source, the down sink and the offset current together: the bias
+# cell and the pump's reference chain up to tref (xp0, the trim DAC xdf/xd*/xds*, the diode xn0), which
+# both the up source (xn1 -> xp1 -> xpup) and the offset (xbl) mirror. A common change d of that
+# reference moves each state's current by d x I(state): over a locked cycle the sum of the state
+# currents times their duties is zero, so these add in amplitude with the sign of each state's current
+# (.ac transfer from ib or tref to out: -2.92 in up, +0.42 in neither, ratio 6.98 = 74.0 / 10.58 uA,
+# schematic, typical). The rest (switches, xpup/xndn's own, xn1/xp1, servo, offset's xbl) add in power.
+COMMON = re.compile(r"\.xbias\.|\.xcp\.x(p0|df|d\d|ds\d|n0)\.")
+
+
+def device_split(vectors):
+    """{device total name: density}, checked against onoise_spectrum (as split_noise)."""
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise CharError("noise file has no onoise_spectrum or frequency")
+    totals = device_totals(vectors)
+    if not totals:
+        raise CharError("noise file has no per-device contributions")
+    whole = np.sum([vectors[n] for n in totals], axis=0)
+    ref = vectors["onoise_spectrum"]
+    if np.max(np.abs(whole - ref) / ref) > 0.01:
+        raise CharError("device contributions do not add up to onoise_spectrum")
+    return {n: vectors[n] for n in totals}
+
+
+def cycle_noise(per_state, weights, currents, groups, common=COMMON):
+    """Cycle-averaged current noise by group from each state's per-device densities.
+    per_state {state: {device: density}}, weights {state: duty}, currents {state: current into out}.
+    A common device adds in amplitude: |sum_s w_s sign(I_s) sqrt(S_s)|^2; any other in power:
+    sum_s w_s S_s. Devices are independent of one another. Returns {group: density}."""
+    states = [s for s in per_state if weights.get(s, 0.0) > 0.0]
+    if not states:
+        raise CharError("no state with a duty for the pump's noise")
+    devs = set(per_state[states[0]])
+    for s in states[1:]:
+        if set(per_state[s]) != devs:
+            raise CharError(f"state {s} lists other devices than {states[0]}")
+    for s in states:
+        if not math.isfinite(currents[s]) or currents[s] == 0.0:
+            raise CharError(f"state {s}: current {currents[s]!r} gives no sign")
+    out = {}
+    for g in groups:
+        sel = [d for d in devs if f".{g}." in d]
+        if not sel:
+            raise CharError(f"no device of {g} in the noise file")
+        tot = 0.0
+        for d in sel:
+            if common.search(d):
+                amp = sum(weights[s] * math.copysign(1.0, currents[s]) * np.sqrt(per_state[s][d])
+                          for s in states)
+                tot = tot + amp ** 2
+            else:
+                tot = tot + sum(weights[s] * per_state[s][d] for s in states)
+        out[g] = tot
+    return out
+
+
 def state_weights(lag_s, t_reset_s, t_ref=T_REF):
     """Share of a locked reference cycle in each static state."""
     if not (0 < t_reset_s < t_ref and abs(lag_s) + t_reset_s < t_ref):
@@ -705,8 +850,7 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
     f_hz = np.asarray(f_hz, dtype=float)
     f_lo, f_hi = f_hz[0] / 1.2, f_hz[-1] * 1.3   # the decade steps stop short of fstop
     w = state_weights(lag_s, t_reset_s)
-    pump = np.zeros_like(f_hz)
-    bias = np.zeros_like(f_hz)
+    per_state, currents = {}, {}
     folders = []
     for name, (up, dn) in STATES.items():
         if w[name] == 0.0:
@@ -723,10 +867,11 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
             vec = read_raw(folder / "pump_noise.raw")
         except RawError as e:
             raise CharError(str(e)) from e
-        parts = split_noise(vec, ("xcp", "xbias"))
         f = vec["frequency"]
-        pump += w[name] * loginterp(f_hz, f, parts["xcp"])
-        bias += w[name] * loginterp(f_hz, f, parts["xbias"])
+        per_state[name] = {d: loginterp(f_hz, f, y) for d, y in device_split(vec).items()}
+        currents[name] = i_op
+    parts = cycle_noise(per_state, w, currents, ("xcp", "xbias"))
+    pump, bias = parts["xcp"], parts["xbias"]
     folder = sim.run("lf_noise", lf_noise_deck(vctl, c_vco_f, f_lo, f_hi), outputs=("lf_noise.raw",))
     try:
         vec = read_raw(folder / "lf_noise.raw")
@@ -735,7 +880,7 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
     filt = loginterp(f_hz, vec["frequency"], vec["onoise_spectrum"])
     if sources is not None:
         sources["noise.pump_a2_hz, bias_a2_hz"] = ("device-noise estimate: .noise of the pump at its "
-                                                   "locked states, weighted " +
+                                                   "locked states, common reference devices in amplitude, the rest in power, weighted " +
                                                    ", ".join(f"{k} {v:.4f}" for k, v in w.items()) +
                                                    " (" + ", ".join(folders) + ")")
         sources["noise.filter_v2_hz"] = f"device-noise estimate: lf_noise ({_deck(folder)})"

@@ -41,7 +41,9 @@ vco_table: 2 coarse runs (bands 0 and 15, 13 ns each) and one 38 ns run a band: 
   8 bands it picks at typical, 79 s for 7 at the slow corner, 156 s for 9 at the fast corner;
   12 to 17 s a band, so all 16 cost 200 to 280 s;
 vco_phase_noise: an 8 ns probe, the kicked and reference transients (96 ns each, 80 points a cycle,
-  reltol 1e-5) and 48 .noise analyses: 90 s typical, 85 s slow, 130 s fast."""
+  reltol 1e-5) and 48 .noise analyses: 90 s typical, 85 s slow, 130 s fast. The kicks now stand a
+  whole number of periods apart (kick_schedule): 6 or 7 periods each near 2.4 GHz, up to about
+  110 ns a run."""
 
 BANDS = 16
 VCTL = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)      # default table grid, V
@@ -261,8 +263,8 @@ def vco_table(sim, bands=None, vctl=VCTL):
 
 PN_SETTLE = 15e-9          # kick-started tank settles before the first kick
 PN_SEP = 2.5e-9            # time between kicks; the swing's disturbance decays in about 1 ns
-PN_SPREAD = 0.6e-9         # kick phases spread over more than one period by a golden-ratio offset
-PN_KICKS = 32              # 20 differential and 12 common-mode kicks
+PN_KINDS = "DCDDCDCD"       # kinds of eight kicks in turn: 20 differential and 12 common-mode in 32
+PN_KICKS = 32              # 20 differential and 12 common-mode kicks (PN_KINDS)
 PN_Q = 20e-15              # kick charge, about 1 % of the tank's charge swing: small signal
 PN_PHASES = 16             # bias points over one cycle for .noise
 PN_STEPS = 80              # time points a cycle in the kick runs
@@ -271,13 +273,32 @@ GOLD = (math.sqrt(5) - 1) / 2
 TAUS = np.geomspace(0.1e-9, 5e-9, 30)
 
 
-def kick_schedule(n=PN_KICKS, t0=PN_SETTLE, sep=PN_SEP, spread=PN_SPREAD):
-    """[(t_center, kind)] with kind 'D' (differential) or 'C' (common mode)."""
-    out = []
+def kick_schedule(period, n=PN_KICKS, t0=PN_SETTLE, sep=PN_SEP):
+    """[(t_center, kind)] with kind 'D' (differential) or 'C' (common mode), PN_KINDS in turn.
+
+    Kicks stand a whole number of periods apart (at least sep) plus a fraction of a period: the j-th
+    kick of each kind at the fraction (j GOLD) mod 1, so each kind's phases fill the cycle evenly
+    whatever the frequency. A fixed spacing with a golden-ratio offset in time (the first schedule)
+    put every common-mode kick near three phases when sep held nearly a whole number of periods
+    (slow corner, band 11: 2.5 ns = 6.01 periods), and the fit swung far outside its data between them."""
+    if not (period > 0 and math.isfinite(period)) or n < 1:
+        raise CharError("kick schedule needs a positive period and kicks: %r, %r" % (period, n))
+    cycles = math.ceil(sep / period)
+    out, seen = [], {}
     for k in range(n):
-        t = t0 + k * sep + ((k * GOLD) % 1.0) * spread
-        out.append((t, "C" if k % 8 in (1, 4, 6) else "D"))
+        kind = PN_KINDS[k % len(PN_KINDS)]
+        j = seen.get(kind, 0)
+        seen[kind] = j + 1
+        out.append((t0 + (k * cycles + (j * GOLD) % 1.0) * period, kind))
     return out
+
+
+def largest_gap(phi):
+    """The largest gap (rad) between phases on the circle."""
+    x = np.sort(np.mod(np.asarray(phi, dtype=float), 2 * math.pi))
+    if x.size == 0:
+        return 2 * math.pi
+    return float(np.max(np.diff(np.append(x, x[0] + 2 * math.pi))))
 
 
 def _kick_lines(schedule, q=PN_Q, width=10e-12):
@@ -398,6 +419,10 @@ def fourier_fit(phi, g, harmonics):
     g = np.asarray(g, dtype=float)
     if harmonics < 0 or len(phi) < 2 * harmonics + 1 or len(phi) != len(g):
         raise CharError("%d points cannot fit %d harmonics" % (len(phi), harmonics))
+    if harmonics > 0 and largest_gap(phi) > math.pi / harmonics:
+        # a gap of half the top harmonic's period leaves the series free to swing between the points
+        raise CharError("the kicks leave a gap of %.2f rad in the cycle: too wide for %d harmonics"
+                        % (largest_gap(phi), harmonics))
 
     def basis(x):
         x = np.asarray(x, dtype=float)
@@ -412,6 +437,23 @@ def fourier_fit(phi, g, harmonics):
 
 def harmonics_for(n_points):
     return max(0, min(4, (n_points - 1) // 2 - 2))
+
+
+MIN_HARMONICS = 2          # the common-mode sensitivity repeats twice a cycle: never fit it with fewer
+
+
+def harmonics_covered(phi):
+    """harmonics_for(len(phi)), lowered until the phases leave no gap wider than half the top
+    harmonic's period (the kicks' phases drift by a fraction of a period over a run when the probe's
+    frequency is off by 0.1 %: 1.20 rad for the common-mode kicks at the fast corner, band 5).
+    Raises CharError when even MIN_HARMONICS would not be covered."""
+    h = harmonics_for(len(phi))
+    while h > MIN_HARMONICS and largest_gap(phi) > math.pi / h:
+        h -= 1
+    if h < MIN_HARMONICS or largest_gap(phi) > math.pi / h:
+        raise CharError("%d kicks leave a gap of %.2f rad in the cycle: too wide for %d harmonics"
+                        % (len(phi), largest_gap(phi), max(h, MIN_HARMONICS)))
+    return h
 
 
 def combine_phase_noise(f_hz, f0, g_d, g_c, f_grid, s_d, s_c, s_p):
@@ -588,8 +630,6 @@ def vco_phase_noise(sim, band, vctl, f_hz):
     f_hz = np.asarray(f_hz, dtype=float)
     if f_hz.size == 0 or np.any(~np.isfinite(f_hz)) or np.any(f_hz <= 0):
         raise CharError("offsets must be positive and finite")
-    sched = kick_schedule()
-    t_end = sched[-1][0] + PN_SEP + 0.3e-9
     levels = [float(vctl)]
     probe = _harness(levels) + _band_runs([band], levels, 7e-12, "pp")
     folder = sim.run("charvco_pn_probe", probe, outputs=["pp_b%d.raw" % band])
@@ -598,6 +638,8 @@ def vco_phase_noise(sim, band, vctl, f_hz):
         f_est = frequency(vector(vec, "time"), vector(vec, "vd"), T_START - T_READ, T_START)
     except RawError as e:
         raise CharError("phase-noise probe: %s" % e)
+    sched = kick_schedule(1.0 / f_est)
+    t_end = 2 * sched[-1][0] - sched[-2][0] + 0.5e-9    # the last kick read as long as the others
     tmax = 1.0 / (PN_STEPS * f_est)
     ctrl = [".control", "set num_threads=1", "set filetype=binary", "option reltol=1e-5"]
     for k, bit in enumerate(_bits(band)):
@@ -619,10 +661,11 @@ def vco_phase_noise(sim, band, vctl, f_hz):
         raise CharError("phase-noise kick run: %s" % e)
     phi, g, kinds, f0 = kick_sensitivity(tr, vdr, tk, vdk, sched, PN_Q)
     bphi, bvp, bvn = _bias_points(tr, vpr, vnr, vdr, t_before=sched[0][0] - 0.1e-9)
-    g_at = {}
+    g_at, n_harm = {}, {}
     for s in ("D", "C"):
         sel = np.array([k == s for k in kinds])
-        g_at[s] = fourier_fit(phi[sel], g[sel], harmonics_for(int(sel.sum())))(bphi)
+        n_harm[s] = harmonics_covered(phi[sel])
+        g_at[s] = fourier_fit(phi[sel], g[sel], n_harm[s])(bphi)
     f_lo = 10 ** math.floor(math.log10(f_hz.min()))
     f_hi = 10 ** math.ceil(math.log10(max(2 * f0, f_hz.max())))
     body = _noise_deck(band, vctl, bvp, bvn, f_lo, f_hi)
@@ -654,6 +697,6 @@ def vco_phase_noise(sim, band, vctl, f_hz):
                       if k not in nan_gens} for s in ("D", "C", "P"))
     out = combine_phase_noise(f_hz, f0, g_at["D"], g_at["C"], f_grid, s_d, s_c, s_p)
     vco_phase_noise.last = {"f0_hz": f0, "phi": phi, "g": g, "kinds": kinds, "bias_phi": bphi,
-                            "g_d": g_at["D"], "g_c": g_at["C"], "tmax_s": tmax,
+                            "g_d": g_at["D"], "g_c": g_at["C"], "harmonics": n_harm, "tmax_s": tmax,
                             "generators": len(s_d), "nan_generators": sorted(nan_gens)}
     return out

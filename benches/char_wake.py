@@ -1,11 +1,12 @@
 """The loop model's wake parameters at one corner: a transistor run of the IP through 100 us of standby.
 
-    wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=None) -> model.params.Wake
+    wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None) -> model.params.Wake
 
 Called by the model bench (benches/model_bench.py) with a benches/sim.py Sim at the corner. The IP is
 blocks/top.spice, included here (its cells come from the corner's netlist), with the chip's
-surroundings: the reference through 50 ohm and two kit inverters (the chip's input inverter), the
-releases (vco_en, div_rst_n) through kit inverters, the codes (band, trim, the frozen MASH's modulus
+surroundings: the reference through 50 ohm and two kit inverters (the chip's input inverter), vco_en
+through a kit inverter, div_rst_n as kutani_refside makes it (a kit flip-flop clocked by the reference,
+through a kit clock inverter loaded as a clock tree's last stage, and a kit buffer to the pin), the codes (band, trim, the frozen MASH's modulus
 12, psel, pre = 0) and the controls that stay put in these runs (bias_en = 1, cp_en = 0,
 pfd_rst_n = 0) held at the gates by sources, the divided clock into a kit clock buffer (the logic's)
 and clk_out into its 200 fF tree. Two runs, in the order the chip goes through them:
@@ -18,8 +19,9 @@ and clk_out into its 200 fF tree. Two runs, in the order the chip goes through t
            node is at its standby operating point.
   wake     from the standby's end: vco_en rises on a reference edge; kicks of kT/C size (0.13 fC,
            one a nanosecond for 20 ns, into outp) stand in for the tank's thermal noise, without
-           which a balanced tank never starts; div_rst_n released WAKE_CYCLES reference cycles
-           later, release_s after a reference edge; the run ends WAKE_AFTER after the release.
+           which a balanced tank never starts; div_rst_n released by the flip-flop on the
+           reference edge WAKE_CYCLES cycles later (its D high half a cycle before); the run ends
+           WAKE_AFTER after the release.
            Trap, 7 ps steps (50 a cycle up to 2.86 GHz; a faster VCO stops the run).
 
 Standby entry is not simulated: the varactors' charge is a function of the node voltages around
@@ -38,7 +40,7 @@ Figures (model.params.Wake):
   first_edge_err_s  the first divided edge (div's mid-rail rising crossing) less the latest reference
                     edge (ref's pin) before it, less the locked lag lag_s; signed as phi (> 0: the
                     divided edge late). The run gives it at one VCO phase; mmd takes div_rst_n on a
-                    rising ck2 edge, so over the VCO's phase at the release it spans one ck2 period
+                    falling ck2 edge, so over the VCO's phase at the release it spans one ck2 period
                     (phase_range: the run's wait for that edge taken out). Returned: the end of that
                     span of the larger magnitude, the worst wake (DR-8); the run's own value and the
                     span are in wake_run.last (phase_range, take_edge)
@@ -46,9 +48,9 @@ Figures (model.params.Wake):
                     the standby: the VCO restart's disturbance that is still on vctl at the release,
                     WAKE_RELEASE_S (model.params) after vco_en
   pump_ready_s      pump_ready_s if given (the model bench's own pump_ready run: pass it, or the run
-                    is made twice), else benches/char_pump.py pump_ready (benches/cpen.sp's held
-                    pumps released by cp_en, measured as benches/cpen_post.py measures) at this code
-                    and vctl
+                    is made twice), else benches/char_pump.py pump_ready (the pump woken in the
+                    chip's order: PFD held clear, cp_en, the PFD released half a cycle later) at this
+                    code and vctl
 wake_run.last holds the parts (standby end, restart dip, vctl at the release, the filter's other two
 nodes' offsets at the release, latency) for the record.
 Cost at one corner: see COST.
@@ -81,6 +83,8 @@ WAKE_AFTER = 6e-9         # wake run continues this long after the release
 TMAX = 7e-12              # 50 points a cycle up to 2.86 GHz (known traps: trap, 50 a cycle)
 KICK_Q = 0.13e-15         # sqrt(k T C) for about 4 pF: the tank's thermal charge
 SETTLE_BAND = 0.05
+TAKE_TO_DIV = 2.0         # ck2 periods from the falling edge that takes rst_n to the one timing div
+CLK_LEAF_F = 30e-15       # the logic clock's last stage load (flip-flops and wire) on the kit inverter
 FILTER_NODES = ("vctl", "xip.cpout", "xip.xlf.n1")
 
 
@@ -156,9 +160,11 @@ def first_edge_error(ref_edges, div_edges, t_release, lag):
 
 
 def take_edge(ck2_rise, ck2_fall, t_div, t_ck2):
-    """The rising ck2 edge that took div_rst_n, found back from the first divided edge t_div: mmd
-    times div's rising edge on a falling ck2 edge 1.5 ck2 periods after the rising edge that took
-    rst_n (blocks/mmd.spice, latency). Returns (t_take, d_r1), d_r1 the falling edge's delay to div."""
+    """The falling ck2 edge that took div_rst_n, found back from the first divided edge t_div: mmd
+    takes rst_n on a falling ck2 edge (its flip-flop F0), passes it on at the next rising one (FR) and
+    times div's rising edge on the falling ck2 edge TAKE_TO_DIV ck2 periods after the one that took it
+    (blocks/mmd.spice, latency). Returns (t_take, d_r1), d_r1 the timing edge's delay to div.
+    ck2_rise is checked for a rising edge half a period after the take (FR's)."""
     ck2_rise = np.asarray(ck2_rise, dtype=float)
     ck2_fall = np.asarray(ck2_fall, dtype=float)
     f = ck2_fall[ck2_fall < t_div]
@@ -167,21 +173,21 @@ def take_edge(ck2_rise, ck2_fall, t_div, t_ck2):
     d_r1 = t_div - f[-1]
     if not 0 < d_r1 < 0.75 * t_ck2:
         raise WakeError("div follows the falling ck2 edge by %.3f ns, not within a period" % (d_r1 * 1e9))
-    want = f[-1] - 1.5 * t_ck2
-    if len(ck2_rise) == 0:
-        raise WakeError("no rising ck2 edges")
-    k = int(np.argmin(np.abs(ck2_rise - want)))
-    if abs(ck2_rise[k] - want) > 0.25 * t_ck2:
-        raise WakeError("no rising ck2 edge 1.5 periods before the divided edge's falling edge")
-    return ck2_rise[k], d_r1
+    want = f[-1] - TAKE_TO_DIV * t_ck2
+    k = int(np.argmin(np.abs(f - want)))
+    if abs(f[k] - want) > 0.25 * t_ck2:
+        raise WakeError("no falling ck2 edge %.1f periods before the divided edge's" % TAKE_TO_DIV)
+    if len(ck2_rise) == 0 or np.min(np.abs(ck2_rise - (f[k] + 0.5 * t_ck2))) > 0.25 * t_ck2:
+        raise WakeError("no rising ck2 edge half a period after the take")
+    return f[k], d_r1
 
 
 def phase_range(err, wait, t_ck2):
     """The first-edge error over every VCO phase at the release: (lo, hi), one ck2 period wide.
-    mmd takes rst_n on a rising ck2 edge: the latency is the wait for that edge (from 0 to one ck2
+    mmd takes rst_n on a falling ck2 edge: the latency is the wait for that edge (from 0 to one ck2
     period, set by the VCO's phase at the release) and a fixed part. wait: this run's, from the
     release (div_rst_n's mid-rail crossing) to the edge that took it, which may precede the
-    crossing a little (mmd's reset flip-flop clocks on a buffered ck2)."""
+    crossing a little (mmd's release flip-flop clocks on an inverted ck2)."""
     if not (t_ck2 > 0 and -0.5 * t_ck2 < wait <= t_ck2 * 1.001):
         raise WakeError("wait %.3g s for the ck2 edge does not fit a period of %.3g s" % (wait, t_ck2))
     lo = err - wait
@@ -215,9 +221,10 @@ def _bits(value, n):
     return [(int(value) >> k) & 1 for k in range(n)]
 
 
-def _fixture(band, code, vco_en_pwl, div_rel_pwl, ref_on, ics, kicks):
-    """The IP and its surroundings. vco_en_pwl, div_rel_pwl: PWL text of the sources that drive the
-    kit inverters (the complement of the pins' levels); ics: {node: volts} for .ic."""
+def _fixture(band, code, vco_en_pwl, rel_d_pwl, rel_rb_pwl, ref_on, ics, kicks):
+    """The IP and its surroundings. vco_en_pwl: PWL text of the source that drives the kit inverter
+    into vco_en (the pin's complement); rel_d_pwl, rel_rb_pwl: D and RESET_B of the kit flip-flop that
+    releases div_rst_n on a reference edge (kutani_refside's); ics: {node: volts} for .ic."""
     lines = [".include %s" % os.path.join(ROOT, "blocks", "top.spice"),
              ".option method=trap",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}"]
@@ -238,11 +245,18 @@ def _fixture(band, code, vco_en_pwl, div_rel_pwl, ref_on, ics, kicks):
     static.update({"bias_en": 1, "cp_en": 0, "pfd_rst_n": 0, "pre": 0, "psel0": 1, "psel1": 0})
     for node, bit in static.items():
         lines.append("vs_%s %s 0 %s" % (node, node, "{vdd}" if bit else "0"))
-    # releases: a source drives the complement into a kit inverter whose output is the pin
+    # vco_en: a source drives the complement into a kit inverter whose output is the pin
     lines += ["vr_ven ven_n 0 pwl(%s)" % vco_en_pwl,
               "xi_ven ven_n 0 0 vddd vddd vco_en sky130_fd_sc_hd__inv_1",
-              "vr_drn drn_n 0 pwl(%s)" % div_rel_pwl,
-              "xi_drn drn_n 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__inv_1",
+              # div_rst_n as the logic makes it: a flip-flop on the reference (the logic's clock, a
+              # kit clock inverter from the input inverter's output, loaded as a tree's last stage)
+              # and a kit buffer to the pin
+              "xi_lck refb 0 0 vddd vddd lck sky130_fd_sc_hd__clkinv_4",
+              "c_lck lck 0 %.4e" % CLK_LEAF_F,
+              "vr_d rel_d 0 pwl(%s)" % rel_d_pwl,
+              "vr_rb rel_rb 0 pwl(%s)" % rel_rb_pwl,
+              "xi_rel lck rel_d rel_rb 0 0 vddd vddd rel_q sky130_fd_sc_hd__dfrtp_1",
+              "xi_drn rel_q 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__buf_2",
               "xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1",
               "+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani",
               "ctree clk_out 0 200f",
@@ -274,7 +288,7 @@ def _end_values(w):
     return {n: float(w[n][-1]) for n in FILTER_NODES}
 
 
-def wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=None):
+def wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None):
     """Wake parameters at the sim's corner for the locked band, trim code and vctl (see the module)."""
     band, code = int(band), int(code)
     if not (0 <= band < 16 and 0 <= code < 32) or not (0.0 < vctl_lock < 1.8):
@@ -285,7 +299,7 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=
     preset = {n: vl for n in FILTER_NODES}
 
     # standby: static, large steps
-    body = _fixture(band, code, "0 {vdd}", "0 {vdd}", False, preset, "") + save + "\n" + _control(
+    body = _fixture(band, code, "0 {vdd}", "0 0", "0 0", False, preset, "") + save + "\n" + _control(
         "tran 1e-8 %.4e 0 1e-6" % T_STANDBY,
         ["write wake_standby.raw v(vctl) v(xip.cpout) v(xip.xlf.n1)"])
     folder = sim.run("charwake_standby", body, outputs=["wake_standby.raw"])
@@ -297,15 +311,18 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, release_s=0.0, pump_ready_s=
         raise WakeError("standby run does not start at the preset %.4f V: %s" % (vl, start))
     standby = _end_values(ws)
 
-    # wake: vco_en on reference edge 0, div_rst_n on edge WAKE_CYCLES (plus release_s)
+    # wake: vco_en on reference edge 0, div_rst_n by the flip-flop on edge WAKE_CYCLES; the
+    # flip-flop's reset lifted and its D raised half a cycle before edges (between them)
     t_en = T_REF0
-    t_rel = T_REF0 + WAKE_CYCLES * T_REF + release_s
+    t_rel = T_REF0 + WAKE_CYCLES * T_REF
     t_end = t_rel + WAKE_AFTER
     en_rise = "0 {vdd} %.4e {vdd} %.4e 0" % (t_en, t_en + 0.1e-9)
-    rel = "0 {vdd} %.4e {vdd} %.4e 0" % (t_rel, t_rel + 0.1e-9)
+    t_d = t_rel - T_REF / 2
+    rel_d = "0 0 %.4e 0 %.4e {vdd}" % (t_d, t_d + 0.1e-9)
+    rel_rb = "0 0 %.4e 0 %.4e {vdd}" % (t_en + T_REF / 2, t_en + T_REF / 2 + 0.1e-9)
     amp = KICK_Q / 20e-12
     kicks = "ikick 0 xip.outp pulse(0 %.4e %.4e 10p 10p 10p 1n 20)" % (amp, t_en + 0.2e-9)
-    body = _fixture(band, code, en_rise, rel, True, standby, kicks) + save + "\n" + _control(
+    body = _fixture(band, code, en_rise, rel_d, rel_rb, True, standby, kicks) + save + "\n" + _control(
         "tran %.4e %.4e 0 %.4e" % (TMAX, t_end, TMAX),
         ["write wake_wake.raw vd v(vctl) v(xip.cpout) v(xip.xlf.n1) v(vco_en) v(ref) v(div) v(div_rst_n) "
          "v(xip.ck2)"])

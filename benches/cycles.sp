@@ -22,11 +22,14 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *   supplies    vdda feeds the IP, vddd the kit cells
 *   load        clk_out drives the 200 fF clock tree
 *
-* This deck's runs (schematic, `signoff sim` of bench cycles at each corner):
+* This deck's runs (schematic, PFD extracted; `signoff sim` of bench cycles at each corner, the VCO with
+* its filtered tail):
 *            k1 / k2 (GHz at V)                 lock     count  charge lag / lead   correction  time
-*   typical  2.41441 at 0.91, 2.42805 at 1.11   0.992 V    0    +587 / -375 fC      375 fC      5.7 min
-*   slow     2.41579 at 0.93, 2.42695 at 1.13   1.005 V    0    +525 / -289 fC      289 fC      5.3 min
-*   fast     2.41448 at 1.02, 2.42571 at 1.22   1.118 V    0    +698 / -490 fC      490 fC      6.7 min
+*   typical  2.41631 at 0.75, 2.43136 at 0.95   0.799 V    0    +364 / -537 fC      364 fC      7.9 min
+*   slow     2.41806 at 0.87, 2.43179 at 1.07   0.898 V    0    +533 / -227 fC      227 fC      7.6 min
+*   fast     2.41298 at 0.79, 2.42677 at 0.99   0.892 V    0    +200 / -966 fC      200 fC      9.8 min
+* (At typical every divided edge sits on a VCO crossing, within a picosecond: benches/cycles_post.py counts
+* between the edges moved half a VCO cycle off the crossings.)
 * The VCO's start (the tank released from its kick) lifts vctl by about 45 mV for some 10 ns through the
 * varactors; k1 and k2 see the same start, so the lock voltage interpolated from them holds the VCO
 * within about 0.1 % of 2.42 GHz over the ten cycles (2.4218 / 2.4181 GHz in the lag / lead runs at
@@ -36,15 +39,18 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 * ---- the corner's presets ----
 * Band and the guess of the lock voltage for 2.42 GHz at this deck's time steps (reltol 1e-2, 16 ps
 * ceiling: the LC VCO runs about 0.35 % slow against the VCO bench, some 0.12 V of vctl).
-*   typical (1.80 V, 27 C)   band 9: 2.4206 GHz at 0.9 V in the VCO bench's table; 1.012 V at the loop
-*                            deck's steps (benches/loop.sp)
-*   slow    (1.71 V, 125 C)  band 12: 2.4205 GHz at 0.9 V in the VCO bench's table (vco bench, slow,
-*                            schematic), 65 MHz/V: guess 1.03 V at this deck's steps
-*   fast    (1.89 V, -40 C)  band 6: 2.4157 / 2.4266 GHz at 0.9 / 1.1 V in the VCO bench's table (vco
-*                            bench, fast, schematic): 0.98 V, guess 1.12 V at this deck's steps
+*   typical (1.80 V, 27 C)   band 9: 2.4174 / 2.4318 GHz at 0.7 / 0.9 V in the model bench's VCO table
+*                            (the VCO with its filtered tail and 23/30 top tap): 0.74 V, guess 0.85 V
+*   slow    (1.71 V, 125 C)  band 12: 2.4080 / 2.4245 GHz at 0.7 / 0.9 V (model bench's table, slow):
+*                            0.85 V, guess 0.97 V at this deck's steps
+*   fast    (1.89 V, -40 C)  band 6: 2.4175 / 2.4304 GHz at 0.7 / 0.9 V (vco bench, fast): 0.74 V;
+*                            this deck's k1 and k2 at 1.02 and 1.22 V put the lock at 0.89 V: guess 0.89 V
+* (The guesses before the VCO's tail filter, 1.01 / 1.03 / 1.12 V, left the fast run's lock below k1 and
+* k2, extrapolated; its lag and lead runs then sat 0.94 and 4.0 ns from the reference and the lag case's
+* charge came out with the wrong sign.)
 * k1 and k2 run 0.1 V either side of the guess; the lock voltage is interpolated between them.
 .param band={vdd < 1.75 ? 12 : (vdd > 1.85 ? 6 : 9)}
-.param vguess={vdd < 1.75 ? 1.03 : (vdd > 1.85 ? 1.12 : 1.01)}
+.param vguess={vdd < 1.75 ? 0.97 : (vdd > 1.85 ? 0.89 : 0.85)}
 Vguess vguess 0 {vguess}   $ read by the control block (@vguess[dc]); drives nothing
 .param trim=16
 * Run parameters, set by the control block before each run: vctl preset, reference delay at the

@@ -86,12 +86,45 @@ def modulus_at(t, bits, ts, vdd):
     return 8 + p
 
 
+# the divided edges' phase on the VCO's cycle must gather this tightly (mean resultant length) for the
+# counting windows to be placed between VCO crossings
+MIN_PHASE_RESULTANT = 0.8
+
+
+def window_shift(z, div_edges):
+    """The shift that puts the counting windows' ends half a VCO cycle away from the VCO's crossings.
+
+    mmd retimes div on a ck2 edge, so each divided edge sits at a fixed phase r of the VCO's cycle (r in
+    [0, 1) from the crossing before it). Where r is near 0 or 1 an edge and a crossing coincide and a
+    count between edges gains or loses a cycle on the simulator's step alone. The windows' ends are moved
+    by (1/2 - mean r) of a cycle, the mean taken on the circle; both ends of every window move alike, so
+    a divider that counts a wrong modulus still shows. Fails when the edges' phases spread (resultant
+    under MIN_PHASE_RESULTANT) or no edge lies between two crossings."""
+    z = np.asarray(z, dtype=float)
+    rs = []
+    for a in div_edges:
+        k = int(np.searchsorted(z, a))
+        if 0 < k < len(z):
+            rs.append((a - z[k - 1]) / (z[k] - z[k - 1]))
+    if not rs or len(z) < 2:
+        raise PostError("no divided edge between two VCO crossings: the counting windows cannot be placed")
+    m = np.mean(np.exp(2j * np.pi * np.asarray(rs)))
+    if abs(m) < MIN_PHASE_RESULTANT:
+        raise PostError(f"the divided edges' phase on the VCO's cycle spreads (resultant {abs(m):.2f}): "
+                        "the divider's delay is not fixed")
+    r_mean = (np.angle(m) / (2 * np.pi)) % 1.0
+    period = float(np.median(np.diff(z)))
+    return (0.5 - r_mean) * period
+
+
 def periods(t, vd, div_edges, bits, vdd):
-    """Each complete divided period: its start, the VCO cycles counted in it, the modulus sent."""
+    """Each complete divided period: its start, the VCO cycles counted in it (between the edges moved by
+    window_shift), the modulus sent (read on the pins before the edge itself)."""
     z = crossings(t, vd, 0.0)
+    s = window_shift(z, div_edges)
     out = []
     for a, b in zip(div_edges[:-1], div_edges[1:]):
-        count = int(np.count_nonzero((z > a) & (z <= b)))
+        count = int(np.count_nonzero((z > a + s) & (z <= b + s)))
         out.append({"start": a, "count": count,
                     "modulus": modulus_at(t, bits, a - P_SAMPLE_BEFORE, vdd)})
     return out

@@ -58,15 +58,15 @@ vs    src 0 sin({vdd/2} {ain} {fin} 0 0 0)
 rs    src vin {rout}
 cs    vin 0 20f
 
-* en and rst_n, each through a kit inverter. rst_n is released at 4.35 ns: at 2.4 GHz that is
-* 0.35 to 0.5 ns from the rising ck2 edges on either side at every corner, clear of the edge that
-* takes it. Run 4 (standby) sets tas, tsb, tsw and trw: rst_n falls at tas, en falls at tsb and
+* en and rst_n, each through a kit inverter. rst_n is released at 4.77 ns: mmd takes it on a falling
+* ck2 edge (F0), and at 2.4 GHz the falling edges sit about 0.35 to 0.5 ns on either side of that
+* instant at every corner (the rising edges, 0.35 to 0.5 ns either side of 4.35 ns, no longer take it). Run 4 (standby) sets tas, tsb, tsw and trw: rst_n falls at tas, en falls at tsb and
 * rises at tsw (a whole number of VCO periods, so div2 restarts in the same phase) and rst_n rises
 * again at trw; runs 1 to 3 leave them past the end of the run.
 .param tas=1u tsb=1.1u tsw=1.2u trw=1.3u
 ven   enb 0 pwl(0 0 {tsb} 0 {tsb+50e-12} {vdd} {tsw} {vdd} {tsw+50e-12} 0)
 xien  enb 0 0 vb vb en sky130_fd_sc_hd__inv_1
-vrs   rsts 0 pwl(0 {vdd} 4.3n {vdd} 4.35n 0 {tas} 0 {tas+50e-12} {vdd} {trw} {vdd} {trw+50e-12} 0)
+vrs   rsts 0 pwl(0 {vdd} 4.72n {vdd} 4.77n 0 {tas} 0 {tas+50e-12} {vdd} {trw} {vdd} {trw+50e-12} 0)
 xirs  rsts 0 0 vb vb rst_n sky130_fd_sc_hd__inv_1
 
 * the dividers
@@ -134,12 +134,12 @@ tran 5p 18n 0 5p
 wrdata div_f40.txt v(vd2) v(src) v(outn) v(div) v(p0) v(p1) v(p2) v(rst_n) v(xmmd.pc)
 
 * run 4: standby and wake at 2.4 GHz: two periods, rst_n = 0 at 17 ns, div2 off from 18 to 35 ns
-* (84 VCO periods), rst_n released at 45.35 ns (as at 4.35 ns), two periods after it
+* (84 VCO periods), rst_n released at 45.77 ns (as at 4.77 ns), two periods after it
 alterparam fin=2.4e9
 alterparam tas=17n
 alterparam tsb=18n
 alterparam tsw=35n
-alterparam trw=45.3n
+alterparam trw=45.72n
 reset
 tran 8.3p 71n 0 8.3p
 meas tran i_sb avg i(vmmd) from=22n to=34n

@@ -8,8 +8,9 @@ v(rst_n), v(xmmd.pc). Edges are crossings of half the supply, interpolated linea
 For every divided period (from one rising edge of div to the next) the VCO cycles are counted and
 compared with twice the modulus that was sent: 8 + p, p read on the pins 0.1 ns before the edge
 that starts the period (the contract: p set after div edge k takes effect from edge k+1, so the
-value standing at edge k+1 is the one sent for that period). mmd takes rst_n on a rising ck2 edge
-and times div's rising edge on a falling one; the delay and the latency are measured on those edges.
+value standing at edge k+1 is the one sent for that period). mmd takes rst_n on a falling ck2 edge
+(F0), passes it to its reset flip-flop on the next rising one, and times div's rising edge on a falling
+one; the delay and the latency (from the falling edge that takes rst_n) are measured on those edges.
 
 The second run (div_ftop.txt) is at 1.2 x the top band's frequency at the corner; the deck writes
 that input frequency as "fin_top_ghz = X" in div_fin.txt, and a missing or garbled div_fin.txt, or
@@ -113,8 +114,10 @@ def count_periods(t, cols, div, tvco, th, vdd):
 
 
 def latency(ck2r, ck2f, t_rel, first_div, tvco):
-    """ck2 periods from the rising ck2 edge that takes rst_n to the falling one timing div."""
-    take = ck2r[ck2r > t_rel]
+    """ck2 periods from the falling ck2 edge that takes rst_n (mmd's F0) to the falling one timing div,
+    and the time from rst_n's release to that taking edge. ck2r is kept in the signature for the
+    callers; only falling edges take and time."""
+    take = ck2f[ck2f > t_rel]
     times = last_before(ck2f, first_div)
     if len(take) == 0 or times is None or times < take[0]:
         raise BenchError("no ck2 edge between rst_n's release and div's first edge")
@@ -171,8 +174,8 @@ def analyse(cols, nominal_ghz, min_periods):
         delays.append((ends, te - tv))
     res["delays"] = delays
 
-    # reset latency: from the rising ck2 edge that takes rst_n (mmd's reset flip-flop is clocked on
-    # ck2's rising edge) to the falling ck2 edge that times div's first edge, in ck2 periods
+    # reset latency: from the falling ck2 edge that takes rst_n (mmd's F0 is clocked on ck2's falling
+    # edge) to the falling ck2 edge that times div's first edge, in ck2 periods
     if len(div):
         res["latency_ck2"], margin = latency(ck2, ck2f, t_rst, div[0], tvco)
         res["rst_margin_ps"] = margin * 1e12

@@ -27,7 +27,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEST_MODULE = os.path.join(ROOT, "tb", "test_logic.py")
 # simulated time of each case in cold starts (to lock, about 0.5 ms); a case not listed counts 1
 COST = {"band_gap": 4, "trim_kvco_half": 4, "standby_write": 2, "loss_and_recovery": 2,
-        "commit_across_integer": 2, "ref_stops_locked": 2, "band_past_top": 0.6, "standby_wake": 1.4}
+        "commit_across_integer": 2, "ref_stops_locked": 2, "band_past_top": 0.6, "standby_wake": 1.4,
+        "lock_flapping": 4.5}
 
 
 class BenchError(Exception):

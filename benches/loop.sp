@@ -13,8 +13,8 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 *   load        clk_out drives the 200 fF clock tree
 .include blocks/top.spice
 
-* Word 12 + (104858 + 1/2) / 2^20 = 12.1000008583 (the MASH adds half an LSB of dither on average):
-* 2.420000172 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
+* Word 12 + 104858 / 2^20 = 12.1000003815 (the MASH's LSB dither has zero mean):
+* 2.420000076 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
 * Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.687 V in the VCO bench's table at typical
 * (blocks/vco.spice with AC-coupled varactors: 2.42092 GHz at 0.7 V, 67 to 72 MHz/V over 0.5 to 0.9 V);
 * band 8, the band nearest at 0.9 V, would lock near 1.2 V at this deck's steps, close to the pump's 1.3 V

@@ -31,7 +31,7 @@ The mean frequency is measured on the VCO itself: the VCO phase (its cycle count
 rising zero crossings of outp - outn) at the reference edge that ends the window and at the one N cycles
 before; mean frequency = cycles / time. The commanded frequency is 2 x word x f_ref with f_ref measured
 from the same two reference edges, so the ratio is (VCO cycles per reference cycle) / (2 x word).
-The word is nint + (frac + 1/2) / 2^20: the MASH's LSB dither adds half an LSB on average.
+The word is nint + frac / 2^20: the MASH's LSB dither has zero mean.
 It also writes loop_trace.csv (time, vctl, decimated), loop_phase.csv (per divided edge) and loop_model.csv
 (the linear model's vctl and lag from the same start, on the settled values) for plots.
 Any missing or garbled input exits non-zero.
@@ -243,7 +243,7 @@ def word_from_deck(path):
     nint, frac = int(m_int[0]), int(m_frac[0])
     if not (0 <= frac < 2 ** FRAC_BITS) or not (8 <= nint <= 15):
         raise MeasureError(f"{path}: word out of range: nint {nint}, frac {frac}")
-    return nint + (frac + 0.5) / 2 ** FRAC_BITS
+    return nint + frac / 2 ** FRAC_BITS      # the MASH's dither has zero mean
 
 
 def main(argv=None):

@@ -15,8 +15,9 @@ characterise(sim) fills one model.params.CornerParams, in this order:
     cal     model/cal.py calibrate at word 12 + 1/2 LSB: the band, the trim code and the lock voltage
             that the logic computes from that table
     pump    benches/char_pump.py pump_table at that code and voltage; t_ready_s from pump_ready, the
-            ready-time fixtures of benches/cpen.sp alone (the whole cpen deck, with its two PFD-and-filter
-            fixtures, runs over 6 minutes a corner), read by benches/cpen_post.py's rule
+            pump woken in the chip's order (PFD held clear, cp_en, the PFD released half a cycle later;
+            up-leading and dn-leading fixtures): cp_en to the first pair from which every pair stays
+            within 2 % of settled
     filt    benches/char_pump.py filter_elements at that band and voltage (c3 with the VCO's load)
     noise   benches/char_pump.py loop_noise at the lock's lag and reset pulse (device-noise estimates)
             and benches/char_vco.py vco_phase_noise at the band and voltage, on F_GRID

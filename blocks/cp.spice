@@ -36,6 +36,11 @@
 *           the filter's R1 voltage (out - n1, reference-cycle means) moves 10.6 / 5.9 / 14.6 mV at the
 *           enable and 9.1 / 6.5 / 13.2 mV at a preset release, against 168 mV before (R-1).
 * pre = 1   ties out to vpre through a transmission gate and clears the bleed latch.
+* Drawn     layout/cp.tcl draws this netlist (signoff/kutani_cp.toml): netgen compares the layout with it less
+*           its cw_* wire estimates (build/layout/cp_lvs.spice, made by `make layout`), since the
+*           extraction carries the drawn wires; the drawn pump's are larger than the estimates here (x
+*           328 fF, pgate 310, ngate 202, vrep 150, out 110, gate lines 11 to 18 fF). The loop's
+*           configuration simulates this schematic with its estimates (signoff/pending: layout-cp).
 * tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
 *           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
 * Typical, code 16 (Icp = 100 uA): 0.81 mW (bench cp, typical, schematic); in standby the same less the
@@ -108,10 +113,10 @@ xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               
 * turns on leads the one that turns off and sp never floats. NMOS pair: lvt pull-ups, std pull-downs.
 xduo1 guh up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ up = 0 -> guo = vph: switch off; std Vt: turns off the switch late
 xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ tri-state: opens the pull-up while en = 0; twice xduo1 so the pair is as strong as xduo1 was
-xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ up = 1 -> guo = vpl: up current into out; lvt: turns on early although its source sits at vpl
+xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ up = 1 -> guo = vpl: up current into out; lvt, w=8: leads xdux1 even at ss, 125 C, where its drive is only vdd - vpl (w=4 let both switches open: sp rose 55 mV, the up charge bowed)
 xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: guo to vdd, Vsg(xpso) ~ -0.5 V: out tri-stated (the PFD is held clear, up = 0)
 xdux1 gux upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ upb = 1 -> gux = vpl: up current into x; std Vt: late
-xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ lvt, twice the pull-up: gux falls fast
+xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ lvt, four times the pull-up: gux falls ahead of guo's rise at every corner (as xduo2)
 xddo1 gdo dnb vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ dn = 1 (dnb = 0) -> gdo = vnh: down current from out; lvt: early
 xddo2 gdl dnb vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: turns off the switch late
 xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ tri-state: opens the pull-down while en = 0; twice xddo2 so the pair is as strong as xddo2 was

@@ -5,12 +5,13 @@
 * ck2      div2 outn, the complement of in, one inverter earlier: the reset flip-flop takes rst_n
 *          on its rising edge, R1 retimes div on its falling edge
 * p2..p0   modulus - 8 (p0 = LSB), full-swing from kit inverters
-* rst_n    0 holds the divider (div = 0); released through a flip-flop on ck2
+* rst_n    0 holds the divider (div = 0) at once; released through two flip-flops, on a falling
+*          and then the next rising edge of ck2
 * div      divided clock, one rising edge each 8 + p periods of in (16 + 2p VCO periods); high
 *          for 7 + p periods of in and low for one (0.83 ns at 2.4 GHz); its rising edge is the
 *          divided edge of the PFD and the logic
 *
-* Structure (132 transistors, every flip-flop a 9-transistor TSPC with merged logic)
+* Structure (144 transistors, every flip-flop a 9-transistor TSPC with merged logic)
 *   cell 1  TSPC on ci (in, buffered): q1 <= not(q1 or (f and p0)), q2 <= q1, with
 *           f = mo2 and q2 (static), the decision state. z of Q1 is q1b.
 *   cell 2  TSPC on c2 = q1: q12 <= not(q12 or (mo2 and p1s)), q22 <= q12;
@@ -30,8 +31,10 @@
 *           hold margin of 150 ps at fast, 270 ps at slow, 2.4 GHz). l1 = f one period late;
 *           div = not(l1 or runb) rises on the first ck2 falling edge after D + 1 period. Only
 *           that ck2 edge and R1 time it, whatever the modulus (delay spread 0.31 ps or less).
-*   reset   FR (TSPC on ck2i, ck2 buffered) takes rst_n as ck2 rises; runb = z of FR (gates
-*           only), run = not runb; run rises between two rising edges of in, 0.28 to 0.34 ns
+*   reset   F0 (TSPC on ck2b) takes rst_n as ck2 falls, rq = its output; FR (TSPC on ck2i, ck2
+*           buffered) takes rq half a period later as ck2 rises (rq moves one TSPC and one inverter
+*           after ck2b rises, while ck2i is low); runb = z of FR (gates only), pulled high by
+*           rst_n = 0 directly, run = not runb; run rises between two rising edges of in, 0.28 to 0.34 ns
 *           before the next one at 2.4 GHz, so cell 1 sees the release whole on that edge.
 *           run = 0 holds cell 1 in its decision state (q1 = 0, q2 = 1: reset feet and x
 *           pull-ups), cells 2 and 3 in theirs (q12 = q13 = 0, q22 = q23 = 1: z pull-downs, their
@@ -46,9 +49,10 @@
 *           0.2 ns after an edge and 2.0 ns before the next one. With its late changes moved later
 *           (one-off runs, not kept as a bench), p settling 1.04 ns before the edge still counted
 *           right at slow and 0.94 ns did not; 1.0 ns counted right at typical and fast.
-* latency   rst_n taken on a rising edge of ck2; the first decision D is on the next rising edge
-*           of in, div rises on the ck2 falling edge one period later: 1.5 periods of ck2 from the
-*           edge that takes rst_n to the edge that times div's first rising edge.
+* latency   rst_n taken on a falling edge of ck2 (F0), passed on at the next rising one (FR); the
+*           first decision D is on the next rising edge of in, div rises on the ck2 falling edge one
+*           period later: 2 periods of ck2 from the falling edge that takes rst_n to the one that
+*           times div's first rising edge (1.5 from FR's edge).
 * standby   rst_n = 0 drives every node that drives a gate to a rail with the clocks stopped in
 *           div2's disabled state (in = 1, ck2 = 0): benches/div.sp run 4 finds all 40 within
 *           0.5 mV of a rail at every corner, div low, and the periods after the wake right. Only
@@ -112,15 +116,27 @@ XM9 z1 y vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 ad={0.29*wn3} as={0.29*w
 Xbi1  in inb vdd vss mmd_inv wp=1 wn=0.5 $ light load on div2's outp
 Xbi2  inb ci vdd vss mmd_inv wp=4 wn=2 $ ci: two TSPC clocks, about 22 fF, with 30 ps edges
 cw_ci ci vss 3f $ clock wire along cell 1
-Xbk1  ck2 ck2b vdd vss mmd_inv wp=2 wn=1 $ ck2b rises as ck2 falls: R1's clock and the next inverter, about 12 fF
+Xbk1  ck2 ck2b vdd vss mmd_inv wp=2 wn=1 $ ck2b rises as ck2 falls: R1's and F0's clocks and the next inverter, about 15 fF
 Xbk2  ck2b ck2i vdd vss mmd_inv wp=1 wn=0.5 $ ck2i rises with ck2: the reset flip-flop's clock, about 6 fF
 cw_k1 ck2b vss 2f $ clock wire to R1
 cw_k2 ck2i vss 1f $ clock wire to the reset flip-flop
 
-* ---- reset flip-flop FR: takes rst_n as ck2 rises; z = runb ------------------------------
-XFRp1 frp rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 series pair, 2x the nfet
+* ---- release flip-flop F0: takes rst_n as ck2 falls (ck2b rises); z = rqb ------------------
+* Half a ck2 period ahead of FR: the first divided edge comes 2 ck2 periods after the falling ck2
+* edge that takes rst_n, so the wake's first-edge window sits half a period later than with FR
+* alone, where two periods one step short each put it about the locked lag (kutani_seq)
+XF0p1 f0p rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 series pair, as FR's
+XF0p2 f0x ck2b f0p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock device of the pair
+XF0n1 f0x rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lowers f0x when rst_n = 1
+XF0r  f0x rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds f0x high in reset while ck2b is high (standby: ck2 = 0), so rqb = 1 is driven
+XF0s  f0x rqb ck2b vdd vss mmd_t23f wy=0.84 wn2=1 wp3=1 wn3=0.42 $ stages 2 and 3, as FR's; rqb drives one inverter
+Xrq   rqb rq vdd vss mmd_inv wp=0.84 wn=0.42 $ rq: FR's stage 1, about 3 fF
+cw_rq rq vss 1f $ wire to FR
+
+* ---- reset flip-flop FR: takes rq as ck2 rises, half a period after F0; z = runb ------------
+XFRp1 frp rq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 series pair, 2x the nfet
 XFRp2 frx ck2i frp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock device of the pair
-XFRn1 frx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lowers frx when rst_n = 1
+XFRn1 frx rq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lowers frx when rq = 1
 XFRs  frx runb ck2i vdd vss mmd_t23f wy=0.84 wn2=1 wp3=1 wn3=0.42 $ stages 2 and 3; runb drives gates only (four resets, run's inverter, div's nor)
 XFRr  runb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: runb = 1 within 0.2 ns when rst_n falls (div low 0.2 ns later), and held while ck2i is low (standby)
 Xrun  runb run vdd vss mmd_inv wp=1 wn=0.5 $ run: four cell-1 reset devices and two output pull-ups, about 8 fF

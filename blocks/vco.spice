@@ -1,19 +1,25 @@
 * vco: complementary cross-coupled LC oscillator, 2.19 to 2.65 GHz at typical (Kutani, SKY130, 1.8 V)
 *
-* en    1 runs; 0 cuts the tail (no core current; the ib diode still carries what the bias sinks)
+* en    1 runs; 0 cuts the tail (no core current; the ib diode still carries what the bias sinks).
+*       On en the tail reference's filter is bypassed and its cap charged at 6x for 30 ns (timer,
+*       typical): the swing is within 5 % of its final value 21.5 ns after en (typical, band 8,
+*       0.9 V; development harness of benches/char_vco.py with en from a kit inverter, schematic).
 * ib    a diode-connected PMOS to vdd: the bias cell sinks 50 uA here; the tail is 66 x that (3.3 mA)
 *       through a 1:2 PMOS mirror and a 1:33 NMOS mirror
 * vctl  varactor control: frequency RISES with vctl. Local gain at the lock voltages of the words
 *       11.7, 12.0, 12.3 (band nearest at 0.9 V): 59.5, 69.5, 73.8 MHz/V typical; 48.6, 59.8, 72.6
 *       slow; 58.6, 60.8, 67.8 fast. Over 0.5..1.3 V and every band: 46.6 to 88.1 MHz/V typical, 30.8 to
-*       85.5 slow, 45.5 to 87.6 fast (band 0 at 1.1..1.3 V is the low end at slow). Load on vctl
+*       85.5 slow, 45.5 to 87.6 fast (band 0 at 1.1..1.3 V is the low end at slow); with section 4's
+*       tap at 23/30 vdd (below): 45.1 to 91.7 fast, the other figures here from before it. Load on vctl
 *       with the VCO oscillating (band 8, charge of a 20 mV step over 20 ns): 1.43 / 1.03 / 0.68 pF at
 *       0.5 / 0.9 / 1.3 V typical, 1.25 / 0.87 / 0.58 slow, 1.54 / 1.14 / 0.78 fast. DC current
 *       into vctl, oscillating: at most 1.1 nA typical, 1.8 slow, 1.0 fast (runs 17 and 18:
-*       bands 15 and 0 at 0.5 and 1.3 V). All figures: bench vco, schematic, at each corner.
+*       bands 15 and 0 at 0.5 and 1.3 V); 1.7 nA fast with tap 4 at 23/30 and the filtered tail
+*       reference. All figures: bench vco, schematic, at each corner.
 * b3..b0 band code, b3 = MSB; a bit at 1 opens its switch and removes its capacitor: code 15 is
 *       the highest band. 21.9 to 32.9 MHz a step at 0.9 V, typical; smallest overlap of adjacent
-*       bands over 0.5 to 1.3 V: 20.2 MHz typical, 12.6 slow, 21.9 fast (bench vco, schematic).
+*       bands over 0.5 to 1.3 V: 20.2 MHz typical, 12.6 slow, 21.9 fast (bench vco, schematic);
+*       23.2 MHz fast, 2.278 to 2.713 GHz, with tap 4 at 23/30 (bench vco, fast, schematic).
 * outp  tank side to div2's input stage; outn  tank side to buf's input stage (equal loads).
 *       Swing at band 8, vctl 0.9 V: 0.51 V peak on each side around 1.17 V typical, 0.29 V around
 *       1.09 V slow, 0.71 V around 1.21 V fast; smallest differential peak over all bands and steps
@@ -53,16 +59,63 @@
 xie1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter, minimum length
 xie2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter, half the pfet
 
-* ---- tail bias: ib (PMOS diode) -> 1:2 PMOS mirror -> NMOS diode -> R -> 33x NMOS tail --------
+* ---- tail bias: ib (PMOS diode) -> 1:2 PMOS mirror -> NMOS diode -> 2 MOhm / 8.6 pF -> 33x NMOS tail --------
+* The tail copies the diode's gate voltage 33 times over, so every noise of the bias chain (the bias cell's
+* beta multiplier, ib's mirrors, the diode) reaches the tail 33x and moves the tank's common mode, which
+* the varactors and the cross-coupled pairs turn into phase. The first filter (1 kOhm into the 1.3 pF of
+* tail gates, a 120 MHz pole) passed all of it: -85.2 dBc/Hz at 1 MHz (typical, band 8, vctl 0.9 V), the
+* bias cell's devices 10 dB above everything else. Now 2 MOhm into 7.3 pF of MIM plus the tail gates:
+* a 9 kHz pole, 41 dB down at 1 MHz; the resistor's own noise, sqrt(4kT/R) / (2 pi f C) = 1.7 nV/rtHz at
+* 1 MHz, is under the core's devices: -111.6 dBc/Hz at 1 MHz at the same point, set by the tail's own
+* flicker; -111.7 at the lock point (band 8, 0.834 V; bench model, typical). Estimates from .noise and
+* kick sensitivities (benches/char_vco.py vco_phase_noise), schematic.
+* Start-up: RC = 17 us would take some 60 us to bring the tail up. For its first 30 ns after en (the
+* timer below) a bypass switch shorts the filter and 10 more units of mirror and diode run beside the
+* first two: 6x the current at the same current density, so nb settles where it runs afterwards and the
+* cap (6 pC) charges in 15 to 20 ns (ng within 6 mV of its final value at 20 ns, typical). The
+* switches in the mirror's and the diode's paths are sized in the same ratio as the currents they
+* carry (xps : xpsb, xnsd : xnsb = 1 : 5), so every unit sees the same drop and nb comes back to the
+* same level after the boost (a 90 mV transient for some 10 ns as the switches open); ng, held on the
+* cap, moves by about 1 mV (start-up harness, typical, band 8, schematic).
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode the bias cell sinks 50 uA from; W/L = 20: Vsg 1.28 V, so ib sits at 0.52 V and the bias cell's sink stays saturated (W/L = 4 gave Vsg 1.59 V, ib at 0.23 V)
-xpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ 1:2 copy of the diode: 100 uA into the NMOS diode, which charges the tail gates in about 10 ns at start-up
+xpm pm ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ 1:2 copy of the diode: 100 uA into the NMOS diode
 xps nb enb pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ en switch in the mirror's output: wide, so the mirror keeps most of its Vsd (2 um dropped 0.5 V)
-xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ NMOS diode: two units of the tail, same W and L
-xno nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pulls the tail gate to vss
-xrf nb ng vss sky130_fd_pr__res_high_po w=1 l=2 $ about 1.0 kOhm: 120 MHz with the 1.3 pF of tail gates, 40x down at 2 f0; with the diode's 1 kOhm a 2.6 ns pole. 4.6 kOhm (w=0.35 l=4) gave 7 ns: tail current and swing crept for 40 ns after each start or step, and start-up took 21 ns (12 now)
+xnd nd nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ NMOS diode (through xnsd): two units of the tail, same W and L
+xnsd nb en nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, on while en: the twin of xnsb at a fifth of its width and current, so both diodes' drains sit alike (about 20 mV below nb)
+xno nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pulls the diode's gate to vss
+* start-up boost: while st (the timer's pulse) is high, 10 units of mirror and diode in parallel with the 2
+xpmb pmb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 $ 5x xpm: 500 uA more while st; 3.4 pF more on ib, which the bias cell settles long before vco_en (T_BIAS)
+xpsb nb stb pmb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 $ 5x xps, gate at 0 like xps's: the same drop at five times the current
+xndb ndb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 $ 5x xnd: the diode's density holds with the boost, so nb does not move when the boost leaves
+xnsb nb st ndb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ 5x xnsd, gate at vdd like xnsd's
+* tail-reference filter
+xrf1 nb nf1 vss sky130_fd_pr__res_high_po w=0.35 l=512.6 $ 0.5 MOhm (973.6 Ohm a um at w = 0.35, one 717 Ohm head): four in series, 2.0 MOhm, a serpentine under the filter's MIM
+xrf2 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=512.6 $ 0.5 MOhm
+xrf3 nf2 nf3 vss sky130_fd_pr__res_high_po w=0.35 l=512.6 $ 0.5 MOhm
+xrf4 nf3 ng vss sky130_fd_pr__res_high_po w=0.35 l=512.6 $ 0.5 MOhm: R is large so that the resistor's noise, falling as 1/(R C^2 f^2), stays small with a cap that fits
+xcf ng vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.3 pF (four 30 x 30 um MIM, above the tail devices): with the 1.3 pF of tail gates, 9 kHz with R; its 6 pC is what the boost charges
+xbp nb st ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bypass while st: about 100 Ohm, 0.9 ns with the cap; its channel charge at turn-off (about 5 fC) moves ng by under 1 mV
+xnog ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: tail gates and the filter's cap to vss (the tail stops; 8.6 pF in some 50 ns, estimated)
 xnt tail ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=66 $ tail, 66 units = 33 x 100 uA = 3.3 mA; L = 0.5 for output resistance, 264 um for 0.25 V of headroom
 cw_ng ng vss 2f $ wire from the filter to the tail gates
+cw_nb nb vss 5f $ wire joining the diodes, the boost and the filter's input
 cw_tail tail vss 10f $ wide wire joining the tail to both NMOS sources
+* timer: st = en and not dl; dl rises through Rt Ct after en and ends st some 30 ns later (typical); a
+* standby of any length resets it (xtn). The tank does not see st end (ng is held), so its length only
+* has to exceed the cap's charge (about 12 ns at 6x): 30 ns typical leaves the corners' spread of R, C
+* and the NOR's threshold (about +-30 %) room on both sides, and ends well inside T_VCO (200 ns).
+xtp tr enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the timer while en
+xtr tr dl vss sky130_fd_pr__res_high_po w=0.35 l=209.6 $ Rt 205 kOhm
+xtc dl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Ct about 0.21 pF: Rt Ct = 43 ns, the NOR trips near half of vdd, 0.69 Rt Ct = 30 ns
+xtn dl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: empties the timer in a few ns
+xq1 q1 dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR(enb, dl), series PMOS doubled
+xq2 st enb q1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series PMOS
+xq3 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NOR pull-down
+xq4 st dl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NOR pull-down: dl's slow ramp draws tens of uA for a few ns as it crosses
+xq5 stb st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stb for the boost's PMOS switch
+xq6 stb st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stb
+cw_st st vss 5f $ st to the bypass and the boost switches
+cw_dl dl vss 1f $ timer node
 
 * ---- core: cross-coupled pairs --------------------------------------------------------------
 xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 $ 80 um: with the PMOS pair's 180 um, 0.20 V per side at the slow corner's band 0 (40 and 120 um gave 0.03 V with the first varactor)
@@ -90,18 +143,21 @@ xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 $ 1.18 pF differential 
 * the swing, so a section's C-V step sits near vctl = v(tk) - 0.16..0.41 V (fast..slow: the device's
 * own shift, from small-signal C-V runs of the varactor at the three corners) whatever the tank's
 * common mode (1.09 / 1.17 / 1.21 V at slow / typical / fast), which moved the single varactor of the
-* first design (gate on the tank) by 0.1 V more. Taps 1/3, 1/2, 2/3, 5/6 of vdd (0.60, 0.90, 1.20,
-* 1.50 V at 1.8 V) set the four steps 0.3 V apart: their sum tunes nearly linearly from 0.5 to
-* 1.2 V, and a corner's shift of all four moves the curve's ends, not its middle. The lower sections
+* first design (gate on the tank) by 0.1 V more. Taps 1/3, 1/2, 2/3, 23/30 of vdd (0.60, 0.90, 1.20,
+* 1.38 V at 1.8 V) set the steps 0.3, 0.3 and 0.18 V apart: their sum tunes nearly linearly from 0.5
+* to 1.2 V, and a corner's shift of all four moves the curve's ends, not its middle. The lower sections
 * are larger (13, 11, 9, 7 gates): each step's C-V has a long depletion tail on its high-vctl side,
 * which adds to the sections above it, so equal sections gave a gain rising 1.9x over 0.5..1.3 V.
 * The source/drain at vss keep the channel from inverting: the lowest gate, tap 1 less its share of
 * the swing, dips to -0.03 V at most (fast corner, band 15), far above vss - |Vt|.
-* Gate stress: section 4's gate peaks at 2.06 V against its source/drain at vss (fast corner,
-* band 15, vctl 1.4 V; 2.00 V at 0.5 V), above the 1.98 V of 1.8 V + 10 %, for the top of each
-* cycle, when the device is in accumulation and the oxide over the channel sees gate - vctl, at
-* most 1.5 V; the first design's gate, on the tank, peaked at 1.97 V. Both figures: development
-* harness on the same schematic (band 15, fast corner, 8 ns a step).
+* Gate stress: the gate's peak against the source/drain at vss is its tap plus its share of the
+* swing. With tap 4 at 5/6 vdd (1.575 V at the fast corner's 1.89 V) section 4's gate peaked at 2.00
+* to 2.05 V (fast corner, band 15, vctl 0.5 to 1.4 V, each held 20 ns), above the 1.98 V of 1.8 V +
+* 10 %; section 3's at 1.79 V. Tap 4 at 23/30 vdd (1.449 V there) takes 0.126 V off that peak; the
+* step it sets moves 0.12 V down (typical), which leaves range_low (band 0 at 0.5 V, where section 4
+* is in accumulation either way) and lifts band 15's top at 1.3 V. In accumulation the oxide over
+* the channel sees gate - vctl, at most 1.5 V. (Development harness of benches/char_vco.py, band 15,
+* fast corner, schematic.)
 * Cc = 1.5 x the section's largest C: the gate sees 0.6..0.8 of the tank's swing, and the series
 * pair passes about half of the varactor's change. Rb x (Cc + Cv/2) = 1.5 ns; with the tap's own
 * resistance (1.1 to 2.0 kOhm, shared by both sides) the gate returns to its tap with a time
@@ -122,8 +178,8 @@ xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 $ 1.18 pF differential 
 xrl0 t1 vss vss sky130_fd_pr__res_high_po w=2 l=15.17 $ 10 units, 2.67 kOhm: t1 = 10/30 vdd. w = 2 keeps the contact heads (160 Ohm) small against the units, so the ratios hold
 xrl1 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units, 1.33 kOhm: t2 = 15/30 vdd
 xrl2 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units: t3 = 20/30 vdd
-xrl3 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units: t4 = 25/30 vdd
-xrl4 vdd t4 vss sky130_fd_pr__res_high_po w=2 l=6.97 $ 5 units
+xrl3 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=3.68 $ 3 units (784 Ohm; a unit is 261 Ohm with its share of the heads): t4 = 23/30 vdd, below 5/6 for the gate stress above
+xrl4 vdd t4 vss sky130_fd_pr__res_high_po w=2 l=10.25 $ 7 units (1.83 kOhm): the ladder stays 7.8 kOhm
 * outp side
 xccp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ Cc 0.41 pF = 1.5 x section 1's largest C
 xrbp1 gp1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=1.79 $ Rb 2.7 kOhm: Rb (Cc + Cv/2) = 1.5 ns
@@ -136,7 +192,7 @@ xrbp3 gp3 t3 vss sky130_fd_pr__res_high_po w=0.35 l=3.02 $ Rb 4.0 kOhm
 xvp3 vss gp3 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=9 $ section 3 (tap 2/3 vdd): 9 gates
 xccp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ Cc 0.22 pF
 xrbp4 gp4 t4 vss sky130_fd_pr__res_high_po w=0.35 l=4.15 $ Rb 5.1 kOhm
-xvp4 vss gp4 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=7 $ section 4 (tap 5/6 vdd): 7 gates
+xvp4 vss gp4 vss vctl sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.765 as=0.765 pd=5.585 ps=5.585 m=7 $ section 4 (tap 23/30 vdd): 7 gates
 * outn side: mirror of the outp side
 xccn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0 $ mirror of xccp1
 xrbn1 gn1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=1.79 $ mirror of xrbp1

@@ -16,14 +16,15 @@ frequencies between, as the RTL's timing makes them (divided edges e_k counted f
 tick; ticks from the same tick):
     band change after a band count    at e5 (tick through two flip-flops, snap, count, evaluate);
                                       the next window opens 1 + T_BAND = 2 ticks after the close
-    trim's first preset               requested at e7 after the band search's last close (its done,
+    kept band after the last count    at e6 (its misses and step registered first, then the compares)
+    trim's first preset               requested at e8 after the band search's last close (its done,
                                       the sequencer, the trim's start), in force 3 reference edges
-                                      after e9 (the mode word, its toggle, two flip-flops, the
+                                      after e10 (the mode word, its toggle, two flip-flops, the
                                       reference side); the window opens 1 + T_PRE = 33 ticks after
     trim's 0.9 V count                requested at e5 after the first trim window's close, in force
                                       3 reference edges after e7; the window opens 33 ticks after
-    retry                             band 8 four edges after the failing block's done (e5 for the
-                                      band search and a bracket failure, e19 or e27 for a pinned code);
+    retry                             band 8 four edges after the failing block's done (e6 for the
+                                      band search and a bracket failure, e20 or e28 for a pinned code);
                                       the window opens 33 ticks after the close
 After a preset change v_ctl moves as the bias ladder's mux feeds C1 through R1 (kutani_seq):
     v(t) = v_new + (v_old - v_new) PRESET_SHARE exp(-(t - t_apply) / TAU_PRESET)
@@ -82,7 +83,9 @@ TAU_PRESET = (9e3 + 13.41e3) * 120e-12        # 2.7 us
 PRESET_SHARE = 9e3 / (9e3 + 13.41e3)          # the part of the step that waits for C1
 # divided edges from a window's closing tick (the edge counter's snap comes on the third)
 E_BAND = 5            # a band count evaluated, the band changed
-E_TRIM_REQ_FIRST = 9  # the trim's first preset: its mode word toggled
+E_BAND_DONE = 6       # the last band count: misses registered, then the kept band and done
+E_TRIM_CHK = 6        # the trim's last count: D and the excess registered, then the bracket check
+E_TRIM_REQ_FIRST = 10  # the trim's first preset: its mode word toggled
 E_TRIM_REQ_09 = 7     # the trim's 0.9 V preset: its mode word toggled
 REF_EDGES_MODE = 3    # reference edges from the toggle to psel (two flip-flops, the reference side)
 E_RETRY = 4           # from the failing block's done to band 8
@@ -249,7 +252,7 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
             kept, c_kept = nb, c_nb
         step = abs(c_b - c_nb)
         t_close = clk.t
-        clk.run_edges(E_BAND)
+        clk.run_edges(E_BAND_DONE)
         clk.set_band(kept)
         v_lock = _solve_lock(curve(kept), 2.0 * word * p.f_ref)
         if 2 * abs(c_kept - W_B) > step:
@@ -262,7 +265,7 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
         # trim: the off-centre preset first, 0.9 V last
         hi = c_kept < W_B
         v_off = v_hi if hi else v_lo
-        clk.run_edges(E_TRIM_REQ_FIRST - E_BAND)
+        clk.run_edges(E_TRIM_REQ_FIRST - E_BAND_DONE)
         clk.set_preset(v_off)
         t_open[0] = t_close + (1 + T_PRE) * t_tick
         c_a = window(256, v_off)
@@ -279,14 +282,14 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
         if d <= 0 or beyond > d:
             why = f"trim D = {d} <= 0" if d <= 0 else f"target {beyond} counts beyond the bracket, D = {d}"
             result = CalResult(False, why, kept, 0, counts, d, v_lock, presets, attempt + 1, phases)
-            e_done = E_BAND
+            e_done = E_TRIM_CHK
         else:
             code, raw = trim_code_bits(d, nint, frac)
             if 0 < raw < 31:
                 return CalResult(True, "", kept, code, counts, d, v_lock, presets, attempt + 1, phases)
             result = CalResult(False, f"trim D = {d} gives code {code} (pinned)", kept, code, counts, d,
                                v_lock, presets, attempt + 1, phases)
-            e_done = 19 if NK2 >= 256 * d * (nint * 256 + (frac >> 12)) else 27
+            e_done = 20 if NK2 >= 256 * d * (nint * 256 + (frac >> 12)) else 28
         clk.run_edges(e_done + E_RETRY)
         clk.set_band(8)
         t_open[0] = t_close + (1 + T_PRE) * t_tick

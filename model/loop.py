@@ -34,6 +34,9 @@ the filter's continuous response: Simpson's rule on sub-steps of at most T_ref /
 the exact modal solution at each node. The frequency is never frozen for a cycle (a frozen frequency
 mixes the MASH's fast error with the ripple into false in-band spurs; known-traps.md).
 
+Cancellation DAC (cdac, beside the pump; see Dac below): a charge dac_a[k] T_ck2 with T_ck2 = 2 / f the
+VCO's ck2 period at the divided edge of cycle k, added with the pump's pulse.
+
 Divider: the n-th divided edge is where theta reaches Theta_n = Theta_(n-1) + 2 M_n (the /2 prescaler
 and the modulus M_n from the MASH, total ratio 2 x modulus). The PFD pairs reference edge k with divided
 edge k; inside a sub-step the crossing time solves the cubic theta(s) = Theta_n by Newton's method (f is
@@ -226,6 +229,85 @@ def _interp_lin(xp, fp, x):
 
 
 # ---------------------------------------------------------------------------------------------------
+# The MASH-error cancellation DAC (cdac, its own cell beside the pump; the cell is not drawn yet)
+# ---------------------------------------------------------------------------------------------------
+# Interface (kutani_mash2's q[5:0], kutani_logic's dac_en):
+#   q       two's complement, -31..+31, unit 1/32 modulus step: q/32 is the accumulated error of the divided
+#           edge that ends the period of modulus 8 + p (q registered with p), within 1/32 step. q > 0: the
+#           edge is late and the pump has given extra up charge.
+#   charge  Q = -q x Icp x T_ck2 / 32 into the pump's output a reference cycle: the LSB is Icp T_ck2 / 32
+#           (26 fC at Icp = 100 uA, f_vco = 2.4 GHz), T_ck2 = 2 / f_vco the ck2 period (one modulus step).
+#   cell    offset binary u = q + 32 = {~q[5], q[4:0]} in 1..63: the cell sinks u units of Icp / 128,
+#           thermometer-coded (its decoder switches units 1..u of 63, always in one order) and sources a
+#           fixed 32 units (Idac = Icp / 4, the current of the pump's tref line) for DAC_N_CK2 = 4 ck2
+#           periods after the divided edge, so the net is
+#           -(u - 32) units: no sign-dependent gain (a kink at q = 0 would fold the MASH's noise into
+#           the band) and a source-sink mismatch shows only as a constant charge, which moves the lock
+#           phase. Units are mirrored from tref (the pump's trimmed reference), so Q follows the trim.
+#   enable  dac_en = cp_en: no pulse while the pump is off; a pulse only after a divided edge.
+# Model: Q_k = -(sum of the unit currents switched on by u_k - I_mid) x DAC_N_CK2 x T_ck2,k, with
+# T_ck2,k = 2 / f_vco at the divided edge of cycle k (the pulse is fixed in ck2 periods, not in time).
+# Mismatch: each unit is a steered current source (its mirror device always on, a small switch pair
+# steering it to the output for the pulse or to a dump), the mirror device nfet_01v8 at tref's current
+# density (W/L = 1/8 for Icp / 128): w = 2.5 l = 20. Its current is a seeded normal draw of relative sigma
+#     sigma_u = sqrt((gm/I x A_vt)^2 + A_tox^2) / sqrt(W L),   A_vt = 3.356 mV um, A_tox = 0.344 % um
+# (the kit's vth0_slope and toxe_slope for nfet_01v8), gm/I = 10 /V at its 0.2 V overdrive: 0.48 %.
+# The size is set by the fractional spur: the units' mismatch is a static nonlinearity of the code, which
+# folds the MASH's shaped error into the band as the pump's kinks do. Model runs (record_run, 655 us) on
+# the typical parameters of the clean-clone CI run of 54dbeab: at 12 - 2^-8, m = 0, three seeds, the
+# strongest line was -34.6 to -45.1 dBc with binary-weighted 2.4 % units (w = 0.5 l = 4) and -42.0 to
+# -44.6 dBc with 0.5 %, against -44.3 dBc with an exact DAC (the pump's own nonlinearity). Thermometer
+# coding keeps each code step one unit (no major-carry step at q = 0, where the code sits most): over four
+# seeds at 0.48 % the worst line of words 12 +- 2^-9, 12 + 2^-8 and 12 - 2^-7 at m = +-2 % was -41.2 to
+# -45.8 dBc thermometer-coded and -40.7 to -43.8 binary-weighted, against -43.6 exact. Smaller units
+# would need dynamic element matching.
+# The mid-scale source (one PMOS copy of tref, sigma DAC_SIGMA_MID) adds a constant only.
+# Noise: the DAC's device noise is estimated from the pump's (rows.py), per ampere-second conducted.
+DAC_MID = 32                 # units sourced: q = 0 gives no net charge
+DAC_UNITS_PER_ICP = 128      # a unit is Icp / 128
+DAC_N_CK2 = 4                # pulse length in ck2 periods: 32 units x 4 T_ck2 = Icp T_ck2 (one step)
+DAC_UNIT_WL_UM2 = 2.5 * 20.0 # the unit mirror device's W L (um^2)
+AVT_NFET = 3.356e-3          # V um, sky130_fd_pr__nfet_01v8__vth0_slope
+ATOX_NFET = 3.443e-3         # um, relative, sky130_fd_pr__nfet_01v8__toxe_slope
+GM_OVER_I = 10.0             # 1/V at the unit's overdrive
+DAC_SIGMA_UNIT = math.hypot(GM_OVER_I * AVT_NFET, ATOX_NFET) / math.sqrt(DAC_UNIT_WL_UM2)
+DAC_SIGMA_MID = 0.01         # the mid-scale source's relative error
+DAC_SEED = 0x5EED
+
+
+@dataclass
+class Dac:
+    """The cancellation DAC's 63 unit currents and its mid-scale source, relative to nominal."""
+    units: np.ndarray        # 63 relative unit currents, in the order the thermometer switches them on
+    mid: float               # the mid-scale source, relative to 32 nominal units
+
+    @classmethod
+    def ideal(cls):
+        return cls(units=np.ones(63), mid=1.0)
+
+    @classmethod
+    def drawn(cls, seed=DAC_SEED, sigma_unit=DAC_SIGMA_UNIT, sigma_mid=DAC_SIGMA_MID):
+        rng = np.random.default_rng(seed)
+        return cls(units=1.0 + sigma_unit * rng.standard_normal(63), mid=1.0 + sigma_mid * rng.standard_normal())
+
+    def net_units(self, q):
+        """Net units sunk for codes q (-31..31): u = q + 32 on, less the mid source; q nominally."""
+        q = np.asarray(q)
+        if np.any(q < -32) or np.any(q > 31) or np.any(q != np.round(q)):
+            raise ValueError("DAC code outside -32..31")
+        if self.units.shape != (63,):
+            raise ValueError("DAC: need 63 unit currents")
+        u = q.astype(np.int64) + DAC_MID
+        table = np.concatenate([[0.0], np.cumsum(self.units)])     # units 1..u on
+        return table[u] - DAC_MID * self.mid
+
+    def current_a(self, q, icp_a):
+        """dac_a for Loop.run: the net current into the filter times the pulse length in ck2 periods (A);
+        the charge is this times T_ck2. Negative for q > 0 (the DAC sinks)."""
+        return -self.net_units(q) * (icp_a / DAC_UNITS_PER_ICP) * DAC_N_CK2
+
+
+# ---------------------------------------------------------------------------------------------------
 # The inner loop (numba)
 # ---------------------------------------------------------------------------------------------------
 @njit(cache=True)
@@ -324,14 +406,17 @@ def _advance(t, t_end, z, theta, thr, h, lam, bz, cz, i_dc, v0, dv, ftab, df):
 
 
 @njit(cache=True)
-def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, lam, bz, cz, ph, q, i_bleed,
+def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, dac_a, lam, bz, cz, ph, q, i_bleed,
          v0, dv, ftab, df_after, t_df, h, phi_out, vref_out, thref_out, tdiv_out):
     """Run len(t_refs) reference cycles from the state (z, t, theta, thr).
 
     thr is the VCO phase of the last divided edge; divided edge k is where theta reaches
     thr + 2 mods[k]. Reference edge k is at t_refs[k]. pump_on[k] = 0 holds the pump (no pulse, no
     bleed) in that cycle; q_extra[k] is charge added to the pump's pulse of cycle k (a cancellation
-    DAC's, say). df_after is added to the VCO's frequency from t_df on.
+    DAC's, say). dac_a[k] (A) is the cancellation DAC's net current times its pulse length in ck2
+    periods: its charge dac_a[k] x 2 / f, f the VCO's frequency at the end of cycle k (the pulse is a
+    fixed number of ck2 periods after the divided edge), joins the pump's pulse. df_after is added to the
+    VCO's frequency from t_df on.
     Fills phi_out (t_div - t_ref), vref_out (v_ctl at the reference edge), thref_out (theta there),
     tdiv_out; returns (t, theta, thr)."""
     big = 1e30
@@ -367,6 +452,9 @@ def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, lam, bz, cz, ph, q, i
         tdiv_out[k] = td
         if pump_on[k]:
             qk = _q_of_phi(phi, ph, q) + q_extra[k]
+            if dac_a[k] != 0.0:
+                df = df_after if t >= t_df else 0.0
+                qk += dac_a[k] * 2.0 / (_f_of_v(_vctl(z, cz), v0, dv, ftab) + df)
             for j in range(z.size):
                 z[j] += bz[j] * qk
     return t, theta, thr
@@ -439,10 +527,11 @@ class Loop:
         self.theta = (self.t_ref - phi0) * float(self.vco.f(v))
         return v
 
-    def run(self, mods, t_refs=None, pump_on=None, q_extra=None) -> Record:
+    def run(self, mods, t_refs=None, pump_on=None, q_extra=None, dac_a=None) -> Record:
         """Run one reference cycle a modulus of mods (reference edges at t_refs, default the next
         whole multiples of T_ref); pump_on[k] = False holds the pump in cycle k; q_extra[k] (C) is
-        added to cycle k's pulse charge."""
+        added to cycle k's pulse charge; dac_a[k] (A, Dac.current_a) is the cancellation DAC's, its
+        charge dac_a[k] T_ck2 at the VCO's ck2 period of that cycle."""
         mods = np.ascontiguousarray(mods, dtype=np.float64)
         n = mods.size
         if t_refs is None:
@@ -455,8 +544,11 @@ class Loop:
             pump_on = np.ones(n, dtype=np.bool_)
         pump_on = np.ascontiguousarray(pump_on, dtype=np.bool_)
         q_extra = np.zeros(n) if q_extra is None else np.ascontiguousarray(q_extra, dtype=np.float64)
-        if t_refs.size != n or pump_on.size != n or q_extra.size != n:
-            raise ValueError("t_refs, pump_on and q_extra must have one entry a modulus")
+        dac_a = np.zeros(n) if dac_a is None else np.ascontiguousarray(dac_a, dtype=np.float64)
+        if t_refs.size != n or pump_on.size != n or q_extra.size != n or dac_a.size != n:
+            raise ValueError("t_refs, pump_on, q_extra and dac_a must have one entry a modulus")
+        if not np.all(np.isfinite(dac_a)):
+            raise ValueError("dac_a: non-finite DAC current")
         phi = np.empty(n)
         vr = np.empty(n)
         th = np.empty(n)
@@ -464,7 +556,7 @@ class Loop:
         z = np.ascontiguousarray(self.z, dtype=np.float64)
         fm = self.fm
         self.t, self.theta, self.thr = _run(
-            z, self.t, self.theta, self.thr, t_refs, mods, pump_on, q_extra, fm.lam, fm.bz, fm.cz,
+            z, self.t, self.theta, self.thr, t_refs, mods, pump_on, q_extra, dac_a, fm.lam, fm.bz, fm.cz,
             self.pump.phase_s, self.pump.q_c, self.pump.i_bleed_a,
             self.vco.v0, self.vco.dv, self.vco.ftab, self.df_after, self.t_df, self.h,
             phi, vr, th, td)

@@ -2,7 +2,9 @@
 """The model's rows at one corner: fractional spur, bandwidth and phase margin, jitter, relock.
 
 Every word is calibrated first as the logic does (model/cal.py: band search, trim, lock voltage). A word
-is M = nint + frac / 2^20 with a 20-bit frac; the MASH's LSB dither adds half an LSB on average.
+is M = nint + frac / 2^20 with a 20-bit frac; the MASH's LSB dither has zero mean (model/mash.py).
+The MASH-error cancellation DAC (model/loop.py's Dac: q from kutani_mash2, the chip's seeded mismatch
+draw DAC_CHIP) runs in every record as the chip runs it; jitter is printed with it off too.
 
 frac_spur_dbc. For each word of SPUR_WORDS and each pump mismatch m = +2 % and -2 %, the edge-by-edge
 loop (model/loop.py) runs N_SETTLE cycles from lock and then records the VCO's phase at N_RECORD
@@ -24,17 +26,20 @@ JITTER_WORDS the one-sided phase spectra at the VCO (model/transfer.py)
 
     pump    S_i,pump(f) s |theta/i_n|^2      s = Icp(code) / Icp(table): the pump's noise taken as
     bias    S_i,bias(f) s |theta/i_n|^2          proportional to its current
+    dac     S_i,pump(f) s r |theta/i_n|^2    the cancellation DAC's device noise, r = dac_noise_ratio
     filter  S_v(f) |theta/v_n|^2
     vco     2 10^(L(f)/10) |1 / (1 + G)|^2
     mash    the phase spectrum of the edge-by-edge run at m = 0 (Hann window, 655 us), which carries
-            the MASH's quantization through the loop
+            the MASH's quantization through the loop, less what the cancellation DAC takes out (its
+            code q, its units' mismatch, its pulse fixed in ck2 periods)
 
-are integrated from 10 kHz to 50 MHz and summed in power; the row is the worst word, printed with each
-source's share. The record starts N_SETTLE cycles after the MASH's reset. At 12.0 the dither's half-LSB
-mean makes the word 12 + 2^-21: acc2's carries come at a rate that sweeps from 0 to 1 and back over
-2^21 cycles (21 ms), through the loop's band in the first and last few hundred us of each period; the
-record covers the first, the worst window of that period (7.4 ps in a 327 us window against 1.0 ps in
-the middle, typical test parameters, build/model runs).
+are integrated from 10 kHz to 50 MHz and summed in power; the row is the worst word with the DAC on (as
+the chip runs), printed with each source's share. The same with the DAC off (no dac term, the MASH's
+record without the DAC) gives jitter_dac_off_ps at its own worst word and jitter_mash_dac_off_ps. The
+record starts N_SETTLE cycles after the MASH's reset. The MASH's dither has zero mean, so 12.0 runs at
+12.0: acc1's state walks around zero and the divided period is 12 but for rare single-period errors
+(with the earlier half-LSB mean the word was 12 + 2^-21, whose slow acc2 carry pattern swept through the
+loop's band: 7.4 ps in a 327 us window).
 
 relock_us. For each word of RELOCK_WORDS, from lock, the wake as the logic makes it (kutani_refside,
 kutani_seq, kutani_logic):
@@ -45,22 +50,27 @@ kutani_seq, kutani_logic):
              freeze move nothing: the pump is off and the divided edges are unpaired).
   standby    100 us with the pump tri-stated: the filter's charge redistributes with no current, then
              every node moves by Wake.droop_v.
-  wake       vco_en on reference edge -(T_VCO + T_CP + 1); cp_en T_VCO cycles later; the divider is
-             released on reference edge 0 (kutani_refside's R_WVCO, R_WCP, R_WDIV: 20 + 100 + 1
-             cycles). The pump's offset current waits for the PFD's first up pulse, at reference
+  wake       vco_en and cp_en on reference edge -(max(T_VCO, T_CP) + 1); the divider is released on
+             reference edge 0 (kutani_refside's R_WAKE, R_WDIV: 20 + 1 cycles; the VCO's restart and
+             the pump's ready time run side by side). The pump's offset current waits for the PFD's first up pulse, at reference
              edge 1 (cp.spice's bleed latch), so the filter only relaxes through the wait. At the
              release vctl carries Wake.restart_dv, the VCO restart's offset that the wake run saw at
-             its own release (40 ns after vco_en; the chip's comes 1.21 us after, when less of it is
+             its own release (40 ns after vco_en; the chip's comes 0.21 us after, when less of it is
              left on vctl: the replay is the pessimistic one for vctl; the restart's charge on the
              filter's other two nodes is not carried).
              A replay needs Wake.vco_restart_s <= T_VCO and Wake.pump_ready_s <= T_CP cycles; else the
-             row fails (relock_wait_short).
+             row fails (relock_wait_short). pump_ready_s is the pump's ready time as the chip wakes it
+             (benches/char_pump.py pump_ready: the PFD held clear, cp_en, the PFD released half a cycle
+             later; cp_en to the first pair from which every pair's charge is within 2 % of settled).
   edges      the divider's first edge lands at phi0 + err after reference edge 0 (phi0 the pump's lock
-             phase, err the wake run's first-edge error), before the PFD's release on the falling edge
-             half a cycle later, which it therefore does not see; err runs over Wake.first_edge_err_s's
-             span, one ck2 period (two VCO periods) from it toward zero (params.Wake), N_DELTA points.
-             The next period is the held sample's modulus less WAKE_STEP (wake_step), then the MASH
-             goes on from h + 1; the PFD's first pair is reference edge 1 with the second divided edge.
+             phase, err the wake run's first-edge error); err runs over Wake.first_edge_err_s's span,
+             one ck2 period (two VCO periods) from it toward zero (params.Wake), N_DELTA points. The
+             next two periods are the held sample's modulus and the next one, each less WAKE_STEP
+             (kutani_seq's wake_step), then the MASH goes on; the PFD, released on the falling edge
+             after reference edge 1, sees neither of the first two divided edges (the second must come
+             before that release, or the row fails: relock_first_edge_late) nor reference edge 1
+             (cycle 0 of the record, the pump held), and its first pair is reference edge 2 with the
+             third divided edge (cycle 1).
 The same MASH sequence from h drives a run that never left lock. With f_avg the VCO's mean frequency
 over a 1 us window, relock is the time from vco_en to the end of the first window after which
 |f_avg,wake - f_avg,no standby| / f stays within 1 ppm to the end of the N_WAKE-cycle run; the row is the
@@ -91,14 +101,18 @@ if __package__ in (None, ""):
 
 from model import mash, spectrum, transfer  # noqa: E402
 from model.cal import calibrate  # noqa: E402
-from model.loop import Loop, filter_step, filter_modes  # noqa: E402
+from model.loop import Dac, Loop, filter_step, filter_modes, icp_at_code  # noqa: E402
+from model.loop import DAC_MID, DAC_N_CK2, DAC_UNITS_PER_ICP  # noqa: E402
 from model.params import CornerParams, from_json  # noqa: E402
 
-SPUR_WORDS = (11.7, 11.8, 11.9, 12 - 2 ** -6, 12 - 2 ** -8, 12 - 2 ** -10, 12 + 2 ** -10, 12 + 2 ** -8,
-              12 + 2 ** -6, 12.1, 12.2, 12.3)
+# Near 12 every power 2^-6 .. 2^-10 on both sides: a design review found 12 - 2^-9 at fast 0.27 dB worse
+# than the worst of the even powers (model); the sweep `make sweep-words` runs the whole range in 2^-10 steps.
+SPUR_WORDS = (11.7, 11.8, 11.9, 12 - 2 ** -6, 12 - 2 ** -7, 12 - 2 ** -8, 12 - 2 ** -9, 12 - 2 ** -10,
+              12 + 2 ** -10, 12 + 2 ** -9, 12 + 2 ** -8, 12 + 2 ** -7, 12 + 2 ** -6, 12.1, 12.2, 12.3)
 SPUR_M = (0.02, -0.02)
 BW_WORDS = tuple(np.round(np.arange(11.7, 12.3 + 1e-9, 0.005), 6))
-JITTER_WORDS = SPUR_WORDS + (12.0,)
+JITTER_WORDS = (11.7, 11.8, 11.9, 12 - 2 ** -6, 12 - 2 ** -8, 12 - 2 ** -10, 12 + 2 ** -10, 12 + 2 ** -8,
+                12 + 2 ** -6, 12.1, 12.2, 12.3, 12.0)
 RELOCK_WORDS = (11.7, 12.0, 12.1, 12.3)
 N_SETTLE = 3000
 N_RECORD = 2 ** 16
@@ -107,10 +121,12 @@ STANDBY_S = 100e-6
 WINDOW_CYCLES = 100        # 1 us
 RELOCK_PPM = 1.0
 N_DELTA = 9
-T_VCO_CYCLES = 20          # kutani_refside T_VCO: vco_en to cp_en
-T_CP_CYCLES = 100          # kutani_refside T_CP: cp_en to the divider's release
+T_VCO_CYCLES = 20          # kutani_refside T_VCO: the VCO's restart after vco_en
+T_CP_CYCLES = 10           # kutani_refside T_CP: the pump's ready time after cp_en (cp_en with vco_en)
 T_ACK_CYCLES = 1024       # kutani_refside T_ACK: the longest wait for the MASH's freeze
-WAKE_STEP = 1              # the first period after a wake: the held modulus less one step (kutani_logic)
+WAKE_STEP = 1              # each of the first two periods after a wake: one step short (kutani_logic)
+WAKE_PERIODS = 2           # kutani_seq's wake_step: the periods it shortens
+WAKE_PAIR = 1              # the record's cycle of the PFD's first pair (reference edge 2)
 F1, F2 = 10e3, 50e6
 
 
@@ -130,20 +146,39 @@ def word_bits(word):
 
 def word_mean(word):
     nint, frac = word_bits(word)
-    return nint + (frac + 0.5) / 2 ** mash.FRAC_BITS
+    return nint + frac / 2 ** mash.FRAC_BITS          # the dither's mean is zero
 
 
 _MASH_CACHE = {}
 
 
-def mash_run(word, n):
-    """The MASH's moduli and accumulated error E for n divided periods from reset."""
+def _mash(word, n):
     key = (word_bits(word), n)
     if key not in _MASH_CACHE:
         nint, frac = key[0]
-        mod, s1, c2, _ = mash.mash2(nint, frac, n)
-        _MASH_CACHE[key] = (mod.astype(float), mash.accumulated_error(s1, c2))
+        mod, s1, c2, _, q = mash.mash2(nint, frac, n, with_q=True)
+        _MASH_CACHE[key] = (mod.astype(float), mash.accumulated_error(s1, c2), q)
     return _MASH_CACHE[key]
+
+
+def mash_run(word, n):
+    """The MASH's moduli and accumulated error E for n divided periods from reset."""
+    return _mash(word, n)[:2]
+
+
+def mash_codes(word, n):
+    """The cancellation DAC's code q (kutani_mash2) for n divided periods from reset."""
+    return _mash(word, n)[2]
+
+
+DAC_CHIP = Dac.drawn()      # the chip's cancellation DAC: the seeded draw of its units (model/loop.py)
+
+
+def dac_currents(p, word, cal, n, dac):
+    """Loop.run's dac_a for the first n periods from reset, or None with the DAC off (dac None)."""
+    if dac is None:
+        return None
+    return dac.current_a(mash_codes(word, n), icp_at_code(p, cal.code))
 
 
 def settled_loop(p, word, cal, m):
@@ -205,15 +240,18 @@ def dynamics_rows(p, cals):
 
 
 # ---------------------------------------------------------------------------------------------------
-def record_run(p, word, cal, m, n_record=N_RECORD):
-    """The settled loop's record over n_record reference cycles at the word (MASH running)."""
-    mods, _ = mash_run(word, N_SETTLE + n_record)
+def record_run(p, word, cal, m, n_record=N_RECORD, dac=DAC_CHIP):
+    """The settled loop's record over n_record reference cycles at the word (MASH running, the
+    cancellation DAC as given: DAC_CHIP as the chip runs it, None off)."""
+    n = N_SETTLE + n_record
+    mods, _ = mash_run(word, n)
+    da = dac_currents(p, word, cal, n, dac)
     loop = settled_loop(p, word, cal, m)
-    loop.run(mods[:N_SETTLE])
-    return loop.run(mods[N_SETTLE:N_SETTLE + n_record])
+    loop.run(mods[:N_SETTLE], dac_a=None if da is None else da[:N_SETTLE])
+    return loop.run(mods[N_SETTLE:n], dac_a=None if da is None else da[N_SETTLE:n])
 
 
-def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD):
+def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD, dac=DAC_CHIP):
     worst = None
     bound = None
     rbw = None
@@ -222,7 +260,7 @@ def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD):
         if not (c.ok and np.isfinite(c.v_lock)):
             return {"frac_spur_dbc": 0.0, "frac_spur_word": w, "frac_spur_cal_fail": 1}
         for m in ms:
-            rec = record_run(p, w, c, m, n_record)
+            rec = record_run(p, w, c, m, n_record, dac=dac)
             lines, b, rbw = spectrum.find_lines(vco_phase_rad(rec, w), p.f_ref, f_min=F1)
             if lines and (worst is None or lines[0].dbc > worst[0]):
                 worst = (lines[0].dbc, w, m, lines[0].f_hz)
@@ -279,9 +317,32 @@ def check_noise(p):
             raise RowError(f"noise.{name} negative")
 
 
-def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None):
+def dac_noise_ratio(p, cal):
+    """The cancellation DAC's device noise over the pump's, an estimate: both are mirrors of the same
+    trimmed reference at like current densities, so each is taken as proportional to the current it
+    conducts times the time it conducts a cycle. DAC: 32 units sunk on average and 32 sourced, Icp / 128
+    each, for DAC_N_CK2 ck2 periods: 2 Icp T_ck2 at 2.4 GHz. Pump: Icp through the lock phase's up pulse
+    and the bleed all the cycle (the PFD's reset overlap is left out, which makes the ratio larger).
+    The pump's noise it scales holds the devices independent between states in power and the shared
+    reference (trim DAC up to tref, bias cell) in amplitude over the cycle, where it nearly cancels
+    (benches/char_pump.py cycle_noise); the DAC's own units are independent, and the reference reaches
+    its sink and source alike, so the scaled figure carries the same rule."""
+    loop = Loop(p, cal.band, cal.code, 0.0)
+    t_ref = 1.0 / p.f_ref
+    t_ck2 = 2.0 / 2.4e9
+    dac = (2.0 * DAC_MID / DAC_UNITS_PER_ICP) * DAC_N_CK2 * t_ck2
+    pump = loop.pump.lock_phase(t_ref) + p.pump.i_bleed_a / p.pump.icp_a * t_ref
+    if not pump > 0:
+        raise RowError("pump: no conduction time at the lock phase for the DAC's noise estimate")
+    return dac / pump
+
+
+def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None, dac=DAC_CHIP):
     """One-sided phase spectra at the VCO (rad^2/Hz) by source on a log grid from 10 kHz to 50 MHz,
-    and the MASH's spectrum on its own FFT grid. Returns (f, dict of arrays, (f_mash, s_mash), f_vco)."""
+    and the MASH's spectrum on its own FFT grid (the edge-by-edge record with the cancellation DAC as
+    given; None: off). With the DAC on, its device noise is a source of its own ("dac", an estimate:
+    dac_noise_ratio). The bias's noise reaches the DAC's sink and its mid-scale source alike, whose net
+    is q units of mean zero: it is left out. Returns (f, dict of arrays, (f_mash, s_mash), f_vco)."""
     check_noise(p)
     kpd, kvco, n = loop_gains(p, cal, word)
     loop = Loop(p, cal.band, cal.code, 0.0)
@@ -297,29 +358,49 @@ def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None):
         "filter": _interp_noise(nz.f_hz, nz.filter_v2_hz, f, True) * hv,
         "vco": 2 * 10 ** (_interp_noise(nz.f_hz, nz.vco_dbc_hz, f, False) / 10) * hvco,
     }
+    if dac is not None:
+        spec["dac"] = spec["pump"] * dac_noise_ratio(p, cal)
     if rec is None:
-        rec = record_run(p, word, cal, 0.0, n_record)
+        rec = record_run(p, word, cal, 0.0, n_record, dac=dac)
     fm, sm = spectrum.phase_psd(vco_phase_rad(rec, word), p.f_ref)
     return f, spec, (fm, sm), 2 * word_mean(word) * p.f_ref
 
 
-def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD):
+def _jitter_worst(p, cals, words, n_record, dac):
+    """The worst word's (total, word, parts by source, plot data), or None when a word has no loop."""
     worst = None
     for w in words:
         c = cals[w]
         if not (c.ok and np.isfinite(c.v_lock)):
-            return {"jitter_ps": 1e3, "jitter_cal_fail": 1, "jitter_word": w}, None
-        f, spec, (fm, sm), fv = noise_spectra(p, w, c, n_record)
+            return None, w
+        f, spec, (fm, sm), fv = noise_spectra(p, w, c, n_record, dac=dac)
         parts = {k: transfer.integrate_jitter_s(f, v, fv, F1, F2) for k, v in spec.items()}
         parts["mash"] = transfer.integrate_jitter_s(fm, sm, fv, F1, F2)
         tot = math.sqrt(sum(v ** 2 for v in parts.values()))
         if worst is None or tot > worst[0]:
             worst = (tot, w, parts, (f, spec, fm, sm, fv))
-    tot, w, parts, data = worst
+    return worst, None
+
+
+def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD, dac=DAC_CHIP):
+    """jitter_ps: the worst word with the cancellation DAC as the chip runs it, by source (mash: the
+    edge-by-edge record, which carries what the DAC leaves of the MASH's error, its mismatch included;
+    dac: its device noise); jitter_dac_off_ps and jitter_mash_dac_off_ps: the same with the DAC off,
+    at that run's own worst word."""
+    on, bad = _jitter_worst(p, cals, words, n_record, dac)
+    if on is None:
+        return {"jitter_ps": 1e3, "jitter_cal_fail": 1, "jitter_word": bad}, None
+    off, _ = _jitter_worst(p, cals, words, n_record, None)
+    tot, w, parts, data = on
     rows = {"jitter_ps": tot * 1e12, "jitter_word": w}
-    for k in ("pump", "filter", "vco", "mash", "bias"):
-        rows[f"jitter_{k}_ps"] = parts[k] * 1e12
-    return rows, data
+    for k in ("pump", "filter", "vco", "mash", "bias", "dac"):
+        if k in parts:
+            rows[f"jitter_{k}_ps"] = parts[k] * 1e12
+    rows.update(jitter_dac_off_ps=off[0] * 1e12, jitter_dac_off_word=off[1],
+                jitter_mash_dac_off_ps=off[2]["mash"] * 1e12)
+    # the plot's data: the DAC-on worst word, with the MASH's spectrum at that word with the DAC off
+    f_off, _, mash_off, _ = noise_spectra(p, w, cals[w], n_record, dac=None)
+    return rows, data + (mash_off,)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -356,8 +437,9 @@ def wake_base(p, word, cal):
 
 
 def wake_wait_cycles():
-    """Reference cycles from vco_en to the divider's release (kutani_refside)."""
-    return T_VCO_CYCLES + T_CP_CYCLES + 1
+    """Reference cycles from vco_en (and cp_en, on the same edge) to the divider's release
+    (kutani_refside's R_WAKE and R_WDIV)."""
+    return max(T_VCO_CYCLES, T_CP_CYCLES) + 1
 
 
 def wake_record(p, word, cal, err_s, base):
@@ -372,19 +454,22 @@ def wake_record(p, word, cal, err_s, base):
     loop.set_x(x)
     phi0 = loop.pump.lock_phase(t_ref)
     t1 = phi0 + err_s                                # the first divided edge, unpaired
-    if not 0.0 < t1 < 0.5 * t_ref:
-        raise RowError(f"first divided edge {t1 * 1e9:.3f} ns after the release: not before the PFD's "
-                       f"release half a cycle later")
     f_now = float(loop.vco.f(x[2]))
+    mods_w = np.array(mods_after[:N_WAKE], dtype=float)
+    mods_w[:WAKE_PERIODS] -= WAKE_STEP               # wake_step: two periods one step short each
+    t2 = t1 + 2.0 * mods_w[0] / f_now                # the second divided edge, unpaired
+    if not (0.0 < t1 and t2 < (WAKE_PAIR + 0.5) * t_ref):
+        raise RowError(f"first divided edges {t1 * 1e9:.3f} and {t2 * 1e9:.3f} ns after the release: "
+                       f"the second not before the PFD's release {WAKE_PAIR + 0.5:g} cycles later")
     loop.t = 0.0
     loop.thr = 0.0
     loop.theta = -f_now * t1
-    mods_w = np.array(mods_after[:N_WAKE], dtype=float)
-    mods_w[0] -= WAKE_STEP                           # wake_step: the held modulus less one step
-    t_refs = (1 + np.arange(N_WAKE)) * t_ref         # first pair: reference edge 1
+    t_refs = (1 + np.arange(N_WAKE)) * t_ref         # cycle k: reference edge k + 1
+    pump_on = np.ones(N_WAKE, dtype=bool)
+    pump_on[:WAKE_PAIR] = False                      # the PFD held through reference edge 1
     q_extra = np.zeros(N_WAKE)
-    q_extra[0] = loop.pump.i_bleed_a * t_ref         # the bleed's latch holds it off until the first up
-    return loop.run(mods_w, t_refs=t_refs, q_extra=q_extra), phi0
+    q_extra[WAKE_PAIR] = loop.pump.i_bleed_a * t_ref  # the bleed's latch holds it off until the first up
+    return loop.run(mods_w, t_refs=t_refs, pump_on=pump_on, q_extra=q_extra), phi0
 
 
 def relock_one(p, word, cal, err_s, base):
@@ -401,7 +486,7 @@ def relock_one(p, word, cal, err_s, base):
     ppm = np.abs(fa_w - fa_b) / f_target * 1e6
     bad = np.nonzero(ppm > RELOCK_PPM)[0]
     t_wait = wake_wait_cycles() * t_ref
-    dphi = float(rec.phi[0] - rec_base.phi[0])
+    dphi = float(rec.phi[WAKE_PAIR] - rec_base.phi[WAKE_PAIR])
     j = 0 if bad.size == 0 else int(bad[-1]) + 1
     if j >= ppm.size - 10:
         return t_wait + rec.t_ref[-1], False, dphi
@@ -451,8 +536,8 @@ def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD) -> dict:
     rows.update(relock_rows(p, cals))
     if plot_path and data is not None:
         from model.plot_noise import plot_phase_noise
-        f, spec, fm, sm, fv = data
-        plot_phase_noise(f, spec, fm, sm, plot_path,
+        f, spec, fm, sm, fv = data[:5]
+        plot_phase_noise(f, spec, fm, sm, plot_path, mash_off=data[5],
                          title=f"{p.corner}, word {rows['jitter_word']:.6g}: "
                                f"{rows['jitter_ps']:.2f} ps rms (model estimate)")
     return rows

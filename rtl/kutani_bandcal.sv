@@ -16,6 +16,9 @@
 // (one-cycle pulses).
 // Counts are differences of snap, the divided side's edge counter captured at each tick, so the
 // synchronisation of the ticks costs at most one edge at each end of a window, the same at both ends.
+// The last count's misses and step are registered in B_DIFF before step 3's compares, so no path
+// carries a subtract and its compares in one period of the divided clock (7 ns); done comes one
+// divided edge later than the search's band changes.
 `timescale 1ns / 1ps
 
 module kutani_bandcal #(
@@ -35,7 +38,7 @@ module kutani_bandcal #(
 );
   localparam logic [15:0] W = 16'(W_TICKS * 64);
 
-  typedef enum logic [2:0] {B_IDLE, B_WAIT, B_COUNT, B_EVAL} bstate_t;
+  typedef enum logic [2:0] {B_IDLE, B_WAIT, B_COUNT, B_DIFF, B_EVAL} bstate_t;
   typedef enum logic [1:0] {P_SEARCH, P_FINAL, P_NBR} phase_t;
 
   bstate_t      st;
@@ -47,15 +50,14 @@ module kutani_bandcal #(
   logic [15:0]  c_b;
   logic         n_side;            // n is on the target's side
 
-  // differences and misses, 17-bit signed
-  logic signed [16:0] miss_b, miss_n, step;
+  // misses and step as magnitudes: both orders subtracted side by side and the positive one selected by
+  // a compare, one carry chain deep (a subtract and then its negation, two chains, left -1.12 ns at the
+  // slow corner after global routing)
   logic        [16:0] amiss_b, amiss_n, astep;
-  assign miss_b  = $signed({1'b0, c_b}) - $signed({1'b0, W});
-  assign miss_n  = $signed({1'b0, cnt}) - $signed({1'b0, W});
-  assign step    = $signed({1'b0, c_b}) - $signed({1'b0, cnt});
-  assign amiss_b = miss_b[16] ? 17'(-miss_b) : 17'(miss_b);
-  assign amiss_n = miss_n[16] ? 17'(-miss_n) : 17'(miss_n);
-  assign astep   = step[16]   ? 17'(-step)   : 17'(step);
+  logic        [16:0] amiss_b_q, amiss_n_q, astep_q;   // registered in B_DIFF
+  assign amiss_b = (c_b >= W)   ? 17'(c_b - W)   : 17'(W - c_b);
+  assign amiss_n = (cnt >= W)   ? 17'(cnt - W)   : 17'(W - cnt);
+  assign astep   = (c_b >= cnt) ? 17'(c_b - cnt) : 17'(cnt - c_b);
 
   // the search's next band: clear the trial bit if the VCO was too fast, set the next one
   logic [3:0] nb;
@@ -79,6 +81,9 @@ module kutani_bandcal #(
       c_b    <= '0;
       n_side <= 1'b0;
       c_keep <= '0;
+      amiss_b_q <= '0;
+      amiss_n_q <= '0;
+      astep_q   <= '0;
       done   <= 1'b0;
       fail   <= 1'b0;
     end else begin
@@ -105,10 +110,17 @@ module kutani_bandcal #(
           B_COUNT: if (tick) begin
             if (tcnt == '0) begin
               cnt <= snap - snap0;
-              st  <= B_EVAL;
+              if (ph == P_NBR) st <= B_DIFF;
+              else             st <= B_EVAL;
             end else begin
               tcnt <= tcnt - 9'd1;
             end
+          end
+          B_DIFF: begin                     // the last count: register its misses and the step
+            amiss_b_q <= amiss_b;
+            amiss_n_q <= amiss_n;
+            astep_q   <= astep;
+            st        <= B_EVAL;
           end
           B_EVAL: begin
             tcnt <= 9'(T_SETTLE);
@@ -138,14 +150,14 @@ module kutani_bandcal #(
               end
               default: begin                             // P_NBR: cnt is c_n
                 st <= B_IDLE;
-                if (n_side && (amiss_n < amiss_b)) begin
+                if (n_side && (amiss_n_q < amiss_b_q)) begin
                   band   <= n;
                   c_keep <= cnt;
-                  fail   <= ({amiss_n, 1'b0} > {1'b0, astep});
+                  fail   <= ({amiss_n_q, 1'b0} > {1'b0, astep_q});
                 end else begin
                   band   <= b;
                   c_keep <= c_b;
-                  fail   <= ({amiss_b, 1'b0} > {1'b0, astep});
+                  fail   <= ({amiss_b_q, 1'b0} > {1'b0, astep_q});
                 end
                 done <= 1'b1;
               end

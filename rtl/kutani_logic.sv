@@ -10,7 +10,9 @@
 // the mode word, the published band and trim) as quasi-static values behind a toggle that crosses in two
 // flip-flops. thaw (reference side) acts asynchronously on the divided side only while the divider is
 // held, when no divided edge can come (kutani_refside).
-// p: the MASH's modulus - 8, less one step for the first divided period after a wake (wake_step, see
+// q, dac_en: the MASH-error cancellation DAC's code (registered with p, for the same sample; see
+// kutani_mash2) and enable (cp_en: the DAC pulses only while the pump runs).
+// p: the MASH's modulus - 8, less one step for each of the first two divided periods after a wake (wake_step, see
 // kutani_refside); changes right after a rising edge of clk_div (the p contract, docs/architecture.md).
 // Parameters: see kutani_refside (timing constants in reference cycles) and kutani_seq.
 `timescale 1ns / 1ps
@@ -18,7 +20,7 @@
 module kutani_logic #(
   parameter int T_BIAS    = 100,   // reference cycles: bias start-up
   parameter int T_VCO     = 20,    // reference cycles: the VCO's (re)start time
-  parameter int T_CP      = 100,   // reference cycles: the pump's ready time after cp_en
+  parameter int T_CP      = 10,    // reference cycles: the pump's ready time after cp_en
   parameter int T_PRE     = 32,    // ticks (64 reference cycles): preset settling
   parameter int N_RETRY   = 3      // recalibrations before cal_fail
 ) (
@@ -33,6 +35,8 @@ module kutani_logic #(
   output logic [3:0] band,
   output logic [4:0] trim,
   output logic [2:0] p,
+  output logic [5:0] q,         // cancellation code (kutani_mash2's q): with p, for the cdac's pulse
+  output logic       dac_en,    // the cdac's enable: the pump's, so the DAC is off while the pump is off
   output logic       cp_en,
   output logic       pre,
   output logic [1:0] psel,
@@ -134,7 +138,9 @@ module kutani_logic #(
     .st_band(st_band), .st_trim(st_trim), .st_tgl(st_tgl), .ref_lost(ref_lost));
 
   kutani_mash2 u_mash (
-    .clk(clk_div), .rst_n(rst_d_n), .en(mash_en), .nint(nint), .frac(frac), .p(p_mash), .ok(mash_ok));
+    .clk(clk_div), .rst_n(rst_d_n), .en(mash_en), .nint(nint), .frac(frac), .p(p_mash), .q(q),
+    .ok(mash_ok));
+  assign dac_en = cp_en;
 
   assign p = (wake_step && p_mash != 3'd0) ? p_mash - 3'd1 : p_mash;
 endmodule

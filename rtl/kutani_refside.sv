@@ -22,19 +22,26 @@
 // divided side, which freezes the MASH at a cycle within half a step and answers stby_ack; then
 // div_rst_n = 0, and one cycle later vco_en = 0 and thaw = 1. Band, trim and the MASH keep their values
 // (their clock has stopped). Bias stays on.
-// Wake: vco_en = 1; T_VCO cycles (the VCO's restart); cp_en = 1 if the loop was closed; T_CP cycles (the
-// pump's ready time); div_rst_n = 1 with thaw = 0 and stby_req = 0 on reference edge k; pfd_rst_n = 1 on
-// the falling edge half a cycle later (below). The divider (blocks/mmd.spice) takes its reset release on a rising edge of ck2 and gives
-// its first divided edge 1.5 ck2 periods after that edge plus its retiming: at 2.4 GHz the first edge
-// lands t_cq + (1.5 to 2.5) x 0.83 ns + the mmd's delay after edge k, about 1.6 to 2.5 ns, while the
-// locked lag is about 1.2 ns. The divided side therefore shortens the first period after a wake by
-// WAKE_STEP modulus steps (two VCO periods, 0.83 ns, each: kutani_seq, p = MASH - 1 for that period), so
-// the first divided edge that the PFD pairs (the second, with reference edge k+2; the PFD ignores the
-// first, being released after it, so pairs never skip a cycle: DR-1) lands 0.8 to 1.7 ns after its
-// reference edge: within +-0.45 ns of the lag. Assumed: the kit flip-flop's clock-to-q and inverter
-// (0.3 ns) and the mmd's retiming (0.1 ns), and a ck2 phase uniform over its period.
+// Wake: vco_en = 1, and cp_en = 1 on the same edge if the loop was closed (the pump's ready time does not
+// depend on the VCO: its output stays off while the PFD is held, and its offset current waits for the
+// PFD's first up pulse); T_WAKE = max(T_VCO, T_CP) cycles (the VCO's restart and the pump's ready time, run
+// side by side: in series they cost T_VCO more of the relock time); div_rst_n = 1 with thaw = 0 and
+// stby_req = 0 on reference edge k; pfd_rst_n = 1 on the falling edge a cycle and a half later (below).
+// The divider (blocks/mmd.spice) takes its release on a falling edge of ck2 (flip-flop F0), passes it to
+// its reset flip-flop on the next rising one and gives its first divided edge 2 ck2 periods after the
+// falling edge that took it, plus its retiming: the first edge lands t_d + (2 to 3) x 0.83 ns + the
+// mmd's delay after edge k (t_d: this flip-flop's clock-to-q and the buffer to the pin, 0.44 / 0.31 /
+// 0.23 ns after the reference pin at slow / typical / fast in the wake run), while the locked lag is
+// 1.14 to 1.20 ns. The divided side
+// therefore shortens the first two periods after a wake by one modulus step each (two VCO periods,
+// 0.83 ns: kutani_seq's wake_step, p = MASH - 1), and the PFD, released after the second divided edge,
+// pairs the third with reference edge k+2 (the first two unpaired, so pairs never skip a cycle: DR-1):
+// that edge's error from the lag spans one ck2 period (the VCO's phase at the release), from -0.51 to
+// +0.32 ns at slow, -0.71 to +0.12 at typical and -0.84 to -0.01 at fast, before the frozen MASH's error
+// (benches/char_wake.py wake run at each corner, schematic, less two 0.83 ns steps): t_d and the mmd's
+// delays shrink toward fast while the lag grows (model.params.Wake).
 // thaw clears, asynchronously, the divided side's freeze and sets its wake step while the divider is
-// held (no divided edge can occur then); it is released on the same edge as the divider, 1.5 ck2
+// held (no divided edge can occur then); it is released on the same edge as the divider, 2 ck2
 // periods or more before the first divided edge.
 //
 // Watchdog of clk_div (DR-6): dalive (a bit of the divided side's edge counter, toggling every 4 divided
@@ -48,7 +55,13 @@
 //                    with margin
 //   T_VCO     = 20   the VCO's (re)start: 12 to 30 ns measured at typical (design notes: vco start-up);
 //                    a parameter while the restart time is being measured at every corner
-//   T_CP      = 100  the pump's ready time after cp_en (R-2); a parameter while it is being measured
+//   T_CP      = 10   the pump's ready time after cp_en (R-2): cp_en to the first PFD pair from which every
+//                    pair's charge stays within 2 % of settled, the PFD held clear until half a cycle
+//                    after cp_en as on a wake (benches/char_pump.py pump_ready, schematic; bench model
+//                    at slow, code 11 at 1.02 V): 19.7 ns, the second pair; T_CP is five times that.
+//                    The first pair carries 3 to 4 % (up) and 5 to 6 % (dn) more charge however long
+//                    the wait (the same with the PFD released 10 cycles later): the pulses' own
+//                    history, not the enable. At the wake T_VCO (20) sets the wait (T_WAKE).
 //   T_WD      = 64   no change of dalive (4 divided edges, 30 to 60 ns) for 0.64 us: clk_div stopped
 //   T_RESTART = 64   divider held this long before a restart
 //   T_ACK     = 1024 longest wait for the divided side's standby acknowledgement (the half-step rule
@@ -58,7 +71,7 @@
 module kutani_refside #(
   parameter int T_BIAS    = 100,
   parameter int T_VCO     = 20,
-  parameter int T_CP      = 100,
+  parameter int T_CP      = 10,
   parameter int T_WD      = 64,
   parameter int T_RESTART = 64,
   parameter int T_ACK     = 1024,
@@ -96,10 +109,11 @@ module kutani_refside #(
 );
   localparam logic [1:0] PS_07 = 2'd0, PS_09 = 2'd1, PS_11 = 2'd2;  // bias cell: 7/18, 9/18, 11/18 vdd
   localparam int         CW    = 11;                                // cycle counter width (T_ACK)
+  localparam int         T_WAKE = (T_CP > T_VCO) ? T_CP : T_VCO;    // wake: VCO restart and pump ready
 
   typedef enum logic [3:0] {
     R_BIAS, R_VCO, R_REL, R_RUN, R_CLOSE, R_SACK, R_SSTOP, R_STBY,
-    R_WVCO, R_WCP, R_WDIV, R_WPFD, R_LOST, R_FAIL
+    R_WAKE, R_WDIV, R_WPFD, R_LOST, R_FAIL
   } rstate_t;
 
   rstate_t        st;
@@ -112,10 +126,11 @@ module kutani_refside #(
   logic [2:0]     retries;
   logic           pfd_en;          // the PFD's release as decided on rising edges
 
-  // pfd_rst_n follows pfd_en on the falling edge of clk_ref: half a reference cycle after the
-  // divider's release (rising edge k), after the mmd's first divided edge (1.6 to 2.5 ns after edge k)
-  // and before reference edge k+1, so the PFD's first event is reference edge k+1 and its first pair
-  // (k+1, the second divided edge) never skips a cycle (DR-1). Likewise half a cycle after pre = 0 at
+  // pfd_rst_n follows pfd_en on the falling edge of clk_ref. At a wake: a cycle and a half after the
+  // divider's release (rising edge k), after the mmd's second divided edge (at most about 4 ns after
+  // edge k+1: the first 2.3 to 3.1 ns after edge k at slow, then a held modulus of up to 14, less a
+  // step) and before reference edge k+2, so the PFD's first event is reference edge k+2 and its
+  // first pair (k+2, the third divided edge) never skips a cycle (DR-1). Half a cycle after pre = 0 at
   // the close, and after cp_en = 0 at standby.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) pfd_rst_n <= 1'b0;
@@ -241,32 +256,24 @@ module kutani_refside #(
           st     <= R_STBY;
         end
         R_STBY: begin
-          if (!standby_s) begin
+          if (!standby_s) begin                  // VCO and pump together: their waits overlap
             vco_en <= 1'b1;
+            cp_en  <= was_closed;
             cnt    <= '0;
-            st     <= R_WVCO;
+            st     <= R_WAKE;
           end
         end
-        R_WVCO: begin
-          if (cnt >= CW'(T_VCO - 1)) begin
-            cnt <= '0;
-            if (was_closed) begin
-              cp_en <= 1'b1;
-              st    <= R_WCP;
-            end else begin
-              st    <= R_WDIV;
-            end
-          end
+        R_WAKE: begin                             // the VCO's restart (T_VCO) and, if closed, the pump's
+          if (cnt >= (was_closed ? CW'(T_WAKE - 1) : CW'(T_VCO - 1))) st <= R_WDIV;   // ready time (T_CP)
         end
-        R_WCP: if (cnt >= CW'(T_CP - 1)) st <= R_WDIV;
         R_WDIV: begin                             // reference edge k: divider released, and the PFD
-          div_rst_n <= 1'b1;                      // half a cycle later (pfd_rst_n on the falling edge)
-          thaw      <= 1'b0;
+          div_rst_n <= 1'b1;                      // a cycle and a half later (R_WPFD, then
+          thaw      <= 1'b0;                      // pfd_rst_n on the falling edge)
           stby_req  <= 1'b0;
-          pfd_en    <= was_closed;
           st        <= R_WPFD;
         end
-        R_WPFD: begin
+        R_WPFD: begin                             // reference edge k+1
+          pfd_en        <= was_closed;
           closed        <= was_closed;
           standby_state <= 1'b0;
           st            <= R_RUN;

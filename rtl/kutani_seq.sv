@@ -2,9 +2,12 @@
 //
 // States: START -> BAND (kutani_bandcal) -> TRIM (kutani_trim) -> CLOSE -> ACQ -> LOCK (kutani_lockdet);
 // a failure in BAND or TRIM, an acquisition time-out or a loss of lock goes to RETRY, which starts again
-// (recalibration: band search and trim) up to N_RETRY times, then FAIL with cal_fail = 1 (DR-7). Lock
-// clears the retry count. A changed word (second review, case 3) drops lock, clears the retries and
-// cal_fail and starts again; in FAIL any commit starts again.
+// (recalibration: band search and trim) up to N_RETRY times, then FAIL with cal_fail = 1 (DR-7). Only
+// lock held for N_HOLD windows in a row (164 us) clears the retry count: a loop that locks and loses
+// lock again sooner (a residual of 3/16 edge a window, 183 ppm, or more: (ACC_MAX + 1) / N_HOLD) uses
+// its retries up and ends in cal_fail instead of recalibrating for ever. Each loss of lock is counted
+// in the register side (kutani_regs: LOSSES, STATUS lock_lost). A changed word (second review, case 3)
+// drops lock, clears the retries and cal_fail and starts again; in FAIL any commit starts again.
 //
 // The counting service: dcnt counts every divided edge; on each tick of the reference side's time base
 // (tick_tgl, through two flip-flops) snap takes dcnt and tick pulses. Every count below is a difference
@@ -24,11 +27,16 @@
 // (|E| <= 1/2, kutani_mash2), then freezes on the next edge: that edge still advances it, so p holds the
 // sample after the one checked, and the divided edges after a wake continue from an accumulated error
 // within half a step (second review, case 2: a quarter-step rule can wait 5 ms at 12.0). stby_ack then
-// lets the reference side stop the divider; band, trim, lock, the MASH and this state hold with the
+// lets the reference side stop the divider; band, trim, the MASH and this state hold with the
 // clock. The reference side's thaw (asserted only while the divider is held) clears the freeze and sets
-// the wake step, so the MASH runs from the first divided edge after the wake and the first period is
-// WAKE_STEP steps short (kutani_refside, kutani_logic). On the wake the lock window restarts and the
-// detector is blank until the first full window (DR-8); lock stays as it was.
+// the wake step, so the MASH runs from the first divided edge after the wake and the first two periods
+// are one step short each (kutani_refside, kutani_logic). On the wake the lock window restarts and the
+// detector is blank until the first full window (DR-8).
+// lock in standby: it falls when the request arrives (the divided clock still runs; the pump is already
+// off), stays 0 through standby and the wake, whose clock is stopped and then relocking, and rises again
+// only at the end of the first full lock window after the wake that the detector passes (|acc| <= 2 over
+// its 1024 reference cycles, ticks of the reference side's time base): an ADC that qualifies its clock
+// with lock never samples a stopped or relocking one. A first window that fails is a loss of lock.
 //
 // Watchdog of clk_ref (DR-6): no tick for RWD_MAX divided edges (ticks come every 46 to 91 edges) means
 // the reference has stopped: lock = 0, ref_lost = 1, and the sequencer waits for a tick, then
@@ -37,6 +45,7 @@
 
 module kutani_seq #(
   parameter int N_RETRY = 3,
+  parameter int N_HOLD  = 16,      // windows of lock in a row that clear the retries
   parameter int T_PRE   = 32,      // ticks for a preset to settle
   parameter int T_BAND  = 1,       // ticks after a band change
   parameter int RWD_MAX = 255      // divided edges without a tick: the reference has stopped
@@ -51,7 +60,7 @@ module kutani_seq #(
   input  logic [19:0] xfer_frac,   // quasi-static
   input  logic        mash_ok,
   output logic        mash_en,
-  output logic        wake_step,   // 1 for the first divided period after a wake
+  output logic        wake_step,   // 1 for the first two divided periods after a wake
   output logic [3:0]  nint,        // the word in use
   output logic [19:0] frac,
   output logic [3:0]  band,
@@ -82,6 +91,7 @@ module kutani_seq #(
   logic         tick_q, tick;
   logic [7:0]   rwd;
   logic [2:0]   retries;
+  logic [4:0]   held;              // windows held since lock, saturating at N_HOLD
   logic         rx_init;
   logic         frz;
   logic         mode_c_want;
@@ -94,7 +104,7 @@ module kutani_seq #(
   logic [15:0]  bc_ckeep;
   logic         tr_start, tr_done, tr_fail;
   logic [1:0]   tr_psel;
-  logic         ld_run, ld_restart, ld_lock, ld_loss, ld_timeout;
+  logic         ld_run, ld_restart, ld_lock, ld_loss, ld_held, ld_timeout;
 
   kutani_bandcal #(.T_FIRST(T_PRE), .T_SETTLE(T_BAND)) u_bandcal (
     .clk(clk), .rst_n(rst_n), .start(bc_start), .tick(tick), .snap(snap),
@@ -106,7 +116,8 @@ module kutani_seq #(
 
   kutani_lockdet u_lockdet (
     .clk(clk), .rst_n(rst_n), .run(ld_run), .locked(st == S_LOCK), .restart(ld_restart),
-    .tick(tick), .snap(snap), .lock_ev(ld_lock), .loss_ev(ld_loss), .timeout_ev(ld_timeout));
+    .tick(tick), .snap(snap), .lock_ev(ld_lock), .loss_ev(ld_loss), .held_ev(ld_held),
+    .timeout_ev(ld_timeout));
 
   assign ld_run = (st == S_ACQ) || (st == S_LOCK);
 
@@ -142,9 +153,18 @@ module kutani_seq #(
   end
   assign mash_en = ~frz;
 
+  // Two short periods: mmd's first edge comes 2 ck2 periods after the falling ck2 edge that takes its
+  // release (blocks/mmd.spice), and the PFD pairs from the third divided edge (kutani_refside), so the
+  // two steps centre the first pair's window of one ck2 period on the locked lag.
+  logic wake_2nd;
   always_ff @(posedge clk or posedge thaw) begin
-    if (thaw) wake_step <= 1'b1;
-    else      wake_step <= 1'b0;             // the first divided edge ends the short period
+    if (thaw) begin
+      wake_step <= 1'b1;
+      wake_2nd  <= 1'b1;
+    end else begin
+      wake_step <= wake_2nd;                 // the second divided edge ends the short periods
+      wake_2nd  <= 1'b0;
+    end
   end
 
   // ---- mode word to the reference side ---------------------------------------------------------------
@@ -198,6 +218,7 @@ module kutani_seq #(
       xfer_ack   <= 1'b0;
       rx_init    <= 1'b1;
       retries    <= '0;
+      held       <= '0;
       lock       <= 1'b0;
       cal_fail   <= 1'b0;
       stby_ack   <= 1'b0;
@@ -237,7 +258,8 @@ module kutani_seq #(
           S_LOCK, S_ACQ, S_FAIL: resume <= st;
           default:               resume <= S_START;
         endcase
-        st <= S_SWAIT;
+        lock <= 1'b0;                        // the clock stops: lock again after the wake's first window
+        st   <= S_SWAIT;
       end else begin
         case (st)
           S_START: begin
@@ -266,7 +288,7 @@ module kutani_seq #(
           S_ACQ: begin
             if (ld_lock) begin
               lock     <= 1'b1;
-              retries  <= '0;
+              held     <= '0;                // the retries stay until lock has held N_HOLD windows
               ref_lost <= 1'b0;
               st       <= S_LOCK;
             end else if (ld_timeout) begin
@@ -276,6 +298,10 @@ module kutani_seq #(
           S_LOCK: if (ld_loss) begin
             lock <= 1'b0;
             st   <= S_RETRY;
+          end else if (ld_held) begin        // a window held: lock (again, the first after a wake)
+            lock <= 1'b1;
+            if (held != 5'(N_HOLD))     held    <= held + 5'd1;
+            if (held == 5'(N_HOLD - 1)) retries <= '0;    // N_HOLD windows: the calibration holds
           end
           S_RETRY: begin
             lock <= 1'b0;

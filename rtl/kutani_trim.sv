@@ -18,8 +18,10 @@
 // codes 1 to 30 take chord gains of about 41 to 116 MHz/V); a target
 // beyond the bracket by more than one chord (W_T - c(high) > D with hi = 1, c(low) - W_T > D with
 // hi = 0): the lock voltage would lie outside 0.5 to 1.3 V.
-// D x M_q takes 12 cycles (shift and add) and the division 9 (restoring), so no long path crosses the
-// divided clock's 7 ns.
+// D and the bracket's excess are registered in T_EVAL and judged in T_CHK; D x M_q takes 12 cycles
+// (add, then the addend register shifts by one) and the division 9 (restoring), so no path carries
+// more than one subtract, add or compare in the divided clock's 7 ns. Each of these runs once in a
+// 16384-cycle window: the extra cycle moves done by one divided edge.
 `timescale 1ns / 1ps
 
 module kutani_trim #(
@@ -45,26 +47,28 @@ module kutani_trim #(
   localparam logic [16:0] WT    = 17'(W_TICKS * 64);
   localparam logic [24:0] NK2   = 25'd16106128;       // 2 N_K
 
-  typedef enum logic [2:0] {T_IDLE, T_WAIT, T_COUNT, T_EVAL, T_MUL, T_DIV, T_END} tstate_t;
+  typedef enum logic [2:0] {T_IDLE, T_WAIT, T_COUNT, T_EVAL, T_CHK, T_MUL, T_DIV, T_END} tstate_t;
 
   tstate_t      st;
   logic         second;            // 0: first preset (1.1 or 0.7 V), 1: 0.9 V
   logic [8:0]   tcnt;
-  logic [15:0]  snap0, c_a, c_09;
+  logic [15:0]  snap0, c_hi, c_lo;  // each count stored by its preset's place in the bracket
   logic [11:0]  mq;
   logic [3:0]   k;
   logic [27:0]  den;               // D x M_q
+  logic [27:0]  addend;            // D x 2^k for bit k of M_q
   logic [35:0]  dsh;               // den shifted for the division
   logic [24:0]  rem;
   logic [8:0]   q2;
   logic         hi_q;
+  logic signed [16:0] d_q, beyond_q; // D and the excess, registered: the check is a cycle of its own
 
-  // D and the bracket checks, 17-bit signed
-  logic signed [16:0] c_hi, c_lo, d, beyond;
-  assign c_hi   = hi_q ? $signed({1'b0, c_a})  : $signed({1'b0, c_09});
-  assign c_lo   = hi_q ? $signed({1'b0, c_09}) : $signed({1'b0, c_a});
-  assign d      = c_hi - c_lo;
-  assign beyond = hi_q ? ($signed(WT) - c_hi) : (c_lo - $signed(WT));
+  // D and the bracket checks, 17-bit signed: one subtract each from registers, the bracket's choice
+  // made on the counts' enables and after the excess's two subtracts (a mux in front of the subtract
+  // left -0.35 ns at the slow corner after global routing)
+  logic signed [16:0] d, beyond;
+  assign d      = $signed({1'b0, c_hi}) - $signed({1'b0, c_lo});
+  assign beyond = hi_q ? ($signed(WT) - $signed({1'b0, c_hi})) : ($signed({1'b0, c_lo}) - $signed(WT));
 
   logic [7:0]        q;                            // rounded quotient, 0..128
   logic signed [8:0] code_raw;
@@ -77,11 +81,14 @@ module kutani_trim #(
       second   <= 1'b0;
       tcnt     <= '0;
       snap0    <= '0;
-      c_a      <= '0;
-      c_09     <= '0;
+      c_hi     <= '0;
+      c_lo     <= '0;
       mq       <= '0;
       k        <= '0;
       den      <= '0;
+      addend   <= '0;
+      d_q      <= '0;
+      beyond_q <= '0;
       dsh      <= '0;
       rem      <= '0;
       q2       <= '0;
@@ -113,8 +120,8 @@ module kutani_trim #(
           end
           T_COUNT: if (tick) begin
             if (tcnt == '0) begin
-              if (!second) c_a  <= snap - snap0;
-              else         c_09 <= snap - snap0;
+              if (second == hi_q) c_lo <= snap - snap0;   // 0.7 V first, or 0.9 V after 1.1 V
+              else                c_hi <= snap - snap0;   // 1.1 V first, or 0.9 V after 0.7 V
               st <= T_EVAL;
             end else begin
               tcnt <= tcnt - 9'd1;
@@ -126,19 +133,29 @@ module kutani_trim #(
               psel_req <= PS_09;
               tcnt     <= 9'(T_PRE);
               st       <= T_WAIT;
-            end else if (d <= 0 || beyond > d) begin
+            end else begin                        // both counts in: register D and the excess
+              d_q      <= d;
+              beyond_q <= beyond;
+              st       <= T_CHK;
+            end
+          end
+          T_CHK: begin
+            if (d_q <= 0 || beyond_q > d_q) begin
               fail <= 1'b1;
               done <= 1'b1;
               st   <= T_IDLE;
             end else begin
-              mq  <= {nint, frac[19:12]};
-              den <= '0;
-              k   <= '0;
-              st  <= T_MUL;
+              mq     <= {nint, frac[19:12]};
+              den    <= '0;
+              addend <= 28'(d_q[15:0]);
+              k      <= '0;
+              st     <= T_MUL;
             end
           end
-          T_MUL: begin                            // den = D x M_q, one bit of M_q a cycle
-            if (mq[k]) den <= den + (28'(d[15:0]) << k);
+          T_MUL: begin                            // den = D x M_q, LSB of M_q first, one bit a cycle
+            if (mq[0]) den <= den + addend;
+            mq     <= mq >> 1;
+            addend <= addend << 1;
             if (k == 4'd11) begin
               k  <= 4'd8;
               st <= T_DIV;

@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module kutani_tb #(
-  parameter int T_CP  = 100,
+  parameter int T_CP  = 10,
   parameter int T_VCO = 20
 ) (
   input  logic        clk_ref,

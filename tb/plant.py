@@ -21,13 +21,15 @@ loops around.
                 the table); between edges the phase advances by t x f(mean vctl over the interval), the
                 mean from the exact integral above. It runs T_VCO_START after vco_en rises, from phase 0.
     dividers    /2 then the mmd: after div_rst_n rises (T_REL later, the kit flip-flop and the mmd's
-                delay), the mmd takes the release on the next rising edge of ck2 (an even VCO cycle) and
-                gives its first divided edge 3 VCO cycles (1.5 ck2) later; then a divided edge every
+                delay), the mmd takes the release on the next falling edge of ck2 (an odd VCO cycle) and
+                gives its first divided edge 4 VCO cycles (2 ck2) later; then a divided edge every
                 2 (8 + p) VCO cycles, p being the value present at the divided edge that starts the period
                 (the MASH changes p right after an edge). div falls DIV_HIGH after it rises.
 Faults for the cases: a stop of the reference or of the divided edges over a time span, the VCO's tuning
-slope scaled about 0.9 V, bands from one upward moved (a gap), the whole table moved, and the divided
-clock replaced by a clock a given ratio slower than the reference (a loop that cannot follow).
+slope scaled about 0.9 V, bands from one upward moved (a gap), the whole table moved, the divided
+clock replaced by a clock a given ratio slower than the reference (a loop that cannot follow), and the
+same whenever the loop is closed (pre = 0) while calibration (pre = 1) sees the VCO: a residual that
+every recalibration leaves (flap_ratio), so lock comes and goes.
 """
 import bisect
 import csv
@@ -250,6 +252,7 @@ class Plant:
         self.div_stops = []                # [(t0, t1)] divided edges suppressed inside
         self.slow_div = None               # (t_from, ratio): div replaced by a clock ratio x T_REF
         self.slow_next = None
+        self.flap_ratio = None             # ratio: div is a clock ratio x T_REF whenever pre = 0
         # records
         self.n_div = 0
         self.pairs = []                    # (t_ref, t_div - t_ref) of each PFD pair with both edges
@@ -338,15 +341,24 @@ class Plant:
     def ref_stopped_at(self, t):
         return any(a <= t < b for a, b in self.ref_stops)
 
+    def _clock_ratio(self, t):
+        """The ratio of a divided clock that replaces the VCO's at t (a fault), or None."""
+        if self.slow_div is not None and t >= self.slow_div[0]:
+            return self.slow_div[1]
+        if self.flap_ratio is not None and self.div_run and not self.c.pre:
+            return self.flap_ratio
+        return None
+
     def next_div_rise(self, t_limit):
         """Time of the next divided rising edge if before t_limit, else None."""
-        if self.slow_div is not None and self.t >= self.slow_div[0]:
+        ratio = self._clock_ratio(self.t)
+        if ratio is not None:
             if self.slow_next is None:
-                self.slow_next = self.t + self.slow_div[1] * T_REF
+                self.slow_next = self.t + ratio * T_REF
             return self.slow_next if self.slow_next <= t_limit else None
         if not self.div_run or not self._vco_running(t_limit):
             return None
-        if self.next_target is None:                       # the mmd's release: first ck2 rising edge
+        if self.next_target is None:                       # the mmd's release: first ck2 falling edge
             t_rel = max(self.rel_at, self.vco_on_at)
             if t_rel > t_limit:
                 return None
@@ -355,7 +367,7 @@ class Plant:
                 ph_rel = self.phase + dph
             else:
                 ph_rel = self.phase
-            self.next_target = 2.0 * math.ceil(ph_rel / 2.0 + 1e-9) + 3.0
+            self.next_target = 2.0 * math.ceil((ph_rel - 1.0) / 2.0 + 1e-9) + 1.0 + 4.0
         return self._time_of_phase(self.next_target, t_limit)
 
     def div_suppressed(self, t):
@@ -378,8 +390,9 @@ class Plant:
     def on_div_rise(self, t, p):
         """A divided rising edge at t; p is the modulus - 8 present at the edge (sets the next period)."""
         self.n_div += 1
-        if self.slow_div is not None and t >= self.slow_div[0]:
-            self.slow_next = t + self.slow_div[1] * T_REF
+        ratio = self._clock_ratio(t)
+        if ratio is not None:
+            self.slow_next = t + ratio * T_REF
         else:
             self.next_target += 2.0 * (8 + p)
         if self.c.pfd_rst_n:
@@ -419,6 +432,13 @@ class Plant:
         if not new.pfd_rst_n:
             self.up = self.dn = False
             self.pending_ref = self.pending_div = None
+        if self.flap_ratio is not None and (new.pre != old.pre or new.div_rst_n != old.div_rst_n):
+            # the residual comes with the close and goes with calibration or a stopped divider: the
+            # VCO's divider restarts on calibration, the residual clock from the close
+            self.slow_next = None
+            if new.pre and not old.pre:
+                self.next_target = None
+                self.rel_at = t
         if new.pre and self.slow_div is not None and t > self.slow_div[0]:
             # the logic went back to calibration: the slow clock fault ends, the divider restarts
             self.slow_div = None

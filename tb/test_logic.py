@@ -21,9 +21,12 @@ import mash as mash_model  # noqa: E402  (the MASH's equations, model/mash.py)
 
 US = 1e-6
 W_B = 1024
-T_CP_CYCLES = 100               # the logic's T_CP default: reference cycles
+T_CP_CYCLES = 10                # the logic's T_CP default: reference cycles
+T_VCO_CYCLES = 20               # the logic's T_VCO default
+T_WAKE_CYCLES = max(T_CP_CYCLES, T_VCO_CYCLES)   # the wake's wait: restart and ready side by side
 ICPKV_NOM = 100e-6 * 60e6       # the nominal product Icp x Kvco, A Hz / V
-ADDR_STATUS, ADDR_BAND, ADDR_TRIM, ADDR_RESTART = 0x4, 0x5, 0x6, 0x7
+ADDR_STATUS, ADDR_BAND, ADDR_TRIM, ADDR_RESTART, ADDR_LOSSES = 0x4, 0x5, 0x6, 0x7, 0xB
+ADDR_CMD = 0x3
 T_COLD = 800 * US               # cold start to lock takes about 520 us (calibration 470 us)
 
 _only = os.environ.get("KUTANI_CASES")
@@ -158,7 +161,7 @@ def check_cold_order(c):
         c.check(t_bias < t_vco < t_div, "order bias_en, vco_en, div_rst_n broken")
         c.check(t_div < t_cp < t_pfd, "order div_rst_n, cp_en, pfd_rst_n broken")
         c.check(t_pfd - t_cp >= (T_CP_CYCLES - 1) * pl.T_REF,
-                "pfd released %.2f us after cp_en (pump ready time 1 us)" % ((t_pfd - t_cp) / US))
+                "pfd released %.0f ns after cp_en (T_CP %d cycles)" % ((t_pfd - t_cp) * 1e9, T_CP_CYCLES))
         c.check(abs(t_pfd - t_pre0 - pl.T_REF / 2) < 1e-12,
                 "PFD released %.2f ns after pre = 0, not half a cycle" % ((t_pfd - t_pre0) * 1e9))
 
@@ -311,30 +314,31 @@ def mash_at_freeze(word, n_enabled, n_mean=4000):
     """From the MASH's equations (model/mash.py), for a word held since reset and n_enabled edges with
     the MASH enabled (the k-th captures sample k; p after enabled edge j is sample j - 12):
     (E of the sample before the one held at p, the held sample's modulus, the mean E over the n_mean
-    samples before it). E = c2 - s1/2^20 in modulus steps."""
+    samples before it, the next sample's modulus). E = c2 - s1/2^20 in modulus steps."""
     nint = int(word)
     frac = int(round((word - nint) * (1 << 20)))
     held = n_enabled - 1 - 12
     # the divided side fetches the committed word on its first edge out of reset, the edge on which the
     # MASH takes sample 0: sample 0 is the reset word 12.0, the rest the committed word
-    d = mash_model.dither_bits(held + 1)
+    d = mash_model.dither_bits(held + 2)
     m0, s1_0, c2_0, _ = mash_model.mash2(12, 0, 1, dither=d[:1])
     s2_0 = int(s1_0[0])                                # acc2 after sample 0, from s2 = 0 (c2 = 0)
-    mod, s1, c2, _ = mash_model.mash2(nint, frac, held, s1=int(s1_0[0]), s2=int(s2_0),
+    mod, s1, c2, _ = mash_model.mash2(nint, frac, held + 1, s1=int(s1_0[0]), s2=int(s2_0),
                                       c2_prev=int(c2_0[0]), dither=d[1:])
     # E = c2 - s1/2^20 holds for any sequence of words from the zero state
     e = mash_model.accumulated_error(s1, c2)
     e_all = [float(mash_model.accumulated_error(s1_0, c2_0)[0])] + [float(x) for x in e]
     mods = [int(m0[0])] + [int(x) for x in mod]
-    return e_all[held - 1], mods[held], float(np.mean(e_all[max(0, held - n_mean):held]))
+    return (e_all[held - 1], mods[held], float(np.mean(e_all[max(0, held - n_mean):held])),
+            mods[held + 1])
 
 
 @case
 async def standby_wake(dut):
     """Locked at 12.1, 100 us of standby, wake: the entry order (pump off, PFD held half a cycle later,
     MASH frozen within half a step, divider then VCO stopped, bias on), band and trim kept, the wake
-    order (VCO, its restart time, pump, its ready time, divider on a reference edge, PFD on the falling
-    edge after it), no false loss of lock for six windows, and the first PFD pair's lag against the
+    order (VCO and pump together, their restart and ready times, divider on a reference edge, PFD on
+    the falling edge after the next), no false loss of lock for six windows, and the first PFD pair's lag against the
     locked lag (plant figure, within 0.5 ns)."""
     c = Case(dut, "standby_wake")
     await c.reset(12.1)
@@ -361,7 +365,7 @@ async def standby_wake(dut):
         c.check(abs(t_pfd0 - t_cp0 - pl.T_REF / 2) < 1e-12, "PFD reset not half a cycle after cp_en = 0")
         c.check(t_pfd0 < t_frz < t_div0 < t_vco0, "entry order: pump, PFD, freeze, divider, VCO broken")
         c.figs["freeze_after_pin_ns"] = round((t_frz - t_s) * 1e9, 1)
-        e, mod_held, e_mean = mash_at_freeze(c.word, d.mash_edges)
+        e, mod_held, e_mean, mod_next = mash_at_freeze(c.word, d.mash_edges)
         c.figs["frozen_error_steps"] = round(e, 4)
         p_frz = [o["p"] for t, o in d.history if t <= t_frz][-1]
         c.check(mod_held == 8 + p_frz, "held modulus %d, the MASH's equations give %d: samples miscounted"
@@ -370,8 +374,13 @@ async def standby_wake(dut):
     c.check(d.obs["bias_en"] == 1, "bias_en dropped in standby")
     vctl_s = p.vctl
     await c.run(100 * US)
-    c.check(d.obs["band"] == band0 and d.obs["trim"] == trim0 and d.obs["lock"] == 1,
-            "band, trim or lock not held in standby")
+    c.check(d.obs["band"] == band0 and d.obs["trim"] == trim0, "band or trim not held in standby")
+    # lock falls at standby entry, before the VCO stops, and stays 0 through standby
+    t_l0 = d.first_change("lock", 0, t_s)
+    if c.check(t_l0 is not None and d.obs["lock"] == 0, "lock not 0 in standby"):
+        c.figs["lock_off_after_pin_ns"] = round((t_l0 - t_s) * 1e9, 1)
+        c.check(t_vco0 is None or t_l0 < t_vco0, "lock fell after the VCO stopped")
+        c.check(d.first_change("lock", 1, t_l0) is None, "lock rose in standby")
     t_w = p.t
     d.set_pin("standby", 0)
     await c.run(4 * US)
@@ -380,33 +389,59 @@ async def standby_wake(dut):
     t_d1 = d.first_change("div_rst_n", 1, t_w)
     t_p1 = d.first_change("pfd_rst_n", 1, t_w)
     if c.check(None not in (t_v1, t_c1, t_d1, t_p1), "wake incomplete"):
-        c.check(t_c1 - t_v1 >= 19 * pl.T_REF, "pump on %.0f ns after the VCO" % ((t_c1 - t_v1) * 1e9))
+        # the pump's ready time and the VCO's restart run side by side: cp_en on vco_en's edge, the
+        # divider max(T_CP, T_VCO) cycles later
+        c.check(abs(t_c1 - t_v1) < 1e-12, "pump on %.0f ns after the VCO, not with it" % ((t_c1 - t_v1) * 1e9))
         c.check(t_d1 - t_c1 >= (T_CP_CYCLES - 1) * pl.T_REF, "divider released before the pump's ready time")
-        c.check(abs(t_p1 - t_d1 - pl.T_REF / 2) < 1e-12, "PFD released %.3f ns after the divider, not half a "
-                "cycle" % ((t_p1 - t_d1) * 1e9))
+        c.check(t_d1 - t_v1 <= (T_WAKE_CYCLES + 1.5) * pl.T_REF,
+                "divider released %.2f us after vco_en: the waits in series" % ((t_d1 - t_v1) / US))
+        c.check(abs(t_p1 - t_d1 - 1.5 * pl.T_REF) < 1e-12, "PFD released %.3f ns after the divider, not a "
+                "cycle and a half" % ((t_p1 - t_d1) * 1e9))
         first = [(t, lag) for t, lag in p.pairs if t >= t_p1]
         if c.check(len(first) > 0, "no PFD pair after the wake"):
-            # the first pair is (reference edge k+1, the second divided edge); its lag carries the
+            # the first pair is (reference edge k+2, the third divided edge); its lag carries the
             # MASH's own phase error at that edge (up to about +-1.7 ns), so only a slipped pair
             # (an error near a whole reference period, DR-1) is a miss here; relock is the model's row
             c.figs["first_pair_after_ref_k_ns"] = round((first[0][0] - t_d1) * 1e9, 3)
             c.figs["first_pair_lag_err_ns"] = round((first[0][1] - lag0) * 1e9, 3)
             c.figs["locked_lag_ns"] = round(lag0 * 1e9, 3)
-            c.check(abs(first[0][0] - t_d1 - pl.T_REF) < 1e-12, "the first pair is not on reference edge k+1")
+            c.check(abs(first[0][0] - t_d1 - 2 * pl.T_REF) < 1e-12, "the first pair is not on reference edge k+2")
             c.check(abs(first[0][1] - lag0) < 2.5e-9,
                     "first pair %.2f ns from the locked lag: a slipped pair" % ((first[0][1] - lag0) * 1e9))
             # where an uninterrupted run would put that edge: the locked lag moved by the MASH's error
-            # after the held sample's period against its mean (one step = two VCO periods); the rest is
-            # the wake's own error: the mmd's first edge (1.6 to 2.5 ns) less the wake step (0.83 ns)
+            # after the held sample's period and the next against its mean (one step = two VCO
+            # periods); the rest is the wake's own error: the mmd's first edge (T_REL + 2 to 3 ck2
+            # periods) less the two wake steps (0.83 ns each)
             step = 2.0 / c.f_target()
             if e is not None:
-                expect = lag0 + (e + (mod_held - c.word) - e_mean) * step
+                expect = lag0 + (e + (mod_held - c.word) + (mod_next - c.word) - e_mean) * step
                 werr = first[0][1] - expect
                 c.figs["wake_err_ns"] = round(werr * 1e9, 3)
-                c.check(abs(werr) < 0.5e-9, "wake error %.2f ns (design: within +-0.45 ns)" % (werr * 1e9))
+                # in the plant that error is T_REL + u - lag0 - (e - e_mean) step, u the mmd's wait for
+                # its falling ck2 edge (0 to one ck2 period, the VCO's phase at the release): a wake
+                # step or a pairing off by one moves it a whole period out
+                u = werr - (pl.T_REL - lag0) + (e - e_mean) * step
+                c.figs["wake_ck2_wait_ns"] = round(u * 1e9, 3)
+                c.check(-0.05e-9 <= u <= step + 0.05e-9,
+                        "wake error %.2f ns leaves %.2f ns for the mmd's wait (0 to %.2f ns)"
+                        % (werr * 1e9, u * 1e9, step * 1e9))
     c.figs["vctl_standby_v"] = round(vctl_s, 4)
     await c.run(6 * 10.24 * US)
-    c.check(d.first_change("lock", 0, t_s) is None, "false loss of lock after the wake")
+    # lock again only at the end of the first full window after the wake: the window opens on the first
+    # tick after the divided side's restart and lasts 16 ticks (10.24 us), so lock rises 10.24 to about
+    # 10.9 us after the divider's release; never in between, and no loss after
+    t_l1 = d.first_change("lock", 1, t_w)
+    if c.check(t_l1 is not None, "lock not back after the wake"):
+        c.figs["lock_after_wake_us"] = round((t_l1 - t_w) / US, 3)
+        if t_d1 is not None:
+            c.check(10.24 * US <= t_l1 - t_d1 <= 11.0 * US, "lock back %.2f us after the divider's release, "
+                    "not at the end of the first full window" % ((t_l1 - t_d1) / US))
+        c.check(d.first_change("lock", 0, t_l1) is None, "false loss of lock after the wake")
+    st = await c.read_reg(ADDR_STATUS)
+    n_loss = await c.read_reg(ADDR_LOSSES)
+    c.figs.update(status=st, losses=n_loss)
+    c.check(st is not None and (st >> 7) & 1 == 0 and n_loss == 0, "standby counted as a loss of lock "
+            "(STATUS %s, LOSSES %s)" % (st, n_loss))
     c.check_locked("six windows after the wake")
     c.finish()
 
@@ -520,6 +555,50 @@ async def div_slow_830ppm(dut):
     ok = await d.run(t_s + 7 * 10.24 * US, lambda dd: dd.obs["lock"] == 0)
     if c.check(ok, "830 ppm read as lock for 7 windows"):
         c.figs["t_loss_us"] = round((p.t - t_s) / US, 1)
+    c.finish()
+
+
+@case
+async def lock_flapping(dut):
+    """Locked at 12.0, then a residual that every recalibration leaves: whenever the loop is closed the
+    divided clock runs 490 ppm slow (0.5 edge a window short, inside the acquisition's +-1 a window).
+    Lock comes four windows after each close and goes about six later, when the accumulated difference
+    passes 2; a lock that short leaves the retries as they were, so the fourth loss ends in cal_fail.
+    STATUS shows lock_lost, LOSSES counts the four losses, and CMD bit 1 clears both."""
+    c = Case(dut, "lock_flapping")
+    await c.reset(12.0)
+    t_lock = await c.until_lock(T_COLD)
+    if not c.check(t_lock is not None, "no lock"):
+        c.finish()
+        return
+    d, p = c.drv, c.plant
+    st0 = await c.read_reg(ADDR_STATUS)
+    n0 = await c.read_reg(ADDR_LOSSES)
+    c.check(st0 is not None and (st0 >> 7) & 1 == 0 and n0 == 0, "a loss counted before the fault")
+    t_s = p.t
+    p.flap_ratio = 1.0 + 490e-6
+    ok = await d.run(t_s + 3500 * US, lambda dd: dd.obs["cal_fail"] == 1)
+    locks = sum(1 for t, v in d.changes("lock", t_s) if v == 1)
+    losses = sum(1 for t, v in d.changes("lock", t_s) if v == 0)
+    c.figs.update(locks_after_fault=locks, lock_falls=losses)
+    if c.check(ok, "no cal_fail within 3.5 ms: lock came and went %d times" % losses):
+        c.figs["t_cal_fail_us"] = round((p.t - t_s) / US, 1)
+        c.check(losses == 4 and locks == 3, "%d losses and %d relocks before cal_fail, expected 4 and 3"
+                % (losses, locks))
+    await c.run(20 * US)
+    c.check(d.obs["cal_fail"] == 1 and d.obs["lock"] == 0 and d.obs["cp_en"] == 0,
+            "after the failure: cal_fail, lock, cp_en = %d %d %d"
+            % (d.obs["cal_fail"], d.obs["lock"], d.obs["cp_en"]))
+    st = await c.read_reg(ADDR_STATUS)
+    n = await c.read_reg(ADDR_LOSSES)
+    c.figs.update(status=st, losses=n)
+    c.check(st is not None and (st >> 7) & 1 == 1, "STATUS lock_lost not set")
+    c.check(n == 4, "LOSSES reads %s, expected 4" % n)
+    d.write(ADDR_CMD, 0x02)
+    await c.run(0.1 * US)
+    st = await c.read_reg(ADDR_STATUS)
+    n = await c.read_reg(ADDR_LOSSES)
+    c.check(st is not None and (st >> 7) & 1 == 0 and n == 0, "CMD bit 1 left STATUS %s, LOSSES %s" % (st, n))
     c.finish()
 
 

@@ -1,4 +1,5 @@
 """Tests of benches/char_pump.py's measurements on synthetic waveforms with known answers."""
+import os
 import sys
 import tempfile
 import unittest
@@ -200,35 +201,112 @@ def write_raw(path, vectors):
 
 
 class ReadyTest(unittest.TestCase):
-    def ready_of(self, tau_up, tau_dn):
-        t = np.linspace(0, 3e-6, 3001)
-        on = t >= cp.T_EN
-        iu = np.where(on, 87.5e-6 * (1 - np.exp(-(t - cp.T_EN) / tau_up)), 0.0)
-        idn = np.where(on, -100e-6 * (1 - np.exp(-(t - cp.T_EN) / tau_dn)), 0.0)
+    """pump_ready: pairs from the PFD's release, each a pulse of i_pulse x width from its reference edge
+    (U: up, positive; D: dn, negative), the bleed -i_bleed from the offset latch's set on."""
+
+    def setUp(self):
+        self._vdd = os.environ.get("SIGNOFF_VDD")
+        os.environ["SIGNOFF_VDD"] = str(VDD)
+
+    def tearDown(self):
+        if self._vdd is None:
+            os.environ.pop("SIGNOFF_VDD", None)
+        else:
+            os.environ["SIGNOFF_VDD"] = self._vdd
+
+    @staticmethod
+    def edges():
+        return cp.READY_T0 + (cp.ready_first_edge() + np.arange(cp.READY_PAIRS)) * T
+
+    def record(self, sign, late_pairs=0, short=0.9, i_pulse=100e-6, i_bleed=12.5e-6, width=3e-9):
+        """(t, i, bq): pulses of i_pulse (less `short` of it in the first late_pairs pairs), the latch
+        set 0.1 ns after the first pair's reference edge."""
+        e = self.edges()
+        t = np.arange(0.0, cp.ready_end(), 10e-12)
+        i = np.zeros_like(t)
+        for k, ek in enumerate(e):
+            a = i_pulse * (short if k < late_pairs else 1.0)
+            i += sign * a * ((t >= ek) & (t < ek + width))
+        t_set = e[0] + 0.1e-9
+        i -= i_bleed * (t >= t_set)
+        bq = square(t, [t_set], 1.0)
+        return t, i, bq
+
+    def test_pair_charge_known_with_the_bleed_taken_out(self):
+        t, i, bq = self.record(+1)
+        q, ib = cp.pair_charges(t, i, bq, VDD, self.edges())
+        self.assertAlmostEqual(ib, 12.5e-6, delta=0.05e-6)
+        self.assertTrue(np.allclose(q, 300e-15, atol=1e-15))            # the first pair as the others
+        t2, i2, bq2 = self.record(+1, i_pulse=200e-6)
+        q2, _ = cp.pair_charges(t2, i2, bq2, VDD, self.edges())
+        self.assertAlmostEqual(q2[0] / q[0], 2.0, delta=0.01)
+        t3, i3, bq3 = self.record(-1)
+        q3, _ = cp.pair_charges(t3, i3, bq3, VDD, self.edges())
+        self.assertTrue(np.allclose(q3, -300e-15, atol=1e-15))
+
+    def test_ready_at_the_first_good_pair(self):
+        e = self.edges()
+        q = np.full(e.size, 300e-15)
+        self.assertAlmostEqual(cp.ready_from_pairs(q, e), e[0] - cp.T_EN, delta=1e-15)
+        q[:5] = 0.9 * 300e-15                                             # 10 % short: out of the band
+        self.assertAlmostEqual(cp.ready_from_pairs(q, e), e[5] - cp.T_EN, delta=1e-15)
+        q[:5] = 0.99 * 300e-15                                            # 1 %: inside the 2 % band
+        self.assertAlmostEqual(cp.ready_from_pairs(q, e), e[0] - cp.T_EN, delta=1e-15)
+        q[:5] = -1.1 * 300e-15                                            # the sign is kept
+        self.assertAlmostEqual(cp.ready_from_pairs(q, e), e[5] - cp.T_EN, delta=1e-15)
+
+    def test_unsettled_zero_short_or_late_fails(self):
+        e = self.edges()
+        q = np.full(e.size, 300e-15)
+        q[-10:] *= 1.01                                                   # the tail still moving
+        with self.assertRaises(cp.CharError):
+            cp.ready_from_pairs(q, e)
+        with self.assertRaises(cp.CharError):
+            cp.ready_from_pairs(np.zeros(e.size), e)
+        with self.assertRaises(cp.CharError):
+            cp.ready_from_pairs(q[:10], e[:10])
+        q = np.full(e.size, 300e-15)
+        q[-1] *= 1.05
+        with self.assertRaises(cp.CharError):
+            cp.ready_from_pairs(q, e)
+
+    def ready_of(self, late_u, late_d):
+        t, iu, bu = self.record(+1, late_pairs=late_u)
+        _, idn, bd = self.record(-1, late_pairs=late_d)
         with tempfile.TemporaryDirectory() as d:
-            write_raw(Path(d) / "pump_ready.raw", {"time": t, "i(vhu)": iu, "i(vhd)": idn})
+            write_raw(Path(d) / "pump_ready.raw", {"time": t, "i(vhu)": iu, "i(vhd)": idn,
+                                                   "v(xcu.bq)": bu, "v(xcd.bq)": bd})
             return cp.pump_ready(FakeSim(d), 16, 0.9)
 
-    def test_slower_side_sets_ready_both_orders(self):
-        # within 2 %: t = tau ln 50 = 3.91 tau
-        self.assertAlmostEqual(self.ready_of(100e-9, 200e-9), 200e-9 * np.log(50), delta=2e-9)
-        self.assertAlmostEqual(self.ready_of(200e-9, 100e-9), 200e-9 * np.log(50), delta=2e-9)
+    def test_slower_fixture_sets_ready_both_orders(self):
+        e = self.edges()
+        self.assertAlmostEqual(self.ready_of(2, 7), e[7] - cp.T_EN, delta=1e-15)
+        self.assertAlmostEqual(self.ready_of(7, 2), e[7] - cp.T_EN, delta=1e-15)
+        self.assertAlmostEqual(cp.pump_ready.last["u"]["first_pair_err"], -0.1, delta=1e-3)
 
-    def test_wrong_sign_or_short_record_fails(self):
-        t = np.linspace(0, 3e-6, 3001)
-        i = np.where(t >= cp.T_EN, 50e-6, 0.0)
-        self.assertAlmostEqual(cp.ready_time(t, i, cp.T_EN, +1), 0.0, delta=1.1e-9)
+    def test_missing_vector_or_latch_fails(self):
+        t, iu, bu = self.record(+1)
+        with tempfile.TemporaryDirectory() as d:
+            write_raw(Path(d) / "pump_ready.raw", {"time": t, "i(vhu)": iu, "i(vhd)": -iu, "v(xcu.bq)": bu})
+            with self.assertRaises(cp.CharError):
+                cp.pump_ready(FakeSim(d), 16, 0.9)
+        # a latch that never sets: no bleed flowed, none is taken out (the bleed-free record reads 300 fC)
+        q, _ = cp.pair_charges(t, iu + 12.5e-6 * (bu > VDD / 2), np.zeros_like(t), VDD, self.edges())
+        self.assertFalse(cp.pair_charges.latch_set)
+        self.assertTrue(np.allclose(q, 300e-15, atol=1e-15))
         with self.assertRaises(cp.CharError):
-            cp.ready_time(t, i, cp.T_EN, -1)
-        with self.assertRaises(cp.CharError):
-            cp.ready_time(t[:50], i[:50], cp.T_EN, +1)
-
-    def test_unsettled_or_missing_fails(self):
-        with self.assertRaises(cp.CharError):
-            self.ready_of(100e-9, 2e-6)
+            cp.pair_charges(t[:2], iu[:2], bu[:2], VDD, self.edges())
         with tempfile.TemporaryDirectory() as d:
             with self.assertRaises(cp.CharError):
                 cp.pump_ready(FakeSim(d), 16, 0.9)
+
+    def test_deck_holds_the_pfd_until_after_cp_en(self):
+        deck = cp.pump_ready_deck(12, 1.0)
+        self.assertIn("v(xcu.bq)", deck)
+        self.assertLess(cp.T_EN, cp.T_PFD_REL)
+        self.assertAlmostEqual(cp.T_PFD_REL - cp.T_EN, T / 2, delta=1e-15)
+        self.assertGreater(cp.READY_T0 + cp.ready_first_edge() * T, cp.T_PFD_REL)
+        self.assertLess(cp.READY_T0 + (cp.ready_first_edge() - 1) * T, cp.T_PFD_REL)
 
 
 class FilterTest(unittest.TestCase):
@@ -310,6 +388,51 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(sum(w.values()), 1.0)
         with self.assertRaises(cp.CharError):
             cp.state_weights(1e-9, 0.0, T)
+
+    # the pump's cycle sum: one common reference device (bias cell) and one independent (switch);
+    # up carries +7 uA for 1/8 of the cycle, neither -1 uA for 7/8: a locked cycle, net zero
+    CUR = {"up": 7e-6, "neither": -1e-6}
+    W = {"up": 0.125, "neither": 0.875}
+    BIAS = "onoise.m.xbias.xmb1.msky130_fd_pr__nfet_01v8"
+    SW = "onoise.m.xcp.xpso.msky130_fd_pr__pfet_01v8_lvt"
+
+    def cycle_states(self, up_bias=49.0, up_sw=4.0):
+        one = np.ones(2)
+        return {"up": {self.BIAS: up_bias * one, self.SW: up_sw * one},
+                "neither": {self.BIAS: 1.0 * one, self.SW: 0.0 * one}}
+
+    def test_common_source_cancels_at_lock(self):
+        out = cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xbias", "xcp"))
+        # amplitude 7 x 1/8 - 1 x 7/8 = 0: the common device cancels; in power it would be 7.0
+        np.testing.assert_allclose(out["xbias"], [0.0, 0.0], atol=1e-12)
+        # the switch is independent: power-summed, 4 x 1/8
+        np.testing.assert_allclose(out["xcp"], [0.5, 0.5])
+
+    def test_common_source_off_lock_and_sign(self):
+        w = {"up": 0.25, "neither": 0.75}                 # lag twice the locked one
+        out = cp.cycle_noise(self.cycle_states(), w, self.CUR, ("xbias",))
+        np.testing.assert_allclose(out["xbias"], [(7 * 0.25 - 0.75) ** 2] * 2)   # 1.0
+        same = {"up": 7e-6, "neither": +1e-6}             # a sign swapped: the two add
+        out = cp.cycle_noise(self.cycle_states(), self.W, same, ("xbias",))
+        np.testing.assert_allclose(out["xbias"], [(7 * 0.125 + 0.875) ** 2] * 2)  # 3.0625
+
+    def test_cycle_noise_bad_input_fails(self):
+        st = self.cycle_states()
+        del st["neither"][self.SW]
+        with self.assertRaises(cp.CharError):
+            cp.cycle_noise(st, self.W, self.CUR, ("xcp",))
+        with self.assertRaises(cp.CharError):
+            cp.cycle_noise(self.cycle_states(), self.W, {"up": 7e-6, "neither": 0.0}, ("xcp",))
+        with self.assertRaises(cp.CharError):
+            cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xlf",))
+
+    def test_common_set(self):
+        for d in ("onoise.m.xbias.xmb1.m", "onoise.m.xcp.xn0.m", "onoise.m.xcp.xdf.m",
+                  "onoise.m.xcp.xd3.m", "onoise.m.xcp.xds4.m", "onoise.m.xcp.xp0.m"):
+            self.assertTrue(cp.COMMON.search(d), d)
+        for d in ("onoise.m.xcp.xpup.m", "onoise.m.xcp.xn1.m", "onoise.m.xcp.xp1.m",
+                  "onoise.m.xcp.xbl.m", "onoise.m.xcp.xdux1.m", "onoise.m.xcp.xpso.m"):
+            self.assertFalse(cp.COMMON.search(d), d)
 
     def test_loginterp_power_law(self):
         f = np.logspace(3, 8, 11)

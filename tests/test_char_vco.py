@@ -142,6 +142,65 @@ class KickSensitivity(unittest.TestCase):
         with self.assertRaises(cv.CharError):
             cv.fourier_fit(phi[:4], g[:4], 2)
 
+    def test_fourier_fit_refuses_a_gap_in_the_cycle(self):
+        phi = np.concatenate([np.linspace(0.1, 0.4, 4), np.linspace(4.2, 4.4, 4), [5.4, 5.45, 5.5, 5.6]])
+        g = np.sin(phi)
+        with self.assertRaises(cv.CharError):
+            cv.fourier_fit(phi, g, 3)
+        self.assertAlmostEqual(cv.largest_gap([0.5, 1.0, 6.0]), 5.0, places=12)
+        self.assertAlmostEqual(cv.largest_gap([6.0, 0.5, 1.0]), 5.0, places=12)   # order does not matter
+        self.assertAlmostEqual(cv.largest_gap([0.2, 3.0]), 2 * math.pi - 2.8, places=12)
+
+
+class HarmonicsCovered(unittest.TestCase):
+    def test_lowered_to_what_the_phases_cover(self):
+        even = np.linspace(0, 2 * math.pi, 12, endpoint=False)           # gap 0.52 rad
+        self.assertEqual(cv.harmonics_covered(even), 3)
+        gappy = np.concatenate([np.linspace(0, 4.9, 11), [5.0]])          # gap 1.28 rad: 2 harmonics
+        self.assertEqual(cv.harmonics_covered(gappy), 2)
+        self.assertEqual(cv.harmonics_covered(gappy[::-1]), 2)             # order does not matter
+        self.assertEqual(cv.harmonics_covered(np.linspace(0, 2 * math.pi, 20, endpoint=False)), 4)
+
+    def test_too_wide_a_gap_fails(self):
+        with self.assertRaises(cv.CharError):
+            cv.harmonics_covered(np.linspace(0, 4.0, 12))                 # gap 2.28 rad > pi/2
+        with self.assertRaises(cv.CharError):
+            cv.harmonics_covered(np.linspace(0, 6, 5))                    # too few points for 2
+
+
+class KickSchedule(unittest.TestCase):
+    def phases(self, period):
+        sched = cv.kick_schedule(period)
+        t0 = sched[0][0]
+        out = {}
+        for t, kind in sched:
+            out.setdefault(kind, []).append(2 * math.pi * ((t - t0) / period % 1.0))
+        return sched, out
+
+    def test_each_kind_fills_the_cycle_at_any_frequency(self):
+        # 2.5 ns / 6.0096: the slow corner's band 11, where the first schedule clustered the
+        # common-mode kicks at three phases; and two other frequencies
+        for period in (cv.PN_SEP / 6.0096, cv.PN_SEP / 6.5, 1 / 2.87e9):
+            sched, ph = self.phases(period)
+            self.assertEqual(len(sched), cv.PN_KICKS)
+            self.assertEqual((len(ph["D"]), len(ph["C"])), (20, 12))
+            self.assertLess(cv.largest_gap(ph["C"]), math.pi / 3)
+            self.assertLess(cv.largest_gap(ph["D"]), math.pi / 4)
+            gaps = np.diff([t for t, _ in sched])
+            self.assertGreater(gaps.min(), cv.PN_SEP - period - 1e-15)   # settled before the next
+            self.assertTrue(np.all(gaps > 0))
+
+    def test_the_first_schedule_would_have_been_refused(self):
+        period = cv.PN_SEP / 6.0096
+        old = [cv.PN_SETTLE + k * cv.PN_SEP + ((k * cv.GOLD) % 1.0) * 0.6e-9 for k in range(32)]
+        phi_c = [2 * math.pi * (t / period % 1.0) for k, t in enumerate(old) if k % 8 in (1, 4, 6)]
+        self.assertGreater(cv.largest_gap(phi_c), math.pi / 3)
+
+    def test_bad_period_fails(self):
+        for bad in (0.0, -1e-9, float("nan")):
+            with self.assertRaises(cv.CharError):
+                cv.kick_schedule(bad)
+
 
 class Combine(unittest.TestCase):
     F = np.logspace(3, 10, 71)

@@ -110,10 +110,13 @@ class PhaseRange(unittest.TestCase):
     def test_take_edge(self):
         rise = 40e-9 + self.T * np.arange(8)
         fall = rise + self.T / 2
-        t_div = rise[2] + 1.5 * self.T + 0.15e-9                  # taken on rise[2]
+        t_div = fall[2] + 2.0 * self.T + 0.15e-9                  # taken on fall[2] (F0), FR on rise[3]
         take, d = cw.take_edge(rise, fall, t_div, self.T)
-        self.assertAlmostEqual(take, rise[2], delta=1e-15)
+        self.assertAlmostEqual(take, fall[2], delta=1e-15)
         self.assertAlmostEqual(d, 0.15e-9, delta=1e-15)
+        # a rising edge is never the take, whichever edge sits 1.5 periods before
+        take, _ = cw.take_edge(rise, fall, rise[5] + 0.5 * self.T + 0.15e-9, self.T)
+        self.assertAlmostEqual(take, fall[3], delta=1e-15)
 
     def test_worst_keeps_the_sign(self):
         self.assertEqual(cw.worst(-0.5e-9, 0.33e-9), -0.5e-9)
@@ -129,6 +132,25 @@ class PhaseRange(unittest.TestCase):
             cw.take_edge(rise, rise + self.T / 2, rise[0] + 0.6 * self.T, self.T)   # no edge 1.5 T before
         with self.assertRaises(cw.WakeError):
             cw.take_edge(rise, [], rise[3], self.T)
+        fall = rise + self.T / 2
+        with self.assertRaises(cw.WakeError):                     # no FR edge half a period after the take
+            cw.take_edge(rise[:2], fall, fall[5] + 0.1e-9, self.T)
+
+
+class Fixture(unittest.TestCase):
+    def test_release_through_the_logic_flip_flop(self):
+        deck = cw._fixture(8, 12, "0 {vdd}", "0 0 36n 0", "0 0", True, {}, "")
+        lines = [ln.split() for ln in deck.splitlines() if ln.strip()]
+        drivers = [ln for ln in lines if "div_rst_n" in ln[1:-1] or (len(ln) > 1 and ln[1] == "div_rst_n")]
+        ff = [ln for ln in lines if ln[-1] == "sky130_fd_sc_hd__dfrtp_1"]
+        self.assertEqual(len(ff), 1)
+        self.assertEqual(ff[0][1], "lck")                         # clocked by the reference's branch
+        buf = [ln for ln in lines if ln[-1] == "sky130_fd_sc_hd__buf_2"]
+        self.assertEqual(len(buf), 1)
+        self.assertEqual(buf[0][1], ff[0][-2])                    # the flip-flop's Q into the buffer
+        self.assertEqual(buf[0][-2], "div_rst_n")
+        self.assertFalse([ln for ln in lines if ln[0].startswith("v") and "div_rst_n" in ln[1:3]])
+        self.assertTrue(drivers)
 
 
 class WindowMean(unittest.TestCase):

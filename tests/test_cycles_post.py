@@ -139,6 +139,34 @@ class TestPieces(unittest.TestCase):
         self.assertEqual([q["count"] for q in plist2], [24, 24, 28, 22, 26])
         self.assertEqual(cp.count_errors(plist2), 1)
 
+    def test_edges_on_the_vco_crossings(self):
+        # mmd's delay puts each divided edge on a VCO crossing, a picosecond either side at random: a
+        # count between the bare edges gains or loses cycles; the shifted windows count every one right
+        t = np.arange(0, 80e-9, DT)
+        f = 2.42e9
+        T = 1.0 / f
+        edges, p = divider(t, f, 10e-9, 5)
+        edges = edges - 0.3 * T + np.array([1e-12, -1e-12, 1e-12, -1e-12, -1e-12, 1e-12])
+        vd = np.sin(2 * np.pi * f * t)
+        bare = [int(np.count_nonzero((cp.crossings(t, vd, 0.0) > a) & (cp.crossings(t, vd, 0.0) <= b)))
+                for a, b in zip(edges[:-1], edges[1:])]
+        self.assertNotEqual(bare, [2 * m for m in cp.PATTERN[:5]])
+        plist = cp.periods(t, vd, edges, p, VDD)
+        self.assertEqual([q["count"] for q in plist], [2 * m for m in cp.PATTERN[:5]])
+        # a modulus counted wrong still shows with the edges on the crossings
+        edges2, p2 = divider(t, f, 10e-9, 5, counted=[12, 12, 14, 11, 13])
+        edges2 = edges2 - 0.3 * T + 1e-12
+        self.assertEqual(cp.count_errors(cp.periods(t, vd, edges2, p2, VDD)), 1)
+
+    def test_spread_edge_phase_fails(self):
+        t = np.arange(0, 80e-9, DT)
+        f = 2.42e9
+        T = 1.0 / f
+        edges, p = divider(t, f, 10e-9, 5)
+        edges = edges + np.array([0.0, 0.25, 0.5, 0.75, 0.1, 0.6]) * T
+        with self.assertRaises(cp.PostError):
+            cp.periods(t, np.sin(2 * np.pi * f * t), edges, p, VDD)
+
     def test_pattern_checked(self):
         plist = [{"modulus": m, "count": 2 * m, "start": 0} for m in (12, 12, 13, 11)]
         cp.check_pattern(plist)

@@ -1,5 +1,7 @@
-"""Tests of benches/datasheet.py: figures land in their corner's column; a missing input fails."""
+"""Tests of benches/datasheet.py: figures land in their corner's column; drawn blocks' area and wiring,
+the pin table, the extracted marking and the power table; a missing input fails."""
 import io
+import json
 import os
 import sys
 import tempfile
@@ -11,6 +13,17 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import datasheet  # noqa: E402
 
 
+TOP = os.path.join(ROOT, "tests", "cases", "datasheet_top.spice")
+LIMITS = """[[spec]]
+name = "range_low"
+figure = "vco.fmin_ghz"
+
+[[spec]]
+name = "lock"
+figure = "loop.lock_ppm"
+"""
+
+
 def put(path, text):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:
@@ -18,7 +31,16 @@ def put(path, text):
 
 
 class Datasheet(unittest.TestCase):
+    def main(self, d, *args, drawn=()):
+        """datasheet.main on the run in d with the test's top.spice and limits; stderr swallowed."""
+        argv = ["x", d, *args, "--top", TOP, "--limits", os.path.join(d, "limits.toml")]
+        for folder in drawn:
+            argv += ["--drawn", folder]
+        with redirect_stderr(io.StringIO()):
+            return datasheet.main(argv)
+
     def make_run(self, d):
+        put(os.path.join(d, "limits.toml"), LIMITS)
         put(os.path.join(d, "spec", "values.csv"),
             "row,where,value,unit,netlist\nrange_low,typical,2.18,GHz,schematic\nrange_low,fast,2.27,GHz,schematic\n")
         put(os.path.join(d, "spec", "vco", "typical", "run.log"), "junk line\nfmin_ghz = 2.18\npower_mw = 5.9\n")
@@ -38,7 +60,7 @@ class Datasheet(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             self.make_run(d)
             out = os.path.join(d, "ds.md")
-            self.assertEqual(datasheet.main(["x", d, out, "a test run"]), 0)
+            self.assertEqual(self.main(d, out, "a test run"), 0)
             with open(out) as f:
                 text = f.read()
             self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz |", text)
@@ -54,8 +76,7 @@ class Datasheet(unittest.TestCase):
         self.make_run(d)
         readme = os.path.join(d, "README.md")
         put(readme, text)
-        with redirect_stderr(io.StringIO()):
-            code = datasheet.main(["x", d, os.path.join(d, "ds.md"), name, readme])
+        code = self.main(d, os.path.join(d, "ds.md"), name, readme)
         with open(readme) as f:
             return code, f.read()
 
@@ -80,15 +101,193 @@ class Datasheet(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             self.make_run(d)
             os.remove(os.path.join(d, "spec", "table.md"))
-            with redirect_stderr(io.StringIO()):
-                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
+            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
 
     def test_missing_or_empty_rows_fail(self):
         with tempfile.TemporaryDirectory() as d:
-            with redirect_stderr(io.StringIO()):
-                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
-                put(os.path.join(d, "spec", "values.csv"), "row,where,value,unit,netlist\nrange_low,typical,,GHz,schematic\n")
-                self.assertEqual(datasheet.main(["x", d, os.path.join(d, "o.md"), "r"]), 1)
+            put(os.path.join(d, "limits.toml"), LIMITS)
+            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
+            put(os.path.join(d, "spec", "values.csv"), "row,where,value,unit,netlist\nrange_low,typical,,GHz,schematic\n")
+            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
+
+    def test_wrong_usage_is_refused(self):
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(datasheet.main(["x", "run", "out.md"]), 2)
+            self.assertEqual(datasheet.main(["x", "run", "out.md", "name", "--drawn"]), 2)
+            self.assertEqual(datasheet.main(["x", "run", "out.md", "name", "--colour", "red"]), 2)
+
+    # ---- drawn blocks -------------------------------------------------------------------------------
+    def make_drawn(self, d, cell="pfd", area=1855.04, wiring=215.58184, figures=None):
+        """A drawn block's run folder d/kutani_CELL with report.json, table.md and values.csv."""
+        folder = os.path.join(d, "kutani_" + cell)
+        figs = {f"{cell}.area_um2": area, f"{cell}.wiring_fF": wiring, f"spec.{cell}_reset": 268.972}
+        put(os.path.join(folder, "report.json"),
+            json.dumps({"verdict": "PASS", "figures": figs if figures is None else figures}))
+        put(os.path.join(folder, "spec", "table.md"),
+            "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+            f"| {cell} reset pulse | at least 150, at most 300 | 268.97 | ps | slow | 193.35 | 268.97 | met |\n"
+            f"| {cell} unmeasured row | at most 1 |  | ps |  |  |  | not measured |\n")
+        put(os.path.join(folder, "spec", "values.csv"),
+            f"row,where,value,unit,netlist\n{cell}_reset,slow,268.972,ps,layout\n{cell}_reset,fast,193.349,ps,layout\n")
+        return folder
+
+    def test_drawn_block_area_wiring_and_rows(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            pfd = self.make_drawn(d)
+            cp = self.make_drawn(d, "cp", area=64449.8024, wiring=1234.5)
+            out = os.path.join(d, "ds.md")
+            readme = os.path.join(d, "README.md")
+            put(readme, "<!-- results:begin -->\n<!-- results:end -->\n")
+            self.assertEqual(self.main(d, out, "r", readme, drawn=(pfd, cp)), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| pfd | kutani_pfd | 1855 um2 (0.0019 mm2) | 215.6 fF |", text)
+            self.assertIn("| cp | kutani_cp | 64450 um2 (0.0644 mm2) | 1234.5 fF |", text)
+            self.assertIn("![layout of pfd](plots/layout_pfd.png)", text)
+            self.assertIn("![layout of cp](plots/layout_cp.png)", text)
+            self.assertIn("| pfd_reset | slow | 268.972 | ps | extracted |", text)
+            self.assertIn("| cp_reset | fast | 193.349 | ps | extracted |", text)
+            self.assertIn("| pfd unmeasured row |", text)            # the datasheet has every row
+            with open(readme) as f:
+                block = f.read()
+            self.assertIn("| pfd reset pulse | at least 150", block)
+            self.assertIn("| cp reset pulse | at least 150", block)
+            self.assertNotIn("unmeasured row", block)               # the README only measured ones
+            self.assertLess(block.index("pfd reset pulse"), block.index("cp reset pulse"))
+
+    def test_drawn_block_missing_report_or_figure_fails(self):
+        cases = {
+            "no report": None,
+            "no wiring": {"pfd.area_um2": 1855.04},
+            "no area": {"pfd.wiring_fF": 215.6},
+            "not a number": {"pfd.area_um2": "big", "pfd.wiring_fF": 215.6},
+        }
+        for what, figures in cases.items():
+            with self.subTest(what), tempfile.TemporaryDirectory() as d:
+                self.make_run(d)
+                folder = self.make_drawn(d, figures=figures)
+                if figures is None:
+                    os.remove(os.path.join(folder, "report.json"))
+                self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            folder = self.make_drawn(d)
+            put(os.path.join(folder, "report.json"), '{"figures": {"pfd.area_')
+            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
+            self.make_drawn(d)
+            os.remove(os.path.join(folder, "spec", "table.md"))
+            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
+
+    # ---- the pin table ------------------------------------------------------------------------------
+    def test_pins_from_top_spice(self):
+        pins = datasheet.read_pins(TOP)
+        self.assertEqual(pins, [
+            ([1, 2], ["vdd", "vss"], "supply and ground"),
+            ([3], ["ref"], "reference clock"),
+            ([4, 5, 6], ["b0", "b1", "b2"], "band (b2 = MSB)"),
+            ([7], ["out"], "output clock"),
+        ])
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| b0 b1 b2 | 4, 5, 6 | band (b2 = MSB) |", text)
+
+    def test_pins_that_drift_fail(self):
+        with open(TOP) as f:
+            good = f.read()
+        bad = {
+            "undescribed port": good.replace("+ b2 out", "+ b2 out lock"),
+            "comment naming no port": good.replace("*   out ", "*   outx"),
+            "described twice": good.replace("*   ref  ", "*   b1   "),
+            "no subckt": good.replace(".subckt kutani", ".subckt other"),
+            "no port block": good.replace("* Ports", "* Pins"),
+        }
+        for what, text in bad.items():
+            with self.subTest(what), tempfile.TemporaryDirectory() as d:
+                path = os.path.join(d, "top.spice")
+                put(path, text)
+                with self.assertRaises(datasheet.DatasheetError):
+                    datasheet.read_pins(path)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_pins(os.path.join(ROOT, "tests", "cases", "no_such_top.spice"))
+
+    # ---- schematic or extracted ---------------------------------------------------------------------
+    def test_netlist_column_marks_extracted(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            with open(os.path.join(d, "spec", "values.csv"), "a") as f:
+                f.write("lock,typical,1.26,ppm,layout\n")
+            put(os.path.join(d, "spec", "loop", "typical", "post.log"), "lock_ppm = 1.262\npower_mw = 13.6\n")
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| lock | typical | 1.26 | ppm | extracted |", text)
+            self.assertIn("| range_low | typical | 2.18 | GHz | schematic |", text)
+            self.assertIn("simulated a drawn block's extracted netlist (values.csv: layout): loop;", text)
+            self.assertIn("| loop | lock_ppm | 1.262 | not run | not run | ppm | extracted PFD", text)
+            self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz | schematic |", text)
+
+    def test_no_extracted_row_says_so(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("no row of this run simulated an extracted netlist", text)
+
+    # ---- benches with no corner, the model's DAC figures, power by block ------------------------------
+    def test_flow_and_logic_figures(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            put(os.path.join(d, "spec", "flow", "typical", "command.log"),
+                "flow: routed in 40 min 3 s\nsetup_slack_ns = 3.21\nhold_slack_ns = 0.105\nroute_violations = 0\n"
+                "period_ns = 10.000\npower_mw = 0.412\ngl_reset_unknowns = 2\n")
+            put(os.path.join(d, "spec", "logic", "nominal", "command.log"),
+                "failures = 1\ncases = 19\nreset_unknowns = 0\n")
+            put(os.path.join(d, "spec", "model", "typical", "command.log"),
+                "jitter_dac_ps = 0.75\njitter_dac_off_ps = 9.5\n")
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| flow | setup_slack_ns | 3.21 | ns |", text)
+            self.assertIn("| flow | hold_slack_ns | 0.105 | ns |", text)
+            self.assertIn("| flow | gl_reset_unknowns | 2 |  |", text)
+            self.assertIn("| flow | power_mw | 0.412 | mW |", text)
+            self.assertIn("| logic | failures | 1 |  |", text)
+            self.assertIn("| logic | reset_unknowns | 0 |  |", text)
+            self.assertIn("| model | jitter_dac_ps | 0.75 | not run | not run | ps |", text)
+            self.assertIn("| model | jitter_dac_off_ps | 9.5 | not run | not run | ps |", text)
+            self.assertIn("| flow | the routed logic (the kit's stock OpenROAD flow, sky130hd;", text)
+            # A bench with no corners has one folder: two are a garbled run.
+            put(os.path.join(d, "spec", "flow", "slow", "command.log"), "setup_slack_ns = 1\n")
+            self.assertEqual(self.main(d, out, "r"), 1)
+
+    def test_power_by_block(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            put(os.path.join(d, "spec", "vco", "slow", "run.log"), "power_mw = 6\nbuf_power_mw = 5\n")
+            put(os.path.join(d, "spec", "cp", "slow", "post.log"), "power_mw = 0.5\n")
+            put(os.path.join(d, "spec", "cp", "slow", "run.log"), "bias_power_mw = 0.25\npower_mw = 99\n")
+            put(os.path.join(d, "spec", "pfd", "slow", "post.log"), "power_mw = 0.125\n")
+            put(os.path.join(d, "spec", "div", "slow", "run.log"), "power_mw = 0.75\n")
+            put(os.path.join(d, "spec", "loop", "slow", "post.log"), "power_mw = 13.5\n")
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("| charge pump at trim 16 | cp.power_mw | not run | 0.5 | not run |", text)
+            self.assertIn("| bias cell | cp.bias_power_mw | not run | 0.25 | not run |", text)
+            self.assertIn("| PFD at 100 MHz | pfd.power_mw | not run | 0.125 | not run |", text)
+            # typical lacks blocks, so its sum is not run; slow's is 6 + 5 + 0.5 + 0.25 + 0.125 + 0.75
+            self.assertIn("operating point | | not run | 12.62 | not run |", text)
+            self.assertIn("| loop.power_mw | not run | 13.5 | not run |", text)
 
 
 if __name__ == "__main__":

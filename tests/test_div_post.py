@@ -33,8 +33,8 @@ def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
              late_ck2=0, t_rst=4.0e-9, drop_ck2=None, p_delay=0.5e-9, lead=1.7e-9, high=3.3e-9):
     """Columns of one run: VCO sine, ck2 = VCO/2, div edges from the modulus sequence.
 
-    As in mmd: rst_n is taken on a rising ck2 edge and div follows a falling ck2 edge by dm,
-    1.5 ck2 periods (plus late_ck2) after the taking edge."""
+    As in mmd: rst_n is taken on a falling ck2 edge and div follows a falling ck2 edge by dm,
+    2 ck2 periods (plus late_ck2) after the taking edge."""
     T = 1e-9 / ghz
     t = np.arange(0.0, tend, T / 50)
     cols = {"time": t, "v(vd2)": np.full_like(t, VDD)}
@@ -47,8 +47,8 @@ def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
     ck2_edges = sorted([(x, 1) for x in ck2_r] + [(x, 0) for x in ck2_f])
     cols["v(outn)"] = pwl(t, ck2_edges, False)
     cols["v(rst_n)"] = pwl(t, [(t_rst, 1)], False)
-    take = min(x for x in ck2_r if x > t_rst)
-    first = take + (1.5 + late_ck2) * 2 * T + dm
+    take = min(x for x in ck2_f if x > t_rst)
+    first = take + (2 + late_ck2) * 2 * T + dm
     div = [first]
     for j in range(len(seq)):
         m = seq[max(0, j - lag)]
@@ -93,8 +93,8 @@ def make_sb(t_as=17e-9, t_stop=(18.5e-9, 35.5e-9), t_rw=45.35e-9, tend=71e-9, d2
     cols["v(rst_n)"] = pwl(t, [(4.35e-9, 1), (t_as, 0), (t_rw, 1)], False)
     div = [min(x for x in ck2_f if x > 4.35e-9) + 2 * T + dm]
     div.append(div[-1] + 2 * 12 * T)
-    take = min(x for x in ck2_r if x > t_rw)
-    first = take + 1.5 * 2 * T + dm
+    take = min(x for x in ck2_f if x > t_rw)
+    first = take + 2 * 2 * T + dm
     seq = [12, 11] + list(wake) + [12]
     after = [first]
     for m in wake:
@@ -158,10 +158,10 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(f["fmax_ghz"], 4.0)
         self.assertAlmostEqual(f["delay_ps"], 350.0, delta=1.0)
         self.assertLess(f["delay_spread_ps"], 0.5)
-        self.assertEqual(f["latency_ck2"], 1.5)
-        # rst_n rises at 4.0 ns; the next rising ck2 edge is 11 T + 150 ps = 4.733 ns (the next
-        # falling one, 4.317 ns, is not the taking edge)
-        self.assertAlmostEqual(f["rst_margin_ps"], 733.3, delta=2.0)
+        self.assertEqual(f["latency_ck2"], 2.0)
+        # rst_n rises at 4.0 ns; the next falling ck2 edge is 10 T + 150 ps = 4.317 ns (the next
+        # rising one, 4.733 ns, is not the taking edge)
+        self.assertAlmostEqual(f["rst_margin_ps"], 316.7, delta=2.0)
         self.assertAlmostEqual(f["p_lead_ns"], 1.7, delta=0.02)
         self.assertAlmostEqual(f["p_change_min_ns"], 0.5, delta=0.02)
         self.assertAlmostEqual(f["p_change_max_ns"], 0.5, delta=0.02)
@@ -196,7 +196,7 @@ class KnownAnswers(unittest.TestCase):
 
     def test_latency_one_more_cycle(self):
         f = figs(main=make_run(2.4, SEQ, 114e-9, late_ck2=1))
-        self.assertEqual(f["latency_ck2"], 2.5)
+        self.assertEqual(f["latency_ck2"], 3.0)
 
     def test_fmax_takes_the_highest_passing(self):
         f = figs(f40=make_run(4.0, [12, 11, 13], 18e-9, factor=1))
@@ -245,7 +245,7 @@ class Standby(unittest.TestCase):
         self.assertAlmostEqual(f["standby_stop_ns"], 17.0, delta=1.0)
         self.assertLess(f["standby_div_max_mv"], 0.01)
         self.assertEqual(f["wake_count_errors"], 0)
-        self.assertEqual(f["wake_latency_ck2"], 1.5)
+        self.assertEqual(f["wake_latency_ck2"], 2.0)
 
     def test_worst_node_either_order(self):
         a = figs(sb=make_sb(offsets=[(5, 0.030), (22, 0.050)]))

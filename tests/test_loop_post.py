@@ -178,11 +178,11 @@ class Deck(unittest.TestCase):
             with self.assertRaises(loop_post.MeasureError):
                 loop_post.param_from_deck(p, "tclose")
 
-    def test_word_parsed_with_dither(self):
+    def test_word_parsed_zero_mean_dither(self):
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "run.sp")
             put(p, DECK.format(n=11, f=734003))
-            self.assertAlmostEqual(loop_post.word_from_deck(p), 11 + 734003.5 / 2 ** 20, places=12)
+            self.assertAlmostEqual(loop_post.word_from_deck(p), 11 + 734003 / 2 ** 20, places=12)
 
     def test_missing_or_double_word_fails(self):
         with tempfile.TemporaryDirectory() as d:

@@ -77,14 +77,17 @@ class BandSearch(unittest.TestCase):
         r = cal.calibrate(ok, 12.0)
         self.assertTrue(r.ok, r.reason)
         self.assertEqual(r.band, 15)
-        bad = synthetic.params(vco=evenly(f8=2.4e9 - 7 * 25e6 - 0.6 * 25e6))
+        # 0.75 step: a miss of 8 counts +-1 against a step of 10.7 +-1, a failure at any window phase
+        bad = synthetic.params(vco=evenly(f8=2.4e9 - 7 * 25e6 - 0.75 * 25e6))
         r = cal.calibrate(bad, 12.0)
         self.assertFalse(r.ok)
         self.assertEqual(r.band, 15)
         self.assertIn("half the step", r.reason)
 
     def test_target_below_band_zero_fails(self):
-        r = cal.calibrate(synthetic.params(vco=evenly(f8=2.4e9 + 8 * 25e6 + 0.6 * 25e6)), 12.0)
+        # 0.75 step below band 0: a failure at any window phase (at 0.6 step, a miss of 6.4 counts
+        # against a step of 10.7, one count either way of each passes on some phases)
+        r = cal.calibrate(synthetic.params(vco=evenly(f8=2.4e9 + 8 * 25e6 + 0.75 * 25e6)), 12.0)
         self.assertFalse(r.ok)
         self.assertEqual(r.band, 0)
 

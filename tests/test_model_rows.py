@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import rows, spectrum, synthetic, transfer  # noqa: E402
 from model.cal import calibrate  # noqa: E402
+from model.loop import Dac  # noqa: E402
 from model.params import Noise, Wake, from_json, to_json  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -44,7 +45,7 @@ class Jitter(unittest.TestCase):
         w = 12.1
         c = calibrate(p, rows.word_mean(w))
         n = 2 ** 15
-        rec = rows.record_run(p, w, c, 0.0, n_record=n)
+        rec = rows.record_run(p, w, c, 0.0, n_record=n, dac=None)     # the MASH alone: DAC off
         fv = 2 * rows.word_mean(w) * p.f_ref
         fm, sm = spectrum.phase_psd(rows.vco_phase_rad(rec, w), p.f_ref)
         edge = transfer.integrate_jitter_s(fm, sm, fv)
@@ -89,10 +90,11 @@ class Relock(unittest.TestCase):
         self.assertEqual(rows.first_edge_span(-1.0e-9, t2), (-1.0e-9, -1.0e-9 + t2))
         self.assertEqual(rows.first_edge_span(0.3e-9, t2), (0.3e-9 - t2, 0.3e-9))
 
-    def test_first_pair_is_one_step_short(self):
-        # the wake's first pair against the run without standby's: the first edge at phi0 + err, then
-        # 2 (M_h - 1) VCO cycles; the run without standby's edge h follows edge j (at phi_j) by 2 M_h
-        # cycles. So the difference is phi0 + err - phi_j - 2 / f_vco, to the VCO's drift over a cycle.
+    def test_first_pair_is_two_steps_short(self):
+        # the wake's first pair (the third divided edge, reference edge 2) against the run without
+        # standby's: the first edge at phi0 + err, then 2 (M_h - 1) + 2 (M_h+1 - 1) VCO cycles; the run
+        # without standby's edge h + 1 follows edge j (at phi_j) by 2 (M_h + M_h+1) cycles. So the
+        # difference is phi0 + err - phi_j - 4 / f_vco, to the VCO's drift over two cycles.
         p = synthetic.params()
         c = calibrate(p, rows.word_mean(12.1))
         base = rows.wake_base(p, 12.1, c)
@@ -100,18 +102,21 @@ class Relock(unittest.TestCase):
         phi0 = 1.25e-9
         for err in (0.3e-9, -0.2e-9):
             _, _, dphi = rows.relock_one(p, 12.1, c, err, base)
-            self.assertAlmostEqual(dphi, phi0 + err - base[3] - t_vco2, delta=5e-12)
+            self.assertAlmostEqual(dphi, phi0 + err - base[3] - 2 * t_vco2, delta=5e-12)
         rec, phi = rows.wake_record(p, 12.1, c, 0.0, base)
         self.assertAlmostEqual(phi, phi0, delta=2e-12)
-        self.assertAlmostEqual(rec.t_ref[0], 1.0 / p.f_ref, places=15)    # the pair is reference edge 1
+        self.assertAlmostEqual(rec.t_ref[rows.WAKE_PAIR], 2.0 / p.f_ref, places=15)   # the pair: edge 2
+        # the second divided edge (cycle 0, unpaired) follows the first by 2 (M_h - 1) VCO cycles
+        rec2, _ = rows.wake_record(p, 12.1, c, 0.4e-9, base)
+        self.assertAlmostEqual(rec2.phi[0] - rec.phi[0], 0.4e-9, delta=5e-12)
 
     def test_first_edge_after_the_pfd_release_fails(self):
         p = synthetic.params()
         c = calibrate(p, rows.word_mean(12.1))
         base = rows.wake_base(p, 12.1, c)
         with self.assertRaises(rows.RowError):
-            rows.relock_one(p, 12.1, c, 4.0e-9, base)         # 1.25 + 4 ns: after the PFD's release at 5 ns
-        late = synthetic.params(wake=Wake(0.0, 0.0, 4.0e-9, 0.0))
+            rows.relock_one(p, 12.1, c, 6.0e-9, base)         # second edge past 1.25 + 6 + 8.3 ns: after
+        late = synthetic.params(wake=Wake(0.0, 0.0, 6.5e-9, 0.0))  # the PFD's release at 15 ns
         r = rows.relock_rows(late, {12.1: c}, words=(12.1,))
         self.assertEqual(r["relock_us"], 1e3)
         self.assertEqual(r["relock_first_edge_late"], 1)
@@ -121,7 +126,7 @@ class Relock(unittest.TestCase):
         c = calibrate(p, rows.word_mean(12.1))
         base = rows.wake_base(p, 12.1, c)
         t_vco2 = 2.0 / (2.0 * rows.word_mean(12.1) * p.f_ref)
-        at = base[3] + t_vco2 - 1.25e-9          # the first-edge error that leaves the first pair exact
+        at = base[3] + 2 * t_vco2 - 1.25e-9      # the first-edge error that leaves the first pair exact
         t_small, ok1, d1 = rows.relock_one(p, 12.1, c, at, base)
         self.assertAlmostEqual(d1, 0.0, delta=5e-12)
         t_late, ok2, _ = rows.relock_one(p, 12.1, c, at + 0.6e-9, base)
@@ -130,7 +135,9 @@ class Relock(unittest.TestCase):
         self.assertGreater(t_late, t_small + 1e-6)
         self.assertGreater(t_early, t_small + 1e-6)
         self.assertLess(t_small, 10e-6)
-        self.assertGreaterEqual(t_small, 1.21e-6)                  # 121 cycles from vco_en to the release
+        # the VCO's restart and the pump's ready time run side by side (cp_en with vco_en), not in series
+        self.assertEqual(rows.wake_wait_cycles(), max(rows.T_VCO_CYCLES, rows.T_CP_CYCLES) + 1)
+        self.assertGreaterEqual(t_small, rows.wake_wait_cycles() / p.f_ref)   # from vco_en
         pd = dataclasses.replace(p, wake=Wake(droop_v=-20e-3, vco_restart_s=0, first_edge_err_s=0, pump_ready_s=0))
         t_droop, _, _ = rows.relock_one(pd, 12.1, c, at, base)
         self.assertGreater(t_droop, t_small)
@@ -181,23 +188,29 @@ class AllRows(unittest.TestCase):
             self.assertGreater(os.path.getsize(png), 1000)
         for name in ("frac_spur_dbc", "bandwidth_khz", "bandwidth_min_khz", "bandwidth_max_khz",
                      "phase_margin_deg", "jitter_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_vco_ps",
-                     "jitter_mash_ps", "jitter_bias_ps", "relock_us", "frac_spur_word", "frac_spur_m_pct"):
+                     "jitter_mash_ps", "jitter_bias_ps", "jitter_dac_ps", "jitter_dac_off_ps",
+                     "jitter_mash_dac_off_ps", "relock_us", "frac_spur_word", "frac_spur_m_pct"):
             self.assertIn(name, r)
             self.assertTrue(np.isfinite(r[name]), name)
         self.assertEqual(r["cal_fail_words"], 0)
         self.assertLessEqual(r["bandwidth_min_khz"], r["bandwidth_khz"])
         self.assertLessEqual(r["bandwidth_khz"], r["bandwidth_max_khz"])
-        parts = sum(r[f"jitter_{k}_ps"] ** 2 for k in ("pump", "filter", "vco", "mash", "bias"))
+        parts = sum(r[f"jitter_{k}_ps"] ** 2 for k in ("pump", "filter", "vco", "mash", "bias", "dac"))
         self.assertAlmostEqual(r["jitter_ps"], np.sqrt(parts), places=9)
+        # the DAC on takes the MASH's share down; its own noise is a share of the pump's
+        self.assertLess(r["jitter_mash_ps"], r["jitter_mash_dac_off_ps"])
+        self.assertLess(r["jitter_dac_ps"], r["jitter_pump_ps"])
         self.assertIn(abs(r["frac_spur_m_pct"]), (2.0,))
         text = rows.format_rows(r)
         self.assertIn("relock_us = ", text)
 
     def test_no_line_prints_a_bound(self):
+        # a straight pump, the DAC off, 12.1 over the row's 655 us: no line stands out (a shorter record
+        # shows the dithered MASH's error as false lines near -43 dBc, known-traps.md)
         p = synthetic.params()
-        w = 12 - 2 ** -8
+        w = 12.1
         cals = {w: calibrate(p, rows.word_mean(w))}
-        r = rows.spur_rows(p, cals, words=(w,), ms=(0.02,), n_record=2 ** 14)
+        r = rows.spur_rows(p, cals, words=(w,), ms=(0.02,), n_record=rows.N_RECORD, dac=None)
         self.assertEqual(r["frac_spur_is_bound"], 1)
         self.assertTrue(np.isfinite(r["frac_spur_f_khz"]) and r["frac_spur_dbc"] < -40)
 

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import rows, spectrum, synthetic, transfer  # noqa: E402
 from model.cal import calibrate  # noqa: E402
+from model.loop import Dac  # noqa: E402
 
 F_REF = 100e6
 
@@ -76,7 +77,7 @@ class KinkedPump(unittest.TestCase):
     def run_word(self, p, n=2 ** 15):
         c = calibrate(p, rows.word_mean(self.WORD))
         self.assertTrue(c.ok, c.reason)
-        return c, rows.record_run(p, self.WORD, c, 0.0, n_record=n)
+        return c, rows.record_run(p, self.WORD, c, 0.0, n_record=n, dac=Dac.ideal())   # the kink, an exact DAC
 
     def test_kink_spur_frequency_and_level(self):
         icp = 100e-6
@@ -84,7 +85,8 @@ class KinkedPump(unittest.TestCase):
         c, rec0 = self.run_word(straight)
         phi_k = 1.25e-9
         lines0, _, _ = spectrum.find_lines(rows.vco_phase_rad(rec0, self.WORD), F_REF)
-        self.assertEqual(lines0, [])                         # no line with a straight pump
+        # with a straight pump and an exact DAC only the residue of q's 1/32-step truncation is left
+        self.assertTrue(all(x.dbc < -70 for x in lines0), lines0[:3])
         kinked = synthetic.params(pump=synthetic.ideal_pump(icp=icp, extra_q=kink(icp, phi_k, 0.05)))
         _, rec1 = self.run_word(kinked)
         lines1, _, _ = spectrum.find_lines(rows.vco_phase_rad(rec1, self.WORD), F_REF)

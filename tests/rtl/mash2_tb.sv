@@ -5,20 +5,24 @@
 //       reset, before any clock edge), and in reset every register of the RTL holds its reset value;
 //   (c) after the k-th enabled edge since reset, p equals the model's p after its edge k - 12 (latency
 //       12 edges), and 4 (modulus 12) for k < 12;
-//   (b) y = modulus - nint of that sample lies in -1..+2;
+//   (b) y = modulus - nint of that sample lies in -1..+2, or -2..+2 at frac = 0 (acc1 borrows);
 //   E1(n) = sum(y) - sum(frac + d)/2^20 lies in (-1, 1] and E2(n) = sum(E1) in (-1, 0], from reset:
 //       E1 = c2 - s1/2^20 and E2 = -s2/2^20 for a true second-order MASH 1-1, whatever the words, so
 //       these bounds hold the modulator to its equations without the model;
 //   (f) ok, registered with p, is 1 exactly when |E1| <= 1/2 for the sample at p (the standby freeze
 //       rule), and 1 before the first sample;
+//   (q) q equals the model's q 12 edges late (0 before the first sample), lies in -31..+31, and
+//       |E1 - q/32| < 1/32: the code follows the accumulated error within one of its steps, sign
+//       included, without the model;
 //   (d) on an edge with en = 0, p, the model's p and every register of the RTL keep their values; the
 //       resumed sequence is checked by (c), which counts enabled edges only.
 // Over a window of M samples of one word:
-//   (a) mean modulus = nint + (frac + D/M)/2^20, D being the dither's ones in the window, within 1/M for
-//       a window from reset (within 2/M from mid-run): sum(y) differs from the sum of the input by E1 at
-//       the window's ends only. 2^16 samples give 1.5e-5; the one-LSB word runs 2^21 samples, two periods
-//       of its 2^20-sample cycle, where a word off by one LSB would be off by 2/M and fails. For M >= 2^16
-//       D/M must lie within 1/2 +- 0.001, the dither's documented mean.
+//   (a) mean modulus = nint + (frac + D/M)/2^20, D being the sum of the signed dither in the window,
+//       within 1/M for a window from reset (within 2/M from mid-run): sum(y) differs from the sum of the
+//       input by E1 at the window's ends only. 2^16 samples give 1.5e-5; the one-LSB word runs 2^21
+//       samples, two periods of its 2^20-sample cycle, where a word off by one LSB would be off by 2/M
+//       and fails. For M >= 2^16 |D| must be at most 4 (the zero-mean dither sums to 0 a period of 32767
+//       and to -2..2 over any 2^16 samples; a dither of mean 1/2 would give D near M/2).
 // The short cases with word changes, en and reset run first, the long fixed-word runs last; the bench
 // stops at 1000 failures. The last line is "mash2: N checks, F failures".
 `timescale 1ns / 1ps
@@ -26,50 +30,56 @@
 module mash2_tb;
   localparam int     LAT     = 12;                 // edges from the word's capture to p
   localparam longint ONE     = 64'd1 << 20;        // one modulus step in LSBs of frac
-  localparam int     STATE_W = 170 + 15 + 1 + 36 + 1 + 1 + 3;  // every register of the RTL: 227
+  localparam int     STATE_W = 180 + 15 + 2 + 36 + 2 + 1 + 3 + 2 + 2 + 5 + 6;  // every register: 254
 
   logic        clk = 1'b0;
   logic        rst_n, en;
   logic [3:0]  nint;
   logic [19:0] frac;
   logic [2:0]  p, p_ref;
+  logic [5:0]  q;
+  logic signed [5:0] q_ref;
   logic        ok;
-  logic        d_ref;
+  logic signed [1:0] d_ref;
 
   always #5 clk = ~clk;                            // 100 MHz divided clock (the logic's period >= 7 ns)
 
-  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .ok(ok));
-  mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref),
+  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .q(q), .ok(ok));
+  mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref), .q(q_ref),
                       .d_used(d_ref));
 
   // ---- every register of the RTL, for (d) and the reset checks ----------------------------------------
   `define SLICE_ST(k) dut.g_slice[k].x_q, dut.g_slice[k].s1_q, dut.g_slice[k].s2_q, \
-                      dut.g_slice[k].c1_q, dut.g_slice[k].c2_q
+                      dut.g_slice[k].c1p_q, dut.g_slice[k].c1n_q, dut.g_slice[k].c2_q
 
   function automatic logic [STATE_W-1:0] dut_state();
     return {`SLICE_ST(0), `SLICE_ST(1), `SLICE_ST(2), `SLICE_ST(3), `SLICE_ST(4),
             `SLICE_ST(5), `SLICE_ST(6), `SLICE_ST(7), `SLICE_ST(8), `SLICE_ST(9),
-            dut.lfsr_q, dut.d_q, dut.nd_q, dut.c1d_q, dut.c2d_q, dut.p};
+            dut.lfsr_q, dut.dp_q, dut.dn_q, dut.nd_q, dut.c1pd_q, dut.c1nd_q, dut.c2d_q, dut.p,
+            dut.s2h8_q, dut.s2h7_q, dut.tp_q, dut.q};
   endfunction
 
   function automatic logic [STATE_W-1:0] reset_state();
-    return {170'd0, 15'h2A6D, 1'b0, {12{3'd4}}, 1'b0, 1'b0, 3'd4};
+    return {180'd0, 15'h2A6D, 2'b00, {12{3'd4}}, 2'b00, 1'b0, 3'd4, 2'b00, 2'b00, 5'd0, 6'd0};
   endfunction
 
   function automatic logic [3:0] clampn(input logic [3:0] n);
-    return (n < 4'd9) ? 4'd9 : (n > 4'd13) ? 4'd13 : n;
+    return (n < 4'd10) ? 4'd10 : (n > 4'd13) ? 4'd13 : n;
   endfunction
 
   // ---- bookkeeping ------------------------------------------------------------------------------------
   longint      n_checks = 0, n_fail = 0;
   longint      nedge = 0;                          // enabled edges since reset = samples taken
   logic [2:0]  h_p [16];                           // ring, by sample: the model's p,
+  logic signed [5:0] h_q [16];                     //   the model's q,
+  logic [19:0] h_f [16];                           //   frac,
   longint      h_x [16];                           //   frac + dither bit,
   int          h_d [16];                           //   the dither bit,
   logic [3:0]  h_n [16];                           //   the clamped nint
   longint      tot_y = 0, tot_x = 0, tot_d = 0;    // sums since reset over the samples checked: y, frac + d, d
+  longint      resid;                              // 2^20 x (E1 - q/32)
   longint      acc_e1, acc_e2 = 0;                 // 2^20 x E1, 2^20 x E2
-  longint      hist [4] = '{0, 0, 0, 0};           // samples with y = -1, 0, 1, 2
+  longint      hist [5] = '{0, 0, 0, 0, 0};        // samples with y = -2, -1, 0, 1, 2
   string       phase = "start";
 
   `define CHECK(cond, msg) begin n_checks++; if (!(cond)) fail(msg); end
@@ -108,6 +118,7 @@ module mash2_tb;
   always @(negedge clk) begin
     if (e_en && e_rst && rst_n) begin              // an enabled edge: sample nedge taken
       h_p[wi] = p_ref; h_x[wi] = longint'(e_frac) + longint'(d_ref); h_d[wi] = int'(d_ref); h_n[wi] = e_nint;
+      h_q[wi] = q_ref; h_f[wi] = e_frac;
       if (nedge >= LAT) begin
         ri = wi - 4'(LAT);
         y  = int'(p) + 8 - int'(h_n[ri]);
@@ -116,18 +127,24 @@ module mash2_tb;
         tot_d  += h_d[ri];
         acc_e1  = tot_y * ONE - tot_x;
         acc_e2 += acc_e1;
-        hist[y + 1]++;
+        if (y >= -2 && y <= 2) hist[y + 2]++;
         n_checks += 4;
         if (p !== h_p[ri] || $isunknown(p)) fail($sformatf("(c)/(e) p = %b, model %0d", p, h_p[ri]));
-        if (y < -1 || y > 2) fail($sformatf("(b) y = %0d", y));
+        if (y < ((h_f[ri] == 20'd0) ? -2 : -1) || y > 2) fail($sformatf("(b) y = %0d", y));
+        n_checks += 2;
+        resid = acc_e1 - longint'($signed(q)) * (ONE / 32);
+        if (q !== h_q[ri] || $isunknown(q)) fail($sformatf("(q) q = %0d, model %0d", $signed(q), h_q[ri]));
+        if ($signed(q) < -31 || resid <= -ONE / 32 || resid >= ONE / 32)
+          fail($sformatf("(q) q = %0d with E1 = %0d/2^20", $signed(q), acc_e1));
         if (acc_e1 <= -ONE || acc_e1 > ONE) fail($sformatf("E1 = %0d/2^20 outside (-1, 1]", acc_e1));
         if (acc_e2 <= -ONE || acc_e2 > 0) fail($sformatf("E2 = %0d/2^20 outside (-1, 0]", acc_e2));
         n_checks += 1;
         if (ok !== (acc_e1 >= -ONE / 2 && acc_e1 <= ONE / 2))
           fail($sformatf("(f) ok = %b with E1 = %0d/2^20", ok, acc_e1));
       end else begin
-        n_checks += 2;
+        n_checks += 3;
         if (p !== 3'd4) fail($sformatf("(c)/(e) p = %b before the first sample, expected 4", p));
+        if (q !== 6'd0) fail($sformatf("(q) q = %b before the first sample, expected 0", q));
         if (ok !== 1'b1) fail($sformatf("(f) ok = %b before the first sample", ok));
       end
       wi = wi + 4'd1;
@@ -152,26 +169,26 @@ module mash2_tb;
   // the first and the last of them have been checked at the output. The word stays put meanwhile.
   task automatic mean_window(input string name, input longint m, input bit from_reset);
     real         mean, word, nominal, ones;
-    longint      first, y0, x0, d0, err, tol, h0 [4];
+    longint      first, y0, x0, d0, err, tol, h0 [5];
     logic [3:0]  wn;
     logic [19:0] wf;
     first = nedge; wn = clampn(nint); wf = frac;
     while (nedge - LAT < first) ticks(1);
     y0 = tot_y; x0 = tot_x; d0 = tot_d;
-    for (int i = 0; i < 4; i++) h0[i] = hist[i];
+    for (int i = 0; i < 5; i++) h0[i] = hist[i];
     while (nedge - LAT < first + m) ticks(1);
     err     = (tot_y - y0) * ONE - (tot_x - x0);   // 2^20 x (sum of y - sum of the input)
     tol     = from_reset ? ONE : 2 * ONE;
     mean    = real'(wn) + real'(tot_y - y0) / real'(m);
     word    = real'(wn) + real'(tot_x - x0) / real'(m) / real'(ONE);
-    nominal = real'(wn) + (real'(wf) + 0.5) / real'(ONE);
-    ones    = real'(tot_d - d0) / real'(m);
-    $display("%-14s M=2^%0d  mean %.9f  word %.9f  nominal %.9f  error %+.2e (tol %.2e)  D/M %.5f  y=-1/0/1/2: %0d/%0d/%0d/%0d",
+    nominal = real'(wn) + real'(wf) / real'(ONE);
+    ones    = real'(tot_d - d0);
+    $display("%-14s M=2^%0d  mean %.9f  word %.9f  nominal %.9f  error %+.2e (tol %.2e)  D %0.0f  y=-2/-1/0/1/2: %0d/%0d/%0d/%0d/%0d",
              name, $clog2(m), mean, word, nominal, mean - word, real'(tol) / real'(ONE) / real'(m), ones,
-             hist[0] - h0[0], hist[1] - h0[1], hist[2] - h0[2], hist[3] - h0[3]);
+             hist[0] - h0[0], hist[1] - h0[1], hist[2] - h0[2], hist[3] - h0[3], hist[4] - h0[4]);
     `CHECK(err > -tol && (from_reset ? err <= tol : err < tol),
            $sformatf("(a) %s: mean %.9f, word %.9f, beyond %0d/M", name, mean, word, tol / ONE))
-    if (m >= 64'd1 << 16) `CHECK(ones > 0.499 && ones < 0.501, $sformatf("(a) %s: dither mean %.5f", name, ones))
+    if (m >= 64'd1 << 16) `CHECK(ones >= -4.0 && ones <= 4.0, $sformatf("(a) %s: dither sum %.0f", name, ones))
   endtask
 
   // Asynchronous reset between edges: p and every register take their reset values at once.
@@ -256,7 +273,7 @@ module mash2_tb;
     en = 1'b1;
     ticks(100);
 
-    // ---- nint outside 11..12: clamped to 9..13; p follows the model, (b) on the clamped nint -------
+    // ---- nint outside 11..12: clamped to 10..13; p follows the model, (b) on the clamped nint ------
     for (int i = 0; i < 6; i++) run_word($sformatf("nint %0d", nl[i]), nl[i], $random(seed), 64'd1 << 12);
 
     // ---- fixed words from reset, long runs last: (a) to (e) ---------------------------------------

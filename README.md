@@ -6,8 +6,13 @@ covers 2.34 to 2.46 GHz: an LC VCO, a TSPC divide-by-2, a three-cell 2/3 multi-m
 driven by a pipelined second-order MASH, a tri-state PFD, a replica-servoed current-steering charge pump
 with an offset current, and a passive third-order filter for a 500 kHz loop. The analog blocks are
 hand-written SPICE on the kit's devices; the logic (registers, sequencer, band search, pump-current trim,
-lock detection, standby and wake) is SystemVerilog; an edge-by-edge Python model, fed at each corner by
-block simulations, judges the loop's spurs, dynamics, jitter and relock.
+lock detection, standby and wake) is SystemVerilog, taken through the kit's stock OpenROAD flow; an
+edge-by-edge Python model, fed at each corner by block simulations, judges the loop's spurs, dynamics,
+jitter and relock. The PFD and the charge pump are drawn in Magic from the kit's device generators
+(layout/), checked by signoff's DRC and LVS and extracted: the loop's configuration simulates the
+extracted PFD; the pump's extraction is judged in its own configuration (signoff/pending says why the loop
+does not take it yet). A MASH-error cancellation DAC (blocks/cdac.spice) is characterised as a cell and
+carried by the model; it is not yet wired into the IP's netlist.
 
 ```
  ref 100 MHz ──┬─> PFD ──up/dn──> CP ──icp──> LF ──vctl──> VCO ══outp/outn══╦═> BUF ──> clk_out (200 fF)
@@ -89,9 +94,10 @@ period right at every corner. The logic's cocotb bench runs 19 cases around the 
 ## Set-up and use
 
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`), ngspice 45
-with Icarus Verilog for d_cosim, Icarus Verilog, Yosys (with read_slang), the sky130A kit under
-`$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, cocotb and matplotlib (installed by both
-commands below). On a fresh machine two commands do all
+with Icarus Verilog for d_cosim, Icarus Verilog, Yosys (with read_slang), Magic, netgen and KLayout's
+Python module (layouts), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the logic's flow), the
+sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, cocotb and matplotlib
+(installed by both commands below). On a fresh machine two commands do all
 the set-up:
 
 ```
@@ -106,19 +112,24 @@ make loop    # the main job: the closed transistor loop at typical (about 75 min
 ```
 
 `make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench
-and reset test alone. `make vco-plot` remakes the tuning curves;
+and reset test alone; `make layout` builds the drawn PFD and pump (build/layout); `make flow` runs the
+logic through the OpenROAD flow and its gate-level reset test; `make sweeps` runs the long model sweeps
+(every word of the range, 200 mismatch samples, 100 standby/wake cycles; docs/sweeps.md records what was
+run). `make vco-plot` remakes the tuning curves;
 `make datasheet` rewrites docs/datasheet.md and the table above from the last `signoff run`.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| blocks/ | the eight cells, one subcircuit a file, and top.spice (the IP) |
+| blocks/ | the eight cells of the IP and the cancellation DAC (cdac), one subcircuit a file, and top.spice (the IP) |
+| layout/ | Magic scripts of the drawn PFD and pump (the kit's device generators, explicit wiring), the layout plotter |
+| flow/ | the logic's constraints, the stock OpenROAD flow's configuration, the flow script and its report readers |
 | rtl/ | the logic: kutani_logic.sv (top) and its modules, kutani_mash2.sv |
 | tb/ | the logic's cocotb bench (Icarus) and the plant model it closes its loops around (tb/plant.py) |
 | benches/ | ngspice decks for signoff, their post scripts (measurements), the command benches (model, agree, spur, logic) and their characterisation, benches/dev (development decks) |
 | model/ | the edge-by-edge loop model (loop, cal, rows, step, spectrum, transfer), its parameter record (params.py), the MASH's equations (mash.py), the second review's checks and the linear model of the loop's start (loop_linear.py) |
-| signoff/ | kutani.toml, the locked limits, pending |
+| signoff/ | kutani.toml (the IP), kutani_pfd.toml and kutani_cp.toml (the drawn blocks), the locked limits, pending |
 | tests/ | unit tests of every measurement and of the model, the logic's synthesis check, the Icarus tests (tests/rtl), test inputs (tests/cases), planted faults (tests/faults) |
 | docs/ | datasheet, review table, design notes, architecture and rules, plots |
 

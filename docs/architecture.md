@@ -9,18 +9,18 @@ whoever builds them.
 | part | file | what it is |
 |---|---|---|
 | bias | blocks/bias.spice | beta multiplier with start-up; ib_vco 50 uA; pump reference ib_cp = (vdd/6) / R on res_high_po w = 1 um (R1's width, DR-9); vctl presets 0.7 / 0.9 / 1.1 V as ratios of vdd through a transmission-gate mux |
-| pfd | blocks/pfd.spice | tri-state PFD of static flip-flops, reset delay an RC on res_high_po (182 to 254 ps over corners), rst_n clears and holds both flip-flops (DR-1) |
+| pfd | blocks/pfd.spice, layout/pfd.tcl | tri-state PFD of static flip-flops, reset delay an RC on res_high_po (193 to 269 ps over corners, extracted), rst_n clears and holds both flip-flops (DR-1); drawn in Magic, its own configuration signoff/kutani_pfd.toml |
 | cp | blocks/cp.spice | replica-servoed current-steering pump with low-swing level-shifted switch drives; Icp = 3.125 uA x (16 + trim); offset (bleed) Icp/8, released by a latch at the PFD's first up pulse after en = 1 and pre = 0 (DR-11, R-1); en = 0 tri-states the output switches only, the pump staying biased so it is ready within 2 ns of en (R-2); pre ties out to vpre and clears the offset latch |
 | lf | blocks/lf.spice | passive third-order filter of res_high_po and cap_mim_m3_1: C1 120 pF, R1 13.4 kOhm, C2 4 pF, R3 10.7 kOhm, C3 0.97 pF plus the VCO's load (1.03 pF at 0.9 V, typical) |
 | vco | blocks/vco.spice | complementary cross-coupled LC, pi-model coil (2 nH, Q 10 at 2.4 GHz), pfet MOS varactors in four sections a side, each AC-coupled and biased from its own ladder tap so the tuning no longer follows the tank's common mode (R-3), 4-bit MIM bank; frequency rises with vctl and band code |
 | div2 | blocks/div2.spice | the common AC-coupled self-biased input stage from outp, TSPC /2 on nfet_01v8_lvt |
-| mmd | blocks/mmd.spice | three 2/3 cells of 9-transistor TSPC flip-flops (132 transistors), modulus 8 + p; rst_n released through a flip-flop on ck2, first divided edge 1.5 ck2 periods later (DR-8); output retimed by ck2 |
+| mmd | blocks/mmd.spice | three 2/3 cells of 9-transistor TSPC flip-flops (144 transistors), modulus 8 + p; rst_n taken on a falling ck2 edge and passed to the reset flip-flop on the next rising one, first divided edge 2 ck2 periods after the falling edge (DR-8); output retimed by ck2 |
 | buf | blocks/buf.spice | the common input stage from outn, a replica stage and a five-stage taper into the 200 fF clock tree |
 | top | blocks/top.spice | the IP: the eight cells and the wires between them |
-| MASH | rtl/kutani_mash2.sv | MASH 1-1, 20-bit accumulators pipelined every 2 bits (pipe shift, align shift), LSB dither, p = modulus - 8, latency 12 divided edges |
+| MASH | rtl/kutani_mash2.sv | MASH 1-1, 20-bit accumulators pipelined every 2 bits (pipe shift, align shift), zero-mean LSB dither (d = 2b - 1, 0 in the LFSR's all-ones state), p = modulus - 8, latency 12 divided edges; q[5:0], the cancellation DAC's noise-shaped code, registered with p |
 | logic | rtl/kutani_logic.sv and its modules | kutani_regs (bus on clk_ref, shadow words, commit), kutani_refside (reset, enables, window ticks, divider and PFD release, watchdog), kutani_seq (start-up, band search, trim, close, lock, standby, wake, retries, cal_fail), kutani_bandcal, kutani_trim, kutani_lockdet, kutani_sync2, kutani_rstsync; the MASH's `ok` flag for the standby freeze; register map at the head of kutani_regs |
 | model | model/*.py | edge-by-edge loop (model/loop.py), the logic's calibration (model/cal.py), rows (model/rows.py), step responses (model/step.py); parameters only from model/params.py's record, filled at each corner by bench `model` |
-| benches | benches/ | vco, cp, cpen, div, pfd, loop, cycles, spur, standby (transistors); model and agree (characterisation, model, settling run); logic (cocotb and the reset test) |
+| benches | benches/ | vco, cp, cpen, div, pfd, loop, cycles, spur, standby (transistors); model and agree (characterisation, model, settling run); logic (cocotb and the reset test); flow (flow/run: the stock OpenROAD flow, timing, power, the gate-level reset test) |
 
 The p contract between the MASH and the divider: the MASH changes p right after a rising edge of div;
 a p set after div edge k sets the period that starts at edge k+1. p may change from edge k until one
@@ -31,14 +31,20 @@ and low for one; the PFD and the logic use its rising edge only.
 ## Rules the built logic keeps (and the analog blocks rely on)
 
 - The PFD is held clear (pfd_rst_n = 0) from half a reference cycle after cp_en falls until cp_en is
-  back, and released at least 2 ns after cp_en rises (the
-  pump's ready time, bench cpen): cp_en first, then pre = 0 on a rising reference edge, then pfd_rst_n on
-  the next falling edge.
+  back, and released at least 2 ns after cp_en rises (the pump's ready time: bench cpen, and the model
+  bench's ready run in the wake's own order, 19.7 ns at slow): cp_en first, then pre = 0 on a rising
+  reference edge, then pfd_rst_n on the next falling edge.
 - Standby: cp_en = 0, the PFD held clear half a cycle later, the MASH frozen holding the sample after
   the first whose accumulated error is at most half a step (case 2), the divider stopped on the
-  acknowledgement and the VCO one cycle after; the bias stays on. Wake: vco_en, the VCO's restart time,
-  cp_en, the pump's ready time, the divider released on rising reference edge k with its first period
-  one modulus step short (case 6), the PFD at k + 1/2; the first pair is (k+1, second divided edge).
+  acknowledgement and the VCO one cycle after; the bias stays on. Wake: vco_en and cp_en together, the
+  longer of the VCO's restart (T_VCO = 20 cycles) and the pump's ready time (T_CP = 10 cycles), the
+  divider released on rising reference edge k with its first two periods one modulus step short each
+  (case 6), the PFD at k + 3/2; the first pair is (k+2, third divided edge).
+- lock falls when the standby request reaches the divided side and stays 0 through standby and the
+  wake; it rises again only at the end of the first full lock window after the wake. The calibration's
+  retries clear only after 16 windows of lock in a row, so a loop that keeps locking and losing lock
+  ends in cal_fail; STATUS bit 7 (lock_lost, sticky) and LOSSES (0xB, saturating at 15) count losses of
+  lock, and CMD bit 1 clears both.
 - Every commit of a changed word drops lock and reruns band search and trim; one written in standby takes
   effect on wake (case 3). Loss of lock accumulates divided minus reference edges after lock (case 5).
 - Counting windows are whole ticks of 64 reference cycles; model/cal.py mirrors kutani_bandcal and

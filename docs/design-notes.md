@@ -428,3 +428,220 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   from about 19 / 24 / 13 ps to 44 / 50 / 38 ps (a drawn variant run; no row judges it; the model's pump
   table is taken from the PFD and pump together, so the fractional-spur row carries it). The schematic
   without wires now gives about 135 ps: every configuration simulates the extracted PFD.
+
+## Wake and relock (rtl/kutani_refside.sv, kutani_seq.sv, blocks/mmd.spice, benches/char_wake.py)
+
+- **The wake's two waits ran in series.** Relock is counted from vco_en, and 1.21 us of the 10.09 us at
+  slow (clean-clone CI run of 54dbeab, model, schematic) was the wait before the divider's release:
+  T_VCO for the VCO's restart, then cp_en and T_CP for the pump. The two are independent (the tank steady
+  19 ns after vco_en; with the PFD held, an enabled pump moves no charge). Fix: cp_en on vco_en's edge,
+  the release max(T_VCO, T_CP) + 1 cycles after it (kutani_refside R_WAKE; model/rows.py
+  wake_wait_cycles). Relock 9.32 us at slow (bench model at slow, working tree, schematic).
+- **The pump's ready time was read in a state the chip never enters.** The ready-time fixture held up or
+  dn on while cp_en = 0, so the held switch's driver pulled its gate against the tri-state pull-up
+  (xguf, xgdf) and the currents took 586 to 855 ns to settle; T_CP = 100 cycles had been sized on that.
+  Fix: the fixture wakes the pump in the chip's order (PFD held clear, cp_en, the PFD released half a
+  cycle later): the pairs are within 2 % from the second pair, 19.7 ns after cp_en at slow; T_CP = 10.
+  Relock 8.42 us at slow (bench model, working tree). The first pair after an enable carries 3 to 6 %
+  more charge, the same with the PFD released 10 cycles later: it comes from the pulses' own history,
+  and no wait removes it (worth well under 0.1 ns at the lock phase, an estimate).
+- **The wake run released the divider earlier than the chip.** It drove div_rst_n from a source 0.04 ns
+  before the reference pin's edge; kutani_refside releases it from a flip-flop on the reference clock. A
+  kit dfrtp_1 behind a kit clock inverter, with a buf_2 to the pin, releases 0.48 / 0.34 / 0.27 ns after
+  the pin at slow / typical / fast (kit-cell run, schematic), which moved relock at slow to 10.3 us in the
+  replay. Fix: the wake run releases through that path (benches/char_wake.py).
+- **Re-centring the first pair needs half a ck2 period.** A release on a ck2 edge with whole-step wake
+  periods moves the first edge only by whole periods, and the flip-flop's release left it about 0.3 ns
+  late at slow. Fix: mmd takes the release on a falling ck2 edge (F0) and passes it to its reset
+  flip-flop on the next rising one (first edge 2 ck2 periods after the take); the first two periods are
+  each one step short (kutani_seq wake_step) and the PFD, released a cycle later, pairs the third divided
+  edge with reference edge k+2. The first pair spans -0.51 to +0.32 ns at slow, -0.71 to +0.12 at typical,
+  -0.84 to -0.01 at fast (wake runs, schematic); relock 9.29 us at slow with the old T_CP. Open: at
+  typical and fast the window sits early, and with the frozen MASH's error the first pair exceeds the
+  architecture's 0.4 ns wake-phase budget at every corner (the relock row, which judges the result, is
+  met). The div bench's release moved with it to 4.77 ns, clear of the falling ck2 edges that now take it.
+
+## Logic at mode changes (rtl/kutani_seq.sv, kutani_lockdet.sv, kutani_regs.sv, tb/)
+
+- **lock stayed high through standby.** The sequencer kept lock across standby entry and the wake, so an
+  ADC qualifying its clock with lock would sample a stopped or relocking clock. Fix: lock cleared on the
+  standby request and set again only after the first full window after the wake passes.
+- **A loop that locked and lost lock never failed.** Lock cleared the retry count, so a residual of about
+  0.5 edge a window locked, lost lock, recalibrated and locked again for ever. Fix: retries clear only
+  after 16 windows of lock in a row; losses are counted in STATUS and LOSSES. A residual of 3/16 edge a
+  window (183 ppm) or more now ends in cal_fail (cocotb lock_flapping).
+
+## MASH-error cancellation (rtl/kutani_mash2.sv, model/loop.py, model/rows.py)
+
+- **Half-LSB dither mean.** Word 12.0 ran at 12 + 2^-21, and acc2's slowly sweeping carry pattern gave
+  7.4 ps in the worst 327 us window (MASH 5.86 of 7.06 ps, clean-clone CI run of 54dbeab, model). Cause:
+  the LFSR bit, a carry-in of 0 or 1, has mean 1/2. Fix: d = 2b - 1, set to 0 in the LFSR's all-ones
+  state, so it sums to exactly zero over the 32767-sample period; y spans -2..+2 at frac = 0 only and the
+  nint clamp is 10..13. At 12.0 the DAC-off MASH term is now 0.000 ps (model).
+- **DAC-off lines from the zero-mean dither.** With the DAC off, lines appear at rational words: -37.5 dBc
+  at 12 + 2^-6 (typical, model), where the half-LSB offset had decorrelated acc2. The chip runs with the
+  DAC on (dac_en = cp_en), and with it on the spur words read the same for either dither; running with
+  the DAC off is not a product mode.
+- **Small binary-weighted DAC units.** Units of w = 0.5, l = 4 (2.4 % mismatch) made -34.6 dBc at
+  12 - 2^-8 in two of three seeded draws, against -44.3 dBc with an exact DAC: unit mismatch is a static
+  nonlinearity of the code and folds the MASH's error into the band, and binary weighting puts its
+  largest step at q = 0, where the code sits most often. Fix: thermometer-coded steered units of
+  w = 2.5, l = 20 (0.48 %, from the kit's vth0 and toxe mismatch slopes) in the model's DAC.
+- **Model tests assumed no line.** Every record now carries the chip's mismatched DAC and the +-1
+  dither; the tests pick the DAC explicitly and use thresholds.
+
+## Pump noise in the model (benches/char_pump.py loop_noise)
+
+- **Common reference summed in power.** The jitter row read 2.19 ps with the DAC on (bias cell 0.95 ps,
+  DAC 0.88 ps; bench model at typical, a working-tree run). The bias cell and the pump's reference chain to
+  tref feed both the up source and the offset current: the .ac transfer from ib and tref to out is
+  -2.92 / -3.46 in up and +0.42 / +0.50 in neither, ratio 6.98, the ratio of the state currents (74.0 /
+  -10.58 uA), so a common change moves the locked cycle's net charge by about zero. Fix: cycle_noise adds
+  the common devices in amplitude (duty x sign of the state's current x sqrt(density)) and the
+  independent ones (switches, the sources' own devices, xn1/xp1, servo, xbl) in power. Recomputed on that
+  run's records: bias 0.05 ps, pump 0.78 ps, DAC 0.66 ps, jitter 1.74 ps (model estimate).
+
+## Logic through the OpenROAD flow (flow/)
+
+- **A derate line stopped OpenSTA** ("stoi"): -early/-late are flags and the factor must follow all
+  flags. Fix: set_timing_derate -early -cell_delay 0.95, and the same for -late and -net_delay.
+- **get_ports on a missing bus stopped OpenSTA**, even with -quiet, so the constraints could not be
+  written ahead of an RTL change. Fix: ports are picked by base name in a Tcl procedure with required and
+  optional names; a missing required port, or a port in no group, stops the flow with its name.
+- **Synthesis mapped for the wrong clock**: the stock flow gives synthesis the first clock's period, and
+  with clk_ref first the 7 ns side was mapped for 10 ns. Fix: clk_div created first.
+- **A new output left unconstrained**: dac_en appeared in the RTL with no output delay. Fix: every port
+  must be in a group, or the flow stops.
+- **Setup missed at slow**: -5.38 ns on the first routed run, -4.26 ns on the second (build/flow runs,
+  kit ss 1.60 V 100 C Liberty with the 5 % derate): multi-adder chains in one 7 ns divided cycle in
+  kutani_trim (T_MUL: subtract, shift by k, 28-bit add), kutani_lockdet (window count, minus W,
+  saturation, accumulate, compare) and kutani_bandcal. All run once a window: the fix is a register stage
+  in each chain (see the row flow_setup in README and signoff/pending).
+- **The flow took 38 to 60 minutes** against a 20-minute aim on the loaded machine: pin access runs
+  twice, and repair_timing chased the unfixable paths.
+
+## Fractional spur at slow (blocks/cp.spice, benches/char_pump.py)
+
+- **The pump's up charge bowed at slow.** At ss, 1.71 V, 125 C the up-only charge's slope fell from
+  80 uA (0.3 to 0.5 ns of pulse) to 70 uA past 1.3 ns: 0.68 fC rms off a line over the MASH's swing,
+  frac_spur -29.9 dBc (clean-clone CI run of 54dbeab, model). Cause: the PMOS steering pair broke
+  before it made: xduo2 (w 4) pulls guo down with only vdd - vpl = 0.87 V of drive while xdux1 raises gux
+  from vph; the gates crossed at 1.16 V with both switches nearly off, sp rose 55 mV and drained into out
+  through xpso with a 0.4 ns time constant (a short deck at slow: PFD and pump at code 12, out held at
+  1.08 V; the current into out peaked at 85 uA and settled to 70 uA in 1.5 ns; upward and downward table
+  sweeps showed the same bow, so the table's order was not the cause). Fix: xduo2 and xdux2 w 8: sp rises
+  16 mV, the residual is 0.16 fC rms, frac_spur -33.9 dBc at slow (bench model, slow, working tree).
+  w 12 made both switches conduct together too long at typical and fast. The cost: the pump's 1 ns
+  pulse charges no longer match (schematic 4.31 % at typical against 0.85 % before; signoff/pending).
+- **The table's wobble from reltol 1e-4 set the slow spur once the bow was gone.** The table still
+  departed from its line by 0.17 fC rms in single-segment dips; at reltol 1e-5 the same circuit gave
+  0.08 fC, and a perfectly straight table gives -53 dBc. Fix: reltol 1e-5 in pump_phase, at about twice
+  the run time: frac_spur -43.3 dBc at slow and -48.2 at fast (bench model, working tree).
+
+## VCO phase noise (blocks/vco.spice, benches/char_vco.py)
+
+- **The tail reference set the VCO's phase noise.** The 66-unit tail copied the bias diode's gate
+  voltage through 1 kOhm into 1.3 pF (a 120 MHz pole), so the bias cell's and the mirrors' noise reached
+  the tail 33 times over and moved the tank's common mode: -85.2 dBc/Hz at 1 MHz, the bias cell's devices
+  10 dB above the core. Fix: 2 MOhm of res_high_po into 7.3 pF of MIM (a 9 kHz pole); for 30 ns after en
+  a timed bypass and a boost mirror five times the size, at the same current density and switch drop,
+  charge the capacitor. -111.7 dBc/Hz at 1 MHz at the lock point, restart 21.7 ns (bench model at
+  typical, working tree; estimates from kick sensitivities and .noise).
+- **An implausible phase-noise estimate at slow and fast** (-67.8 and -52.3 dBc/Hz at 1 MHz). Cause: the
+  sensitivity fit. The kicks stood 2.5 ns apart with a golden offset in time; where 2.5 ns was nearly a
+  whole number of periods (slow, band 11: 6.01), the 12 common-mode kicks fell at three phases and the
+  three-harmonic fit swung to 20 to 100 times its data between them. Fix: kicks a whole number of periods
+  apart plus a golden fraction of a period for each kind; the harmonics are lowered until the phases
+  cover the cycle, and the fit is refused below two. -117.6 (slow) and -109.3 (fast) dBc/Hz at 1 MHz.
+- **Varactor gate over-stress at fast.** Section 4's tap at 5/6 vdd (1.575 V at 1.89 V) plus its share of
+  the swing peaked at 2.05 V against source and drain at vss. Fix: the tap at 23/30 vdd: 1.95 V at most;
+  the range rows hold at fast and slow (vco bench, working tree).
+
+## Drawn pump (layout/cp.tcl, signoff/kutani_cp.toml, benches/cp_pulse.sp)
+
+- **The pulse bench stopped with "timestep too small" at 100 ns**, on the branch of the source holding
+  out: its PWL had two extra points of equal value at 100 and 110 ns; without them the bench runs.
+- **The pulse bench wrote no records**: ngspice read `$code.txt` as one variable name. Fix: the files
+  have no extension.
+- **The pulse charge depended on the step size**: at 1.3 V, code 0, the result moved by up to 0.4
+  points between 50 and 25 ps steps under Gear and by 4 to 5 % at 200 ps, because summing the sampled
+  source current did not give the charge the simulator had moved. Fix: a charge meter in the bench (the
+  current integrated by the simulator on 1 F), trapezoidal integration and 25 ps steps; the meter and the
+  sum then agree within 0.05 %. The meter first read a constant 49 kV: the operating point had put the
+  DC current through its 1e15 Ohm resistor and changes of 1e-13 were lost in double precision; the
+  meter's current is now zero at the operating point.
+- **Magic placed no generator cells under -dnull**: each generator call leaves the box in its own
+  device cell. Fix: every generator cell is made first, then the top cell is opened and they are placed.
+  A stale cp.mag was once read in place of the new cell (an empty GDS): the script deletes it first.
+- **LVS: xpup/xprp drawn at W 288 instead of 300, xp1 at 72 instead of 74**: the finger width came
+  from Tcl integer division (75/4 = 18). Fix: double().
+- **DRC, four kinds**: metal-3 notches between via pads standing out of 0.30 um tracks (0.34 um tracks
+  with the pads inside), metal-1 minimum area on the generator's lone gate contacts of fingers under
+  0.5 um (grown to 0.29 x 0.33 um), via3 enclosure (0.38 um pads), and the capacitors' strap vias too
+  close to their capacitors (straps moved 1.6 um below each row).
+- **Gate lines too long**: with the switch drivers in their own row, guo/gux/gdo/gdx carried 54 to 72 fF
+  (3 fF estimated) and the extracted pulse mismatch at code 0 was 23.4 % at typical and 54 % at slow.
+  Fix: each driver beside its switch: 11 to 18 fF, 10.6 % at typical. Still open (signoff/pending): the
+  drawn pump misses cp_pulse_match, and its extraction makes the whole loop 1.45 times slower to
+  simulate, so the loop's configuration keeps the pump's schematic for now.
+- **LVS against a schematic with wire estimates**: signoff's LVS refuses the schematic's ideal cw_*
+  capacitors. Fix: the pump keeps its estimates for the simulations that use its schematic, and the
+  drawn pump is compared with the schematic less them (build/layout/cp_lvs.spice, made by the Makefile).
+
+## Cancellation DAC cell (blocks/cdac.spice, benches/char_dac.py)
+
+- **A direct mirror of tref ran 13 to 26 % low**: units mirrored straight from tref in w 0.5 to 2 um
+  (l 4, against xn0's w 8) carried 0.74 to 0.87 of their area ratio in DC runs at the three corners
+  (schematic), from the binned models' narrow-width threshold shift. Fix: one copy of xn0's geometry
+  feeds a PMOS mirror that sets a local NMOS diode of the DAC's own unit.
+- **The dummy node collapsed at out = 0.5 V** (first draft: q = 0 read -31 LSB; typical, trim 16): the
+  tail hung on the units' gate line with a 0.2 V Vdsat. Fix: the tail from its own wide diode, the lvt
+  pair in weak inversion, lvt loads (q = 0 then -1.7 LSB, gain 1.006). Still open at fast, trim 16 and
+  at typical, trim 31 (signoff/pending: cdac-low-out).
+- **Bit weights measured against different predecessor codes** gave a DNL of 2.3 LSB at trim 0, since
+  each cycle carries about -2 % of the previous code. Fix: a least-squares fit of the six weights, the
+  offset and a memory term, printed with its residual.
+- **All 64 codes could not be simulated in time** (three cells about 60 s a cycle): the bench runs the
+  bit weights plus three sums (13 cycles) under Gear at the default reltol.
+
+## Long sweeps (benches/sweeps.py, docs/sweeps.md)
+
+- **The mismatch sweep finds the offset current's match thin at 12 - 2^-9.** Its first 25 of 200
+  samples (model on a working-tree run's saved typical parameters, DAC on) put 4 above -40 dBc, worst
+  -39.80; the spur follows the offset current's error (correlation -0.99), whose sigma of 0.98 % comes
+  from the single 32 um2 xbl unit against xn0; the up/down mismatch barely matters. Planned: a larger
+  offset sink and reference (signoff/pending: frac-spur-offset-match).
+
+## Ten cycles after the VCO's tail filter (benches/cycles.sp, cycles_post.py)
+
+- **The fast run's correction came out with the wrong sign** (-254 fC against at least 1, bench cycles at
+  fast, working tree): the VCO with its filtered tail and lower top tap runs about 12 MHz higher at a
+  given vctl, so the deck's guesses of the lock voltage (1.01 / 1.03 / 1.12 V) left the lock below k1 and
+  k2, extrapolated, and the lag and lead runs sat 0.94 and 4.0 ns behind the reference instead of 1.75 and
+  0.75. Fix: guesses 0.85 / 0.97 / 0.89 V from the corner's new tables; the runs then sit 1.53 / 0.57 ns
+  (typical) from the reference and correct with the right sign at every corner (200 to 364 fC).
+- **Five divided periods counted one VCO cycle off at typical**, in compensating pairs: every divided
+  edge sat on a VCO zero crossing within a picosecond (the retimed divider's delay is now a whole VCO
+  cycle at typical), so a count between the bare edges gained or lost a cycle on the simulator's step.
+  Fix: benches/cycles_post.py counts between the edges moved half a VCO cycle off the crossings (the
+  edges' mean phase on the VCO's cycle, taken on the circle), which a divider counting a wrong modulus
+  still fails (tests/test_cycles_post.py); 0 count errors at every corner.
+
+## Logic setup timing (rtl/kutani_trim.sv, kutani_lockdet.sv, kutani_bandcal.sv, model/cal.py)
+
+- **Setup at the slow corner**: the first routed run gave -4.26 ns on the divided clock, 72 endpoints in
+  u_seq: each once-a-window calculation ran in one 7 ns cycle (subtract, shift, add, compare in
+  series). Fix: the window's difference registered, then accumulated or compared on a later cycle (trim:
+  d and the bracket excess, then the check, with an addend shifting one place a cycle; lockdet: count,
+  then saturation, then accumulate; bandcal: the misses and step, then the compares); results land one or
+  two divided edges later, and model/cal.py follows the trim's and band search's new edges.
+- **A magnitude by subtract-then-negate** left -1.12 ns in bandcal after the first register stage (two
+  carry chains in series). Fix: both orders subtracted side by side and one picked by a compare.
+- **A mux in front of a subtract** (trim's d at -0.35 ns): the bracket's choice of counts sat in the
+  data path. Fix: the choice is made where each count is written.
+- **A subtract and the saturation's compares in one cycle** (lockdet's diff_q at -0.27 ns). Fix: the
+  count registered first. The flow's global-routing estimate then read +0.06 ns at slow (build/ft run,
+  routing-estimated parasitics); the routed figure is the CI run's (README).
+- **A model test at a quantisation edge**: the band-zero failure test passed on a retry after the
+  one-edge timing change: a target 0.6 of a step past the end is within one count of the half-step rule,
+  so its verdict depends on the window's phase. Fix: 0.75 of a step, which fails at every phase tried.

@@ -55,3 +55,16 @@ cause; the run named shows it (schematic). Figures: docs/datasheet.md and the RE
 | R-3 | the VCO's gain at the lock voltage left the trim's reach at slow and fast (29 MHz/V at slow) | `vco`: four varactor sections a side, AC-coupled, each biased from its own ladder tap | rows bandwidth and phase_margin at the three corners; cocotb trim cases at both ends | shown by the vco bench: 48.6 to 73.8 MHz/V at the lock voltages of 11.7, 12.0, 12.3 over the corners (x0.81 to x1.23 of 60); rows bandwidth and phase_margin from bench `model` (signoff/pending holds what is not met) |
 | R-4 | the divider bench drove 0.5 V peak where the VCO gives 0.31 V at slow | `div.sp` drives the VCO's smallest swing at the corner through its output impedance, at 2.4 GHz and 1.2 times the corner's top band | row div_margin at every corner | shown: count_errors 0 at typical, slow and fast |
 | R-5 | the loop bench started behind the pump's 60 sample runs | the loop bench first in signoff/kutani.toml | CI's recorded wall time | shown: README (CI wall time of the clean-clone run) |
+
+## Third review: the model, the logic and the corner runs (before the layout)
+
+Five faults found by reading the model, the logic and the corner runs against their own equations and the
+transistors (commit 526578e), each with the case that shows it. Figures are model unless said.
+
+| # | fault (short) | failing case | fix, carried by | shown by | state |
+|---|---|---|---|---|---|
+| 1 | the wake's pump wait T_CP = 100 cycles rested on a ready time measured with up or dn held on while cp_en = 0, a state the chip never enters (706 / 855 / 586 ns) | bench cpen reads 1.05 ns; replaying relock with T_CP = 15 gave 9.24 us at slow against 10.09 | benches/char_pump.py pump_ready wakes the pump in the chip's order (PFD held clear, cp_en, the PFD released half a cycle later); T_CP = 10 in kutani_refside, kutani_logic, model/rows.py; cp_en rises with vco_en | bench model at slow (working tree): ready 19.7 ns (the second pair), relock 8.42 us | fixed; figures at every corner: README (clean-clone CI run) |
+| 2 | frac_spur's words skipped 12 - 2^-9, where fast read -39.80 dBc against the row's -40.07 (met) | model on the CI run's fast parameters at 12 - 2^-9 | the row's words take every power 2^-6 to 2^-10 on both sides of 12 (model/rows.py SPUR_WORDS); the sweep `make sweep-words` runs the range in 2^-10 steps (docs/sweeps.md) | bench model at every corner; docs/sweeps.md | built; figures: README, signoff/pending |
+| 3 | lock stayed high through standby and through the relock | cocotb standby_wake: lock 1 with vco_en = 0 | kutani_seq: lock cleared at the standby request, set again after the first full window after the wake (kutani_lockdet held_ev) | cocotb standby_wake: lock 0 50.4 ns after the pin, back 10.72 us after the wake, no loss counted | fixed |
+| 4 | lock cleared the calibration's retries, so a loop that keeps locking and losing lock never raised cal_fail | a residual of 0.5 edge a window (490 ppm), worked by hand | kutani_seq: retries clear after 16 windows of lock in a row; kutani_regs: STATUS bit 7 lock_lost, LOSSES (0xB) | cocotb lock_flapping (490 ppm): 4 losses, cal_fail after 1726.6 us, LOSSES 4 | fixed |
+| 5 | the bias cell's and the pump reference's noise, common to the up source and the offset current, was summed in power over the PFD's states, though it cancels over a locked cycle | .ac transfer from ib and tref to out: -2.92 / -3.46 in up, +0.42 / +0.50 in neither (ratio 6.98 = 74.0 / 10.58 uA) | benches/char_pump.py cycle_noise: the common devices (bias cell, the reference chain to tref) in amplitude with each state's duty and sign, the rest in power | bench model's jitter by source (bias 0.95 -> 0.05 ps at typical, recomputed on a working-tree run's records; the clean-clone CI run's figure in README) | fixed |
