@@ -645,3 +645,14 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - **A model test at a quantisation edge**: the band-zero failure test passed on a retry after the
   one-edge timing change: a target 0.6 of a step past the end is within one count of the half-step rule,
   so its verdict depends on the window's phase. Fix: 0.75 of a step, which fails at every phase tried.
+
+## The loop's cost on the drawn blocks (benches/loop.sp)
+
+- **Measured before the drawn blocks entered the loop's configuration**: a 0.25 us cut of the loop bench
+  at typical (the same deck, tran to 0.25 us), run side by side on the loaded machine: schematic PFD and
+  pump 518 s of transient time (17,979 time points), extracted PFD 520 s (17,961): the PFD's 216 fF of
+  extracted wiring costs nothing. Extracted PFD and pump 423 s against 291 s for the schematic in a second
+  pair of runs: the drawn pump's 3.8 pF of wiring across its nodes makes the loop 1.45 times slower,
+  which would put the 4.0 us loop bench near 103 minutes of ngspice time and CI past its two hours.
+  Outcome: the loop's configuration simulates the extracted PFD and the pump's schematic with its wire
+  estimates; the drawn pump is judged in its own configuration (signoff/pending: layout-cp).
