@@ -656,3 +656,14 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   which would put the 4.0 us loop bench near 103 minutes of ngspice time and CI past its two hours.
   Outcome: the loop's configuration simulates the extracted PFD and the pump's schematic with its wire
   estimates; the drawn pump is judged in its own configuration (signoff/pending: layout-cp).
+
+## The flow under CI (flow/run)
+
+- **The stock flow failed at once under CI** ("No rule to make target ... 2_1_floorplan.sdc", the
+  clean-clone .ci/run of commit d3c7ef1): CI's `make -j3 test` calls signoff, which calls flow/run, and
+  the stock flow's make inherited the outer make's jobserver (MAKEFLAGS) and started a step before the
+  one it needs; the runs made by hand had no outer make. Fix: flow/run clears MAKEFLAGS, MFLAGS,
+  MAKELEVEL and MAKEOVERRIDES before it calls the flow. That CI run therefore printed no flow figures.
+- **signoff started the flow bench late**: 38 minutes into that CI run, after the corners' runs, though
+  it is second in the configuration. The flow took 38 to 60 minutes with 2 threads on the loaded
+  machine; it now takes 4 threads by default, since by then the loop is the one long run beside it.
