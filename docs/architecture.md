@@ -50,14 +50,22 @@ and low for one; the PFD and the logic use its rising edge only.
 - Counting windows are whole ticks of 64 reference cycles; model/cal.py mirrors kutani_bandcal and
   kutani_trim to the integer (its docstring has the equations).
 
-## Not built yet, and the rules they carry
+## The cancellation DAC, and what is not built yet
 
-- **Cancellation DAC (cdac, its own cell beside the pump) and kutani_mash2's q[5:0].** The code is the
-  MASH's accumulated error E = c2 - s1 / 2^20 (one step = two VCO periods). It must not be plain 6-bit
-  truncation of E: at 12 + 2^-14 the truncation error is a 1/32-step sawtooth at about 195 kHz, inside
-  the loop's bandwidth, a -24 dBc spur (model/review2_cases.py). The code is the first difference of
-  acc2's residue truncated to 5 bits, which shapes the truncation error out of band and fits six bits.
-  The DAC's pulse lasts a fixed number of ck2 cycles, generated beside the mmd, never one divided period
-  (whose length follows the modulus and multiplies each correction by modulus / 12, about 20 to 24 ps rms
-  unshaped). The model takes the DAC's charge measured against code and modulus, with mismatch.
-- **The flow, the layouts of pfd and cp, and the layout fault**: as listed in signoff/pending.
+- **kutani_mash2's q[5:0] (built)**: two's complement, -31..+31; q/32 is the accumulated error E of the
+  divided edge that ends the period of modulus 8 + p, within 1/32 step (one step = one ck2 period, two
+  VCO periods); q = T(previous sample) - T(this sample), T = s2[19:15], the first difference of acc2's
+  truncated residue, which shapes the truncation error out of band (plain 6-bit truncation of E gives a
+  -24 dBc line at 12 + 2^-14, model/review2_cases.py). q > 0: the divided edge is late and the pump has
+  given extra up charge, so the DAC sinks. q is registered with p on the same rising edge of div;
+  dac_en = cp_en.
+- **The model's DAC (built, model/loop.py)**: charge per reference cycle -q x Icp x T_ck2 / 32, a pulse of
+  4 ck2 periods after the divided edge (never one divided period, whose length follows the modulus: 24 ps
+  rms unshaped), as offset-binary thermometer-coded steered units of Icp/128 (0.48 % each, seeded draw)
+  against a fixed 32-unit source; the jitter and frac_spur rows are computed with it on.
+- **The DAC cell (built, not yet in the IP; blocks/cdac.spice, bench cdac)**: mirrored from the pump's
+  port tref; a binary sink array with a fixed 31-LSB source offset, q > 0 sourcing, a Johnson counter of
+  kit flip-flops on ck2 timing a 4-period pulse. It differs from the model's DAC and fails at out = 0.5 V
+  at fast: signoff/pending (cell-cp-cancel-dac, cdac-low-out) holds what remains.
+- **The pump in the loop's configuration**: drawn and checked alone (signoff/kutani_cp.toml); the loop
+  still simulates its schematic (signoff/pending: layout-cp).

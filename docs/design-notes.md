@@ -640,8 +640,10 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - **A mux in front of a subtract** (trim's d at -0.35 ns): the bracket's choice of counts sat in the
   data path. Fix: the choice is made where each count is written.
 - **A subtract and the saturation's compares in one cycle** (lockdet's diff_q at -0.27 ns). Fix: the
-  count registered first. The flow's global-routing estimate then read +0.06 ns at slow (build/ft run,
-  routing-estimated parasitics); the routed figure is the CI run's (README).
+  count registered first. The flow's global-routing estimate then read +0.06 ns at slow; routed, the
+  setup slack is +0.30 ns at slow and +1.99 ns at fast, hold +0.24 / +0.075 ns, 0 routing and antenna
+  violations, 11.1 mW at 100 MHz, no unknown output in the gate-level reset test (flow/run on a clone of
+  commit 34b262c, 4 threads, 17 minutes).
 - **A model test at a quantisation edge**: the band-zero failure test passed on a retry after the
   one-edge timing change: a target 0.6 of a step past the end is within one count of the half-step rule,
   so its verdict depends on the window's phase. Fix: 0.75 of a step, which fails at every phase tried.

@@ -8,21 +8,21 @@ signoff/pending with its reason).
 
 | DR | fault (short) | fix carried by | shown by | state |
 |---|---|---|---|---|
-| DR-1 | PFD never reset on wake; first pair one cycle apart | `pfd` rst_n clears both flip-flops; kutani_refside releases the divider on a rising reference edge and the PFD half a cycle later | transistor wake run in the model command; cocotb wake case | built; cocotb case standby_wake passes (bench `logic`); the transistor wake run (benches/char_wake.py, bench `model` at each corner) prints the first divided edge, which lands 0.16 to 1.19 ns past the lag over the VCO's restart phase (row relock, signoff/pending) |
+| DR-1 | PFD never reset on wake; first pair one cycle apart | `pfd` rst_n clears both flip-flops; kutani_refside releases the divider on a rising reference edge and the PFD half a cycle later | transistor wake run in the model command; cocotb wake case | built; cocotb case standby_wake passes (bench `logic`); the transistor wake run (benches/char_wake.py, bench `model` at each corner) releases the divider through the logic's flip-flop path and mmd's falling-ck2 flip-flop: the first pair lands -0.51 to +0.32 ns from the locked lag at slow, -0.71 to +0.12 at typical, -0.84 to -0.01 at fast; row relock met at every corner (README) |
 | DR-2 | band search and trim leave the loop where they never measured | `kutani_bandcal`, `kutani_trim` (model/cal.py mirrors them), model's worst-word rows | cocotb gap and past-top-band cases; rows bandwidth, phase_margin | built; cocotb cases band_gap and band_past_top pass (cal_fail); rows bandwidth and phase_margin from bench `model` (state: README, signoff/pending) |
 | DR-3 | fractional-spur row judged on an ideal pump | model pump from PFD+pump transients (benches/char_pump.py), mismatch +2% and -2% | row frac_spur at both signs; a pump fault that moves it | built; row frac_spur from bench `model`; the fault cp_offset_width (the offset sink's width slip) moves it from -42.4 to -11.9 dBc at typical. With the offset current, +-2 % mismatch alone barely moves the spur, so the pump fault is an offset slip |
 | DR-4 | register bus on the divided clock; torn words; no recalibration | `kutani_regs` on clk_ref, shadow registers, commit reruns calibration | cocotb cases: write in standby, commit across an integer boundary, 12.0 to 11.7 | built; cocotb cases standby_write, commit_across_integer and cold_start_11p7, _12p0, _12p3 (and 12.0 on the slow and fast tables) pass (bench `logic`) |
-| DR-5 | power row counted logic that drew nothing | row power = analog blocks on transistors; logic_power from the flow; goal total_power_mw | rows power, logic_power, goal | power shown by the `loop` bench (vdda feeds the IP alone); logic_power and the goal come with the flow script (not yet built) |
+| DR-5 | power row counted logic that drew nothing | row power = analog blocks on transistors; logic_power from the flow; goal total_power_mw | rows power, logic_power, goal | power shown by the `loop` bench (vdda feeds the IP alone); logic_power from bench `flow` (11.1 mW, routed, typical Liberty); goal total_power_mw their sum |
 | DR-6 | divided-clock logic starts its own clock | ref-side owns reset, enables, divider release; watchdogs | Icarus reset test; cocotb clock-stop cases | built; the Icarus reset test (tests/rtl/run_logic_reset.sh, clk_div silent until div_rst_n rises) reads no unknown output; cocotb cases div_stops_mid_search, div_stops_for_good and ref_stops_locked pass |
 | DR-7 | calibration that can't hold is never flagged | bounded retries (3), cal_fail | cocotb non-converging search | built; cocotb cases band_past_top, band_gap and trim_kvco_half (code pinned at 31) end in cal_fail |
-| DR-8 | wake: window spans standby; frozen MASH, restart phase, unmatched release | window restart and blanking; MASH freeze at the first sample within half a step (kutani_mash2's `ok`); release through a flip-flop on ck2 in `mmd`; the first period after wake one step short | cocotb wake case; wake run; row relock | built; cocotb standby_wake: no false loss of lock, frozen error -0.443 step; the model replays the measured span of the first edge (not +- a figure); row relock from bench `model` |
+| DR-8 | wake: window spans standby; frozen MASH, restart phase, unmatched release | window restart and blanking; MASH freeze at the first sample within half a step (kutani_mash2's `ok`); release through a flip-flop on ck2 in `mmd`; the first period after wake one step short | cocotb wake case; wake run; row relock | built; cocotb standby_wake: no false loss of lock, lock cleared through standby and back after the first window; the model replays the measured span of the first pair; row relock met at every corner (README) |
 | DR-9 | fc moves with the resistor corner and bias; pinned trim not flagged | `bias`: ib_cp = k vdd / R on res_high_po of R1's width; W_T = 16384; pinned flag | row bandwidth at every corner; cocotb trim case | built; cocotb trim cases trim_kvco_low and trim_kvco_high at 44 and 110 MHz/V (codes 28 and 1) and 30 MHz/V (pinned, cal_fail); row bandwidth from bench `model` |
 | DR-10 | lock over 50 cycles sees MASH wander | lock figures are means over the last 200 reference cycles | rows lock_typical, lock_settling | lock_typical (benches/loop_post.py) and lock_settling (benches/settle.py) over 200 cycles |
-| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow, frac_spur from bench `model` (typical met; slow pending: the pump's charge bow) |
-| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: bench `model` prints jitter by source with the MASH apart (5.86 ps of 7.06 at typical); the DAC is not yet built (signoff/pending) |
-| DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | built (model/rows.py); row relock from bench `model` (typical met; slow pending) |
+| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow (extracted PFD, schematic pump), frac_spur from bench `model` met at every corner (README); the mismatch sweep finds the offset current's match thin at 12 - 2^-9 (signoff/pending: frac-spur-offset-match) |
+| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: kutani_mash2's q[5:0] (noise-shaped) and the model's DAC; bench `model` prints jitter by source with the DAC on and off (README); the cell blocks/cdac.spice is built and characterised (bench cdac) but is not yet in top.spice and differs from the model's DAC (signoff/pending: cell-cp-cancel-dac, cdac-low-out) |
+| DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | built (model/rows.py); row relock from bench `model`, met at every corner (README) |
 | DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the clean-clone `.ci/run` of commit 54dbeab): 271,099 time points, 70.9 minutes of ngspice time (15.7 ms a point) for a 4.0 us run whose filter preset leaves the slow mode unexcited (the reworked VCO costs 20 minutes a simulated us); the spec checks of that CI run took 76 minutes on 8 cores, the planted faults after them; the settling run (bench agree) and the ten-cycle deck run at every corner |
-| DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | ten-cycle deck built (benches/cycles.sp: moduli through kit flip-flops clocked by div, sign from the Kvco measured in the deck); flow not yet built |
+| DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | ten-cycle deck built (benches/cycles.sp: moduli through kit flip-flops clocked by div, sign from the Kvco measured in the deck); flow built: p[2:0] timed 2.0 ns before div's next rising edge in flow/kutani_logic.sdc, setup met at slow and fast (bench flow) |
 
 ## Second review of the plan
 
@@ -31,15 +31,15 @@ shows it, before the parts it concerns were built: the runs were on the MASH's e
 (`python3 model/review2_cases.py`, model/mash.py, which tests/test_mash_model.py holds equal to the RTL's
 reference MASH) or on the loop bench's figures. Every case held for the plan; the rule that fixes each is
 in the description of its part (docs/architecture.md); cases 2, 3, 5 and 6 are now built into the logic
-and shown by the cocotb cases named below (bench `logic`); cases 1 and 4 stand in signoff/pending with the
-cancellation DAC.
+and shown by the cocotb cases named below (bench `logic`); cases 1 and 4 are built in the logic and the
+model, and the DAC cell's place in the IP stands in signoff/pending.
 
 | case | what was run | result | fix, carried by | state |
 |---|---|---|---|---|
-| 1. plain 6-bit truncation of the cancellation code | review2_cases.py, word 12 + 2^-14, 2^17 cycles | -24.1 dBc line at 197 kHz, inside the loop; a 5-bit truncated acc2 residue sent as its first difference gives -62 dBc on the same sequence | noise-shaped DAC code (cp's DAC, kutani_mash2 q) | not built yet (review2-case-1) |
+| 1. plain 6-bit truncation of the cancellation code | review2_cases.py, word 12 + 2^-14, 2^17 cycles | -24.1 dBc line at 197 kHz, inside the loop; a 5-bit truncated acc2 residue sent as its first difference gives -62 dBc on the same sequence | noise-shaped DAC code (kutani_mash2 q) | built: q is the first difference of acc2's top five bits; model/review2_cases.py on the built q: -82.6 dBc below 1 MHz at 12 + 2^-14, \|E - q/32\| under 1/32 step; tests/rtl/run_mash2.sh checks q against the reference |
 | 2. standby waits for an error under a quarter step | review2_cases.py, word 12.0, e1 preset 0.5 | first cycle with the error at most 1/4 step after 524,271 cycles (5.2 ms); at most 1/2 step at once | freeze at the first cycle within half a step (kutani_seq) | built: kutani_mash2's `ok` flags a sample within half a step and kutani_seq freezes there; cocotb case standby_half_step (e1 preset to 1/2) freezes 69.5 ns after the request |
 | 3. a committed word keeps the old band and trim | arithmetic on the VCO bench's gain (36 MHz at 60 to 70 MHz/V is 0.5 to 0.6 V of vctl) | vctl leaves the pump's 0.5 to 1.3 V range | every commit of a changed word drops lock and recalibrates (kutani_regs, _seq, _lockdet) | built: a commit drops lock and reruns band search and trim (kutani_regs, _seq, _lockdet); cocotb case commit_across_integer (11.91 to 12.09, 36 MHz) relocks in 500 us with vctl 1.045 V; a word written in standby takes effect on wake (standby_write) |
-| 4. the DAC pulse follows the modulus | review2_cases.py, word 12.2996 | correction 0.41 step rms, modulus 0.70 rms, width-borne error 0.029 step (24 ps) rms before the loop's filtering | pulse of a fixed number of ck2 cycles beside the mmd; model with the DAC's charge against code and modulus | not built yet (review2-case-4) |
+| 4. the DAC pulse follows the modulus | review2_cases.py, word 12.2996 | correction 0.41 step rms, modulus 0.70 rms, width-borne error 0.029 step (24 ps) rms before the loop's filtering | pulse of a fixed number of ck2 cycles beside the mmd; model with the DAC's charge against code and modulus | built in the model (4 ck2 periods, no modulus term: a one-period pulse would leave 24.4 ps rms) and in the cell blocks/cdac.spice (a Johnson counter of kit flip-flops on ck2); the cell is not yet in top.spice (signoff/pending: cell-cp-cancel-dac) |
 | 5. lock reported 830 ppm off | review2_cases.py, W = 1024, divided clock 830 ppm slow | every window counts 1023 or 1024 (within +-1); the accumulated count error reaches -54 after 64 windows | loss of lock on the accumulated edge difference (kutani_lockdet) | built: kutani_lockdet accumulates divided minus reference edges after lock and trips past 2; cocotb case div_slow_830ppm reads loss of lock after 28.7 us; the planted fault logic_lockdet_acc (the sum cleared every window) makes that case miss |
 | 6. wake alignment omits the locked lag | loop bench, pfd_lag_ns (the divided edge's mean lag in lock) | 1.209 ns mean lag of the divided edge in lock (schematic, `loop` bench in the `.ci/run` of commit 9c33ad3), at typical (word 12.1, trim 16, offset 0.12 Icp); the release must put the first divided edge there, not at zero | release timed to the locked lag; relock at the worst VCO phase (kutani_refside, model) | logic built: the first period after the release is one modulus step short and the PFD is released half a reference cycle after the divider (cocotb standby_wake: wake error 0.27 ns on the plant); the transistor wake run measures the first edge over one ck2 period and the model's relock replays that span (row relock; signoff/pending) |
 
@@ -68,3 +68,13 @@ transistors (commit 526578e), each with the case that shows it. Figures are mode
 | 3 | lock stayed high through standby and through the relock | cocotb standby_wake: lock 1 with vco_en = 0 | kutani_seq: lock cleared at the standby request, set again after the first full window after the wake (kutani_lockdet held_ev) | cocotb standby_wake: lock 0 50.4 ns after the pin, back 10.72 us after the wake, no loss counted | fixed |
 | 4 | lock cleared the calibration's retries, so a loop that keeps locking and losing lock never raised cal_fail | a residual of 0.5 edge a window (490 ppm), worked by hand | kutani_seq: retries clear after 16 windows of lock in a row; kutani_regs: STATUS bit 7 lock_lost, LOSSES (0xB) | cocotb lock_flapping (490 ppm): 4 losses, cal_fail after 1726.6 us, LOSSES 4 | fixed |
 | 5 | the bias cell's and the pump reference's noise, common to the up source and the offset current, was summed in power over the PFD's states, though it cancels over a locked cycle | .ac transfer from ib and tref to out: -2.92 / -3.46 in up, +0.42 / +0.50 in neither (ratio 6.98 = 74.0 / 10.58 uA) | benches/char_pump.py cycle_noise: the common devices (bias cell, the reference chain to tref) in amplitude with each state's duty and sign, the rest in power | bench model's jitter by source (bias 0.95 -> 0.05 ps at typical, recomputed on a working-tree run's records; the clean-clone CI run's figure in README) | fixed |
+
+## Drawn blocks and the logic's flow
+
+| part | what was run | result | state |
+|---|---|---|---|
+| PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml`, also with `--release` | DRC clean (KLayout and Magic's full rules), LVS match, 1855 um2, 216 fF of wiring; pfd_reset 230 / 269 / 193 ps extracted at typical / slow / fast; SIGNOFF PASS | shown |
+| layout fault pfd_riser_via | the fault run of signoff/kutani_pfd.toml | LVS splits nets a and d: caught | shown |
+| pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1) | DRC clean, LVS match, 64,450 um2, 3.8 pF of wiring; cp_pulse_match 10.64 / 9.03 / 14.74 % extracted against 2 % | open (signoff/pending) |
+| the drawn blocks in the loop | a 0.25 us cut of the loop bench at typical | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s | the PFD is in; the pump waits (signoff/pending: layout-cp) |
+| logic through the stock OpenROAD flow | flow/run (bench flow), a clone of commit 34b262c | setup +0.30 / +1.99 ns at slow / fast, hold +0.24 / +0.075 ns, 0 violations, period 7.0 ns, 11.1 mW; gate-level reset test: no unknown output; the flow's own LVS is not run (it fails as installed) | shown |
