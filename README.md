@@ -65,28 +65,44 @@ and block figure:
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
-**The closed loop** (bench `loop`, benches/loop.sp; schematic, typical corner; the clean-clone run of the
-results table): every analog cell on transistors, the MASH in Icarus through d_cosim clocked by the
-transistor divider, its modulus bits through kit inverters, the 100 MHz reference through 50 ohm and a kit
-inverter. Word 12 + (104858 + 1/2)/2^20 (2.420000172 GHz), band 9 and trim 16 preset. The divider and
-the MASH are released at 100 ns, the pump at 385 ns and the PFD at 405 ns; the filter's nodes start 18 mV
-above the settled voltage, where the start error excites only the loop's fast modes
-(model/loop_linear.py), and the run lasts 4.0 us. Over the last 200 reference cycles: lock_ppm 1.26 (limit 10), analog power 13.6 mW (limit
-50), moduli 11 to 13 with 118 changes between successive periods, mean lag of the divided edge 1.175 ns;
-the start error was -0.675 ns (the divided clock early) and the filter's preset 17.3 mV above the settled
-voltage. The close follows the linear model: vctl's largest excursion -56.1 mV against the model's
--56.4 mV, the lag's overshoot 7.6 ps against 9.1 ps (2.1 mV and 5 ps rms apart): the pump's offset
-current no longer steps the filter at the close (R-1). Cost (DR-14): 271,099 time points, 70.9 minutes of
-ngspice time, 15.7 ms a point, one core; the reworked VCO costs 20 minutes a simulated us.
+**The closed loop** (bench `loop`, benches/loop.sp; schematic with the PFD extracted, typical corner; the
+clean-clone .ci/run of commit d3c7ef1): every analog cell on transistors, the MASH in Icarus through
+d_cosim clocked by the transistor divider, its modulus bits through kit inverters, the 100 MHz reference
+through 50 ohm and a kit inverter. Word 12 + 104858/2^20 (2.420000076 GHz; the MASH's dither has zero
+mean), band 9 and trim 16 preset. Over the last 200 reference cycles: lock_ppm 12.97 against the row's 10,
+missed (signoff/pending: the bench's presets predate this step's VCO, mmd and PFD changes, so the filter's
+preset sat 3.9 mV above the settled voltage, where 17 to 18 mV leaves the loop's slow mode unexcited, and
+the start error was -0.43 ns); analog power 13.8 mW (limit 50); moduli 11 to 13 with 118 changes; mean lag
+of the divided edge 1.11 ns. The close follows the linear model: vctl's largest excursion -37.7 mV against
+the model's -39.8 mV, the lag's overshoot 44.6 ps against 43.5 ps. Cost (DR-14): 271,091 time points,
+85.5 minutes of ngspice time on the loaded machine, 18.9 ms a point, one core; that CI run's spec checks
+took 92.5 minutes on 8 cores.
+
+**The logic's flow** (bench `flow`, flow/run; a run on a clone of commit 34b262c, since the clean-clone CI
+run of d3c7ef1 failed in the flow's make, fixed in 34b262c): routed on sky130hd, setup slack +0.30 ns at
+the kit's slow Liberty (1.60 V, 100 C, 5 % derate) and +1.99 ns at fast, hold +0.24 / +0.075 ns, no routing
+or antenna violations, the divided clock at 7.0 ns, 11.1 mW at 100 MHz (typical Liberty); the gate-level
+reset test on the routed netlist reads no unknown output; 17 minutes with 4 threads. The flow's own LVS
+is not run (it fails as installed).
+
+**The drawn blocks** (signoff/kutani_pfd.toml, signoff/kutani_cp.toml, the same CI run; extracted): the PFD
+signs off alone (DRC, LVS, 1855 um2, 216 fF of wiring, reset pulse 230 / 269 / 193 ps at typical / slow
+/ fast; SIGNOFF PASS, also with `--release`); the pump is DRC and LVS clean (64,450 um2, 3.8 pF of wiring)
+but its pulse-charge match reads 10.6 / 9.0 / 14.7 % against 2 % (signoff/pending), and the loop still
+simulates its schematic.
 
 **Corners and the model** (bench `model` and `agree`, the same run): at typical, slow and fast the model
 bench simulates the VCO's table and phase noise (impulse sensitivity from charge kicks and `.noise`), the
 pump's charge against phase error at +-2 % mismatch, the filter's elements, device noise and a
 transistor wake after 100 us of standby, then runs the edge-by-edge model with the logic's calibration.
 The settling run (transistor PFD, pump, filter and bias; an XSPICE oscillator fitted to the corner's VCO
-table) agrees with the model within 0.6 to 3.9 % after a 0.5 ns phase step and a 3 MHz frequency step at
-every corner. The ten-cycle deck (every block on transistors, moduli through kit flip-flops) counts every
-period right at every corner. The logic's cocotb bench runs 19 cases around the plant model in Icarus.
+table) agrees with the model within 0.6 to 4.6 % after a 0.5 ns phase step and a 3 MHz frequency step at
+every corner (lock 3.7 to 4.1 ppm). The ten-cycle deck (every block on transistors, moduli through kit
+flip-flops) counts every period right at every corner. The logic's cocotb bench runs 20 cases around the
+plant model in Icarus. The model's rows (bench model, model on the corner's schematic block simulations;
+jitter an estimate from sensitivities and device noise): frac_spur -53.5 / -42.0 / -45.5 dBc, relock
+7.53 / 8.36 / 6.20 us at typical / slow / fast, jitter 1.58 ps at typical with the cancellation DAC (3.87
+ps with it off).
 
 ![lock transient](docs/plots/lock_transient.png) ![VCO tuning](docs/plots/vco_tuning.png)
 ![phase noise by source](docs/plots/phase_noise.png) ![settling run against the model, slow](docs/plots/agree_slow.png)
