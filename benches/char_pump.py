@@ -733,19 +733,11 @@ def device_totals(vectors):
 
 def split_noise(vectors, groups):
     """{group: density} summing device totals whose name holds '.<group>.'; checks the sum of every
-    device against onoise_spectrum."""
-    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
-        raise CharError("noise file has no onoise_spectrum or frequency")
-    totals = device_totals(vectors)
-    if not totals:
-        raise CharError("noise file has no per-device contributions")
-    whole = np.sum([vectors[n] for n in totals], axis=0)
-    ref = vectors["onoise_spectrum"]
-    if np.max(np.abs(whole - ref) / ref) > 0.01:
-        raise CharError("device contributions do not add up to onoise_spectrum")
+    device against onoise_spectrum (device_split)."""
+    devs = device_split(vectors)
     out = {}
     for g in groups:
-        sel = [vectors[n] for n in totals if f".{g}." in n]
+        sel = [v for n, v in devs.items() if f".{g}." in n]
         if not sel:
             raise CharError(f"no device of {g} in the noise file")
         out[g] = np.sum(sel, axis=0)
