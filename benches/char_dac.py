@@ -1,7 +1,16 @@
 """Bench cdac: the MASH-error cancellation DAC (blocks/cdac.spice) over its codes, trims, out voltages.
 
 A command bench: signoff runs it at each corner with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the cell
-cdac listed in [library] cells); benches/sim.py's Sim runs each deck. One deck a trim code (0, 16, 31):
+cdac listed in [library] cells); benches/sim.py's Sim runs each deck. The cell is the model's DAC
+(model/loop.py, class Dac): 63 thermometer-coded units of Icp/128 against a 32-unit mid-scale source,
+a pulse of 4 ck2 periods, q > 0 sinking: the charge a divided cycle is Q = -q x (Icp/128) x 4 x T_ck2
+= -q x LSB, LSB = Icp T_ck2 / 32.
+
+Hold check (one DC deck a trim, first): the dummy node xd against out, out swept 0.5 to 1.3 V with en = 0
+(every unit and the mid source on xd), in three cells: no test current, and 32 units of test current
+into or out of xd (the largest demand a pulse puts on the holding stage, q = -32 or 31). A bench current
+source on the cell's internal node xd, a probe of the stage, not part of the IP.
+Transient decks (one a trim code, 0, 16, 31):
     tref    a copy of the pump's reference diode (nfet w=8 l=4, two units, as xn0 in blocks/cp.spice)
             fed with Idac = Icp / 4 = 0.78125 uA x (16 + trim) from a kit PMOS mirror (2 um x 2 um
             units, as the pump's trim DAC), the mirror's input a bench current: the pump itself is
@@ -14,19 +23,25 @@ cdac listed in [library] cells); benches/sim.py's Sim runs each deck. One deck a
             through 50 ohm and two kit inverters (real edges), div with the top level's cw_div.
     code    q[5:0] and en from piecewise-linear sources through kit inverters, changed 0.4 ns after
             each div edge (the logic's timing); the schedule (schedule()) warms up at q = 0, runs
-            the bit weights 1, 2, 4, 8, 16, -32, then 0, then -1, 31, -16, then en = 0 at -32.
+            1, 7, 8, 31, -32, 0, -1, -9, 16 (offset binary u = q + 32 = 8 m + l: full rows m and
+            partial rows l of the thermometer in each combination, the row carries 7 -> 8 and
+            -1 -> 0, both ends), then en = 0 at -32.
 Per reference cycle k (from 1 ns before div's rising edge to 9 ns after it) the charge Q_k into out
-is the integral of the holding source's current. fit_weights fits, by least squares over the coded
-cycles, Q_k / LSB = a + sum_j w_j b_j(q_k) + beta q_(k-1): the six bit weights, the offset a and the
-memory beta (a cycle's charge carries a share of the previous cycle's code: the dummy node's and the
-common nodes' recovery), with the largest residual printed as a check of that model; the 64 codes'
-charges are those of each code held cycle after cycle (static_charges).
-A run costs about 1 s of computer time per 0.5 ns simulated for each cell (kit flip-flops at
-1.2 GHz), which is why the codes are run as bit weights rather than all 64.
-dac_figures fits a straight line to Q against q over the 64 codes:
-gain = slope / (Icp T_ck2 / 32), INL and DNL in LSB of the fitted slope, the charge at q = 0 and with
-en = 0 in fC and in ideal LSB, and the cell's supply power (mean over the coded cycles). Figures print
-as `name = value`; a failed run or a garbled record raises and the bench exits non-zero.
+is the integral of the holding source's current. fit_units fits, by least squares over the coded
+cycles, Q_k / LSB = a + w_row x 8 m_k + w_col x l_k + beta x q_(k-1): the charge of a unit switched on
+by a full row (B1 of its a21oi) and by its column (A1 and A2), the offset a and the memory beta (the
+share of the previous cycle's code in a cycle's charge: the dummy node's and the common nodes'
+recovery), with the largest residual printed as a check of that model (the schematic's units are equal
+devices, so a unit's charge differs only by the path that drives it); the 64 codes' charges are those
+of each code held cycle after cycle (static_charges).
+A trim's run (three cells, 12 cycles, 150 ns) took 42 minutes at typical on a loaded machine (run
+cdac_t16; the 63 unit drives and the decode are some 900 kit transistors a cell), which is why ten
+codes are run rather than all 64; the hold check's three DC decks take about 7 minutes.
+dac_figures fits a straight line to Q against q over the 64 codes: gain = -slope / LSB (1 for the
+model's DAC), INL and DNL in LSB of the fitted slope, the charge at q = 0 and with en = 0 in fC and in
+ideal LSB, and the cell's supply power (mean over the coded cycles). Each measured cycle's charge
+prints beside the model's -q x LSB. Figures print as `name = value`; a failed run or a garbled record
+raises and the bench exits non-zero.
 """
 import sys
 from pathlib import Path
@@ -53,11 +68,12 @@ Q_DELAY = 0.4e-9             # the code changes this long after div's edge
 WIN_BEFORE, WIN_AFTER = 1e-9, 9e-9
 XD_READ = 2.6e-9             # xd is read this long after div's edge, before the pulse
 WARM = 2                     # cycles at q = 0 before the codes (the first is not used)
-# codes run: the bit weights (1, 2, 4, 8, 16 and the sign's -32), 0, and three sums (-1: every bit,
-# 31: every positive bit, -16) that, with the varied predecessors, fix the memory term and check the fit
-BIT_CODES = (1, 2, 4, 8, 16, -32)
-CHECK_CODES = (-1, 31, -16)
-MEASURED = BIT_CODES + (0,) + CHECK_CODES
+# codes run (offset binary u = q + 32 = 8 m + l): (m, l) = (4, 1) (4, 7) (5, 0) (7, 7) (0, 0) (4, 0)
+# (3, 7) (2, 7) (6, 0): the row and column units in unequal numbers, the carries 7 -> 8 (within a row
+# to the next row) and -1 -> 0, both ends, and predecessors of both signs for the memory term
+MEASURED = (1, 7, 8, 31, -32, 0, -1, -9, 16)
+HOLD_OUTS = (0.5, 0.7, 0.9, 1.1, 1.3)  # out, V, in the hold check's sweep
+HOLD_UNITS = (0, 32, -32)    # test current into xd, units of Icp/128 (0: as between pulses)
 
 
 class DacError(Exception):
@@ -65,8 +81,8 @@ class DacError(Exception):
 
 
 def schedule():
-    """[(en, q)] one a divided cycle: warm-up at q = 0, the measured codes, en = 0 at -32 (every
-    sink unit and the offset switched: the largest charge that en must stop)."""
+    """[(en, q)] one a divided cycle: warm-up at q = 0, the measured codes, en = 0 at -32 (the mid
+    source alone would go to out: the largest charge that en must stop)."""
     return [(1, 0)] * WARM + [(1, q) for q in MEASURED] + [(0, -32)]
 
 
@@ -77,12 +93,20 @@ def bits(q):
     return [(u >> k) & 1 for k in range(6)]
 
 
+def units(q):
+    """(m, l) of code q: u = q + 32 = 8 m + l units sink, m full rows of the thermometer and l units of
+    the next row."""
+    bits(q)
+    u = int(q) + 32
+    return u // 8, u % 8
+
+
 def idac(trim):
     return I_UNIT * (16 + trim) / 4.0
 
 
 def lsb_charge(trim):
-    """Ideal charge of one LSB: Icp T_ck2 / 32 (= Idac / 32 x 4 T_ck2)."""
+    """Ideal charge of one LSB: Icp T_ck2 / 32 (= Icp / 128 x 4 T_ck2); the model's Q = -q x this."""
     return I_UNIT * (16 + trim) * T_CK2 / 32.0
 
 
@@ -182,12 +206,13 @@ def cycle_charges(t, i, edges, before=WIN_BEFORE, after=WIN_AFTER):
 
 
 def dac_figures(codes, charges, q_lsb):
-    """Figures of a DAC from its charge at each code.
+    """Figures of a DAC from its charge at each code (the model's DAC: Q = -q x q_lsb, falling).
 
     codes   every integer code once (any order); charges the same length (C); q_lsb the ideal LSB (C).
-    Returns dict: gain (fitted slope / q_lsb), offset_c (the fit at q = 0), inl_lsb and dnl_lsb (worst
+    Returns dict: gain (-fitted slope / q_lsb), offset_c (the fit at q = 0), inl_lsb and dnl_lsb (worst
     absolute, in LSB of the fitted slope; INL about the least-squares line, DNL of adjacent codes),
-    inl (array, ordered by code), dnl (array), zero_c (the charge measured at code 0).
+    inl (array, ordered by code), dnl (array), zero_c (the charge at code 0).
+    A charge that rises with the code (q > 0 sourcing) raises: the wrong sign.
     """
     c = np.asarray(codes, float)
     q = np.asarray(charges, float)
@@ -204,23 +229,23 @@ def dac_figures(codes, charges, q_lsb):
     if 0 not in c:
         raise DacError("code 0 is missing")
     slope, icept = np.polyfit(c, q, 1)
-    if slope <= 0:
-        raise DacError(f"charge falls with the code (slope {slope:.3g} C): wrong sign")
+    if slope >= 0:
+        raise DacError(f"charge rises with the code (slope {slope:.3g} C): wrong sign, q > 0 must sink")
     inl = (q - (slope * c + icept)) / slope
     dnl = np.diff(q) / slope - 1.0
-    return {"gain": slope / q_lsb, "offset_c": icept, "inl": inl, "dnl": dnl,
+    return {"gain": -slope / q_lsb, "offset_c": icept, "inl": inl, "dnl": dnl,
             "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": float(np.max(np.abs(dnl))),
             "zero_c": float(q[c == 0][0])}
 
 
-def fit_weights(sched, charges, q_lsb):
-    """Bit weights and memory from the coded cycles (en = 1, each after the first).
+def fit_units(sched, charges, q_lsb):
+    """Unit charges and memory from the coded cycles (en = 1, each after the first).
 
-    Model of cycle k:  Q_k / q_lsb = a + sum_j w_j b_j(q_k) + beta q_(k-1)
-    (b_j the two's-complement bits of the code, bit 5 of weight -32 ideally; beta the share of the
-    previous cycle's code that a cycle's charge carries: the DAC's memory, from the dummy node's and
-    the common nodes' recovery). Least squares over the cycles; needs a full rank (8 unknowns).
-    Returns dict a, w (6), beta, resid_lsb (largest absolute residual), n (cycles used)."""
+    Model of cycle k:  Q_k / q_lsb = a + w_row x 8 m_k + w_col x l_k + beta x q_(k-1)
+    ((m, l) = units(q_k); ideally a = 32, w_row = w_col = -1, beta = 0; beta the share of the previous
+    cycle's code that a cycle's charge carries: the DAC's memory). Least squares over the cycles; needs
+    a full rank (4 unknowns) and a cycle to spare.
+    Returns dict a, w_row, w_col, beta, resid_lsb (largest absolute residual), n (cycles used)."""
     if len(sched) != len(charges):
         raise DacError(f"{len(charges)} cycle charges for {len(sched)} scheduled cycles")
     if not (q_lsb > 0 and np.isfinite(q_lsb)):
@@ -229,23 +254,34 @@ def fit_weights(sched, charges, q_lsb):
     for k in range(1, len(sched)):
         en, q = sched[k]
         if en:
-            rows.append([1.0] + bits(q) + [float(sched[k - 1][1] if sched[k - 1][0] else 0)])
+            m, l = units(q)
+            rows.append([1.0, 8.0 * m, float(l), float(sched[k - 1][1] if sched[k - 1][0] else 0)])
             y.append(charges[k] / q_lsb)
     a_m, y = np.array(rows, float), np.array(y, float)
     if not np.all(np.isfinite(y)):
         raise DacError("non-finite charge")
-    if len(y) < 9 or np.linalg.matrix_rank(a_m) < 8:
-        raise DacError(f"{len(y)} coded cycles do not determine 6 weights, an offset and the memory")
+    if len(y) < 5 or np.linalg.matrix_rank(a_m) < 4:
+        raise DacError(f"{len(y)} coded cycles do not determine two unit charges, an offset and the memory")
     x = np.linalg.lstsq(a_m, y, rcond=None)[0]
-    return {"a": float(x[0]), "w": [float(v) for v in x[1:7]], "beta": float(x[7]),
+    return {"a": float(x[0]), "w_row": float(x[1]), "w_col": float(x[2]), "beta": float(x[3]),
             "resid_lsb": float(np.max(np.abs(y - a_m @ x))), "n": len(y)}
 
 
 def static_charges(fit, q_lsb):
     """Charge at each of the 64 codes held cycle after cycle (the previous code the same)."""
     codes = list(range(-32, 32))
-    q = [fit["a"] + sum(w for w, b in zip(fit["w"], bits(c)) if b) + fit["beta"] * c for c in codes]
+    q = []
+    for c in codes:
+        m, l = units(c)
+        q.append(fit["a"] + fit["w_row"] * 8 * m + fit["w_col"] * l + fit["beta"] * c)
     return codes, np.array(q) * q_lsb
+
+
+def coded_charges(sched, charges):
+    """[(q, charge)] of the coded cycles after the warm-up, in the schedule's order."""
+    if len(sched) != len(charges):
+        raise DacError(f"{len(charges)} cycle charges for {len(sched)} scheduled cycles")
+    return [(q, float(ch)) for (en, q), ch in list(zip(sched, charges))[WARM:] if en]
 
 
 def off_charges(sched, charges):
@@ -274,7 +310,7 @@ def figures_from_raw(folder, trim, vdd):
         res = []
         for j, vo in enumerate(VOUTS):
             ch = cycle_charges(t, vector(v, f"i(vo{j})"), edges)
-            fit = fit_weights(sched, ch, lsb_charge(trim))
+            fit = fit_units(sched, ch, lsb_charge(trim))
             off = off_charges(sched, ch)
             codes, stat = static_charges(fit, lsb_charge(trim))
             fig = dac_figures(codes, stat, lsb_charge(trim))
@@ -283,15 +319,73 @@ def figures_from_raw(folder, trim, vdd):
             m = (t >= a) & (t <= b)
             p = np.trapezoid(i_sup[m], t[m]) / (t[m][-1] - t[m][0]) * vdd
             fig.update({"trim": trim, "vout": vo, "off_c": float(np.max(np.abs(off))),
-                        "fit": fit, "power_w": p, "folder": folder.name})
-            if f"v(xd{j}.xd)" in v:
-                # the dummy node against out just before each pulse (2.6 ns after div's edge)
-                xd = np.interp(edges[1:] + XD_READ, t, vector(v, f"v(xd{j}.xd)"))
-                fig["xd_err_v"] = float(np.max(np.abs(xd - vo)))
+                        "fit": fit, "power_w": p, "folder": folder.name,
+                        "coded": coded_charges(sched, ch)})
+            # the dummy node against out just before each pulse (2.6 ns after div's edge)
+            xd = np.interp(edges[1:] + XD_READ, t, vector(v, f"v(xd{j}.xd)"))
+            fig["xd_err_v"] = float(np.max(np.abs(xd - vo)))
             res.append(fig)
     except RawError as e:
         raise DacError(str(e)) from e
     return res
+
+
+# ---------------------------------------------------------------------------------------------
+# hold check: xd against out in DC
+
+def hold_deck(trim):
+    """One DC deck: three cells with en = 0 sharing tref and out (swept), test currents into xd."""
+    s = f"* cdac hold check, trim {trim}: xd against out with en = 0 and test currents into xd\n"
+    s += "vdd vdd 0 {vdd}\n"
+    s += f"iref rin 0 {idac(trim):.6g}\n"
+    s += ("xmi rin rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
+          "ps=4.58\n")
+    s += ("xmo tref rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
+          "ps=4.58\n")
+    s += ("xn0 tref tref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 "
+          "ps=16.58\n")
+    s += "ven en 0 0\nvdv div 0 {vdd}\nvck ck2 0 0\n"
+    for k in range(6):
+        s += f"vq{k} q{k} 0 0\n"
+    s += f"vo out 0 {HOLD_OUTS[0]}\n"
+    for j, n in enumerate(HOLD_UNITS):
+        s += f"xh{j} vdd 0 tref en q0 q1 q2 q3 q4 q5 div ck2 out cdac\n"
+        s += f"it{j} 0 xh{j}.xd {n * idac(trim) / 32:.6g}   $ {n} units into xd\n"
+    step = round(HOLD_OUTS[1] - HOLD_OUTS[0], 6)
+    vecs = " ".join(f"v(xh{j}.xd)" for j in range(len(HOLD_UNITS)))
+    s += (".control\nset num_threads=1\nset filetype=binary\n"
+          f"dc vo {HOLD_OUTS[0]} {HOLD_OUTS[-1] + step / 2:.6g} {step}\n"
+          f"write hold.raw v(out) {vecs}\n.endc\n")
+    return s
+
+
+def hold_errors(vout, xds):
+    """Worst |xd - out| (V) of each test current, over the sweep. xds: one record a test current."""
+    vout = np.asarray(vout, float)
+    if vout.ndim != 1 or len(vout) < 2:
+        raise DacError("hold check: no out sweep")
+    if len(vout) != len(HOLD_OUTS) or not np.allclose(np.sort(vout), HOLD_OUTS, atol=1e-6):
+        raise DacError(f"hold check: out swept over {vout.tolist()}, {list(HOLD_OUTS)} expected")
+    res = []
+    for x in xds:
+        x = np.asarray(x, float)
+        if x.shape != vout.shape or not np.all(np.isfinite(x)):
+            raise DacError("hold check: an xd record does not match the sweep")
+        e = np.abs(x - vout)
+        k = int(np.argmax(e))
+        res.append((float(e[k]), float(vout[k])))
+    return res
+
+
+def run_hold(sim, trim):
+    folder = sim.run(f"cdac_hold_t{trim}", hold_deck(trim), outputs=("hold.raw",))
+    try:
+        v = read_raw(Path(folder) / "hold.raw")
+        vo = vector(v, "v(out)")
+        errs = hold_errors(vo, [vector(v, f"v(xh{j}.xd)") for j in range(len(HOLD_UNITS))])
+    except RawError as e:
+        raise DacError(str(e)) from e
+    return [{"trim": trim, "units": n, "err_v": e, "at_v": at} for n, (e, at) in zip(HOLD_UNITS, errs)]
 
 
 def measured_edges(t, div, n):
@@ -313,10 +407,22 @@ def sim_vdd(sim):
     raise DacError(f"no vdd in {sim.header}")
 
 
-def report(results, out=sys.stdout):
-    """Print the figures: one line a condition, then the corner's worst."""
+def code_tag(q):
+    return f"q{'m' if q < 0 else 'p'}{abs(int(q))}"
+
+
+def report(results, hold=(), out=sys.stdout):
+    """Print the figures: the hold check, one block a condition, then the corner's worst."""
+    for h in hold:
+        tag = f"t{h['trim']}_i{'m' if h['units'] < 0 else 'p'}{abs(h['units'])}"
+        print(f"hold_err_mv_{tag} = {h['err_v'] * 1e3:.2f}", file=out)
+    if hold:
+        print(f"hold_err_mv = {max(h['err_v'] for h in hold) * 1e3:.2f}", file=out)
+        print(f"hold_err_mv_between = {max(h['err_v'] for h in hold if h['units'] == 0) * 1e3:.2f}",
+              file=out)
     for r in results:
         tag = f"t{r['trim']}_v{int(round(r['vout'] * 10)):02d}"
+        lsb = lsb_charge(r["trim"])
         print(f"gain_{tag} = {r['gain']:.4f}", file=out)
         print(f"inl_lsb_{tag} = {r['inl_lsb']:.3f}", file=out)
         print(f"dnl_lsb_{tag} = {r['dnl_lsb']:.3f}", file=out)
@@ -325,11 +431,16 @@ def report(results, out=sys.stdout):
         f = r["fit"]
         print(f"memory_{tag} = {f['beta']:.4f}", file=out)
         print(f"fit_resid_lsb_{tag} = {f['resid_lsb']:.3f}", file=out)
-        for k, w in enumerate(f["w"]):
-            print(f"weight_lsb_{tag}_b{k} = {w:.3f}", file=out)
+        print(f"unit_lsb_{tag}_row = {f['w_row']:.4f}", file=out)
+        print(f"unit_lsb_{tag}_col = {f['w_col']:.4f}", file=out)
+        for q, ch in r.get("coded", ()):
+            print(f"charge_fc_{tag}_{code_tag(q)} = {ch * 1e15:.3f}", file=out)
+            print(f"model_fc_{tag}_{code_tag(q)} = {-q * lsb * 1e15:.3f}", file=out)
         print(f"power_uw_{tag} = {r['power_w'] * 1e6:.1f}", file=out)
         if "xd_err_v" in r:
             print(f"xd_err_mv_{tag} = {r['xd_err_v'] * 1e3:.1f}", file=out)
+    if not results:
+        return
     g = [r["gain"] for r in results]
     print(f"gain_min = {min(g):.4f}", file=out)
     print(f"gain_max = {max(g):.4f}", file=out)
@@ -341,11 +452,15 @@ def report(results, out=sys.stdout):
     print(f"memory = {max(abs(r['fit']['beta']) for r in results):.4f}", file=out)
     print(f"fit_resid_lsb = {max(r['fit']['resid_lsb'] for r in results):.3f}", file=out)
     print(f"power_uw = {max(r['power_w'] for r in results) * 1e6:.1f}", file=out)
+    xe = [r["xd_err_v"] for r in results if "xd_err_v" in r]
+    if xe:
+        print(f"xd_err_mv = {max(xe) * 1e3:.1f}", file=out)
 
 
 def main(argv):
-    """char_dac.py [TRIM ...] [--vout V,V,...]: the trims (default 0 16 31) and out voltages (default
-    0.5, 0.9, 1.3) to run."""
+    """char_dac.py [TRIM ...] [--vout V,V,...] [--hold-only | --no-hold]: the trims (default 0 16 31),
+    out voltages of the transient runs (default 0.5, 0.9, 1.3), and whether to run the DC hold check
+    (default: it runs first) or only it."""
     global VOUTS
     from sim import Sim, SimError
     args = list(argv[1:])
@@ -357,6 +472,12 @@ def main(argv):
             print("char_dac: --vout takes a comma-separated list of volts", file=sys.stderr)
             return 1
         del args[k:k + 2]
+    hold_only = "--hold-only" in args
+    no_hold = "--no-hold" in args
+    args = [a for a in args if a not in ("--hold-only", "--no-hold")]
+    if hold_only and no_hold:
+        print("char_dac: --hold-only and --no-hold exclude each other", file=sys.stderr)
+        return 1
     try:
         trims = tuple(int(a) for a in args) or TRIMS
     except ValueError:
@@ -364,10 +485,15 @@ def main(argv):
         return 1
     try:
         sim = Sim()
+        hold = []
+        if not no_hold:
+            for tr in trims:
+                hold += run_hold(sim, tr)
         results = []
-        for tr in trims:
-            results += run_trim(sim, tr)
-        report(results)
+        if not hold_only:
+            for tr in trims:
+                results += run_trim(sim, tr)
+        report(results, hold)
     except (SimError, DacError, OSError, ValueError) as e:
         print(f"char_dac: {e}", file=sys.stderr)
         return 1

@@ -273,6 +273,7 @@ def pump_phase_deck(code, vctl, v_start, schedule):
           "xdv2 divb 0 0 vdd vdd div sky130_fd_sc_hd__inv_4\n")
     s += "xpfd vdd 0 pfd_rst_n ref div up upb dn dnb pfd\n"
     s += f"cw_ref ref 0 {_top_wire('cw_ref'):.4g}\ncw_div div 0 {_top_wire('cw_div'):.4g}\n"
+    s += "".join(f"cw_{n} {n} 0 {_top_wire('cw_' + n):.4g}\n" for n in ("up", "upb", "dn", "dnb"))
     s += "* the pump's out held near vctl by a kit capacitor through the meter vm: 1 nF, so that a\n"
     s += "* cycle's charge (at most 0.35 pC) moves it by under 0.4 mV\n"
     s += f"cw_cpout cpout 0 {_top_wire('cw_cpout'):.4g}\nvm cpout hold 0\n"
@@ -480,6 +481,7 @@ def pump_ready_deck(code, vctl):
         s += f"xb{tag} vdd 0 bias_en ib{tag} ibv{tag} psel0 psel1 vpre{tag} bias\n"
         s += (f"xv{tag} ibv{tag} ibv{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 "
               "as=2.9 pd=20.6 ps=20.6   $ the VCO's ib diode\n")
+        s += "".join(f"cw_{n}{tag} {n}{tag} 0 {_top_wire('cw_' + n):.4g}\n" for n in ("up", "upb", "dn", "dnb"))
         s += (f"xpfd{tag} vdd 0 pfd_rst_n ref{tag} div{tag} up{tag} upb{tag} dn{tag} dnb{tag} pfd\n"
               f"xc{tag} vdd 0 up{tag} upb{tag} dn{tag} dnb{tag} ib{tag} cp_en pre vpre{tag} "
               f"trim0 trim1 trim2 trim3 trim4 o{tag} tref{tag} cp\n")
@@ -785,7 +787,9 @@ def cycle_noise(per_state, weights, currents, groups, common=COMMON):
             raise CharError(f"state {s}: current {currents[s]!r} gives no sign")
     out = {}
     for g in groups:
-        sel = [d for d in devs if f".{g}." in d]
+        # summed in the devices' name order: a set's order follows the process's string hashing, and
+        # the sum's last bits with it (the pump's noise differed by 4e-16 between two runs of one corner)
+        sel = sorted(d for d in devs if f".{g}." in d)
         if not sel:
             raise CharError(f"no device of {g} in the noise file")
         tot = 0.0

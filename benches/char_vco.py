@@ -3,8 +3,17 @@
 Called by the model bench (benches/model_bench.py) inside its command, with a benches/sim.py Sim that
 holds the corner's header and netlist; nothing is cached between benches.
 
-    vco_table(sim, bands=None, vctl=VCTL)   -> model.params.VcoTable
-    vco_phase_noise(sim, band, vctl, f_hz)  -> L(f) in dBc/Hz at the offsets f_hz
+    vco_table(sim, bands=None, vctl=VCTL, run_all=None)   -> model.params.VcoTable
+    vco_phase_noise(sim, band, vctl, f_hz)                -> L(f) in dBc/Hz at the offsets f_hz
+
+vco_table runs one deck a band (charvco_coarse_bB, charvco_table_bB), each the control block's
+`alterparam` and `reset` of that band alone: ngspice starts each band's transient from the parsed deck,
+so a band's run reads the same alone as after other bands in one deck (`signoff sim signoff/kutani.toml
+model --corner typical`, schematic, one deck for the table against one deck a band: all 18 bands' raw
+files the same, bit for bit; a check outside signoff needs its spice settings, SPICE_USERINIT_DIR's
+.spiceinit, without which every run's points differ from signoff's). run_all takes the runs as a
+list of callables and returns their results in order (default: one after another); the model bench
+passes one that runs them side by side.
 
 The harness is the one of benches/vco.sp (the deck is written here, its measurements are imported
 from benches/vco_post.py): the VCO with its real loads, div2 on outp (its outputs into mmd's input
@@ -153,6 +162,11 @@ def _bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
+def _serial(jobs):
+    """run_all's default: the jobs one after another."""
+    return [job() for job in jobs]
+
+
 def _band_runs(bands, levels, tmax, tag):
     """Control block: one transient a band, its vd and vctl written to TAG_bB.raw."""
     t_end = T_START + (len(levels) - 1) * T_STEP
@@ -190,27 +204,42 @@ def _read_steps(folder, name, n_steps):
     return out
 
 
-def coarse_pass(sim):
+def _band_steps(sim, name, band, levels, tmax, tag):
+    """One band's run, its own deck in folder NAME_bB: [(vctl_v, f_hz)] of its steps."""
+    body = _harness(levels) + _band_runs([band], levels, tmax, tag)
+    raw = "%s_b%d.raw" % (tag, band)
+    folder = sim.run("%s_b%d" % (name, band), body, outputs=[raw])
+    return _read_steps(folder, raw, len(levels))
+
+
+def _each_band(sim, name, bands, levels, tmax, tag, run_all=None):
+    """[steps of each band] in the order of bands, the runs made through run_all."""
+    jobs = [lambda b=b: _band_steps(sim, name, b, levels, tmax, tag) for b in bands]
+    out = (run_all or _serial)(jobs)
+    if len(out) != len(bands):
+        raise CharError("%s: %d results for %d bands" % (name, len(out), len(bands)))
+    return out
+
+
+def coarse_pass(sim, run_all=None):
     """Bands 0 and 15 at vctl 0.5 and 1.3 V; returns (f_lo[16], f_hi[16]) estimated for every band."""
     levels = list(COARSE_VCTL)
-    body = _harness(levels) + _band_runs([0, BANDS - 1], levels, 7e-12, "vc")
-    folder = sim.run("charvco_coarse", body, outputs=["vc_b0.raw", "vc_b15.raw"])
-    s0 = _read_steps(folder, "vc_b0.raw", len(levels))
-    s15 = _read_steps(folder, "vc_b15.raw", len(levels))
+    s0, s15 = _each_band(sim, "charvco_coarse", [0, BANDS - 1], levels, 7e-12, "vc", run_all)
     lo = band_estimate(s0[0][1], s15[0][1])
     hi = band_estimate(s0[-1][1], s15[-1][1])
     return np.minimum(lo, hi), np.maximum(lo, hi)
 
 
-def vco_table(sim, bands=None, vctl=VCTL):
+def vco_table(sim, bands=None, vctl=VCTL, run_all=None):
     """VcoTable at the sim's corner. bands=None: the bands that the words 11.7..12.3 can lock in
     (coarse pass) plus one neighbour each side. vctl: the grid, each level a 5 ns step of one run
     (the first 8 ns), read over its last 3.6 ns. Returns f_hz[band, step] (Hz) and the vctl levels
-    as set; a step with no oscillation raises CharError."""
+    as set; a step with no oscillation raises CharError. run_all: see the module's text (the coarse
+    pass's two runs, then every band's)."""
     levels = [float(v) for v in vctl]
     if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
         raise CharError("vctl grid must rise: %r" % (levels,))
-    f_lo, f_hi = coarse_pass(sim)
+    f_lo, f_hi = coarse_pass(sim, run_all)
     if bands is None:
         f_min, f_max = RATIO * WORDS[0] * F_REF, RATIO * WORDS[1] * F_REF
         bands = pick_bands(f_lo, f_hi, f_min, f_max)
@@ -220,11 +249,9 @@ def vco_table(sim, bands=None, vctl=VCTL):
     span = COARSE_VCTL[1] - COARSE_VCTL[0]
     f_top = f_hi.max() * (1 + 0.3 * max(0.0, levels[-1] - COARSE_VCTL[1]) / span + 0.02)
     tmax = 1.0 / (STEPS_PER_CYCLE * f_top)
-    body = _harness(levels) + _band_runs(bands, levels, tmax, "vt")
-    folder = sim.run("charvco_table", body, outputs=["vt_b%d.raw" % b for b in bands])
     f = np.zeros((len(bands), len(levels)))
-    for i, b in enumerate(bands):
-        steps = _read_steps(folder, "vt_b%d.raw" % b, len(levels))
+    for i, (b, steps) in enumerate(zip(bands, _each_band(sim, "charvco_table", bands, levels, tmax,
+                                                         "vt", run_all))):
         for j, (vq, fq) in enumerate(steps):
             if abs(vq - levels[j]) > 2e-3:
                 raise CharError("band %d: vctl read %.4f V at the %.3f V step" % (b, vq, levels[j]))

@@ -1,6 +1,11 @@
 """The loop model's wake parameters at one corner: a transistor run of the IP through 100 us of standby.
 
     wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None) -> model.params.Wake
+        = wake_figures(wake_sims(sim, band, code, vctl_lock), lag_s, pump_ready_s)
+
+wake_sims makes the two runs, which need only the lock point; wake_figures reads them, and needs the
+locked lag (first_edge_err_s) and the pump's ready time, so the model bench starts the runs before the
+pump's table and ready time are known.
 
 Called by the model bench (benches/model_bench.py) with a benches/sim.py Sim at the corner. The IP is
 blocks/top.spice, included here (its cells come from the corner's netlist), with the chip's
@@ -290,6 +295,16 @@ def _end_values(w):
 
 def wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None):
     """Wake parameters at the sim's corner for the locked band, trim code and vctl (see the module)."""
+    runs = wake_sims(sim, band, code, vctl_lock)
+    if pump_ready_s is None:
+        import char_pump
+        pump_ready_s = char_pump.pump_ready(sim, int(code), float(vctl_lock))
+    return wake_figures(runs, lag_s, pump_ready_s)
+
+
+def wake_sims(sim, band, code, vctl_lock):
+    """The standby and wake runs at the locked band, trim code and vctl: a dict of what wake_figures
+    reads (the standby's end values, the wake run's vectors, vctl_lock)."""
     band, code = int(band), int(code)
     if not (0 <= band < 16 and 0 <= code < 32) or not (0.0 < vctl_lock < 1.8):
         raise WakeError("band %r, code %r or vctl %r out of range" % (band, code, vctl_lock))
@@ -329,6 +344,15 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None):
     folder = sim.run("charwake_wake", body, outputs=["wake_wake.raw"])
     ww = _read(folder, "wake_wake.raw",
                ("time", "vd", *FILTER_NODES, "vco_en", "ref", "div", "div_rst_n", "xip.ck2"))
+    return {"vctl_lock": vl, "standby": standby, "wake": ww}
+
+
+def wake_figures(runs, lag_s, pump_ready_s):
+    """model.params.Wake from wake_sims' runs, the locked lag and the pump's ready time (see the
+    module); the parts go to wake_run.last."""
+    if not (pump_ready_s is not None and np.isfinite(pump_ready_s) and np.isfinite(lag_s)):
+        raise WakeError("lag %r or pump ready time %r not finite" % (lag_s, pump_ready_s))
+    vl, standby, ww = runs["vctl_lock"], runs["standby"], runs["wake"]
     t = ww["time"]
     vdd = float(np.max(ww["vco_en"]))
     if vdd < 1.5:
@@ -358,9 +382,6 @@ def wake_run(sim, band, code, vctl_lock, lag_s=LAG, pump_ready_s=None):
     restart_dv = restart_offset(t, ww["vctl"], trel[0], standby["vctl"])
     others = {n: restart_offset(t, ww[n], trel[0], standby[n]) for n in FILTER_NODES[1:]}
     droop = standby["vctl"] - vl
-    if pump_ready_s is None:
-        import char_pump
-        pump_ready_s = char_pump.pump_ready(sim, code, vl)
     wake_run.last = {"vctl_standby_end": standby["vctl"], "v_release": v_rel,
                      "restart_dip_v": float(np.min(ww["vctl"][t > ten[0]])) - standby["vctl"],
                      "latency_s": float(latency), "first_edge_this_phase_s": float(err),

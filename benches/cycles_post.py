@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rawfile import RawError, read_raw, vector  # noqa: E402
+from rawfile import read_in, vector_or  # noqa: E402
 
 P_SAMPLE_BEFORE = 0.1e-9      # p is read this long before the edge that starts a period
 TREF = 10e-9                  # reference period
@@ -193,18 +193,12 @@ def correction(q_lag, q_lead, k):
 
 
 def load(folder, name):
-    try:
-        return read_raw(Path(folder) / name)
-    except RawError as e:
-        raise PostError(str(e)) from e
+    return read_in(folder, name, PostError)
 
 
 def get(vecs, name):
     """A vector by name (rawfile.vector also finds a saved current written as i(name))."""
-    try:
-        return vector(vecs, name)
-    except RawError as e:
-        raise PostError(str(e)) from e
+    return vector_or(vecs, name, PostError)
 
 
 def run_periods(vecs, vdd, minimum):

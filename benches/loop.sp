@@ -1,6 +1,6 @@
 Kutani loop bench: the closed loop with every analog block on transistors and the MASH in Icarus
 * The IP (blocks/top.spice) at a fractional word, started from preset codes and filter voltages with a
-* phase error, run until it has settled (4.0 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
+* phase error, run until it has settled (3.2 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
 * the VCO's own zero crossings over the last 200 reference cycles.
 *
 * Around the IP, as on the chip:
@@ -15,23 +15,24 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 
 * Word 12 + 104858 / 2^20 = 12.1000003815 (the MASH's LSB dither has zero mean):
 * 2.420000076 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
-* Preset codes and voltages: band 9 reaches 2.42 GHz at vctl 0.687 V in the VCO bench's table at typical
-* (blocks/vco.spice with AC-coupled varactors: 2.42092 GHz at 0.7 V, 67 to 72 MHz/V over 0.5 to 0.9 V);
-* band 8, the band nearest at 0.9 V, would lock near 1.2 V at this deck's steps, close to the pump's 1.3 V
-* edge. At this deck's time steps (below) the same VCO, with the divider running and the pump off
-* (scratch copy of this deck, vpre0 = 0.81, tclose past a 420 ns run), measured 2.420536 GHz over 200 to
-* 300 ns with vctl at 0.8108 V in that window (the tank's start-up lifts vctl by about 0.8 mV): 2.42000 GHz
-* at 0.8031 V with 68 MHz/V from the table: the settled voltage is about 0.802 V, and the filter's nodes
-* start 18 mV above it (the run length's comment below says why), at 0.820 V. Trim 16 is the nominal pump
-* current (100 uA).
-.param band=9 trim=16 vpre0=0.820
-* Reference phase: sets the phase error at the close. In the same 420 ns run the divided edges' mean lag
-* over the 20 periods before tclose was 0.585 ns (reference at 0.44 ns); the preset 8 mV lower adds about
-* 0.07 ns of lag by tclose, and the reference 0.1 ns later takes 0.1 ns off: about 0.55 ns of lag at the
-* close against about 1.2 ns in lock, a start error near -0.65 ns, the divided clock early. The preset
-* 18 mV above 0.802 V runs the VCO 1.2 MHz fast from the divider's release to the close, taking about
-* 0.157 ns more off the lag (8.75 ps a mV); the reference 0.157 ns earlier gives it back.
-.param tref=0.383n
+* Preset codes: band 9 holds 2.42 GHz near the middle of the pump's range at this deck's steps (settled vctl
+* 0.816 V, below). Trim 16 is the nominal pump current (100 uA).
+* Settled voltage: in the loop bench at typical (clean-clone CI run of d3c7ef1, 4.0 us) vctl's mean over
+* the window was 0.8160 V (0.8164 V in this deck's run). Free-running at these steps (pump off, a 0.30 us
+* scratch copy of this deck) the VCO reaches the word's 2.4200001 GHz near 0.819 V: the pump's pulses make
+* the locked VCO about 100 ppm faster than at the same vctl, a frequency step at the close that the loop
+* also corrects. Filter preset: runs of this deck at vpre0 0.8322, 0.8335 and 0.8348 V (start -0.59 ns)
+* left 8.42, 5.93 and 2.99 ppm, VCO fast, 2.1 ppm less a mV (model: 2.2); the slow mode's null lies near
+* 0.836 V, where slow_mode_preset (model/loop_linear.py: 16.2 mV, typical elements) puts it for a settled
+* voltage of 0.820 V, the free-running one, not the locked mean. Every filter node starts at 0.8348 V.
+.param band=9 trim=16 vpre0=0.8348
+* Reference phase: sets the phase error at the close. The 0.30 us scratch copy (vpre0 0.832, trel 50 ns,
+* reference source at 0.383 ns, pump off) put the divided edges, with the MASH's own walk taken out (its
+* moduli's running sum less the word's, referred to that sum's mean over the window), 1.016 ns behind the
+* reference at 241 ns, falling 0.44 ps a ns (VCO 430 ppm fast; 6.1 ps less at 241 ns for each mV of preset
+* above 0.832 V). In lock the divided edge lags 1.112 ns (the d3c7ef1 run). The reference 0.487 ns later
+* than in that copy starts the loop with the divided edge 0.60 ns early (VCO ahead): a start error of -0.60 ns.
+.param tref=0.870n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -66,16 +67,18 @@ Vpre     pre     0 0
 Vpsel0   psel0   0 {vdd}
 Vpsel1   psel1   0 0
 * Releases, in the sequencer's order (the ref side releases the divider, then the pump, then the PFD:
-* DR-1, R-2): the divider and the MASH at trel, once the VCO has started; the pump (cp_en) at tclose - trdy;
-* the PFD at tclose, between reference edges, once the MASH's pipeline has filled. Its first 16 divided
-* periods hold modulus 12 (the reset value) against the word's 12.1, a walk of 1.3 ns that the loop must
-* not take as its start error; the loop is closed on a divided clock that already runs at the word, as
-* after band search and trim. trdy covers the pump's ready time after cp_en (bench cpen, schematic: under
+* DR-1, R-2): the divider and the MASH at trel, once the VCO has started (its swing is full 10 ns after the
+* start: the d3c7ef1 run); the pump (cp_en) at tclose - trdy; the PFD at tclose, between reference edges
+* (231.0 and 241.0 ns), once the MASH's pipeline has filled. Its first 16 divided periods hold modulus 12
+* (the reset value) against the word's 12.1, a walk of 1.3 ns that the loop must not take as its start
+* error; in the scratch copy above they end at 211 ns, and the MASH's moduli (13, 11, ...) follow from
+* 222 ns. The loop is closed on a divided clock that already runs at the word, as after band search and
+* trim. trdy covers the pump's ready time after cp_en (bench cpen, schematic: under
 * 2 ns at typical, slow and fast; two reference cycles here). The pump's bleed flows from the PFD's first up
 * pulse on, so nothing moves the filter between cp_en and tclose.
-.param trel=100n
+.param trel=50n
 .param trdy=20n
-.param tclose=405n
+.param tclose=235n
 Vrel reln 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
 Vcpe cpen_n 0 pwl(0 {vdd} {tclose-trdy} {vdd} {tclose-trdy+0.1n} 0)
 Vcls clsn 0 pwl(0 {vdd} {tclose} {vdd} {tclose+0.1n} 0)
@@ -121,17 +124,17 @@ option klu
 option reltol=1e-2
 option abstol=1e-10
 option vntol=1e-5
-* Run length: a start error excites the loop's slow pole (123 kHz, time constant 1.3 us, beside the
-* filter's zero; model/loop_linear.py), and from a filter preset at the settled voltage a 0.65 ns start
-* leaves 3.7 ppm in the last 200 cycles of a 6.0 us run and 17.6 ppm in those of a 4.0 us one; on the
-* reworked VCO and pump a 6.0 us run costs about 120 minutes (20 minutes a simulated us), past CI's two
-* hours. The filter's preset is therefore taken where the start excites the fast modes only: every filter
-* node 18 mV above the settled voltage (slow_mode_preset in model/loop_linear.py for -0.65 ns), which the
-* model settles to 0.02 ppm in a 4.0 us run's window (under 8 ppm with Kvco or Icp off by 20 %). The
-* loop still corrects the whole start error of at least 0.5 ns through the PFD and pump.
-tran 8p 4.0u 0 16p
-meas tran iavg avg i(vdda) from=2.0u to=4.0u
-meas tran vavg avg v(vdda) from=2.0u to=4.0u
+* Run length: a start error excites the loop's slow pole (120 kHz, time constant 1.3 us, beside the
+* filter's zero; model/loop_linear.py); from a preset at the settled voltage a 0.6 ns start would leave
+* about 36 ppm in the last 200 cycles of this run. The preset above leaves that mode unexcited, so the
+* start settles with the fast modes (the 0.79 MHz pair and 12 MHz): closed at the 241.0 ns reference
+* edge, the window runs from 1.191 to 3.191 us, 0.95 us after the close, where the model leaves 0.8 ppm,
+* and 2.2 ppm more for each mV of preset error. The d3c7ef1 run's 4.0 us (close at 405 ns) cost 85.5
+* minutes of ngspice time under CI's load (271,091 time points, 18.9 ms each); 3.2 us about 0.8 of that.
+* The loop still corrects the whole start error of at least 0.5 ns through the PFD and pump.
+tran 8p 3.2u 0 16p
+meas tran iavg avg i(vdda) from=1.2u to=3.2u
+meas tran vavg avg v(vdda) from=1.2u to=3.2u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 let vcod = v(xip.outp) - v(xip.outn)

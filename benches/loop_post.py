@@ -53,6 +53,18 @@ class MeasureError(Exception):
     """The waveform does not hold what the figure needs."""
 
 
+# The row's start condition: the loop is closed with a phase error of at least this much (either sign).
+MIN_START_S = 0.5e-9
+
+
+def check_start(err_start_s, minimum_s=MIN_START_S):
+    """A run that started the loop with less than the row's phase error measures no lock_typical."""
+    if not abs(err_start_s) >= minimum_s:
+        raise MeasureError(f"the loop started {err_start_s * 1e9:+.4f} ns from lock, under the row's "
+                           f"{minimum_s * 1e9:.1f} ns: the run does not measure the row")
+
+
+
 def rising_crossings(t, v, level=None):
     """Times where v rises through level (default: the middle of its range), linearly interpolated."""
     t = np.asarray(t, dtype=float)
@@ -270,6 +282,7 @@ def main(argv=None):
         div_in = (div >= t0) & (div <= t1)
         lag_lock = float(np.mean(lags[div_in]))
         err_start = vco_phase_error(vco, ref, word, t_close, a.ncycles)
+        check_start(err_start)
         vctl = vector(v, "vctl")
         steps, secs = run_cost(os.path.join(a.dir, a.log))
         # the close against the linear model, from the first reference edge after tclose

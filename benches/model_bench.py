@@ -21,9 +21,24 @@ characterise(sim) fills one model.params.CornerParams, in this order:
     filt    benches/char_pump.py filter_elements at that band and voltage (c3 with the VCO's load)
     noise   benches/char_pump.py loop_noise at the lock's lag and reset pulse (device-noise estimates)
             and benches/char_vco.py vco_phase_noise at the band and voltage, on F_GRID
-    wake    benches/char_wake.py wake_run at the band, code, voltage and lag, with the pump's ready time
+    wake    benches/char_wake.py's runs (wake_sims) at the band, code and voltage; its figures
+            (wake_figures) at the lock's lag, with the pump's ready time
 Each part's run is named in CornerParams.sources. The parameters go to SIGNOFF_DIR/corner_params.json
 (a record of the run) and the phase noise by source to SIGNOFF_DIR/phase_noise.png.
+
+The runs go side by side, WORKERS ngspice runs at once (threads calling Sim.run: each run is its own
+ngspice process, one thread a run, in its own folder), in the order of their inputs:
+    vco_table's runs (the coarse pass's two, then the 16 bands', one deck each) -> the calibration;
+    then, from the lock point (band, code, vctl) alone, pump_table (pump_dc, then pump_phase) and
+    pump_ready (the longest two), the wake's two runs (char_wake.wake_sims), vco_phase_noise and
+    filter_elements; loop_noise once pump_table (lag, reset pulse, currents) and filter_elements
+    (the VCO's load) are in; the wake's figures (char_wake.wake_figures) once the lag and pump_ready
+    are. Every step writes its own sources dict, merged in STEP_ORDER (the order in which the steps ran
+    one after another before); the decks and the numbers are those of the steps run one after
+    another (characterise(sim, workers=1) runs them so). A failed step stops the bench: the steps not
+    started are dropped, the Sim's running ngspice processes are killed (Sim.abort), and the error
+    is raised once every thread has ended, so no figure comes from a step that did not run and no
+    ngspice outlives the bench.
 
 Printed: every figure of model_rows as `name = value` in the unit its name ends with (dBc, kHz, deg,
 ps, us); the rows' figures must be there and finite. Any failure (a simulation, a missing figure, a
@@ -34,9 +49,11 @@ from __future__ import annotations
 import math
 import os
 import re
+import signal
 import sys
 import time
 import types
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -66,7 +83,72 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------------------------
 # the characterisation
 
-def characterise(sim, log=print) -> CornerParams:
+WORKERS = 3        # ngspice runs at once: a fixed count, one thread (one core) a run
+STEP_ORDER = ("vco_table", "pump_table", "filter_elements", "loop_noise", "vco_phase_noise",
+              "pump_ready", "wake_run")
+
+
+class Steps:
+    """The characterisation's steps on a fixed pool of worker threads (one ngspice run a thread).
+
+    start(name, fn, ...) queues a step and returns its future (its time goes to clock[name]);
+    result(future) waits for it, raising at once the error of any step that has failed; run_all(jobs)
+    runs callables side by side and returns their results in order (char_vco's run_all). Leaving the
+    `with` block on an error drops the queued steps, aborts the Sim (its ngspice processes killed, later
+    runs refused) and waits for every thread to end before the error goes on."""
+
+    def __init__(self, sim, workers=WORKERS, log=print):
+        if int(workers) < 1:
+            raise BenchError(f"{workers} workers")
+        self.sim = sim
+        self.log = log
+        self.pool = ThreadPoolExecutor(max_workers=int(workers), thread_name_prefix="char")
+        self.futures = []
+        self.clock = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, err, tb):
+        if kind is not None:
+            for f in self.futures:
+                f.cancel()
+            abort = getattr(self.sim, "abort", None)
+            if abort is not None:
+                abort(f"{kind.__name__}: {err}")
+        self.pool.shutdown(wait=True)
+        return False
+
+    def _submit(self, fn, *a, **k):
+        f = self.pool.submit(fn, *a, **k)
+        self.futures.append(f)
+        return f
+
+    def start(self, name, fn, *a, **k):
+        def timed():
+            t0 = time.monotonic()
+            out = fn(*a, **k)
+            self.clock[name] = time.monotonic() - t0
+            self.log(f"# {name}: {self.clock[name]:.0f} s", file=sys.stderr)
+            return out
+        return self._submit(timed)
+
+    def result(self, fut):
+        while True:
+            for f in self.futures:
+                if f.done() and not f.cancelled() and f.exception() is not None:
+                    raise f.exception()
+            if fut.done():
+                return fut.result()
+            # a bounded wait: the main thread stays free for signals (main's SIGTERM handler)
+            wait([f for f in self.futures if not f.done()], timeout=1.0, return_when=FIRST_COMPLETED)
+
+    def run_all(self, jobs):
+        futs = [self._submit(job) for job in jobs]
+        return [self.result(f) for f in futs]
+
+
+def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
     """One CornerParams from transistor runs at the sim's corner (see the module's text)."""
     import char_pump
     import char_vco
@@ -79,39 +161,57 @@ def characterise(sim, log=print) -> CornerParams:
     if not (math.isfinite(vdd) and math.isfinite(temp)):
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (run through signoff)")
     corner = sim.corner or os.environ.get("SIGNOFF_CORNER", "")
-    sources = {}
-    clock = {}
+    src = {k: {} for k in ("pump", "filt", "noise", "ready")}     # one dict a step: no shared writes
 
-    def step(name, fn, *a, **k):
+    def pump_step():
+        pump = char_pump.pump_table(sim, code, v_lock, src["pump"])
+        return pump, char_pump.pump_table.last      # read in the same thread as it was written
+
+    with Steps(sim, workers, log) as steps:
         t0 = time.monotonic()
-        out = fn(*a, **k)
-        clock[name] = time.monotonic() - t0
-        log(f"# {name}: {clock[name]:.0f} s", file=sys.stderr)
-        return out
+        vco = char_vco.vco_table(sim, list(range(16)), run_all=steps.run_all)
+        steps.clock["vco_table"] = time.monotonic() - t0
+        log(f"# vco_table: {steps.clock['vco_table']:.0f} s", file=sys.stderr)
+        cal = calibrate(types.SimpleNamespace(vco=vco, vdd=vdd, f_ref=F_REF), word_mean(WORD_CAL))
+        if not (cal.ok and math.isfinite(cal.v_lock)):
+            raise BenchError(f"calibration at word {WORD_CAL} failed: {cal.reason}")
+        band, code, v_lock = int(cal.band), int(cal.code), float(cal.v_lock)
+        # from the lock point, the longest first (a worker takes the next step as it frees): pump_table
+        # (then loop_noise) and pump_ready, 200 to 350 s each, and the wake's runs start at once; the
+        # phase noise goes to the first worker free, the filter (30 to 40 s) last, before pump_table ends
+        f_pump = steps.start("pump_table", pump_step)
+        f_ready = steps.start("pump_ready", char_pump.pump_ready, sim, code, v_lock, src["ready"])
+        f_wake = steps.start("wake_run", char_wake.wake_sims, sim, band, code, v_lock)
+        f_vpn = steps.start("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
+        f_filt = steps.start("filter_elements", char_pump.filter_elements, sim, band, v_lock, src["filt"])
+        pump, pump_last = steps.result(f_pump)
+        lag = char_pump.lock_lag(pump)
+        t_reset = pump_last["t_dn_at"](lag)
+        filt, c_vco = steps.result(f_filt)
+        f_noise = steps.start("loop_noise", char_pump.loop_noise, sim, code, v_lock, lag, t_reset, c_vco,
+                              F_GRID, pump_last["dc"], src["noise"])
+        pump.t_ready_s = steps.result(f_ready)
+        wake = char_wake.wake_figures(steps.result(f_wake), lag_s=lag, pump_ready_s=pump.t_ready_s)
+        vco_dbc = steps.result(f_vpn)
+        pump_a2, bias_a2, filt_v2 = steps.result(f_noise)
+        clock = dict(steps.clock)
 
-    vco = step("vco_table", char_vco.vco_table, sim, list(range(16)))
-    sources["vco"] = "charvco_coarse, charvco_table (benches/char_vco.py vco_table, every band)"
-    cal = calibrate(types.SimpleNamespace(vco=vco, vdd=vdd, f_ref=F_REF), word_mean(WORD_CAL))
-    if not (cal.ok and math.isfinite(cal.v_lock)):
-        raise BenchError(f"calibration at word {WORD_CAL} failed: {cal.reason}")
-    band, code, v_lock = int(cal.band), int(cal.code), float(cal.v_lock)
-    sources["lock point"] = (f"model/cal.py at word {WORD_CAL}: band {band}, code {code}, "
-                             f"vctl {v_lock:.4f} V")
-    pump = step("pump_table", char_pump.pump_table, sim, code, v_lock, sources)
-    lag = char_pump.lock_lag(pump)
-    t_reset = char_pump.pump_table.last["t_dn_at"](lag)
-    filt, c_vco = step("filter_elements", char_pump.filter_elements, sim, band, v_lock, sources)
-    pump_a2, bias_a2, filt_v2 = step("loop_noise", char_pump.loop_noise, sim, code, v_lock, lag,
-                                     t_reset, c_vco, F_GRID, char_pump.pump_table.last["dc"], sources)
-    vco_dbc = step("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
+    sources = {"vco": "charvco_coarse_b*, charvco_table_b* (benches/char_vco.py vco_table, every band, "
+                      "one deck a band)",
+               "lock point": (f"model/cal.py at word {WORD_CAL}: band {band}, code {code}, "
+                              f"vctl {v_lock:.4f} V")}
+    sources.update(src["pump"])
+    sources.update(src["filt"])
+    sources.update(src["noise"])
     sources["noise.vco_dbc_hz"] = ("device-noise estimate: charvco_pn_probe, charvco_pn_kick, "
                                    "charvco_pn_noise (benches/char_vco.py vco_phase_noise)")
-    pump.t_ready_s = step("pump_ready", char_pump.pump_ready, sim, code, v_lock, sources)
-    wake = step("wake_run", char_wake.wake_run, sim, band, code, v_lock, lag_s=lag,
-                pump_ready_s=pump.t_ready_s)
-    sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_run); pump_ready_s "
-                       "from pump_ready")
-    sources["cost_s"] = {k: round(v, 1) for k, v in clock.items()}
+    sources.update(src["ready"])
+    sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_sims, wake_figures); "
+                       "pump_ready_s from pump_ready")
+    missing = [k for k in STEP_ORDER if k not in clock]
+    if missing:
+        raise BenchError(f"steps without a time: {', '.join(missing)}")
+    sources["cost_s"] = {k: round(clock[k], 1) for k in STEP_ORDER}
     p = CornerParams(corner=corner, vdd=vdd, temp_c=temp, vco=vco, pump=pump, filt=filt,
                      noise=Noise(f_hz=F_GRID.copy(), pump_a2_hz=pump_a2, bias_a2_hz=bias_a2,
                                  filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float)),
@@ -193,6 +293,21 @@ def main(argv=None):
         print("usage: model_bench.py model|agree", file=sys.stderr)
         return 2
     mode = argv[0]
+
+    def stop(signum, frame):        # a time-out's SIGTERM: unwind, so that Steps kills the ngspice runs
+        raise SystemExit(128 + signum)
+    try:
+        old_term = signal.signal(signal.SIGTERM, stop)
+    except ValueError:              # not the main thread (an embedding caller): leave it
+        old_term = None
+    try:
+        return _main(mode)
+    finally:
+        if old_term is not None:
+            signal.signal(signal.SIGTERM, old_term)
+
+
+def _main(mode):
     try:
         from sim import Sim
         sim = Sim()

@@ -1,24 +1,24 @@
-pfd_drawn bench: reset pulse, dead zone, clear and frequency sign of the drawn PFD, loaded by the pump's switch drives
+pfd_drawn bench: reset pulse, dead zone, clear and frequency sign of the drawn PFD, loaded by the drawn pump
 *
-* The bench of signoff/kutani_pfd.toml, which lists the PFD alone, so that signoff simulates its
-* extraction (layout/pfd.tcl). Sources and runs are those of benches/pfd.sp without the loop filter's AC
-* run: ref and div are 100 MHz pulse sources through kit inverters (real edges), rst_n comes through a
-* kit inverter. benches/pfd_post.py --no-filter reads the four transient files:
+* The bench of signoff/kutani_pfd.toml, which lists the PFD and the pump as drawn cells, so that signoff
+* simulates both extractions (layout/pfd.tcl, layout/cp.tcl). Sources and runs are those of benches/pfd.sp
+* without the loop filter's AC run: ref and div are 100 MHz pulse sources through kit inverters (real
+* edges), rst_n comes through a kit inverter. benches/pfd_post.py --no-filter reads the four transient files:
 *   pfd_phase.txt  rst_n released at 1 ns, ref's edges at 4 + 10 k ns, div's edge offset in each cycle
 *                  by 0 (settling), then -2, -1, -0.5, -0.1, -0.02, 0, +0.02, +0.1, +0.5, +1, +2 ns
 *   pfd_rst.txt    up set by ref with div stopped, rst_n = 0 from 15 ns while ref and div run
 *   pfd_fup.txt    ref 100 MHz, div 80 MHz: up must dominate
 *   pfd_fdn.txt    ref 100 MHz, div 125 MHz: dn must dominate
 *
-* Load: the pump's input stage, copied from blocks/cp.spice (the pump is not a cell of this configuration):
-* its four low-swing switch drivers with the bleed latch's gates on up and the matching dummy on upb,
-* each driver loaded by a copy of the switch that it drives. The drivers' rails (vph, vpl, vnh, vnl) come
-* from copies of the pump's level-shifter diodes, fed here by kit resistors at about the pump's currents
-* (18.75 and 12.5 uA) and decoupled by the pump's 1.8 pF capacitors. The switches' sources sit on the
-* supply rails here (in the pump about 0.3 V inside them), which keeps their gate load within a few fF of
-* the pump's.
+* Load: the drawn pump (its extraction), whose up/upb/dn/dnb lines and switch drivers are what the PFD's
+* output pairs drive. The PFD-to-pump route at the chip level is not in this bench (the pump's input pins
+* are taken at the PFD's output pins). Reset pulse, extracted PFD on the extracted pump, typical / slow /
+* fast (signoff run of signoff/kutani_pfd.toml): 217.9 / 248.5 / 186.1 ps with the pump's input lines at
+* 22 / 47 / 19 / 11 fF (up, upb, dn, dnb); 0 / 0 / 0 ps on the earlier pump drawing (67 / 71 / 18 / 11 fF),
+* where up peaked at 0.84 / 0.76 / 0.93 V at zero phase error. The copies of the pump's drivers (w = 4, no
+* wires) that this bench held before gave 230 / 269 / 193 ps.
 
-vdd vdd 0 {vdd}          $ kit inverters and loads
+vdd vdd 0 {vdd}          $ kit inverters and the pump
 vpfd vddp 0 {vdd}        $ the PFD alone, for its power
 
 * sources: the kit inverters invert, so each source falls where its PFD input rises
@@ -43,45 +43,34 @@ xirst rsts 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
 xdut vddp 0 rst_n ref div up upb dn dnb pfd
 
-* ---- load: the pump's input stage (blocks/cp.spice), pump enabled (en = 1) ----
-xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1     $ en = 1 from a kit cell
-xenb enb_in 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1  $ enb = 0
-ven_in en_in 0 0
-venb_in enb_in 0 {vdd}
-* drive rails: the pump's level-shifter diodes
-xpd1 vph vph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ vph = vdd - Vsg
-xpd2 vpl vpl vph vph sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ vpl = vph - 0.6 V
-xrpl vpl 0 0 sky130_fd_pr__res_high_po w=0.35 l=44                                            $ ~40 kOhm: ~19 uA
-xnd2 vnh vnh vnl 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ vnh = vnl + 0.6 V
-xnd1 vnl vnl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ vnl = Vgs
-xrnh vdd vnh 0 sky130_fd_pr__res_high_po w=0.35 l=70                                          $ ~64 kOhm: ~12.5 uA
-xcph vph vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcnh vnh 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcnl vnl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* switch drivers, as in the pump
-xduo1 guh up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xduo2 guo up vpl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdux1 gux upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdux2 gux upb vpl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xddo1 gdo dnb vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xddo2 gdl dnb vnl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xddo3 gdo en gdl 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdf gdo enb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xddx1 gdx dn vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xddx2 gdx dn vnl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bleed latch's gates on up, and the pump's dummy on upb
-xlq2 nl1 up 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlq5 pl1 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xudp udm upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xudn udm upb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the switches that the drivers drive (their gate load), sources on the rails
-xpso vdd guo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpsx vdd gux vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xnso 0 gdo 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xnsx 0 gdx 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* ---- load: the drawn pump itself (signoff/kutani_pfd.toml lists cp as a second drawn cell), so the PFD
+* drives the pump's own switch drivers, bleed latch and dummy through the pump's drawn input lines ----
+* Bias as in benches/cp_pulse.sp: the pump's ib sunk by a kit NMOS mirror (the bias cell's output class)
+* from a 25 uA bench reference; en = 1 and pre = 0 from kit inverters from the start (the transient starts
+* from the operating point, so the pump's rails vph, vpl, vnh, vnl are settled); trim code 16 (Icp =
+* 100 uA; the drivers and their rails are the same at every code); vpre at vdd/2; out held at vdd/2 by
+* vout (the loop filter's node is a large capacitor in lock); tref, the trim DAC's gate line, is left to
+* the pump (in the loop it feeds the cdac's mirror).
+iref vdd nref 25u
+xmr1 nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr2 ib nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vvpre vpre 0 {vdd/2}
+ven en_n 0 0
+xien en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+vpre pre_n 0 {vdd}
+xipre pre_n 0 0 vdd vdd pre sky130_fd_sc_hd__inv_1
+vt0 t0_n 0 {vdd}
+xit0 t0_n 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
+vt1 t1_n 0 {vdd}
+xit1 t1_n 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
+vt2 t2_n 0 {vdd}
+xit2 t2_n 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
+vt3 t3_n 0 {vdd}
+xit3 t3_n 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
+vt4 t4_n 0 0
+xit4 t4_n 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
+vout out 0 {vdd/2}
+xcp vdd 0 up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out tref cp
 
 .control
 set num_threads=1

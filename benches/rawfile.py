@@ -4,6 +4,8 @@ The benches write a few vectors of a transient into NAME.raw; the post scripts r
 is missing, cut short or not of this form raises RawError, so a post script fails rather than printing a
 figure from a half-read file.
 """
+import os
+
 import numpy as np
 
 
@@ -70,3 +72,19 @@ def vector(vectors, name):
     if key not in vectors:
         raise RawError(f"no vector {name!r}; the file holds {sorted(vectors)}")
     return vectors[key]
+
+
+def read_in(folder, name, error=RawError):
+    """read_raw(folder/name), raising `error` (a post script's own exception) on any fault."""
+    try:
+        return read_raw(os.path.join(folder, name))
+    except RawError as e:
+        raise error(str(e)) from e
+
+
+def vector_or(vectors, name, error=RawError):
+    """vector(vectors, name), raising `error` on any fault."""
+    try:
+        return vector(vectors, name)
+    except RawError as e:
+        raise error(str(e)) from e

@@ -18,7 +18,8 @@ taken out, is summed at n f_ref (n = 1 .. HARMONICS), and each line is converted
     spur_n [dBc] = 20 log10(Kvco A_n / (2 f_n))
 Prints spur.ref_spur_dbc (the worst harmonic), spur.ripple_uv (A_1), each harmonic's level, Kvco,
 the lock voltage and the lag used; exits non-zero when a simulation or a measurement fails.
-Figures are schematic (the PFD and pump not yet drawn).
+Figures are on the blocks that the configuration names: in signoff/kutani.toml the extracted PFD and the
+pump's schematic with its wire estimates (the drawn pump is judged in its own configuration).
 
 This command's runs (`signoff sim` of bench spur, schematic, blocks/cp.spice as it stood at 22:20):
             Kvco       lock     balanced lag  A_1      A_2      worst          time
@@ -218,6 +219,10 @@ xipre pren 0 0 vddd vddd pre sky130_fd_sc_hd__inv_1
 xbias vdd 0 en ib_cp ib_vco psel0 psel1 vpre bias
 xpvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1   $ the VCO's bias diode (xpb of vco), the sink's load
 xpfd vdd 0 en ref div up upb dn dnb pfd
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 6f
+cw_dnb dnb 0 6f
 xcp vdd 0 up upb dn dnb ib_cp en pre vpre trim0 trim1 trim2 trim3 trim4 cpout cp_tref cp
 xlf cpout vctl 0 lf
 cw_cpout cpout 0 10f

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rawfile import RawError, read_raw, vector  # noqa: E402
+from rawfile import read_in, vector_or  # noqa: E402
 
 TREF = 10e-9
 POWER_CYCLES = 20
@@ -62,18 +62,12 @@ def droop_mv(t, vctl):
 
 
 def load(folder, name):
-    try:
-        return read_raw(Path(folder) / name)
-    except RawError as e:
-        raise PostError(str(e)) from e
+    return read_in(folder, name, PostError)
 
 
 def get(vecs, name):
     """A vector by name (rawfile.vector also finds a saved current written as i(name))."""
-    try:
-        return vector(vecs, name)
-    except RawError as e:
-        raise PostError(str(e)) from e
+    return vector_or(vecs, name, PostError)
 
 
 def analyse(folder):

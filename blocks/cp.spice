@@ -15,7 +15,13 @@
 *           vnh = vnl + Vgs(xnd2), about 0.6 V each. xpd1/xnd1 are switch-type devices at a third of
 *           the switch density, so an on switch puts its source (sp, sn) about one swing less a little
 *           from the rail: the headroom of xpup and xndn. The drivers are inverters between the rails,
-*           skewed so that the switch that turns on leads the one that turns off.
+*           skewed so that the switch that turns on leads the one that turns off. A pair's out and x
+*           drivers are alike, en's series device included (xdux3, xddx3 always on), so a pulse lasts
+*           from one fast edge to the other: the gates cross 1.003 to 1.010 ns apart for a 1 ns input
+*           (bench cp's deck with probes on the switches, typical, trim 0, schematic).
+*           vpl (7.2 pF) and x (6 pF) are decoupled so that a pulse's own charge moves them by millivolts:
+*           pulse charges match within 1.02 / 1.90 / 0.78 % at typical / slow / fast (worst of trim 0, 16,
+*           31 and out 0.5 to 1.3 V; bench cp of signoff/kutani_cp.toml on this schematic less its estimates).
 * Replica   xprp/xpsr and xnrp/xnsr copy the up and down paths in their on state into vrep (the off
 *           copies xpsrd/xnsrd leak into x, as in the core). The servo OTA drives the gates of xnrp and
 *           xndn until vrep equals out, so the down current equals the up current at out's voltage
@@ -39,7 +45,8 @@
 * Drawn     layout/cp.tcl draws this netlist (signoff/kutani_cp.toml): netgen compares the layout with it less
 *           its cw_* wire estimates (build/layout/cp_lvs.spice, made by `make layout`), since the
 *           extraction carries the drawn wires; the drawn pump's are larger than the estimates here (x
-*           328 fF, pgate 310, ngate 202, vrep 150, out 110, gate lines 11 to 18 fF). The loop's
+*           580 fF, pgate 314, ngate 213, vrep 165, out 127, gate lines 11 to 18 fF: Magic's extraction
+*           in `signoff run signoff/kutani_cp.toml --only drc,lvs,pex`). The loop's
 *           configuration simulates this schematic with its estimates (signoff/pending: layout-cp).
 * tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
 *           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
@@ -104,7 +111,7 @@ xnsk vpl vnl vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 xpd1 vph vph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58                     $ switch-type diode at 1/3 of the switch density: vph
 xpd2 vpl vpl vph vph sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58                      $ swing diode, ~0.6 V: vph - vpl (own well, body = vph)
 xcph vph vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: ripple of a switching edge ~20 mV
-xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the PMOS-drive rails are decoupled to vdd
+xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4                               $ ~7.2 pF: vpl is the on gate of the up pair and sp follows it; each falling gate's charge (~45 fC) lifts it 6 mV, not 25, and sp takes that charge from the up pulse
 xcnh vnh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the NMOS-drive rails to vss
 xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF
 
@@ -112,17 +119,19 @@ xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               
 * PMOS pair: lvt pull-downs (on early, strong), std-Vt pull-ups (on late, weak), so the switch that
 * turns on leads the one that turns off and sp never floats. NMOS pair: lvt pull-ups, std pull-downs.
 xduo1 guh up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ up = 0 -> guo = vph: switch off; std Vt: turns off the switch late
-xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ tri-state: opens the pull-up while en = 0; twice xduo1 so the pair is as strong as xduo1 was
+xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ tri-state: opens the pull-up while en = 0; the stack drives as one 1.3 um device, so gux's pull-up has the same stack (xdux3)
 xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ up = 1 -> guo = vpl: up current into out; lvt, w=8: leads xdux1 even at ss, 125 C, where its drive is only vdd - vpl (w=4 let both switches open: sp rose 55 mV, the up charge bowed)
 xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: guo to vdd, Vsg(xpso) ~ -0.5 V: out tri-stated (the PFD is held clear, up = 0)
-xdux1 gux upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ upb = 1 -> gux = vpl: up current into x; std Vt: late
-xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ lvt, four times the pull-up: gux falls ahead of guo's rise at every corner (as xduo2)
+xdux1 guxh upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ upb = 0 -> gux = vph: x switch off; std Vt: late, as xduo1
+xdux3 gux vss guxh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ always on: the copy of xduo3, so gux rises as slowly as guo (alone, xdux1 ended the x current 80 ps early: up pulse 1.08 ns)
+xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ upb = 1 -> gux = vpl: up current into x; lvt, as xduo2: gux falls ahead of guo's rise at every corner
 xddo1 gdo dnb vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ dn = 1 (dnb = 0) -> gdo = vnh: down current from out; lvt: early
 xddo2 gdl dnb vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: turns off the switch late
-xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ tri-state: opens the pull-down while en = 0; twice xddo2 so the pair is as strong as xddo2 was
+xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ tri-state: opens the pull-down while en = 0; the stack drives as one 0.67 um device, so gdx's pull-down has the same stack (xddx3)
 xgdf gdo enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ en = 0: gdo to vss, Vgs(xnso) ~ -0.5 V: out tri-stated (dn = 0)
 xddx1 gdx dn vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ dn = 0 -> gdx = vnh: down current from x; lvt: early
-xddx2 gdx dn vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ std Vt, narrow: gdx falls late
+xddx2 gdxl dn vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: gdx falls late, as xddo2
+xddx3 gdx vdd gdxl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ always on: the copy of xddo3, so gdx falls as slowly as gdo (alone, xddx2 gave a 1.05 ns down pulse)
 cw_guo guo vss 3f
 cw_gux gux vss 3f
 cw_gdo gdo vss 3f
@@ -177,7 +186,7 @@ xb8 gx bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmxn x gx vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16                        $ sink, up to 330 uA
 xmxp x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=2 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48                 $ source ~1.2 Icp, > Idn by margin (W/L 1.25 of xpup, L 2 for area)
 xccx x gx sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                             $ ~0.5 pF Miller: splits the x and gx poles
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                             $ ~2 pF: takes the steering steps
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=3 m=3                                  $ ~6 pF: takes the steering steps; a 1 ns pulse at code 0 moves x 8 mV, not 20, so x stays at out's voltage for the triode switches at out = 1.3 V
 cw_x x vss 10f
 
 * ---- offset (bleed) current, sinking Icp/8 from out once the PFD runs (R-1) ----

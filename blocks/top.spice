@@ -35,5 +35,11 @@ cw_div   div   vss 15f   $ about 150 um to the PFD and the logic's clock buffer
 cw_cpout cpout vss 10f   $ pump to filter, about 100 um of wide metal
 cw_vctl  vctl  vss 10f   $ filter to varactors, about 100 um
 cw_ref   ref   vss 8f    $ input inverter to the PFD
-* The PFD-to-pump wires are carried in pfd.spice (cw_o, cw_ob on each output).
+* PFD to pump: the drawn PFD brings up/upb/dn/dnb to the middle of one edge; turned to face the pump's
+* inputs 2 um away, the routes are about 38 um (up, upb) and 60 um (dn, dnb) at 0.1 fF/um (layout/pfd.tcl,
+* layout/cp.tcl port positions); the wiring inside each drawn block comes with its extraction
+cw_up    up    vss 4f
+cw_upb   upb   vss 4f
+cw_dn    dn    vss 6f
+cw_dnb   dnb   vss 6f
 .ends kutani

@@ -6,7 +6,8 @@
 #          dummies at the ends), the out/x switch pairs mirrored about the core's centre, each switch
 #          with its low-swing driver beside it; x's sink xmxn and source xmxp
 #   row 2  PMOS core: the up source xpup and its replica xprp interdigitated the same way, its out/x
-#          switches and their drivers mirrored about the centre
+#          switches and their drivers mirrored about the centre, with the other gates on up and upb
+#          (the bleed latch's xlq5/xlq2, the dummy load xudp/xudn) beside the drivers
 #   row 3  NMOS references and the two OTAs: the trim DAC sink xn0, its copy xn1 and the bleed unit xbl in
 #          one common-gate row; each OTA's input pair and its mirror pair as A B B A
 #   row 4  the ib mirror's fixed branches (rails, OTA folds, bias) in one common-gate 2/2 row; xp1, the
@@ -15,7 +16,7 @@
 #          half of every device and xd1, row 6 the other half in mirrored order, xd0 at its end
 #   row 7  level shifters
 #   row 8  control logic, trim switches, bleed latch, preset switch
-# The MIM capacitors sit in two rows under row 1, each strapped to the spine of the rail it serves.
+# The MIM capacitors sit in three rows under row 1, each strapped to the spine of the rail it serves.
 # Wiring: every source/drain stripe, joined gate bar and guard ring rises on metal 2 to its net's
 # metal 3 track in the channel above its row; a net used in more than one row, a port or a capacitor
 # net has a metal 4 spine left of the rows that joins its tracks. Ports are labelled on their spines.
@@ -138,7 +139,8 @@ dev xgdf  sky130_fd_pr__nfet_01v8 gdo enb vss vss
 dev xnso  sky130_fd_pr__nfet_01v8 out gdo sn vss
 pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
 dev xnsx  sky130_fd_pr__nfet_01v8 x gdx sn vss
-dev xddx2 sky130_fd_pr__nfet_01v8 gdx dn vnl vss
+dev xddx3 sky130_fd_pr__nfet_01v8 gdx vdd gdxl vss
+dev xddx2 sky130_fd_pr__nfet_01v8 gdxl dn vnl vss
 dev xddx1 sky130_fd_pr__pfet_01v8_lvt gdx dn vnh vdd
 dev xnsrd sky130_fd_pr__nfet_01v8 x vnl snr vss
 dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
@@ -147,8 +149,12 @@ row
 
 # row 2 -- PMOS core: xpup (sp) and xprp (spr) share pgate and vdd: 32 fingers of the schematic's
 # finger width, drains A B B A repeated, dummies at the ends. The switches and their drivers mirror
-# about it as in row 1.
+# about it as in row 1. The other gates on up (the bleed latch's xlq5, xlq2) and on upb (the dummy
+# load xudp, xudn) sit beside the drivers, so up and upb stay in this row (spread over rows 2, 7 and
+# 8 they carried 67 and 71 fF of extracted wiring against dn and dnb's 18 and 11 fF).
 dev xpsr  sky130_fd_pr__pfet_01v8_lvt vrep vpl spr spr
+dev xlq5  sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
+dev xlq2  sky130_fd_pr__nfet_01v8 nl1 up vss vss
 dev xguf  sky130_fd_pr__pfet_01v8 guo en vdd vdd
 dev xduo1 sky130_fd_pr__pfet_01v8 guh up vph vdd
 dev xduo3 sky130_fd_pr__pfet_01v8 guo enb guh vdd
@@ -157,7 +163,10 @@ dev xpso  sky130_fd_pr__pfet_01v8_lvt out guo sp sp
 pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
 dev xpsx  sky130_fd_pr__pfet_01v8_lvt x gux sp sp
 dev xdux2 sky130_fd_pr__nfet_01v8_lvt gux upb vpl vss
-dev xdux1 sky130_fd_pr__pfet_01v8 gux upb vph vdd
+dev xdux3 sky130_fd_pr__pfet_01v8 gux vss guxh vdd
+dev xdux1 sky130_fd_pr__pfet_01v8 guxh upb vph vdd
+dev xudn  sky130_fd_pr__nfet_01v8 udm upb vss vss
+dev xudp  sky130_fd_pr__pfet_01v8 udm upb vdd vdd
 dev xpsrd sky130_fd_pr__pfet_01v8_lvt x vph spr spr
 row
 
@@ -206,15 +215,12 @@ foreach {rname nets last} [list pdaca [concat $half db1] {} pdacb [lreverse $hal
     row
 }
 
-# row 7 -- level shifters (rails vph vpl vnh vnl, decoupled by the first capacitor row) and the
-# dummy gate load that balances upb against up
+# row 7 -- level shifters (rails vph vpl vnh vnl, decoupled by the first capacitor rows)
 dev xpd1 sky130_fd_pr__pfet_01v8_lvt vph vph vdd vdd
 dev xpd2 sky130_fd_pr__pfet_01v8_lvt vpl vpl vph vph
 dev xnsk sky130_fd_pr__nfet_01v8 vpl vnl vss vss
 dev xnd2 sky130_fd_pr__nfet_01v8_lvt vnh vnh vnl vss
 dev xnd1 sky130_fd_pr__nfet_01v8 vnl vnl vss vss
-dev xudp sky130_fd_pr__pfet_01v8 udm upb vdd vdd
-dev xudn sky130_fd_pr__nfet_01v8 udm upb vss vss
 row
 
 # row 8 -- control inverters, trim switches, bleed latch and switch, preset switch
@@ -232,10 +238,8 @@ foreach k {0 1 2 3 4} {
     dev xds$k sky130_fd_pr__pfet_01v8 tref tb$k db$k vdd
 }
 dev xlq1 sky130_fd_pr__nfet_01v8 bqb bon nl1 vss
-dev xlq2 sky130_fd_pr__nfet_01v8 nl1 up vss vss
 dev xlq3 sky130_fd_pr__nfet_01v8 nl1 bq vss vss
 dev xlq4 sky130_fd_pr__pfet_01v8 bqb bon vdd vdd
-dev xlq5 sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
 dev xlq6 sky130_fd_pr__pfet_01v8 bqb bq pl1 vdd
 dev xlq7 sky130_fd_pr__pfet_01v8 bq bqb vdd vdd
 dev xlq8 sky130_fd_pr__nfet_01v8 bq bqb vss vss
@@ -245,14 +249,21 @@ dev xpren sky130_fd_pr__nfet_01v8 vpre pre out vss
 dev xprep sky130_fd_pr__pfet_01v8_lvt vpre preb out vdd
 row
 
-# MIM capacitors (top plate net first, as the schematic), in two rows under row 1: the drive rails'
-# decoupling (vph vpl vnh vnl) in the first, the OTAs' Miller capacitors and x's capacitor in the
-# second. Each plate comes down to its own metal 3 strap below its row and runs left to its net's spine.
+# MIM capacitors (top plate net first, as the schematic), in three rows under row 1: the drive rails'
+# decoupling (vph, vpl's four units, vnh, vnl), then x's three units and the OTAs' Miller capacitors. A
+# capacitor of m units appears m times; each unit is its own instance. Each plate comes down to its own
+# metal 3 strap below its row and runs left to its net's spine.
 set CAPROWS {
-    {xcph vph vdd  xcpl vpl vdd  xcnh vnh vss  xcnl vnl vss}
-    {xcx x vss  xccs vrep ngate  xccx x gx}
+    {xcph vph vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd}
+    {xcpl vpl vdd  xcnh vnh vss  xcnl vnl vss  xcx x vss}
+    {xcx x vss  xcx x vss  xccs vrep ngate  xccx x gx}
 }
 set CAPS [concat {*}$CAPROWS]
+array set NCAP {}
+foreach {c top bot} $CAPS { incr NCAP($c) }
+foreach c [array names NCAP] {
+    if {$NCAP($c) != int([sz $c m])} { error "$c: drawn as $NCAP($c) units, the schematic has m = [sz $c m]" }
+}
 
 # ============================ drawing ============================
 # make every generator cell first (the generator opens each cell in turn), then the top cell
@@ -274,6 +285,7 @@ foreach r $ROWS {
     }
 }
 foreach {c top bot} $CAPS {
+    if {[info exists CELLS(cap/$c)]} continue
     set CELLS(cap/$c) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [sz $c w] l [sz $c l] wmax 40 lmax 40]
 }
 load cp
@@ -440,11 +452,13 @@ foreach caprow $CAPROWS {
     set xc 2.0
     set k 0
     foreach {c top bot} $caprow {
+        incr UNIT($c)
+        set inst [expr {$NCAP($c) > 1 ? "${c}_$UNIT($c)" : $c}]
         set cw [sz $c w]
         set cl [sz $c l]
         set ccx [expr {$xc + $cw / 2.0 + 0.2}]
         set ccy [expr {$ybot + $cl / 2.0 + 0.2}]
-        place $CELLS(cap/$c) $c $ccx $ccy
+        place $CELLS(cap/$c) $inst $ccx $ccy
         set yt [expr {$ybot - 1.8 - 1.6 * $k}]
         set yb [expr {$yt - 0.8}]
         # top plate (metal 4) down past the bottom plate, via to its metal 3 strap

@@ -14,37 +14,86 @@
 # jog sideways to a channel column and rise on metal1 to their net's track (via1). Columns are 0.4 um
 # apart, NMOS on even and PMOS on odd multiples of 0.4 um, so no two terminals share a column.
 # The div half is the mirror image of the ref half (devices, columns and tracks), so qu and qd reach the
-# reset NAND, and up/upb and dn/dnb reach the block's edges, over equal wires. The 4.9 kOhm delay
-# resistor lies under the vss rail across the reset slots; its ends rise on metal2 to free columns.
-# Tie-offs of gates to the opposite rail (the pass gate) drop on metal3.
+# reset NAND over equal wires. The delay resistor lies under the vss rail across the reset slots; its
+# ends rise on metal2 to free columns. Tie-offs of gates to the opposite rail (the pass gate) drop on
+# metal3.
+#
+# Outputs: the pump's edge is the bottom one. up/upb and dn/dnb leave their output pairs' drain columns on
+# metal2, drop past the NMOS row and the vss rail, and run on metal3 under the delay resistor to four
+# pins at the centre of the bottom edge (upb, up | dn, dnb), the dn pair the mirror image of the up pair:
+# up and dn (upb and dnb) have equal wires inside the block, and from the centre the chip-level route to
+# the pump's four inputs can be equal too. ref and div enter on the left and right edges, mirrored.
+#
+# A p-tap guard ring (to vss, the one substrate ground) surrounds the block, outputs included, between
+# its output drivers and the pump; the outputs and ref/div cross it on metal3 and metal2.
 
 drc off
 snap internal
 foreach f {pfd.mag pfd.gds} { if {[file exists $f]} { file delete $f } }
 load pfd
 
+# ---- sizes read from the schematic (blocks/pfd.spice): the output pairs' devices (pfd_obuf) and the reset
+# delay (xrd, xcd) take their w and l from it, and the rows' heights follow the tallest device of each
+# kind, so the drawing follows a resize of the output stage or the delay. Placement, nets and the other
+# devices' sizes are this file's (LVS checks them against the schematic).
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+array set OB {}
+set NMAX 0
+set PMAX 0
+set fh [open [file join $ROOT blocks pfd.spice]]
+set text [read $fh]
+set sub ""
+foreach line [split $text "\n"] {
+    if {[regexp {^\.subckt\s+(\S+)} $line -> sub]} { continue }
+    if {[regexp {^\.ends} $line]} { set sub ""; continue }
+    if {![regexp {^(x\w+)\s.*sky130_fd_pr__([np])fet_01v8\s+w=([0-9.]+)\s+l=([0-9.]+)} $line -> n k w l]} { continue }
+    if {$k eq "n"} { set NMAX [expr {max($NMAX, $w)}] } else { set PMAX [expr {max($PMAX, $w)}] }
+    if {$sub eq "pfd_obuf"} { set OB($n) [list $w $l] }
+    if {$sub eq "pfd" && $n eq "xcd"} { set CD [list $w $l] }
+}
+close $fh
+if {[array size OB] != 14} { error "pfd_obuf: [array size OB] devices read from blocks/pfd.spice, 14 expected" }
+if {![info exists CD]} { error "xcd: not read from blocks/pfd.spice" }
+if {![regexp -line {^xrd\s.*sky130_fd_pr__res_high_po\s+w=1\s+l=([0-9.]+)} $text -> RDL]} {
+    error "xrd: no res_high_po of w = 1 read from blocks/pfd.spice"
+}
+
 # ---- geometry (um) -------------------------------------------------------------------------------
 set SLOT  2.4          ;# one NMOS and one PMOS a slot; six 0.4 um columns
 set XC    48.0         ;# mirror line (slot 20)
 set YVSS  0.24         ;# vss rail centre (rail 0 .. 0.48)
-set YNT   4.4          ;# NMOS diffusion tops: clears the tallest NMOS (3.3 um) above the rail
-set YT0   5.6          ;# first track: 1.2 um above the NMOS tops leaves room for gate pads and ties
+set YNT   [expr {$NMAX + 1.1}]   ;# NMOS diffusion tops: the tallest NMOS's bottom 0.62 um above the rail
+set YT0   [expr {$YNT + 1.2}]    ;# first track: 1.2 um above the NMOS tops leaves room for gate pads and ties
 set TP    0.46         ;# track pitch: via pads on neighbouring tracks 0.14 um apart
 set NTR   7
 set YPB   [expr {$YT0 + ($NTR - 1) * $TP + 1.2}]   ;# PMOS diffusion bottoms
-set YVDD  [expr {$YPB + 5.0 + 0.88}]               ;# vdd rail centre, above the tallest PMOS (5 um)
+set YVDD  [expr {$YPB + $PMAX + 0.88}]             ;# vdd rail centre, above the tallest PMOS (the output pairs')
 set YTIEN [expr {$YNT + 0.6}]                      ;# via stacks between NMOS gate pads and track 0
 set YTIEP [expr {$YPB - 0.6}]
 set XL   -1.6                                      ;# block edges
 set XR   [expr {2 * $XC - $XL}]
 set YRES -2.0                                      ;# delay resistor's centre line, under the vss rail
+# output lines under the resistor (metal3): the up/dn pair's track and the upb/dnb pair's, and where each
+# turns down to its pin on the bottom edge (x from the centre line)
+set YOUT(up)  -3.6
+set YOUT(upb) -5.0
+set YSH       -4.3     ;# a vss shield between them: up and upb swing in opposite senses
+set XPIN(up)  0.6
+set XPIN(upb) 1.6
+# guard ring: a p-tap band RW wide, RG outside the n-well and the block's drawing; the block's edges are
+# the ring's outer edges
+set RW 0.5
+set RG 0.6
+set RXL [expr {$XL - $RG - $RW}]
+set RXR [expr {2 * $XC - $RXL}]
+set RYB -6.1
 # The reset delay's two devices, as in the schematic (xrd, xcd), and where the resistor's ends rise: the
 # centres of its contact heads lie (RD_L - 0.16)/2 + 1.08 um either side of the centre, and each riser
 # takes a free channel column inside its head's 2.1 um pad.
-set RD_L  5            ;# xrd: res_high_po w 1, l 5 (about 2 kOhm; l 14 gave 321 ps extracted at typical)
+set RD_L  $RDL         ;# xrd: res_high_po w 1, its l from the schematic
 set RD_X  3.6          ;# risers on the free PMOS-side columns of slots 18 and 22
-set CD_W  1            ;# xcd: gate capacitor w 1, l 1
-set CD_L  0.75
+lassign $CD CD_W CD_L  ;# xcd: the gate capacitor, from the schematic
+if {abs($RD_X - (($RD_L - 0.16) / 2 + 1.08)) > 0.8} { error "xrd: l $RD_L puts its contact heads off the risers' columns" }
 
 proc u {x} { return [expr {int(round($x * 200.0))}] }   ;# um to Magic's internal unit (5 nm)
 proc rect {layer x0 y0 x1 y1} {
@@ -225,6 +274,9 @@ set HALF {
 # an3) take qd on equal wires.
 foreach d $HALF {
     lassign $d name tname row s type w l left gate right
+    # an output-pair device takes the schematic's size
+    set sname "x[string range $name 2 end]"
+    if {[string match u_* $name] && [info exists OB($sname)]} { lassign $OB($sname) w l }
     set x [expr {$s * $SLOT + ($row eq "P" ? 0.4 : 0.0)}]
     dev $name $row $x $type $w $l $left $gate $right
     dev $tname $row [expr {2 * $XC - $x}] $type $w $l [twin $right] [twin $gate] [twin $left]
@@ -253,8 +305,8 @@ foreach net {a d} x [list [expr {$XC - $RD_X}] [expr {$XC + $RD_X}]] {
     lappend COLS($net) $x
 }
 
-# ---- tracks: each net's metal2 from its first to its last column; ports run to the block's edge ------
-array set EDGE [list up $XL upb $XL ref $XL dn $XR dnb $XR div $XR]
+# ---- tracks: each net's metal2 from its first to its last column; ref and div run to the block's edge --
+array set EDGE [list ref $RXL div $RXR]
 array set USED {}
 foreach net [lsort [array names COLS]] {
     set x0 [expr {[tcl::mathfunc::min {*}$COLS($net)] - 0.13}]
@@ -274,6 +326,35 @@ foreach net [lsort [array names COLS]] {
     rect metal2 $x0 [expr {$y - 0.07}] $x1 [expr {$y + 0.07}]
 }
 
+# ---- outputs: from the output pair's outer drain column (the NMOS drain's, the one nearest the edge) down
+# on metal2, along on metal3 under the resistor, down to the pin on the bottom edge; dn/dnb mirrored -------
+set OUTX {}
+foreach net {up upb} {
+    set xc [tcl::mathfunc::min {*}$COLS($net)]
+    set yt [track_y $TRACK($net)]
+    set yo $YOUT($net)
+    set xp [expr {$XC - $XPIN($net)}]
+    foreach n [list $net [twin $net]] x [list $xc [expr {2 * $XC - $xc}]] xq [list $xp [expr {2 * $XC - $xp}]] {
+        rect metal2 [expr {$x - 0.07}] $yo [expr {$x + 0.07}] $yt
+        via2 $x $yo
+        rect metal3 [expr {min($x, $xq) - 0.15}] [expr {$yo - 0.15}] [expr {max($x, $xq) + 0.15}] [expr {$yo + 0.15}]
+        rect metal3 [expr {$xq - 0.15}] $RYB [expr {$xq + 0.15}] [expr {$yo + 0.15}]
+        lappend OUTX $n $xq
+    }
+}
+array set PINX $OUTX
+# the shield (metal3, vss) between the two output tracks over their common run, tied down to the guard
+# ring's bottom band at both ends; mirrored
+foreach x0 [list [expr {$XC - $XPIN(up) - 0.6}] [expr {$XC + $XPIN(up) + 0.6}]] \
+        x1 [list [expr {[tcl::mathfunc::min {*}$COLS(up)]}] [expr {2 * $XC - [tcl::mathfunc::min {*}$COLS(up)]}]] {
+    rect metal3 $x0 [expr {$YSH - 0.15}] $x1 [expr {$YSH + 0.15}]
+    foreach xs [list [expr {$x1 + ($x0 - $x1) * 0.03}] [expr {$x0 + ($x1 - $x0) * 0.03}]] {
+        via2 $xs $YSH
+        rect metal2 [expr {$xs - 0.07}] [expr {$RYB + 0.25}] [expr {$xs + 0.07}] $YSH
+        via1 $xs [expr {$RYB + 0.25}]
+    }
+}
+
 # ---- rails, taps, well ----------------------------------------------------------------------------
 rect metal1 $XL 0 $XR 0.48                                 ;# vss rail
 rect psd  [expr {$XL + 0.2}] 0.07 [expr {$XR - 0.2}] 0.41  ;# p-tap strip: the substrate's one contact, to vss
@@ -288,6 +369,31 @@ rect nsc  [expr {$XL + 0.35}] [expr {$r0 + 0.155}] [expr {$XR - 0.35}] [expr {$r
 rect li   [expr {$XL + 0.27}] [expr {$r0 + 0.115}] [expr {$XR - 0.27}] [expr {$r0 + 0.365}]
 rect mcon [expr {$XL + 0.35}] [expr {$r0 + 0.155}] [expr {$XR - 0.35}] [expr {$r0 + 0.325}]
 
+# guard ring: four p-tap bands with their contacts, local interconnect and metal1; the vss rail runs out
+# to both sides of it
+set RYT [expr {$r0 + 0.8 + $RG + $RW}]
+proc band {x0 y0 x1 y1} {
+    # a p-tap band: contacts along its length, 0.085 um inside it across, 0.15 um at its ends
+    set h [expr {($x1 - $x0) > ($y1 - $y0)}]
+    rect psd $x0 $y0 $x1 $y1
+    rect metal1 $x0 $y0 $x1 $y1
+    if {$h} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        rect li  [expr {$x0 + 0.07}] [expr {$yc - 0.125}] [expr {$x1 - 0.07}] [expr {$yc + 0.125}]
+        foreach l {psc mcon} { rect $l [expr {$x0 + 0.15}] [expr {$yc - 0.085}] [expr {$x1 - 0.15}] [expr {$yc + 0.085}] }
+    } else {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        rect li  [expr {$xc - 0.125}] [expr {$y0 + 0.07}] [expr {$xc + 0.125}] [expr {$y1 - 0.07}]
+        foreach l {psc mcon} { rect $l [expr {$xc - 0.085}] [expr {$y0 + 0.15}] [expr {$xc + 0.085}] [expr {$y1 - 0.15}] }
+    }
+}
+band $RXL $RYB $RXR [expr {$RYB + $RW}]
+band $RXL [expr {$RYT - $RW}] $RXR $RYT
+band $RXL $RYB [expr {$RXL + $RW}] $RYT
+band [expr {$RXR - $RW}] $RYB $RXR $RYT
+rect metal1 $RXL 0 $XL 0.48
+rect metal1 $XR 0 $RXR 0.48
+
 # ---- ports, in the schematic's order: labels on metal in the top cell ------------------------------
 proc pin {name idx layer x y} {
     box values [u [expr {$x - 0.07}]] [u [expr {$y - 0.07}]] [u [expr {$x + 0.07}]] [u [expr {$y + 0.07}]]
@@ -297,12 +403,12 @@ proc pin {name idx layer x y} {
 pin vdd   1 metal1 [expr {$XL + 0.3}] $YVDD
 pin vss   2 metal1 [expr {$XL + 0.3}] $YVSS
 pin rst_n 3 metal2 [expr {21 * $SLOT - 0.2}] [track_y $TRACK(rst_n)]
-pin ref   4 metal2 [expr {$XL + 0.1}] [track_y $TRACK(ref)]
-pin div   5 metal2 [expr {$XR - 0.1}] [track_y $TRACK(div)]
-pin up    6 metal2 [expr {$XL + 0.1}] [track_y $TRACK(up)]
-pin upb   7 metal2 [expr {$XL + 0.1}] [track_y $TRACK(upb)]
-pin dn    8 metal2 [expr {$XR - 0.1}] [track_y $TRACK(dn)]
-pin dnb   9 metal2 [expr {$XR - 0.1}] [track_y $TRACK(dnb)]
+pin ref   4 metal2 [expr {$RXL + 0.1}] [track_y $TRACK(ref)]
+pin div   5 metal2 [expr {$RXR - 0.1}] [track_y $TRACK(div)]
+pin up    6 metal3 $PINX(up)  [expr {$RYB + 0.1}]
+pin upb   7 metal3 $PINX(upb) [expr {$RYB + 0.1}]
+pin dn    8 metal3 $PINX(dn)  [expr {$RYB + 0.1}]
+pin dnb   9 metal3 $PINX(dnb) [expr {$RYB + 0.1}]
 
 select top cell
 puts "pfd: [llength [cellname list children pfd]] device cells; bbox (internal units) [box values]"

@@ -15,9 +15,10 @@ LSB = 2.6e-15
 
 
 class Figures(unittest.TestCase):
+    # the model's DAC: Q = -q x LSB (q > 0 sinks)
     def test_ideal_line(self):
         codes = list(range(-32, 32))
-        q = [c * 1.05 * LSB + 0.3e-15 for c in codes]
+        q = [-c * 1.05 * LSB + 0.3e-15 for c in codes]
         f = cd.dac_figures(codes, q, LSB)
         self.assertAlmostEqual(f["gain"], 1.05, places=9)
         self.assertAlmostEqual(f["offset_c"], 0.3e-15, delta=1e-24)
@@ -28,7 +29,7 @@ class Figures(unittest.TestCase):
     def test_one_wide_step(self):
         # code 0 -> 1 is 1.5 LSB, every other step 1 LSB: DNL 0.5 there (in fitted LSB, near 0.5)
         codes = np.arange(-32, 32)
-        q = codes * LSB + np.where(codes >= 1, 0.5 * LSB, 0.0)
+        q = -codes * LSB - np.where(codes >= 1, 0.5 * LSB, 0.0)
         f = cd.dac_figures(list(codes), list(q), LSB)
         k = int(np.argmax(np.abs(f["dnl"])))
         self.assertEqual(codes[k], 0)                 # the step from 0 to 1
@@ -36,19 +37,39 @@ class Figures(unittest.TestCase):
         self.assertGreater(f["gain"], 1.0)            # the wide step raises the fitted slope
         self.assertLess(f["gain"], 1.02)
 
+    def test_narrow_step_and_worst_in_both_orders(self):
+        # two faults of unequal size: step -10 -> -9 of 0.7 LSB (DNL -0.3), step 20 -> 21 of 1.2 (+0.2)
+        codes = np.arange(-32, 32)
+        steps = np.ones(63)
+        steps[codes[:-1] == -10] = 0.7
+        steps[codes[:-1] == 20] = 1.2
+        q = -LSB * np.concatenate([[0.0], np.cumsum(steps)])
+        f = cd.dac_figures(list(codes), list(q), LSB)
+        self.assertAlmostEqual(f["dnl_lsb"], 0.3, delta=0.01)
+        self.assertEqual(codes[int(np.argmax(np.abs(f["dnl"])))], -10)
+        # the sizes swapped: the worst moves
+        steps2 = np.ones(63)
+        steps2[codes[:-1] == -10] = 1.2
+        steps2[codes[:-1] == 20] = 0.7
+        q2 = -LSB * np.concatenate([[0.0], np.cumsum(steps2)])
+        f2 = cd.dac_figures(list(codes), list(q2), LSB)
+        self.assertAlmostEqual(f2["dnl_lsb"], 0.3, delta=0.01)
+        self.assertEqual(codes[int(np.argmax(np.abs(f2["dnl"])))], 20)
+
     def test_bow_inl(self):
         # a parabola of 1 LSB at the ends about the line: INL about 2/3 LSB at the ends, 1/3 mid
         codes = np.arange(-32, 32)
-        q = codes * LSB + LSB * (codes / 32.0) ** 2
+        q = -codes * LSB + LSB * (codes / 32.0) ** 2
         f = cd.dac_figures(list(codes), list(q), LSB)
         self.assertAlmostEqual(f["gain"], 1.0, delta=0.02)
         self.assertGreater(f["inl_lsb"], 0.55)
         self.assertLess(f["inl_lsb"], 0.75)
-        self.assertAlmostEqual(f["inl"][32], -f["inl_lsb"] / 2, delta=0.05)   # code 0 below the line
+        # code 0 lies below the line in charge: in LSB of the (falling) slope, above it
+        self.assertAlmostEqual(f["inl"][32], f["inl_lsb"] / 2, delta=0.05)
 
     def test_order_does_not_matter(self):
         codes = np.arange(-32, 32)
-        q = codes * LSB * 0.9 + LSB * 0.2 * (codes == 5)
+        q = -codes * LSB * 0.9 + LSB * 0.2 * (codes == 5)
         a = cd.dac_figures(list(codes), list(q), LSB)
         b = cd.dac_figures(list(codes[::-1]), list(q[::-1]), LSB)
         self.assertAlmostEqual(a["gain"], b["gain"], places=12)
@@ -57,13 +78,14 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(a["gain"], 0.9, delta=0.01)
 
     def test_wrong_sign_fails(self):
+        # the earlier cell's sign (q > 0 sourcing) is refused
         codes = list(range(-32, 32))
         with self.assertRaises(cd.DacError):
-            cd.dac_figures(codes, [-c * LSB for c in codes], LSB)
+            cd.dac_figures(codes, [c * LSB for c in codes], LSB)
 
     def test_garbled_inputs_fail(self):
         codes = list(range(-32, 32))
-        q = [c * LSB for c in codes]
+        q = [-c * LSB for c in codes]
         with self.assertRaises(cd.DacError):
             cd.dac_figures(codes[:-1], q, LSB)                      # lengths differ
         with self.assertRaises(cd.DacError):
@@ -119,7 +141,17 @@ class Schedule(unittest.TestCase):
         with self.assertRaises(cd.DacError):
             cd.bits(32)
 
-    def _charges(self, w, a, beta, s=None):
+    def test_units(self):
+        # offset binary u = q + 32 = 8 m + l
+        self.assertEqual(cd.units(-32), (0, 0))
+        self.assertEqual(cd.units(0), (4, 0))
+        self.assertEqual(cd.units(-1), (3, 7))
+        self.assertEqual(cd.units(7), (4, 7))
+        self.assertEqual(cd.units(31), (7, 7))
+        with self.assertRaises(cd.DacError):
+            cd.units(32)
+
+    def _charges(self, a, w_row, w_col, beta, s=None):
         s = cd.schedule() if s is None else s
         ch = []
         for k, (en, q) in enumerate(s):
@@ -127,47 +159,62 @@ class Schedule(unittest.TestCase):
                 ch.append(0.01 * LSB)
                 continue
             prev = s[k - 1][1] if k and s[k - 1][0] else 0
-            ch.append(LSB * (a + sum(wk for wk, b in zip(w, cd.bits(q)) if b) + beta * prev))
+            m, l = cd.units(q)
+            ch.append(LSB * (a + w_row * 8 * m + w_col * l + beta * prev))
         return s, np.array(ch)
 
-    def test_fit_recovers_weights_and_memory(self):
-        w = [0.9, 2.0, 4.1, 7.9, 16.2, -32.5]
-        s, ch = self._charges(w, -0.4, -0.02)
-        f = cd.fit_weights(s, ch, LSB)
-        self.assertTrue(np.allclose(f["w"], w, atol=1e-9))
-        self.assertAlmostEqual(f["a"], -0.4, places=9)
+    def test_fit_recovers_units_and_memory(self):
+        s, ch = self._charges(31.5, -0.97, -1.02, -0.02)
+        f = cd.fit_units(s, ch, LSB)
+        self.assertAlmostEqual(f["w_row"], -0.97, places=9)
+        self.assertAlmostEqual(f["w_col"], -1.02, places=9)
+        self.assertAlmostEqual(f["a"], 31.5, places=9)
         self.assertAlmostEqual(f["beta"], -0.02, places=9)
         self.assertLess(f["resid_lsb"], 1e-9)
         codes, q = cd.static_charges(f, LSB)
-        # held code -1: a + every weight + beta x (-1)
-        self.assertAlmostEqual(q[codes.index(-1)] / LSB, -0.4 + sum(w) + 0.02, places=9)
+        # held code -1 (3 rows, 7 columns): a + 24 w_row + 7 w_col + beta x (-1)
+        self.assertAlmostEqual(q[codes.index(-1)] / LSB, 31.5 - 24 * 0.97 - 7 * 1.02 + 0.02, places=9)
         fig = cd.dac_figures(codes, q, LSB)
+        # the row carries (l 7 -> 0, m + 1) step 8 w_row - 7 w_col = -0.62 LSB against -1.02 within a
+        # row: the worst DNL at a carry, e.g. the step -25 -> -24
         k = int(np.argmax(np.abs(fig["dnl"])))
-        self.assertEqual(codes[k], -1)          # the major carry, -1 to 0, is the widest step
+        self.assertEqual((codes[k] + 32) % 8, 7)
         self.assertAlmostEqual(cd.off_charges(s, ch)[0], 0.01 * LSB)
+        coded = cd.coded_charges(s, ch)
+        self.assertEqual([c for c, _ in coded], list(cd.MEASURED))
+
+    def test_ideal_dac_is_the_model(self):
+        # a = 32, unit charges -1: Q = -q x LSB exactly, gain 1, no INL or DNL
+        s, ch = self._charges(32.0, -1.0, -1.0, 0.0)
+        f = cd.fit_units(s, ch, LSB)
+        codes, q = cd.static_charges(f, LSB)
+        self.assertTrue(np.allclose(q, [-c * LSB for c in codes], atol=1e-9 * LSB))
+        fig = cd.dac_figures(codes, q, LSB)
+        self.assertAlmostEqual(fig["gain"], 1.0, places=9)
+        self.assertAlmostEqual(fig["zero_c"], 0.0, delta=1e-9 * LSB)
 
     def test_fit_sign_of_memory(self):
-        w = [1, 2, 4, 8, 16, -32]
-        _, ch_p = self._charges(w, 0.0, +0.03)
-        _, ch_n = self._charges(w, 0.0, -0.03)
+        _, ch_p = self._charges(32.0, -1.0, -1.0, +0.03)
+        _, ch_n = self._charges(32.0, -1.0, -1.0, -0.03)
         s = cd.schedule()
-        self.assertAlmostEqual(cd.fit_weights(s, ch_p, LSB)["beta"], 0.03, places=9)
-        self.assertAlmostEqual(cd.fit_weights(s, ch_n, LSB)["beta"], -0.03, places=9)
+        self.assertAlmostEqual(cd.fit_units(s, ch_p, LSB)["beta"], 0.03, places=9)
+        self.assertAlmostEqual(cd.fit_units(s, ch_n, LSB)["beta"], -0.03, places=9)
 
     def test_fit_fails_on_garbled_input(self):
-        w = [1, 2, 4, 8, 16, -32]
-        s, ch = self._charges(w, 0.0, 0.0)
+        s, ch = self._charges(32.0, -1.0, -1.0, 0.0)
         with self.assertRaises(cd.DacError):
-            cd.fit_weights(s, ch[:-1], LSB)
+            cd.fit_units(s, ch[:-1], LSB)
+        with self.assertRaises(cd.DacError):
+            cd.coded_charges(s, ch[:-1])
         bad = ch.copy()
         bad[3] = float("nan")
         with self.assertRaises(cd.DacError):
-            cd.fit_weights(s, bad, LSB)
-        # codes that leave bit 3 never set: the weights are not determined
-        s2 = [(1, 0)] * 3 + [(1, q) for q in (1, 2, 4, 16, -32, 0, 1, 2)]
-        _, ch2 = self._charges(w, 0.0, 0.0, s2)
+            cd.fit_units(s, bad, LSB)
+        # codes with no partial row (l = 0 throughout): the column unit is not determined
+        s2 = [(1, 0)] * 3 + [(1, q) for q in (8, -32, 16, 0, -8, 24, -16)]
+        _, ch2 = self._charges(32.0, -1.0, -1.0, 0.0, s2)
         with self.assertRaises(cd.DacError):
-            cd.fit_weights(s2, ch2, LSB)
+            cd.fit_units(s2, ch2, LSB)
         with self.assertRaises(cd.DacError):
             cd.off_charges(s2, ch2)
 
@@ -178,18 +225,74 @@ class Schedule(unittest.TestCase):
 
     def test_report(self):
         r = {"trim": 16, "vout": 0.9, "gain": 1.01, "inl_lsb": 0.1, "dnl_lsb": 0.2, "zero_c": 0.1e-15,
-             "off_c": 1e-18, "power_w": 2e-4,
-             "fit": {"a": 0.0, "w": [1, 2, 4, 8, 16, -32], "beta": -0.02, "resid_lsb": 0.05}}
+             "off_c": 1e-18, "power_w": 2e-4, "xd_err_v": 2e-3, "coded": [(-9, 23.4e-15), (7, -18.2e-15)],
+             "fit": {"a": 32.0, "w_row": -1.0, "w_col": -0.99, "beta": -0.02, "resid_lsb": 0.05}}
+        hold = [{"trim": 16, "units": 0, "err_v": 3e-3, "at_v": 0.5},
+                {"trim": 16, "units": -32, "err_v": 40e-3, "at_v": 1.3},
+                {"trim": 0, "units": 0, "err_v": 5e-3, "at_v": 1.3}]
         buf = io.StringIO()
-        cd.report([r, dict(r, vout=0.5, gain=0.98)], out=buf)
+        cd.report([r, dict(r, vout=0.5, gain=0.98, xd_err_v=7e-3)], hold, out=buf)
         text = buf.getvalue()
         self.assertIn("gain_t16_v09 = 1.0100", text)
         self.assertIn("gain_min = 0.9800", text)
         self.assertIn("gain_max = 1.0100", text)
         self.assertIn("power_uw = 200.0", text)
-        self.assertIn("weight_lsb_t16_v09_b5 = -32.000", text)
+        self.assertIn("unit_lsb_t16_v09_col = -0.9900", text)
+        self.assertIn("charge_fc_t16_v09_qm9 = 23.400", text)
+        self.assertIn("model_fc_t16_v09_qm9 = 23.438", text)     # -(-9) x 2.604 fC
+        self.assertIn("model_fc_t16_v09_qp7 = -18.229", text)
         self.assertIn("memory = 0.0200", text)
         self.assertIn("fit_resid_lsb = 0.050", text)
+        self.assertIn("xd_err_mv = 7.0", text)
+        self.assertIn("hold_err_mv_t16_im32 = 40.00", text)
+        self.assertIn("hold_err_mv = 40.00", text)
+        self.assertIn("hold_err_mv_between = 5.00", text)
+
+    def test_report_worst_in_both_orders(self):
+        r = {"trim": 16, "vout": 0.9, "gain": 1.0, "inl_lsb": 0.3, "dnl_lsb": 0.1, "zero_c": 0.0,
+             "off_c": 0.0, "power_w": 1e-4,
+             "fit": {"a": 32.0, "w_row": -1.0, "w_col": -1.0, "beta": 0.01, "resid_lsb": 0.02}}
+        s = dict(r, vout=0.5, inl_lsb=0.1, dnl_lsb=0.4, fit=dict(r["fit"], beta=-0.05))
+        for order in ([r, s], [s, r]):
+            buf = io.StringIO()
+            cd.report(order, out=buf)
+            text = buf.getvalue()
+            self.assertIn("inl_lsb = 0.300", text)
+            self.assertIn("dnl_lsb = 0.400", text)
+            self.assertIn("memory = 0.0500", text)
+
+
+class Hold(unittest.TestCase):
+    def test_errors(self):
+        vo = np.array(cd.HOLD_OUTS)
+        x0 = vo + 0.002 * (vo - 0.9)            # worst 0.8 mV at both ends
+        x1 = vo + np.where(vo < 0.55, 0.03, 0.01)
+        e = cd.hold_errors(vo, [x0, x1])
+        self.assertAlmostEqual(e[0][0], 0.0008, places=9)
+        self.assertAlmostEqual(e[1][0], 0.03, places=9)
+        self.assertAlmostEqual(e[1][1], 0.5)
+        # the larger error at the other end: found there
+        e2 = cd.hold_errors(vo, [vo - np.where(vo > 1.25, 0.05, 0.01)])
+        self.assertAlmostEqual(e2[0][0], 0.05, places=9)
+        self.assertAlmostEqual(e2[0][1], 1.3)
+
+    def test_garbled_fails(self):
+        vo = np.array(cd.HOLD_OUTS)
+        with self.assertRaises(cd.DacError):
+            cd.hold_errors(vo[:-1], [vo[:-1]])          # the sweep stopped short
+        with self.assertRaises(cd.DacError):
+            cd.hold_errors(vo, [vo[:-1]])
+        bad = vo.copy()
+        bad[2] = float("nan")
+        with self.assertRaises(cd.DacError):
+            cd.hold_errors(vo, [bad])
+
+    def test_deck(self):
+        d = cd.hold_deck(16)
+        self.assertIn("it1 0 xh1.xd 2.5e-05", d)        # 32 units of 0.78 uA into xd
+        self.assertIn("it2 0 xh2.xd -2.5e-05", d)
+        self.assertIn("set num_threads=1", d)
+        self.assertIn("ven en 0 0", d)
 
 
 if __name__ == "__main__":

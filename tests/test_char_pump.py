@@ -416,6 +416,30 @@ class NoiseTest(unittest.TestCase):
         out = cp.cycle_noise(self.cycle_states(), self.W, same, ("xbias",))
         np.testing.assert_allclose(out["xbias"], [(7 * 0.125 + 0.875) ** 2] * 2)  # 3.0625
 
+    def test_cycle_noise_sums_in_name_order(self):
+        """One device of 1 and seven of 1.1e-16 (each under half an ulp of 1): a sum from the 1 up
+        loses the seven, one from them up keeps them. The result is the sum in the devices' name
+        order in every process, whatever its string hashing (PYTHONHASHSEED), which a set's order
+        follows."""
+        import subprocess
+        code = ("import sys; sys.path.insert(0, %r); import numpy as np, char_pump as cp\n"
+                "vals = {'onoise.m.xcp.xsw%%d.m' %% k: (1.0 if k == 4 else 1.1e-16) * np.ones(1) "
+                "for k in range(8)}\n"
+                "print(repr(float(cp.cycle_noise({'neither': vals}, {'neither': 1.0}, "
+                "{'neither': -1e-6}, ('xcp',))['xcp'][0])))" % str(ROOT / "benches"))
+        outs = set()
+        for seed in range(4):
+            env = dict(os.environ, PYTHONHASHSEED=str(seed))
+            r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env,
+                               timeout=120)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            outs.add(r.stdout.strip())
+        want = 0.0
+        for k in range(8):                 # name order: xsw0..xsw3, then the 1, then the rest
+            want += 1.0 if k == 4 else 1.1e-16
+        self.assertEqual(outs, {repr(want)})
+        self.assertNotEqual(want, 1.0)     # the order matters for these values
+
     def test_cycle_noise_bad_input_fails(self):
         st = self.cycle_states()
         del st["neither"][self.SW]

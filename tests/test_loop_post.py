@@ -42,10 +42,14 @@ def square(t, period, delay, vdd=1.8, edge=50e-12):
     return vdd * (rise - fall)
 
 
-def loop_waves(word, err_ppm, ncycles=205, step=8e-12, lag=1.2e-9):
+def loop_waves(word, err_ppm, ncycles=205, step=8e-12, lag=1.2e-9, start_cycles=0.0):
+    """start_cycles: the VCO's phase lead at the close (CLOSE's 5 ns), in VCO cycles, gone by 40 ns;
+    1.5 cycles is a start error of -0.62 ns (the divided edge early); the Main tests start with it so
+    that each fails only for the fault it plants."""
     t = np.arange(0, ncycles / FREF, step)
     fvco = 2 * word * FREF * (1 + err_ppm * 1e-6)
-    vcod = 0.8 * np.sin(2 * np.pi * fvco * t + 0.3)
+    lead = start_cycles * np.clip((40e-9 - t) / 20e-9, 0.0, 1.0)
+    vcod = 0.8 * np.sin(2 * np.pi * (fvco * t + lead) + 0.3)
     vref = square(t, 1 / FREF, 1e-9)
     # Divided clock: period 2 x word VCO cycles on average, here the reference period, lagging by lag.
     vdiv = square(t, 1 / FREF, 1e-9 + lag)
@@ -209,16 +213,37 @@ class Main(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
             put(os.path.join(d, "run.log"), LOG)
-            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 5.0))
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 5.0, start_cycles=1.5))
             rc, out = self.run_main(d)
             self.assertEqual(rc, 0, out)
             figs = dict(line.split(" = ") for line in out.strip().splitlines())
             self.assertAlmostEqual(float(figs["lock_ppm"]), 5.0, delta=0.3)
             self.assertAlmostEqual(float(figs["pfd_lag_ns"]), 1.2, delta=0.01)
-            self.assertAlmostEqual(float(figs["phase_err_start_ns"]), 0.0, delta=0.02)
+            self.assertAlmostEqual(float(figs["phase_err_start_ns"]), -0.6198, delta=0.02)
             self.assertTrue(os.path.exists(os.path.join(d, "loop_trace.csv")))
             self.assertEqual(figs["time_steps"], "4000")
             self.assertAlmostEqual(float(figs["ms_per_step"]), 30.125, places=2)
+
+    def test_start_under_half_a_ns_fails_in_either_sign(self):
+        word = 12 + (104858 + 0.5) / 2 ** 20
+        fvco = 2 * word * FREF
+        for cycles, ok in ((1.5, True), (-1.5, True), (1.0, False), (-1.0, False), (0.0, False)):
+            with self.subTest(cycles=cycles), tempfile.TemporaryDirectory() as d:
+                put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
+                put(os.path.join(d, "run.log"), LOG)
+                write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 5.0, start_cycles=cycles))
+                rc, out = self.run_main(d)
+                self.assertEqual(rc, 0 if ok else 1, out)
+                if ok:
+                    figs = dict(line.split(" = ") for line in out.strip().splitlines())
+                    self.assertAlmostEqual(float(figs["phase_err_start_ns"]), -cycles / fvco * 1e9, delta=0.02)
+
+    def test_check_start_bounds(self):
+        loop_post.check_start(0.5e-9)
+        loop_post.check_start(-0.51e-9)
+        for bad in (0.49e-9, -0.49e-9, float("nan")):
+            with self.assertRaises(loop_post.MeasureError):
+                loop_post.check_start(bad)
 
     def test_missing_garbled_and_short_inputs_fail(self):
         word = 12 + (104858 + 0.5) / 2 ** 20
@@ -228,7 +253,7 @@ class Main(unittest.TestCase):
             self.assertEqual(self.run_main(d)[0], 1)  # no raw file
             put(os.path.join(d, "loop.raw"), b"Title: x\nNo. Variables: 2\ngarbage")
             self.assertEqual(self.run_main(d)[0], 1)
-            w = loop_waves(word, 0.0)
+            w = loop_waves(word, 0.0, start_cycles=1.5)
             write_raw(os.path.join(d, "loop.raw"), w)
             with open(os.path.join(d, "loop.raw"), "r+b") as f:  # cut the data short
                 f.truncate(os.path.getsize(os.path.join(d, "loop.raw")) - 100)
@@ -242,14 +267,14 @@ class Main(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858))
             put(os.path.join(d, "run.log"), LOG)
-            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0))
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0, start_cycles=1.5))
             self.assertEqual(self.run_main(d)[0], 1)
 
     def test_missing_cost_report_fails(self):
         word = 12 + (104858 + 0.5) / 2 ** 20
         with tempfile.TemporaryDirectory() as d:
             put(os.path.join(d, "run.sp"), DECK.format(n=12, f=104858) + CLOSE)
-            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0))
+            write_raw(os.path.join(d, "loop.raw"), loop_waves(word, 0.0, start_cycles=1.5))
             self.assertEqual(self.run_main(d)[0], 1)  # no run.log
             put(os.path.join(d, "run.log"), "Transient analysis time = 1\n")
             self.assertEqual(self.run_main(d)[0], 1)  # no time points

@@ -1,7 +1,13 @@
-"""Tests of benches/model_bench.py: the printing of figures and the parameters; failures exit non-zero."""
+"""Tests of benches/model_bench.py: the printing of figures and the parameters; the steps side by side
+(the serial parameters, inputs before steps, at most three runs at once); failures exit non-zero and
+stop every run."""
 import io
+import json
 import os
 import sys
+import tempfile
+import threading
+import time
 import types
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
@@ -13,8 +19,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import model_bench as mb  # noqa: E402
+import model.cal  # noqa: E402,F401  (imported before any sys.modules patch: mock.patch.dict drops
+import model.rows  # noqa: E402,F401   what was first imported under it, and numpy's C parts reload badly)
 
 ROWS = {"frac_spur_dbc": -52.25, "bandwidth_khz": 512.5, "phase_margin_deg": 58.1,
         "jitter_ps": 1.234, "relock_us": 6.5, "cal_fail_words": 0}
@@ -82,7 +91,7 @@ class CharacteriseTest(unittest.TestCase):
         vctl = np.array([0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5])
         f = np.array([[1.5e9 + 1e6 * b + 1e7 * v for v in vctl] for b in range(16)])
         fake_vco = types.SimpleNamespace(
-            vco_table=lambda sim, bands: calls.append("vco") or VcoTable(np.arange(16.0), vctl, f))
+            vco_table=lambda sim, bands, **k: calls.append("vco") or VcoTable(np.arange(16.0), vctl, f))
         fake_pump = types.SimpleNamespace(pump_table=lambda *a, **k: calls.append("pump"))
         fake_wake = types.SimpleNamespace(wake_run=lambda *a, **k: calls.append("wake"))
         sim = types.SimpleNamespace(corner="typical")
@@ -93,6 +102,265 @@ class CharacteriseTest(unittest.TestCase):
             with self.assertRaises(mb.BenchError):
                 mb.characterise(sim, log=lambda *a, **k: None)
         self.assertEqual(calls, ["vco"])
+
+
+# ---- the steps side by side: fakes of the three char modules whose steps make (fake) runs ----
+
+VCTL = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
+LOCK = types.SimpleNamespace(ok=True, band=7, code=16, v_lock=0.9, reason="")
+
+
+class RecordingSim:
+    """Records each run's start and end; a run takes DUR[name] (default 0.03 s); two runs under one
+    name at once fail, as benches/sim.py's Sim."""
+    DUR = {"pump_phase": 0.5, "pump_ready": 0.25, "charwake_wake": 0.2, "charvco_pn_noise": 0.15}
+
+    def __init__(self):
+        self.corner = "typical"
+        self.lock = threading.Lock()
+        self.active = set()
+        self.spans = {}
+        self.peak = 0
+        self.aborted = None
+
+    def run(self, name, body="", outputs=()):
+        with self.lock:
+            if name in self.active or name in self.spans:
+                raise AssertionError(f"{name} run twice")
+            self.active.add(name)
+            self.peak = max(self.peak, len(self.active))
+            t0 = time.monotonic()
+        time.sleep(self.DUR.get(name, 0.03))
+        with self.lock:
+            self.active.discard(name)
+            self.spans[name] = (t0, time.monotonic())
+        return name
+
+    def abort(self, reason):
+        self.aborted = reason
+
+
+def fake_modules(calls):
+    """char_vco, char_pump, char_wake stand-ins whose figures follow their inputs, so that an input
+    handed over wrong (or a step run before its inputs were in) changes the parameters."""
+    from model.params import Filter, Pump, VcoTable, Wake
+
+    def serial(jobs):
+        return [j() for j in jobs]
+
+    def vco_table(sim, bands, run_all=None):
+        run = run_all or serial
+        run([lambda b=b: sim.run(f"charvco_coarse_b{b}", "") for b in (0, 15)])
+        def band(b):
+            sim.run(f"charvco_table_b{b}", "")
+            return [2.2e9 + 2e7 * b + 3e8 * v for v in VCTL]
+        rows = run([lambda b=b: band(b) for b in bands])
+        return VcoTable(np.array(bands, dtype=float), np.array(VCTL), np.array(rows))
+
+    def vco_phase_noise(sim, band, vctl, f_hz):
+        for n in ("charvco_pn_probe", "charvco_pn_kick", "charvco_pn_noise"):
+            sim.run(n, "")
+        return -90.0 - 20 * np.log10(f_hz / 1e5) + 0.01 * band + vctl
+
+    def pump_table(sim, code, vctl, sources=None):
+        sim.run("pump_dc", "")
+        sim.run("pump_phase", "")
+        pump_table.last = {"dc": (1e-4 + 1e-7 * code, 9.9e-5, 5e-6),
+                           "t_dn_at": lambda phi: 1.5e-10 + 0.01 * phi}
+        sources["pump.icp_a"] = "pump_dc (pump_dc/pump_dc.sp)"
+        sources["pump.phase_s, q_up_c, q_dn_c"] = "pump_phase (pump_phase/pump_phase.sp)"
+        return Pump(icp_a=1e-4 + 1e-7 * code, codes=np.array([0.0, 16.0, 31.0]),
+                    icp_at_codes_a=np.array([8e-5, 1e-4, 1.2e-4]), i_bleed_a=5e-6,
+                    phase_s=np.array([-1e-9, 0.0, 1e-9, 2e-9]), q_up_c=np.array([0.0, 1e-14, 1e-13, 2e-13]),
+                    q_dn_c=np.array([1e-13, 1e-14, 1e-14, 1e-14]), t_ready_s=float("nan"))
+
+    def lock_lag(pump):
+        return 1.2e-9 + vctl_seen[0] * 1e-12
+
+    vctl_seen = [LOCK.v_lock]
+
+    def pump_ready(sim, code, vctl, sources=None):
+        sim.run("pump_ready", "")
+        sources["pump.t_ready_s"] = "pump_ready (pump_ready/pump_ready.sp)"
+        return 2e-7 + 1e-10 * code
+
+    def filter_elements(sim, band, vctl, sources=None):
+        sim.run("lf_parts", "")
+        sim.run("vco_load", "")
+        sources["filt.r1, r3, c1, c2, c3"] = "lf_parts (lf_parts/lf_parts.sp)"
+        return Filter(r1=13e3, c1=120e-12, c2=10e-12, r3=5e3, c3=2e-12 + 1e-15 * band), 1.1e-12 + 1e-14 * band
+
+    def loop_noise(sim, code, vctl, lag, t_reset, c_vco, f_hz, dc, sources=None):
+        calls.append(("loop_noise", lag, t_reset, c_vco, dc))
+        for n in ("pump_noise_neither", "pump_noise_up", "pump_noise_both", "lf_noise"):
+            sim.run(n, "")
+        sources["noise.filter_v2_hz"] = "lf_noise (lf_noise/lf_noise.sp)"
+        base = np.ones_like(f_hz)
+        return base * 1e-24 * lag / 1e-9, base * 1e-25 * t_reset / 1e-10, base * 1e-16 * c_vco / 1e-12
+
+    def wake_sims(sim, band, code, vctl):
+        sim.run("charwake_standby", "")
+        sim.run("charwake_wake", "")
+        return {"band": band, "vctl": vctl}
+
+    def wake_figures(runs, lag_s, pump_ready_s):
+        calls.append(("wake_figures", lag_s, pump_ready_s))
+        return Wake(droop_v=-1e-3 * runs["vctl"], vco_restart_s=2e-8, first_edge_err_s=0.1 * lag_s,
+                    pump_ready_s=pump_ready_s, restart_dv=1e-3 * runs["band"])
+
+    ns = types.SimpleNamespace
+    return {"char_vco": ns(vco_table=vco_table, vco_phase_noise=vco_phase_noise),
+            "char_pump": ns(pump_table=pump_table, lock_lag=lock_lag, pump_ready=pump_ready,
+                            filter_elements=filter_elements, loop_noise=loop_noise),
+            "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures)}
+
+
+def characterise_with(modules, sim, workers):
+    env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    with mock.patch.dict(sys.modules, modules), mock.patch.dict(os.environ, env, clear=True), \
+            mock.patch("model.cal.calibrate", lambda *a, **k: LOCK):
+        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers)
+
+
+def without_cost(p):
+    from model.params import to_json
+    d = json.loads(to_json(p))
+    cost = d["sources"].pop("cost_s")
+    return d, cost
+
+
+class ParallelCharacteriseTest(unittest.TestCase):
+    def test_side_by_side_gives_the_serial_parameters(self):
+        """Three workers: the same parameters and sources (their order too) as one worker, at most
+        three runs at once and more than one, every step after its inputs."""
+        calls3, calls1 = [], []
+        sim3, sim1 = RecordingSim(), RecordingSim()
+        p3 = characterise_with(fake_modules(calls3), sim3, 3)
+        p1 = characterise_with(fake_modules(calls1), sim1, 1)
+        d3, cost3 = without_cost(p3)
+        d1, cost1 = without_cost(p1)
+        self.assertEqual(d3, d1)
+        self.assertEqual(list(d3["sources"]), list(d1["sources"]))
+        self.assertEqual(list(cost3), list(mb.STEP_ORDER))
+        self.assertEqual(sorted(calls3), sorted(calls1))
+        self.assertEqual(sim1.peak, 1)
+        self.assertGreaterEqual(sim3.peak, 2)
+        self.assertLessEqual(sim3.peak, 3)
+        self.assertEqual(len(sim3.spans), len(sim1.spans))
+        sp = sim3.spans
+        # every band after the coarse pass, every lock-point step after every band (the calibration)
+        coarse_end = max(sp[f"charvco_coarse_b{b}"][1] for b in (0, 15))
+        table_end = max(sp[f"charvco_table_b{b}"][1] for b in range(16))
+        self.assertTrue(all(sp[f"charvco_table_b{b}"][0] >= coarse_end for b in range(16)))
+        for n in ("pump_dc", "pump_ready", "charwake_standby", "lf_parts", "charvco_pn_probe"):
+            self.assertGreaterEqual(sp[n][0], table_end)
+        # loop_noise after pump_table and filter_elements; its inputs are theirs
+        self.assertGreaterEqual(sp["pump_noise_neither"][0], max(sp["pump_phase"][1], sp["vco_load"][1]))
+        lag = 1.2e-9 + 0.9e-12
+        self.assertIn(("loop_noise", lag, 1.5e-10 + 0.01 * lag, 1.1e-12 + 7e-14,
+                       (1e-4 + 1.6e-6, 9.9e-5, 5e-6)), calls3)
+        self.assertIn(("wake_figures", lag, 2e-7 + 1.6e-9), calls3)
+        self.assertEqual(p3.pump.t_ready_s, 2e-7 + 1.6e-9)
+        # side by side: the wake's runs and pump_ready overlap pump_phase
+        self.assertLess(sp["charwake_wake"][0], sp["pump_phase"][1])
+        self.assertLess(sp["pump_ready"][0], sp["pump_phase"][1])
+
+    def test_one_step_failing_fails_the_bench(self):
+        """pump_ready raises: characterise raises it, the wake's figures and loop_noise are never
+        computed, the Sim is aborted and no thread is left running."""
+        calls = []
+        mods = fake_modules(calls)
+
+        def bad_ready(sim, code, vctl, sources=None):
+            raise RuntimeError("pump_ready: no settled pair")
+        mods["char_pump"].pump_ready = bad_ready
+        sim = RecordingSim()
+        before = threading.active_count()
+        with self.assertRaises(RuntimeError) as e:
+            characterise_with(mods, sim, 3)
+        self.assertIn("no settled pair", str(e.exception))
+        self.assertIn("no settled pair", sim.aborted)
+        self.assertEqual(calls, [])
+        self.assertEqual(threading.active_count(), before)
+
+
+class FailureStopsRunsTest(unittest.TestCase):
+    """A failing step with benches/sim.py's Sim running real processes (tests/test_sim.py's stand-in
+    for ngspice, which sleeps a minute for a deck named 'slow'): the bench fails within seconds and
+    no process outlives it."""
+
+    def setUp(self):
+        import test_sim
+        self.ts = test_sim
+        self.dir = tempfile.TemporaryDirectory()
+        self.sim = test_sim.fake_sim(self.dir.name)
+
+    def tearDown(self):
+        self.sim.abort("test over")
+        self.dir.cleanup()
+
+    def slow_modules(self, failing):
+        """Fakes whose steps run 'slow' decks, but the step `failing`, whose deck fails."""
+        mods = fake_modules([])
+        sim = self.sim
+
+        def runner(step, name):
+            return lambda *a, **k: sim.run(name + ("_fail" if step == failing else "_slow"), "")
+        mods["char_pump"].pump_table = runner("pump_table", "pump_phase")
+        mods["char_pump"].pump_ready = runner("pump_ready", "pump_ready")
+        mods["char_wake"].wake_sims = runner("wake_run", "charwake_wake")
+        mods["char_pump"].filter_elements = runner("filter_elements", "vco_load")
+        mods["char_vco"].vco_phase_noise = runner("vco_phase_noise", "charvco_pn_kick")
+        return mods
+
+    def started(self):
+        return {p.parent.name: int(p.read_text()) for p in Path(self.dir.name).glob("*/*.pid")
+                if p.read_text()}
+
+    def check_all_stopped(self, t0):
+        self.assertLess(time.monotonic() - t0, 30)          # not the sleepers' minute
+        self.assertEqual(self.sim.running(), [])
+        pids = self.started()
+        self.assertTrue(pids)
+        self.assertEqual({n: self.ts.alive(p) for n, p in pids.items()}, {n: False for n in pids})
+
+    def test_failed_step_kills_the_others_runs(self):
+        mods = self.slow_modules("wake_run")
+        t0 = time.monotonic()
+        with self.assertRaises(Exception) as e:
+            characterise_with(mods, self.sim, 3)
+        self.assertIn("charwake_wake_fail", str(e.exception))
+        self.check_all_stopped(t0)
+        # the queued steps never started: three workers held pump_table, pump_ready and the wake
+        self.assertNotIn("charvco_pn_kick_slow", self.started())
+
+    def test_failed_band_kills_the_other_bands(self):
+        mods = fake_modules([])
+        sim = self.sim
+
+        def vco_table(s, bands, run_all=None):
+            run_all([lambda b=b: sim.run(f"charvco_table_b{b}_" + ("fail" if b == 1 else "slow"), "")
+                     for b in bands])
+        mods["char_vco"].vco_table = vco_table
+        t0 = time.monotonic()
+        with self.assertRaises(Exception) as e:
+            characterise_with(mods, sim, 3)
+        self.assertIn("charvco_table_b1_fail", str(e.exception))
+        self.check_all_stopped(t0)
+
+    def test_main_exits_non_zero_without_figures(self):
+        mods = self.slow_modules("pump_ready")
+        env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+        out, err = io.StringIO(), io.StringIO()
+        t0 = time.monotonic()
+        with mock.patch.dict(sys.modules, mods), mock.patch.dict(os.environ, env, clear=True), \
+                mock.patch("model.cal.calibrate", lambda *a, **k: LOCK), \
+                mock.patch("sim.Sim", lambda: self.sim), redirect_stdout(out), redirect_stderr(err):
+            rc = mb.main(["model"])
+        self.assertEqual(rc, 1)
+        self.assertEqual(out.getvalue(), "")
+        self.assertIn("pump_ready_fail", err.getvalue())
+        self.check_all_stopped(t0)
 
 
 class MainTest(unittest.TestCase):

@@ -32,52 +32,7 @@ module logic_reset_tb;
   logic [NB-1:0] outs, ever_unknown = '0;
   assign outs = {rdata, band, trim, p, psel, cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock,
                  cal_fail};
+  localparam string OUT_ORDER = "rdata band trim p psel cp_en pre bias_en vco_en div_rst_n pfd_rst_n lock cal_fail";
 
-  integer samples_unknown = 0;
-  real    t_rel = -1.0;
-
-  always #5 clk_ref = ~clk_ref;
-  always @(posedge clk_ref) addr <= addr + 4'h1;
-
-  // clk_div: silent until div_rst_n rises, then 98 MHz
-  initial begin
-    wait (div_rst_n === 1'b1);
-    t_rel = $realtime;
-    forever begin
-      #5.1 clk_div = 1'b1;
-      #5.1 clk_div = 1'b0;
-    end
-  end
-
-  task automatic sample();
-    for (int i = 0; i < NB; i++)
-      if (outs[i] !== 1'b0 && outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
-    if ((^outs) === 1'bx) samples_unknown++;
-  endtask
-
-  initial begin
-    #1 sample();
-    forever @(clk_ref or clk_div) begin
-      #1 sample();
-    end
-  end
-
-  initial begin
-    rst_n = 1'b0;
-    #50 rst_n = 1'b1;
-    fork
-      wait (div_rst_n === 1'b1);
-      #20000;
-    join_any
-    if (div_rst_n !== 1'b1) begin
-      $display("reset: error: div_rst_n never rose within 20 us");
-      $fatal(1);
-    end
-    $display("reset: div_rst_n rose at %0.1f ns", t_rel);
-    #3000;
-    $display("reset: %0d samples with an unknown output; unknown bits %b (rdata band trim p psel cp_en pre bias_en vco_en div_rst_n pfd_rst_n lock cal_fail)",
-             samples_unknown, ever_unknown);
-    $display("reset_unknowns = %0d", $countones(ever_unknown));
-    $finish;
-  end
+  `include "logic_reset_body.svh"
 endmodule

@@ -20,7 +20,7 @@ if [ ${#srcs[@]} -eq 0 ]; then
   echo "reset: no RTL in $rtl"
   exit 1
 fi
-if ! "$iverilog" -g2012 -o "$work/reset.vvp" "$here/logic_reset_tb.sv" "${srcs[@]}" 2> "$work/compile.log"; then
+if ! "$iverilog" -g2012 -I"$here" -o "$work/reset.vvp" "$here/logic_reset_tb.sv" "${srcs[@]}" 2> "$work/compile.log"; then
   cat "$work/compile.log"
   echo "reset: compile failed"
   exit 1

@@ -57,7 +57,7 @@ grep -q "^output  *div_rst_n$" "$work/ports.txt" || { echo "reset_gl: the netlis
   echo "  assign outs = {${outs#, }};"
 } > "$work/gl_ports.svh"
 
-if ! "$iverilog" -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -I"$work" -o "$work/reset_gl.vvp" \
+if ! "$iverilog" -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -I"$work" -I"$here" -o "$work/reset_gl.vvp" \
      "$here/logic_reset_gl_tb.sv" "$net" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
      2> "$work/compile.log"; then
   grep -v -i "warning" "$work/compile.log" | head -n 30

@@ -64,8 +64,9 @@ and low for one; the PFD and the logic use its rising edge only.
   rms unshaped), as offset-binary thermometer-coded steered units of Icp/128 (0.48 % each, seeded draw)
   against a fixed 32-unit source; the jitter and frac_spur rows are computed with it on.
 - **The DAC cell (built, not yet in the IP; blocks/cdac.spice, bench cdac)**: mirrored from the pump's
-  port tref; a binary sink array with a fixed 31-LSB source offset, q > 0 sourcing, a Johnson counter of
-  kit flip-flops on ck2 timing a 4-period pulse. It differs from the model's DAC and fails at out = 0.5 V
-  at fast: signoff/pending (cell-cp-cancel-dac, cdac-low-out) holds what remains.
+  port tref; the model's structure and sign: 63 thermometer units of Icp/128 steered between out and a
+  dummy node held at out's voltage, a 32-unit mid-scale source, q > 0 sinking, the decode in kit cells,
+  a Johnson counter of kit flip-flops on ck2 timing a 4-period pulse. Its row- and column-driven units
+  still differ in charge: signoff/pending (cell-cp-cancel-dac, cdac-drive-paths) holds what remains.
 - **The pump in the loop's configuration**: drawn and checked alone (signoff/kutani_cp.toml); the loop
   still simulates its schematic (signoff/pending: layout-cp).

@@ -597,7 +597,7 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - **The dummy node collapsed at out = 0.5 V** (first draft: q = 0 read -31 LSB; typical, trim 16): the
   tail hung on the units' gate line with a 0.2 V Vdsat. Fix: the tail from its own wide diode, the lvt
   pair in weak inversion, lvt loads (q = 0 then -1.7 LSB, gain 1.006). Still open at fast, trim 16 and
-  at typical, trim 31 (signoff/pending: cdac-low-out).
+  at typical, trim 31; fixed in the cell's redraw below (NMOS and PMOS input pairs).
 - **Bit weights measured against different predecessor codes** gave a DNL of 2.3 LSB at trim 0, since
   each cycle carries about -2 % of the previous code. Fix: a least-squares fit of the six weights, the
   offset and a memory term, printed with its residual.
@@ -610,7 +610,9 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   samples (model on a working-tree run's saved typical parameters, DAC on) put 4 above -40 dBc, worst
   -39.80; the spur follows the offset current's error (correlation -0.99), whose sigma of 0.98 % comes
   from the single 32 um2 xbl unit against xn0; the up/down mismatch barely matters. Planned: a larger
-  offset sink and reference (signoff/pending: frac-spur-offset-match).
+  offset sink and reference. The whole target sweep on commit ae616cb's characterisation (docs/sweeps.md)
+  then read -51.73 dBc at worst over 200 samples, none over -40 dBc: the finding came from an earlier
+  working tree's pump (w 4 pull-downs) and does not stand on the built one; no change was made.
 
 ## Ten cycles after the VCO's tail filter (benches/cycles.sp, cycles_post.py)
 
@@ -669,3 +671,123 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - **signoff started the flow bench late**: 38 minutes into that CI run, after the corners' runs, though
   it is second in the configuration. The flow took 38 to 60 minutes with 2 threads on the loaded
   machine; it now takes 4 threads by default, since by then the loop is the one long run beside it.
+
+## The loop's presets after the block changes (benches/loop.sp, benches/loop_post.py)
+
+- **lock_typical missed at 12.97 ppm, VCO fast** (bench loop at typical, the clean-clone .ci/run of
+  commit d3c7ef1, extracted PFD, the rest schematic). The start error was -0.427 ns, under the row's
+  0.5 ns, and the filter preset sat 3.9 mV above the settled vctl (0.816 V), so the start excited the
+  loop's slow mode (about 120 kHz, 1.3 us), still in the window 1.6 us after the close. Cause: stale
+  presets: vpre0 and tref came from a free-running run made before the VCO's filtered tail and lower top
+  tap, the divider's release through a falling-ck2 flip-flop and the drawn PFD; and the locked VCO runs
+  about 100 ppm faster than the free-running one at the same vctl (the pump's pulses), so the preset that
+  leaves the slow mode unexcited lies about 20 mV above the locked vctl. Fix: tref retimed from a
+  0.30 us pump-off run of the deck (the divided edges' lag with the MASH's running walk taken out), start
+  error -0.586 ns; vpre0 0.8348 V, bracketed by three runs (8.42 / 5.93 / 2.99 ppm at 0.8322 / 0.8335 /
+  0.8348 V, 2.1 ppm a mV; the linear model gives 2.2). Result: lock_ppm 2.99 (schematic with extracted
+  PFD, the blocks of commit ae616cb).
+- **Nothing refused a run that started under the row's 0.5 ns.** loop_post.py printed the -0.427 ns start
+  and judged the lock. Fix: it exits non-zero when |phase_err_start_ns| < 0.5 (check_start; tests in both
+  signs, 0.4 ns failing, 0.6 passing); on the d3c7ef1 run it now refuses to print.
+- **The loop bench was CI's long pole** (4.0 us: 271,091 points, 85.5 minutes at 18.9 ms a point, the
+  same CI run). Fix: the divider released at 50 ns (the VCO's swing is full 10 ns after the start) and
+  the loop closed at 235 ns, once the MASH's 16 pipeline periods at modulus 12 have ended (211 ns on the
+  waveform); a 3.2 us run, the 200-cycle window starting 0.95 us after the close, where the preset leaves
+  only the fast modes. 216,894 points (0.80 times); 79.7 minutes at 22.0 ms a point on a machine loaded at
+  11 to 24 on 8 cores.
+
+## The model bench's characterisation side by side (benches/model_bench.py, sim.py, char_*.py)
+
+- **The characterisation ran one simulation after another**: 1069 s of a 1098 s model run at typical
+  (schematic; in CI 21 to 26 minutes a corner, three corners again for the fault cp_offset_width, the
+  tail of CI after the loop). Fix: three worker threads calling Sim.run, the steps ordered by their
+  inputs (pump table, ready time, wake runs, VCO noise and filter from the lock point; loop noise after
+  the pump table and filter; the wake's figures after the lag and ready time), and one deck a VCO band.
+  The printed figures are the same line for line and the 79 raw files bit for bit (runs on one frozen
+  copy of the tree). On the loaded machine the saving was small (1009 and 1051 s against 1069 s, each
+  run 2 to 3.7 times slower under load 13 to 24); at CI's step costs the longest chain is about 470 s
+  against about 1220 s.
+- **The pump's and bias's noise differed in their last bits between two runs of one corner** (up to
+  1.1e-15 relative, from bit-identical raw files). Cause: cycle_noise summed devices in a set's order,
+  which follows Python's per-process string hashing. Fix: summed in name order, tested under four hash
+  seeds.
+- **A band run alone outside signoff gave other time points than inside it** (5590 against 5589 for
+  band 1). Cause: signoff's .spiceinit (ngbehavior=hsa, numdgt=10), not the split; with it a band alone
+  and the same band in one deck agree bit for bit.
+
+## The drawn PFD on its real load (benches/pfd_drawn.sp, layout/pfd.tcl, signoff/kutani_pfd.toml)
+
+- **The drawn PFD's reset passed only on a copied, unwired load.** pfd_drawn.sp loaded the PFD with
+  copies of the pump's drivers at w 4 (the pump has had w 8 since the fractional-spur fix) and no wires:
+  230 / 269 / 193 ps. With the drawn pump as the load (its up/upb lines 66.7 / 71.3 fF, 14.5 fF between
+  them), signoff gave 0 / 0 / 0 ps and up peaked at 0.84 / 0.76 / 0.93 V at zero phase error. Cause:
+  about 100 fF on up is more than the 5 / 2.5 um output pair swings within the pulse. Fix: the bench
+  loads the PFD with the drawn pump (cp a second drawn cell of kutani_pfd.toml); with the pump's input
+  lines redrawn the row reads 217.9 / 248.5 / 186.1 ps (extracted PFD and pump, the pump drawing of
+  12:23 of this step). The budget for the present output pair is about 25 fF of pump wiring a line.
+- **The PFD's outputs left on opposite edges**, 99 um apart, so the routes to the pump could not be
+  equal; and the PFD had no guard ring beside the pump. Fix: up/upb/dn/dnb come to the middle of one
+  edge, the dn pair the mirror image of the up pair, inside a p-tap ring to vss (one substrate ground).
+  The new parallel output tracks put 3.36 fF between up and upb, which swing in opposite senses: a vss
+  shield between them brought it to 0.33 fF. Area 2383.7 um2 (1855 before), 248.6 fF of wiring.
+- **The layout fault was reported caught by the wrong cell**: while the pump's GDS was stale against a
+  new LVS netlist, pfd_riser_via was "caught by lvs:cp". The fault now names lvs:pfd.
+- **top.spice pointed to PFD-to-pump wire estimates that pfd.spice no longer had.** Fix: cw_up, cw_upb
+  (4 fF, about 38 um) and cw_dn, cw_dnb (6 fF, about 60 um) in top.spice from the two drawings' port
+  positions, also in the pump's characterisation decks and the spur bench.
+- **Open: the pump's up switch hardly turns on at zero phase error** (scratch probes on the extracted
+  pair, typical: guo falls only 0.14 V of its 0.65 V swing; at slow not at all, while the dn switch
+  turns on). The up driver's threshold sits near vpl + Vt (about 1.15 V) and the up line peaks at 1.39
+  to 1.57 V. In lock the offset current holds the divided edge about 1.1 ns late, so the up pulses are
+  long and this dead zone lies outside the locked range; a PFD output stage twice as wide turns the
+  switch fully on but puts the reset at slow at 306.6 ps (limit 300) with the present delay
+  (signoff/pending: pfd-up-dead-zone).
+
+## The pump's pulse-charge match (blocks/cp.spice, layout/cp.tcl, benches/cp_pulse.sp)
+
+- **Pulse charges unmatched on the schematic** (4.31 % at typical, trim 0; bench cp of kutani_cp.toml on
+  the schematic). Cause, traced with 0 V meters on each switch in a copy of the pulse deck: the enable's
+  series device (xduo3, xddo3) sat only in the out-switch drivers; a 2 + 4 um stack drives like one
+  1.3 um device, so the out switch ended its pulse later than the x switch began it: the gate crossings
+  spanned 1.08 ns for up and 1.05 ns for down, for a 1 ns input. With xduo2/xdux2 at w 4 the two errors
+  nearly cancelled (0.85 % before the fractional-spur fix); at w 8 they did not. Fix: the x drivers get
+  the same stacks (xdux3, xddx3, always on); the crossings are now 1.003 to 1.010 ns.
+- **The up pulse then came out 2 fC short** (-3.3 to -3.7 % at typical, trim 0): each falling gate dumps
+  about 45 fC into vpl (1.8 pF), lifting it 16 to 25 mV for about 20 ns; sp follows vpl while the out
+  switch is on and the charge it stores comes out of the pulse; at out = 1.3 V the switches are in triode
+  and x, without current for the pulse, sagged 14 to 19 mV below out. Fix: vpl decoupled by 4 x 1.8 pF and
+  x by 3 x 2 pF (a larger vnh capacitor lengthened the down pulse and was not kept). Schematic: 1.02 /
+  1.90 / 0.78 % at typical / slow / fast (slow: the up pulse 1.7 % long at trim 31, 1.3 V). The rows on
+  the pump stayed met (working-tree runs: pump_mismatch 0.90 / 0.88 / 0.99 %; frac_spur -48.15 / -44.56
+  dBc at typical / slow, from -53.51 / -42.02; jitter 1.573 ps at typical; relock 7.51 / 8.21 us).
+- **The drawn pump's input lines** (up/upb 67/71 fF against dn/dnb 18/11 fF; the spines placed in the
+  alphabetical order of their names; scratch runs of a design review without the lines' capacitors gave
+  0.33 % against 12.98 % with them). Fix, partial: the bleed latch's and the upb dummy's gates moved
+  beside the drivers: up/upb 22/47 fF. Not done: the compact floor plan with short, equal, shielded input
+  spines.
+- **The drawn pump's match got worse at slow** (extracted: 12.33 / 25.16 / 12.31 % at typical / slow /
+  fast, against 10.64 / 9.03 / 14.74 % before): the drawn down pulse is 6 to 11 fC short at out 0.9 to
+  1.3 V at every corner; moving the latch back (slow, trim 0) gave 22.0 %, so the cause is elsewhere
+  (suspects not checked: sn 47 fF, vnh 241 fF and x 580 fF of wiring, the larger x and vpl capacitors'
+  placement). Open (signoff/pending: cp_pulse_match, layout-cp).
+
+## Cancellation DAC cell redrawn to the model's DAC (blocks/cdac.spice, benches/char_dac.py)
+
+- **The cell was not the model's DAC** (a binary sink array with a 31-LSB source offset, q > 0 sourcing,
+  about 1.2 % a unit). Fix: 63 thermometer units of Icp/128 (nfet w 2.5 l 20, the model's 50 um2), a
+  32-unit mid-scale source, q > 0 sinking, each unit steered to out or to a dummy node; the decode in kit
+  cells inside the cell (744 transistors beside the 168 of the register). Unit sigma from the devices'
+  gm/I at their operating points: 0.33 to 0.65 % by corner and trim against the model's 0.48 %.
+- **The dummy node was lost at out = 0.5 V** (0.17 to 0.22 V; gain 1.2 and -30 fC at q = 0 at fast,
+  trim 16 and typical, trim 31): one NMOS input pair ran out of range. Fix: NMOS and PMOS input pairs,
+  both sides of each summed into two diodes (a pair out of headroom adds nothing rather than an offset),
+  and a fixed 31-unit source for the between-pulse demand; the new DC hold check keeps the dummy node
+  within 10 mV of out at 3 corners, trims 0 / 16 / 31 and out 0.5 to 1.3 V.
+- **Decode column 7 on an undriven net**: the column decoder makes c0..c6 only; column 7's units had A2
+  on c7, driven by nothing, half on (gain 0.94, -1.4 LSB at q = 0, a singular-matrix warning at c7).
+  Fix: A2 = vss for column 7, whose units the row alone turns on.
+- **Open: row- and column-driven units give unequal charge** (column unit 0.922 LSB against row 0.970 at
+  typical, 1.3 V; the reverse at fast, 0.5 V: DNL up to 0.86 LSB, gain 0.94 to 1.00, +5.2 fC at q = 0 at
+  fast 0.5 V; bench cdac, schematic). Likely the column path's slower edge through the a21oi's series
+  pair; not shown by a run. Trim 0, the slow corner and most of fast were not run in transient
+  (signoff/pending: cdac-drive-paths).

@@ -18,10 +18,10 @@ signoff/pending with its reason).
 | DR-8 | wake: window spans standby; frozen MASH, restart phase, unmatched release | window restart and blanking; MASH freeze at the first sample within half a step (kutani_mash2's `ok`); release through a flip-flop on ck2 in `mmd`; the first period after wake one step short | cocotb wake case; wake run; row relock | built; cocotb standby_wake: no false loss of lock, lock cleared through standby and back after the first window; the model replays the measured span of the first pair; row relock met at every corner (README) |
 | DR-9 | fc moves with the resistor corner and bias; pinned trim not flagged | `bias`: ib_cp = k vdd / R on res_high_po of R1's width; W_T = 16384; pinned flag | row bandwidth at every corner; cocotb trim case | built; cocotb trim cases trim_kvco_low and trim_kvco_high at 44 and 110 MHz/V (codes 28 and 1) and 30 MHz/V (pinned, cal_fail); row bandwidth from bench `model` |
 | DR-10 | lock over 50 cycles sees MASH wander | lock figures are means over the last 200 reference cycles | rows lock_typical, lock_settling | lock_typical (benches/loop_post.py) and lock_settling (benches/settle.py) over 200 cycles |
-| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow (extracted PFD, schematic pump), frac_spur from bench `model` met at every corner (README); the mismatch sweep finds the offset current's match thin at 12 - 2^-9 (signoff/pending: frac-spur-offset-match) |
-| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: kutani_mash2's q[5:0] (noise-shaped) and the model's DAC; bench `model` prints jitter by source with the DAC on and off (README); the cell blocks/cdac.spice is built and characterised (bench cdac) but is not yet in top.spice and differs from the model's DAC (signoff/pending: cell-cp-cancel-dac, cdac-low-out) |
+| DR-11 | 2% mismatch gives -38 dBc fractional spurs | offset (bleed) current 0.12 Icp sinking in `cp`, released with the PFD's first up pulse | rows frac_spur, ref_spur with the offset in the circuit | built; ref_spur from bench `spur` at slow (extracted PFD, schematic pump), frac_spur from bench `model` met at every corner (README); the 200-sample mismatch sweep (commit ae616cb's characterisation) reads -51.73 dBc at worst, none over -40 dBc (docs/sweeps.md) |
+| DR-12 | MASH quantization near the jitter limit, left out of the noise list | cancellation DAC (its own cell); model carries the MASH error | row jitter with noise by source, DAC on and off | model built: kutani_mash2's q[5:0] (noise-shaped) and the model's DAC; bench `model` prints jitter by source with the DAC on and off (README); the cell blocks/cdac.spice is built and characterised (bench cdac) redrawn to the model's thermometer units and sign, but is not yet in top.spice and its row- and column-driven units differ (signoff/pending: cell-cp-cancel-dac, cdac-drive-paths) |
 | DR-13 | relock at slow too long; 1 ppm unreadable through wander | wake error budget; relock judged on wake run minus no-standby run, 1 us mean; zero at fc/5 | row relock | built (model/rows.py); row relock from bench `model`, met at every corner (README) |
-| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic, the `loop` bench in the clean-clone `.ci/run` of commit 54dbeab): 271,099 time points, 70.9 minutes of ngspice time (15.7 ms a point) for a 4.0 us run whose filter preset leaves the slow mode unexcited (the reworked VCO costs 20 minutes a simulated us); the spec checks of that CI run took 76 minutes on 8 cores, the planted faults after them; the settling run (bench agree) and the ten-cycle deck run at every corner |
+| DR-14 | whole-transistor loop too slow for CI; no time budget | loop at typical only; settling and ten-cycle runs stand in at every corner; cost of a step recorded | the loop bench's recorded run time; CI's wall time | shown (schematic with the PFD extracted, the `loop` bench): the 4.0 us run of the clean-clone `.ci/run` of commit d3c7ef1 took 271,091 time points and 85.5 minutes of ngspice time (18.9 ms a point) and CI 120 minutes; the deck now closes the loop at 235 ns and runs 3.2 us (216,894 points, 0.80 times; 79.7 minutes on a machine loaded at 11 to 24), the model bench's characterisation runs three simulations side by side; CI's wall time of this state is in the README |
 | DR-15 | MASH-to-divider timing only through ideal bridges; correction sign tied to names | ten-cycle deck with modulus bits through kit cells; sign from measured Kvco; flow times p | rows cycles_count, cycles_sign; flow_setup | ten-cycle deck built (benches/cycles.sp: moduli through kit flip-flops clocked by div, sign from the Kvco measured in the deck); flow built: p[2:0] timed 2.0 ns before div's next rising edge in flow/kutani_logic.sdc, setup met at slow and fast (bench flow) |
 
 ## Second review of the plan
@@ -69,12 +69,27 @@ transistors (commit 526578e), each with the case that shows it. Figures are mode
 | 4 | lock cleared the calibration's retries, so a loop that keeps locking and losing lock never raised cal_fail | a residual of 0.5 edge a window (490 ppm), worked by hand | kutani_seq: retries clear after 16 windows of lock in a row; kutani_regs: STATUS bit 7 lock_lost, LOSSES (0xB) | cocotb lock_flapping (490 ppm): 4 losses, cal_fail after 1726.6 us, LOSSES 4 | fixed |
 | 5 | the bias cell's and the pump reference's noise, common to the up source and the offset current, was summed in power over the PFD's states, though it cancels over a locked cycle | .ac transfer from ib and tref to out: -2.92 / -3.46 in up, +0.42 / +0.50 in neither (ratio 6.98 = 74.0 / 10.58 uA) | benches/char_pump.py cycle_noise: the common devices (bias cell, the reference chain to tref) in amplitude with each state's duty and sign, the rest in power | bench model's jitter by source (bias 0.95 -> 0.05 ps at typical, recomputed on a working-tree run's records; the clean-clone CI run's figure in README) | fixed |
 
+## Fourth review: the drawn blocks, their extraction, the loop on them and the open rows
+
+Five faults found by reading the layouts, the extracted netlists of the last signoff runs, the benches
+that judge the drawn blocks, the loop bench and signoff/pending against the specification, each with the
+scratch run that shows it (extracted netlists of the clean-clone run of commit d3c7ef1, one ngspice
+thread; not read: model/loop_linear.py's preset, settle.py, char_pump.py, the cancellation DAC's files).
+
+| # | fault (short) | failing case | fix, carried by | shown by | state |
+|---|---|---|---|---|---|
+| 1 | the drawn pump's up/upb lines carry 67/71 fF against dn/dnb 18/11 fF, coupled into its analog nets (spines in alphabetical order): the untraced cause of cp_pulse_match | out 1.3 V, code 0, typical: 12.98 % as extracted, 0.33 % with the 92 capacitors on the four lines removed, 6.05 % with only their couplings to other nets grounded | layout/cp.tcl: the bleed latch's and the upb dummy's gates beside the drivers (up/upb 22/47 fF); the schematic's own errors fixed first (matched driver stacks, vpl and x decoupling: 1.02 / 1.90 / 0.78 %) | bench cp of kutani_cp.toml | open: extracted 12.33 / 25.16 / 12.31 %, the drawn down pulse 6 to 11 fC short (signoff/pending: cp_pulse_match, layout-cp) |
+| 2 | the drawn PFD passed pfd_reset only on a copied, unwired load (the pump's drivers at w 4, no wires); top.spice pointed to PFD-to-pump wires that pfd.spice no longer carried | the kutani_pfd decks with the drawn pump's drivers and lines: 0 / 0 / 50 ps, up peaking at 0.85 V at zero phase error | benches/pfd_drawn.sp loads the PFD with the drawn pump (cp a second drawn cell of kutani_pfd.toml); cw_up/upb/dn/dnb in top.spice, the pump's characterisation decks and the spur bench | `signoff run signoff/kutani_pfd.toml` on the pump with its lines redrawn | shown: pfd_reset met on the drawn pump (README); open: the up switch hardly turns on at zero phase error (signoff/pending: pfd-up-dead-zone) |
+| 3 | the loop's last run started 0.427 ns from lock, under the row's 0.5 ns, and nothing refused it | loop/typical/post.log of the d3c7ef1 run: phase_err_start_ns = -0.4270 | benches/loop_post.py check_start exits non-zero under 0.5 ns (tests in both signs); the deck's presets retimed: start -0.586 ns | bench loop at typical | shown: lock_ppm 2.99 at -0.586 ns (working-tree run); CI's run is in the README |
+| 4 | ref_spur judged on the schematic pump, and labelled as on the drawn blocks | the CI's pump_0/pump_1 decks at slow with the extracted pump swapped in: -73.16 dBc, balanced lag 1.012 ns (1.132 ns on the schematic) | labels corrected (README, datasheet, spur bench); the extracted pump enters the loop's configuration with its floor plan | scratch run at slow | open (signoff/pending: layout-cp); the row holds with the drawn pump in the scratch run |
+| 5 | the PFD's outputs left on opposite edges 99 um apart, so the routes to the pump could not be equal; no guard ring between its output drivers and the pump | layout/pfd.tcl EDGE: up/upb/ref at x = -1.6 um, dn/dnb/div at 97.6 um | layout/pfd.tcl: the four outputs at the middle of one edge, mirrored, a vss shield between up and upb (3.36 to 0.33 fF), a p-tap ring to vss | `signoff run signoff/kutani_pfd.toml` | shown: DRC clean, LVS match, 2383.7 um2 |
+
 ## Drawn blocks and the logic's flow
 
 | part | what was run | result | state |
 |---|---|---|---|
-| PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml`, also with `--release` | DRC clean (KLayout and Magic's full rules), LVS match, 1855 um2, 216 fF of wiring; pfd_reset 230 / 269 / 193 ps extracted at typical / slow / fast; SIGNOFF PASS | shown |
+| PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml` (working tree of this state; the PFD loaded by the extracted pump) | DRC clean (KLayout and Magic's full rules), LVS match (PFD and pump), 2383.7 um2, 248.6 fF of wiring; outputs on one edge, p-tap guard ring; pfd_reset 217.9 / 248.5 / 186.1 ps extracted at typical / slow / fast; SIGNOFF PASS (also `--release` on the pump drawing of 12:23) | shown |
 | layout fault pfd_riser_via | the fault run of signoff/kutani_pfd.toml | LVS splits nets a and d: caught | shown |
-| pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1) | DRC clean, LVS match, 64,450 um2, 3.8 pF of wiring; cp_pulse_match 10.64 / 9.03 / 14.74 % extracted against 2 % | open (signoff/pending) |
+| pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1; working tree of this state) | DRC clean, LVS match; d3c7ef1: 64,450 um2, 3.8 pF of wiring, cp_pulse_match 10.64 / 9.03 / 14.74 %; this state: 80,983 um2, 4.49 pF, 12.33 / 25.16 / 12.31 % extracted (schematic 1.02 / 1.90 / 0.78 %) against 2 % | open after three attempts (signoff/pending) |
 | the drawn blocks in the loop | a 0.25 us cut of the loop bench at typical | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s | the PFD is in; the pump waits (signoff/pending: layout-cp) |
 | logic through the stock OpenROAD flow | flow/run (bench flow), a clone of commit 34b262c | setup +0.30 / +1.99 ns at slow / fast, hold +0.24 / +0.075 ns, 0 violations, period 7.0 ns, 11.1 mW; gate-level reset test: no unknown output; the flow's own LVS is not run (it fails as installed) | shown |

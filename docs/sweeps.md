@@ -26,11 +26,27 @@ estimated by the square law at Icp = 100 uA:
 
 ## The target runs
 
-Not made in this session. The characterisation alone took 2436 s at typical and 1149 s at fast
-(cost_s of the model bench's runs build/dac/model-typ2 and build/fs/model-fast, on a loaded machine), so
-`make sweeps` takes about 2.5 to 3 hours (three word sweeps and three wake sweeps each after its own
-characterisation, and one mismatch sweep); it did not fit in the time left. To be run once with
-`make sweeps` and recorded here.
+`make -j3 sweeps` on a clone of commit ae616cb (the pump before this state's driver-stack and decoupling
+change; the PFD drawn, its outputs on opposite edges), 2026-12-21 11:14 to 13:20 UTC, the three targets
+side by side on a machine shared with other runs (each run's characterisation and sweep times below).
+Every figure is the model's, on the corner's block simulations made in the same run (schematic blocks,
+the PFD extracted). Nothing failed: no word failed calibration and no case passed a row's limit.
+
+| sweep | corner | cases | result (model) | characterisation / sweep |
+|---|---|---|---|---|
+| words | typical | 637 words | none failing calibration; strongest fractional spur -53.46 dBc at 12 + 2^-9 + 2^-11 (12.00244); none over -40 dBc; jitter worst 1.617 ps at 12.2275 (limit 2.0) | 1319 / 1865 s |
+| words | slow | 637 words | none failing calibration; strongest spur -42.02 dBc at 12 + 2^-9 (12.00195); none over -40 dBc; jitter worst 1.435 ps at 11.9985 | 1656 / 862 s |
+| words | fast | 637 words | none failing calibration; strongest spur -45.50 dBc at 12.00244; none over -40 dBc; jitter worst 1.814 ps at 12.2090 | 1317 / 960 s |
+| mismatch | typical | 200 samples (seed 20261221) | none failing calibration; frac_spur median -54.91 dBc, worst -51.73 dBc (m +0.38 %, offset current -2.60 %); none over -40 dBc | 1340 / 2941 s |
+| wake | typical | 100 cycles | relock median 6.44 us, worst 7.94 us; none over 10 us; all settled | 1372 / 9 s |
+| wake | slow | 100 cycles | relock median 7.09 us, worst 9.20 us; none over 10 us; all settled | 2142 / 7 s |
+| wake | fast | 100 cycles | relock median 5.61 us, worst 6.41 us; none over 10 us; all settled | 1669 / 9 s |
+
+The development runs below found the offset current's error setting the spur at 12 - 2^-9 (4 of 25
+samples over -40 dBc); on the characterisation of commit ae616cb (the up-switch pull-downs at w 8, the
+pump table at reltol 1e-5) the whole mismatch sweep's worst sample reads -51.73 dBc, with the offset
+current 2.6 % low: the finding does not stand on the built pump. The sweeps were not run again on this
+state's pump (its model rows: docs/datasheet.md).
 
 ## Development runs (timing and first figures; not the targets' runs)
 
