@@ -260,6 +260,29 @@ def extracted_benches(rows, benches):
     return names, rows_x
 
 
+def deck_extracted(run):
+    """{bench: sorted cells} whose netlist signoff took from its extraction in this run: the cells.spice
+    that signoff writes for each bench and corner names such a cell "* NAME, extracted by ..."."""
+    out = {}
+    spec = os.path.join(run, "spec")
+    if not os.path.isdir(spec):
+        raise DatasheetError(f"{spec}: no such folder")
+    for bench in sorted(os.listdir(spec)):
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            continue
+        for corner in sorted(os.listdir(folder)):
+            path = os.path.join(folder, corner, "cells.spice")
+            if not os.path.isfile(path):
+                continue
+            with open(path, errors="replace") as f:
+                for line in f:
+                    m = re.match(r"^\*\s+(\S+), extracted by\b", line)
+                    if m:
+                        out.setdefault(bench, set()).add(m.group(1))
+    return {b: sorted(c) for b, c in out.items()}
+
+
 def read_drawn(folder):
     """A drawn block's run: its name, {cell: (area_um2, wiring_fF)}, table head and rows, values.csv rows."""
     path = os.path.join(folder, "report.json")
@@ -407,6 +430,7 @@ def main(argv):
         pins = read_pins(opts["top"])
         benches = row_benches(opts["limits"]) if opts["limits"] else {}
         x_benches, x_rows = extracted_benches(rows, benches)
+        x_cells = deck_extracted(run)
         figs = corner_figures(run, {b for b, _, _, _ in FIGURES} | {b for b, _, _ in POWER})
         flat = {b: flat_figures(run, b) for b in {b for b, _, _, _ in FLAT_FIGURES}}
     except DatasheetError as e:
@@ -416,7 +440,14 @@ def main(argv):
         extracted = ("extracted where signoff simulated a drawn block's extracted netlist (values.csv: "
                      f"layout): {', '.join(x_benches)}; schematic otherwise")
     else:
-        extracted = "no row of this run simulated an extracted netlist (values.csv)"
+        extracted = "no row of this run is marked extracted in values.csv"
+    if x_cells:
+        by_cells = {}
+        for b, cells in x_cells.items():
+            by_cells.setdefault(", ".join(cells), []).append(b)
+        extracted += "; " + "; ".join(
+            f"the extracted {c} (signoff's extraction in this run, its cells.spice) in {', '.join(bs)}"
+            for c, bs in sorted(by_cells.items()))
     lines = [
         "# Kutani datasheet",
         "",
@@ -461,6 +492,7 @@ def main(argv):
         if all(v is None for v in vals):
             continue
         made = ("model" if bench == "model" else "settling run and model" if bench == "agree" else
+                f"extracted {', '.join(x_cells[bench])}, schematic otherwise" if bench in x_cells else
                 "extracted PFD, schematic otherwise" if bench in x_benches else "schematic")
         lines.append(f"| {bench} | {fig} | " + " | ".join(fmt(v) for v in vals)
                      + f" | {unit} | {made} | {words} |")
@@ -501,6 +533,9 @@ def main(argv):
                  "RTL's in Icarus, flow.* the routed logic's, the others transistor simulations "
                  + (f"(extracted PFD in {', '.join(x_benches)}; schematic otherwise)" if x_benches
                     else "(schematic)") + ";",
+                 ] + ([f"in {', '.join(sorted(x_cells))} signoff simulated the extracted "
+                       f"{', '.join(sorted({c for cs in x_cells.values() for c in cs}))} (its cells.spice), "
+                       "though the Status column says schematic;"] if x_cells else []) + [
                  "docs/datasheet.md has every row, corner and block figure:", ""]
         block += table_head + measured_rows(table_rows)
         for run_name, cells, head, table, _ in drawn:

@@ -84,6 +84,13 @@ class BenchError(Exception):
 # the characterisation
 
 WORKERS = 3        # ngspice runs at once: a fixed count, one thread (one core) a run
+# The bench's modes: `model` characterises with WORKERS side by side (the planted fault cp_offset_width
+# reruns it at three corners after the spec checks, CI's tail, when the machine is free); `agree` runs
+# only in the spec checks, beside the loop and the corners' decks, where model's and agree's three runs
+# at three corners each loaded the machine to 17 to 20 (the clean-clone CI run of commit 2cc12a4: the
+# vco bench at typical and the spur bench at slow ran past their time-outs), so it characterises one run
+# at a time and gains nothing on CI's time by doing otherwise.
+MODE_WORKERS = {"model": WORKERS, "agree": 1}
 STEP_ORDER = ("vco_table", "pump_table", "filter_elements", "loop_noise", "vco_phase_noise",
               "pump_ready", "wake_run")
 
@@ -312,7 +319,7 @@ def _main(mode):
         from sim import Sim
         sim = Sim()
         t0 = time.monotonic()
-        p = characterise(sim, log=print)
+        p = characterise(sim, log=print, workers=MODE_WORKERS[mode])
         out_dir = Path(sim.workdir)
         (out_dir / "corner_params.json").write_text(to_json(p))
         t1 = time.monotonic()

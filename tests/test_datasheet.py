@@ -239,7 +239,30 @@ class Datasheet(unittest.TestCase):
             self.assertEqual(self.main(d, out, "r"), 0)
             with open(out) as f:
                 text = f.read()
-            self.assertIn("no row of this run simulated an extracted netlist", text)
+            self.assertIn("no row of this run is marked extracted in values.csv", text)
+            self.assertNotIn("signoff's extraction in this run", text)
+
+    def test_cells_extracted_by_signoff_are_named(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            put(os.path.join(d, "spec", "loop", "typical", "post.log"), "lock_ppm = 1.262\n")
+            put(os.path.join(d, "spec", "loop", "typical", "cells.spice"),
+                "* The cells of bench loop\n* pfd, extracted by Magic\n.subckt pfd a b\n.ends\n"
+                "* vco, from blocks/vco.spice\n")
+            put(os.path.join(d, "spec", "vco", "typical", "cells.spice"), "* vco\n.subckt vco a\n.ends\n")
+            self.assertEqual(datasheet.deck_extracted(d), {"loop": ["pfd"]})
+            out = os.path.join(d, "ds.md")
+            self.assertEqual(self.main(d, out, "r"), 0)
+            with open(out) as f:
+                text = f.read()
+            self.assertIn("the extracted pfd (signoff's extraction in this run, its cells.spice) in loop", text)
+            self.assertIn("| loop | lock_ppm | 1.262 | not run | not run | ppm | extracted pfd, schematic otherwise |", text)
+            self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz | schematic |", text)
+
+    def test_cells_extracted_needs_the_spec_folder(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.deck_extracted(os.path.join(d, "absent"))
 
     # ---- benches with no corner, the model's DAC figures, power by block ------------------------------
     def test_flow_and_logic_figures(self):

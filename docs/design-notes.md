@@ -791,3 +791,12 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   fast 0.5 V; bench cdac, schematic). Likely the column path's slower edge through the a21oi's series
   pair; not shown by a run. Trim 0, the slow corner and most of fast were not run in transient
   (signoff/pending: cdac-drive-paths).
+
+## The flow's threads under signoff (flow/run)
+
+- **The flow ran with one thread in the clean-clone CI run of commit 2cc12a4** (its log: "the stock flow,
+  1 threads"), though flow/run asks for 4 at most nproc: under signoff `nproc` reads 1 (it follows the
+  OMP_NUM_THREADS of the bench's environment). signoff started the flow 54 minutes into that run, and its
+  routing on one core outlasted the loop: the flow, not the loop, ended the spec checks, and the faults
+  started after it. Fix: the thread count is checked against the machine's processors (nproc --all);
+  with 4 threads the flow took 17 minutes (a run on a clone of commit 34b262c).
