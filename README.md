@@ -81,8 +81,12 @@ That CI run did not pass: it took 114 minutes and signoff ended in ERROR, becaus
 simulations at a time at each corner) the vco bench at typical and slow and the spur bench at slow ran
 past their time-outs (45 and 15 minutes), so the rows range_low, range_high, band_overlap and ref_spur
 have no figure in the table above. Since then the settling run characterises one simulation at a time,
-those benches' time-outs are 90 and 40 minutes, and the flow takes 4 threads; the rows' figures from
-working-tree runs of the same blocks after that CI run are given below.
+those benches' time-outs are 90 and 40 minutes, and the flow takes 4 threads. The four rows from
+`signoff sim` runs of the same blocks on the tree of commit 5765974, one at a time on a free machine
+(schematic; the spur bench with the PFD extracted): range_low 2.1947 / 2.0663 / 2.2780 GHz (limit at most
+2.34) and range_high 2.6510 / 2.5595 / 2.7129 GHz (at least 2.46) at typical / slow / fast, band_overlap
+22.05 / 13.29 / 23.18 MHz (at least 1), ref_spur -73.18 dBc at slow (limit -45; lag 1.090 ns, Kvco 77.3
+MHz/V); every one met.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
