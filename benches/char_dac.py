@@ -105,6 +105,17 @@ def idac(trim):
     return I_UNIT * (16 + trim) / 4.0
 
 
+def _tref_lines(trim):
+    """The pump's reference diode (as xn0) fed with Idac through a kit PMOS mirror: the tref line."""
+    return (f"iref rin 0 {idac(trim):.6g}\n"
+            "xmi rin rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
+            "ps=4.58   $ mirror input\n"
+            "xmo tref rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
+            "ps=4.58   $ Idac into the diode\n"
+            "xn0 tref tref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 "
+            "ps=16.58   $ as the pump's xn0\n")
+
+
 def lsb_charge(trim):
     """Ideal charge of one LSB: Icp T_ck2 / 32 (= Icp / 128 x 4 T_ck2); the model's Q = -q x this."""
     return I_UNIT * (16 + trim) * T_CK2 / 32.0
@@ -136,13 +147,7 @@ def deck(trim, sched=None):
 
     s += "vdd vdd 0 {vdd}\n"
     # tref: the pump's reference diode (as xn0) fed with Idac through a kit PMOS mirror
-    s += f"iref rin 0 {idac(trim):.6g}\n"
-    s += ("xmi rin rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
-          "ps=4.58   $ mirror input\n")
-    s += ("xmo tref rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
-          "ps=4.58   $ Idac into the diode\n")
-    s += ("xn0 tref tref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 "
-          "ps=16.58   $ as the pump's xn0\n")
+    s += _tref_lines(trim)
     s += ("xn1 tl tref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 "
           "ps=16.58   $ the pump's xn1 and xbl on tref: gate load\n")
     s += "vtl tl 0 0.9\n"
@@ -337,13 +342,7 @@ def hold_deck(trim):
     """One DC deck: three cells with en = 0 sharing tref and out (swept), test currents into xd."""
     s = f"* cdac hold check, trim {trim}: xd against out with en = 0 and test currents into xd\n"
     s += "vdd vdd 0 {vdd}\n"
-    s += f"iref rin 0 {idac(trim):.6g}\n"
-    s += ("xmi rin rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
-          "ps=4.58\n")
-    s += ("xmo tref rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 "
-          "ps=4.58\n")
-    s += ("xn0 tref tref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 "
-          "ps=16.58\n")
+    s += _tref_lines(trim)
     s += "ven en 0 0\nvdv div 0 {vdd}\nvck ck2 0 0\n"
     for k in range(6):
         s += f"vq{k} q{k} 0 0\n"
