@@ -55,6 +55,8 @@ loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc) -> (pump_a2_hz,
     give bias_a2_hz (the bias's noise at ib_cp carried to out by the pump's current gain), those of the
     pump pump_a2_hz. A locked reference cycle at the lag lasts lag up only and t_reset with both on
     (the PFD's reset pulse), the rest neither; each state's density is weighted by its share of T_ref.
+    The bias cell and the pump's reference chain (its devices found by their nets in the cp of
+    $SIGNOFF_NETLIST, schematic or extraction: chain_devices) add in amplitude, the rest in power.
     The filter's own noise (its res_high_po) at vctl with its input open (held at vctl by 1 Tohm of
     noiseless resistance for the operating point: a pole at mHz), with the VCO's load as a kit MIM
     capacitor. The PFD's own timing noise is not in these figures. Each state's operating point is
@@ -753,7 +755,78 @@ def split_noise(vectors, groups):
 # currents times their duties is zero, so these add in amplitude with the sign of each state's current
 # (.ac transfer from ib or tref to out: -2.92 in up, +0.42 in neither, ratio 6.98 = 74.0 / 10.58 uA,
 # schematic, typical). The rest (switches, xpup/xndn's own, xn1/xp1, servo, offset's xbl) add in power.
-COMMON = re.compile(r"\.xbias\.|\.xcp\.x(p0|df|d\d|ds\d|n0)\.")
+# The chain's devices are found by their nets, not their names, so that the extraction, which renames
+# every device (X0, X1, ...), merges fingers (mult=N m=N) and may swap drain and source, gives the same
+# set as the schematic: a kit MOS device of cp with a channel terminal (drain or source) on ib (xp0),
+# tref (xdf, xds0..4, xn0) or a DAC branch db0..db4 (xd0..4, xds0..4). The mirrors of ib and tref
+# (xpnb, xprn, xs3/4, xb3/4, xn1, xbl) reach those nets through their gates only.
+CHAIN_NETS = frozenset(("ib", "tref", "db0", "db1", "db2", "db3", "db4"))
+COMMON_CELL = "xbias"      # the bias cell is common as a whole
+
+
+def cp_mos(text):
+    """{instance name (lower case): (drain, gate, source, body)} of the kit MOS devices of the cp
+    subcircuit in a netlist's text (schematic or extraction). No cp, a cp instance that is not a kit
+    device, or a cp without MOS devices raises CharError."""
+    m = re.search(r"^\.subckt\s+cp\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not m:
+        raise CharError("the netlist has no cp subcircuit")
+    lines = []
+    for ln in m.group(0).lower().splitlines()[1:-1]:
+        ln = ln.split("$")[0].strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+"):
+            if not lines:
+                raise CharError(f"cp: a continuation line with nothing to continue: {ln!r}")
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    mos = {}
+    for ln in lines:
+        tok = ln.split()
+        if not tok[0].startswith("x"):
+            continue
+        k = next((i for i, x in enumerate(tok) if x.startswith("sky130_fd_pr__")), None)
+        if k is None:
+            raise CharError(f"cp: an instance that is not a kit device: {ln!r}")
+        if "fet" not in tok[k]:
+            continue
+        if k != 5:
+            raise CharError(f"cp: a MOS device without four terminals: {ln!r}")
+        if tok[0] in mos:
+            raise CharError(f"cp: device {tok[0]} twice")
+        mos[tok[0]] = tuple(tok[1:5])
+    if not mos:
+        raise CharError("cp has no MOS device")
+    return mos
+
+
+def chain_devices(text):
+    """Instance names (lower case) of cp's reference chain up to tref: its kit MOS devices with drain or
+    source on a net of CHAIN_NETS (see above). None raises CharError."""
+    names = frozenset(n for n, (d, _g, s, _b) in cp_mos(text).items()
+                      if d in CHAIN_NETS or s in CHAIN_NETS)
+    if not names:
+        raise CharError("cp: no device has its channel on " + ", ".join(sorted(CHAIN_NETS)))
+    return names
+
+
+def common_rule(chain):
+    """The common devices' noise-vector names: the bias cell's and those of xcp's chain (instance names)."""
+    if not chain:
+        raise CharError("no device of the pump's reference chain")
+    alt = "|".join(re.escape(n) for n in sorted(chain))
+    return re.compile(rf"\.{COMMON_CELL}\.|\.xcp\.({alt})\.")
+
+
+def check_chain_found(chain, devices):
+    """Every chain device must have noise vectors (.xcp.NAME.) among devices, or the netlist read is not
+    the one simulated."""
+    found = {d.split(".xcp.", 1)[1].split(".", 1)[0] for d in devices if ".xcp." in d}
+    missing = sorted(set(chain) - found)
+    if missing:
+        raise CharError("the noise file has no device " + ", ".join(missing) + " of the pump's chain")
 
 
 def device_split(vectors):
@@ -770,11 +843,12 @@ def device_split(vectors):
     return {n: vectors[n] for n in totals}
 
 
-def cycle_noise(per_state, weights, currents, groups, common=COMMON):
+def cycle_noise(per_state, weights, currents, groups, common):
     """Cycle-averaged current noise by group from each state's per-device densities.
-    per_state {state: {device: density}}, weights {state: duty}, currents {state: current into out}.
-    A common device adds in amplitude: |sum_s w_s sign(I_s) sqrt(S_s)|^2; any other in power:
-    sum_s w_s S_s. Devices are independent of one another. Returns {group: density}."""
+    per_state {state: {device: density}}, weights {state: duty}, currents {state: current into out};
+    common: a regular expression on device names (common_rule). A common device adds in amplitude:
+    |sum_s w_s sign(I_s) sqrt(S_s)|^2; any other in power: sum_s w_s S_s. Devices are independent of
+    one another. Returns {group: density}."""
     states = [s for s in per_state if weights.get(s, 0.0) > 0.0]
     if not states:
         raise CharError("no state with a duty for the pump's noise")
@@ -840,8 +914,9 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
     dc = (Iup, Idn, offset) from pump_dc at the code: each state's operating point must carry the
     current those give (within 2 % of Iup), or the .noise ran at another state than meant."""
     iup, idn, i_off = dc
-    latch = re.search(r"^\.subckt\s+cp\b.*?^\.ends", Path(sim.netlist).read_text(),
-                      re.MULTILINE | re.DOTALL)
+    text = Path(sim.netlist).read_text()
+    chain = chain_devices(text)
+    latch = re.search(r"^\.subckt\s+cp\b.*?^\.ends", text, re.MULTILINE | re.DOTALL)
     latch = bool(latch and re.search(r"\sbq\s", latch.group(0)))
     f_hz = np.asarray(f_hz, dtype=float)
     f_lo, f_hi = f_hz[0] / 1.2, f_hz[-1] * 1.3   # the decade steps stop short of fstop
@@ -866,7 +941,9 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
         f = vec["frequency"]
         per_state[name] = {d: loginterp(f_hz, f, y) for d, y in device_split(vec).items()}
         currents[name] = i_op
-    parts = cycle_noise(per_state, w, currents, ("xcp", "xbias"))
+    for name in per_state:
+        check_chain_found(chain, per_state[name])
+    parts = cycle_noise(per_state, w, currents, ("xcp", "xbias"), common_rule(chain))
     pump, bias = parts["xcp"], parts["xbias"]
     folder = sim.run("lf_noise", lf_noise_deck(vctl, c_vco_f, f_lo, f_hi), outputs=("lf_noise.raw",))
     try:
@@ -875,10 +952,11 @@ def loop_noise(sim, code, vctl, lag_s, t_reset_s, c_vco_f, f_hz, dc, sources=Non
         raise CharError(str(e)) from e
     filt = loginterp(f_hz, vec["frequency"], vec["onoise_spectrum"])
     if sources is not None:
-        sources["noise.pump_a2_hz, bias_a2_hz"] = ("device-noise estimate: .noise of the pump at its "
-                                                   "locked states, common reference devices in amplitude, the rest in power, weighted " +
-                                                   ", ".join(f"{k} {v:.4f}" for k, v in w.items()) +
-                                                   " (" + ", ".join(folders) + ")")
+        sources["noise.pump_a2_hz, bias_a2_hz"] = (
+            "device-noise estimate: .noise of the pump at its locked states, common reference devices "
+            f"(the bias cell; cp's {len(chain)} devices with drain or source on ib, tref, db0..db4) in "
+            "amplitude, the rest in power, weighted " + ", ".join(f"{k} {v:.4f}" for k, v in w.items())
+            + " (" + ", ".join(folders) + ")")
         sources["noise.filter_v2_hz"] = f"device-noise estimate: lf_noise ({_deck(folder)})"
     for name, y in (("pump", pump), ("bias", bias), ("filter", filt)):
         if not np.all(np.isfinite(y)) or np.any(y <= 0):

@@ -436,6 +436,9 @@ def main(argv):
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
+    # the drawn blocks named where signoff wrote their extracted netlists (cells.spice); values.csv
+    # alone marks a row extracted without naming the block
+    x_names = ", ".join(sorted({c for cs in x_cells.values() for c in cs})) or "drawn blocks"
     if x_benches:
         extracted = ("extracted where signoff simulated a drawn block's extracted netlist (values.csv: "
                      f"layout): {', '.join(x_benches)}; schematic otherwise")
@@ -493,7 +496,7 @@ def main(argv):
             continue
         made = ("model" if bench == "model" else "settling run and model" if bench == "agree" else
                 f"extracted {', '.join(x_cells[bench])}, schematic otherwise" if bench in x_cells else
-                "extracted PFD, schematic otherwise" if bench in x_benches else "schematic")
+                f"extracted {x_names}, schematic otherwise" if bench in x_benches else "schematic")
         lines.append(f"| {bench} | {fig} | " + " | ".join(fmt(v) for v in vals)
                      + f" | {unit} | {made} | {words} |")
     lines += ["", "## Logic figures (no corner: the RTL, and the routed logic at its own Liberty corners)", "",
@@ -531,7 +534,7 @@ def main(argv):
                  "model's (the edge-by-edge model on the corner's block simulations; jitter an estimate from",
                  "sensitivities and device noise), agree.* the settling run's against the model, logic.* the",
                  "RTL's in Icarus, flow.* the routed logic's, the others transistor simulations "
-                 + (f"(extracted PFD in {', '.join(x_benches)}; schematic otherwise)" if x_benches
+                 + (f"(extracted {x_names} in {', '.join(x_benches)}; schematic otherwise)" if x_benches
                     else "(schematic)") + ";",
                  ] + ([f"in {', '.join(sorted(x_cells))} signoff simulated the extracted "
                        f"{', '.join(sorted({c for cs in x_cells.values() for c in cs}))} (its cells.spice), "

@@ -1,6 +1,6 @@
 Kutani loop bench: the closed loop with every analog block on transistors and the MASH in Icarus
 * The IP (blocks/top.spice) at a fractional word, started from preset codes and filter voltages with a
-* phase error, run until it has settled (3.2 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
+* phase error, run until it has settled (3.0 us). Prints power_mw here; benches/loop_post.py prints lock_ppm from
 * the VCO's own zero crossings over the last 200 reference cycles.
 *
 * Around the IP, as on the chip:
@@ -128,13 +128,15 @@ option vntol=1e-5
 * filter's zero; model/loop_linear.py); from a preset at the settled voltage a 0.6 ns start would leave
 * about 36 ppm in the last 200 cycles of this run. The preset above leaves that mode unexcited, so the
 * start settles with the fast modes (the 0.79 MHz pair and 12 MHz): closed at the 241.0 ns reference
-* edge, the window runs from 1.191 to 3.191 us, 0.95 us after the close, where the model leaves 0.8 ppm,
-* and 2.2 ppm more for each mV of preset error. The d3c7ef1 run's 4.0 us (close at 405 ns) cost 85.5
-* minutes of ngspice time under CI's load (271,091 time points, 18.9 ms each); 3.2 us about 0.8 of that.
+* edge, the window runs from 0.991 to 2.991 us, 0.75 us after the close; each mV of preset error adds
+* about 2.2 ppm there. The clean-clone CI run of 2cc12a4 ran this deck to 3.2 us (window from 1.191 us): lock
+* 0.56 ppm, start -0.547 ns, 79.6 minutes of ngspice time under CI's load (216,874 time points, 22.0 ms
+* each); its waveforms cut at 3.0 us and read by loop_post.py give 3.34 ppm (VCO slow), the same start
+* and lag (1.054 ns), at 2.9 us 12.8 ppm. 3.0 us saves about 5 minutes of CI's long pole.
 * The loop still corrects the whole start error of at least 0.5 ns through the PFD and pump.
-tran 8p 3.2u 0 16p
-meas tran iavg avg i(vdda) from=1.2u to=3.2u
-meas tran vavg avg v(vdda) from=1.2u to=3.2u
+tran 8p 3.0u 0 16p
+meas tran iavg avg i(vdda) from=1.0u to=3.0u
+meas tran vavg avg v(vdda) from=1.0u to=3.0u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 let vcod = v(xip.outp) - v(xip.outn)

@@ -221,12 +221,24 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
         counts.append((clk.band, names[v], w_ticks * TICK, c))
         return c
 
+    def open_after(t_close, ticks):
+        """The next window opens ticks after the close at t_close."""
+        t_open[0] = t_close + ticks * t_tick
+
     def after_close(edges, band, ticks):
         """The band changes on the edges-th divided edge after the close; next window ticks later."""
         t_close = clk.t
         clk.run_edges(edges)
         clk.set_band(band)
-        t_open[0] = t_close + ticks * t_tick
+        open_after(t_close, ticks)
+
+    def preset_window(edges, v, t_close):
+        """A trim count: the preset v requested on the edges-th divided edge after now, the W_T window
+        opened 1 + T_PRE ticks after the close at t_close."""
+        clk.run_edges(edges)
+        clk.set_preset(v)
+        open_after(t_close, 1 + T_PRE)
+        return window(256, v)
 
     result = None
     for attempt in range(1 + N_RETRY):
@@ -260,20 +272,14 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
                                kept, 0, counts, 0, v_lock, (), attempt + 1, phases)
             clk.run_edges(E_RETRY)
             clk.set_band(8)
-            t_open[0] = t_close + (1 + T_PRE) * t_tick
+            open_after(t_close, 1 + T_PRE)
             continue
         # trim: the off-centre preset first, 0.9 V last
         hi = c_kept < W_B
         v_off = v_hi if hi else v_lo
-        clk.run_edges(E_TRIM_REQ_FIRST - E_BAND_DONE)
-        clk.set_preset(v_off)
-        t_open[0] = t_close + (1 + T_PRE) * t_tick
-        c_a = window(256, v_off)
+        c_a = preset_window(E_TRIM_REQ_FIRST - E_BAND_DONE, v_off, t_close)
         t_close = clk.t
-        clk.run_edges(E_TRIM_REQ_09)
-        clk.set_preset(v_mid)
-        t_open[0] = t_close + (1 + T_PRE) * t_tick
-        c_09 = window(256, v_mid)
+        c_09 = preset_window(E_TRIM_REQ_09, v_mid, t_close)
         t_close = clk.t
         c_hi, c_lo = (c_a, c_09) if hi else (c_09, c_a)
         d = c_hi - c_lo
@@ -292,7 +298,7 @@ def calibrate(p, word: float, phase0: float = 0.5) -> CalResult:
             e_done = 20 if NK2 >= 256 * d * (nint * 256 + (frac >> 12)) else 28
         clk.run_edges(e_done + E_RETRY)
         clk.set_band(8)
-        t_open[0] = t_close + (1 + T_PRE) * t_tick
+        open_after(t_close, 1 + T_PRE)
     result.reason += f" (after {N_RETRY} retries: cal_fail)"
     return result
 

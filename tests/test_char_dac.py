@@ -14,6 +14,20 @@ import char_dac as cd  # noqa: E402
 LSB = 2.6e-15
 
 
+def staircase(codes, steps_at):
+    """Charges of a DAC over codes -32..31 whose step from code c to c + 1 is steps_at.get(c, 1) LSB
+    (the model's sign: Q falls as the code rises), from 0 at code -32."""
+    steps = np.array([steps_at.get(int(c), 1.0) for c in codes[:-1]])
+    return -LSB * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def report_text(results, hold=()):
+    """What char_dac.report prints for these results and hold errors."""
+    buf = io.StringIO()
+    cd.report(results, hold, out=buf)
+    return buf.getvalue()
+
+
 class Figures(unittest.TestCase):
     # the model's DAC: Q = -q x LSB (q > 0 sinks)
     def test_ideal_line(self):
@@ -40,18 +54,12 @@ class Figures(unittest.TestCase):
     def test_narrow_step_and_worst_in_both_orders(self):
         # two faults of unequal size: step -10 -> -9 of 0.7 LSB (DNL -0.3), step 20 -> 21 of 1.2 (+0.2)
         codes = np.arange(-32, 32)
-        steps = np.ones(63)
-        steps[codes[:-1] == -10] = 0.7
-        steps[codes[:-1] == 20] = 1.2
-        q = -LSB * np.concatenate([[0.0], np.cumsum(steps)])
+        q = staircase(codes, {-10: 0.7, 20: 1.2})
         f = cd.dac_figures(list(codes), list(q), LSB)
         self.assertAlmostEqual(f["dnl_lsb"], 0.3, delta=0.01)
         self.assertEqual(codes[int(np.argmax(np.abs(f["dnl"])))], -10)
         # the sizes swapped: the worst moves
-        steps2 = np.ones(63)
-        steps2[codes[:-1] == -10] = 1.2
-        steps2[codes[:-1] == 20] = 0.7
-        q2 = -LSB * np.concatenate([[0.0], np.cumsum(steps2)])
+        q2 = staircase(codes, {-10: 1.2, 20: 0.7})
         f2 = cd.dac_figures(list(codes), list(q2), LSB)
         self.assertAlmostEqual(f2["dnl_lsb"], 0.3, delta=0.01)
         self.assertEqual(codes[int(np.argmax(np.abs(f2["dnl"])))], 20)
@@ -230,9 +238,7 @@ class Schedule(unittest.TestCase):
         hold = [{"trim": 16, "units": 0, "err_v": 3e-3, "at_v": 0.5},
                 {"trim": 16, "units": -32, "err_v": 40e-3, "at_v": 1.3},
                 {"trim": 0, "units": 0, "err_v": 5e-3, "at_v": 1.3}]
-        buf = io.StringIO()
-        cd.report([r, dict(r, vout=0.5, gain=0.98, xd_err_v=7e-3)], hold, out=buf)
-        text = buf.getvalue()
+        text = report_text([r, dict(r, vout=0.5, gain=0.98, xd_err_v=7e-3)], hold)
         self.assertIn("gain_t16_v09 = 1.0100", text)
         self.assertIn("gain_min = 0.9800", text)
         self.assertIn("gain_max = 1.0100", text)
@@ -254,9 +260,7 @@ class Schedule(unittest.TestCase):
              "fit": {"a": 32.0, "w_row": -1.0, "w_col": -1.0, "beta": 0.01, "resid_lsb": 0.02}}
         s = dict(r, vout=0.5, inl_lsb=0.1, dnl_lsb=0.4, fit=dict(r["fit"], beta=-0.05))
         for order in ([r, s], [s, r]):
-            buf = io.StringIO()
-            cd.report(order, out=buf)
-            text = buf.getvalue()
+            text = report_text(order)
             self.assertIn("inl_lsb = 0.300", text)
             self.assertIn("dnl_lsb = 0.400", text)
             self.assertIn("memory = 0.0500", text)

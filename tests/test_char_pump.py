@@ -394,6 +394,7 @@ class NoiseTest(unittest.TestCase):
     CUR = {"up": 7e-6, "neither": -1e-6}
     W = {"up": 0.125, "neither": 0.875}
     BIAS = "onoise.m.xbias.xmb1.msky130_fd_pr__nfet_01v8"
+    RULE = cp.common_rule(cp.chain_devices((ROOT / "blocks" / "cp.spice").read_text()))
     SW = "onoise.m.xcp.xpso.msky130_fd_pr__pfet_01v8_lvt"
 
     def cycle_states(self, up_bias=49.0, up_sw=4.0):
@@ -402,7 +403,7 @@ class NoiseTest(unittest.TestCase):
                 "neither": {self.BIAS: 1.0 * one, self.SW: 0.0 * one}}
 
     def test_common_source_cancels_at_lock(self):
-        out = cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xbias", "xcp"))
+        out = cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xbias", "xcp"), self.RULE)
         # amplitude 7 x 1/8 - 1 x 7/8 = 0: the common device cancels; in power it would be 7.0
         np.testing.assert_allclose(out["xbias"], [0.0, 0.0], atol=1e-12)
         # the switch is independent: power-summed, 4 x 1/8
@@ -410,10 +411,10 @@ class NoiseTest(unittest.TestCase):
 
     def test_common_source_off_lock_and_sign(self):
         w = {"up": 0.25, "neither": 0.75}                 # lag twice the locked one
-        out = cp.cycle_noise(self.cycle_states(), w, self.CUR, ("xbias",))
+        out = cp.cycle_noise(self.cycle_states(), w, self.CUR, ("xbias",), self.RULE)
         np.testing.assert_allclose(out["xbias"], [(7 * 0.25 - 0.75) ** 2] * 2)   # 1.0
         same = {"up": 7e-6, "neither": +1e-6}             # a sign swapped: the two add
-        out = cp.cycle_noise(self.cycle_states(), self.W, same, ("xbias",))
+        out = cp.cycle_noise(self.cycle_states(), self.W, same, ("xbias",), self.RULE)
         np.testing.assert_allclose(out["xbias"], [(7 * 0.125 + 0.875) ** 2] * 2)  # 3.0625
 
     def test_cycle_noise_sums_in_name_order(self):
@@ -426,7 +427,7 @@ class NoiseTest(unittest.TestCase):
                 "vals = {'onoise.m.xcp.xsw%%d.m' %% k: (1.0 if k == 4 else 1.1e-16) * np.ones(1) "
                 "for k in range(8)}\n"
                 "print(repr(float(cp.cycle_noise({'neither': vals}, {'neither': 1.0}, "
-                "{'neither': -1e-6}, ('xcp',))['xcp'][0])))" % str(ROOT / "benches"))
+                "{'neither': -1e-6}, ('xcp',), cp.common_rule({'xp0'}))['xcp'][0])))" % str(ROOT / "benches"))
         outs = set()
         for seed in range(4):
             env = dict(os.environ, PYTHONHASHSEED=str(seed))
@@ -444,19 +445,20 @@ class NoiseTest(unittest.TestCase):
         st = self.cycle_states()
         del st["neither"][self.SW]
         with self.assertRaises(cp.CharError):
-            cp.cycle_noise(st, self.W, self.CUR, ("xcp",))
+            cp.cycle_noise(st, self.W, self.CUR, ("xcp",), self.RULE)
         with self.assertRaises(cp.CharError):
-            cp.cycle_noise(self.cycle_states(), self.W, {"up": 7e-6, "neither": 0.0}, ("xcp",))
+            cp.cycle_noise(self.cycle_states(), self.W, {"up": 7e-6, "neither": 0.0}, ("xcp",), self.RULE)
         with self.assertRaises(cp.CharError):
-            cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xlf",))
+            cp.cycle_noise(self.cycle_states(), self.W, self.CUR, ("xlf",), self.RULE)
 
     def test_common_set(self):
         for d in ("onoise.m.xbias.xmb1.m", "onoise.m.xcp.xn0.m", "onoise.m.xcp.xdf.m",
                   "onoise.m.xcp.xd3.m", "onoise.m.xcp.xds4.m", "onoise.m.xcp.xp0.m"):
-            self.assertTrue(cp.COMMON.search(d), d)
+            self.assertTrue(self.RULE.search(d), d)
         for d in ("onoise.m.xcp.xpup.m", "onoise.m.xcp.xn1.m", "onoise.m.xcp.xp1.m",
-                  "onoise.m.xcp.xbl.m", "onoise.m.xcp.xdux1.m", "onoise.m.xcp.xpso.m"):
-            self.assertFalse(cp.COMMON.search(d), d)
+                  "onoise.m.xcp.xbl.m", "onoise.m.xcp.xdux1.m", "onoise.m.xcp.xpso.m",
+                  "onoise.m.xcp.xn0x.m", "onoise.m.xiup.xp0.m"):
+            self.assertFalse(self.RULE.search(d), d)
 
     def test_loginterp_power_law(self):
         f = np.logspace(3, 8, 11)
@@ -465,6 +467,73 @@ class NoiseTest(unittest.TestCase):
         np.testing.assert_allclose(cp.loginterp(fn, f, y), 1e-20 / fn, rtol=1e-9)
         with self.assertRaises(cp.CharError):
             cp.loginterp(np.array([1e2]), f, y)
+
+
+class ChainTest(unittest.TestCase):
+    """The pump's reference chain read from the nets of the cp subcircuit (char_pump.chain_devices)."""
+    # the name rule that grouped the schematic's devices before the extraction renamed them
+    NAME_RULE = __import__("re").compile(r"^x(p0|df|d\d|ds\d|n0)$")
+    CASE = ROOT / "tests" / "cases" / "cp_renamed.spice"
+
+    def test_schematic_same_devices_as_the_name_rule(self):
+        text = (ROOT / "blocks" / "cp.spice").read_text()
+        mos = cp.cp_mos(text)
+        by_name = {n for n in mos if self.NAME_RULE.match(n)}
+        self.assertEqual(len(by_name), 13)          # xp0, xdf, xd0..4, xds0..4, xn0
+        self.assertEqual(cp.chain_devices(text), by_name)
+        rule = cp.common_rule(cp.chain_devices(text))
+        for n in mos:                               # the noise vectors' names, as ngspice writes them
+            self.assertEqual(bool(rule.search(f"onoise.m.xcp.{n}.msky130_fd_pr__pfet_01v8")),
+                             n in by_name, n)
+
+    def test_extracted_style_renamed_merged_swapped(self):
+        text = self.CASE.read_text()
+        self.assertEqual(cp.chain_devices(text), {"x3", "x7", "x9", "x12", "x15"})
+        self.assertEqual(cp.cp_mos(text)["x9"], ("vdd", "ib", "db1", "vdd"))   # continuation read
+        rule = cp.common_rule(cp.chain_devices(text))
+        self.assertTrue(rule.search("onoise.m.xcp.x3.msky130_fd_pr__pfet_01v8"))
+        self.assertTrue(rule.search("onoise.m.xbias.x3.msky130_fd_pr__pfet_01v8"))
+        for n in ("x1", "x4", "x20", "x30", "x31", "x33"):
+            self.assertFalse(rule.search(f"onoise.m.xcp.{n}.msky130_fd_pr__pfet_01v8"), n)
+
+    def test_cycle_noise_on_renamed_devices(self):
+        """The merged diode X3 adds in amplitude (cancels at lock), the mirror X4 in power."""
+        rule = cp.common_rule(cp.chain_devices(self.CASE.read_text()))
+        ref, mir = "onoise.m.xcp.x3.msky130_fd_pr__pfet_01v8", "onoise.m.xcp.x4.msky130_fd_pr__nfet_01v8"
+        one = np.ones(2)
+        st = {"up": {ref: 49.0 * one, mir: 4.0 * one}, "neither": {ref: 1.0 * one, mir: 2.0 * one}}
+        w, cur = {"up": 0.125, "neither": 0.875}, {"up": 7e-6, "neither": -1e-6}
+        out = cp.cycle_noise(st, w, cur, ("xcp",), rule)
+        # X3: (7 x 1/8 - 1 x 7/8)^2 = 0; X4: 4/8 + 2 x 7/8 = 2.25
+        np.testing.assert_allclose(out["xcp"], [2.25, 2.25])
+        none = cp.cycle_noise(st, w, cur, ("xcp",), __import__("re").compile("^$"))
+        np.testing.assert_allclose(none["xcp"], [49 / 8 + 7 / 8 + 2.25] * 2)   # in power: 9.25
+
+    def test_no_cp_or_no_chain_fails(self):
+        with self.assertRaises(cp.CharError):
+            cp.chain_devices(".subckt lf in vctl vss\nxr1 in a vss sky130_fd_pr__res_high_po_0p35 l=3\n"
+                             ".ends lf\n")
+        with self.assertRaises(cp.CharError):      # a cp whose devices have no channel on the chain
+            cp.chain_devices(".subckt cp vdd vss ib tref\n"
+                             "X1 nbo ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2\n.ends cp\n")
+        with self.assertRaises(cp.CharError):      # no MOS device at all
+            cp.chain_devices(".subckt cp vdd vss ib tref\nCw0 ib vss 1f\n.ends cp\n")
+        with self.assertRaises(cp.CharError):      # an instance whose devices cannot be read
+            cp.chain_devices(".subckt cp vdd vss ib tref\nX1 ib tref vss dac\n.ends cp\n")
+        with self.assertRaises(cp.CharError):      # a MOS device with three terminals: garbled
+            cp.chain_devices(".subckt cp vdd vss ib tref\n"
+                             "X1 ib ib vdd sky130_fd_pr__pfet_01v8 w=2 l=2\n.ends cp\n")
+        with self.assertRaises(cp.CharError):
+            cp.common_rule(set())
+
+    def test_chain_devices_missing_from_the_noise_file_fail(self):
+        chain = cp.chain_devices(self.CASE.read_text())
+        have = [f"onoise.m.xcp.{n}.msky130_fd_pr__pfet_01v8" for n in sorted(chain)]
+        cp.check_chain_found(chain, have + ["onoise.m.xbias.xmb1.m"])
+        with self.assertRaises(cp.CharError):      # the schematic's names: another netlist than run
+            cp.check_chain_found(chain, [f"onoise.m.xcp.{n}.m" for n in ("xp0", "xdf", "xn0")])
+        with self.assertRaises(cp.CharError):
+            cp.check_chain_found(chain, have[1:])
 
 
 class DeckTest(unittest.TestCase):

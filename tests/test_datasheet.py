@@ -6,7 +6,7 @@ import os
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stderr
+from contextlib import contextmanager, redirect_stderr
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -14,6 +14,7 @@ import datasheet  # noqa: E402
 
 
 TOP = os.path.join(ROOT, "tests", "cases", "datasheet_top.spice")
+OUT = "ds.md"                   # the datasheet each test writes, in its run folder
 LIMITS = """[[spec]]
 name = "range_low"
 figure = "vco.fmin_ghz"
@@ -30,6 +31,16 @@ def put(path, text):
         f.write(text)
 
 
+def read(path):
+    with open(path) as f:
+        return f.read()
+
+
+def spec(d, *parts):
+    """The path of a file under the run's spec folder."""
+    return os.path.join(d, "spec", *parts)
+
+
 class Datasheet(unittest.TestCase):
     def main(self, d, *args, drawn=()):
         """datasheet.main on the run in d with the test's top.spice and limits; stderr swallowed."""
@@ -39,30 +50,45 @@ class Datasheet(unittest.TestCase):
         with redirect_stderr(io.StringIO()):
             return datasheet.main(argv)
 
+    def sheet(self, d, *args, drawn=()):
+        """The datasheet of the run in d (main must exit 0): its text."""
+        self.assertEqual(self.main(d, os.path.join(d, OUT), *args, drawn=drawn), 0)
+        return read(os.path.join(d, OUT))
+
+    def fails(self, d, drawn=()):
+        """main on the run in d must exit 1."""
+        self.assertEqual(self.main(d, os.path.join(d, OUT), "r", drawn=drawn), 1)
+
+    @contextmanager
+    def run_folder(self, logs=None):
+        """A temporary folder holding the made-up run of make_run and, over it, the files in logs (their
+        paths under spec/, "bench/corner/name": text)."""
+        with tempfile.TemporaryDirectory() as d:
+            self.make_run(d)
+            for path, text in (logs or {}).items():
+                put(spec(d, *path.split("/")), text)
+            yield d
+
     def make_run(self, d):
         put(os.path.join(d, "limits.toml"), LIMITS)
-        put(os.path.join(d, "spec", "values.csv"),
+        put(spec(d, "values.csv"),
             "row,where,value,unit,netlist\nrange_low,typical,2.18,GHz,schematic\nrange_low,fast,2.27,GHz,schematic\n")
-        put(os.path.join(d, "spec", "vco", "typical", "run.log"), "junk line\nfmin_ghz = 2.18\npower_mw = 5.9\n")
-        put(os.path.join(d, "spec", "vco", "slow", "run.log"), "fmin_ghz = 2.05\n")
-        put(os.path.join(d, "spec", "vco", "fast", "run.log"), "fmin_ghz = 2.27\nfmin_ghz = 2.271\n")
+        put(spec(d, "vco", "typical", "run.log"), "junk line\nfmin_ghz = 2.18\npower_mw = 5.9\n")
+        put(spec(d, "vco", "slow", "run.log"), "fmin_ghz = 2.05\n")
+        put(spec(d, "vco", "fast", "run.log"), "fmin_ghz = 2.27\nfmin_ghz = 2.271\n")
         # The post script's figures (post.log) win over the deck's for the same name.
-        put(os.path.join(d, "spec", "vco", "typical", "post.log"), "overlap_min_mhz = 21.5\npower_mw = 6.1\n")
+        put(spec(d, "vco", "typical", "post.log"), "overlap_min_mhz = 21.5\npower_mw = 6.1\n")
         # A command bench's figures come from its command.log.
-        put(os.path.join(d, "spec", "model", "slow", "command.log"), "# vco_table: 177 s\njitter_ps = 4.25\n")
-        put(os.path.join(d, "spec", "table.md"),
+        put(spec(d, "model", "slow", "command.log"), "# vco_table: 177 s\njitter_ps = 4.25\n")
+        put(spec(d, "table.md"),
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
             "| output range (transistors): lowest | at most 2.34 | 2.27 | GHz | fast | 2.18 | 2.27 | pass |\n"
             "| reference spur | at most -45 |  | dBc |  |  |  | not measured |\n"
             "| overlap | at least 1 | 0.5 | MHz | slow | 0.5 | 3 | fail, pending |\n")
 
     def test_columns_in_corner_order(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "a test run"), 0)
-            with open(out) as f:
-                text = f.read()
+        with self.run_folder() as d:
+            text = self.sheet(d, "a test run")
             self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz |", text)
             self.assertIn("| vco | power_mw | 6.1 | not run | not run | mW |", text)
             self.assertIn("| vco | overlap_min_mhz | 21.5 | not run | not run | MHz |", text)
@@ -71,17 +97,15 @@ class Datasheet(unittest.TestCase):
             self.assertIn("a test run", text)
             self.assertIn("| model | jitter_ps | not run | 4.25 | not run | ps |", text)
 
-    def with_readme(self, d, text, name="run R"):
-        """Run the datasheet on a made-up run with a README of this text: (exit code, README after)."""
-        self.make_run(d)
+    def with_readme(self, d, text, name="run R", drawn=()):
+        """Run the datasheet on the run in d with a README of this text: (exit code, README after)."""
         readme = os.path.join(d, "README.md")
         put(readme, text)
-        code = self.main(d, os.path.join(d, "ds.md"), name, readme)
-        with open(readme) as f:
-            return code, f.read()
+        code = self.main(d, os.path.join(d, OUT), name, readme, drawn=drawn)
+        return code, read(readme)
 
     def test_readme_block_holds_measured_rows_only(self):
-        with tempfile.TemporaryDirectory() as d:
+        with self.run_folder() as d:
             code, text = self.with_readme(d, "# X\n<!-- results:begin -->\nold\n<!-- results:end -->\ntail\n")
             self.assertEqual(code, 0)
             self.assertNotIn("old", text)
@@ -92,23 +116,22 @@ class Datasheet(unittest.TestCase):
             self.assertIn("run R", text)
 
     def test_readme_without_markers_fails(self):
-        with tempfile.TemporaryDirectory() as d:
+        with self.run_folder() as d:
             code, text = self.with_readme(d, "# X\nno markers\n")
             self.assertEqual(code, 1)
             self.assertEqual(text, "# X\nno markers\n")
 
     def test_missing_table_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            os.remove(os.path.join(d, "spec", "table.md"))
-            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
+        with self.run_folder() as d:
+            os.remove(spec(d, "table.md"))
+            self.fails(d)
 
     def test_missing_or_empty_rows_fail(self):
         with tempfile.TemporaryDirectory() as d:
             put(os.path.join(d, "limits.toml"), LIMITS)
-            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
-            put(os.path.join(d, "spec", "values.csv"), "row,where,value,unit,netlist\nrange_low,typical,,GHz,schematic\n")
-            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r"), 1)
+            self.fails(d)
+            put(spec(d, "values.csv"), "row,where,value,unit,netlist\nrange_low,typical,,GHz,schematic\n")
+            self.fails(d)
 
     def test_wrong_usage_is_refused(self):
         with redirect_stderr(io.StringIO()):
@@ -123,25 +146,22 @@ class Datasheet(unittest.TestCase):
         figs = {f"{cell}.area_um2": area, f"{cell}.wiring_fF": wiring, f"spec.{cell}_reset": 268.972}
         put(os.path.join(folder, "report.json"),
             json.dumps({"verdict": "PASS", "figures": figs if figures is None else figures}))
-        put(os.path.join(folder, "spec", "table.md"),
+        put(spec(folder, "table.md"),
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
             f"| {cell} reset pulse | at least 150, at most 300 | 268.97 | ps | slow | 193.35 | 268.97 | met |\n"
             f"| {cell} unmeasured row | at most 1 |  | ps |  |  |  | not measured |\n")
-        put(os.path.join(folder, "spec", "values.csv"),
+        put(spec(folder, "values.csv"),
             f"row,where,value,unit,netlist\n{cell}_reset,slow,268.972,ps,layout\n{cell}_reset,fast,193.349,ps,layout\n")
         return folder
 
     def test_drawn_block_area_wiring_and_rows(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
+        with self.run_folder() as d:
             pfd = self.make_drawn(d)
             cp = self.make_drawn(d, "cp", area=64449.8024, wiring=1234.5)
-            out = os.path.join(d, "ds.md")
-            readme = os.path.join(d, "README.md")
-            put(readme, "<!-- results:begin -->\n<!-- results:end -->\n")
-            self.assertEqual(self.main(d, out, "r", readme, drawn=(pfd, cp)), 0)
-            with open(out) as f:
-                text = f.read()
+            code, block = self.with_readme(d, "<!-- results:begin -->\n<!-- results:end -->\n", "r",
+                                           drawn=(pfd, cp))
+            self.assertEqual(code, 0)
+            text = read(os.path.join(d, OUT))
             self.assertIn("| pfd | kutani_pfd | 1855 um2 (0.0019 mm2) | 215.6 fF |", text)
             self.assertIn("| cp | kutani_cp | 64450 um2 (0.0644 mm2) | 1234.5 fF |", text)
             self.assertIn("![layout of pfd](plots/layout_pfd.png)", text)
@@ -149,8 +169,6 @@ class Datasheet(unittest.TestCase):
             self.assertIn("| pfd_reset | slow | 268.972 | ps | extracted |", text)
             self.assertIn("| cp_reset | fast | 193.349 | ps | extracted |", text)
             self.assertIn("| pfd unmeasured row |", text)            # the datasheet has every row
-            with open(readme) as f:
-                block = f.read()
             self.assertIn("| pfd reset pulse | at least 150", block)
             self.assertIn("| cp reset pulse | at least 150", block)
             self.assertNotIn("unmeasured row", block)               # the README only measured ones
@@ -164,20 +182,18 @@ class Datasheet(unittest.TestCase):
             "not a number": {"pfd.area_um2": "big", "pfd.wiring_fF": 215.6},
         }
         for what, figures in cases.items():
-            with self.subTest(what), tempfile.TemporaryDirectory() as d:
-                self.make_run(d)
+            with self.subTest(what), self.run_folder() as d:
                 folder = self.make_drawn(d, figures=figures)
                 if figures is None:
                     os.remove(os.path.join(folder, "report.json"))
-                self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
+                self.fails(d, drawn=(folder,))
+        with self.run_folder() as d:
             folder = self.make_drawn(d)
             put(os.path.join(folder, "report.json"), '{"figures": {"pfd.area_')
-            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
+            self.fails(d, drawn=(folder,))
             self.make_drawn(d)
-            os.remove(os.path.join(folder, "spec", "table.md"))
-            self.assertEqual(self.main(d, os.path.join(d, "o.md"), "r", drawn=(folder,)), 1)
+            os.remove(spec(folder, "table.md"))
+            self.fails(d, drawn=(folder,))
 
     # ---- the pin table ------------------------------------------------------------------------------
     def test_pins_from_top_spice(self):
@@ -188,17 +204,11 @@ class Datasheet(unittest.TestCase):
             ([4, 5, 6], ["b0", "b1", "b2"], "band (b2 = MSB)"),
             ([7], ["out"], "output clock"),
         ])
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
-            self.assertIn("| b0 b1 b2 | 4, 5, 6 | band (b2 = MSB) |", text)
+        with self.run_folder() as d:
+            self.assertIn("| b0 b1 b2 | 4, 5, 6 | band (b2 = MSB) |", self.sheet(d, "r"))
 
     def test_pins_that_drift_fail(self):
-        with open(TOP) as f:
-            good = f.read()
+        good = read(TOP)
         bad = {
             "undescribed port": good.replace("+ b2 out", "+ b2 out lock"),
             "comment naming no port": good.replace("*   out ", "*   outx"),
@@ -217,44 +227,30 @@ class Datasheet(unittest.TestCase):
 
     # ---- schematic or extracted ---------------------------------------------------------------------
     def test_netlist_column_marks_extracted(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            with open(os.path.join(d, "spec", "values.csv"), "a") as f:
+        with self.run_folder({"loop/typical/post.log": "lock_ppm = 1.262\npower_mw = 13.6\n"}) as d:
+            with open(spec(d, "values.csv"), "a") as f:
                 f.write("lock,typical,1.26,ppm,layout\n")
-            put(os.path.join(d, "spec", "loop", "typical", "post.log"), "lock_ppm = 1.262\npower_mw = 13.6\n")
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
+            text = self.sheet(d, "r")
             self.assertIn("| lock | typical | 1.26 | ppm | extracted |", text)
             self.assertIn("| range_low | typical | 2.18 | GHz | schematic |", text)
             self.assertIn("simulated a drawn block's extracted netlist (values.csv: layout): loop;", text)
-            self.assertIn("| loop | lock_ppm | 1.262 | not run | not run | ppm | extracted PFD", text)
+            self.assertIn("| loop | lock_ppm | 1.262 | not run | not run | ppm | extracted drawn blocks, schematic otherwise", text)
             self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz | schematic |", text)
 
     def test_no_extracted_row_says_so(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
+        with self.run_folder() as d:
+            text = self.sheet(d, "r")
             self.assertIn("no row of this run is marked extracted in values.csv", text)
             self.assertNotIn("signoff's extraction in this run", text)
 
     def test_cells_extracted_by_signoff_are_named(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            put(os.path.join(d, "spec", "loop", "typical", "post.log"), "lock_ppm = 1.262\n")
-            put(os.path.join(d, "spec", "loop", "typical", "cells.spice"),
-                "* The cells of bench loop\n* pfd, extracted by Magic\n.subckt pfd a b\n.ends\n"
-                "* vco, from blocks/vco.spice\n")
-            put(os.path.join(d, "spec", "vco", "typical", "cells.spice"), "* vco\n.subckt vco a\n.ends\n")
+        with self.run_folder({
+                "loop/typical/post.log": "lock_ppm = 1.262\n",
+                "loop/typical/cells.spice": "* The cells of bench loop\n* pfd, extracted by Magic\n"
+                                            ".subckt pfd a b\n.ends\n* vco, from blocks/vco.spice\n",
+                "vco/typical/cells.spice": "* vco\n.subckt vco a\n.ends\n"}) as d:
             self.assertEqual(datasheet.deck_extracted(d), {"loop": ["pfd"]})
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
+            text = self.sheet(d, "r")
             self.assertIn("the extracted pfd (signoff's extraction in this run, its cells.spice) in loop", text)
             self.assertIn("| loop | lock_ppm | 1.262 | not run | not run | ppm | extracted pfd, schematic otherwise |", text)
             self.assertIn("| vco | fmin_ghz | 2.18 | 2.05 | 2.271 | GHz | schematic |", text)
@@ -266,19 +262,13 @@ class Datasheet(unittest.TestCase):
 
     # ---- benches with no corner, the model's DAC figures, power by block ------------------------------
     def test_flow_and_logic_figures(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            put(os.path.join(d, "spec", "flow", "typical", "command.log"),
-                "flow: routed in 40 min 3 s\nsetup_slack_ns = 3.21\nhold_slack_ns = 0.105\nroute_violations = 0\n"
-                "period_ns = 10.000\npower_mw = 0.412\ngl_reset_unknowns = 2\n")
-            put(os.path.join(d, "spec", "logic", "nominal", "command.log"),
-                "failures = 1\ncases = 19\nreset_unknowns = 0\n")
-            put(os.path.join(d, "spec", "model", "typical", "command.log"),
-                "jitter_dac_ps = 0.75\njitter_dac_off_ps = 9.5\n")
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
+        with self.run_folder({
+                "flow/typical/command.log": "flow: routed in 40 min 3 s\nsetup_slack_ns = 3.21\nhold_slack_ns = "
+                                            "0.105\nroute_violations = 0\nperiod_ns = 10.000\npower_mw = 0.412\n"
+                                            "gl_reset_unknowns = 2\n",
+                "logic/nominal/command.log": "failures = 1\ncases = 19\nreset_unknowns = 0\n",
+                "model/typical/command.log": "jitter_dac_ps = 0.75\njitter_dac_off_ps = 9.5\n"}) as d:
+            text = self.sheet(d, "r")
             self.assertIn("| flow | setup_slack_ns | 3.21 | ns |", text)
             self.assertIn("| flow | hold_slack_ns | 0.105 | ns |", text)
             self.assertIn("| flow | gl_reset_unknowns | 2 |  |", text)
@@ -289,22 +279,18 @@ class Datasheet(unittest.TestCase):
             self.assertIn("| model | jitter_dac_off_ps | 9.5 | not run | not run | ps |", text)
             self.assertIn("| flow | the routed logic (the kit's stock OpenROAD flow, sky130hd;", text)
             # A bench with no corners has one folder: two are a garbled run.
-            put(os.path.join(d, "spec", "flow", "slow", "command.log"), "setup_slack_ns = 1\n")
-            self.assertEqual(self.main(d, out, "r"), 1)
+            put(spec(d, "flow", "slow", "command.log"), "setup_slack_ns = 1\n")
+            self.fails(d)
 
     def test_power_by_block(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.make_run(d)
-            put(os.path.join(d, "spec", "vco", "slow", "run.log"), "power_mw = 6\nbuf_power_mw = 5\n")
-            put(os.path.join(d, "spec", "cp", "slow", "post.log"), "power_mw = 0.5\n")
-            put(os.path.join(d, "spec", "cp", "slow", "run.log"), "bias_power_mw = 0.25\npower_mw = 99\n")
-            put(os.path.join(d, "spec", "pfd", "slow", "post.log"), "power_mw = 0.125\n")
-            put(os.path.join(d, "spec", "div", "slow", "run.log"), "power_mw = 0.75\n")
-            put(os.path.join(d, "spec", "loop", "slow", "post.log"), "power_mw = 13.5\n")
-            out = os.path.join(d, "ds.md")
-            self.assertEqual(self.main(d, out, "r"), 0)
-            with open(out) as f:
-                text = f.read()
+        with self.run_folder({
+                "vco/slow/run.log": "power_mw = 6\nbuf_power_mw = 5\n",
+                "cp/slow/post.log": "power_mw = 0.5\n",
+                "cp/slow/run.log": "bias_power_mw = 0.25\npower_mw = 99\n",
+                "pfd/slow/post.log": "power_mw = 0.125\n",
+                "div/slow/run.log": "power_mw = 0.75\n",
+                "loop/slow/post.log": "power_mw = 13.5\n"}) as d:
+            text = self.sheet(d, "r")
             self.assertIn("| charge pump at trim 16 | cp.power_mw | not run | 0.5 | not run |", text)
             self.assertIn("| bias cell | cp.bias_power_mw | not run | 0.25 | not run |", text)
             self.assertIn("| PFD at 100 MHz | pfd.power_mw | not run | 0.125 | not run |", text)

@@ -800,3 +800,46 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   routing on one core outlasted the loop: the flow, not the loop, ended the spec checks, and the faults
   started after it. Fix: the thread count is checked against the machine's processors (nproc --all);
   with 4 threads the flow took 17 minutes (a run on a clone of commit 34b262c).
+
+## The drawn pump in the loop's configuration: cost, noise grouping, rows (layout/merge_fingers.py, benches/char_pump.py)
+
+- **The extracted pump's cost came from its device count, not its wiring.** signoff's extraction writes
+  one transistor per drawn finger: the pump's 111 schematic instances (a 2/2 mirror unit of m = 32 is
+  one instance to the simulator) come out as 283 transistors, each evaluated at every time point. 0.4 us
+  cuts of the loop bench at typical, side by side on an idle machine (about 28,800 time points each):
+  schematic pump 495 s, extracted pump 692 s (1.40 times; matrix load 533 s against 379 s), extracted
+  pump with its parallel fingers merged 444 s; power 13.8426 / 13.8762 / 13.8760 mW. Fix: `make
+  extracted` writes signoff's extraction with fingers that share every terminal, the model, W and L
+  merged into one mult = m = N device (the schematic's own form; the kit scales mismatch by
+  1/sqrt(l w mult), so the merged device keeps N fingers' spread), drain and source areas taken on the
+  group's drain net and averaged, every capacitor kept: 283 transistors become 108. signoff accepts it
+  as a configuration's own extraction (`extracted`, checked against the schematic).
+- **The pump's noise grouping found no device on the extracted pump.** It picked the reference chain's
+  devices (added in amplitude with each state's current sign) by a regular expression on their names,
+  and the extraction renames every device (X0, X1, ...): the chain's noise was silently added in power
+  (re-summing one typical run: pump share 1.017 against 0.757 ps, jitter 3.26 against 3.14 ps, model
+  estimate). Fix: a device's role comes from its nets in the cp subcircuit that the bench simulates
+  (drain or source on ib, tref or db0..db4, either way round); on the schematic it picks the same 13
+  devices, and a netlist without cp, a rule that picks nothing or a chain device missing from the noise
+  file stops the run.
+- **On the drawn pump the model misses two rows that the schematic meets.** Bench model on a scratch
+  copy of the configuration with the drawn pump (merged extraction, extracted PFD): frac_spur -30.00 /
+  -29.02 dBc at typical / slow (schematic -45.44 / -42.12; limit -40), jitter 3.14 / 3.55 ps (schematic
+  1.59 / 1.40; limit 2.0), the MASH's share 2.76 / 3.35 ps against 0.51 / 0.72; relock, bandwidth and
+  phase margin within 1 % of the schematic's. Cause: in the drawn pump's charge table, up pulses shorter
+  than about 0.8 ns carry less than width x Icp (4.3 fC short at 0.31 ns at typical, 10.8 fC at 0.17 ns
+  at slow, a dead zone at 0.02 to 0.07 ns at slow) and the reset-time down charge is 2.3 to 3.0 fC short;
+  the MASH's swing of about 0.85 ns around the 1.0 to 1.15 ns lag reaches that bend and folds its
+  quantization noise. The circuit-level cause is not traced (suspects: the up switch's extracted gate
+  line and the sp/x wiring, as in pfd-up-dead-zone and cp_pulse_match). Outcome: the loop's
+  configuration keeps the pump's schematic until the drawn pump's short pulses are mended, since a met
+  row may not be missed (signoff/pending: layout-cp).
+- **The pump's circuit faults cannot be planted in the schematic alone once the configuration simulates
+  the drawing.** layout/cp.tcl reads each device's size from blocks/cp.spice but draws matched devices
+  from one size (xndn/xnrp interdigitated at xndn's length, xbl as a finger of the row of xn0 units at
+  xn0's width): a schematic-only slip no longer matches the drawing ("xbl is nfet_01v8 W=0.8 L=4 in the
+  schematic and W=8 L=4 in the layout") and the fault's build stops at the extraction's check. Planned
+  with the switch: each patch plants its slip in the schematic and in the drawing (xbl drawn as its own
+  device; xndn and xnrp as two blocks at their own lengths) and its build remakes the extraction; tried
+  on copies of this tree with the drawn pump: frac_spur -6.79 / -8.37 dBc at slow / typical, pump_mismatch
+  7.9 to 8.5 % at typical (4 samples).
