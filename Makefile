@@ -30,12 +30,13 @@ $(BUILD)/rtl/loop_mash: benches/loop_mash.sv $(RTL)
 test: unit rtl-test signoff
 	@$(MAKE) --no-print-directory pending
 
+# The unit and RTL tests run beside `signoff` in make -j3 test: at nice 10, like the drawn blocks' runs.
 unit:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(NICE) $(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 rtl-test:
-	bash tests/rtl/run_mash2.sh
-	bash tests/rtl/run_logic_reset.sh
+	$(NICE) bash tests/rtl/run_mash2.sh
+	$(NICE) bash tests/rtl/run_logic_reset.sh
 
 # The logic's cocotb bench around the plant model and its reset test (bench `logic`).
 logic:
@@ -44,13 +45,18 @@ logic:
 # signoff runs every bench at its corners; only its last line SIGNOFF PASS is signed off. OPEN (every
 # failing item on signoff/pending) passes this target; FAIL or ERROR stops it. The configurations run
 # side by side (the drawn blocks' own are short and finish beside the loop's); each log is printed whole
-# once all have ended, the loop's configuration first.
+# once all have ended, the loop's configuration first. The loop's configuration holds CI's long pole, the
+# whole-transistor loop: the other configurations run at nice 10 (NICE), so they use the cores that it
+# leaves free and never slow it.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LOOP_CONFIG     := signoff/kutani.toml
+NICE            := nice -n 10
 signoff: rtl layout
 	@mkdir -p $(BUILD)
 	@pids=""; for c in $(SIGNOFF_CONFIGS); do \
 	  log=$(BUILD)/signoff-$$(basename $$c .toml).log; \
-	  signoff run $$c > $$log 2>&1 & pids="$$pids $$!"; \
+	  if [ "$$c" = "$(LOOP_CONFIG)" ]; then n=""; else n="$(NICE)"; fi; \
+	  $$n signoff run $$c > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	st=0; for p in $$pids; do wait $$p || st=1; done; \
 	for c in $(SIGNOFF_CONFIGS); do \

@@ -833,7 +833,12 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   quantization noise. The circuit-level cause is not traced (suspects: the up switch's extracted gate
   line and the sp/x wiring, as in pfd-up-dead-zone and cp_pulse_match). Outcome: the loop's
   configuration keeps the pump's schematic until the drawn pump's short pulses are mended, since a met
-  row may not be missed (signoff/pending: layout-cp).
+  row may not be missed (signoff/pending: layout-cp). The other benches on the same scratch
+  configuration hold their rows: ref_spur -73.43 dBc at slow (schematic -73.18), standby power equal to
+  4 digits, agree at typical 0.99 ppm / 1.43 % / 3.19 %; in the ten-cycle bench the lead case's
+  correcting charge falls at every corner (by 28 / 62 / 110 fC at typical / slow / fast; 122.7 fC at
+  slow against 185.2), consistent with the drawn down pulse being 6 to 11 fC short a cycle (inferred
+  from the figures, no probe run).
 - **The pump's circuit faults cannot be planted in the schematic alone once the configuration simulates
   the drawing.** layout/cp.tcl reads each device's size from blocks/cp.spice but draws matched devices
   from one size (xndn/xnrp interdigitated at xndn's length, xbl as a finger of the row of xn0 units at

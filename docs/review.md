@@ -91,5 +91,6 @@ thread; not read: model/loop_linear.py's preset, settle.py, char_pump.py, the ca
 | PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml` (working tree of this state; the PFD loaded by the extracted pump) | DRC clean (KLayout and Magic's full rules), LVS match (PFD and pump), 2383.7 um2, 248.6 fF of wiring; outputs on one edge, p-tap guard ring; pfd_reset 217.9 / 248.5 / 186.1 ps extracted at typical / slow / fast; SIGNOFF PASS (also `--release` on the pump drawing of 12:23) | shown |
 | layout fault pfd_riser_via | the fault run of signoff/kutani_pfd.toml | LVS splits nets a and d: caught | shown |
 | pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1; working tree of this state) | DRC clean, LVS match; d3c7ef1: 64,450 um2, 3.8 pF of wiring, cp_pulse_match 10.64 / 9.03 / 14.74 %; this state: 80,983 um2, 4.49 pF, 12.33 / 25.16 / 12.31 % extracted (schematic 1.02 / 1.90 / 0.78 %) against 2 % | open after three attempts (signoff/pending) |
-| the drawn blocks in the loop | a 0.25 us cut of the loop bench at typical | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s | the PFD is in; the pump waits (signoff/pending: layout-cp) |
+| the drawn blocks in the loop | 0.25 us and 0.4 us cuts of the loop bench at typical; bench model at typical and slow on a scratch copy of the configuration with the drawn pump | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s; with the pump's fingers merged (make extracted) 444 s against 495 s on the schematic, power the same to 5 digits; on the drawn pump frac_spur -30.00 / -29.02 dBc and jitter 3.14 / 3.55 ps (model), both past their limits (short up pulses lose charge; docs/design-notes.md) | the PFD is in; the pump waits for its short pulses to be mended (signoff/pending: layout-cp) |
+| PFD release state | `signoff run signoff/kutani_pfd.toml --release` (working tree of commit ae7515d, 19:17 to 19:19) | drc, lvs, pex, spec (pfd_reset 186.1 to 248.5 ps, extracted) and the layout fault all pass | SIGNOFF PASS |
 | logic through the stock OpenROAD flow | flow/run (bench flow), a clone of commit 34b262c | setup +0.30 / +1.99 ns at slow / fast, hold +0.24 / +0.075 ns, 0 violations, period 7.0 ns, 11.1 mW; gate-level reset test: no unknown output; the flow's own LVS is not run (it fails as installed) | shown |
