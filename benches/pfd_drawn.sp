@@ -13,8 +13,9 @@ pfd_drawn bench: reset pulse, dead zone, clear and frequency sign of the drawn P
 * Load: the drawn pump (its extraction), whose up/upb/dn/dnb lines and switch drivers are what the PFD's
 * output pairs drive. The PFD-to-pump route at the chip level is not in this bench (the pump's input pins
 * are taken at the PFD's output pins). Reset pulse, extracted PFD on the extracted pump, typical / slow /
-* fast (signoff run of signoff/kutani_pfd.toml): 217.9 / 248.5 / 186.1 ps with the pump's input lines at
-* 22 / 47 / 19 / 11 fF (up, upb, dn, dnb); 0 / 0 / 0 ps on the earlier pump drawing (67 / 71 / 18 / 11 fF),
+* fast (signoff run of signoff/kutani_pfd.toml): 195.5 / 214.9 / 171.0 ps on the pump with an inverter at
+* each input pin (lines 23 / 22 / 9 / 10 fF: up, upb, dn, dnb); 217.9 / 248.5 / 186.1 ps on the pump whose
+* drivers sat on the lines (22 / 47 / 19 / 11 fF); 0 / 0 / 0 ps on the earlier pump drawing (67 / 71 / 18 / 11 fF),
 * where up peaked at 0.84 / 0.76 / 0.93 V at zero phase error. The copies of the pump's drivers (w = 4, no
 * wires) that this bench held before gave 230 / 269 / 193 ps.
 

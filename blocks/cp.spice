@@ -10,6 +10,11 @@
 * Steering  xpup and the down sink xndn are always on. Each switch pair steers its current either to
 *           out or to the dummy node x, which the x buffer (folded-cascode OTA, sink xmxn, source xmxp)
 *           holds at out's voltage; x also takes the steps of the switching.
+* Inputs    each of up, upb, dn, dnb enters through one full-swing inverter at its pin (xiu*, xid*):
+*           upb's gives upo for the out switch's driver and up's gives upx for the x switch's; dn's
+*           gives dnbo for the out switch's and dnb's gives dnx for the x switch's. The drivers'
+*           thresholds sit off mid-rail (near vpl + Vt, about 1.15 V, for xduo2); driven straight from
+*           the drawn input lines they turned short up pulses into less charge (docs/design-notes.md).
 * Drives    the switch gates swing between rails set by level shifters: PMOS pair between
 *           vph = vdd - Vsg(xpd1) and vpl = vph - Vsg(xpd2), NMOS pair between vnl = Vgs(xnd1) and
 *           vnh = vnl + Vgs(xnd2), about 0.6 V each. xpd1/xnd1 are switch-type devices at a third of
@@ -17,11 +22,15 @@
 *           from the rail: the headroom of xpup and xndn. The drivers are inverters between the rails,
 *           skewed so that the switch that turns on leads the one that turns off. A pair's out and x
 *           drivers are alike, en's series device included (xdux3, xddx3 always on), so a pulse lasts
-*           from one fast edge to the other: the gates cross 1.003 to 1.010 ns apart for a 1 ns input
-*           (bench cp's deck with probes on the switches, typical, trim 0, schematic).
+*           from one fast edge to the other: the gates crossed 1.003 to 1.010 ns apart for a 1 ns input
+*           (bench cp's deck with probes on the switches, typical, trim 0, schematic, before the input
+*           inverters and the 2x drivers). The late devices (xduo1/xduo3, xdux1/xdux3, xddo2/xddo3,
+*           xddx2/xddx3) and the early lvt pull-ups of the NMOS pair (xddo1, xddx1) are twice their first
+*           widths, for the drawn gate lines (12 to 20 fF each, as much as an NMOS switch's gate).
 *           vpl (7.2 pF) and x (6 pF) are decoupled so that a pulse's own charge moves them by millivolts:
-*           pulse charges match within 1.02 / 1.90 / 0.78 % at typical / slow / fast (worst of trim 0, 16,
-*           31 and out 0.5 to 1.3 V; bench cp of signoff/kutani_cp.toml on this schematic less its estimates).
+*           pulse charges matched within 1.02 / 1.90 / 0.78 % at typical / slow / fast (worst of trim 0, 16,
+*           31 and out 0.5 to 1.3 V; bench cp of signoff/kutani_cp.toml on the schematic less its estimates,
+*           before the input inverters).
 * Replica   xprp/xpsr and xnrp/xnsr copy the up and down paths in their on state into vrep (the off
 *           copies xpsrd/xnsrd leak into x, as in the core). The servo OTA drives the gates of xnrp and
 *           xndn until vrep equals out, so the down current equals the up current at out's voltage
@@ -45,8 +54,8 @@
 * Drawn     layout/cp.tcl draws this netlist (signoff/kutani_cp.toml): netgen compares the layout with it less
 *           its cw_* wire estimates (build/layout/cp_lvs.spice, made by `make layout`), since the
 *           extraction carries the drawn wires; the drawn pump's are larger than the estimates here (x
-*           580 fF, pgate 314, ngate 213, vrep 165, out 127, gate lines 11 to 18 fF: Magic's extraction
-*           in `signoff run signoff/kutani_cp.toml --only drc,lvs,pex`). The loop's
+*           580 fF, pgate 314, ngate 213, vrep 165, out 135, gate lines 13 to 20 fF, input lines 9 to 23
+*           fF and the inverters' outputs 17 to 23 fF: `make extracted`, signoff's extraction). The loop's
 *           configuration simulates this schematic with its estimates (signoff/pending: layout-cp).
 * tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
 *           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
@@ -115,23 +124,42 @@ xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4                    
 xcnh vnh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the NMOS-drive rails to vss
 xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF
 
+* ---- input inverters at the pins ----
+* The drivers' thresholds sit off mid-rail (xduo2 turns on near vpl + Vt, about 1.15 V), so on the drawn
+* input lines (22 to 47 fF each) a slow input edge moved each switch edge by its own amount and short
+* pulses lost charge. Each input drives one inverter at its pin, which switches at mid-rail and drives a
+* driver pair with a sharp full-swing edge: upb's inverter gives upo (high for up), up's gives upx, dn's
+* gives dnbo (low for dn), dnb's gives dnx. One inverter a path, so the pairs cross as the PFD's outputs do.
+xiuop upo upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ upo = NOT upb: drives xduo1/xduo2 (12 um of gate and about 20 fF of drawn wire); 2x for equal edges
+xiuon upo upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ upo; at w=2 (p 4) a 0.2 ns up pulse on the drawn pump was 18.6 fC short, at 4 (p 8) 4.8 (typical)
+xiuxp upx up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                            $ upx = NOT up: drives xdux1/xdux2, as upo
+xiuxn upx up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                              $ upx
+xidop dnbo dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ dnbo = NOT dn: drives xddo1/xddo2, as upo
+xidon dnbo dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ dnbo
+xidxp dnx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ dnx = NOT dnb: drives xddx1/xddx2, as upo
+xidxn dnx dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ dnx
+cw_upo upo vss 20f
+cw_upx upx vss 20f
+cw_dnbo dnbo vss 20f
+cw_dnx dnx vss 20f
+
 * ---- low-swing switch drivers: inverters between the rails ----
 * PMOS pair: lvt pull-downs (on early, strong), std-Vt pull-ups (on late, weak), so the switch that
 * turns on leads the one that turns off and sp never floats. NMOS pair: lvt pull-ups, std pull-downs.
-xduo1 guh up vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ up = 0 -> guo = vph: switch off; std Vt: turns off the switch late
-xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ tri-state: opens the pull-up while en = 0; the stack drives as one 1.3 um device, so gux's pull-up has the same stack (xdux3)
-xduo2 guo up vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ up = 1 -> guo = vpl: up current into out; lvt, w=8: leads xdux1 even at ss, 125 C, where its drive is only vdd - vpl (w=4 let both switches open: sp rose 55 mV, the up charge bowed)
+xduo1 guh upo vph vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ up = 0 -> guo = vph: switch off; std Vt: turns off the switch late; w=4 (2 before): on the drawn gate line (15 fF) the switch's slow turn-off shared short pulses with x
+xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ tri-state: opens the pull-up while en = 0; the stack drives as one 2.7 um device, so gux's pull-up has the same stack (xdux3)
+xduo2 guo upo vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ up = 1 -> guo = vpl: up current into out; lvt, w=8: leads xdux1 even at ss, 125 C, where its drive is only vdd - vpl (w=4 let both switches open: sp rose 55 mV, the up charge bowed; with xdux1/xdux3 at 4 + 8 um sp rises at most 20 mV at slow, extracted, fast not rerun)
 xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: guo to vdd, Vsg(xpso) ~ -0.5 V: out tri-stated (the PFD is held clear, up = 0)
-xdux1 guxh upb vph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ upb = 0 -> gux = vph: x switch off; std Vt: late, as xduo1
-xdux3 gux vss guxh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ always on: the copy of xduo3, so gux rises as slowly as guo (alone, xdux1 ended the x current 80 ps early: up pulse 1.08 ns)
-xdux2 gux upb vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ upb = 1 -> gux = vpl: up current into x; lvt, as xduo2: gux falls ahead of guo's rise at every corner
-xddo1 gdo dnb vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ dn = 1 (dnb = 0) -> gdo = vnh: down current from out; lvt: early
-xddo2 gdl dnb vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: turns off the switch late
-xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ tri-state: opens the pull-down while en = 0; the stack drives as one 0.67 um device, so gdx's pull-down has the same stack (xddx3)
+xdux1 guxh upx vph vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                            $ upx = 1 (up = 0) -> gux = vph: x switch off; std Vt: late, as xduo1
+xdux3 gux vss guxh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                          $ always on: the copy of xduo3, so gux rises as slowly as guo (alone, xdux1 ended the x current 80 ps early: up pulse 1.08 ns)
+xdux2 gux upx vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ upx = 1 (up = 0) -> gux = vpl: up current into x; lvt, as xduo2: gux falls ahead of guo's rise at every corner
+xddo1 gdo dnbo vnh vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58                      $ dn = 1 (dnbo = 0) -> gdo = vnh: down current from out; lvt: early; w=8 (4 before) for the drawn gate line (18 fF, as much as the switch's gate)
+xddo2 gdl dnbo vnl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ std Vt, narrow: turns off the switch late; 2x with xddo1
+xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                              $ tri-state: opens the pull-down while en = 0; the stack drives as one 1.3 um device, so gdx's pull-down has the same stack (xddx3)
 xgdf gdo enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ en = 0: gdo to vss, Vgs(xnso) ~ -0.5 V: out tri-stated (dn = 0)
-xddx1 gdx dn vnh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ dn = 0 -> gdx = vnh: down current from x; lvt: early
-xddx2 gdxl dn vnl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ std Vt, narrow: gdx falls late, as xddo2
-xddx3 gdx vdd gdxl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ always on: the copy of xddo3, so gdx falls as slowly as gdo (alone, xddx2 gave a 1.05 ns down pulse)
+xddx1 gdx dnx vnh vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58                       $ dnx = 0 (dn = 0) -> gdx = vnh: down current from x; lvt: early, as xddo1
+xddx2 gdxl dnx vnl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ std Vt, narrow: gdx falls late, as xddo2
+xddx3 gdx vdd gdxl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                            $ always on: the copy of xddo3, so gdx falls as slowly as gdo (alone, xddx2 gave a 1.05 ns down pulse)
 cw_guo guo vss 3f
 cw_gux gux vss 3f
 cw_gdo gdo vss 3f

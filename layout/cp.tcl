@@ -3,11 +3,11 @@
 #
 # Floor plan, bottom to top (rows of devices, each with a routing channel above it):
 #   row 1  NMOS core: the down sink xndn and its replica xnrp interdigitated (drains A B B A, shorted
-#          dummies at the ends), the out/x switch pairs mirrored about the core's centre, each switch
-#          with its low-swing driver beside it; x's sink xmxn and source xmxp
-#   row 2  PMOS core: the up source xpup and its replica xprp interdigitated the same way, its out/x
-#          switches and their drivers mirrored about the centre, with the other gates on up and upb
-#          (the bleed latch's xlq5/xlq2, the dummy load xudp/xudn) beside the drivers
+#          dummies at the ends); left of it, next to the pins, dn's and dnb's input inverters, then the
+#          out and x switches side by side between their low-swing drivers; x's sink xmxn and source xmxp
+#   row 2  PMOS core: the up source xpup and its replica xprp interdigitated the same way; left of it
+#          the input inverters with the other gates on up and upb (the bleed latch's xlq5/xlq2, the
+#          dummy load xudp/xudn), then the out and x switches side by side between their drivers
 #   row 3  NMOS references and the two OTAs: the trim DAC sink xn0, its copy xn1 and the bleed unit xbl in
 #          one common-gate row; each OTA's input pair and its mirror pair as A B B A
 #   row 4  the ib mirror's fixed branches (rails, OTA folds, bias) in one common-gate 2/2 row; xp1, the
@@ -127,46 +127,57 @@ set ROW {}
 
 # ============================ floor plan ============================
 # row 1 -- NMOS core. xndn (sn) and xnrp (snr) share gate ngate and source vss: 8 fingers, drains in
-# the order A B B A with a dummy at each end, so the pair has one centroid. The out/x switches (drawn
-# from the schematic's nf) sit mirrored about the core, out's on the left and x's on the right, each
-# with its low-swing driver beside it so that the gate line stays a few um long; the replica's copies
-# outside them.
+# the order A B B A with a dummy at each end, so the pair has one centroid. Left of the core, in pin
+# order: the input inverters of dn and dnb, the out driver, the out and x switches side by side, the x
+# driver, so that dn and dnb (and the two gate lines) are drawn alike and short: with the x switch and
+# its driver right of the core, dn crossed the core and carried 18.7 fF against dnb's 10.8, and the
+# pair's edges parted (docs/design-notes.md). The replica's copies at the row's ends.
 dev xnsr  sky130_fd_pr__nfet_01v8 vrep vnh snr vss
-dev xddo1 sky130_fd_pr__pfet_01v8_lvt gdo dnb vnh vdd
-dev xddo2 sky130_fd_pr__nfet_01v8 gdl dnb vnl vss
-dev xddo3 sky130_fd_pr__nfet_01v8 gdo en gdl vss
+dev xidon sky130_fd_pr__nfet_01v8 dnbo dn vss vss
+dev xidop sky130_fd_pr__pfet_01v8 dnbo dn vdd vdd
+dev xidxp sky130_fd_pr__pfet_01v8 dnx dnb vdd vdd
+dev xidxn sky130_fd_pr__nfet_01v8 dnx dnb vss vss
 dev xgdf  sky130_fd_pr__nfet_01v8 gdo enb vss vss
+dev xddo3 sky130_fd_pr__nfet_01v8 gdo en gdl vss
+dev xddo2 sky130_fd_pr__nfet_01v8 gdl dnbo vnl vss
+dev xddo1 sky130_fd_pr__pfet_01v8_lvt gdo dnbo vnh vdd
 dev xnso  sky130_fd_pr__nfet_01v8 out gdo sn vss
-pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
 dev xnsx  sky130_fd_pr__nfet_01v8 x gdx sn vss
+dev xddx1 sky130_fd_pr__pfet_01v8_lvt gdx dnx vnh vdd
+dev xddx2 sky130_fd_pr__nfet_01v8 gdxl dnx vnl vss
 dev xddx3 sky130_fd_pr__nfet_01v8 gdx vdd gdxl vss
-dev xddx2 sky130_fd_pr__nfet_01v8 gdxl dn vnl vss
-dev xddx1 sky130_fd_pr__pfet_01v8_lvt gdx dn vnh vdd
+pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
 dev xnsrd sky130_fd_pr__nfet_01v8 x vnl snr vss
 dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
 dev xmxp  sky130_fd_pr__pfet_01v8 x pgate vdd vdd
 row
 
 # row 2 -- PMOS core: xpup (sp) and xprp (spr) share pgate and vdd: 32 fingers of the schematic's
-# finger width, drains A B B A repeated, dummies at the ends. The switches and their drivers mirror
-# about it as in row 1. The other gates on up (the bleed latch's xlq5, xlq2) and on upb (the dummy
-# load xudp, xudn) sit beside the drivers, so up and upb stay in this row (spread over rows 2, 7 and
-# 8 they carried 67 and 71 fF of extracted wiring against dn and dnb's 18 and 11 fF).
+# finger width, drains A B B A repeated, dummies at the ends. Left of it, as in row 1: the input
+# inverters with the other gates on up (the bleed latch's xlq5, xlq2) and on upb (the dummy load
+# xudp, xudn) next to the pins, then the out driver, the two switches side by side and the x driver.
+# (Spread over rows 2, 7 and 8, up and upb carried 67 and 71 fF of extracted wiring; with the x
+# switch's driver right of the core, upb crossed it and carried 47.4 fF against up's 21.9, and the
+# edges of the pair parted: short up pulses lost charge, docs/design-notes.md.)
 dev xpsr  sky130_fd_pr__pfet_01v8_lvt vrep vpl spr spr
-dev xlq5  sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
-dev xlq2  sky130_fd_pr__nfet_01v8 nl1 up vss vss
-dev xguf  sky130_fd_pr__pfet_01v8 guo en vdd vdd
-dev xduo1 sky130_fd_pr__pfet_01v8 guh up vph vdd
-dev xduo3 sky130_fd_pr__pfet_01v8 guo enb guh vdd
-dev xduo2 sky130_fd_pr__nfet_01v8_lvt guo up vpl vss
-dev xpso  sky130_fd_pr__pfet_01v8_lvt out guo sp sp
-pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
-dev xpsx  sky130_fd_pr__pfet_01v8_lvt x gux sp sp
-dev xdux2 sky130_fd_pr__nfet_01v8_lvt gux upb vpl vss
-dev xdux3 sky130_fd_pr__pfet_01v8 gux vss guxh vdd
-dev xdux1 sky130_fd_pr__pfet_01v8 guxh upb vph vdd
+dev xiuon sky130_fd_pr__nfet_01v8 upo upb vss vss
+dev xiuop sky130_fd_pr__pfet_01v8 upo upb vdd vdd
 dev xudn  sky130_fd_pr__nfet_01v8 udm upb vss vss
 dev xudp  sky130_fd_pr__pfet_01v8 udm upb vdd vdd
+dev xlq2  sky130_fd_pr__nfet_01v8 nl1 up vss vss
+dev xlq5  sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
+dev xiuxp sky130_fd_pr__pfet_01v8 upx up vdd vdd
+dev xiuxn sky130_fd_pr__nfet_01v8 upx up vss vss
+dev xguf  sky130_fd_pr__pfet_01v8 guo en vdd vdd
+dev xduo3 sky130_fd_pr__pfet_01v8 guo enb guh vdd
+dev xduo1 sky130_fd_pr__pfet_01v8 guh upo vph vdd
+dev xduo2 sky130_fd_pr__nfet_01v8_lvt guo upo vpl vss
+dev xpso  sky130_fd_pr__pfet_01v8_lvt out guo sp sp
+dev xpsx  sky130_fd_pr__pfet_01v8_lvt x gux sp sp
+dev xdux2 sky130_fd_pr__nfet_01v8_lvt gux upx vpl vss
+dev xdux1 sky130_fd_pr__pfet_01v8 guxh upx vph vdd
+dev xdux3 sky130_fd_pr__pfet_01v8 gux vss guxh vdd
+pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
 dev xpsrd sky130_fd_pr__pfet_01v8_lvt x vph spr spr
 row
 

@@ -848,3 +848,70 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   device; xndn and xnrp as two blocks at their own lengths) and its build remakes the extraction; tried
   on copies of this tree with the drawn pump: frac_spur -6.79 / -8.37 dBc at slow / typical, pump_mismatch
   7.9 to 8.5 % at typical (4 samples).
+
+## The drawn pump's short pulses (blocks/cp.spice, layout/cp.tcl)
+
+- **On the drawn pump short up pulses carried less than width x Icp.** Scratch short-pulse decks (the
+  drive of benches/cp_pulse.sp: a kit inv_1 and inv_4 into each pin; trim 16, out held at 0.9 V; pulses
+  of 0.2 to 3 ns, each charge taken against a window with neither pulse; Icp from the 2 and 3 ns pulses'
+  slope, widths at the pins' vdd/2 crossings), merged extraction against schematic, typical: up short by
+  19.1 / 11.4 / 12.2 / 9.5 / 6.7 / 5.5 fC at 0.2 / 0.3 / 0.4 / 0.6 / 0.8 / 1.0 ns and 4.9 fC from 2 ns
+  on (schematic 7.7 / 8.5 / 7.0 / 4.4 / 3.5 / 3.2, then 3.1); down 7.8 fC short from 1 ns on (schematic
+  2.4); slow: up 27.9 / 16.2 / 11.0 fC short at 0.3 / 0.4 / 0.6 ns, 6.3 from 2 ns on (schematic 7.6 /
+  6.5 / 4.3, 3.0), down 12.8 fC at 1 ns (1.6). Cause, found by deleting the extraction's capacitors by net
+  in copies of the extracted netlist (typical, same deck): with none left the drawn pump gives the
+  schematic's figures (8.6 / 8.9 / 6.8 / 4.0 / 3.3 / 3.1 fC), so the drawn devices are not the cause;
+  without the input lines' capacitors (up 21.9 fF, upb 47.4 fF) 5.3 / 7.3 / 7.4 / 5.9 / 4.9 / 4.5; without
+  upb's alone the up pulse carries 1.4 fC short at 0.2 ns to 5.2 fC too much from 2 ns on, without up's
+  alone 9.9 to 13.9 fC short: the pair's unequal lines part the edges of up and upb (upb's rise at a
+  pulse's end took 300 ps), and the drivers, whose thresholds sit off mid-rail (xduo2 near vpl + Vt, about
+  1.15 V), give each slow edge its own delay. Without the up gate lines' and the driver stacks' nodes as
+  well (guo 14.7, gux 11.3, guh and guxh 4 to 5 fF; 32 capacitors) 4.7 / 5.9 / 5.3 / 3.9 / 3.4 / 3.3 fC,
+  the schematic's: the late std-Vt pull-ups (a 2 + 4 um stack) slow the x switch's turn-off on the
+  drawn gate line, so a pulse under about 0.8 ns ends with both switches still sharing the current (at
+  0.2 ns guo fell only to 0.94 V, vpl 0.75 V). The sp, x, vpl and vph wiring moves the figures by under
+  1.1 fC. Down side: dn crossed the core to the x driver (18.7 fF against dnb's 10.8 fF); without the
+  dn lines' capacitors the down pulse is 4.1 fC short, without the down gate lines' and their stacks'
+  (gdo 17.5, gdx 14.1 fF, as much as an NMOS switch's gate) 3.4 fC; sn's 47 fF moves it by 1.2 fC.
+- Fix, in three parts, each tried on copies of the extraction first: (1) layout/cp.tcl draws each pair's
+  out and x switches side by side left of the core, with both drivers and the inputs' other gates between
+  them and the pins, so that a pair's lines are drawn alike and short (up/upb 26.5/30.0 fF, dn/dnb
+  12.5/12.0 fF: up 2.7 fC short from 2 ns on, the bend at 0.3 to 0.8 ns unchanged); (2) an inverter at
+  each input pin (xiuo*, xiux*, xido*, xidx*; n 4 / p 8 um) switches at mid-rail and drives the other
+  path's driver pair with a full-swing edge: upb's gives upo for the out switch's driver, up's gives upx
+  for the x switch's, dn's dnbo, dnb's dnx; one inverter a path, so a pair still crosses as the PFD's
+  outputs do (at n 2 / p 4, 22 fF of output line left the 0.2 ns pulse 18.6 fC short); (3) the late
+  devices (xduo1/xduo3, xdux1/xdux3, xddo2/xddo3, xddx2/xddx3) and the NMOS pair's early lvt pull-ups
+  (xddo1, xddx1) at twice their widths. Drawn pump after the fix (DRC and LVS clean, 86,802 um2, 4.57 pF
+  of wiring), same decks, extracted: up short by 7.2 / 3.5 / 2.2 / 1.2 / 1.0 / 1.0 fC at 0.2 / 0.3 / 0.4 /
+  0.6 / 0.8 / 1.0 ns and 1.1 fC from 2 ns on at typical (the 0.2 ns pulse only 0.171 ns wide at the pin),
+  14.0 / 9.1 / 3.8 / 1.7 / 1.2 / 1.0 and 0.9 fC at slow; down 6.9 fC short from 0.6 ns on at typical and
+  6.6 at slow (13.2 / 11.6 / 9.0 fC at 0.2 / 0.3 / 0.4 ns). The schematic with the fix: up 6.5 / 4.5 /
+  3.4 / 2.7 / 2.5 / 2.4, down 2.7 fC from 0.4 ns on (typical).
+- **The model on the drawn pump after the fix** (bench model on a scratch copy of the loop's
+  configuration with the drawn pump, merged extraction, and the extracted PFD): typical frac_spur -43.47
+  dBc, jitter 1.63 ps (MASH 0.60, pump 0.77, VCO 1.11 ps), bandwidth 460.7 kHz, phase margin 61.2 deg,
+  relock 7.44 us: both rows met (before the fix -30.00 dBc, 3.14 ps); slow frac_spur -32.16 dBc, jitter
+  2.61 ps (MASH 2.33 ps; before -29.02 dBc, 3.55 ps): still missed. The typical table's up charge lies
+  within 0.1 fC of a line from 0.31 ns of phase error on (1.0 fC at 0.16 ns); at slow it bends by -4.3 /
+  -2.2 / -0.9 / -0.3 fC at 0.32 / 0.52 / 0.77 / 1.02 ns. Cause of what is left at slow (the model's
+  pump_phase record): through the drawn pins the PFD's short pulses do not reach the rail: the reset-time
+  down pulse peaks at 1.18 to 1.23 V (typical 1.30 to 1.34 V), the up pulse at 1.09 / 1.28 / 1.53 V at
+  0.17 / 0.27 / 0.32 ns of phase error, and at zero phase error up peaks at 0.94 to 0.97 V. The pump's
+  pins now switch at mid-rail, so the rest is the PFD's output edge into the pin's line and inverter
+  (planned: a small first inverter at each pin ahead of the n 4 / p 8 one, or the PFD's output stage
+  sized for the drawn lines with its reset RC shortened; signoff/pending: layout-cp, pfd-up-dead-zone).
+  At typical a scratch PFD-driven deck (extracted PFD on the extracted pump, trim 16, out 0.9 V) shows
+  the up switch's gate guo falling to 0.67 V (vpl 0.75 V) at zero phase error, where it fell 0.14 V of
+  its 0.65 V before, and the charge a cycle within 1.4 fC of the line through 1.5 to 3 ns from 0.1 ns
+  of phase error on.
+- The loop's configuration (the pump's schematic, extracted PFD), bench model after the fix, typical /
+  slow: frac_spur -51.70 / -52.24 dBc, jitter 1.59 / 1.27 ps, bandwidth 461.1 / 402.4 kHz, phase margin
+  61.2 / 60.2 deg, relock 7.61 / 8.4 us (before -45.44 / -42.12 dBc, 1.59 / 1.40 ps). The drawn PFD on the
+  new pump (signoff run of signoff/kutani_pfd.toml, working tree of this state): pfd_reset 195.5 / 214.9 /
+  171.0 ps at typical / slow / fast (before 217.9 / 248.5 / 186.1), SIGNOFF PASS. The drawn pump alone
+  (signoff run of signoff/kutani_cp.toml, same state): DRC and LVS clean, cp_pulse_match 6.19 / 12.01 /
+  4.90 % at typical / slow / fast (before 12.33 / 25.16 / 12.31 %), the worst at trim 0, out 1.3 V at
+  every corner (slow: up 48.4 fC, down 42.9 fC): still past its 2 %. The down pulse's remaining shortfall
+  (6.6 to 6.9 fC from 0.6 ns on at trim 16, out 0.9 V, scratch decks) is not traced further
+  (signoff/pending: cp_pulse_match).
