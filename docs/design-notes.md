@@ -915,3 +915,25 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   every corner (slow: up 48.4 fC, down 42.9 fC): still past its 2 %. The down pulse's remaining shortfall
   (6.6 to 6.9 fC from 0.6 ns on at trim 16, out 0.9 V, scratch decks) is not traced further
   (signoff/pending: cp_pulse_match).
+
+## CI's long pole under load (signoff/kutani.toml, Makefile)
+
+- **The loop bench lost part of its core to the runs beside it.** In the clean-clone CI run of 2cc12a4
+  the machine ran at a load of 17 to 20 on 8 cores for its first hour (the model's three simulations at
+  a time at each corner, the flow's threads, the drawn blocks' configurations and the unit tests, all at
+  the same priority), and the loop took 79.6 minutes of ngspice time for 216,874 points (22.0 ms each);
+  the same deck cut to 3.0 us took 58.1 minutes for 203,320 points (17.1 ms each) in a `signoff sim` run
+  on a machine at a load of about 3 (this tree, commit 3916b4c). The external CI of f7869d2 took 119.3
+  minutes. signoff starts the runs in the order of the locked limits' rows, not the configuration's, so
+  the loop cannot be put first; a pump sample of bench cp takes about 20 s (one `signoff sim` run at
+  typical), so the 60 samples ahead of it hold it back a few minutes, not the 11 of the loaded run. Fix:
+  every command bench of the loop's configuration (flow, model, agree, spur, logic) runs under `nice -n
+  10`, and the Makefile runs the drawn blocks' configurations and the unit and RTL tests at nice 10; the
+  loop and the deck benches that signoff starts itself keep priority 0, and signoff's pool starts at
+  most one run a core, so the loop keeps a whole core. Nothing that a bench prints depends on its
+  priority.
+  The clean-clone CI run of commit fb343e5 (8 cores, empty HOME): 89.4 minutes, green; the loop started
+  6 minutes into the signoff run and took 55.9 minutes (16.5 ms a point); the settling runs (agree, one
+  simulation at a time at each corner, at nice 10) ended 12 minutes after the loop and the planted faults
+  took 16 minutes after them. agree starts one process a run, as many as its cores in signoff's pool, so
+  it need not give way to the loop; it keeps nice 10 until a CI run shows the difference.

@@ -88,9 +88,10 @@ thread; not read: model/loop_linear.py's preset, settle.py, char_pump.py, the ca
 
 | part | what was run | result | state |
 |---|---|---|---|
-| PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml` (working tree of this state; the PFD loaded by the extracted pump) | DRC clean (KLayout and Magic's full rules), LVS match (PFD and pump), 2383.7 um2, 248.6 fF of wiring; outputs on one edge, p-tap guard ring; pfd_reset 217.9 / 248.5 / 186.1 ps extracted at typical / slow / fast; SIGNOFF PASS (also `--release` on the pump drawing of 12:23) | shown |
+| PFD drawn (layout/pfd.tcl) | `signoff run signoff/kutani_pfd.toml` (working tree of this state; the PFD loaded by the extracted pump) | DRC clean (KLayout and Magic's full rules), LVS match (PFD and pump), 2383.7 um2, 248.6 fF of wiring; outputs on one edge, p-tap guard ring; pfd_reset 217.9 / 248.5 / 186.1 ps extracted at typical / slow / fast; on the pump with an inverter at each input pin (clean-clone CI run of fb343e5) 195.5 / 214.9 / 171.0 ps; SIGNOFF PASS (also `--release` on the pump drawing of 12:23) | shown |
 | layout fault pfd_riser_via | the fault run of signoff/kutani_pfd.toml | LVS splits nets a and d: caught | shown |
-| pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1; working tree of this state) | DRC clean, LVS match; d3c7ef1: 64,450 um2, 3.8 pF of wiring, cp_pulse_match 10.64 / 9.03 / 14.74 %; this state: 80,983 um2, 4.49 pF, 12.33 / 25.16 / 12.31 % extracted (schematic 1.02 / 1.90 / 0.78 %) against 2 % | open after three attempts (signoff/pending) |
-| the drawn blocks in the loop | 0.25 us and 0.4 us cuts of the loop bench at typical; bench model at typical and slow on a scratch copy of the configuration with the drawn pump | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s; with the pump's fingers merged (make extracted) 444 s against 495 s on the schematic, power the same to 5 digits; on the drawn pump frac_spur -30.00 / -29.02 dBc and jitter 3.14 / 3.55 ps (model), both past their limits (short up pulses lose charge; docs/design-notes.md) | the PFD is in; the pump waits for its short pulses to be mended (signoff/pending: layout-cp) |
+| pump drawn (layout/cp.tcl) | `signoff run signoff/kutani_cp.toml` (clean-clone CI run of d3c7ef1; working trees of commit f7869d2 and of commit fb343e5) | DRC clean, LVS match; d3c7ef1: 64,450 um2, 3.8 pF of wiring, cp_pulse_match 10.64 / 9.03 / 14.74 %; f7869d2: 80,983 um2, 4.49 pF, 12.33 / 25.16 / 12.31 %; fb343e5 (an inverter at each input pin, each pair's lines drawn alike): 86,802 um2, 4.57 pF, 6.19 / 12.01 / 4.90 % extracted (schematic 1.02 / 1.90 / 0.78 % before the input inverters) against 2 % | open after three attempts (signoff/pending) |
+| the drawn blocks in the loop | 0.25 us and 0.4 us cuts of the loop bench at typical; bench model at typical and slow on a scratch copy of the configuration with the drawn pump | extracted PFD 520 s against 518 s; extracted PFD and pump 423 s against 291 s; with the pump's fingers merged (make extracted) 444 s against 495 s on the schematic, power the same to 5 digits; on the drawn pump frac_spur -30.00 / -29.02 dBc and jitter 3.14 / 3.55 ps (model) at typical / slow, both past their limits (short up pulses lose charge); after the mend of the short pulses (an inverter at each pump input pin, each pair's lines drawn alike, 2x late drivers) -43.47 / -32.16 dBc and 1.63 / 2.61 ps: met at typical, missed at slow, where the PFD's short pulses do not reach the rail at the drawn pins (docs/design-notes.md) | the PFD is in; the pump waits for the slow corner (signoff/pending: layout-cp) |
 | PFD release state | `signoff run signoff/kutani_pfd.toml --release` (working tree of commit ae7515d, 19:17 to 19:19) | drc, lvs, pex, spec (pfd_reset 186.1 to 248.5 ps, extracted) and the layout fault all pass | SIGNOFF PASS |
 | logic through the stock OpenROAD flow | flow/run (bench flow), a clone of commit 34b262c | setup +0.30 / +1.99 ns at slow / fast, hold +0.24 / +0.075 ns, 0 violations, period 7.0 ns, 11.1 mW; gate-level reset test: no unknown output; the flow's own LVS is not run (it fails as installed) | shown |
+| CI's time on 8 cores | `.ci/run` on a clone of commit fb343e5, empty HOME (21:48 to 23:18) | 89.4 minutes, green: kutani SIGNOFF PASS (25 of 25 rows, 3 faults caught in 943 s), kutani_pfd SIGNOFF PASS, kutani_cp OPEN (cp_pulse_match, pending); the loop started 6 minutes into the signoff run and took 55.9 minutes of ngspice time (16.5 ms a point) with the command benches, the drawn blocks' configurations and the unit tests at nice 10; the settling runs ended 12 minutes after the loop; the external CI of f7869d2 took 119.3 minutes | shown (under 110) |
