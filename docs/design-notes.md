@@ -937,3 +937,17 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   simulation at a time at each corner, at nice 10) ended 12 minutes after the loop and the planted faults
   took 16 minutes after them. agree starts one process a run, as many as its cores in signoff's pool, so
   it need not give way to the loop; it keeps nice 10 until a CI run shows the difference.
+
+## A second DC state of the pump that was the deck's (scratch decks, blocks/cp.spice)
+
+- **A scratch operating-point deck at slow put x, sp and vrep at vdd**, on the schematic and the
+  extraction, and a .nodeset was needed to reach the working state. Cause: that deck held out at 1.71 V
+  (slow's vdd), not 0.9 V; there the x buffer and the servo rightly follow out to the rail. With out at
+  0.5, 0.9 or 1.3 V, the bias cell and kit-inverter drives, every .op (plain, .nodeset at the rail
+  state, gmin or source stepping alone; up, dn, both or neither on; en and pre either way) lands in the
+  working state, and transients started by .ic at the rail state return to it at the three corners (x in
+  0.57 us, vrep in 2.29 us at slow, 0.9 V). What is slow is the start after bias_en: the servo's 3.1 uA
+  fold slews ngate (about 7 pF) at about 0.4 V/us, vrep settled after 1.35 / 1.82 / 2.39 us at fast /
+  typical / slow, against the over 30 us that the sequencer leaves before cp_en. No start-up path is
+  needed (decks of the pump with the bias cell, schematic; a power-up in the cold start's order at the
+  three corners).
