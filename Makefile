@@ -80,6 +80,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
+# layout/pfd.tcl reads the output pairs' and the reset delay's sizes from the PFD's schematic
+$(BUILD)/layout/pfd.gds: blocks/pfd.spice
+
 # layout/cp.tcl reads its device sizes from the pump's schematic
 $(BUILD)/layout/cp.gds: blocks/cp.spice $(BUILD)/layout/cp_lvs.spice
 

@@ -951,3 +951,59 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   typical / slow, against the over 30 us that the sequencer leaves before cp_en. No start-up path is
   needed (decks of the pump with the bias cell, schematic; a power-up in the cold start's order at the
   three corners).
+
+## The PFD's pulses into the drawn pump at slow (blocks/pfd.spice, blocks/cp.spice, layout/cp.tcl)
+
+- **At slow the drawn pump's charge table bent at short pulses and the model missed frac_spur and
+  jitter** (-32.16 dBc, 2.61 ps, MASH share 2.33 ps; bench model on a scratch copy of the loop's
+  configuration with the drawn pump, extracted PFD, slow; the drawn-pump run of a3ff6db's tree). Its
+  pump_phase record at slow: the reset-time up pulse (up's only pulse at negative phase errors) peaks
+  at 0.94 to 0.97 V and the reset-time dn pulse at 1.18 to 1.24 V; the up
+  charge lies -4.5 / -2.4 / -1.2 fC off the line through the points from 1.2 ns at 0.32 / 0.52 / 0.77 ns
+  of phase error (this note's reading: a least-squares line, so 0.2 fC off the earlier reading).
+  The PFD's output pair (n 2.5 / p 5) drives about 50 fF a line: the pump's drawn input line (up/upb
+  26.5 / 30.0 fF), the pin inverter's 12 um of gate and the 4 fF estimate between the blocks.
+- Two mends tried, each on the extracted PFD and the extracted pump (merged fingers), DRC and LVS clean
+  (signoff run of kutani_cp.toml or kutani_pfd.toml, --only drc,lvs), then bench model at slow on the
+  scratch configuration. Two runs shared the machine at two ngspice each (the bench's worker count set to
+  2 in the scratch trees only); the third ran with three.
+  - (b) the PFD's output stage for the drawn lines: xo1/xo2 n 5 / p 10 (2.5 / 5), xi1 n 2.4 / p 4.6 and
+    the pass gate n 1.48 / p 5.04 with it (2x, to keep o and ob crossing together), xi0 n 1.8 / p 3.6
+    (1.5x: it loads the latch's q), and xrd l 5 -> 4 (about 1.6 kOhm). pfd_reset 235.1 / 285.2 / 176.7
+    ps at typical / slow / fast (full signoff run of kutani_pfd.toml, SIGNOFF PASS; 195.5 / 214.9 /
+    171.0 before): the pulses now reach the rail, so the measured pulse grows; 15 ps of margin left at
+    slow. At slow the reset-time up pulse peaks at 1.56 to 1.58 V, dn at 1.67 to 1.68 V, and the up
+    charge lies -3.7 / -2.1 / -1.1 fC off its line at 0.32 / 0.52 / 0.77 ns. Model at slow: frac_spur
+    -35.83 dBc (missed, limit -40), jitter 1.92 ps (met, limit 2.0; MASH 1.50, pump 0.85, VCO 0.38 ps),
+    bandwidth 408.0 kHz, phase margin 60.0 deg, relock 8.27 us (run b1_slow). At typical: frac_spur -55.24 dBc,
+    jitter 1.58 ps (run b1_typical).
+  - (a) a small first inverter at each pump pin (n 1 / p 2, xiuo0*, xiux0*, xido0*, xidx0*) ahead of the
+    n 4 / p 8 one. Two inverters a path, so each path takes the other pin of its pair: up's chain gives
+    upo, upb's upx, dnb's dnbo, dn's dnx. Drawn in layout/cp.tcl next to the pins (92,701 um2 against
+    86,802). pfd_reset 216.7 / 247.4 / 185.2 ps (signoff run of kutani_pfd.toml, SIGNOFF PASS). At slow:
+    reset-time up pulse 1.07 to 1.11 V, dn 1.45 to 1.49 V; up charge -2.9 / -1.2 / -0.4 fC off its line
+    at 0.32 / 0.52 / 0.77 ns but -20.9 fC at 0.02 ns. Model at slow: frac_spur -34.83 dBc, jitter 2.16
+    ps (MASH 1.80 ps): both missed (run a1_slow).
+  - (a) and (b) together: pfd_reset 236.4 / 286.6 / 177.8 ps (signoff run of kutani_pfd.toml, SIGNOFF
+    PASS); reset-time up pulse 1.64 to 1.65 V, dn 1.70 to 1.71 V; up charge -2.8 / -1.5 / -0.8 fC off its
+    line. Model at slow: frac_spur -35.07 dBc, jitter 2.15 ps (MASH 1.80 ps): both missed (run ab1_slow).
+- What the tries show: the pulses' height at the pins was not what sets the spur. (b) brings every
+  pulse to within 0.1 V of the rail yet gains only 3.7 dB; (a) and (a)+(b) straighten the table's up
+  charge from 0.3 ns more than (b) does and still give a worse spur. model/rows.py ties the spur to the
+  table's point-to-point errors inside the MASH's swing (pump_table_resid_fc, the rms off a cubic: 1.08
+  fC before, 0.64 (b), 2.47 (a), 1.48 (a)+(b); the schematic pump 0.2 fC, -52.2 dBc), but over these four
+  runs neither that figure nor the bend ranks with the spur (1.08 fC gave -32.16 dBc, 2.47 fC -34.83). The net charge (up less down) lies within 0.3 to 0.5 fC rms of a
+  line over 0.3 to 2.0 ns in all four drawn runs, 0.03 fC on the schematic, bowed the same way in each
+  (-0.6 to -0.9 fC at 0.32 ns, +0.4 to +0.6 fC at 1.02 ns, -0.3 to -0.6 fC at 2.02 ns). Not traced: which
+  of the drawn pump's nodes gives the bow and the point-to-point errors (one counted cycle a phase
+  point follows a phase step, so a node that settles over more than a cycle would carry the previous
+  point's charge into the next).
+- Outcome: none of the tries is in the product yet. (b) is the candidate for the next step, since it
+  meets jitter at slow and gives the best frac_spur there; (a) is not (a worse spur for 5,900 um2). The
+  tries ran on copies of the tree; the PFD and pump of the product are those of the clean-clone CI run of
+  fb343e5. The Makefile now rebuilds the PFD's GDS when blocks/pfd.spice changes (layout/pfd.tcl reads
+  the output pairs' and the delay's sizes from it; before, a resize left the old GDS in place and LVS
+  compared the old drawing with the new schematic).
+- Left: frac_spur at slow on the drawn pump (-35.83 dBc against -40). Not rerun on (b): the model at
+  fast, the other benches on the drawn pump, and the o/ob crossing skew of the wider pair (specified
+  within 8 ps).
