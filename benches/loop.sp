@@ -133,7 +133,7 @@ option vntol=1e-5
 * 0.56 ppm, start -0.547 ns, 79.6 minutes of ngspice time under CI's load (216,874 time points, 22.0 ms
 * each); its waveforms cut at 3.0 us and read by loop_post.py give 3.34 ppm (VCO slow), the same start
 * and lag (1.054 ns), at 2.9 us 12.8 ppm. 3.0 us saves about 5 minutes of CI's long pole. Runs of this
-* deck at 3.0 us (signoff sim, typical, idle machine): 3.34 ppm, start -0.547 ns, lag 1.054 ns, 58.1
+* deck at 3.0 us (signoff sim, typical, one core each on a machine shared with other runs, load 3 to 9): 3.34 ppm, start -0.547 ns, lag 1.054 ns, 58.1
 * minutes (203,320 points, 17.1 ms each) on the pump of commit 3916b4c; on the pump with an inverter at
 * each input pin, the presets unchanged: 3.20 ppm, start -0.639 ns, lag 1.146 ns, 51.8 minutes; with the
 * reference 50 ps later and the filter preset 1.4 mV higher: 3.65 ppm, start -0.700 ns.

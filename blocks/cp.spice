@@ -131,7 +131,7 @@ xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               
 * driver pair with a sharp full-swing edge: upb's inverter gives upo (high for up), up's gives upx, dn's
 * gives dnbo (low for dn), dnb's gives dnx. One inverter a path, so the pairs cross as the PFD's outputs do.
 xiuop upo upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ upo = NOT upb: drives xduo1/xduo2 (12 um of gate and about 20 fF of drawn wire); 2x for equal edges
-xiuon upo upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ upo; at w=2 (p 4) a 0.2 ns up pulse on the drawn pump was 18.6 fC short, at 4 (p 8) 4.8 (typical)
+xiuon upo upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ upo; at w=2 (p 4) a 0.2 ns up pulse on the drawn pump was 18.6 fC short, at 4 (p 8) as drawn 7.2 (typical; docs/design-notes.md)
 xiuxp upx up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                            $ upx = NOT up: drives xdux1/xdux2, as upo
 xiuxn upx up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                              $ upx
 xidop dnbo dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ dnbo = NOT dn: drives xddo1/xddo2, as upo
