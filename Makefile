@@ -14,7 +14,7 @@ PDK_ROOT   ?= /opt/pdk
 
 RTL        := rtl/kutani_mash2.sv
 
-.PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet layout extracted flow \
+.PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet layout extracted pair-loads flow \
         sweeps sweep-words sweep-mismatch sweep-wake
 
 all: rtl
@@ -102,6 +102,12 @@ extracted: $(BUILD)/extracted/cp_sim.spice
 $(BUILD)/extracted/cp_sim.spice: $(BUILD)/layout/cp.gds layout/merge_fingers.py
 	signoff extract signoff/kutani_cp.toml cp
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/cp.spice $@
+
+# The drawn pump's switch-pair line loads (upo/upx, dnbo/dnx, guo/gux, gdo/gdx) and each pair's
+# difference in fF, from signoff's extraction (layout/pair_loads.py): a pair that must switch together
+# needs equal loads (R-6).
+pair-loads: $(BUILD)/extracted/cp_sim.spice layout/pair_loads.py
+	$(PYTHON) layout/pair_loads.py $(BUILD)/extracted/cp.spice
 
 # ---- The logic through the kit's OpenROAD flow (bench `flow` runs the same script) --------------
 flow:
