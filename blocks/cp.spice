@@ -121,8 +121,8 @@ xpd1 vph vph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60
 xpd2 vpl vpl vph vph sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58                      $ swing diode, ~0.6 V: vph - vpl (own well, body = vph)
 xcph vph vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: ripple of a switching edge ~20 mV
 xcpl vpl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4                               $ ~7.2 pF: vpl is the on gate of the up pair and sp follows it; each falling gate's charge (~45 fC) lifts it 6 mV, not 25, and sp takes that charge from the up pulse
-xcnh vnh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF: the NMOS-drive rails to vss
-xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ ~1.8 pF
+xcnh vnh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4                               $ ~7.2 pF, as vpl: vnh is the on gate of the down pair and sn follows it; at 1.8 pF the drawn pump's vnh dipped 31 mV a down pulse and was still 3.2 mV low 33 ns later (R-6)
+xcnl vnl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4                               $ ~7.2 pF, as vpl: vnl takes each rising down gate's charge back
 
 * ---- input inverters at the pins ----
 * The drivers' thresholds sit off mid-rail (xduo2 turns on near vpl + Vt, about 1.15 V), so on the drawn
@@ -150,6 +150,7 @@ xduo1 guh upo vph vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xduo3 guo enb guh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                           $ tri-state: opens the pull-up while en = 0; the stack drives as one 2.7 um device, so gux's pull-up has the same stack (xdux3)
 xduo2 guo upo vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ up = 1 -> guo = vpl: up current into out; lvt, w=8: leads xdux1 even at ss, 125 C, where its drive is only vdd - vpl (w=4 let both switches open: sp rose 55 mV, the up charge bowed; with xdux1/xdux3 at 4 + 8 um sp rises at most 20 mV at slow, extracted, fast not rerun)
 xguf guo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ en = 0: guo to vdd, Vsg(xpso) ~ -0.5 V: out tri-stated (the PFD is held clear, up = 0)
+xgufd gux vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                         $ always off: xguf's copy on gux, so the pair's lines carry the same junction and are drawn as mirror images
 xdux1 guxh upx vph vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                            $ upx = 1 (up = 0) -> gux = vph: x switch off; std Vt: late, as xduo1
 xdux3 gux vss guxh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                          $ always on: the copy of xduo3, so gux rises as slowly as guo (alone, xdux1 ended the x current 80 ps early: up pulse 1.08 ns)
 xdux2 gux upx vpl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ upx = 1 (up = 0) -> gux = vpl: up current into x; lvt, as xduo2: gux falls ahead of guo's rise at every corner
@@ -157,6 +158,7 @@ xddo1 gdo dnbo vnh vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 xddo2 gdl dnbo vnl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ std Vt, narrow: turns off the switch late; 2x with xddo1
 xddo3 gdo en gdl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                              $ tri-state: opens the pull-down while en = 0; the stack drives as one 1.3 um device, so gdx's pull-down has the same stack (xddx3)
 xgdf gdo enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                      $ en = 0: gdo to vss, Vgs(xnso) ~ -0.5 V: out tri-stated (dn = 0)
+xgdxd gdx vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                    $ always off: xgdf's copy on gdx, so the pair's lines carry the same junction and are drawn as mirror images
 xddx1 gdx dnx vnh vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58                       $ dnx = 0 (dn = 0) -> gdx = vnh: down current from x; lvt: early, as xddo1
 xddx2 gdxl dnx vnl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ std Vt, narrow: gdx falls late, as xddo2
 xddx3 gdx vdd gdxl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                            $ always on: the copy of xddo3, so gdx falls as slowly as gdo (alone, xddx2 gave a 1.05 ns down pulse)

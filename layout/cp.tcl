@@ -2,24 +2,26 @@
 # Run from build/layout (make layout): writes cp.mag and cp.gds there.
 #
 # Floor plan, bottom to top (rows of devices, each with a routing channel above it):
-#   row 1  NMOS core: the down sink xndn and its replica xnrp interdigitated (drains A B B A, shorted
-#          dummies at the ends); left of it, next to the pins, dn's and dnb's input inverters, then the
-#          out and x switches side by side between their low-swing drivers; x's sink xmxn and source xmxp
-#   row 2  PMOS core: the up source xpup and its replica xprp interdigitated the same way; left of it
-#          the input inverters with the other gates on up and upb (the bleed latch's xlq5/xlq2, the
-#          dummy load xudp/xudn), then the out and x switches side by side between their drivers
+#   row 1  the down unit: the NMOS core (the down sink xndn and its replica xnrp interdigitated, drains
+#          A B B A, shorted dummies at the ends) with the out switch, its driver stack, tri-state device,
+#          pin inverter and replica switch on its left and their mirror image (x switch, x driver,
+#          always-off copy, pin inverter, off replica switch) on its right
+#   row 2  the up unit: the PMOS core (xpup and xprp interdigitated the same way) between the out and x
+#          halves of the up pair, drawn as row 1
 #   row 3  NMOS references and the two OTAs: the trim DAC sink xn0, its copy xn1 and the bleed unit xbl in
-#          one common-gate row; each OTA's input pair and its mirror pair as A B B A
+#          one common-gate row; each OTA's input pair and its mirror pair as A B B A; x's sink
 #   row 4  the ib mirror's fixed branches (rails, OTA folds, bias) in one common-gate 2/2 row; xp1, the
-#          unit that sets pgate; the cascode bias and the OTAs' PMOS cascodes
+#          unit that sets pgate, and x's source on pgate; the cascode bias and the OTAs' PMOS cascodes
 #   rows 5, 6  the ib diode xp0 and the 1/4-scale trim DAC units, common gate, 2/2 units in pairs: row 5
 #          half of every device and xd1, row 6 the other half in mirrored order, xd0 at its end
-#   row 7  level shifters
-#   row 8  control logic, trim switches, bleed latch, preset switch
-# The MIM capacitors sit in three rows under row 1, each strapped to the spine of the rail it serves.
+#   row 7  level shifters, control logic, trim switches, bleed latch, preset switch
+# The MIM capacitors sit in rows under row 1, beside the bank of spines that carries their nets.
 # Wiring: every source/drain stripe, joined gate bar and guard ring rises on metal 2 to its net's
-# metal 3 track in the channel above its row; a net used in more than one row, a port or a capacitor
-# net has a metal 4 spine left of the rows that joins its tracks. Ports are labelled on their spines.
+# metal 3 track in the channel above its row; a pair's two lines share the lowest track of their unit's
+# channel, the other nets are packed onto tracks from the left. Supplies, the drive rails, x and the
+# capacitor plates' nets run on a bank of metal 4 spines left of the rows; any other net on two or more
+# rows has one metal 4 vertical near its connections. Ports are labelled on their metal 4 vertical, or on
+# their metal 3 track where the net stays in one row.
 # A substrate-tap guard ring surrounds the pump; one substrate ground: it and every NMOS guard ring go
 # to vss.
 #
@@ -84,8 +86,19 @@ array set CELLS {}
 set PENDING {}      ;# device cells to make before the top cell is opened
 # A row entry: instance name, model, finger w, l, stripe nets (nf + 1), finger gate nets ("-" a dummy
 # whose gate ties to its outer stripe), body net.
+# A mirrored entry (drawn inside `mirrored`) is the mirror image of the same call outside it: stripes
+# and fingers in reverse order, its gate via left of its stripes and its body tap at the ring's right.
+set FL 0
 proc mos {inst model w l stripes gates body} {
-    lappend ::ROW [list $inst $model $w $l $stripes $gates $body]
+    if {$::FL} { set stripes [lreverse $stripes]; set gates [lreverse $gates] }
+    lappend ::ROW [list $inst $model $w $l $stripes $gates $body $::FL]
+}
+# the right half of a mirror-symmetric unit: the partners of the left half's devices, called in the
+# left half's order; drawn in reverse order, each mirrored, so the half is the left half's mirror image
+proc mirrored {calls} {
+    set ::FL 1
+    foreach c [lreverse [split [string trim $calls] "\n"]] { if {[string trim $c] ne ""} { uplevel 1 $c } }
+    set ::FL 0
 }
 # a device as the schematic writes it: drain gate source body, fingers from nf x m (stripes S D S ...).
 # Minimum-length devices of several fingers are drawn as single fingers side by side (the generator
@@ -94,7 +107,10 @@ proc dev {name model d g s b} {
     set n [nfing $name]
     set l [sz $name l]
     if {$n > 1 && $l < 0.3} {
-        for {set k 0} {$k < $n} {incr k} {
+        set ks {}
+        for {set k 0} {$k < $n} {incr k} { lappend ks $k }
+        if {$::FL} { set ks [lreverse $ks] }
+        foreach k $ks {
             if {$k % 2} { mos ${name}_$k $model [wf $name] $l [list $d $s] [list $g] $b
             } else {      mos ${name}_$k $model [wf $name] $l [list $s $d] [list $g] $b }
         }
@@ -126,85 +142,96 @@ proc row {} { lappend ::ROWS $::ROW; set ::ROW {} }
 set ROW {}
 
 # ============================ floor plan ============================
-# row 1 -- NMOS core. xndn (sn) and xnrp (snr) share gate ngate and source vss: 8 fingers, drains in
-# the order A B B A with a dummy at each end, so the pair has one centroid. Left of the core, in pin
-# order: the input inverters of dn and dnb, the out driver, the out and x switches side by side, the x
-# driver, so that dn and dnb (and the two gate lines) are drawn alike and short: with the x switch and
-# its driver right of the core, dn crossed the core and carried 18.7 fF against dnb's 10.8, and the
-# pair's edges parted (docs/design-notes.md). The replica's copies at the row's ends.
+# Each switch pair is one mirror-symmetric unit about its core (the down pair in row 1 about the sink
+# xndn, the up pair in row 2 about the source xpup): from the core outwards on each side the switch, its
+# driver stack, the tri-state device (or its always-off copy), the pin inverter and the replica switch
+# of the same kind. The out side is on the left, the x side its mirror image on the right, so the two gate
+# lines of a pair, the two inverter outputs and the two driver-stack nodes are drawn alike in length,
+# layer and neighbours, and share one channel track each (PAIRS below). With the switches against the
+# core, sp and sn are short. (Drawn with both switches and drivers on one side of the core, the lines of
+# the down pair differed by 3.6 fF (gdo 19.5 against gdx 15.9) and dnbo/dnx by 1.9 fF, and the down pulse
+# was short: R-6.)
+#
+# row 1 -- down unit about the NMOS core. xndn (sn) and xnrp (snr) share gate ngate and source vss: 8
+# fingers, drains A B B A with a shorted dummy at each end, so the pair has one centroid.
 dev xnsr  sky130_fd_pr__nfet_01v8 vrep vnh snr vss
 dev xidon sky130_fd_pr__nfet_01v8 dnbo dn vss vss
 dev xidop sky130_fd_pr__pfet_01v8 dnbo dn vdd vdd
-dev xidxp sky130_fd_pr__pfet_01v8 dnx dnb vdd vdd
-dev xidxn sky130_fd_pr__nfet_01v8 dnx dnb vss vss
 dev xgdf  sky130_fd_pr__nfet_01v8 gdo enb vss vss
 dev xddo3 sky130_fd_pr__nfet_01v8 gdo en gdl vss
 dev xddo2 sky130_fd_pr__nfet_01v8 gdl dnbo vnl vss
 dev xddo1 sky130_fd_pr__pfet_01v8_lvt gdo dnbo vnh vdd
 dev xnso  sky130_fd_pr__nfet_01v8 out gdo sn vss
-dev xnsx  sky130_fd_pr__nfet_01v8 x gdx sn vss
-dev xddx1 sky130_fd_pr__pfet_01v8_lvt gdx dnx vnh vdd
-dev xddx2 sky130_fd_pr__nfet_01v8 gdxl dnx vnl vss
-dev xddx3 sky130_fd_pr__nfet_01v8 gdx vdd gdxl vss
 pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
-dev xnsrd sky130_fd_pr__nfet_01v8 x vnl snr vss
-dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
-dev xmxp  sky130_fd_pr__pfet_01v8 x pgate vdd vdd
+mirrored {
+    dev xnsrd sky130_fd_pr__nfet_01v8 x vnl snr vss
+    dev xidxn sky130_fd_pr__nfet_01v8 dnx dnb vss vss
+    dev xidxp sky130_fd_pr__pfet_01v8 dnx dnb vdd vdd
+    dev xgdxd sky130_fd_pr__nfet_01v8 gdx vss vss vss
+    dev xddx3 sky130_fd_pr__nfet_01v8 gdx vdd gdxl vss
+    dev xddx2 sky130_fd_pr__nfet_01v8 gdxl dnx vnl vss
+    dev xddx1 sky130_fd_pr__pfet_01v8_lvt gdx dnx vnh vdd
+    dev xnsx  sky130_fd_pr__nfet_01v8 x gdx sn vss
+}
 row
 
-# row 2 -- PMOS core: xpup (sp) and xprp (spr) share pgate and vdd: 32 fingers of the schematic's
-# finger width, drains A B B A repeated, dummies at the ends. Left of it, as in row 1: the input
-# inverters with the other gates on up (the bleed latch's xlq5, xlq2) and on upb (the dummy load
-# xudp, xudn) next to the pins, then the out driver, the two switches side by side and the x driver.
-# (Spread over rows 2, 7 and 8, up and upb carried 67 and 71 fF of extracted wiring; with the x
-# switch's driver right of the core, upb crossed it and carried 47.4 fF against up's 21.9, and the
-# edges of the pair parted: short up pulses lost charge, docs/design-notes.md.)
+# row 2 -- up unit about the PMOS core: xpup (sp) and xprp (spr) share pgate and vdd: 32 fingers of the
+# schematic's finger width, drains A B B A repeated, dummies at the ends. The other gates on upb (the
+# dummy load xudn, xudp) and on up (the bleed latch's xlq2, xlq5) sit at their pin inverters, mirror
+# images of each other, so up and upb are alike too.
 dev xpsr  sky130_fd_pr__pfet_01v8_lvt vrep vpl spr spr
 dev xiuon sky130_fd_pr__nfet_01v8 upo upb vss vss
 dev xiuop sky130_fd_pr__pfet_01v8 upo upb vdd vdd
 dev xudn  sky130_fd_pr__nfet_01v8 udm upb vss vss
 dev xudp  sky130_fd_pr__pfet_01v8 udm upb vdd vdd
-dev xlq2  sky130_fd_pr__nfet_01v8 nl1 up vss vss
-dev xlq5  sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
-dev xiuxp sky130_fd_pr__pfet_01v8 upx up vdd vdd
-dev xiuxn sky130_fd_pr__nfet_01v8 upx up vss vss
 dev xguf  sky130_fd_pr__pfet_01v8 guo en vdd vdd
 dev xduo3 sky130_fd_pr__pfet_01v8 guo enb guh vdd
 dev xduo1 sky130_fd_pr__pfet_01v8 guh upo vph vdd
 dev xduo2 sky130_fd_pr__nfet_01v8_lvt guo upo vpl vss
 dev xpso  sky130_fd_pr__pfet_01v8_lvt out guo sp sp
-dev xpsx  sky130_fd_pr__pfet_01v8_lvt x gux sp sp
-dev xdux2 sky130_fd_pr__nfet_01v8_lvt gux upx vpl vss
-dev xdux1 sky130_fd_pr__pfet_01v8 guxh upx vph vdd
-dev xdux3 sky130_fd_pr__pfet_01v8 gux vss guxh vdd
 pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
-dev xpsrd sky130_fd_pr__pfet_01v8_lvt x vph spr spr
+mirrored {
+    dev xpsrd sky130_fd_pr__pfet_01v8_lvt x vph spr spr
+    dev xiuxn sky130_fd_pr__nfet_01v8 upx up vss vss
+    dev xiuxp sky130_fd_pr__pfet_01v8 upx up vdd vdd
+    dev xlq2  sky130_fd_pr__nfet_01v8 nl1 up vss vss
+    dev xlq5  sky130_fd_pr__pfet_01v8 pl1 up vdd vdd
+    dev xgufd sky130_fd_pr__pfet_01v8 gux vdd vdd vdd
+    dev xdux3 sky130_fd_pr__pfet_01v8 gux vss guxh vdd
+    dev xdux1 sky130_fd_pr__pfet_01v8 guxh upx vph vdd
+    dev xdux2 sky130_fd_pr__nfet_01v8_lvt gux upx vpl vss
+    dev xpsx  sky130_fd_pr__pfet_01v8_lvt x gux sp sp
+}
 row
 
-# row 3 -- NMOS references and OTAs. xn0 (tref, 2 units), xn1 (pgate, 2 units) and xbl (bld, 1 unit)
-# share tref and vss: one row, a dummy at the left, xbl's single finger at the right end.
+# row 3 -- NMOS references and OTAs, above the cores whose gates they drive (ngate, pgate through xn1).
+# xn0 (tref, 2 units), xn1 (pgate, 2 units) and xbl (bld, 1 unit) share tref and vss: one row, a dummy
+# at the left, xbl's single finger at the right end. The servo OTA: input pair xs1 (vrep) / xs2 (out) as
+# A B B A on the shared tail node st, then its mirror xs7 (diode sm) / xs8 (ngate) as A B B A on vss; the
+# x buffer's the same beside it, and its sink xmxn at its output.
 mos nref sky130_fd_pr__nfet_01v8 [wf xn0] [sz xn0 l] {vss vss pgate vss tref vss bld} {- tref tref tref tref tref} vss
 dev xnbo sky130_fd_pr__nfet_01v8 nbo nbo vss vss
 dev xncas sky130_fd_pr__nfet_01v8 vcas nbo vss vss
 dev xst  sky130_fd_pr__nfet_01v8 st nbo vss vss
-# servo OTA: input pair xs1 (vrep) / xs2 (out) as A B B A on the shared tail node st, then its mirror
-# xs7 (diode sm) / xs8 (ngate) as A B B A on vss; the x buffer's the same beside it
 mos spair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xs1] / 2}] [sz xs1 l] {sf1 st sf2 st sf1} {vrep out out vrep} vss
 mos smir  sky130_fd_pr__nfet_01v8 [expr {[wf xs7] / 2}] [sz xs7 l] {sm vss ngate vss sm} {sm sm sm sm} vss
 dev xbt  sky130_fd_pr__nfet_01v8 bt nbo vss vss
 mos bpair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xb1] / 2}] [sz xb1 l] {bf1 bt bf2 bt bf1} {x out out x} vss
 mos bmir  sky130_fd_pr__nfet_01v8 [expr {[wf xb7] / 2}] [sz xb7 l] {bm vss gx vss bm} {bm bm bm bm} vss
+dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
 row
 
 # row 4 -- the ib mirror's fixed branches, 2/2 PMOS units on one gate line (ib): the NMOS-drive rail
 # stack (xprn), the OTA bias (xpnb) and the OTA fold sources (xs3 xs4, xb3 xb4, each pair adjacent);
-# then the cascode bias and the OTAs' PMOS cascodes.
+# then xp1, the unit that sets pgate, x's source xmxp beside it on pgate, the cascode bias and the OTAs'
+# PMOS cascodes above their folds.
 set r4 {}
 foreach {net dev} {vnh xprn nbo xpnb sf1 xs3 sf2 xs4 bf1 xb3 bf2 xb4} {
     lappend r4 {*}[lrepeat [expr {[nfing $dev] / 2}] $net]
 }
 pairs_row pmir sky130_fd_pr__pfet_01v8 [wf xprn] [sz xprn l] $r4 ib vdd
 dev xp1 sky130_fd_pr__pfet_01v8 pgate pgate vdd vdd
+dev xmxp  sky130_fd_pr__pfet_01v8 x pgate vdd vdd
 dev xpcas sky130_fd_pr__pfet_01v8 vcas vcas vdd vdd
 dev xs5 sky130_fd_pr__pfet_01v8_lvt sm vcas sf1 vdd
 dev xs6 sky130_fd_pr__pfet_01v8_lvt ngate vcas sf2 vdd
@@ -226,15 +253,14 @@ foreach {rname nets last} [list pdaca [concat $half db1] {} pdacb [lreverse $hal
     row
 }
 
-# row 7 -- level shifters (rails vph vpl vnh vnl, decoupled by the first capacitor rows)
+# row 7 -- level shifters beside the control logic (their rails vph vpl vnh vnl run on the supply bank
+# to the drivers in rows 1 and 2 and to the decoupling), control inverters, trim switches (beside the
+# DAC rows below), bleed latch and switch, preset switch
 dev xpd1 sky130_fd_pr__pfet_01v8_lvt vph vph vdd vdd
 dev xpd2 sky130_fd_pr__pfet_01v8_lvt vpl vpl vph vph
 dev xnsk sky130_fd_pr__nfet_01v8 vpl vnl vss vss
 dev xnd2 sky130_fd_pr__nfet_01v8_lvt vnh vnh vnl vss
 dev xnd1 sky130_fd_pr__nfet_01v8 vnl vnl vss vss
-row
-
-# row 8 -- control inverters, trim switches, bleed latch and switch, preset switch
 dev xie1 sky130_fd_pr__pfet_01v8 enb en vdd vdd
 dev xie2 sky130_fd_pr__nfet_01v8 enb en vss vss
 dev xipr1 sky130_fd_pr__pfet_01v8 preb pre vdd vdd
@@ -260,14 +286,28 @@ dev xpren sky130_fd_pr__nfet_01v8 vpre pre out vss
 dev xprep sky130_fd_pr__pfet_01v8_lvt vpre preb out vdd
 row
 
-# MIM capacitors (top plate net first, as the schematic), in three rows under row 1: the drive rails'
-# decoupling (vph, vpl's four units, vnh, vnl), then x's three units and the OTAs' Miller capacitors. A
-# capacitor of m units appears m times; each unit is its own instance. Each plate comes down to its own
-# metal 3 strap below its row and runs left to its net's spine.
+# The pair lines: in each unit's channel a pair's two nets share one track, the lowest tracks, so their
+# risers cross no other track and their track lengths are equal (mirror images, checked disjoint).
+set PAIRS {
+    1 {{gdo gdx} {gdl gdxl} {dnbo dnx} {dn dnb}}
+    2 {{guo gux} {guh guxh} {upo upx} {upb up}}
+}
+# Supplies, rails and capacitor plates run on the bank of metal 4 spines left of the rows (vdd, vss,
+# the drive rails vph vpl vnh vnl, which are decoupled there, and x); every other net that spans rows has
+# its own metal 4 vertical near its connections (point to point), and a net of one row stays in its
+# channel.
+set BANK {vss vdd vnh vnl vpl vph x vrep ngate gx}
+
+# MIM capacitors (top plate net first, as the schematic), in rows under row 1, beside the bank of spines
+# that carries their plates' nets (the drive rails, x, the OTAs' Miller nodes, vdd and vss): the drive
+# rails' decoupling (vph and vpl's four units, vnh's and vnl's four each), then x's three units and the
+# OTAs' Miller capacitors. A capacitor of m units appears m times; each unit is its own instance. Each
+# plate comes down to its own metal 3 strap below its row and runs left to its net's spine.
 set CAPROWS {
-    {xcph vph vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd}
-    {xcpl vpl vdd  xcnh vnh vss  xcnl vnl vss  xcx x vss}
-    {xcx x vss  xcx x vss  xccs vrep ngate  xccx x gx}
+    {xcph vph vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd}
+    {xcnh vnh vss  xcnh vnh vss  xcnh vnh vss  xcnh vnh vss  xcnl vnl vss}
+    {xcnl vnl vss  xcnl vnl vss  xcnl vnl vss  xcx x vss  xcx x vss}
+    {xcx x vss  xccs vrep ngate  xccx x gx}
 }
 set CAPS [concat {*}$CAPROWS]
 array set NCAP {}
@@ -303,21 +343,31 @@ load cp
 snap internal
 box 0 0 0 0
 
+# The rows are laid out twice: a dry pass (nothing drawn) gives every connection's x, from which each
+# vertical's place follows; the second pass draws.
+set DRY 1
+rename rect rect_draw
+proc rect {args} { if {!$::DRY} { rect_draw {*}$args } }
 proc place {cell inst cx cy} {
+    if {$::DRY} return
     box [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
     getcell $cell child 0 0
     identify $inst
 }
 
-# Connections wanted: CONN(row,net) = list of x; device geometry follows the generator:
+# Connections wanted: CONN(row,net) = list of x y; device geometry follows the generator:
 #   stripe k at x0 + k p (p = l + 0.29; 0.44 at l = 0.15), stripes span +-w/2,
 #   gate bars w/2 + g0 .. w/2 + g0 + 0.23 above and below (g0 = 0.205 PMOS, 0.16 NMOS),
 #   guard ring (local interconnect) outer edge at +-(half diffusion + 0.51) in x, w/2 + t0 in y
 #   (t0 = 0.915 PMOS, 0.87 NMOS), cell edge 0.18 (PMOS, nwell) or 0.125 (NMOS) beyond the ring.
-array set CONN {}
+# A channel above each row holds its nets' metal 3 tracks: the pair lines first (PAIRS), then the rest
+# packed from the left (a net takes the lowest track free over its span), each track running from its
+# first connection (or its vertical) to its last.
+set ROWLOOP {
+array unset CONN
+array unset TRACK
 set XMAX 0.0
 set y 0.0
-set rowtop {}
 set nrow 0
 foreach r $ROWS {
     incr nrow
@@ -332,7 +382,7 @@ foreach r $ROWS {
     set cy [expr {$y + $h}]
     set x 0.0
     foreach d $r {
-        lassign $d inst model w l stripes gates body
+        lassign $d inst model w l stripes gates body fl
         set pm [string match *pfet* $model]
         set nf [llength $gates]
         set p [expr {$l < 0.3 ? 0.44 : $l + 0.29}]
@@ -344,6 +394,7 @@ foreach r $ROWS {
         set cx [expr {$x + $half}]
         place $::CELLS($model/$w/$l/$nf) $inst $cx $cy
         set x0 [expr {$cx - $nf * $p / 2.0}]
+        set x1s [expr {$x0 + $nf * $p}]
         set ytop [expr {$cy + $w / 2.0}]
         # stripes: via at the stripe's top end, metal 2 up to the channel
         for {set k 0} {$k <= $nf} {incr k} {
@@ -373,6 +424,7 @@ foreach r $ROWS {
         # real gates: each run of adjacent fingers on one gate net has its top bars joined and one via,
         # at the run's middle finger (fingers of 0.5 um and longer leave room there between the
         # stripes' metal 2); a device of short fingers on one gate takes its via past its last stripe
+        # (its first, mirrored)
         set groups {}
         foreach k $real {
             set net [lindex $gates $k]
@@ -387,74 +439,148 @@ foreach r $ROWS {
                 set xg [expr {$x0 + ($km + 0.5) * $p}]
                 rect m1 [expr {$x0 + $k1 * $p + 0.165}] [expr {$ybar - 0.115}] [expr {$x0 + ($k2 + 1) * $p - 0.165}] [expr {$ybar + 0.115}]
             } elseif {[llength $groups] == 1 && [llength $real] == $nf} {
-                set xg [expr {$x0 + $nf * $p + 0.5}]
-                set xl [expr {$l < 0.3 ? $x0 + 0.075 : $x0 + 0.165}]
-                rect m1 $xl [expr {$ybar - 0.115}] [expr {$xg + 0.16}] [expr {$ybar + 0.115}]
+                set in [expr {$l < 0.3 ? 0.075 : 0.165}]
+                if {$fl} {
+                    set xg [expr {$x0 - 0.5}]
+                    rect m1 [expr {$xg - 0.16}] [expr {$ybar - 0.115}] [expr {$x1s - $in}] [expr {$ybar + 0.115}]
+                } else {
+                    set xg [expr {$x1s + 0.5}]
+                    rect m1 [expr {$x0 + $in}] [expr {$ybar - 0.115}] [expr {$xg + 0.16}] [expr {$ybar + 0.115}]
+                }
             } else {
                 error "$inst: short fingers with dummies or several gate nets have no room for their gate vias"
             }
             via1 $xg $ybar
             lappend CONN($nrow,$gnet) [list $xg $ybar]
         }
-        # body: the guard ring's top-left corner
-        set xr [expr {$x0 - 0.145 - 0.425}]
+        # body: the guard ring's top-left corner (top-right, mirrored)
+        set xr [expr {$fl ? $x1s + 0.145 + 0.425 : $x0 - 0.145 - 0.425}]
         set yr [expr {$cy + $w / 2.0 + $t0 - 0.085}]
         mcon $xr $yr
         via1 $xr $yr
         lappend CONN($nrow,$body) [list $xr $yr]
         set x [expr {$x + 2 * $half + $::GAP}]
     }
-    puts "cp: row $nrow [format %.1f $x] um wide"
+    if {!$DRY} { puts "cp: row $nrow [format %.1f $x] um wide" }
     set ROWCY($nrow) $cy
     set XMAX [expr {max($XMAX, $x)}]
-    # channel: one metal 3 track a net, in order of first use
+    # channel: each net's span, pair lines on the lowest tracks, then packing from the left
     set ych [expr {$cy + $h + 0.6}]
-    set nets {}
-    foreach key [lsort [array names CONN $nrow,*]] { lappend nets [lindex [split $key ,] 1] }
-    set i 0
-    foreach net $nets {
-        set yt [expr {$ych + $i * $TRK}]
-        set TRACK($nrow,$net) $yt
-        foreach pt $CONN($nrow,$net) {
+    array unset SPAN
+    foreach key [array names CONN $nrow,*] {
+        set net [lindex [split $key ,] 1]
+        set xs {}
+        foreach pt $CONN($key) { lappend xs [lindex $pt 0] }
+        if {[info exists VX($net)]} { lappend xs $VX($net) }
+        set xa [tcl::mathfunc::min {*}$xs]
+        set SPAN($net) [list [expr {$xa - 0.25}] [expr {max([tcl::mathfunc::max {*}$xs], $xa + 0.5) + 0.25}]]
+    }
+    set ntrk 0
+    set ENDS {}
+    if {[dict exists $PAIRS $nrow]} {
+        foreach grp [dict get $PAIRS $nrow] {
+            set end -1e9
+            foreach net [lsort -command {apply {{a b} {expr {[lindex $::SPAN($a) 0] < [lindex $::SPAN($b) 0] ? -1 : 1}}}} $grp] {
+                if {![info exists SPAN($net)]} { error "pair net $net is not in row $nrow" }
+                lassign $SPAN($net) lo hi
+                if {$lo < $end + 0.4} { error "pair $grp: the lines overlap in row $nrow" }
+                set TRACK($nrow,$net) [expr {$ych + $ntrk * $TRK}]
+                set end $hi
+                unset SPAN($net)
+            }
+            lappend ENDS 1e9
+            incr ntrk
+        }
+    }
+    set rest [lsort -command {apply {{a b} {
+        set d [expr {[lindex $::SPAN($a) 0] - [lindex $::SPAN($b) 0]}]
+        expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}}}} [array names SPAN]]
+    foreach net $rest {
+        lassign $SPAN($net) lo hi
+        set t -1
+        for {set i 0} {$i < [llength $ENDS]} {incr i} {
+            if {[lindex $ENDS $i] + 0.4 < $lo} { set t $i; break }
+        }
+        if {$t < 0} { set t [llength $ENDS]; lappend ENDS $hi } else { lset ENDS $t $hi }
+        set TRACK($nrow,$net) [expr {$ych + $t * $TRK}]
+    }
+    foreach key [array names TRACK $nrow,*] {
+        set yt $TRACK($key)
+        foreach pt $CONN($key) {
             lassign $pt xs ys
             rect m2 [expr {$xs - 0.07}] $ys [expr {$xs + 0.07}] $yt
-            via2 $xs $yt
+            if {!$DRY} { via2 $xs $yt }
         }
-        incr i
     }
-    set y [expr {$ych + [llength $nets] * $TRK + 1.0}]
+    set y [expr {$ych + [llength $ENDS] * $TRK + 1.0}]
 }
 set TOP $y
+}
+eval $ROWLOOP
 
-# spines: a net on two or more rows, a port or a capacitor's plate
-array set USE {}
-foreach key [array names TRACK] { lappend USE([lindex [split $key ,] 1]) $key }
-foreach {c top bot} $CAPS { lappend USE($top) cap; lappend USE($bot) cap }
-foreach p $PORTS { lappend USE($p) port }
-set SPX {}
+# ---- verticals ----
+# the rows each net uses
+array set NROWS {}
+foreach key [array names CONN] {
+    lassign [split $key ,] nr net
+    lappend NROWS($net) $nr
+}
+foreach {c top bot} $CAPS { lappend NROWS($top) 0; lappend NROWS($bot) 0 }
+# the bank: supplies, drive rails and capacitor plates, left of the rows
 set s 0
-foreach net [lsort [array names USE]] {
-    if {[llength $USE($net)] < 2} continue
-    set SPINE($net) [expr {$SPINE0 - $s * $SPN}]
+foreach net $BANK {
+    if {![info exists NROWS($net)]} { error "bank net $net is not drawn" }
+    set VX($net) [expr {$SPINE0 - $s * $SPN}]
+    set VR($net) [list 0 100]
     incr s
 }
-# tracks: from the spine (or the first connection) to the last connection
+# every other net on two or more rows: a vertical near the middle of its connections, moved sideways
+# by whole pitches until it clears every vertical whose rows it shares
+foreach net [lsort [array names NROWS]] {
+    if {[info exists VX($net)]} continue
+    set rs [lsort -integer -unique $NROWS($net)]
+    if {[llength $rs] < 2} continue
+    set xs {}
+    foreach r $rs { foreach pt $CONN($r,$net) { lappend xs [lindex $pt 0] } }
+    set xs [lsort -real $xs]
+    set xm [expr {round(2.0 * [lindex $xs [expr {[llength $xs] / 2}]]) / 2.0}]
+    set ra [lindex $rs 0]; set rb [lindex $rs end]
+    for {set k 0} {$k < 400} {incr k} {
+        set xv [expr {$xm + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $SPN}]
+        set ok 1
+        foreach o [array names VR] {
+            lassign $VR($o) oa ob
+            if {$oa <= $rb && $ra <= $ob && abs($VX($o) - $xv) < $SPN - 1e-6} { set ok 0; break }
+        }
+        if {$ok} break
+    }
+    if {!$ok} { error "$net: no room for its vertical" }
+    set VX($net) $xv
+    set VR($net) [list $ra $rb]
+}
+
+# ---- the drawing pass ----
+set DRY 0
+eval $ROWLOOP
+
+# tracks: from the first connection (or the vertical) to the last
+array unset SPY
 foreach key [array names TRACK] {
     lassign [split $key ,] nr net
     set xs {}
     foreach pt $CONN($key) { lappend xs [lindex $pt 0] }
-    set xa [tcl::mathfunc::min {*}$xs]
-    set xb [tcl::mathfunc::max {*}$xs]
-    if {[info exists SPINE($net)]} {
-        set xa $SPINE($net)
-        via3 $SPINE($net) $TRACK($key)
+    if {[info exists VX($net)] && [llength [lsort -unique $NROWS($net)]] > 1} {
+        lappend xs $VX($net)
+        via3 $VX($net) $TRACK($key)
         lappend SPY($net) $TRACK($key)
     }
+    set xa [tcl::mathfunc::min {*}$xs]
+    set xb [expr {max([tcl::mathfunc::max {*}$xs], $xa + 0.5)}]   ;# no track under the minimum metal 3 area
     rect m3 [expr {$xa - 0.17}] [expr {$TRACK($key) - 0.17}] [expr {$xb + 0.17}] [expr {$TRACK($key) + 0.17}]
 }
 
-# capacitors: rows under row 1, right of the spines. Cap k of a row has its straps 1.6 k um lower than
-# cap 0's, so a strap running left passes under the plates' tabs of the caps to its left.
+# capacitors: rows under row 1, right of the spine bank. Cap k of a row has its straps 1.6 k um lower
+# than cap 0's, so a strap running left passes under the plates' tabs of the caps to its left.
 set yrow -3.0
 foreach caprow $CAPROWS {
     set hmax 0
@@ -475,14 +601,14 @@ foreach caprow $CAPROWS {
         # top plate (metal 4) down past the bottom plate, via to its metal 3 strap
         rect m4 [expr {$ccx - 0.5}] [expr {$yt - 0.2}] [expr {$ccx + 0.5}] $ccy
         via3 $ccx $yt
-        rect m3 [expr {$SPINE($top) - 0.17}] [expr {$yt - 0.17}] [expr {$ccx + 0.17}] [expr {$yt + 0.17}]
-        via3 $SPINE($top) $yt
+        rect m3 [expr {$VX($top) - 0.17}] [expr {$yt - 0.17}] [expr {$ccx + 0.17}] [expr {$yt + 0.17}]
+        via3 $VX($top) $yt
         lappend SPY($top) $yt
         # bottom plate (metal 3): a tab down from the plate's right part to its strap
         set xt [expr {$ccx + $cw / 2.0 - 1.0}]
         rect m3 [expr {$xt - 0.3}] [expr {$yb - 0.17}] [expr {$xt + 0.3}] [expr {$ybot + 0.5}]
-        rect m3 [expr {$SPINE($bot) - 0.17}] [expr {$yb - 0.17}] [expr {$xt + 0.3}] [expr {$yb + 0.17}]
-        via3 $SPINE($bot) $yb
+        rect m3 [expr {$VX($bot) - 0.17}] [expr {$yb - 0.17}] [expr {$xt + 0.3}] [expr {$yb + 0.17}]
+        via3 $VX($bot) $yb
         lappend SPY($bot) $yb
         set xc [expr {$xc + $cw + 3.0}]
         set XMAX [expr {max($XMAX, $xc)}]
@@ -491,16 +617,16 @@ foreach caprow $CAPROWS {
     set yrow [expr {$ybot - 1.8 - 1.6 * $k - 2.5}]
 }
 
-# the spines, each from its lowest to its highest connection; ports labelled on them
-foreach net [array names SPINE] {
+# the verticals, each from its lowest to its highest connection
+foreach net [array names SPY] {
     set ya [tcl::mathfunc::min {*}$SPY($net)]
     set yb [tcl::mathfunc::max {*}$SPY($net)]
     if {$yb - $ya < 1.0} { set yb [expr {$ya + 1.0}] }
-    rect m4 [expr {$SPINE($net) - 0.2}] [expr {$ya - 0.2}] [expr {$SPINE($net) + 0.2}] [expr {$yb + 0.2}]
+    rect m4 [expr {$VX($net) - 0.2}] [expr {$ya - 0.2}] [expr {$VX($net) + 0.2}] [expr {$yb + 0.2}]
 }
 # guard ring around the pump: substrate tap under local interconnect and metal 1, tied to vss on the
 # left (a metal 3 strap at row 1's device band, where no track lies, to the vss spine)
-set XMIN [expr {[tcl::mathfunc::min {*}[lmap n [array names SPINE] {set SPINE($n)}]] - 2.5}]
+set XMIN [expr {[tcl::mathfunc::min {*}[lmap n $BANK {set VX($n)}]] - 2.5}]
 set x1 [expr {$XMIN - 0.6}]
 set y1 [expr {$yrow - 0.6}]
 set x2 [expr {$XMAX + 2.0}]
@@ -519,22 +645,37 @@ set yg $ROWCY(1)
 set xg [expr {$x1 + 0.3}]
 via1 $xg $yg
 via2 $xg $yg
-rect m3 [expr {$xg - 0.17}] [expr {$yg - 0.17}] [expr {$SPINE(vss) + 0.17}] [expr {$yg + 0.17}]
-via3 $SPINE(vss) $yg
-rect m4 [expr {$SPINE(vss) - 0.2}] [expr {$yg - 0.2}] [expr {$SPINE(vss) + 0.2}] [tcl::mathfunc::min {*}$SPY(vss)]
+rect m3 [expr {$xg - 0.17}] [expr {$yg - 0.17}] [expr {$VX(vss) + 0.17}] [expr {$yg + 0.17}]
+via3 $VX(vss) $yg
+lappend SPY(vss) $yg
+rect m4 [expr {$VX(vss) - 0.2}] [expr {$yg - 0.2}] [expr {$VX(vss) + 0.2}] [tcl::mathfunc::max {*}$SPY(vss)]
 
+# ports, labelled on metal in the top cell: on the net's vertical (metal 4), or on its track (metal 3)
+# where the net stays in one row
 set idx 0
 foreach p $PORTS {
     incr idx
-    set ya [tcl::mathfunc::min {*}$SPY($p)]
-    box [format %.3fum [expr {$SPINE($p) - 0.2}]] [format %.3fum [expr {$ya - 0.2}]] \
-        [format %.3fum [expr {$SPINE($p) + 0.2}]] [format %.3fum [expr {$ya + 0.2}]]
-    label $p c met4
+    if {[info exists SPY($p)]} {
+        set ya [tcl::mathfunc::min {*}$SPY($p)]
+        box [format %.3fum [expr {$VX($p) - 0.2}]] [format %.3fum [expr {$ya - 0.2}]] \
+            [format %.3fum [expr {$VX($p) + 0.2}]] [format %.3fum [expr {$ya + 0.2}]]
+        label $p c met4
+    } else {
+        set keys [array names TRACK *,$p]
+        if {[llength $keys] != 1} { error "port $p: no vertical and not on one track" }
+        set key [lindex $keys 0]
+        set xa [tcl::mathfunc::min {*}[lmap pt $CONN($key) {lindex $pt 0}]]
+        set yt $TRACK($key)
+        box [format %.3fum [expr {$xa - 0.17}]] [format %.3fum [expr {$yt - 0.17}]] \
+            [format %.3fum [expr {$xa + 0.17}]] [format %.3fum [expr {$yt + 0.17}]]
+        label $p c met3
+    }
     port make $idx
 }
 
 select top cell
+set bb [box values]
+puts "cp: [llength [array names CELLS]] generator cells, [llength $ROWS] rows"
 writeall force
 gds write cp
-puts "cp: [llength [array names CELLS]] generator cells, [llength $ROWS] rows"
 quit -noprompt
