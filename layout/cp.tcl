@@ -15,7 +15,9 @@
 #   rows 5, 6  the ib diode xp0 and the 1/4-scale trim DAC units, common gate, 2/2 units in pairs: row 5
 #          half of every device and xd1, row 6 the other half in mirrored order, xd0 at its end
 #   row 7  level shifters, control logic, trim switches, bleed latch, preset switch
-# The MIM capacitors sit in rows under row 1, beside the bank of spines that carries their nets.
+# The MIM capacitors sit over the rows (metal 3 to 4 above the devices' metal 2), each over the row whose
+# rails it decouples (CAPBANDS below); a row under capacitors is as tall as their plates, and its devices
+# sit at the top of its band, next to the channel, so their risers stay short.
 # Wiring: every source/drain stripe, joined gate bar and guard ring rises on metal 2 to its net's
 # metal 3 track in the channel above its row; a pair's two lines share the lowest track of their unit's
 # channel, the other nets are packed onto tracks from the left. Supplies, the drive rails, x and the
@@ -298,22 +300,36 @@ set PAIRS {
 # channel.
 set BANK {vss vdd vnh vnl vpl vph x vrep ngate gx}
 
-# MIM capacitors (top plate net first, as the schematic), in rows under row 1, beside the bank of spines
-# that carries their plates' nets (the drive rails, x, the OTAs' Miller nodes, vdd and vss): the drive
-# rails' decoupling (vph and vpl's four units, vnh's and vnl's four each), then x's three units and the
-# OTAs' Miller capacitors. A capacitor of m units appears m times; each unit is its own instance. Each
-# plate comes down to its own metal 3 strap below its row and runs left to its net's spine.
-set CAPROWS {
-    {xcph vph vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd  xcpl vpl vdd}
-    {xcnh vnh vss  xcnh vnh vss  xcnh vnh vss  xcnh vnh vss  xcnl vnl vss}
-    {xcnl vnl vss  xcnl vnl vss  xcnl vnl vss  xcx x vss  xcx x vss}
-    {xcx x vss  xccs vrep ngate  xccx x gx}
+# MIM capacitors (top plate net first, as the schematic) over the rows whose nets they decouple: MIM is
+# metal 3 to metal 4, and a row's device band holds only metal 2 and below, so each capacitor sits over a
+# row's devices, centred on the row. In rows 1 and 2 they cover the core alone (the pair units' axis), so
+# no plate lies over a pair's lines (over the units they added 7 fF to each line). Each plate rises on a
+# metal 4 stub to its net's track in the channel above (the bottom plate through the generator's via
+# strip at the plate's right edge). A capacitor of m units appears m times; each unit is its own
+# instance.
+#   row 1  two of vnh's four units (bottom plate vss), over the down sink xndn whose switches they hold
+#   row 2  two of vpl's four units and vph's (bottom plate vdd), over the up source xpup
+#   row 3  the other units of vnh and vpl, over the references and OTAs next to the cores
+#   row 4  vnl's four units and x's Miller capacitor xccx, over the mirror branches and x's source
+#   row 7  x's three units and the servo's Miller capacitor xccs, over the level shifters and the logic
+set CAPBANDS {
+    1 {xcnh vnh vss  xcnh vnh vss}
+    2 {xcpl vpl vdd  xcph vph vdd  xcpl vpl vdd}
+    3 {xcnh vnh vss  xcpl vpl vdd  xcpl vpl vdd  xcnh vnh vss}
+    4 {xcnl vnl vss  xcnl vnl vss  xccx x gx  xcnl vnl vss  xcnl vnl vss}
+    7 {xcx x vss  xcx x vss  xccs vrep ngate  xcx x vss}
 }
-set CAPS [concat {*}$CAPROWS]
+set CAPS {}
+dict for {r caps} $CAPBANDS { lappend CAPS {*}$caps }
+set CAPGAP 4.5       ;# between the plates of neighbouring capacitors: room for a vertical between them
+set CAPGAP1 1.5      ;# in row 1, which no vertical crosses: the two units within the core's width
 array set NCAP {}
 foreach {c top bot} $CAPS { incr NCAP($c) }
 foreach c [array names NCAP] {
     if {$NCAP($c) != int([sz $c m])} { error "$c: drawn as $NCAP($c) units, the schematic has m = [sz $c m]" }
+}
+foreach line [split $text "\n"] {
+    if {[regexp {^(xc\w+)\s.*cap_mim} [string tolower $line] -> c] && ![info exists NCAP($c)]} { error "$c is not drawn" }
 }
 
 # ============================ drawing ============================
@@ -366,6 +382,8 @@ proc place {cell inst cx cy} {
 set ROWLOOP {
 array unset CONN
 array unset TRACK
+array unset CAPX
+set CAPPOS {}
 set XMAX 0.0
 set y 0.0
 set nrow 0
@@ -379,10 +397,17 @@ foreach r $ROWS {
         set hh [expr {$w / 2.0 + ($pm ? 0.915 + 0.18 : 0.87 + 0.125)}]
         if {$hh > $h} { set h $hh }
     }
+    # a row under capacitors is as tall as their plates and their spacing to the channels' metal 3
+    # (capm 1.34 um, the bottom plate 1.2 um from unrelated metal 3): l / 2 + 1.1 each side of its centre
+    set caps {}
+    if {[dict exists $CAPBANDS $nrow]} { set caps [dict get $CAPBANDS $nrow] }
+    foreach {c top bot} $caps { set h [expr {max($h, [sz $c l] / 2.0 + 1.1)}] }
     set cy [expr {$y + $h}]
     set x 0.0
     foreach d $r {
         lassign $d inst model w l stripes gates body fl
+        # each device at the top of its row's band, next to the channel: short risers
+        set cyd [expr {$cy + $h - $w / 2.0 - ([string match *pfet* $model] ? 0.915 + 0.18 : 0.87 + 0.125)}]
         set pm [string match *pfet* $model]
         set nf [llength $gates]
         set p [expr {$l < 0.3 ? 0.44 : $l + 0.29}]
@@ -392,10 +417,10 @@ foreach r $ROWS {
         set hd [expr {$nf * $p / 2.0 + 0.145}]
         set half [expr {$hd + 0.51 + $edge}]
         set cx [expr {$x + $half}]
-        place $::CELLS($model/$w/$l/$nf) $inst $cx $cy
+        place $::CELLS($model/$w/$l/$nf) $inst $cx $cyd
         set x0 [expr {$cx - $nf * $p / 2.0}]
         set x1s [expr {$x0 + $nf * $p}]
-        set ytop [expr {$cy + $w / 2.0}]
+        set ytop [expr {$cyd + $w / 2.0}]
         # stripes: via at the stripe's top end, metal 2 up to the channel
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$x0 + $k * $p}]
@@ -403,14 +428,14 @@ foreach r $ROWS {
             lappend CONN($nrow,[lindex $stripes $k]) [list $xs [expr {$ytop - 0.16}]]
         }
         # dummies: the bottom gate bar tied to the outer stripe
-        set yb1 [expr {$cy - $w / 2.0 - $g0 - 0.23}]
-        set ybar [expr {$cy + $w / 2.0 + $g0 + 0.115}]
+        set yb1 [expr {$cyd - $w / 2.0 - $g0 - 0.23}]
+        set ybar [expr {$cyd + $w / 2.0 + $g0 + 0.115}]
         set real {}
         for {set k 0} {$k < $nf} {incr k} {
             if {[lindex $gates $k] eq "-"} {
                 set xo [expr {$x0 + ($k == 0 ? 0 : $nf) * $p}]
                 set xi [expr {$x0 + ($k == 0 ? 0.6 : $nf * $p - 0.6)}]
-                rect m1 [expr {min($xo, $xi) - 0.115}] $yb1 [expr {max($xo, $xi) + 0.115}] [expr {$cy - $w / 2.0 + 0.2}]
+                rect m1 [expr {min($xo, $xi) - 0.115}] $yb1 [expr {max($xo, $xi) + 0.115}] [expr {$cyd - $w / 2.0 + 0.2}]
             } else { lappend real $k }
         }
         # short fingers: the generator's lone bottom gate bars (0.29 or 0.31 x 0.23 um) are grown
@@ -455,22 +480,37 @@ foreach r $ROWS {
         }
         # body: the guard ring's top-left corner (top-right, mirrored)
         set xr [expr {$fl ? $x1s + 0.145 + 0.425 : $x0 - 0.145 - 0.425}]
-        set yr [expr {$cy + $w / 2.0 + $t0 - 0.085}]
+        set yr [expr {$cyd + $w / 2.0 + $t0 - 0.085}]
         mcon $xr $yr
         via1 $xr $yr
         lappend CONN($nrow,$body) [list $xr $yr]
         set x [expr {$x + 2 * $half + $::GAP}]
     }
     if {!$DRY} { puts "cp: row $nrow [format %.1f $x] um wide" }
+    # capacitors over the row, centred on it
+    set gap [expr {$nrow == 1 ? $CAPGAP1 : $CAPGAP}]
+    set wsum [expr {-$gap}]
+    foreach {c top bot} $caps { set wsum [expr {$wsum + [sz $c w] + 1.86 + $gap}] }
+    set xc [expr {max(($x - $::GAP) / 2.0 - $wsum / 2.0, 1.5)}]
+    foreach {c top bot} $caps {
+        set cw [sz $c w]
+        set ccx [expr {$xc + $cw / 2.0 + 0.93}]
+        lappend CAPPOS [list $c $top $bot $ccx $cy $nrow]
+        lappend CAPX($nrow,$top) $ccx
+        lappend CAPX($nrow,$bot) [expr {$ccx + $cw / 2.0 + 0.67}]
+        set xc [expr {$xc + $cw + 1.86 + $gap}]
+        set XMAX [expr {max($XMAX, $xc - $gap + 1.5)}]
+    }
     set ROWCY($nrow) $cy
     set XMAX [expr {max($XMAX, $x)}]
     # channel: each net's span, pair lines on the lowest tracks, then packing from the left
     set ych [expr {$cy + $h + 0.6}]
     array unset SPAN
-    foreach key [array names CONN $nrow,*] {
+    foreach key [lsort -unique [concat [array names CONN $nrow,*] [array names CAPX $nrow,*]]] {
         set net [lindex [split $key ,] 1]
         set xs {}
-        foreach pt $CONN($key) { lappend xs [lindex $pt 0] }
+        if {[info exists CONN($key)]} { foreach pt $CONN($key) { lappend xs [lindex $pt 0] } }
+        if {[info exists CAPX($key)]} { lappend xs {*}$CAPX($key) }
         if {[info exists VX($net)]} { lappend xs $VX($net) }
         set xa [tcl::mathfunc::min {*}$xs]
         set SPAN($net) [list [expr {$xa - 0.25}] [expr {max([tcl::mathfunc::max {*}$xs], $xa + 0.5) + 0.25}]]
@@ -504,7 +544,7 @@ foreach r $ROWS {
         if {$t < 0} { set t [llength $ENDS]; lappend ENDS $hi } else { lset ENDS $t $hi }
         set TRACK($nrow,$net) [expr {$ych + $t * $TRK}]
     }
-    foreach key [array names TRACK $nrow,*] {
+    foreach key [array names CONN $nrow,*] {
         set yt $TRACK($key)
         foreach pt $CONN($key) {
             lassign $pt xs ys
@@ -525,7 +565,10 @@ foreach key [array names CONN] {
     lassign [split $key ,] nr net
     lappend NROWS($net) $nr
 }
-foreach {c top bot} $CAPS { lappend NROWS($top) 0; lappend NROWS($bot) 0 }
+foreach key [array names CAPX] {
+    lassign [split $key ,] nr net
+    lappend NROWS($net) $nr
+}
 # the bank: supplies, drive rails and capacitor plates, left of the rows
 set s 0
 foreach net $BANK {
@@ -552,6 +595,14 @@ foreach net [lsort [array names NROWS]] {
             lassign $VR($o) oa ob
             if {$oa <= $rb && $ra <= $ob && abs($VX($o) - $xv) < $SPN - 1e-6} { set ok 0; break }
         }
+        # clear of the capacitors' metal 4 in the bands it crosses, and of their stubs in its channels
+        foreach cp $CAPPOS {
+            if {!$ok} break
+            lassign $cp c top bot ccx ccy cr
+            set cw [sz $c w]
+            if {$ra < $cr && $cr <= $rb && $xv > $ccx - $cw / 2.0 - 1.1 && $xv < $ccx + $cw / 2.0 + 1.45} { set ok 0 }
+            if {$ra <= $cr && $cr <= $rb && (abs($xv - $ccx) < $SPN || abs($xv - $ccx - $cw / 2.0 - 0.67) < $SPN)} { set ok 0 }
+        }
         if {$ok} break
     }
     if {!$ok} { error "$net: no room for its vertical" }
@@ -568,8 +619,9 @@ array unset SPY
 foreach key [array names TRACK] {
     lassign [split $key ,] nr net
     set xs {}
-    foreach pt $CONN($key) { lappend xs [lindex $pt 0] }
-    if {[info exists VX($net)] && [llength [lsort -unique $NROWS($net)]] > 1} {
+    if {[info exists CONN($key)]} { foreach pt $CONN($key) { lappend xs [lindex $pt 0] } }
+    if {[info exists CAPX($key)]} { lappend xs {*}$CAPX($key) }
+    if {[info exists VX($net)] && ([lsearch $BANK $net] >= 0 || [llength [lsort -unique $NROWS($net)]] > 1)} {
         lappend xs $VX($net)
         via3 $VX($net) $TRACK($key)
         lappend SPY($net) $TRACK($key)
@@ -579,43 +631,23 @@ foreach key [array names TRACK] {
     rect m3 [expr {$xa - 0.17}] [expr {$TRACK($key) - 0.17}] [expr {$xb + 0.17}] [expr {$TRACK($key) + 0.17}]
 }
 
-# capacitors: rows under row 1, right of the spine bank. Cap k of a row has its straps 1.6 k um lower
-# than cap 0's, so a strap running left passes under the plates' tabs of the caps to its left.
-set yrow -3.0
-foreach caprow $CAPROWS {
-    set hmax 0
-    foreach {c top bot} $caprow { set hmax [expr {max($hmax, [sz $c l])}] }
-    set ybot [expr {$yrow - $hmax - 0.2}]
-    set xc 2.0
-    set k 0
-    foreach {c top bot} $caprow {
-        incr UNIT($c)
-        set inst [expr {$NCAP($c) > 1 ? "${c}_$UNIT($c)" : $c}]
-        set cw [sz $c w]
-        set cl [sz $c l]
-        set ccx [expr {$xc + $cw / 2.0 + 0.2}]
-        set ccy [expr {$ybot + $cl / 2.0 + 0.2}]
-        place $CELLS(cap/$c) $inst $ccx $ccy
-        set yt [expr {$ybot - 1.8 - 1.6 * $k}]
-        set yb [expr {$yt - 0.8}]
-        # top plate (metal 4) down past the bottom plate, via to its metal 3 strap
-        rect m4 [expr {$ccx - 0.5}] [expr {$yt - 0.2}] [expr {$ccx + 0.5}] $ccy
-        via3 $ccx $yt
-        rect m3 [expr {$VX($top) - 0.17}] [expr {$yt - 0.17}] [expr {$ccx + 0.17}] [expr {$yt + 0.17}]
-        via3 $VX($top) $yt
-        lappend SPY($top) $yt
-        # bottom plate (metal 3): a tab down from the plate's right part to its strap
-        set xt [expr {$ccx + $cw / 2.0 - 1.0}]
-        rect m3 [expr {$xt - 0.3}] [expr {$yb - 0.17}] [expr {$xt + 0.3}] [expr {$ybot + 0.5}]
-        rect m3 [expr {$VX($bot) - 0.17}] [expr {$yb - 0.17}] [expr {$xt + 0.3}] [expr {$yb + 0.17}]
-        via3 $VX($bot) $yb
-        lappend SPY($bot) $yb
-        set xc [expr {$xc + $cw + 3.0}]
-        set XMAX [expr {max($XMAX, $xc)}]
-        incr k
-    }
-    set yrow [expr {$ybot - 1.8 - 1.6 * $k - 2.5}]
+# capacitors: each unit over its row, its plates on metal 4 stubs up to their nets' tracks
+foreach cp $CAPPOS {
+    lassign $cp c top bot ccx ccy cr
+    incr UNIT($c)
+    set inst [expr {$NCAP($c) > 1 ? "${c}_$UNIT($c)" : $c}]
+    set cw [sz $c w]
+    set cl [sz $c l]
+    place $CELLS(cap/$c) $inst $ccx $ccy
+    set yt $TRACK($cr,$top)
+    rect m4 [expr {$ccx - 0.2}] $ccy [expr {$ccx + 0.2}] [expr {$yt + 0.2}]
+    via3 $ccx $yt
+    set xb [expr {$ccx + $cw / 2.0 + 0.67}]
+    set yb $TRACK($cr,$bot)
+    rect m4 [expr {$xb - 0.2}] [expr {$ccy + $cl / 2.0 - 1.0}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+    via3 $xb $yb
 }
+set yrow -2.4
 
 # the verticals, each from its lowest to its highest connection
 foreach net [array names SPY] {
