@@ -302,22 +302,23 @@ set BANK {vss vdd vnh vnl vpl vph x vrep ngate gx}
 
 # MIM capacitors (top plate net first, as the schematic) over the rows whose nets they decouple: MIM is
 # metal 3 to metal 4, and a row's device band holds only metal 2 and below, so each capacitor sits over a
-# row's devices, centred on the row. In rows 1 and 2 they cover the core alone (the pair units' axis), so
-# no plate lies over a pair's lines (over the units they added 7 fF to each line). Each plate rises on a
-# metal 4 stub to its net's track in the channel above (the bottom plate through the generator's via
+# row's devices, centred on the row (clear of its left edge). None lies over the up unit (row 2): a vdd
+# plate over the up core added 29 fF to sp, whose dip while both switches of the pair conduct costs the
+# up pulse charge (deleting sp's wiring in the extraction gave the up pulse 0.43 fC back, typical, code
+# 0, out 1.3 V); nor over the units' halves, where they added 7 fF to each pair line. Each plate rises on
+# a metal 4 stub to its net's track in the channel above (the bottom plate through the generator's via
 # strip at the plate's right edge). A capacitor of m units appears m times; each unit is its own
 # instance.
-#   row 1  two of vnh's four units (bottom plate vss), over the down sink xndn whose switches they hold
-#   row 2  two of vpl's four units and vph's (bottom plate vdd), over the up source xpup
-#   row 3  the other units of vnh and vpl, over the references and OTAs next to the cores
-#   row 4  vnl's four units and x's Miller capacitor xccx, over the mirror branches and x's source
-#   row 7  x's three units and the servo's Miller capacitor xccs, over the level shifters and the logic
+#   row 1  two of vnh's four units (bottom plate vss), over the down sink xndn alone
+#   row 3  vnh's other two, two of vpl's four and vph's, over the references and OTAs, next to the cores
+#   row 4  vnl's four units, x's Miller capacitor xccx and a unit of vpl, over the mirror branches
+#   row 7  x's three units, the servo's Miller capacitor xccs and vpl's last unit, over the level shifters
+#          and the logic
 set CAPBANDS {
     1 {xcnh vnh vss  xcnh vnh vss}
-    2 {xcpl vpl vdd  xcph vph vdd  xcpl vpl vdd}
-    3 {xcnh vnh vss  xcpl vpl vdd  xcpl vpl vdd  xcnh vnh vss}
-    4 {xcnl vnl vss  xcnl vnl vss  xccx x gx  xcnl vnl vss  xcnl vnl vss}
-    7 {xcx x vss  xcx x vss  xccs vrep ngate  xcx x vss}
+    3 {xcnh vnh vss  xcpl vpl vdd  xcph vph vdd  xcpl vpl vdd  xcnh vnh vss}
+    4 {xcnl vnl vss  xcnl vnl vss  xccx x gx  xcnl vnl vss  xcnl vnl vss  xcpl vpl vdd}
+    7 {xcx x vss  xcx x vss  xccs vrep ngate  xcx x vss  xcpl vpl vdd}
 }
 set CAPS {}
 dict for {r caps} $CAPBANDS { lappend CAPS {*}$caps }
