@@ -53,10 +53,12 @@
 * pre = 1   ties out to vpre through a transmission gate and clears the bleed latch.
 * Drawn     layout/cp.tcl draws this netlist (signoff/kutani_cp.toml): netgen compares the layout with it less
 *           its cw_* wire estimates (build/layout/cp_lvs.spice, made by `make layout`), since the
-*           extraction carries the drawn wires; the drawn pump's are larger than the estimates here (x
-*           580 fF, pgate 314, ngate 213, vrep 165, out 135, gate lines 13 to 20 fF, input lines 9 to 23
-*           fF and the inverters' outputs 17 to 23 fF: `make extracted`, signoff's extraction). The loop's
-*           configuration simulates this schematic with its estimates (signoff/pending: layout-cp).
+*           extraction carries the drawn wires. Each switch pair is drawn as a mirror-symmetric unit
+*           about its core, the MIM capacitors over the rows: 52,582 um2; extracted pair lines (make
+*           pair-loads) upo/upx 11.2/11.0, dnbo/dnx 10.1/9.8, guo/gux 10.8/10.7, gdo/gdx 9.1/9.1 fF; out
+*           111 fF, sp 90, sn 39, input lines 3 to 7 fF (signoff's extraction of commit 1e237cb). The
+*           loop's configuration simulates this schematic with its estimates (signoff/pending:
+*           layout-cp).
 * tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
 *           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
 * Typical, code 16 (Icp = 100 uA): 0.81 mW (bench cp, typical, schematic); in standby the same less the
