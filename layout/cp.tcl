@@ -139,6 +139,19 @@ proc pairs_row {inst model w l drains gate src} {
     lappend g -
     mos $inst $model $w $l $st $g $src
 }
+# Matched devices share one row of fingers only while the schematic gives them equal fingers (width
+# and length) and the counts the row draws; a size slip in the schematic (tests/faults/) leaves them
+# side by side as separate devices of their own sizes, so the slip reaches the drawing.
+proc samesize {ref args} {
+    foreach d $args {
+        if {[wf $d] != [wf $ref] || [sz $d l] != [sz $ref l]} { return 0 }
+    }
+    return 1
+}
+proc counts {args} {
+    foreach {d n} $args { if {[nfing $d] != $n} { return 0 } }
+    return 1
+}
 set ROWS {}
 proc row {} { lappend ::ROWS $::ROW; set ::ROW {} }
 set ROW {}
@@ -164,7 +177,12 @@ dev xddo3 sky130_fd_pr__nfet_01v8 gdo en gdl vss
 dev xddo2 sky130_fd_pr__nfet_01v8 gdl dnbo vnl vss
 dev xddo1 sky130_fd_pr__pfet_01v8_lvt gdo dnbo vnh vdd
 dev xnso  sky130_fd_pr__nfet_01v8 out gdo sn vss
-pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
+if {[samesize xndn xnrp] && [nfing xndn] == [nfing xnrp]} {
+    pairs_row ncore sky130_fd_pr__nfet_01v8 [wf xndn] [sz xndn l] [abba sn snr [nfing xndn]] ngate vss
+} else {
+    dev xndn sky130_fd_pr__nfet_01v8 sn ngate vss vss
+    dev xnrp sky130_fd_pr__nfet_01v8 snr ngate vss vss
+}
 mirrored {
     dev xnsrd sky130_fd_pr__nfet_01v8 x vnl snr vss
     dev xidxn sky130_fd_pr__nfet_01v8 dnx dnb vss vss
@@ -191,7 +209,12 @@ dev xduo3 sky130_fd_pr__pfet_01v8 guo enb guh vdd
 dev xduo1 sky130_fd_pr__pfet_01v8 guh upo vph vdd
 dev xduo2 sky130_fd_pr__nfet_01v8_lvt guo upo vpl vss
 dev xpso  sky130_fd_pr__pfet_01v8_lvt out guo sp sp
-pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
+if {[samesize xpup xprp] && [nfing xpup] == [nfing xprp]} {
+    pairs_row pcore sky130_fd_pr__pfet_01v8 [wf xpup] [sz xpup l] [abba sp spr [nfing xpup]] pgate vdd
+} else {
+    dev xpup sky130_fd_pr__pfet_01v8 sp pgate vdd vdd
+    dev xprp sky130_fd_pr__pfet_01v8 spr pgate vdd vdd
+}
 mirrored {
     dev xpsrd sky130_fd_pr__pfet_01v8_lvt x vph spr spr
     dev xiuxn sky130_fd_pr__nfet_01v8 upx up vss vss
@@ -211,15 +234,41 @@ row
 # at the left, xbl's single finger at the right end. The servo OTA: input pair xs1 (vrep) / xs2 (out) as
 # A B B A on the shared tail node st, then its mirror xs7 (diode sm) / xs8 (ngate) as A B B A on vss; the
 # x buffer's the same beside it, and its sink xmxn at its output.
-mos nref sky130_fd_pr__nfet_01v8 [wf xn0] [sz xn0 l] {vss vss pgate vss tref vss bld} {- tref tref tref tref tref} vss
+if {[samesize xn0 xn1 xbl] && [counts xn0 2 xn1 2 xbl 1]} {
+    mos nref sky130_fd_pr__nfet_01v8 [wf xn0] [sz xn0 l] {vss vss pgate vss tref vss bld} {- tref tref tref tref tref} vss
+} else {
+    dev xn0 sky130_fd_pr__nfet_01v8 tref tref vss vss
+    dev xn1 sky130_fd_pr__nfet_01v8 pgate tref vss vss
+    dev xbl sky130_fd_pr__nfet_01v8 bld tref vss vss
+}
 dev xnbo sky130_fd_pr__nfet_01v8 nbo nbo vss vss
 dev xncas sky130_fd_pr__nfet_01v8 vcas nbo vss vss
 dev xst  sky130_fd_pr__nfet_01v8 st nbo vss vss
-mos spair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xs1] / 2}] [sz xs1 l] {sf1 st sf2 st sf1} {vrep out out vrep} vss
-mos smir  sky130_fd_pr__nfet_01v8 [expr {[wf xs7] / 2}] [sz xs7 l] {sm vss ngate vss sm} {sm sm sm sm} vss
+if {[samesize xs1 xs2] && [counts xs1 1 xs2 1]} {
+    mos spair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xs1] / 2}] [sz xs1 l] {sf1 st sf2 st sf1} {vrep out out vrep} vss
+} else {
+    dev xs1 sky130_fd_pr__nfet_01v8_lvt sf1 vrep st vss
+    dev xs2 sky130_fd_pr__nfet_01v8_lvt sf2 out st vss
+}
+if {[samesize xs7 xs8] && [counts xs7 1 xs8 1]} {
+    mos smir  sky130_fd_pr__nfet_01v8 [expr {[wf xs7] / 2}] [sz xs7 l] {sm vss ngate vss sm} {sm sm sm sm} vss
+} else {
+    dev xs7 sky130_fd_pr__nfet_01v8 sm sm vss vss
+    dev xs8 sky130_fd_pr__nfet_01v8 ngate sm vss vss
+}
 dev xbt  sky130_fd_pr__nfet_01v8 bt nbo vss vss
-mos bpair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xb1] / 2}] [sz xb1 l] {bf1 bt bf2 bt bf1} {x out out x} vss
-mos bmir  sky130_fd_pr__nfet_01v8 [expr {[wf xb7] / 2}] [sz xb7 l] {bm vss gx vss bm} {bm bm bm bm} vss
+if {[samesize xb1 xb2] && [counts xb1 1 xb2 1]} {
+    mos bpair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xb1] / 2}] [sz xb1 l] {bf1 bt bf2 bt bf1} {x out out x} vss
+} else {
+    dev xb1 sky130_fd_pr__nfet_01v8_lvt bf1 x bt vss
+    dev xb2 sky130_fd_pr__nfet_01v8_lvt bf2 out bt vss
+}
+if {[samesize xb7 xb8] && [counts xb7 1 xb8 1]} {
+    mos bmir  sky130_fd_pr__nfet_01v8 [expr {[wf xb7] / 2}] [sz xb7 l] {bm vss gx vss bm} {bm bm bm bm} vss
+} else {
+    dev xb7 sky130_fd_pr__nfet_01v8 bm bm vss vss
+    dev xb8 sky130_fd_pr__nfet_01v8 gx bm vss vss
+}
 dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
 row
 
@@ -228,10 +277,18 @@ row
 # then xp1, the unit that sets pgate, x's source xmxp beside it on pgate, the cascode bias and the OTAs'
 # PMOS cascodes above their folds.
 set r4 {}
+set even 1
 foreach {net dev} {vnh xprn nbo xpnb sf1 xs3 sf2 xs4 bf1 xb3 bf2 xb4} {
     lappend r4 {*}[lrepeat [expr {[nfing $dev] / 2}] $net]
+    if {[nfing $dev] % 2} { set even 0 }
 }
-pairs_row pmir sky130_fd_pr__pfet_01v8 [wf xprn] [sz xprn l] $r4 ib vdd
+if {[samesize xprn xpnb xs3 xs4 xb3 xb4] && $even} {
+    pairs_row pmir sky130_fd_pr__pfet_01v8 [wf xprn] [sz xprn l] $r4 ib vdd
+} else {
+    foreach {net dev} {vnh xprn nbo xpnb sf1 xs3 sf2 xs4 bf1 xb3 bf2 xb4} {
+        dev $dev sky130_fd_pr__pfet_01v8 $net ib vdd vdd
+    }
+}
 dev xp1 sky130_fd_pr__pfet_01v8 pgate pgate vdd vdd
 dev xmxp  sky130_fd_pr__pfet_01v8 x pgate vdd vdd
 dev xpcas sky130_fd_pr__pfet_01v8 vcas vcas vdd vdd
@@ -246,12 +303,20 @@ row
 # near the pair of rows' centre; xd0's single unit ends row 6 (no dummy there: it would be a device on
 # db0).
 set half {ib tref ib db4 ib db3 ib tref ib db4 ib db2 ib tref ib db4 db3 tref db4}
-foreach {rname nets last} [list pdaca [concat $half db1] {} pdacb [lreverse $half] db0] {
-    set st {vdd vdd}
-    set g {-}
-    foreach net $nets { lappend st $net vdd; lappend g ib ib }
-    if {$last eq ""} { lappend st vdd; lappend g - } else { lappend st $last; lappend g ib }
-    mos $rname sky130_fd_pr__pfet_01v8 [wf xp0] [sz xp0 l] $st $g vdd
+if {[samesize xp0 xdf xd0 xd1 xd2 xd3 xd4] && [counts xp0 32 xdf 16 xd4 16 xd3 8 xd2 4 xd1 2 xd0 1]} {
+    foreach {rname nets last} [list pdaca [concat $half db1] {} pdacb [lreverse $half] db0] {
+        set st {vdd vdd}
+        set g {-}
+        foreach net $nets { lappend st $net vdd; lappend g ib ib }
+        if {$last eq ""} { lappend st vdd; lappend g - } else { lappend st $last; lappend g ib }
+        mos $rname sky130_fd_pr__pfet_01v8 [wf xp0] [sz xp0 l] $st $g vdd
+        row
+    }
+} else {
+    dev xp0 sky130_fd_pr__pfet_01v8 ib ib vdd vdd
+    dev xdf sky130_fd_pr__pfet_01v8 tref ib vdd vdd
+    row
+    foreach k {0 1 2 3 4} { dev xd$k sky130_fd_pr__pfet_01v8 db$k ib vdd vdd }
     row
 }
 
