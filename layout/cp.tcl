@@ -367,10 +367,10 @@ set BANK {vss vdd vnh vnl vpl vph x vrep ngate gx}
 
 # MIM capacitors (top plate net first, as the schematic) over the rows whose nets they decouple: MIM is
 # metal 3 to metal 4, and a row's device band holds only metal 2 and below, so each capacitor sits over a
-# row's devices, centred on the row (clear of its left edge). None lies over the up unit (row 2): a vdd
-# plate over the up core added 29 fF to sp, whose dip while both switches of the pair conduct costs the
-# up pulse charge (deleting sp's wiring in the extraction gave the up pulse 0.43 fC back, typical, code
-# 0, out 1.3 V); nor over the units' halves, where they added 7 fF to each pair line. Each plate rises on
+# row's devices, centred on the row (clear of its left edge). None lies over the up unit (row 2): vdd
+# plates over the up core added 11 fF to sp (101 against 90 fF extracted), and sp's swing as the pair
+# hands over costs the up pulse charge (deleting sp's extracted wiring gave the up pulse 0.43 fC back,
+# typical, code 0, out 1.3 V); nor over the units' halves, where they added 7 fF to each pair line. Each plate rises on
 # a metal 4 stub to its net's track in the channel above (the bottom plate through the generator's via
 # strip at the plate's right edge). A capacitor of m units appears m times; each unit is its own
 # instance.
