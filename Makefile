@@ -51,7 +51,7 @@ logic:
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_CONFIG     := signoff/kutani.toml
 NICE            := nice -n 10
-signoff: rtl layout
+signoff: rtl layout extracted
 	@mkdir -p $(BUILD)
 	@pids=""; for c in $(SIGNOFF_CONFIGS); do \
 	  log=$(BUILD)/signoff-$$(basename $$c .toml).log; \
@@ -95,8 +95,8 @@ $(BUILD)/layout/cp_lvs.spice: blocks/cp.spice
 
 # The drawn pump for simulation: signoff's extraction of it, one transistor per drawn finger, with
 # parallel fingers merged into mult=N m=N devices (layout/merge_fingers.py; every capacitor kept), for a
-# configuration's `extracted` key, which signoff checks against the schematic. The loop's configuration
-# does not take it yet (signoff/pending: layout-cp). Never committed.
+# configuration's `extracted` key, which signoff checks against the schematic: the loop's configuration
+# (signoff/kutani.toml) simulates it in every bench. Never committed.
 extracted: $(BUILD)/extracted/cp_sim.spice
 
 $(BUILD)/extracted/cp_sim.spice: $(BUILD)/layout/cp.gds layout/merge_fingers.py
@@ -112,7 +112,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore numpy scipy matplotlib numba cocotb
 
 # ---- Main job: the closed loop at typical and its plots ------------------------------------------
-loop: setup rtl layout
+loop: setup rtl layout extracted
 	signoff sim signoff/kutani.toml loop --corner typical
 	$(MAKE) plots
 
