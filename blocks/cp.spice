@@ -69,8 +69,8 @@
 .subckt cp vdd vss up upb dn dnb ib en pre vpre trim0 trim1 trim2 trim3 trim4 out tref
 
 * ---- control inverters ----
-xie1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ logic inverters, minimum length
-xie2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                       $ enb
+xie1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                           $ enb drives xduo3's 8 um gate, the tri-state pull-downs and about 70 fF of drawn line: at w 1 (n 0.5) the drawn pump's ready time at slow was 6.5 ns, 3.8 ns with the enable lines' wiring deleted (docs/design-notes.md)
+xie2 enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ enb, 4x as xie1
 xipr1 preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                        $ preb
 xipr2 preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                    $ preb
 xibo1 bon1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ bon = NOR(enb, pre) = en and not pre: series PMOS doubled
