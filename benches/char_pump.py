@@ -29,6 +29,15 @@ pump_table(sim, code, vctl) -> Pump
            t_dn  = time the PFD's dn output is above vdd/2
            q_dn  = Idn t_dn,   q_up = Q + q_dn + i_bleed T_ref        (model/params.py's equation)
        The first cycle after each phase change is dropped; the others are averaged.
+       table_history gives, for each point, the phases of the three cycles before its kept one (the
+       same phase once, then the previous point's): what a memory longer than a cycle carried into it.
+pump_memory_run(sim, code, vctl) -> (phi, Q) per cycle
+    pump_phase's fixture and deck on MEMORY_N cycles of the MASH's own lags at MEMORY_WORD (the loop
+    bench's 12.1; model/memory.py mash_lags: the lag plus the accumulated error E_k times two VCO
+    periods, from MEMORY_START samples after reset), one phase a cycle, after MEMORY_WARM cycles at the
+    lag; out held near vctl by the 1 nF node. Per cycle the charge Q in the same window as the table's
+    and phi as the programmed offset plus the mean measured-less-programmed difference (measured_phases).
+    model/memory.py compares each Q with the table's prediction and fits the memory term.
 pump_ready(sim, code, vctl) -> t_ready_s
     The pump as the chip wakes it: bias on, pre = 0, the PFD held clear (up = dn = 0) while cp_en = 0;
     cp_en rises T_CQ after a reference edge and the PFD is released half a cycle later, the earliest the
@@ -370,6 +379,21 @@ def table_from_cycles(cyc, schedule_len_each, warm, idn, i_bleed, t_ref=T_REF, p
     return phi[order], q_up[order], q_dn[order], tdn[order]
 
 
+def table_history(schedule, each, warm, cycles):
+    """For each phase of the table (sorted by phase, as table_from_cycles), the programmed phases of
+    the `cycles` cycles before its kept cycle (the last of its `each`), the nearest first, less the
+    point's own: h_ij - phi_i, what the pump's memory saw before the point (model/memory.py, (2)).
+    Differences of programmed phases: the inputs' constant path offset cancels."""
+    sch = np.asarray(schedule, dtype=float)
+    body = sch[warm:]
+    if body.size % each or body.size == 0:
+        raise CharError("schedule is not a whole number of phases")
+    kept = warm + each * np.arange(body.size // each) + each - 1
+    hist = np.array([[sch[max(k - j, 0)] - sch[k] for j in range(1, cycles + 1)] for k in kept])
+    order = np.argsort(sch[kept])
+    return hist[order]
+
+
 def pump_table(sim, code, vctl, sources=None):
     """The model's Pump at the trimmed code with the pump's out near vctl (see the module's text)."""
     dc, folder_dc = pump_dc(sim, code, vctl)
@@ -392,8 +416,10 @@ def pump_table(sim, code, vctl, sources=None):
     phase, q_up, q_dn, t_dn = table_from_cycles(cyc, CYCLES_EACH, WARM_CYCLES, idn, i_bleed,
                                                 programmed=schedule)
     # kept for loop_noise: the dn pulse's on-time against phase (the PFD's reset pulse at the lag)
+    from model.params import MEMORY_CYCLES
     pump_table.last = {"dc": (iup, idn, i_bleed),
-                       "t_dn_at": lambda phi: float(np.interp(phi, phase, t_dn))}
+                       "t_dn_at": lambda phi: float(np.interp(phi, phase, t_dn)),
+                       "hist_s": table_history(schedule, CYCLES_EACH, WARM_CYCLES, MEMORY_CYCLES)}
     vout = v["v(cpout)"]
     if np.max(np.abs(vout - vctl)) > 0.03:
         raise CharError(f"pump_phase: out strayed {np.max(np.abs(vout - vctl)):.3f} V from {vctl} V")
@@ -405,6 +431,63 @@ def pump_table(sim, code, vctl, sources=None):
         sources["pump.phase_s, q_up_c, q_dn_c"] = f"pump_phase ({_deck(folder)}), Idn from pump_dc"
     return Pump(icp_a=iup, codes=codes, icp_at_codes_a=np.array([dc[c][0] for c in CODES]),
                 i_bleed_a=i_bleed, phase_s=phase, q_up_c=q_up, q_dn_c=q_dn, t_ready_s=float("nan"))
+
+
+# ---------------------------------------------------------------------------------------------
+# pump_memory: the charge of each cycle on a phase that changes every cycle (model/memory.py)
+
+MEMORY_WORD = 12.0 + 104858 / 2 ** 20   # the loop bench's word (benches/loop.sp): 12.1
+MEMORY_START = 64          # the MASH's samples from reset before the first one used
+MEMORY_N = 200             # cycles of the MASH's lags
+MEMORY_WARM = 4            # cycles at the lag before them (history for the first)
+MEMORY_LAG = 1.2e-9        # the lag about which the lags swing (phase_schedule's lag_guess)
+
+
+def memory_schedule(word=MEMORY_WORD, n=MEMORY_N, lag_s=MEMORY_LAG):
+    """Divided-edge offsets of every cycle of the memory run: MEMORY_WARM at the lag, then the MASH's
+    own lags at the word (model/memory.py mash_lags), one a cycle."""
+    from model.memory import mash_lags
+    return np.concatenate([np.full(MEMORY_WARM, lag_s), mash_lags(word, n, lag_s, start=MEMORY_START)])
+
+
+def measured_phases(cyc, programmed):
+    """Each cycle's phase as the programmed offset plus the run's mean measured-less-programmed
+    difference (as table_from_cycles); a cycle more than 10 ps off that stops the run."""
+    prog = np.asarray(programmed, dtype=float)
+    if prog.shape != cyc[:, 0].shape:
+        raise CharError("programmed phases do not match the cycles")
+    dev = cyc[:, 0] - prog
+    off = float(np.mean(dev))
+    if np.max(np.abs(dev - off)) > 10e-12:
+        raise CharError(f"measured phases depart from the programmed ones by up to "
+                        f"{np.max(np.abs(dev - off)) * 1e12:.1f} ps about their mean offset")
+    return prog + off
+
+
+def pump_memory_run(sim, code, vctl, sources=None):
+    """The memory run (pump_phase's deck and fixture: PFD and pump through real edges, out held near
+    vctl by 1 nF through the meter) on memory_schedule's phases. Returns (phi, Q) of every cycle (s, C),
+    the warm cycles included: model/memory.py compares them with the table."""
+    schedule = memory_schedule()
+    folder = sim.run("pump_memory", pump_phase_deck(code, vctl, vctl, schedule),
+                     outputs=("pump_phase.raw",))
+    try:
+        v = read_raw(folder / "pump_phase.raw")
+    except RawError as e:
+        raise CharError(str(e)) from e
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise CharError("pump_memory: SIGNOFF_VDD is not set")
+    cyc = cycle_charges(v["time"], v["v(ref)"], v["v(div)"], v["v(dn)"], v["i(vm)"], vdd, len(schedule))
+    vout = v["v(cpout)"]
+    if np.max(np.abs(vout - vctl)) > 0.03:
+        raise CharError(f"pump_memory: out strayed {np.max(np.abs(vout - vctl)):.3f} V from {vctl} V")
+    if sources is not None:
+        sources["pump.memory_c_s"] = (
+            f"pump_memory ({_deck(folder)}): {MEMORY_N} cycles of the MASH's lags at word "
+            f"{MEMORY_WORD:.7f} from sample {MEMORY_START}, after {MEMORY_WARM} at {MEMORY_LAG * 1e9:.2f} ns; "
+            "compared with pump_phase's table (model/memory.py)")
+    return measured_phases(cyc, schedule), cyc[:, 1]
 
 
 def lock_lag(pump, t_ref=T_REF):

@@ -26,6 +26,17 @@ Reads loop.raw (written by benches/loop.sp) and the deck's fractional word, and 
                 measured less model over those 3 us (vctl in 10 ns means, lag in 20-edge means)
   time_steps, sim_minutes, ms_per_step
                 the run's cost from ngspice's rusage lines in run.log (DR-14)
+  loop_tie_rms_ps, loop_tie_pkpk_ps, loop_tie_edges, loop_tie_window_us
+                the time interval error of the VCO's rising edges (outp - outn through zero) over the
+                run's last TIE_WINDOW_S (to its last VCO edge): each edge's time less the least-squares
+                straight line through edge times against edge count (the mean frequency taken out);
+                rms and peak to peak. The bench is noiseless: this is the MASH's and the ripple's error
+                as the whole transistor loop leaves it (transistor figure, not a noise estimate)
+  loop_tie_ref_rms_ps, loop_tie_ref_pkpk_ps
+                the same error sampled at the reference edges in that window (the VCO's phase
+                interpolated there, a straight line in time fitted out, divided by the mean frequency):
+                what an edge-by-edge model, which keeps the VCO's phase at reference edges, compares
+                with (benches/tie_compare.py)
 
 The mean frequency is measured on the VCO itself: the VCO phase (its cycle count, interpolated between
 rising zero crossings of outp - outn) at the reference edge that ends the window and at the one N cycles
@@ -228,6 +239,51 @@ def close_comparison(t, vctl, div_edges, lags, t_start, err_start, vctl_settled,
     }
 
 
+TIE_WINDOW_S = 1e-6
+
+
+def _window_edges(edges, t_from, t_to, what):
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1 or e.size < 3 or not np.all(np.isfinite(e)) or not np.all(np.diff(e) > 0):
+        raise MeasureError(f"{what}: edges missing, not finite or not in time order")
+    if not t_to > t_from:
+        raise MeasureError(f"{what}: empty window")
+    sel = e[(e >= t_from) & (e <= t_to)]
+    if sel.size < 8:
+        raise MeasureError(f"{what}: {sel.size} edges in the window")
+    period = float(np.median(np.diff(sel)))
+    # the record must cover the window: no gap at either end or inside longer than two periods
+    if sel[0] - t_from > 2 * period or t_to - sel[-1] > 2 * period or np.max(np.diff(sel)) > 2 * period:
+        raise MeasureError(f"{what}: the edges do not cover {t_from * 1e9:.1f} to {t_to * 1e9:.1f} ns")
+    return sel
+
+
+def edge_tie(edges, t_from, t_to):
+    """(rms, peak to peak, count) of the time interval error of the edges in [t_from, t_to]: each edge's
+    time less the least-squares line through (edge count, time)."""
+    e = _window_edges(edges, t_from, t_to, "TIE")
+    n = np.arange(e.size, dtype=float)
+    c = np.polyfit(n, e - e[0], 1)
+    tie = e - e[0] - np.polyval(c, n)
+    return float(np.sqrt(np.mean(tie ** 2))), float(np.ptp(tie)), int(e.size)
+
+
+def ref_tie(vco_cross, ref_edges, t_from, t_to):
+    """(rms, peak to peak, count) of the VCO's time error at the reference edges in [t_from, t_to]: its
+    phase (cycles, interpolated between crossings) less the least-squares line in time, over the mean
+    frequency."""
+    _window_edges(vco_cross, t_from, t_to, "TIE (VCO)")
+    c = np.asarray(vco_cross, dtype=float)
+    r = np.asarray(ref_edges, dtype=float)
+    r = r[(r >= t_from) & (r <= t_to) & (r > c[0]) & (r < c[-1])]
+    if r.size < 8:
+        raise MeasureError(f"TIE: {r.size} reference edges in the window")
+    th = cycles_at(c, r)
+    k = np.polyfit(r - r[0], th, 1)
+    tie = -(th - np.polyval(k, r - r[0])) / k[0]
+    return float(np.sqrt(np.mean(tie ** 2))), float(np.ptp(tie)), int(r.size)
+
+
 def read_deck(path):
     try:
         with open(path, encoding="utf-8", errors="replace") as f:
@@ -298,6 +354,9 @@ def main(argv=None):
         preset_v = float(cycle_means(t, vctl, t_start - 10e-9, 10e-9, 1)[0]) - vctl_settled
         close = close_comparison(t, vctl, div, lags, t_start, err_start, vctl_settled, lag_lock,
                                  loop_linear.TYPICAL, preset_v=preset_v)
+        t_tie = float(vco[-1])
+        tie = edge_tie(vco, t_tie - TIE_WINDOW_S, t_tie)
+        tie_ref = ref_tie(vco, ref, t_tie - TIE_WINDOW_S, t_tie)
     except (RawError, MeasureError) as e:
         print(f"loop_post: error: {e}", file=sys.stderr)
         return 1
@@ -320,6 +379,12 @@ def main(argv=None):
     print(f"time_steps = {steps}")
     print(f"sim_minutes = {secs / 60:.1f}")
     print(f"ms_per_step = {1e3 * secs / steps:.2f}")
+    print(f"loop_tie_rms_ps = {tie[0] * 1e12:.4f}")
+    print(f"loop_tie_pkpk_ps = {tie[1] * 1e12:.4f}")
+    print(f"loop_tie_edges = {tie[2]}")
+    print(f"loop_tie_window_us = {TIE_WINDOW_S * 1e6:.3f}")
+    print(f"loop_tie_ref_rms_ps = {tie_ref[0] * 1e12:.4f}")
+    print(f"loop_tie_ref_pkpk_ps = {tie_ref[1] * 1e12:.4f}")
     # Traces for the plots: vctl decimated to about 4000 points, and the lag of each divided edge.
     step = max(1, t.size // 4000)
     np.savetxt(os.path.join(a.dir, "loop_trace.csv"), np.column_stack([t[::step], vctl[::step]]),

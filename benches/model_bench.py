@@ -18,6 +18,12 @@ characterise(sim) fills one model.params.CornerParams, in this order:
             pump woken in the chip's order (PFD held clear, cp_en, the PFD released half a cycle later;
             up-leading and dn-leading fixtures): cp_en to the first pair from which every pair stays
             within 2 % of settled
+    memory  (bench `model` only) benches/char_pump.py pump_memory_run at that code and voltage: the PFD
+            and pump on the MASH's own lags at word 12.1, one phase a cycle; model/memory.py compares each
+            cycle's charge with the pump table's and fits the memory term that the model carries
+            (Pump.memory_c_s). Bench `agree` leaves it out: its settling run at integer modulus 12
+            moves the phase slowly, where the term (phi_(k-j) - phi_k) is nil, and agree runs one
+            simulation at a time in CI's tail
     filt    benches/char_pump.py filter_elements at that band and voltage (c3 with the VCO's load)
     noise   benches/char_pump.py loop_noise at the lock's lag and reset pulse (device-noise estimates)
             and benches/char_vco.py vco_phase_noise at the band and voltage, on F_GRID
@@ -93,6 +99,7 @@ WORKERS = 3        # ngspice runs at once: a fixed count, one thread (one core) 
 MODE_WORKERS = {"model": WORKERS, "agree": 1}
 STEP_ORDER = ("vco_table", "pump_table", "filter_elements", "loop_noise", "vco_phase_noise",
               "pump_ready", "wake_run")
+MEMORY_STEP = "pump_memory"     # bench `model` only
 
 
 class Steps:
@@ -155,8 +162,9 @@ class Steps:
         return [self.result(f) for f in futs]
 
 
-def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
-    """One CornerParams from transistor runs at the sim's corner (see the module's text)."""
+def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
+    """One CornerParams from transistor runs at the sim's corner (see the module's text); with memory,
+    the memory run too: its figures go to sources["pump_memory_figures"]."""
     import char_pump
     import char_vco
     import char_wake
@@ -168,7 +176,7 @@ def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
     if not (math.isfinite(vdd) and math.isfinite(temp)):
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (run through signoff)")
     corner = sim.corner or os.environ.get("SIGNOFF_CORNER", "")
-    src = {k: {} for k in ("pump", "filt", "noise", "ready")}     # one dict a step: no shared writes
+    src = {k: {} for k in ("pump", "filt", "noise", "ready", "memory")}   # one dict a step: no shared writes
 
     def pump_step():
         pump = char_pump.pump_table(sim, code, v_lock, src["pump"])
@@ -187,6 +195,8 @@ def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
         # (then loop_noise) and pump_ready, 200 to 350 s each, and the wake's runs start at once; the
         # phase noise goes to the first worker free, the filter (30 to 40 s) last, before pump_table ends
         f_pump = steps.start("pump_table", pump_step)
+        f_mem = (steps.start(MEMORY_STEP, char_pump.pump_memory_run, sim, code, v_lock, src["memory"])
+                 if memory else None)
         f_ready = steps.start("pump_ready", char_pump.pump_ready, sim, code, v_lock, src["ready"])
         f_wake = steps.start("wake_run", char_wake.wake_sims, sim, band, code, v_lock)
         f_vpn = steps.start("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
@@ -201,6 +211,16 @@ def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
         wake = char_wake.wake_figures(steps.result(f_wake), lag_s=lag, pump_ready_s=pump.t_ready_s)
         vco_dbc = steps.result(f_vpn)
         pump_a2, bias_a2, filt_v2 = steps.result(f_noise)
+        mem_figs = None
+        # without the memory run (bench agree: see the module's text) the model runs on the table alone
+        pump.q_mem_c = np.zeros(np.asarray(pump.phase_s).size)
+        if f_mem is not None:
+            from model.memory import MEMORY_CYCLES as J, memory_figures
+            phi_m, q_m = steps.result(f_mem)
+            mem_figs, pump.memory_c_s, pump.q_mem_c = memory_figures(
+                phi_m, q_m, pump, 1.0 / F_REF, first=char_pump.MEMORY_WARM, table_hist=pump_last["hist_s"])
+            if pump.memory_c_s.size != J:
+                raise BenchError("the memory fit gave the wrong number of coefficients")
         clock = dict(steps.clock)
 
     sources = {"vco": "charvco_coarse_b*, charvco_table_b* (benches/char_vco.py vco_table, every band, "
@@ -213,12 +233,16 @@ def characterise(sim, log=print, workers=WORKERS) -> CornerParams:
     sources["noise.vco_dbc_hz"] = ("device-noise estimate: charvco_pn_probe, charvco_pn_kick, "
                                    "charvco_pn_noise (benches/char_vco.py vco_phase_noise)")
     sources.update(src["ready"])
+    sources.update(src["memory"])
+    if mem_figs is not None:
+        sources["pump_memory_figures"] = mem_figs
     sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_sims, wake_figures); "
                        "pump_ready_s from pump_ready")
-    missing = [k for k in STEP_ORDER if k not in clock]
+    order = STEP_ORDER + ((MEMORY_STEP,) if memory else ())
+    missing = [k for k in order if k not in clock]
     if missing:
         raise BenchError(f"steps without a time: {', '.join(missing)}")
-    sources["cost_s"] = {k: round(clock[k], 1) for k in STEP_ORDER}
+    sources["cost_s"] = {k: round(clock[k], 1) for k in order}
     p = CornerParams(corner=corner, vdd=vdd, temp_c=temp, vco=vco, pump=pump, filt=filt,
                      noise=Noise(f_hz=F_GRID.copy(), pump_a2_hz=pump_a2, bias_a2_hz=bias_a2,
                                  filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float)),
@@ -272,6 +296,14 @@ def figure_lines(rows, required=ROW_FIGURES):
     return lines
 
 
+def memory_lines(p):
+    """The memory run's figures (model/memory.py), which bench `model` must print."""
+    figs = p.sources.get("pump_memory_figures")
+    if not isinstance(figs, dict) or "pump_memory_rms_pct" not in figs:
+        raise BenchError("the memory run left no figures")
+    return dict(figs)
+
+
 def check_units(rows, units=ROW_FIGURES):
     """The rows' figures carry their units in their names (a figure in s where ps is judged fails)."""
     for name, unit in units.items():
@@ -319,15 +351,15 @@ def _main(mode):
         from sim import Sim
         sim = Sim()
         t0 = time.monotonic()
-        p = characterise(sim, log=print, workers=MODE_WORKERS[mode])
+        p = characterise(sim, log=print, workers=MODE_WORKERS[mode], memory=(mode == "model"))
         out_dir = Path(sim.workdir)
         (out_dir / "corner_params.json").write_text(to_json(p))
         t1 = time.monotonic()
         if mode == "model":
             from model.rows import model_rows
-            rows = model_rows(p, plot_path=str(out_dir / "phase_noise.png"))
+            rows = model_rows(p, plot_path=str(out_dir / "phase_noise.png"), memory_off_rows=True)
             check_units(rows)
-            lines = figure_lines(rows)
+            lines = figure_lines({**memory_lines(p), **rows})
         else:
             import agree
             lines = agree_lines(agree.run_agree(p, sim))

@@ -22,6 +22,11 @@ Pump (params.Pump): a reference cycle's pulse charge against the PFD interval, w
 
     Q(phi) = s [(1 + m/2) q_up(phi) - (1 - m/2) q_dn(phi)],   s = Icp(code) / Icp_a (the table's),
 
+plus the pump's memory (model/memory.py, equation 1: the table holds each phase, the MASH changes it
+every cycle)
+
+    s sum_{j=1..J} a_j (phi_(k-j) - phi_k),   a = Pump.memory_c_s, over the previous J cycles whose pump ran
+
 is delivered at max(t_ref, t_div), where the PFD's reset ends the pulse (the pulse, under 3 ns, is short
 against the filter's fastest time constant R1 || R3 with C2, 24 ns). The offset current -s I_bleed
 flows all the time the pump runs, so the net charge of a cycle is Q(phi) - s I_bleed T_ref. Between the
@@ -213,6 +218,11 @@ def pump_curve(p: CornerParams, code: int, m: float = 0.0) -> PumpCurve:
         raise ValueError("pump: icp_a must be positive, i_bleed_a not negative")
     s = icp_at_code(p, code) / p.pump.icp_a
     q = s * ((1 + m / 2) * qu - (1 - m / 2) * qd)
+    qm = np.asarray(getattr(p.pump, "q_mem_c", np.zeros(0)), dtype=float)
+    if qm.size:                      # the memory that the table's runs put into its points (memory.py (2))
+        if qm.shape != ph.shape or not np.all(np.isfinite(qm)):
+            raise ValueError("pump table: q_mem_c must match phase_s")
+        q = q - s * qm
     # shape-preserving cubic between the measured points (no slope step at each point), on a 2 ps grid
     n = int(np.ceil((ph[-1] - ph[0]) / PHASE_GRID_STEP)) + 1
     grid = np.linspace(ph[0], ph[-1], n)
@@ -407,7 +417,7 @@ def _advance(t, t_end, z, theta, thr, h, lam, bz, cz, i_dc, v0, dv, ftab, df):
 
 @njit(cache=True)
 def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, dac_a, lam, bz, cz, ph, q, i_bleed,
-         v0, dv, ftab, df_after, t_df, h, phi_out, vref_out, thref_out, tdiv_out):
+         v0, dv, ftab, df_after, t_df, h, mem, hist, hist_on, phi_out, vref_out, thref_out, tdiv_out):
     """Run len(t_refs) reference cycles from the state (z, t, theta, thr).
 
     thr is the VCO phase of the last divided edge; divided edge k is where theta reaches
@@ -416,7 +426,8 @@ def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, dac_a, lam, bz, cz, p
     DAC's, say). dac_a[k] (A) is the cancellation DAC's net current times its pulse length in ck2
     periods: its charge dac_a[k] x 2 / f, f the VCO's frequency at the end of cycle k (the pulse is a
     fixed number of ck2 periods after the divided edge), joins the pump's pulse. df_after is added to the
-    VCO's frequency from t_df on.
+    VCO's frequency from t_df on. mem[j] (C/s, already at the code's scale) is the memory coefficient of
+    the cycle j + 1 back; hist[j] its phase and hist_on[j] whether its pump ran (updated in place).
     Fills phi_out (t_div - t_ref), vref_out (v_ctl at the reference edge), thref_out (theta there),
     tdiv_out; returns (t, theta, thr)."""
     big = 1e30
@@ -452,11 +463,20 @@ def _run(z, t, theta, thr, t_refs, mods, pump_on, q_extra, dac_a, lam, bz, cz, p
         tdiv_out[k] = td
         if pump_on[k]:
             qk = _q_of_phi(phi, ph, q) + q_extra[k]
+            for j in range(mem.size):
+                if hist_on[j]:
+                    qk += mem[j] * (hist[j] - phi)
             if dac_a[k] != 0.0:
                 df = df_after if t >= t_df else 0.0
                 qk += dac_a[k] * 2.0 / (_f_of_v(_vctl(z, cz), v0, dv, ftab) + df)
             for j in range(z.size):
                 z[j] += bz[j] * qk
+        for j in range(mem.size - 1, 0, -1):
+            hist[j] = hist[j - 1]
+            hist_on[j] = hist_on[j - 1]
+        if mem.size > 0:
+            hist[0] = phi
+            hist_on[0] = pump_on[k]
     return t, theta, thr
 
 
@@ -479,7 +499,8 @@ class Loop:
     State: modal filter state z, time t, VCO phase theta (cycles), thr (theta of the last divided edge).
     """
 
-    def __init__(self, p: CornerParams, band: int, code: int, m: float = 0.0, nsub: int = NSUB):
+    def __init__(self, p: CornerParams, band: int, code: int, m: float = 0.0, nsub: int = NSUB,
+                 memory: bool = True):
         self.p = p
         self.t_ref = 1.0 / p.f_ref
         self.fm = filter_modes(p.filt)
@@ -493,6 +514,14 @@ class Loop:
         self.thr = 0.0
         self.df_after = 0.0
         self.t_df = 1e30
+        # the pump's memory (memory False: the table alone), at the code's scale; no history until
+        # start_locked or a run
+        a = np.asarray(p.pump.memory_c_s, dtype=float)
+        if a.ndim != 1 or not np.all(np.isfinite(a)):
+            raise ValueError("pump: memory_c_s must be finite coefficients")
+        self.mem = (a * self.pump.scale) if memory else np.zeros(a.size)
+        self.hist = np.zeros(a.size)
+        self.hist_on = np.zeros(a.size, dtype=np.bool_)
 
     # --- state ---
     @property
@@ -521,6 +550,8 @@ class Loop:
         v = self.lock_voltage(f_t)
         self.set_x([v, v, v])
         phi0 = self.pump.lock_phase(self.t_ref) + phi_extra
+        self.hist[:] = phi0          # locked: the previous cycles at the same phase
+        self.hist_on[:] = True
         self.t = t0
         # the last divided edge was at t0 - T + phi0: theta there is thr = 0
         self.thr = 0.0
@@ -559,6 +590,7 @@ class Loop:
             z, self.t, self.theta, self.thr, t_refs, mods, pump_on, q_extra, dac_a, fm.lam, fm.bz, fm.cz,
             self.pump.phase_s, self.pump.q_c, self.pump.i_bleed_a,
             self.vco.v0, self.vco.dv, self.vco.ftab, self.df_after, self.t_df, self.h,
+            np.ascontiguousarray(self.mem, dtype=np.float64), self.hist, self.hist_on,
             phi, vr, th, td)
         self.z = z
         if not (np.all(np.isfinite(phi)) and np.all(np.isfinite(vr))):

@@ -21,7 +21,11 @@ Parts
               against the phase error, from PFD-and-pump transients at the trimmed code (q_dn_c is the
               positive magnitude removed); the model applies the mismatch m as
               Q(phi) = (1 + m/2) q_up(phi) - (1 - m/2) q_dn(phi) - i_bleed_a T_ref;
-              t_ready_s: cp_en until Iup and Idn are within 2 % of settled.
+              t_ready_s: cp_en until Iup and Idn are within 2 % of settled;
+              memory_c_s: a_1..a_J (C/s) of the pump's memory (model/memory.py, equation 1): a cycle's
+              charge is the table's plus sum_j a_j (phi_(k-j) - phi_k), fitted from a run on the MASH's
+              own lags (benches/char_pump.py pump_memory); q_mem_c: what that memory put into each table
+              point (model/memory.py, equation 2), which the model takes out of q_up - q_dn (empty: none).
     Filter    r1, c1, c2, r3 and c3, simulated one by one; c3 includes the VCO's control-node load.
     Noise     f_hz grid; pump_a2_hz: the pump's output current noise (one-sided, A^2/Hz, averaged over
               the reference cycle in lock); bias_a2_hz: the bias's share, referred to the pump output;
@@ -45,6 +49,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 F_REF = 100e6
+MEMORY_CYCLES = 3         # J of the pump's memory term (model/memory.py)
 WAKE_RELEASE_S = 40e-9    # the wake run's divider release after vco_en (benches/char_wake.py)
 
 
@@ -65,6 +70,10 @@ class Pump:
     q_up_c: np.ndarray
     q_dn_c: np.ndarray
     t_ready_s: float
+    # Parameter files written before the memory run carry none; their model had no memory term, which
+    # zeros reproduce exactly (as Wake.restart_dv). The bench always measures it.
+    memory_c_s: np.ndarray = field(default_factory=lambda: np.zeros(MEMORY_CYCLES))
+    q_mem_c: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
 @dataclass
@@ -112,7 +121,7 @@ class CornerParams:
     sources: dict = field(default_factory=dict)   # figure -> the simulation (deck and run) it came from
 
 
-_ARRAYS = {"bands", "vctl", "f_hz", "codes", "icp_at_codes_a", "phase_s", "q_up_c", "q_dn_c",
+_ARRAYS = {"bands", "vctl", "f_hz", "codes", "icp_at_codes_a", "phase_s", "q_up_c", "q_dn_c", "memory_c_s", "q_mem_c",
            "pump_a2_hz", "bias_a2_hz", "filter_v2_hz", "vco_dbc_hz"}
 
 
@@ -130,7 +139,7 @@ def to_json(p: CornerParams) -> str:
 
 def from_json(text: str) -> CornerParams:
     """Read a CornerParams; a missing part or field raises KeyError or TypeError (never a default, but
-    Wake.restart_dv's: see Wake)."""
+    Wake.restart_dv's and Pump.memory_c_s's and q_mem_c's: see them)."""
     d = json.loads(text)
 
     def arr(sub):

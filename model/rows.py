@@ -90,6 +90,7 @@ Run: python3 model/rows.py PARAMS.json [--plot PNG]   prints "name = value" line
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -523,9 +524,34 @@ def relock_rows(p, cals, words=RELOCK_WORDS):
 
 
 # ---------------------------------------------------------------------------------------------------
-def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD) -> dict:
+def without_memory(p: CornerParams) -> CornerParams:
+    """p with the pump's memory term zeroed and its table as measured (as the model ran before it)."""
+    a = np.asarray(p.pump.memory_c_s, dtype=float)
+    return dataclasses.replace(p, pump=dataclasses.replace(p.pump, memory_c_s=np.zeros(a.size),
+                                                           q_mem_c=np.zeros(0)))
+
+
+def memory_off(p, cals, n_record=N_RECORD):
+    """frac_spur and jitter with the pump's memory term off (frac_spur_no_memory_dbc,
+    jitter_no_memory_ps, jitter_mash_no_memory_ps): what the memory term changes."""
+    q = without_memory(p)
+    sp = spur_rows(q, cals, n_record=n_record)
+    jr, _ = jitter_rows(q, cals, n_record=n_record)
+    out = {"frac_spur_no_memory_dbc": sp["frac_spur_dbc"], "frac_spur_no_memory_word": sp["frac_spur_word"]}
+    if "jitter_mash_ps" in jr:
+        out.update(jitter_no_memory_ps=jr["jitter_ps"], jitter_no_memory_word=jr["jitter_word"],
+                   jitter_mash_no_memory_ps=jr["jitter_mash_ps"],
+                   jitter_dac_off_no_memory_ps=jr["jitter_dac_off_ps"],
+                   jitter_mash_dac_off_no_memory_ps=jr["jitter_mash_dac_off_ps"])
+    else:
+        out["jitter_no_memory_ps"] = jr["jitter_ps"]
+    return out
+
+
+def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD, memory_off_rows=False) -> dict:
     """Every row of the model at the corner of p, as figures by name (see the module's docstring);
-    n_record shorter than N_RECORD only for tests (the row's record is N_RECORD)."""
+    n_record shorter than N_RECORD only for tests (the row's record is N_RECORD). The rows carry the
+    pump's memory term (Pump.memory_c_s); memory_off_rows adds frac_spur and jitter without it."""
     words = sorted(set(BW_WORDS) | set(SPUR_WORDS) | set(JITTER_WORDS) | set(RELOCK_WORDS))
     cals = calibrate_words(p, words)
     rows = {}
@@ -534,6 +560,8 @@ def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD) -> dict:
     jr, data = jitter_rows(p, cals, n_record=n_record)
     rows.update(jr)
     rows.update(relock_rows(p, cals))
+    if memory_off_rows:
+        rows.update(memory_off(p, cals, n_record=n_record))
     if plot_path and data is not None:
         from model.plot_noise import plot_phase_noise
         f, spec, fm, sm, fv = data[:5]

@@ -352,3 +352,65 @@ class CloseAgainstModel(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TimeIntervalError(unittest.TestCase):
+    """loop_post's TIE of the VCO's edges: known sine and ramp, missing records."""
+    T = 1 / 2.42e9
+
+    def edges(self, amp=0.0, fm=5e6, n=4000, drift=0.0):
+        """n edges; a cosine TIE of amp at fm even about the centre of the last microsecond (so the
+        fitted line takes none of it)."""
+        k = np.arange(n)
+        t = k * self.T * (1 + drift)
+        tc = t[-1] - 0.5e-6
+        return t + amp * np.cos(2 * np.pi * fm * (t - tc))
+
+    def test_sine_gives_its_rms_and_peak_to_peak(self):
+        e = self.edges(amp=2e-12)
+        rms, pp, n = loop_post.edge_tie(e, e[-1] - 1e-6, e[-1])
+        self.assertAlmostEqual(rms / (2e-12 / np.sqrt(2)), 1.0, delta=0.01)
+        self.assertAlmostEqual(pp / 4e-12, 1.0, delta=0.01)
+        self.assertGreater(n, 2400)
+        rms2, _, _ = loop_post.edge_tie(self.edges(amp=4e-12), e[-1] - 1e-6, e[-1])
+        self.assertAlmostEqual(rms2 / rms, 2.0, delta=0.01)
+
+    def test_frequency_offset_is_fitted_out(self):
+        e = self.edges(drift=3e-4)              # a ramp of TIE against the nominal period
+        rms, pp, _ = loop_post.edge_tie(e, e[-1] - 1e-6, e[-1])
+        self.assertLess(rms, 1e-16)
+        self.assertLess(pp, 1e-15)
+
+    def test_parabola_is_not_fitted_out(self):
+        e = self.edges()
+        t = e - e[-1] + 0.5e-6
+        e = e + 1e-12 * (t / 0.5e-6) ** 2        # a slow settling left over the window
+        rms, pp, _ = loop_post.edge_tie(e, e[-1] - 1e-6, e[-1])
+        # x^2 on [-1, 1] less its line (the mean 1/3): -1/3 to 2/3, rms sqrt(1/5 - 1/9)
+        self.assertAlmostEqual(pp / 1e-12, 1.0, delta=0.01)
+        self.assertAlmostEqual(rms / 1e-12, np.sqrt(1 / 5 - 1 / 9), delta=0.01)
+
+    def test_reference_sampled_tie_of_a_sine(self):
+        e = self.edges(amp=2e-12, fm=5e6)
+        tc = e[-1] - 0.5e-6
+        ref = tc + 1e-8 * np.arange(-49, 50) + 1e-10          # 99 edges symmetric about the centre
+        rms, pp, n = loop_post.ref_tie(e, ref, tc - 0.495e-6, tc + 0.495e-6)
+        self.assertAlmostEqual(rms / (2e-12 / np.sqrt(2)), 1.0, delta=0.03)
+        self.assertAlmostEqual(pp / 4e-12, 1.0, delta=0.03)
+        self.assertEqual(n, 99)
+
+    def test_missing_record_fails(self):
+        e = self.edges()
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.edge_tie(e[:1000], e[-1] - 1e-6, e[-1])       # the record ends early
+        gap = np.delete(e, np.arange(2000, 2010))
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.edge_tie(gap, e[-1] - 1e-6, e[-1])            # edges missing inside
+        bad = e.copy()
+        bad[3000] = np.nan
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.edge_tie(bad, e[-1] - 1e-6, e[-1])
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.edge_tie(np.array([]), 0.0, 1e-6)
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.ref_tie(e, np.array([1e-9]), e[-1] - 1e-6, e[-1])

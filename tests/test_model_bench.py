@@ -162,17 +162,33 @@ def fake_modules(calls):
             sim.run(n, "")
         return -90.0 - 20 * np.log10(f_hz / 1e5) + 0.01 * band + vctl
 
-    def pump_table(sim, code, vctl, sources=None):
-        sim.run("pump_dc", "")
-        sim.run("pump_phase", "")
-        pump_table.last = {"dc": (1e-4 + 1e-7 * code, 9.9e-5, 5e-6),
-                           "t_dn_at": lambda phi: 1.5e-10 + 0.01 * phi}
-        sources["pump.icp_a"] = "pump_dc (pump_dc/pump_dc.sp)"
-        sources["pump.phase_s, q_up_c, q_dn_c"] = "pump_phase (pump_phase/pump_phase.sp)"
+    def make_pump(code):
         return Pump(icp_a=1e-4 + 1e-7 * code, codes=np.array([0.0, 16.0, 31.0]),
                     icp_at_codes_a=np.array([8e-5, 1e-4, 1.2e-4]), i_bleed_a=5e-6,
                     phase_s=np.array([-1e-9, 0.0, 1e-9, 2e-9]), q_up_c=np.array([0.0, 1e-14, 1e-13, 2e-13]),
                     q_dn_c=np.array([1e-13, 1e-14, 1e-14, 1e-14]), t_ready_s=float("nan"))
+
+    def pump_table(sim, code, vctl, sources=None):
+        sim.run("pump_dc", "")
+        sim.run("pump_phase", "")
+        pump_table.last = {"dc": (1e-4 + 1e-7 * code, 9.9e-5, 5e-6),
+                           "t_dn_at": lambda phi: 1.5e-10 + 0.01 * phi,
+                           "hist_s": np.zeros((4, 3))}
+        sources["pump.icp_a"] = "pump_dc (pump_dc/pump_dc.sp)"
+        sources["pump.phase_s, q_up_c, q_dn_c"] = "pump_phase (pump_phase/pump_phase.sp)"
+        return make_pump(code)
+
+    def pump_memory_run(sim, code, vctl, sources=None):
+        """The MASH-like lags with a known memory of 2 fC/ns one cycle back on a straight table."""
+        sim.run("pump_memory", "")
+        sources["pump.memory_c_s"] = "pump_memory (pump_memory/pump_memory.sp)"
+        rng = np.random.default_rng(7)
+        phi = 1.2e-9 + 0.5e-9 * rng.uniform(-1, 1, 60)
+        phi[:4] = 1.2e-9
+        from model.memory import table_charge, predict_with_memory
+        pump = make_pump(code)
+        q = predict_with_memory(phi, table_charge(pump, phi, 1e-8, np.zeros(0)), [2e-6, 0.0, 0.0], 4)
+        return phi, q
 
     def lock_lag(pump):
         return 1.2e-9 + vctl_seen[0] * 1e-12
@@ -211,7 +227,8 @@ def fake_modules(calls):
     ns = types.SimpleNamespace
     return {"char_vco": ns(vco_table=vco_table, vco_phase_noise=vco_phase_noise),
             "char_pump": ns(pump_table=pump_table, lock_lag=lock_lag, pump_ready=pump_ready,
-                            filter_elements=filter_elements, loop_noise=loop_noise),
+                            filter_elements=filter_elements, loop_noise=loop_noise,
+                            pump_memory_run=pump_memory_run, MEMORY_WARM=4),
             "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures)}
 
 

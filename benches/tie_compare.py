@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""The whole transistor loop's TIE beside the model's on the same case (model/tie.py).
+
+    python3 benches/tie_compare.py --loop DIR --params JSON
+
+DIR: a loop bench's record (signoff's run folder of bench `loop`: loop.raw, run.sp, run.log), read only.
+JSON: a corner's parameters from bench `model` (its corner_params.json), at the loop's corner.
+Prints, as `name = value`: loop_post's loop_tie_rms_ps and loop_tie_pkpk_ps (every VCO edge) and
+loop_tie_ref_rms_ps, loop_tie_ref_pkpk_ps (at reference edges) over the record's last microsecond, the
+model's model_tie_ref_* over the same reference edges with and without the pump's memory term, the
+record's and the model's mean lag there, the word, and how many moduli of the record the MASH's own
+sequence (model/mash.py from reset, after the pipeline's periods at the reset modulus) reproduces.
+Any missing or garbled input exits non-zero.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+for p in (HERE, ROOT):
+    if p not in sys.path:
+        sys.path.insert(0, p)
+
+import loop_post  # noqa: E402
+from rawfile import RawError, read_raw, vector  # noqa: E402
+
+
+def deck_int(path, name):
+    import re
+    text = loop_post.read_deck(path)
+    found = re.findall(r"^\.param\b.*?\b" + re.escape(name) + r"\s*=\s*([0-9]+)\b", text, re.M | re.I)
+    if len(found) != 1:
+        raise loop_post.MeasureError(f"{path}: expected one .param {name}=<integer>, found {len(found)}")
+    return int(found[0])
+
+
+def deck_volts(path, name):
+    import re
+    text = loop_post.read_deck(path)
+    found = re.findall(r"^\.param\b.*?\b" + re.escape(name) + r"\s*=\s*([0-9.]+)\s", text + "\n", re.M | re.I)
+    if len(found) != 1:
+        raise loop_post.MeasureError(f"{path}: expected one .param {name}=<volts>, found {len(found)}")
+    return float(found[0])
+
+
+def loop_case(vco, ref, div, t_close):
+    """(t_div_prev, reference edges from the first pair, the moduli one a reference edge): the first pair
+    is the first reference edge after t_close with its nearest divided edge."""
+    r = ref[ref > t_close]
+    if r.size < 20:
+        raise loop_post.MeasureError("too few reference edges after the close")
+    k0 = int(np.argmin(np.abs(div - r[0])))
+    if k0 < 1:
+        raise loop_post.MeasureError("no divided edge before the first pair's")
+    d = div[k0 - 1:]
+    mods, counts = loop_post.divided_moduli(vco, d, d[0], d[-1])
+    if np.max(np.abs(counts / 2.0 - mods)) > 0.05:
+        raise loop_post.MeasureError("a divided period is not a whole number of ck2 periods")
+    n = min(mods.size, r.size)
+    # every divided edge pairs with one reference edge: their lags stay inside half a period
+    lags = d[1:n + 1] - r[:n]
+    if np.max(np.abs(lags)) > 5e-9:
+        raise loop_post.MeasureError("divided and reference edges do not pair one to one")
+    return float(d[0]), r[:n], mods[:n].astype(float), lags
+
+
+def mash_match(mods, word):
+    """How many of the record's moduli the MASH's sequence from reset gives, at its best start offset."""
+    from model import mash
+    nint = int(np.floor(word))
+    frac = int(round((word - nint) * 2 ** mash.FRAC_BITS))
+    seq, *_ = mash.mash2(nint, frac, mods.size + 64)
+    best = 0
+    for off in range(0, 48):
+        m = np.asarray(seq[:mods.size - off]) if off == 0 else np.concatenate(
+            [np.full(off, nint), seq[:mods.size - off]])
+        best = max(best, int(np.count_nonzero(m == mods)))
+    return best
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--loop", required=True)
+    ap.add_argument("--params", required=True)
+    a = ap.parse_args(argv)
+    deck = os.path.join(a.loop, "run.sp")
+    try:
+        from model.params import from_json
+        from model.tie import TieError, tie_figures
+        with open(a.params) as fh:
+            p = from_json(fh.read())
+        word = loop_post.word_from_deck(deck)
+        t_close = loop_post.param_from_deck(deck, "tclose")
+        band, trim = deck_int(deck, "band"), deck_int(deck, "trim")
+        v_pre = deck_volts(deck, "vpre0")
+        v = read_raw(os.path.join(a.loop, "loop.raw"))
+        t = vector(v, "time")
+        vco = loop_post.rising_crossings(t, vector(v, "vcod"), level=0.0)
+        ref = loop_post.rising_crossings(t, vector(v, "vref"))
+        div = loop_post.rising_crossings(t, vector(v, "vdiv"))
+        t_end = float(vco[-1])
+        t_from = t_end - loop_post.TIE_WINDOW_S
+        tie = loop_post.edge_tie(vco, t_from, t_end)
+        tie_ref = loop_post.ref_tie(vco, ref, t_from, t_end)
+        t_prev, r, mods, lags = loop_case(vco, ref, div, t_close)
+        # the model's window: the same reference edges (those the loop's ref_tie used)
+        r_in = r[(r >= t_from) & (r <= t_end)]
+        figs = tie_figures(p, band, trim, v_pre, t_prev, r, mods, r_in[0], r_in[-1])
+        loop_lag = float(np.mean(lags[(r >= t_from) & (r <= t_end)]))
+        matched = mash_match(mods, word)
+    except (OSError, KeyError, TypeError, ValueError, RawError, loop_post.MeasureError, TieError) as e:
+        print(f"tie_compare: error: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print(f"word = {word:.10f}")
+    print(f"tie_window_us = {loop_post.TIE_WINDOW_S * 1e6:.3f}")
+    print(f"loop_tie_rms_ps = {tie[0] * 1e12:.4f}")
+    print(f"loop_tie_pkpk_ps = {tie[1] * 1e12:.4f}")
+    print(f"loop_tie_ref_rms_ps = {tie_ref[0] * 1e12:.4f}")
+    print(f"loop_tie_ref_pkpk_ps = {tie_ref[1] * 1e12:.4f}")
+    for k in ("model_tie_ref_rms_ps", "model_tie_ref_pkpk_ps", "model_tie_ref_no_memory_rms_ps",
+              "model_tie_ref_no_memory_pkpk_ps"):
+        print(f"{k} = {figs[k]:.4f}")
+    print(f"loop_pfd_lag_ns = {loop_lag * 1e9:.4f}")
+    print(f"model_pfd_lag_ns = {figs['model_pfd_lag_ns']:.4f}")
+    print(f"moduli = {mods.size}")
+    print(f"moduli_matching_mash = {matched}")
+    print(f"model_corner = {p.corner}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+"""The edge-by-edge model on the whole transistor loop's own run: its time interval error beside the loop's.
+
+The loop bench (benches/loop.sp, noiseless) closes the transistor loop at the word of its d_cosim line
+from preset filter voltages, with the MASH's own moduli; benches/loop_post.py prints the TIE of the
+VCO over the run's last microsecond (a straight line fitted out). Here the model (model/loop.py, the
+corner's parameters from bench `model`) runs the same case:
+
+    band, trim    the deck's .param band, trim
+    filter        every node at the deck's vpre0 (the pump is tri-stated until the close)
+    moduli        the record's own: the divided periods counted in VCO cycles between its divided edges
+                  (loop_post.divided_moduli), from the last divided edge before the first reference edge
+                  after tclose to the record's end; so the MASH's sequence, its pipeline's first periods
+                  at the reset modulus included, is the one the transistor loop saw
+    start         the model's VCO phase is zero at that last divided edge (its time from the record) and
+                  the pump runs from the first reference edge after tclose (reference edges from the
+                  record); the DAC off (the loop bench has none), no mismatch
+Printed by tie_figures: the TIE at the reference edges inside the window, the VCO's phase there less a
+least-squares straight line in time, over the mean frequency (rms and peak to peak), as loop_post's
+loop_tie_ref_* figures. A model keeps the VCO's phase at reference edges only: within-cycle ripple is not
+in its figure, and the loop's all-edge TIE (loop_tie_rms_ps) may exceed its reference-sampled one by it.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from model.loop import Loop
+
+
+class TieError(Exception):
+    """The model cannot be run on the loop's case."""
+
+
+def ref_sampled_tie(t_ref, theta, t_from, t_to):
+    """(rms, peak to peak, count) of the time error at reference edges t_ref in [t_from, t_to], theta the
+    VCO's phase (cycles) there: a least-squares line in time fitted out, over its slope (mean frequency)."""
+    t = np.asarray(t_ref, dtype=float)
+    th = np.asarray(theta, dtype=float)
+    if t.shape != th.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(th))):
+        raise TieError("reference edges and phases do not pair, or are not finite")
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 8:
+        raise TieError(f"{np.count_nonzero(sel)} reference edges in the window")
+    t, th = t[sel], th[sel]
+    k = np.polyfit(t - t[0], th, 1)
+    if not k[0] > 0:
+        raise TieError("the VCO's phase does not advance")
+    tie = -(th - np.polyval(k, t - t[0])) / k[0]
+    return float(np.sqrt(np.mean(tie ** 2))), float(np.ptp(tie)), int(t.size)
+
+
+def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True):
+    """The model's record on the loop's case (see the module's text): reference edges ref_edges (s, the
+    first the first pair's), mods the divided periods from the divided edge at t_div_prev on (one a
+    reference edge)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    mods = np.asarray(mods, dtype=float)
+    if ref_edges.size < 16 or mods.size != ref_edges.size:
+        raise TieError(f"{ref_edges.size} reference edges and {mods.size} moduli: they must pair")
+    if not (t_div_prev < ref_edges[0] and np.all(np.diff(ref_edges) > 0)):
+        raise TieError("the start's divided edge must come before the first reference edge")
+    if np.any(mods < 8) or np.any(mods > 17) or np.any(mods != np.round(mods)):
+        raise TieError("moduli outside the divider's 8..17")
+    loop = Loop(p, int(band), int(code), 0.0, memory=memory)
+    loop.set_x([v_pre, v_pre, v_pre])
+    loop.t = float(t_div_prev)
+    loop.theta = 0.0
+    loop.thr = 0.0
+    # the first pair's history: the loop's pump never ran before it
+    loop.hist_on[:] = False
+    return loop.run(mods, t_refs=ref_edges)
+
+
+def tie_figures(p, band, code, v_pre, t_div_prev, ref_edges, mods, t_from, t_to):
+    """{model_tie_ref_rms_ps, model_tie_ref_pkpk_ps, ... no_memory ...} over [t_from, t_to]."""
+    out = {}
+    for tag, mem in (("", True), ("_no_memory", False)):
+        rec = model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=mem)
+        rms, pp, n = ref_sampled_tie(rec.t_ref, rec.theta, t_from, t_to)
+        out[f"model_tie_ref{tag}_rms_ps"] = rms * 1e12
+        out[f"model_tie_ref{tag}_pkpk_ps"] = pp * 1e12
+        out["model_tie_ref_edges"] = n
+        if mem:
+            out["model_pfd_lag_ns"] = float(np.mean(rec.phi[(rec.t_ref >= t_from) & (rec.t_ref <= t_to)])) * 1e9
+    return out

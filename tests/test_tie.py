@@ -1,0 +1,105 @@
+"""The model's TIE on the loop's case (model/tie.py) and its comparison script (benches/tie_compare.py)."""
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+for p in (ROOT, os.path.join(ROOT, "benches")):
+    if p not in sys.path:
+        sys.path.insert(0, p)
+
+import tie_compare  # noqa: E402
+from model import tie  # noqa: E402
+from model.params import from_json  # noqa: E402
+
+
+def params():
+    with open(os.path.join(ROOT, "tests", "cases", "params_typical.json")) as fh:
+        return from_json(fh.read())
+
+
+class RefSampledTie(unittest.TestCase):
+    def test_cosine_phase_gives_its_rms_and_sign_free_peak(self):
+        f = 2.42e9
+        t = 1e-8 * np.arange(-50, 51)
+        for amp in (1e-12, -2e-12):
+            th = f * t + f * amp * np.cos(2 * np.pi * 5e6 * t)
+            rms, pp, n = tie.ref_sampled_tie(t, th, t[0], t[-1])
+            self.assertAlmostEqual(rms / (abs(amp) / np.sqrt(2)), 1.0, delta=0.03)
+            self.assertAlmostEqual(pp / (2 * abs(amp)), 1.0, delta=0.03)
+            self.assertEqual(n, 101)
+
+    def test_frequency_offset_fitted_out_and_bad_inputs_fail(self):
+        t = 1e-8 * np.arange(100)
+        rms, _, _ = tie.ref_sampled_tie(t, 2.42e9 * 1.001 * t, t[0], t[-1])
+        self.assertLess(rms, 1e-17)
+        with self.assertRaises(tie.TieError):
+            tie.ref_sampled_tie(t, t[:-1], t[0], t[-1])
+        with self.assertRaises(tie.TieError):
+            tie.ref_sampled_tie(t, 2.42e9 * t, 2e-6, 3e-6)        # window outside the run
+        bad = 2.42e9 * t
+        bad[4] = np.nan
+        with self.assertRaises(tie.TieError):
+            tie.ref_sampled_tie(t, bad, t[0], t[-1])
+
+
+class ModelRun(unittest.TestCase):
+    def test_integer_modulus_settles_to_nothing_and_mash_does_not(self):
+        p = params()
+        n = 3000
+        ref = 240e-9 + 1e-8 * np.arange(n)
+        v = 0.9
+        from model.loop import Loop
+        f = float(Loop(p, 9, 16).vco.f(v))
+        t_prev = ref[0] - 24.0 / f + 1.2e-9      # the first divided edge near the lock lag
+        flat = tie.tie_figures(p, 9, 16, v, t_prev, ref, np.full(n, 12.0), ref[-100], ref[-1])
+        from model import mash
+        mods, *_ = mash.mash2(12, 104858, n)
+        frac = tie.tie_figures(p, 9, 16, v, t_prev, ref, mods.astype(float), ref[-100], ref[-1])
+        self.assertLess(flat["model_tie_ref_rms_ps"], 0.05)
+        self.assertGreater(frac["model_tie_ref_rms_ps"], 10 * flat["model_tie_ref_rms_ps"])
+        self.assertGreater(frac["model_tie_ref_rms_ps"], 0.2)
+
+    def test_unpaired_inputs_fail(self):
+        p = params()
+        ref = 1e-8 * np.arange(100)
+        with self.assertRaises(tie.TieError):
+            tie.model_run(p, 9, 16, 0.9, -5e-9, ref, np.full(99, 12.0))
+        with self.assertRaises(tie.TieError):
+            tie.model_run(p, 9, 16, 0.9, 1e-9, ref, np.full(100, 12.0))   # start after the first edge
+        with self.assertRaises(tie.TieError):
+            tie.model_run(p, 9, 16, 0.9, -5e-9, ref, np.full(100, 12.5))
+
+
+class LoopCase(unittest.TestCase):
+    def test_pairs_and_moduli_from_edges(self):
+        f = 2.4e9
+        vco = np.arange(0, 80000) / f
+        mods = np.tile([12, 13, 11, 12], 40)
+        div_idx = np.concatenate([[100], 100 + np.cumsum(2 * mods)])
+        div = vco[div_idx]
+        ref = div[1:] - 0.5e-9 + 1e-12                       # each divided edge 0.5 ns after its reference
+        ref = np.concatenate([ref[:1] - 1e-8, ref])
+        t_prev, r, m, lags = tie_compare.loop_case(vco, ref, div, ref[0] + 1e-9)
+        self.assertEqual(t_prev, div[0])          # the divided edge before the first pair's
+        self.assertTrue(np.all(m == mods[:m.size]))
+        self.assertAlmostEqual(float(np.mean(lags)), 0.5e-9 - 1e-12, places=15)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                rc = tie_compare.main(["--loop", d, "--params",
+                                       os.path.join(ROOT, "tests", "cases", "params_typical.json")])
+            self.assertEqual(rc, 1)
+            self.assertEqual(out.getvalue(), "")
+            self.assertIn("tie_compare: error", err.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()
