@@ -232,11 +232,11 @@ def fake_modules(calls):
             "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures)}
 
 
-def characterise_with(modules, sim, workers):
+def characterise_with(modules, sim, workers, memory=False):
     env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     with mock.patch.dict(sys.modules, modules), mock.patch.dict(os.environ, env, clear=True), \
             mock.patch("model.cal.calibrate", lambda *a, **k: LOCK):
-        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers)
+        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers, memory=memory)
 
 
 def without_cost(p):
@@ -402,3 +402,19 @@ class MainTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MemoryFiguresTest(unittest.TestCase):
+    def test_memory_run_figures_printed_or_the_bench_fails(self):
+        """Bench model's characterisation runs the memory run and carries its fit; a run without its
+        figures prints nothing."""
+        p = characterise_with(fake_modules([]), RecordingSim(), 3, memory=True)
+        self.assertIn("pump_memory", p.sources["cost_s"])
+        figs = mb.memory_lines(p)
+        # the fake run holds 2 fC/ns one cycle back on a straight table
+        self.assertAlmostEqual(figs["pump_memory_a1_fc_per_ns"], 2.0, places=3)
+        self.assertLess(abs(figs["pump_memory_a2_fc_per_ns"]), 1e-3)
+        self.assertAlmostEqual(p.pump.memory_c_s[0], 2e-6, delta=1e-9)
+        del p.sources["pump_memory_figures"]
+        with self.assertRaises(mb.BenchError):
+            mb.memory_lines(p)
