@@ -9,7 +9,9 @@ Prints, as `name = value`: loop_post's loop_tie_rms_ps and loop_tie_pkpk_ps (eve
 loop_tie_ref_rms_ps, loop_tie_ref_pkpk_ps (at reference edges) over the record's last microsecond, the
 model's model_tie_ref_* over the same reference edges with and without the pump's memory term, the
 record's and the model's mean lag there, the word, and how many moduli of the record the MASH's own
-sequence (model/mash.py from reset, after the pipeline's periods at the reset modulus) reproduces.
+sequence (model/mash.py from reset, after the pipeline's periods at the reset modulus) reproduces, and
+the model's MASH share of jitter at the word with the DAC off (bench model's way: 655 us settled record)
+from 10 kHz and from 1 MHz to 50 MHz, which tells what a 1 us window with its line fitted out cannot see.
 Any missing or garbled input exits non-zero.
 """
 import argparse
@@ -111,6 +113,8 @@ def main(argv=None):
         figs = tie_figures(p, band, trim, v_pre, t_prev, r, mods, r_in[0], r_in[-1])
         loop_lag = float(np.mean(lags[(r >= t_from) & (r <= t_end)]))
         matched = mash_match(mods, word)
+        from model.tie import mash_share_at_word
+        share = mash_share_at_word(p, word)
     except (OSError, KeyError, TypeError, ValueError, RawError, loop_post.MeasureError, TieError) as e:
         print(f"tie_compare: error: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
@@ -125,6 +129,8 @@ def main(argv=None):
         print(f"{k} = {figs[k]:.4f}")
     print(f"loop_pfd_lag_ns = {loop_lag * 1e9:.4f}")
     print(f"model_pfd_lag_ns = {figs['model_pfd_lag_ns']:.4f}")
+    print(f"model_mash_dac_off_10k_50m_ps = {share[10e3] * 1e12:.4f}")
+    print(f"model_mash_dac_off_1m_50m_ps = {share[1e6] * 1e12:.4f}")
     print(f"moduli = {mods.size}")
     print(f"moduli_matching_mash = {matched}")
     print(f"model_corner = {p.corner}")

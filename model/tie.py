@@ -82,3 +82,17 @@ def tie_figures(p, band, code, v_pre, t_div_prev, ref_edges, mods, t_from, t_to)
         if mem:
             out["model_pfd_lag_ns"] = float(np.mean(rec.phi[(rec.t_ref >= t_from) & (rec.t_ref <= t_to)])) * 1e9
     return out
+
+
+def mash_share_at_word(p, word, f_splits=(10e3, 1e6), f2=50e6):
+    """The model's MASH share of jitter at the word with the DAC off, as bench model's rows compute it
+    (the settled edge-by-edge record, Hann window, integrated to f2) from each lower bound of f_splits:
+    {f1: seconds rms}. Shows how much of the MASH's error lies below a window's reach."""
+    from model import rows, spectrum, transfer
+    cal = rows.calibrate(p, rows.word_mean(word))
+    if not cal.ok:
+        raise TieError(f"word {word}: calibration failed ({cal.reason})")
+    rec = rows.record_run(p, word, cal, 0.0, dac=None)
+    fm, sm = spectrum.phase_psd(rows.vco_phase_rad(rec, word), p.f_ref)
+    fv = 2 * rows.word_mean(word) * p.f_ref
+    return {f1: transfer.integrate_jitter_s(fm, sm, fv, f1, f2) for f1 in f_splits}
