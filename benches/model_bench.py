@@ -236,6 +236,8 @@ def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
     sources.update(src["memory"])
     if mem_figs is not None:
         sources["pump_memory_figures"] = mem_figs
+        # the run's per-cycle series, a record of the run (nothing reads it back)
+        sources["pump_memory_series"] = {"phi_s": [float(x) for x in phi_m], "q_c": [float(x) for x in q_m]}
     sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_sims, wake_figures); "
                        "pump_ready_s from pump_ready")
     order = STEP_ORDER + ((MEMORY_STEP,) if memory else ())
