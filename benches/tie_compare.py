@@ -7,7 +7,9 @@ DIR: a loop bench's record (signoff's run folder of bench `loop`: loop.raw, run.
 JSON: a corner's parameters from bench `model` (its corner_params.json), at the loop's corner.
 Prints, as `name = value`: loop_post's loop_tie_rms_ps and loop_tie_pkpk_ps (every VCO edge) and
 loop_tie_ref_rms_ps, loop_tie_ref_pkpk_ps (at reference edges) over the record's last microsecond, the
-model's model_tie_ref_* over the same reference edges with and without the pump's memory term, the
+model's model_tie_ref_* over the same reference edges with and without the pump's memory term (from the
+deck's preset), from the model's own lock voltage plus the loop's preset offset (_offset) and from a
+locked start (_settled), the
 record's and the model's mean lag there, the word, and how many moduli of the record the MASH's own
 sequence (model/mash.py from reset, after the pipeline's periods at the reset modulus) reproduces, and
 the model's MASH share of jitter at the word with the DAC off (bench model's way: 655 us settled record)
@@ -110,7 +112,12 @@ def main(argv=None):
         t_prev, r, mods, lags = loop_case(vco, ref, div, t_close)
         # the model's window: the same reference edges (those the loop's ref_tie used)
         r_in = r[(r >= t_from) & (r <= t_end)]
-        figs = tie_figures(p, band, trim, v_pre, t_prev, r, mods, r_in[0], r_in[-1])
+        # the loop's preset against its settled vctl (loop_post's preset_offset_mv)
+        vctl = vector(v, "vctl")
+        t0w, t1w = float(r_in[0]), float(r_in[-1])
+        vctl_settled = float(loop_post.cycle_means(t, vctl, t0w, t1w - t0w, 1)[0])
+        figs = tie_figures(p, band, trim, v_pre, t_prev, r, mods, r_in[0], r_in[-1], word=word,
+                           preset_offset_v=v_pre - vctl_settled)
         loop_lag = float(np.mean(lags[(r >= t_from) & (r <= t_end)]))
         matched = mash_match(mods, word)
         from model.tie import mash_share_at_word
@@ -124,11 +131,12 @@ def main(argv=None):
     print(f"loop_tie_pkpk_ps = {tie[1] * 1e12:.4f}")
     print(f"loop_tie_ref_rms_ps = {tie_ref[0] * 1e12:.4f}")
     print(f"loop_tie_ref_pkpk_ps = {tie_ref[1] * 1e12:.4f}")
-    for k in ("model_tie_ref_rms_ps", "model_tie_ref_pkpk_ps", "model_tie_ref_no_memory_rms_ps",
-              "model_tie_ref_no_memory_pkpk_ps"):
-        print(f"{k} = {figs[k]:.4f}")
+    for tag in ("", "_no_memory", "_offset", "_settled"):
+        for k in (f"model_tie_ref{tag}_rms_ps", f"model_tie_ref{tag}_pkpk_ps", f"model_pfd_lag{tag}_ns"):
+            print(f"{k} = {figs[k]:.4f}")
     print(f"loop_pfd_lag_ns = {loop_lag * 1e9:.4f}")
-    print(f"model_pfd_lag_ns = {figs['model_pfd_lag_ns']:.4f}")
+    print(f"loop_vctl_settled_v = {vctl_settled:.4f}")
+    print(f"model_lock_v = {figs['model_lock_v']:.4f}")
     print(f"model_mash_dac_off_10k_50m_ps = {share[10e3] * 1e12:.4f}")
     print(f"model_mash_dac_off_1m_50m_ps = {share[1e6] * 1e12:.4f}")
     print(f"moduli = {mods.size}")

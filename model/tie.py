@@ -48,7 +48,7 @@ def ref_sampled_tie(t_ref, theta, t_from, t_to):
     return float(np.sqrt(np.mean(tie ** 2))), float(np.ptp(tie)), int(t.size)
 
 
-def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True):
+def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True, settled_word=None):
     """The model's record on the loop's case (see the module's text): reference edges ref_edges (s, the
     first the first pair's), mods the divided periods from the divided edge at t_div_prev on (one a
     reference edge)."""
@@ -61,6 +61,11 @@ def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True):
     if np.any(mods < 8) or np.any(mods > 17) or np.any(mods != np.round(mods)):
         raise TieError("moduli outside the divider's 8..17")
     loop = Loop(p, int(band), int(code), 0.0, memory=memory)
+    if settled_word is not None:
+        # locked at the word before the first pair (every filter node at the lock voltage, the
+        # divided edge at the lock phase): no start transient
+        loop.start_locked(float(settled_word), t0=float(ref_edges[0]))
+        return loop.run(mods, t_refs=ref_edges)
     loop.set_x([v_pre, v_pre, v_pre])
     loop.t = float(t_div_prev)
     loop.theta = 0.0
@@ -70,17 +75,32 @@ def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True):
     return loop.run(mods, t_refs=ref_edges)
 
 
-def tie_figures(p, band, code, v_pre, t_div_prev, ref_edges, mods, t_from, t_to):
-    """{model_tie_ref_rms_ps, model_tie_ref_pkpk_ps, ... no_memory ...} over [t_from, t_to]."""
+def lock_voltage(p, band, code, word):
+    """The model's settled control voltage at the word (its VCO table's f = 2 word f_ref)."""
+    return float(Loop(p, int(band), int(code)).lock_voltage(2.0 * word * p.f_ref))
+
+
+def tie_figures(p, band, code, v_pre, t_div_prev, ref_edges, mods, t_from, t_to, word=None,
+                preset_offset_v=None):
+    """{model_tie_ref_rms_ps, model_tie_ref_pkpk_ps, ... no_memory ...} over [t_from, t_to] from the
+    deck's preset; with word, also from a locked start (_settled) and, with preset_offset_v (the loop's
+    preset less its settled vctl), from the model's own lock voltage plus that offset (_offset)."""
     out = {}
-    for tag, mem in (("", True), ("_no_memory", False)):
-        rec = model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=mem)
+    cases = [("", True, v_pre, None), ("_no_memory", False, v_pre, None)]
+    if word is not None:
+        cases.append(("_settled", True, v_pre, word))
+        if preset_offset_v is not None:
+            v_lock = lock_voltage(p, band, code, word)
+            out["model_lock_v"] = v_lock
+            cases.append(("_offset", True, v_lock + preset_offset_v, None))
+    for tag, mem, v0, settled in cases:
+        rec = model_run(p, band, code, v0, t_div_prev, ref_edges, mods, memory=mem, settled_word=settled)
         rms, pp, n = ref_sampled_tie(rec.t_ref, rec.theta, t_from, t_to)
         out[f"model_tie_ref{tag}_rms_ps"] = rms * 1e12
         out[f"model_tie_ref{tag}_pkpk_ps"] = pp * 1e12
         out["model_tie_ref_edges"] = n
-        if mem:
-            out["model_pfd_lag_ns"] = float(np.mean(rec.phi[(rec.t_ref >= t_from) & (rec.t_ref <= t_to)])) * 1e9
+        win = (rec.t_ref >= t_from) & (rec.t_ref <= t_to)
+        out[f"model_pfd_lag{tag}_ns"] = float(np.mean(rec.phi[win])) * 1e9
     return out
 
 

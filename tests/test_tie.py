@@ -65,6 +65,22 @@ class ModelRun(unittest.TestCase):
         self.assertGreater(frac["model_tie_ref_rms_ps"], 10 * flat["model_tie_ref_rms_ps"])
         self.assertGreater(frac["model_tie_ref_rms_ps"], 0.2)
 
+    def test_settled_and_offset_starts(self):
+        """A locked start leaves nothing to settle at integer modulus; the offset start from the model's
+        own lock voltage plus a preset offset leaves a transient that grows with the offset."""
+        p = params()
+        n = 300
+        ref = 240e-9 + 1e-8 * np.arange(n)
+        figs = {}
+        for dv in (0.0, 0.01):
+            figs[dv] = tie.tie_figures(p, 9, 16, 0.9, ref[0] - 4e-9, ref, np.full(n, 12.0), ref[-100], ref[-1],
+                                       word=12.0, preset_offset_v=dv)
+        self.assertLess(figs[0.0]["model_tie_ref_settled_rms_ps"], 0.01)
+        from model.loop import Loop
+        lock = Loop(p, 9, 16).pump.lock_phase(1e-8)
+        self.assertAlmostEqual(figs[0.0]["model_pfd_lag_settled_ns"], lock * 1e9, delta=0.01)
+        self.assertGreater(figs[0.01]["model_tie_ref_offset_rms_ps"], figs[0.0]["model_tie_ref_offset_rms_ps"])
+
     def test_unpaired_inputs_fail(self):
         p = params()
         ref = 1e-8 * np.arange(100)
