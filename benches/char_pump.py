@@ -32,10 +32,10 @@ pump_table(sim, code, vctl) -> Pump
        table_history gives, for each point, the phases of the three cycles before its kept one (the
        same phase once, then the previous point's): what a memory longer than a cycle carried into it.
 pump_memory_run(sim, code, vctl) -> (phi, Q) per cycle
-    pump_phase's fixture and deck on MEMORY_N cycles of the MASH's own lags at MEMORY_WORD (the loop
-    bench's 12.1; model/memory.py mash_lags: the lag plus the accumulated error E_k times two VCO
-    periods, from MEMORY_START samples after reset), one phase a cycle, after MEMORY_WARM cycles at the
-    lag; out held near vctl by the 1 nF node. Per cycle the charge Q in the same window as the table's
+    pump_phase's fixture and deck on MEMORY_N cycles of the MASH's own lags at MEMORY_WORD (12 + 2^-9,
+    the worst fractional-spur word; model/memory.py mash_lags: the lag plus the accumulated error E_k
+    times two VCO periods, from MEMORY_START samples after reset), one phase a cycle, after MEMORY_WARM
+    cycles at the lag; out held near vctl by the 1 nF node. Per cycle the charge Q in the same window as the table's
     and phi as the programmed offset plus the mean measured-less-programmed difference (measured_phases).
     model/memory.py compares each Q with the table's prediction and fits the memory term.
 pump_ready(sim, code, vctl) -> t_ready_s
@@ -436,11 +436,15 @@ def pump_table(sim, code, vctl, sources=None):
 # ---------------------------------------------------------------------------------------------
 # pump_memory: the charge of each cycle on a phase that changes every cycle (model/memory.py)
 
-MEMORY_WORD = 12.0 + 104858 / 2 ** 20   # the loop bench's word (benches/loop.sp): 12.1
-MEMORY_START = 64          # the MASH's samples from reset before the first one used
+# The word of the fractional spur's worst line on the drawn pump (12 + 2^-9, typical and slow), from the
+# sample where model/rows.py's records start: its lags span 0.42 to 1.98 ns about 1.2 ns, so about the
+# locked lag of 0.98 to 1.03 ns (the model's loop on the drawn pump, the loop bench) they reach 0.2 ns,
+# the short pulses where the drawn table bends (at 12.1 from sample 64 they spanned only +-0.58 ns).
+MEMORY_WORD = 12.0 + 2 ** -9
+MEMORY_START = 3000        # the MASH's samples from reset before the first one used (rows.N_SETTLE)
 MEMORY_N = 200             # cycles of the MASH's lags
 MEMORY_WARM = 4            # cycles at the lag before them (history for the first)
-MEMORY_LAG = 1.2e-9        # the lag about which the lags swing (phase_schedule's lag_guess)
+MEMORY_LAG = 1.0e-9        # the lag about which the lags swing: the locked lag, 0.98 to 1.03 ns
 
 
 def memory_schedule(word=MEMORY_WORD, n=MEMORY_N, lag_s=MEMORY_LAG):

@@ -19,7 +19,7 @@ characterise(sim) fills one model.params.CornerParams, in this order:
             up-leading and dn-leading fixtures): cp_en to the first pair from which every pair stays
             within 2 % of settled
     memory  (bench `model` only) benches/char_pump.py pump_memory_run at that code and voltage: the PFD
-            and pump on the MASH's own lags at word 12.1, one phase a cycle; model/memory.py compares each
+            and pump on the MASH's own lags at word 12 + 2^-9, one phase a cycle; model/memory.py compares each
             cycle's charge with the pump table's and fits the memory term that the model carries
             (Pump.memory_c_s). Bench `agree` leaves it out: its settling run at integer modulus 12
             moves the phase slowly, where the term (phi_(k-j) - phi_k) is nil, and agree runs one
