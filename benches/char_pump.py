@@ -90,10 +90,14 @@ from rawfile import RawError, read_raw  # noqa: E402
 from model.params import F_REF, Filter, Pump  # noqa: E402
 
 T_REF = 1.0 / F_REF
-# Phase errors of the table (s): dense over the locked swing (lag about 1.2 ns, MASH swing about
-# +-0.85 ns) and across zero, where the up and dn pulses overlap.
-PHASES_S = np.array([-2.0, -1.5, -1.0, -0.6, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.5, 0.75,
-                     1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0]) * 1e-9
+# Phase errors of the table (s): dense over the locked swing (lag about 1.0 to 1.2 ns, MASH swing about
+# +-0.85 ns) and across zero, where the up and dn pulses overlap; 50 ps apart from 0.15 to 0.3 ns and a
+# point at 0.4 ns, where the drawn pump's charge turns on steeply at slow: the memory run's cycles at
+# 0.23 to 0.30 ns lay -4.4 to +1.3 fC off the interpolation between 0.15 and 0.3 ns (slope 168 fC/ns
+# against the table's 83), and with them in the table the model's frac_spur at slow read -27.9 dBc
+# against -32.4 (docs/design-notes.md).
+PHASES_S = np.array([-2.0, -1.5, -1.0, -0.6, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.2, 0.25, 0.3, 0.4,
+                     0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0]) * 1e-9
 CYCLES_EACH = 2            # reference cycles at each phase; the first is dropped
 WARM_CYCLES = 2            # cycles at the lag before the sweep
 T0 = 4e-9                  # first reference edge (source)
