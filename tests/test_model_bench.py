@@ -162,17 +162,33 @@ def fake_modules(calls):
             sim.run(n, "")
         return -90.0 - 20 * np.log10(f_hz / 1e5) + 0.01 * band + vctl
 
-    def pump_table(sim, code, vctl, sources=None):
-        sim.run("pump_dc", "")
-        sim.run("pump_phase", "")
-        pump_table.last = {"dc": (1e-4 + 1e-7 * code, 9.9e-5, 5e-6),
-                           "t_dn_at": lambda phi: 1.5e-10 + 0.01 * phi}
-        sources["pump.icp_a"] = "pump_dc (pump_dc/pump_dc.sp)"
-        sources["pump.phase_s, q_up_c, q_dn_c"] = "pump_phase (pump_phase/pump_phase.sp)"
+    def make_pump(code):
         return Pump(icp_a=1e-4 + 1e-7 * code, codes=np.array([0.0, 16.0, 31.0]),
                     icp_at_codes_a=np.array([8e-5, 1e-4, 1.2e-4]), i_bleed_a=5e-6,
                     phase_s=np.array([-1e-9, 0.0, 1e-9, 2e-9]), q_up_c=np.array([0.0, 1e-14, 1e-13, 2e-13]),
                     q_dn_c=np.array([1e-13, 1e-14, 1e-14, 1e-14]), t_ready_s=float("nan"))
+
+    def pump_table(sim, code, vctl, sources=None):
+        sim.run("pump_dc", "")
+        sim.run("pump_phase", "")
+        pump_table.last = {"dc": (1e-4 + 1e-7 * code, 9.9e-5, 5e-6),
+                           "t_dn_at": lambda phi: 1.5e-10 + 0.01 * phi,
+                           "hist_s": np.zeros((4, 3))}
+        sources["pump.icp_a"] = "pump_dc (pump_dc/pump_dc.sp)"
+        sources["pump.phase_s, q_up_c, q_dn_c"] = "pump_phase (pump_phase/pump_phase.sp)"
+        return make_pump(code)
+
+    def pump_memory_run(sim, code, vctl, sources=None):
+        """The MASH-like lags with a known memory of 2 fC/ns one cycle back on a straight table."""
+        sim.run("pump_memory", "")
+        sources["pump.memory_c_s"] = "pump_memory (pump_memory/pump_memory.sp)"
+        rng = np.random.default_rng(7)
+        phi = 1.2e-9 + 0.5e-9 * rng.uniform(-1, 1, 60)
+        phi[:4] = 1.2e-9
+        from model.memory import table_charge, predict_with_memory
+        pump = make_pump(code)
+        q = predict_with_memory(phi, table_charge(pump, phi, 1e-8, np.zeros(0)), [2e-6, 0.0, 0.0], 4)
+        return phi, q
 
     def lock_lag(pump):
         return 1.2e-9 + vctl_seen[0] * 1e-12
@@ -211,15 +227,16 @@ def fake_modules(calls):
     ns = types.SimpleNamespace
     return {"char_vco": ns(vco_table=vco_table, vco_phase_noise=vco_phase_noise),
             "char_pump": ns(pump_table=pump_table, lock_lag=lock_lag, pump_ready=pump_ready,
-                            filter_elements=filter_elements, loop_noise=loop_noise),
+                            filter_elements=filter_elements, loop_noise=loop_noise,
+                            pump_memory_run=pump_memory_run, MEMORY_WARM=4),
             "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures)}
 
 
-def characterise_with(modules, sim, workers):
+def characterise_with(modules, sim, workers, memory=False):
     env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     with mock.patch.dict(sys.modules, modules), mock.patch.dict(os.environ, env, clear=True), \
             mock.patch("model.cal.calibrate", lambda *a, **k: LOCK):
-        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers)
+        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers, memory=memory)
 
 
 def without_cost(p):
@@ -385,3 +402,19 @@ class MainTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MemoryFiguresTest(unittest.TestCase):
+    def test_memory_run_figures_printed_or_the_bench_fails(self):
+        """Bench model's characterisation runs the memory run and carries its fit; a run without its
+        figures prints nothing."""
+        p = characterise_with(fake_modules([]), RecordingSim(), 3, memory=True)
+        self.assertIn("pump_memory", p.sources["cost_s"])
+        figs = mb.memory_lines(p)
+        # the fake run holds 2 fC/ns one cycle back on a straight table
+        self.assertAlmostEqual(figs["pump_memory_a1_fc_per_ns"], 2.0, places=3)
+        self.assertLess(abs(figs["pump_memory_a2_fc_per_ns"]), 1e-3)
+        self.assertAlmostEqual(p.pump.memory_c_s[0], 2e-6, delta=1e-9)
+        del p.sources["pump_memory_figures"]
+        with self.assertRaises(mb.BenchError):
+            mb.memory_lines(p)
