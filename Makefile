@@ -150,19 +150,19 @@ datasheet:
 SWEEP_CFG := benches/sweeps.toml
 sweeps: sweep-words sweep-mismatch sweep-wake
 
-sweep-words: layout
+sweep-words: layout extracted
 	rm -rf $(BUILD)/sweeps/words $(BUILD)/sweeps/run-words-*
 	set -e; for c in typical slow fast; do \
 	  signoff sim $(SWEEP_CFG) sweep_words --corner $$c --out $(BUILD)/sweeps/run-words-$$c; \
 	done
 	$(PYTHON) benches/sweeps.py summary words
 
-sweep-mismatch: layout
+sweep-mismatch: layout extracted
 	rm -rf $(BUILD)/sweeps/mismatch $(BUILD)/sweeps/run-mismatch
 	signoff sim $(SWEEP_CFG) sweep_mismatch --corner typical --out $(BUILD)/sweeps/run-mismatch
 	$(PYTHON) benches/sweeps.py summary mismatch
 
-sweep-wake: layout
+sweep-wake: layout extracted
 	rm -rf $(BUILD)/sweeps/wake $(BUILD)/sweeps/run-wake-*
 	set -e; for c in typical slow fast; do \
 	  signoff sim $(SWEEP_CFG) sweep_wake --corner $$c --out $(BUILD)/sweeps/run-wake-$$c; \

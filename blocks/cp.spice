@@ -45,20 +45,23 @@
 *           pump is ready within the out switches' gate swing of en, at every corner, and wakes without the
 *           15 to 20 pF gate line slewing from a rail. The cost is standby current: the pump's operating
 *           current less the bleed. The PFD is held clear (up = dn = 0) whenever en = 0; the sequencer
-*           releases it after en. Bench cpen (schematic, trim 16, out at 0.9 V), typical / slow / fast:
-*           Iup and Idn within 2 % 1.05 / 1.95 / 1.02 ns after en; out leaks 0.0014 / 0.12 / 0.0013 nA
-*           in standby (0.1 mV in 100 us on 120 pF at 125 C); standby supply power 0.86 / 0.65 / 1.13 mW;
-*           the filter's R1 voltage (out - n1, reference-cycle means) moves 10.6 / 5.9 / 14.6 mV at the
-*           enable and 9.1 / 6.5 / 13.2 mV at a preset release, against 168 mV before (R-1).
+*           releases it after en. Bench cpen (the drawn pump, merged extraction; trim 16, out at 0.9 V),
+*           typical / slow / fast: Iup and Idn within 2 % 3.47 / 4.73 / 2.89 ns after en (5.29 / 7.37 /
+*           3.46 ns after a preset release); out leaks 0.0019 / 0.24 / 0.0017 nA in standby; standby
+*           pump power 0.86 / 0.65 / 1.13 mW; the filter's R1 voltage (out - n1, reference-cycle means)
+*           moves 11.2 / 19.1 / 17.6 mV at the enable and 11.6 / 18.6 / 18.0 mV at a preset release,
+*           against 168 mV before (R-1) (signoff sim of bench cpen at each corner on this tree). On the
+*           schematic the pump was ready within 2.2 ns at slow; the drawn enable and inverter lines add
+*           the rest (docs/design-notes.md: the drawn pump's enable).
 * pre = 1   ties out to vpre through a transmission gate and clears the bleed latch.
 * Drawn     layout/cp.tcl draws this netlist (signoff/kutani_cp.toml): netgen compares the layout with it less
 *           its cw_* wire estimates (build/layout/cp_lvs.spice, made by `make layout`), since the
 *           extraction carries the drawn wires. Each switch pair is drawn as a mirror-symmetric unit
 *           about its core, the MIM capacitors over the rows: 52,582 um2; extracted pair lines (make
 *           pair-loads) upo/upx 11.2/11.0, dnbo/dnx 10.1/9.8, guo/gux 10.8/10.7, gdo/gdx 9.1/9.1 fF; out
-*           111 fF, sp 90, sn 39, input lines 3 to 7 fF (signoff's extraction of commit 1e237cb). The
-*           loop's configuration simulates this schematic with its estimates (signoff/pending:
-*           layout-cp).
+*           111 fF, sp 90, sn 39, input lines 3 to 7 fF (signoff's extraction of commit 1e237cb). Every
+*           bench of the loop's configuration simulates the drawn pump (its merged extraction, `make
+*           extracted`), not this schematic's cw_* estimates.
 * tref      the trim DAC's NMOS gate line (diode xn0 at Idac = Icp/4), brought out as a port so that the
 *           MASH-error cancellation DAC (cdac, its own cell beside the pump) mirrors the trimmed current.
 * Typical, code 16 (Icp = 100 uA): 0.81 mW (bench cp, typical, schematic); in standby the same less the

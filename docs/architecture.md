@@ -68,5 +68,5 @@ and low for one; the PFD and the logic use its rising edge only.
   dummy node held at out's voltage, a 32-unit mid-scale source, q > 0 sinking, the decode in kit cells,
   a Johnson counter of kit flip-flops on ck2 timing a 4-period pulse. Its row- and column-driven units
   still differ in charge: signoff/pending (cell-cp-cancel-dac, cdac-drive-paths) holds what remains.
-- **The pump in the loop's configuration**: drawn and checked alone (signoff/kutani_cp.toml); the loop
-  still simulates its schematic (signoff/pending: layout-cp).
+- **The pump in the loop's configuration**: drawn and checked alone (signoff/kutani_cp.toml); every bench
+  of the loop's configuration simulates its merged extraction (signoff/kutani.toml, `make extracted`).

@@ -1007,3 +1007,76 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - Left: frac_spur at slow on the drawn pump (-35.83 dBc against -40). Not rerun on (b): the model at
   fast, the other benches on the drawn pump, and the o/ob crossing skew of the wider pair (specified
   within 8 ps).
+
+## The pump drawn as a floor plan (layout/cp.tcl, blocks/cp.spice)
+
+- **The drawn down pulse was short because of the floor plan, not the circuit.** Rows of unlike devices,
+  a metal-3 track for every net from a bank of about 60 spines, and MIM in rows of its own gave gdo 19.5
+  against gdx 15.9 fF and dnx 19.4 against dnbo 17.4 fF: 86,802 um2 and 4.57 pF of extracted wiring, with
+  cp_pulse_match at 6.19 / 12.01 / 4.90 % (typical / slow / fast, extracted).
+- Fix: each switch pair is one mirror-symmetric unit about its core (pin inverter, tri-state device,
+  driver stack and switch on the out side, their mirror image on the x side, the switches against sp / sn),
+  and a pair's two lines share the lowest track of their channel. Signal nets run on short metal-4
+  verticals near their pins; only the supplies, the drive rails, x and the capacitor nets keep spines. The
+  MIM plates sit over the rows that they decouple. vnh and vnl are decoupled as vpl is (4 units each), and
+  two always-off devices (xgdxd, xgufd) load the x lines as xgdf and xguf load the out lines.
+- Pair-line loads (`make pair-loads`, signoff's extraction of commit 396de60): upo/upx 11.16 / 11.02 fF,
+  dnbo/dnx 10.06 / 9.81, guo/gux 10.82 / 10.74, gdo/gdx 9.07 / 9.05; the largest difference 0.26 fF.
+  52,582 um2, 4.44 pF of wiring (1.53 pF of it between the capacitor plates' own nets).
+- Met on the way: plates over whole units made the bands tall and added 7 fF to each pair line (fixed:
+  plates over the cores only, devices at the top of their bands); plates wider than a row were pushed off
+  centre and parted dnbo/dnx by 1.04 fF; plates over the up core added 11 fF to sp (removed).
+- cp_pulse_match on the new floor plan, three attempts (signoff run of signoff/kutani_cp.toml, extracted):
+  2.66 / 2.40 / 2.88 % (7defba2, mirror units), 2.45 / 2.13 / 1.75 % (4443e61, MIM over the rows), 2.40 /
+  2.09 / 1.81 % (1e237cb, no plate over the up core). The schematic less its estimates reads 1.81 / 1.07 /
+  1.40 %. Traced by deleting the extraction's capacitors by net group (scratch copies of the run folders):
+  at typical, trim 0, out 1.3 V the down pulse is 1.2 fC too large, mostly the up pair's edge charge with
+  the up switch in triode (all wiring deleted -1.13 %, sp's wiring -1.52 %); at slow, trim 31, out 1.3 V
+  the down pulse is 2.9 fC too small, as if the up pulse ran 20 ps long (all wiring +0.95 %, the up pair's
+  lines +1.45 %). The two corners want opposite corrections: tried and not taken, a std-Vt early pull-up
+  in the down pair (-1.79 / +2.95 %), the up pair's late pull-ups 1.5x (typical no better, +1.19 %, fast
+  -2.44 %), x or vpl decoupling doubled, wider late down pull-downs. Left: the up pair's hand-over at high
+  out, at every corner together (signoff/pending).
+
+## The pump faults on the drawn pump (signoff/kutani.toml, layout/cp.tcl)
+
+- **Both planted pump slips stopped at the extraction's match.** With every bench on the drawn pump, a
+  fault's build must redraw and re-extract the pump from the patched schematic (build = "make layout
+  extracted"). layout/cp.tcl drew the down sink and its replica as one row cell at xndn's size and the
+  bleed unit inside the trim reference's row at xn0's size, so the patched xnrp (l 5.5) and xbl (w 0.8)
+  were drawn at the old sizes and signoff's match of the extraction against the patched schematic failed,
+  which counts as no catch.
+- Fix: matched devices share a row of fingers only while the schematic gives them equal sizes; otherwise
+  each is drawn at its own size. DRC and LVS pass with either patch applied (signoff run of kutani_cp.toml
+  on the patched copies), and the slip reaches the extraction that the rows simulate.
+
+## The pump's charge table at short pulses (benches/char_pump.py, model/memory.py)
+
+- **The memory of two or three cycles is small; the table was too coarse where the drawn pump turns on.**
+  A run of the PFD and pump on the MASH's own lags (word 12 + 2^-9, 200 cycles about a 1.0 ns lag, one
+  phase a cycle) put each cycle's charge within 0.11 to 0.23 % of Icp x 1 ns rms of the held table's
+  prediction on the schematic and 0.17 to 0.56 % on the old drawing (bench model, typical and slow). A
+  three-cycle linear memory term, fitted from the same run and carried by the model, moved frac_spur by
+  0.2 to 1.2 dB and jitter by at most 0.07 ps.
+- On the old drawing at slow, five cycles at 0.23 to 0.30 ns lay up to 4.4 fC off the interpolation between
+  the table's points at 0.15 and 0.3 ns: the charge rose 168 fC/ns there against the interpolation's 83.
+  Fix: table points at 0.2, 0.25 and 0.4 ns. On the old drawing that made the model's slow figures worse
+  (-29.75 dBc, 3.26 ps, against -32.3 dBc, 2.57 ps): the coarse table had hidden part of the bend.
+- On the new floor plan the bend is gone from the model's figures: frac_spur -48.25 dBc and jitter 1.29
+  ps at slow (bench model, `signoff sim` at slow on the merged tree of fa52b14, model estimate), -45.65
+  dBc and 1.34 ps with the coarse table (the tree of 134a220). Left: a short pulse after a long one still differs from the held
+  table by up to about 3 % of Icp x 1 ns, which the linear term does not carry.
+
+## The drawn pump's enable (blocks/cp.spice)
+
+- **On the drawn pump the ready time after en grew from 2.2 to 6.5 ns at slow** (bench cpen, trim 16, out
+  0.9 V; excursions at the enable and at the preset release 23.9 / 26.1 mV against 15.4 / 18.6 on the
+  schematic). Deleting the extraction's capacitors by net group: the enable lines (en 55 fF, enb 68 fF)
+  took the ready time to 3.8 ns and the input inverters' outputs to 6.0 ns; all gate, enable and inverter
+  lines together 3.4 ns.
+- Fix: the enable inverter xie1/xie2 four times wider (p 4 / n 2): enb drives xduo3's 8 um gate, the
+  tri-state pull-downs and about 70 fF of line. Ready at slow 4.7 ns, excursions 19.1 / 18.6 mV (bench
+  cpen at slow on the drawn pump). cp_pulse_match with it 2.48 / 2.02 / 1.96 % (signoff run of
+  kutani_cp.toml), within the spread of the three attempts above; the model at slow -49.39 dBc, 1.27 ps.
+- Left: the remaining ready time at slow (4.7 ns against the architecture's 2 ns before the PFD's
+  release) is not traced past the enable lines.

@@ -5,7 +5,9 @@ locked rows do. Each is a command bench of benches/sweeps.toml (run by `signoff 
 the corner's blocks on transistors in the same run (benches/model_bench.py characterise) and then sweeps
 (benches/sweeps.py). Results go to build/sweeps/NAME/ (a CSV of every case and a summary);
 `python3 benches/sweeps.py summary NAME` prints the summary from the CSVs. Not part of `make test`.
-All figures here are the model's.
+All figures here are the model's. The sweeps recorded below ran with the pump's schematic (its cw_*
+estimates) in benches/sweeps.toml; that configuration now simulates the drawn pump (its merged
+extraction), as signoff/kutani.toml does, and the sweeps have not been run again on it.
 
 | target | corners | cases | seed |
 |---|---|---|---|
