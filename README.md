@@ -9,9 +9,9 @@ hand-written SPICE on the kit's devices; the logic (registers, sequencer, band s
 lock detection, standby and wake) is SystemVerilog, taken through the kit's stock OpenROAD flow; an
 edge-by-edge Python model, fed at each corner by block simulations, judges the loop's spurs, dynamics,
 jitter and relock. The PFD and the charge pump are drawn in Magic from the kit's device generators
-(layout/), checked by signoff's DRC and LVS and extracted: the loop's configuration simulates the
-extracted PFD; the pump's extraction is judged in its own configuration (signoff/pending says why the loop
-does not take it yet). A MASH-error cancellation DAC (blocks/cdac.spice) is characterised as a cell and
+(layout/), checked by signoff's DRC and LVS and extracted: every bench of the loop's configuration
+simulates the extracted PFD and the extracted pump (its parallel fingers merged), and each is also judged
+in its own configuration. A MASH-error cancellation DAC (blocks/cdac.spice) is characterised as a cell and
 carried by the model; it is not yet wired into the IP's netlist.
 
 ```
@@ -29,11 +29,11 @@ carried by the model; it is not yet wired into the IP's netlist.
 ## Results
 
 <!-- results:begin -->
-Rows that the clean-clone .ci/run of commit fb343e5 (2026-12-21) measured, as signoff judged them. Rows of figures model.* are the
+Rows that the clean-clone .ci/run of commit bbbc334 (2026-12-22) measured, as signoff judged them. Rows of figures model.* are the
 model's (the edge-by-edge model on the corner's block simulations; jitter an estimate from
 sensitivities and device noise), agree.* the settling run's against the model, logic.* the
 RTL's in Icarus, flow.* the routed logic's, the others transistor simulations (schematic);
-in agree, cycles, loop, model, spur, standby signoff simulated the extracted pfd (its cells.spice), though the Status column says schematic;
+in agree, cp, cycles, loop, model, spur, standby signoff simulated the extracted cp, pfd (its cells.spice), though the Status column says schematic;
 docs/datasheet.md has every row, corner and block figure:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -41,23 +41,23 @@ docs/datasheet.md has every row, corner and block figure:
 | output range (transistors): lowest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at most 2.34 | 2.278 | GHz | fast | 2.0663 | 2.278 | met on the schematic |
 | output range (transistors): highest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at least 2.46 | 2.5595 | GHz | slow | 2.5595 | 2.7129 | met on the schematic |
 | adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.29 | MHz | slow | 13.29 | 23.18 | met on the schematic |
-| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.93651 | % | fast sample 2 | 0.022178 | 0.93651 | met on the schematic |
-| reference spur (transistors): the PFD and pump in lock into the loop filter, the control ripple at 100 MHz taken through the VCO's measured gain; extracted once the PFD and pump are drawn | at most -45 | -73.36 | dBc | slow | -73.36 | -73.36 | met on the schematic |
-| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2% | at most -40 | -47.103 | dBc | fast | -52.237 | -47.103 | met on the schematic |
-| loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 402.42 | kHz | slow | 402.42 | 574.16 | met on the schematic |
-| phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 60.201 | deg | slow | 60.201 | 61.195 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop | at most 2 | 1.5908 | ps | typical | 1.5908 | 1.5908 | met on the schematic |
-| relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 8.4 | us | slow | 6.26 | 8.4 | met on the schematic |
-| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.928 | mW | typical | 13.928 | 13.928 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.5908 | ps | typical | 1.5908 | 1.5908 | missed on the schematic (stretch) |
-| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.0182 | mW | fast | 1.1973 | 2.0182 | missed on the schematic (stretch) |
-| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.2026 | ppm | typical | 3.2026 | 3.2026 | met on the schematic |
-| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.3385 | ppm | slow | 0.34548 | 3.3385 | met on the schematic |
+| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.84063 | % | fast sample 14 | 0.041719 | 0.84063 | met on the schematic |
+| reference spur (transistors): the PFD and pump in lock into the loop filter, the control ripple at 100 MHz taken through the VCO's measured gain; extracted once the PFD and pump are drawn | at most -45 | -73.56 | dBc | slow | -73.56 | -73.56 | met on the schematic |
+| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2%; the cancellation DAC as its cell measures at this corner (charge per code) | at most -40 | -47.052 | dBc | fast | -49.39 | -47.052 | met on the schematic |
+| loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 403.81 | kHz | slow | 403.81 | 574.28 | met on the schematic |
+| phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 60.159 | deg | slow | 60.159 | 61.195 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop and the cancellation DAC as its cell measures (charge per code and device noise) | at most 2 | 1.5839 | ps | typical | 1.5839 | 1.5839 | met on the schematic |
+| relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 8.36 | us | slow | 6.24 | 8.36 | met on the schematic |
+| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.927 | mW | typical | 13.927 | 13.927 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.5839 | ps | typical | 1.5839 | 1.5839 | missed on the schematic (stretch) |
+| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.0181 | mW | fast | 1.1973 | 2.0181 | missed on the schematic (stretch) |
+| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.7851 | ppm | typical | 1.7851 | 1.7851 | met on the schematic |
+| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.9364 | ppm | slow | 0.49124 | 1.9364 | met on the schematic |
 | divider margin (transistors): divided periods whose VCO-cycle count differs from twice the modulus sent, div2 and mmd driven at 2.4 GHz and at 1.2 times the top band's frequency at this corner, moduli 10 to 14, the input at the VCO's smallest measured swing at this corner through the VCO's output impedance | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | ten reference cycles on transistors alone, started in lock at a fractional word, modulus bits driven through kit cells: divided periods whose VCO cycle count differs from twice the modulus sent | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 141.05 | fC | fast | 141.05 | 324.07 | met on the schematic |
-| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 2.5758 | % | typical | 0.6729 | 2.5758 | met on the schematic |
-| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 3.838 | % | fast | 2.7598 | 3.838 | met on the schematic |
+| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 149.41 | fC | fast | 149.41 | 326.36 | met on the schematic |
+| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 1.4518 | % | typical | 0.69881 | 1.4518 | met on the schematic |
+| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 4.2637 | % | typical | 3.1767 | 4.2637 | met on the schematic |
 | failed cases of the self-checking logic bench, which closes its loops around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | cases run against the model: cold start to lock at 11.7, 12.0 and 12.3; a band search that cannot converge (target past the top band); a gap between two bands; the trim with Kvco at both ends of its range; standby and wake; loss of lock and recovery; the divided clock stopping mid-search; the reference stopping while locked; a word committed while locked across an integer boundary; a register write during standby | at least 10 | 20 |  | typical | 20 | 20 | met |
 | outputs that are unknown (x or z) after reset in Icarus, with the divided clock silent until the divider is released | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -71,35 +71,43 @@ The drawn pfd, cp's own run (kutani_pfd, extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reset pulse of the drawn PFD (extracted, loaded by the pump's switch drives): the narrower of up and dn at zero phase error; at least 150 ps so that the pump's switches turn fully on at any phase error (no dead zone), at most 300 ps so that the pulse adds little noise and ripple | at least 150, at most 300 | 171.04 | ps | fast | 171.04 | 214.91 | met |
+| reset pulse of the drawn PFD (extracted, loaded by the pump's switch drives): the narrower of up and dn at zero phase error; at least 150 ps so that the pump's switches turn fully on at any phase error (no dead zone), at most 300 ps so that the pulse adds little noise and ripple | at least 150, at most 300 | 264.66 | ps | slow | 194.11 | 264.66 | met |
 
 The drawn cp's own run (kutani_cp, extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse-charge mismatch of the drawn pump (extracted), before trim: the charge that a 1 ns up pulse delivers into the output against the charge that a 1 ns down pulse takes from it, each switch pair driven by complementary kit-inverter edges through the PFD's output load, each charge taken against the same window with neither input (so the offset current cancels), output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31: the largest \|Qup - Qdn\| over their mean | at most 2 | 12.012 | % | slow | 4.8982 | 12.012 | missed |
+| pulse-charge mismatch of the drawn pump (extracted), before trim: the charge that a 1 ns up pulse delivers into the output against the charge that a 1 ns down pulse takes from it, each switch pair driven by complementary kit-inverter edges through the PFD's output load, each charge taken against the same window with neither input (so the offset current cancels), output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31: the largest \|Qup - Qdn\| over their mean | at most 2 | 2.4768 | % | typical | 1.96 | 2.4768 | missed |
 <!-- results:end -->
 
-That CI run (`.ci/run` on a clone of commit fb343e5 with an empty HOME, 8 cores) was green in 89.4
-minutes: signoff/kutani.toml SIGNOFF PASS (25 of 25 rows, the goal total_power_mw 25.06 mW, the three
-planted faults caught in 943 s), signoff/kutani_pfd.toml SIGNOFF PASS, signoff/kutani_cp.toml OPEN on
-its one pending row. The lock comparison (../shared/lock) was not made in that run: a clone outside the
-project's folder has none, and signoff prints N/A for it.
+That CI run (`.ci/run` on a clone of commit bbbc334 in the project's folder with an empty HOME, 8
+cores) was green in 61.6 minutes: signoff/kutani.toml SIGNOFF OPEN on its one pending row, cycles_dac
+(the cancellation DAC is not yet in the IP's netlist: signoff/pending), 25 of 26 rows met, the goal
+total_power_mw 25.06 mW, the three planted faults caught in 1568 s (cp_replica_length by pump_mismatch
+7.52 to 8.73 %, cp_offset_width by frac_spur -8.61 to -4.90 dBc, both on the pump redrawn and extracted
+from the patched schematic); signoff/kutani_pfd.toml SIGNOFF PASS; signoff/kutani_cp.toml OPEN on its one
+pending row, cp_pulse_match. The lock comparison passed in each.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
-**The closed loop** (bench `loop`, benches/loop.sp; schematic with the PFD extracted, typical corner; the
-clean-clone .ci/run of commit fb343e5): every analog cell on transistors, the MASH in Icarus through
-d_cosim clocked by the transistor divider, its modulus bits through kit inverters, the 100 MHz reference
-through 50 ohm and a kit inverter. Word 12 + 104858/2^20 (2.420000076 GHz; the MASH's dither has zero
-mean), band 9 and trim 16 preset; the divider released at 50 ns, the loop closed at 235 ns with the
-divided edge 0.639 ns early, every filter node 18.5 mV above the settled voltage (where the start leaves
-the loop's slow mode unexcited), a 3.0 us run. Over the last 200 reference cycles: lock_ppm 3.20 against
-the row's 10; analog power 13.9 mW (limit 50); moduli 11 to 13 with 120 changes; mean lag of the divided
-edge 1.146 ns. The close follows the linear model: vctl's largest excursion -55.1 mV against the model's
--52.1 mV. Cost (DR-14): 203,354 time points, 55.9 minutes of ngspice time, 16.5 ms a point, one core; it
-started 6 minutes into the signoff run and kept its core (the runs beside it at nice 10).
+**The closed loop** (bench `loop`, benches/loop.sp; the PFD and the pump extracted, the other blocks
+schematic, typical corner; the clean-clone .ci/run of commit bbbc334): every analog cell on transistors,
+the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits through kit
+inverters, the 100 MHz reference through 50 ohm and a kit inverter. Word 12 + 104858/2^20 (2.420000076
+GHz; the MASH's dither has zero mean), band 9 and trim 16 preset; the divider released at 50 ns, the loop
+closed at 235 ns with the divided edge 0.615 ns early, a 3.0 us run. Over the last 200 reference cycles:
+lock_ppm 1.79 against the row's 10; analog power 13.9 mW (limit 50); moduli 11 to 13 with 120 changes;
+mean lag of the divided edge 1.124 ns. The time interval error of the VCO's edges over the last
+microsecond (a line fitted out, noiseless): 1.61 ps rms, 5.46 ps peak to peak; the model on the same word,
+MASH sequence and preset offset from its own lock voltage reads 1.65 ps rms, 5.13 ps (benches/
+tie_compare.py on that record; the model's MASH share with the DAC off at this word 1.55 ps over 10 kHz to
+50 MHz, 1.48 ps above 1 MHz, which is all that a 1 us window with its line fitted out sees; from the
+deck's own preset the model reads 4.07 ps, because the deck's coarse steps run its VCO 0.35 % slow and it
+locks 77 mV above the model). Cost (DR-14): 203,370 time points, 22.6 minutes of ngspice time, 6.66 ms a
+point, one core (55.9 minutes and 16.5 ms a point on the pump's schematic in the clean-clone run of
+fb343e5; a `signoff sim` of the same deck on the drawn pump's old floor plan took 22.9 minutes: the
+cause of the difference is not traced).
 
 **The logic's flow** (bench `flow`, flow/run; the same CI run): routed on sky130hd, setup slack +0.30 ns
 at the kit's slow Liberty (1.60 V, 100 C, 5 % derate) and +1.99 ns at fast, hold +0.24 / +0.075 ns, no
@@ -110,30 +118,34 @@ rows come last in the limits) and took 22 minutes.
 
 **The drawn blocks** (signoff/kutani_pfd.toml, signoff/kutani_cp.toml, the same CI run; extracted): the PFD
 signs off, judged on its real load, the drawn pump (DRC and LVS of both, 2383.7 um2 and 248.6 fF of wiring,
-its four outputs on one edge inside a p-tap ring; reset pulse 195.5 / 214.9 / 171.0 ps at typical / slow /
-fast; SIGNOFF PASS, and `signoff run --release` passed on the previous pump drawing). The pump is DRC and
-LVS clean (86,802 um2, 4.57 pF of wiring); with an inverter at each input pin and each pair's lines drawn
-alike (docs/design-notes.md: the drawn pump's short pulses) its pulse-charge match went from 12.3 / 25.2 /
-12.3 % to 6.2 / 12.0 / 4.9 % at typical / slow / fast, still past the row's 2 % after three attempts
-(signoff/pending). On a scratch copy of the loop's configuration with the drawn pump the model meets
-frac_spur and jitter at typical (-43.5 dBc, 1.63 ps) and misses both at slow (-32.2 dBc, 2.61 ps), where
-the PFD's short pulses do not reach the rail at the drawn pins; so the loop still simulates the pump's
-schematic (signoff/pending: layout-cp).
+its four outputs on one edge inside a p-tap ring; reset pulse 229.4 / 264.7 / 194.1 ps at typical / slow /
+fast in the signoff run of kutani_pfd on commit 52b39b3; SIGNOFF PASS). The pump is drawn as a floor plan
+(layout/cp.tcl): each switch pair a mirror-symmetric unit about its core with its two lines on one
+shared track (extracted line loads within 0.26 fF: `make pair-loads`), the MIM capacitors over the rows
+they decouple, spines for supplies and rails only: 52,582 um2 (86,802 before), DRC and LVS clean. Its
+pulse-charge match is 2.48 / 2.02 / 1.96 % at typical / slow / fast (6.19 / 12.01 / 4.90 % on the old
+floor plan), still past the row's 2 % after three attempts on this floor plan (signoff/pending). Every
+bench of the loop's configuration simulates both drawn blocks.
 
 **Corners and the model** (bench `model` and `agree`, the same run): at typical, slow and fast the model
 bench simulates the VCO's table and phase noise (impulse sensitivity from charge kicks and `.noise`), the
 pump's charge against phase error at +-2 % mismatch, the filter's elements, device noise and a
 transistor wake after 100 us of standby (three simulations side by side), then runs the edge-by-edge
 model with the logic's calibration. The settling run (transistor PFD, pump, filter and bias; an XSPICE
-oscillator fitted to the corner's VCO table) agrees with the model within 0.7 to 3.8 % after a 0.5 ns
-phase step and a 3 MHz frequency step at every corner (lock 0.35 to 3.34 ppm). The ten-cycle deck (every
+oscillator fitted to the corner's VCO table) agrees with the model within 0.7 to 4.3 % after a 0.5 ns
+phase step and a 3 MHz frequency step at every corner (lock 0.49 to 1.94 ppm). The ten-cycle deck (every
 block on transistors, moduli through kit flip-flops) counts every period right at every corner
-(correcting charge at least 141 fC). The logic's cocotb bench runs 20 cases around the plant model in
-Icarus. The model's rows (bench model, model on the corner's schematic block simulations; jitter an
-estimate from sensitivities and device noise): frac_spur -51.7 / -52.2 / -47.1 dBc, bandwidth 461 / 402
-/ 574 kHz, phase margin at least 60.2 deg, relock 7.61 / 8.40 / 6.26 us at typical / slow / fast, jitter
-1.59 ps at typical with the cancellation DAC. ref_spur -73.4 dBc at slow (bench spur, the PFD
-extracted). The long sweeps (docs/sweeps.md, on commit ae616cb's blocks): 637 words at each corner, 200
+(correcting charge at least 149 fC). The logic's cocotb bench runs 20 cases around the plant model in
+Icarus. The model's rows (bench model, model on the corner's block simulations with the PFD and pump
+extracted; jitter an estimate from sensitivities and device noise): frac_spur -48.2 / -49.4 / -47.1
+dBc, bandwidth 462 / 404 / 480 kHz (least over the words), phase margin at least 60.2 deg, relock 7.58 /
+8.36 / 6.24 us at typical / slow / fast, jitter 1.58 ps at typical with the cancellation DAC (3.83 ps
+without). The cancellation DAC in the model is still a seeded draw of unit errors, not the cell's
+measured table (signoff/pending: dac-model-seeded). The pump's memory from cycle to cycle (the PFD and
+pump driven by the MASH's own lags, 200 cycles at 12 + 2^-9) lies 0.16 / 0.29 / 0.11 % of Icp x 1 ns rms
+off the held table at typical / slow / fast; the model carries a three-cycle term fitted from that run,
+which moves frac_spur by at most 1 dB. ref_spur -73.6 dBc at slow (bench spur, the PFD and pump
+extracted). The long sweeps (docs/sweeps.md, on commit ae616cb's blocks and the pump's schematic): 637 words at each corner, 200
 mismatch samples and 100 standby/wake cycles a corner, none over a row's limit.
 
 ![lock transient](docs/plots/lock_transient.png) ![VCO tuning](docs/plots/vco_tuning.png)
@@ -149,15 +161,15 @@ sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, c
 the set-up:
 
 ```
-make loop    # the main job: the closed transistor loop at typical (about 55 minutes, one core),
+make loop    # the main job: the closed transistor loop at typical (about 23 minutes, one core),
              # then docs/plots/lock_transient.png
 .ci/run      # installs the Python packages it uses, then `make test`: unit tests (the model's and the
              # logic's synthesis check among them), the Icarus tests of the MASH and of the logic's
              # reset, and `signoff run` on each configuration in signoff/ (every bench, the logic's
              # cocotb bench and the planted faults); prints signoff/pending
-             # (89 minutes on 8 cores in the last clean-clone run: the loop bench starts 6 minutes
-             # into the signoff run and takes 56; the settling runs end 12 minutes after it; the
-             # planted faults follow the spec checks and take 16)
+             # (62 minutes on 8 cores in the last clean-clone run: the loop bench starts 3 minutes
+             # into the signoff run and takes 23; the spec checks take 35, the planted faults
+             # follow them and take 26)
 ```
 
 `make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench
