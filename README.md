@@ -119,7 +119,7 @@ rows come last in the limits) and took 22 minutes.
 **The drawn blocks** (signoff/kutani_pfd.toml, signoff/kutani_cp.toml, the same CI run; extracted): the PFD
 signs off, judged on its real load, the drawn pump (DRC and LVS of both, 2383.7 um2 and 248.6 fF of wiring,
 its four outputs on one edge inside a p-tap ring; reset pulse 229.4 / 264.7 / 194.1 ps at typical / slow /
-fast in the signoff run of kutani_pfd on commit 52b39b3; SIGNOFF PASS). The pump is drawn as a floor plan
+fast, extracted; SIGNOFF PASS). The pump is drawn as a floor plan
 (layout/cp.tcl): each switch pair a mirror-symmetric unit about its core with its two lines on one
 shared track (extracted line loads within 0.26 fF: `make pair-loads`), the MIM capacitors over the rows
 they decouple, spines for supplies and rails only: 52,582 um2 (86,802 before), DRC and LVS clean. Its

@@ -1048,35 +1048,44 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   which counts as no catch.
 - Fix: matched devices share a row of fingers only while the schematic gives them equal sizes; otherwise
   each is drawn at its own size. DRC and LVS pass with either patch applied (signoff run of kutani_cp.toml
-  on the patched copies), and the slip reaches the extraction that the rows simulate.
+  on the patched copies), and the slip reaches the extraction that the rows simulate: in the clean-clone
+  CI run of bbbc334 cp_replica_length reads pump_mismatch 7.52 to 8.73 % and cp_offset_width frac_spur
+  -8.61 to -4.90 dBc (extracted pump; frac_spur a model figure).
 
 ## The pump's charge table at short pulses (benches/char_pump.py, model/memory.py)
 
 - **The memory of two or three cycles is small; the table was too coarse where the drawn pump turns on.**
   A run of the PFD and pump on the MASH's own lags (word 12 + 2^-9, 200 cycles about a 1.0 ns lag, one
   phase a cycle) put each cycle's charge within 0.11 to 0.23 % of Icp x 1 ns rms of the held table's
-  prediction on the schematic and 0.17 to 0.56 % on the old drawing (bench model, typical and slow). A
+  prediction on the schematic and 0.17 to 0.56 % on the old drawing (signoff sim of bench model at typical and
+  slow on the tree of d811c47: the schematic pump, and a scratch copy of the configuration on the old
+  drawing's extraction; model figures). In the clean-clone CI run of bbbc334 (new floor plan, extracted):
+  0.16 / 0.29 / 0.11 % at typical / slow / fast. A
   three-cycle linear memory term, fitted from the same run and carried by the model, moved frac_spur by
   0.2 to 1.2 dB and jitter by at most 0.07 ps.
 - On the old drawing at slow, five cycles at 0.23 to 0.30 ns lay up to 4.4 fC off the interpolation between
   the table's points at 0.15 and 0.3 ns: the charge rose 168 fC/ns there against the interpolation's 83.
   Fix: table points at 0.2, 0.25 and 0.4 ns. On the old drawing that made the model's slow figures worse
-  (-29.75 dBc, 3.26 ps, against -32.3 dBc, 2.57 ps): the coarse table had hidden part of the bend.
+  (-29.75 dBc, 3.26 ps, against -32.3 dBc, 2.57 ps; model estimates on the scratch copy): the coarse table
+  had hidden part of the bend.
 - On the new floor plan the bend is gone from the model's figures: frac_spur -48.25 dBc and jitter 1.29
   ps at slow (bench model, `signoff sim` at slow on the merged tree of fa52b14, model estimate), -45.65
-  dBc and 1.34 ps with the coarse table (the tree of 134a220). Left: a short pulse after a long one still differs from the held
-  table by up to about 3 % of Icp x 1 ns, which the linear term does not carry.
+  dBc and 1.34 ps with the coarse table (the tree of 134a220). Left: a short pulse after a long one still
+  differs from the held
+  table by up to about 3 % of Icp x 1 ns (the CI run's worst cycle at slow: -2.83 %), which the linear
+  term does not carry.
 
 ## The drawn pump's enable (blocks/cp.spice)
 
 - **On the drawn pump the ready time after en grew from 2.2 to 6.5 ns at slow** (bench cpen, trim 16, out
-  0.9 V; excursions at the enable and at the preset release 23.9 / 26.1 mV against 15.4 / 18.6 on the
-  schematic). Deleting the extraction's capacitors by net group: the enable lines (en 55 fF, enb 68 fF)
+  0.9 V, signoff sim at slow on the tree of 1b79677, extracted; excursions at the enable and at the preset
+  release 23.9 / 26.1 mV against 15.4 / 18.6 on the schematic, `--schematic`). Deleting the extraction's capacitors by net group: the enable lines (en 55 fF, enb 68 fF)
   took the ready time to 3.8 ns and the input inverters' outputs to 6.0 ns; all gate, enable and inverter
   lines together 3.4 ns.
 - Fix: the enable inverter xie1/xie2 four times wider (p 4 / n 2): enb drives xduo3's 8 um gate, the
-  tri-state pull-downs and about 70 fF of line. Ready at slow 4.7 ns, excursions 19.1 / 18.6 mV (bench
-  cpen at slow on the drawn pump). cp_pulse_match with it 2.48 / 2.02 / 1.96 % (signoff run of
-  kutani_cp.toml), within the spread of the three attempts above; the model at slow -49.39 dBc, 1.27 ps.
+  tri-state pull-downs and about 70 fF of line. Ready at slow 4.7 ns, excursions 19.1 / 18.6 mV (signoff
+  sim of bench cpen at slow on the drawn pump of commit 28c0d10, extracted). cp_pulse_match with it 2.48 /
+  2.02 / 1.96 % (the clean-clone CI run of bbbc334, extracted), within the spread of the three attempts
+  above; the model at slow -49.39 dBc, 1.27 ps (model estimates, the same CI run).
 - Left: the remaining ready time at slow (4.7 ns against the architecture's 2 ns before the PFD's
   release) is not traced past the enable lines.
