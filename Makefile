@@ -77,6 +77,7 @@ layout: $(foreach c,$(LAYOUTS),$(BUILD)/layout/$(c).gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 

@@ -398,6 +398,24 @@ def table_history(schedule, each, warm, cycles):
     return hist[order]
 
 
+def phase_run(sim, name, code, vctl, v_start, schedule, vdd_from_ref):
+    """One run of pump_phase's deck on a phase schedule: (run folder, its vectors, each cycle's charges).
+    The supply is signoff's SIGNOFF_VDD; without it, the reference's high level where vdd_from_ref, else
+    the run fails."""
+    folder = sim.run(name, pump_phase_deck(code, vctl, v_start, schedule), outputs=("pump_phase.raw",))
+    try:
+        v = read_raw(folder / "pump_phase.raw")
+    except RawError as e:
+        raise CharError(str(e)) from e
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        if not vdd_from_ref:
+            raise CharError(f"{name}: SIGNOFF_VDD is not set")
+        vdd = float(np.max(v["v(ref)"]))
+    cyc = cycle_charges(v["time"], v["v(ref)"], v["v(div)"], v["v(dn)"], v["i(vm)"], vdd, len(schedule))
+    return folder, v, cyc
+
+
 def pump_table(sim, code, vctl, sources=None):
     """The model's Pump at the trimmed code with the pump's out near vctl (see the module's text)."""
     dc, folder_dc = pump_dc(sim, code, vctl)
@@ -407,16 +425,7 @@ def pump_table(sim, code, vctl, sources=None):
     q_run = np.sum(iup * schedule - i_bleed * T_REF)
     c_total = 1.0e-9
     v_start = vctl - 0.5 * q_run / c_total
-    folder = sim.run("pump_phase", pump_phase_deck(code, vctl, v_start, schedule),
-                     outputs=("pump_phase.raw",))
-    try:
-        v = read_raw(folder / "pump_phase.raw")
-    except RawError as e:
-        raise CharError(str(e)) from e
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        vdd = float(np.max(v["v(ref)"]))
-    cyc = cycle_charges(v["time"], v["v(ref)"], v["v(div)"], v["v(dn)"], v["i(vm)"], vdd, len(schedule))
+    folder, v, cyc = phase_run(sim, "pump_phase", code, vctl, v_start, schedule, vdd_from_ref=True)
     phase, q_up, q_dn, t_dn = table_from_cycles(cyc, CYCLES_EACH, WARM_CYCLES, idn, i_bleed,
                                                 programmed=schedule)
     # kept for loop_noise: the dn pulse's on-time against phase (the PFD's reset pulse at the lag)
@@ -477,16 +486,7 @@ def pump_memory_run(sim, code, vctl, sources=None):
     vctl by 1 nF through the meter) on memory_schedule's phases. Returns (phi, Q) of every cycle (s, C),
     the warm cycles included: model/memory.py compares them with the table."""
     schedule = memory_schedule()
-    folder = sim.run("pump_memory", pump_phase_deck(code, vctl, vctl, schedule),
-                     outputs=("pump_phase.raw",))
-    try:
-        v = read_raw(folder / "pump_phase.raw")
-    except RawError as e:
-        raise CharError(str(e)) from e
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise CharError("pump_memory: SIGNOFF_VDD is not set")
-    cyc = cycle_charges(v["time"], v["v(ref)"], v["v(div)"], v["v(dn)"], v["i(vm)"], vdd, len(schedule))
+    folder, v, cyc = phase_run(sim, "pump_memory", code, vctl, vctl, schedule, vdd_from_ref=False)
     vout = v["v(cpout)"]
     if np.max(np.abs(vout - vctl)) > 0.03:
         raise CharError(f"pump_memory: out strayed {np.max(np.abs(vout - vctl)):.3f} V from {vctl} V")

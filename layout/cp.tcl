@@ -152,6 +152,16 @@ proc counts {args} {
     foreach {d n} $args { if {[nfing $d] != $n} { return 0 } }
     return 1
 }
+# a matched pair of one finger each (an OTA's input pair or its mirror), drawn A B B A as one cell while
+# the schematic gives both the same size; else each device at its own size, so a slip reaches the drawing
+proc matched_pair {cell model stripes gates a anets b bnets} {
+    if {[samesize $a $b] && [counts $a 1 $b 1]} {
+        mos $cell $model [expr {[wf $a] / 2}] [sz $a l] $stripes $gates vss
+    } else {
+        dev $a $model {*}$anets
+        dev $b $model {*}$bnets
+    }
+}
 set ROWS {}
 proc row {} { lappend ::ROWS $::ROW; set ::ROW {} }
 set ROW {}
@@ -244,31 +254,11 @@ if {[samesize xn0 xn1 xbl] && [counts xn0 2 xn1 2 xbl 1]} {
 dev xnbo sky130_fd_pr__nfet_01v8 nbo nbo vss vss
 dev xncas sky130_fd_pr__nfet_01v8 vcas nbo vss vss
 dev xst  sky130_fd_pr__nfet_01v8 st nbo vss vss
-if {[samesize xs1 xs2] && [counts xs1 1 xs2 1]} {
-    mos spair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xs1] / 2}] [sz xs1 l] {sf1 st sf2 st sf1} {vrep out out vrep} vss
-} else {
-    dev xs1 sky130_fd_pr__nfet_01v8_lvt sf1 vrep st vss
-    dev xs2 sky130_fd_pr__nfet_01v8_lvt sf2 out st vss
-}
-if {[samesize xs7 xs8] && [counts xs7 1 xs8 1]} {
-    mos smir  sky130_fd_pr__nfet_01v8 [expr {[wf xs7] / 2}] [sz xs7 l] {sm vss ngate vss sm} {sm sm sm sm} vss
-} else {
-    dev xs7 sky130_fd_pr__nfet_01v8 sm sm vss vss
-    dev xs8 sky130_fd_pr__nfet_01v8 ngate sm vss vss
-}
+matched_pair spair sky130_fd_pr__nfet_01v8_lvt {sf1 st sf2 st sf1} {vrep out out vrep} xs1 {sf1 vrep st vss} xs2 {sf2 out st vss}
+matched_pair smir  sky130_fd_pr__nfet_01v8     {sm vss ngate vss sm} {sm sm sm sm}   xs7 {sm sm vss vss}   xs8 {ngate sm vss vss}
 dev xbt  sky130_fd_pr__nfet_01v8 bt nbo vss vss
-if {[samesize xb1 xb2] && [counts xb1 1 xb2 1]} {
-    mos bpair sky130_fd_pr__nfet_01v8_lvt [expr {[wf xb1] / 2}] [sz xb1 l] {bf1 bt bf2 bt bf1} {x out out x} vss
-} else {
-    dev xb1 sky130_fd_pr__nfet_01v8_lvt bf1 x bt vss
-    dev xb2 sky130_fd_pr__nfet_01v8_lvt bf2 out bt vss
-}
-if {[samesize xb7 xb8] && [counts xb7 1 xb8 1]} {
-    mos bmir  sky130_fd_pr__nfet_01v8 [expr {[wf xb7] / 2}] [sz xb7 l] {bm vss gx vss bm} {bm bm bm bm} vss
-} else {
-    dev xb7 sky130_fd_pr__nfet_01v8 bm bm vss vss
-    dev xb8 sky130_fd_pr__nfet_01v8 gx bm vss vss
-}
+matched_pair bpair sky130_fd_pr__nfet_01v8_lvt {bf1 bt bf2 bt bf1} {x out out x}     xb1 {bf1 x bt vss}    xb2 {bf2 out bt vss}
+matched_pair bmir  sky130_fd_pr__nfet_01v8     {bm vss gx vss bm} {bm bm bm bm}      xb7 {bm bm vss vss}   xb8 {gx bm vss vss}
 dev xmxn  sky130_fd_pr__nfet_01v8 x gx vss vss
 row
 

@@ -514,7 +514,8 @@ class Loop:
         self.thr = 0.0
         self.df_after = 0.0
         self.t_df = 1e30
-        # the pump's memory (memory False: the table alone), at the code's scale; no history until
+        # the pump's memory term (memory False: no term; pump_curve still takes q_mem_c out of the table,
+        # so the figures without it are T alone, not the held table), at the code's scale; no history until
         # start_locked or a run
         a = np.asarray(p.pump.memory_c_s, dtype=float)
         if a.ndim != 1 or not np.all(np.isfinite(a)):
