@@ -64,7 +64,7 @@ TRIMS = (0, 16, 31)
 VOUTS = (0.5, 0.9, 1.3)
 T0 = 20e-9                   # first div rising edge at the sources
 DIV_DELAY = 0.15e-9          # div rises this long after a falling edge of ck2 (the mmd's delay)
-Q_DELAY = 0.4e-9             # the code changes this long after div's edge
+Q_DELAY = 1.2e-9             # the code changes this long after div's edge: the latest the logic promises
 WIN_BEFORE, WIN_AFTER = 1e-9, 9e-9
 XD_READ = 2.6e-9             # xd is read this long after div's edge, before the pulse
 WARM = 2                     # cycles at q = 0 before the codes (the first is not used)
@@ -87,16 +87,20 @@ def schedule():
 
 
 def bits(q):
-    if not -32 <= q <= 31 or int(q) != q:
-        raise DacError(f"code {q} is not -32..31")
-    u = int(q) & 0x3F
-    return [(u >> k) & 1 for k in range(6)]
+    """The cell's 14 thermometer lines of code q: [r0..r6, c0..c6], r_i = (m > i), c_j = (l > j)."""
+    m, l = units(q)
+    return [int(m > i) for i in range(7)] + [int(l > j) for j in range(7)]
+
+
+LINES = [f"r{i}" for i in range(7)] + [f"c{j}" for j in range(7)]
+PORTS = "tref en " + " ".join(LINES) + " div ck2"
 
 
 def units(q):
     """(m, l) of code q: u = q + 32 = 8 m + l units sink, m full rows of the thermometer and l units of
     the next row."""
-    bits(q)
+    if not -32 <= q <= 31 or int(q) != q:
+        raise DacError(f"code {q} is not -32..31")
     u = int(q) + 32
     return u // 8, u % 8
 
@@ -121,9 +125,9 @@ def lsb_charge(trim):
     return I_UNIT * (16 + trim) * T_CK2 / 32.0
 
 
-def div_edges(n):
+def div_edges(n, t_ref=T_REF):
     """Rising edges of div at the sources (s)."""
-    return T0 + np.arange(n) * T_REF
+    return T0 + np.arange(n) * t_ref
 
 
 def _pwl_levels(levels, t_change, tr=50e-12):
@@ -136,13 +140,18 @@ def _pwl_levels(levels, t_change, tr=50e-12):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def deck(trim, sched=None):
+def deck(trim, sched=None, vouts=None, n_div=N_DIV, q_delay=None, t_extra=0.0):
+    """One transient deck: a cell an out voltage (vouts, default VOUTS), one divided cycle of n_div ck2
+    periods a schedule entry, the code changed q_delay after each div edge (default Q_DELAY)."""
     sched = schedule() if sched is None else sched
+    vouts = VOUTS if vouts is None else tuple(vouts)
+    q_delay = Q_DELAY if q_delay is None else q_delay
+    t_ref = n_div * T_CK2
     n = len(sched)
-    edges = div_edges(n)
-    t_q = edges + Q_DELAY
-    t_end = edges[-1] + T_REF
-    s = f"* cdac characterisation, trim {trim}, out at {', '.join(str(v) for v in VOUTS)} V\n"
+    edges = div_edges(n, t_ref)
+    t_q = edges + q_delay
+    t_end = edges[-1] + t_ref + t_extra
+    s = f"* cdac characterisation, trim {trim}, out at {', '.join(str(v) for v in vouts)} V\n"
     s += ".option method=gear\n"   # Gear: the trapezoidal rule rings in a holding source's current
 
     s += "vdd vdd 0 {vdd}\n"
@@ -162,25 +171,25 @@ def deck(trim, sched=None):
     s += "cw_ck2 ck2 0 5f\n"
     # div: low for one ck2 period before each edge
     s += (f"vdv dv_s 0 pulse({{vdd}} 0 {T0 - T_CK2 - 25e-12:.12g} 50p 50p {T_CK2 - 50e-12:.12g} "
-          f"{T_REF:.12g})\n")
+          f"{t_ref:.12g})\n")
     s += "rdv dv_s dv_r 50\n"
     s += "xdv1 dv_r 0 0 vdd vdd dv_n sky130_fd_sc_hd__inv_2\n"
     s += "xdv2 dv_n 0 0 vdd vdd div sky130_fd_sc_hd__inv_2\n"
     s += "cw_div div 0 15f\n"
     # code and enable through kit inverters
-    for k in range(6):
+    for k, name in enumerate(LINES):
         lev = [bits(q)[k] for _, q in sched]
-        s += f"vq{k} q{k}_n 0 {_pwl_levels(lev, t_q)}\n"
-        s += f"xq{k} q{k}_n 0 0 vdd vdd q{k} sky130_fd_sc_hd__inv_1\n"
+        s += f"v{name} {name}_n 0 {_pwl_levels(lev, t_q)}\n"
+        s += f"x{name} {name}_n 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_1\n"
     s += f"ven en_n 0 {_pwl_levels([e for e, _ in sched], t_q)}\n"
     s += "xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1\n"
-    for j, v in enumerate(VOUTS):
+    for j, v in enumerate(vouts):
         s += f"vdd{j} vdd{j} 0 {{vdd}}\n"
-        s += f"xd{j} vdd{j} 0 tref en q0 q1 q2 q3 q4 q5 div ck2 out{j} cdac\n"
+        s += f"xd{j} vdd{j} 0 {PORTS} out{j} cdac\n"
         s += f"cw_out{j} out{j} 0 10f   $ the top level's cw_cpout\n"
         s += f"vo{j} out{j} 0 {v}\n"
     # the dummy node of each cell too (xd_j.xd), for tracing the loop that holds it at out
-    saves = " ".join([f"i(vo{j}) i(vdd{j}) v(xd{j}.xd)" for j in range(len(VOUTS))])
+    saves = " ".join([f"i(vo{j}) i(vdd{j}) v(xd{j}.xd)" for j in range(len(vouts))])
     s += (".control\nset num_threads=1\nset filetype=binary\n"
           f"tran 20p {t_end:.12g}\n"
           f"write cdac.raw v(div) {saves}\n.endc\n")
@@ -344,11 +353,11 @@ def hold_deck(trim):
     s += "vdd vdd 0 {vdd}\n"
     s += _tref_lines(trim)
     s += "ven en 0 0\nvdv div 0 {vdd}\nvck ck2 0 0\n"
-    for k in range(6):
-        s += f"vq{k} q{k} 0 0\n"
+    for name in LINES:
+        s += f"v{name} {name} 0 0\n"
     s += f"vo out 0 {HOLD_OUTS[0]}\n"
     for j, n in enumerate(HOLD_UNITS):
-        s += f"xh{j} vdd 0 tref en q0 q1 q2 q3 q4 q5 div ck2 out cdac\n"
+        s += f"xh{j} vdd 0 {PORTS} out cdac\n"
         s += f"it{j} 0 xh{j}.xd {n * idac(trim) / 32:.6g}   $ {n} units into xd\n"
     step = round(HOLD_OUTS[1] - HOLD_OUTS[0], 6)
     vecs = " ".join(f"v(xh{j}.xd)" for j in range(len(HOLD_UNITS)))

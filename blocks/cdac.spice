@@ -1,16 +1,17 @@
 * Kutani cdac: the MASH-error cancellation DAC beside the pump (DR-12; second review, cases 1 and 4).
 * After the charge-domain cancellation of "A 27-mW CMOS Fractional-N Synthesizer Using Digital
 * Compensation for 2.5-Mb/s GFSK Modulation", Section IV, as a current pulse of fixed width.
-* The model's DAC (model/loop.py, class Dac): 63 thermometer-coded steered units of Icp/128 against a
-* 32-unit mid-scale source, for 4 ck2 periods, q > 0 sinking.
+* The model's DAC (model/loop.py, class Dac): 63 units of Icp/128 against a 32-unit mid-scale source,
+* for 4 ck2 periods, q > 0 sinking; here segmented: 7 row segments of 8 units and 7 column units.
 *
-* Ports     vdd vss tref en q0 q1 q2 q3 q4 q5 div ck2 out
+* Ports     vdd vss tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out
 *   tref    the pump's trim-DAC gate line (blocks/cp.spice, diode xn0: 2 x nfet w=8 l=4 at Idac = Icp/4)
-*   en      1 runs; 0: no current into out and out tri-stated (the cell stays biased, as the pump)
-*   q5..q0  two's-complement code q = -32..31 (q5 the sign) from the logic through kit cells; it may
-*           change from div's rising edge on and must be settled 1.2 ns after it (the register takes
-*           it about 1.8 ns after div's rise at 2.46 GHz: timing arithmetic from the kit cells'
-*           delays, not a run; bench cdac changes q 0.45 ns after div's edge)
+*   en      1 runs; 0: no current into out (every switch to xd; the cell stays biased, as the pump)
+*   r0..r6  row thermometer r_i = (m > i), c0..c6 column thermometer c_j = (l > j), for the code
+*   c0..c6  q = -32..31 (the logic's kutani_mash2 q, q > 0 sinks), u = q + 32 = 8 m + l: each bit a
+*           flip-flop output of the logic registered on div's rising edge with p (no decode between the
+*           register and the cell); settled 1.2 ns after div's rising edge k and held until after edge
+*           k + 1: that code's pulse runs F3 to F7 after edge k. No register and no decode in the cell.
 *   div     the mmd's divided clock (rises on a falling edge of ck2, low for one ck2 period)
 *   ck2     the /2 VCO clock (div2 outn, as the mmd's ck2 pin)
 *   out     to the pump's output node cpout
@@ -47,14 +48,6 @@
 *           tref's W/L per current (1/8 for Icp/128); the local diode of the same device makes the
 *           ratio exact by count (a direct mirror of tref's w=8 l=4 in narrow long units ran 13 to
 *           26 % low in DC runs of the earlier cell: narrow-width and length threshold shifts).
-* Decode    two 3-to-7 thermometer decoders (t_i = m > i, c_j = l > j, 12 kit cells) after the
-*           register; the pulse p gates the rows (g_i = t_i and p, g_-1 = p through the same and2_4);
-*           unit (i, j) (i = 0..7 rows, j = 0..7 columns, (7, 7) absent) is on while
-*           g_(i-1) and c_j or g_i: one a21oi (its output onb drives the xd switch) and one inv_1 (on,
-*           the out switch). Cost of the decode and drives in transistors (kit netlists): decoders
-*           2 x (or3_2 10 + or2_2 8 + a21o_2 10 + buf_2 6 + o21a_2 10 + and2_2 8 + and3_2 10) = 124,
-*           pulse and row gates 9 x and2_4 12 = 108, unit drives 63 x (a21oi_1 6 + inv_1 2) = 504,
-*           mid-source drive 8: 744 transistors (the register, 6 dfxbp_1, 168, as before).
 * Matching  Pelgrom slopes of the kit's combined models (libs.tech/combined/continuous/
 *           models_global.spice: sw_mm_vth0 of nfet_01v8 3.356 mV um, toxe slope 0.344 % um):
 *           unit w=2.5 l=20 (50 um2): sigma(Vt) 0.47 mV; with the model's gm/I of 10 /V the unit's
@@ -77,16 +70,10 @@
 *           xpf meets xd's demand between pulses (the 63 units sink from it, the mid source's 32 feed
 *           it), so the stage gives -q units in
 *           a pulse and nothing between; one high-impedance node, xd with 2 pF.
-* Drives    full swing from kit cells; the NMOS switches run in triode at low out and saturated toward
-*           1.3 V (their source then a Vgs below vdd), where xd at out keeps the drains where they were.
-*           At out = 1.3 V a unit turned on through its column (the a21oi's series pair, the slower
-*           edge) gives 5 % less charge than one turned on by its row (bench cdac, typical): the out
-*           switch then conducts only near the top of its gate's swing, so edge time is lost pulse
-*           width (the likely cause, not isolated by a run). An inv_2 per unit, or a common edge for
-*           all units (a retimed row and column before the pulse), is the fix to try.
 * en = 0    every switch to xd: no current into out.
 * Load on the IP's nets: tref one nfet w=8 l=4 gate (0.17 pF, a third of xn0 and xn1), ck2 one
 *           clkinv_1 input (about 2.5 fF), div one inv_1 input, q one flip-flop D pin each.
+* Figures below are of the earlier cell (63 units, own register and decode), kept until the runs of this one replace them.
 * Figures   bench cdac (benches/char_dac.py), schematic; tref from a copy of xn0 fed through a kit PMOS
 *           mirror, out held at 0.5 / 0.9 / 1.3 V, 1.2 GHz ck2 (memory: the share of the previous
 *           cycle's code in a cycle's charge; INL and DNL of the codes held cycle after cycle, from the
@@ -128,7 +115,7 @@
 *           row gates' pulse at F3 + about 0.5 ns).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um) (single finger, end contact).
 
-.subckt cdac vdd vss tref en q0 q1 q2 q3 q4 q5 div ck2 out
+.subckt cdac vdd vss tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out
 
 * ---- timing: Johnson chain on ckb (falling edges of ck2) ----
 xck  ck2 vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_1                     $ ckb: the falling ck2 edges that time div in the mmd; drives 4 CLK pins
@@ -136,65 +123,16 @@ xdvn div vss vss vdd vdd divn sky130_fd_sc_hd__inv_1                       $ div
 xj0g divn j0 j3 vss vss vdd vdd d0 sky130_fd_sc_hd__o21ba_1                $ d0 = (divn or j0) and not j3: j0 high four periods from div's low sample
 xj0 ckb d0 vss vss vdd vdd j0 sky130_fd_sc_hd__dfxtp_1
 xj1 ckb j0 vss vss vdd vdd j1 sky130_fd_sc_hd__dfxtp_1
-xj2 ckb j1 vss vss vdd vdd j2 sky130_fd_sc_hd__dfxtp_1                     $ j2 rises at F2: loads the code
+xj2 ckb j1 vss vss vdd vdd j2 sky130_fd_sc_hd__dfxtp_1
 xj3 ckb j2 vss vss vdd vdd j3 sky130_fd_sc_hd__dfxtp_1                     $ j3: the pulse, F3 to F7
 cw_ckb ckb vss 3f
 cw_j3 j3 vss 3f
 
-* ---- code register: q sampled at F2 (clock j2, buffered), one period before the pulse ----
-* offset binary u = q + 32 = {~q5, q4 .. q0}: row code m = {~q5, q4, q3}, column code l = {q2, q1, q0}
-xlb j2 vss vss vdd vdd ld sky130_fd_sc_hd__clkbuf_2                        $ ld: drives 6 CLK pins
-xr0 ld q0 vss vss vdd vdd l0 r0n sky130_fd_sc_hd__dfxbp_1
-xr1f ld q1 vss vss vdd vdd l1 r1n sky130_fd_sc_hd__dfxbp_1
-xr2 ld q2 vss vss vdd vdd l2 r2n sky130_fd_sc_hd__dfxbp_1
-xr3 ld q3 vss vss vdd vdd m0 r3n sky130_fd_sc_hd__dfxbp_1
-xr4 ld q4 vss vss vdd vdd m1 r4n sky130_fd_sc_hd__dfxbp_1
-xr5 ld q5 vss vss vdd vdd r5 m2 sky130_fd_sc_hd__dfxbp_1                   $ m2 = not q5: u's bit 5
-cw_ld ld vss 4f
-
-* ---- thermometer decode (two 3-to-7 decoders): t_i = (m > i), c_j = (l > j) ----
-xt0 m0 m1 m2 vss vss vdd vdd t0 sky130_fd_sc_hd__or3_2                     $ m >= 1
-xt1 m1 m2 vss vss vdd vdd t1 sky130_fd_sc_hd__or2_2                        $ m >= 2
-xt2 m1 m0 m2 vss vss vdd vdd t2 sky130_fd_sc_hd__a21o_2                    $ m >= 3: m2 or (m1 and m0)
-xt3 m2 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2                           $ m >= 4: m2
-xt4 m1 m0 m2 vss vss vdd vdd t4 sky130_fd_sc_hd__o21a_2                    $ m >= 5: m2 and (m1 or m0)
-xt5 m1 m2 vss vss vdd vdd t5 sky130_fd_sc_hd__and2_2                       $ m >= 6
-xt6 m0 m1 m2 vss vss vdd vdd t6 sky130_fd_sc_hd__and3_2                    $ m = 7
-xc0 l0 l1 l2 vss vss vdd vdd c0 sky130_fd_sc_hd__or3_2                     $ columns as rows; each c_j drives 8 A2 pins (column 7 has none: A2 = vss)
-xc1 l1 l2 vss vss vdd vdd c1 sky130_fd_sc_hd__or2_2
-xc2 l1 l0 l2 vss vss vdd vdd c2 sky130_fd_sc_hd__a21o_2
-xc3 l2 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_2
-xc4 l1 l0 l2 vss vss vdd vdd c4 sky130_fd_sc_hd__o21a_2
-xc5 l1 l2 vss vss vdd vdd c5 sky130_fd_sc_hd__and2_2
-xc6 l0 l1 l2 vss vss vdd vdd c6 sky130_fd_sc_hd__and3_2
-cw_c0 c0 vss 6f
-cw_c1 c1 vss 6f
-cw_c2 c2 vss 6f
-cw_c3 c3 vss 6f
-cw_c4 c4 vss 6f
-cw_c5 c5 vss 6f
-cw_c6 c6 vss 6f
-
-* ---- the pulse into the rows: p = j3 and en; g_i = t_i and p (g_-1 = p), so g_i is high in the pulse
-* for the rows below m; every unit's drive is then one a21oi and one inverter after g ----
-xpg j3 en vss vss vdd vdd p sky130_fd_sc_hd__and2_4                        $ drives 8 row gates
-xgm1 p vdd vss vss vdd vdd gm1 sky130_fd_sc_hd__and2_4                      $ g_-1: the row gates' delay, whatever m
-xg0 t0 p vss vss vdd vdd g0 sky130_fd_sc_hd__and2_4                        $ each g_i drives 16 pins (B1 of row i, A1 of row i+1)
-xg1 t1 p vss vss vdd vdd g1 sky130_fd_sc_hd__and2_4
-xg2 t2 p vss vss vdd vdd g2 sky130_fd_sc_hd__and2_4
-xg3 t3 p vss vss vdd vdd g3 sky130_fd_sc_hd__and2_4
-xg4 t4 p vss vss vdd vdd g4 sky130_fd_sc_hd__and2_4
-xg5 t5 p vss vss vdd vdd g5 sky130_fd_sc_hd__and2_4
-xg6 t6 p vss vss vdd vdd g6 sky130_fd_sc_hd__and2_4
-cw_p p vss 6f
-cw_gm1 gm1 vss 8f
-cw_g0 g0 vss 10f
-cw_g1 g1 vss 10f
-cw_g2 g2 vss 10f
-cw_g3 g3 vss 10f
-cw_g4 g4 vss 10f
-cw_g5 g5 vss 10f
-cw_g6 g6 vss 10f
+* ---- the pulse net p = j3 and en, one net into the A pin of every drive's nand2 ----
+xpg j3 en vss vss vdd vdd p0 sky130_fd_sc_hd__and2_4                       $ p0 drives the buffer alone
+xpb p0 vss vss vdd vdd p sky130_fd_sc_hd__clkbuf_8                          $ p: 8 nand2_8 + 7 nand2_1 A pins, about 170 fF with its wire
+cw_p0 p0 vss 2f
+cw_p p vss 20f
 
 * ---- mirror chain from the pump's tref ----
 xref pgd tref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58                       $ one xn0 unit, same geometry: Idac/2 exactly; drain near tref's 0.76 V
@@ -204,12 +142,15 @@ xnd ngd ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 mult=16 m=16 ad=0.725 as=
 cw_pd pgd vss 5f
 cw_nd ngd vss 10f
 
-* ---- mid-scale source: 32 P units, steered to out in the pulse (the drive's stages as a unit's) ----
+* ---- mid-scale source: 32 P units, steered to out in the pulse; its drive is a row segment's (nand2_8,
+* inv_8 after p): the two PMOS switch gates (w=2 l=0.35, about 7 fF each) are some 8 unit switch gates ----
 xpo co pgd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 mult=32 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 32 units: q = 0 gives no net charge
-xmb gm1 vdd vss vss vss vdd vdd mb sky130_fd_sc_hd__a21oi_1                $ mb = not g_-1: low in the pulse
-xmi mb vss vss vdd vdd mo sky130_fd_sc_hd__inv_1
+xmb p vdd vss vss vdd vdd mb sky130_fd_sc_hd__nand2_8                      $ mb = not p: low in the pulse (B = vdd: always selected)
+xmi mb vss vss vdd vdd mo sky130_fd_sc_hd__inv_8
 xsop out mb co co sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ to out in the pulse; own well (body = co): lvt for out down to 0.5 V
 xsxp xd mo co co sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ to xd outside it
+cw_mb mb vss 3.2f
+cw_mo mo vss 3.2f
 cw_out out vss 20f
 cw_co co vss 2f
 
@@ -240,327 +181,106 @@ xon xd n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=
 xcxd xd vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                        $ ~2 pF: the loop's one pole
 cw_xd xd vss 20f
 
-* row 0: units 1..8, on while u > 8 x 0 + j (A1 = gm1, B1 = g0; column 7: A2 = vss, on by its row alone)
-xa00 gm1 c0 g0 vss vss vdd vdd ob00 sky130_fd_sc_hd__a21oi_1
-xi00 ob00 vss vss vdd vdd on00 sky130_fd_sc_hd__inv_1
-xu00 n00 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso00 out on00 n00 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx00 xd ob00 n00 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa01 gm1 c1 g0 vss vss vdd vdd ob01 sky130_fd_sc_hd__a21oi_1
-xi01 ob01 vss vss vdd vdd on01 sky130_fd_sc_hd__inv_1
-xu01 n01 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso01 out on01 n01 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx01 xd ob01 n01 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa02 gm1 c2 g0 vss vss vdd vdd ob02 sky130_fd_sc_hd__a21oi_1
-xi02 ob02 vss vss vdd vdd on02 sky130_fd_sc_hd__inv_1
-xu02 n02 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso02 out on02 n02 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx02 xd ob02 n02 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa03 gm1 c3 g0 vss vss vdd vdd ob03 sky130_fd_sc_hd__a21oi_1
-xi03 ob03 vss vss vdd vdd on03 sky130_fd_sc_hd__inv_1
-xu03 n03 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso03 out on03 n03 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx03 xd ob03 n03 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa04 gm1 c4 g0 vss vss vdd vdd ob04 sky130_fd_sc_hd__a21oi_1
-xi04 ob04 vss vss vdd vdd on04 sky130_fd_sc_hd__inv_1
-xu04 n04 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso04 out on04 n04 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx04 xd ob04 n04 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa05 gm1 c5 g0 vss vss vdd vdd ob05 sky130_fd_sc_hd__a21oi_1
-xi05 ob05 vss vss vdd vdd on05 sky130_fd_sc_hd__inv_1
-xu05 n05 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso05 out on05 n05 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx05 xd ob05 n05 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa06 gm1 c6 g0 vss vss vdd vdd ob06 sky130_fd_sc_hd__a21oi_1
-xi06 ob06 vss vss vdd vdd on06 sky130_fd_sc_hd__inv_1
-xu06 n06 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso06 out on06 n06 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx06 xd ob06 n06 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa07 gm1 vss g0 vss vss vdd vdd ob07 sky130_fd_sc_hd__a21oi_1
-xi07 ob07 vss vss vdd vdd on07 sky130_fd_sc_hd__inv_1
-xu07 n07 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso07 out on07 n07 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx07 xd ob07 n07 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 1: units 9..16, on while u > 8 x 1 + j (A1 = g0, B1 = g1; column 7: A2 = vss, on by its row alone)
-xa10 g0 c0 g1 vss vss vdd vdd ob10 sky130_fd_sc_hd__a21oi_1
-xi10 ob10 vss vss vdd vdd on10 sky130_fd_sc_hd__inv_1
-xu10 n10 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso10 out on10 n10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx10 xd ob10 n10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa11 g0 c1 g1 vss vss vdd vdd ob11 sky130_fd_sc_hd__a21oi_1
-xi11 ob11 vss vss vdd vdd on11 sky130_fd_sc_hd__inv_1
-xu11 n11 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso11 out on11 n11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx11 xd ob11 n11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa12 g0 c2 g1 vss vss vdd vdd ob12 sky130_fd_sc_hd__a21oi_1
-xi12 ob12 vss vss vdd vdd on12 sky130_fd_sc_hd__inv_1
-xu12 n12 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso12 out on12 n12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx12 xd ob12 n12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa13 g0 c3 g1 vss vss vdd vdd ob13 sky130_fd_sc_hd__a21oi_1
-xi13 ob13 vss vss vdd vdd on13 sky130_fd_sc_hd__inv_1
-xu13 n13 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso13 out on13 n13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx13 xd ob13 n13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa14 g0 c4 g1 vss vss vdd vdd ob14 sky130_fd_sc_hd__a21oi_1
-xi14 ob14 vss vss vdd vdd on14 sky130_fd_sc_hd__inv_1
-xu14 n14 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso14 out on14 n14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx14 xd ob14 n14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa15 g0 c5 g1 vss vss vdd vdd ob15 sky130_fd_sc_hd__a21oi_1
-xi15 ob15 vss vss vdd vdd on15 sky130_fd_sc_hd__inv_1
-xu15 n15 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso15 out on15 n15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx15 xd ob15 n15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa16 g0 c6 g1 vss vss vdd vdd ob16 sky130_fd_sc_hd__a21oi_1
-xi16 ob16 vss vss vdd vdd on16 sky130_fd_sc_hd__inv_1
-xu16 n16 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso16 out on16 n16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx16 xd ob16 n16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa17 g0 vss g1 vss vss vdd vdd ob17 sky130_fd_sc_hd__a21oi_1
-xi17 ob17 vss vss vdd vdd on17 sky130_fd_sc_hd__inv_1
-xu17 n17 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso17 out on17 n17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx17 xd ob17 n17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 2: units 17..24, on while u > 8 x 2 + j (A1 = g1, B1 = g2; column 7: A2 = vss, on by its row alone)
-xa20 g1 c0 g2 vss vss vdd vdd ob20 sky130_fd_sc_hd__a21oi_1
-xi20 ob20 vss vss vdd vdd on20 sky130_fd_sc_hd__inv_1
-xu20 n20 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso20 out on20 n20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx20 xd ob20 n20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa21 g1 c1 g2 vss vss vdd vdd ob21 sky130_fd_sc_hd__a21oi_1
-xi21 ob21 vss vss vdd vdd on21 sky130_fd_sc_hd__inv_1
-xu21 n21 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso21 out on21 n21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx21 xd ob21 n21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa22 g1 c2 g2 vss vss vdd vdd ob22 sky130_fd_sc_hd__a21oi_1
-xi22 ob22 vss vss vdd vdd on22 sky130_fd_sc_hd__inv_1
-xu22 n22 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso22 out on22 n22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx22 xd ob22 n22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa23 g1 c3 g2 vss vss vdd vdd ob23 sky130_fd_sc_hd__a21oi_1
-xi23 ob23 vss vss vdd vdd on23 sky130_fd_sc_hd__inv_1
-xu23 n23 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso23 out on23 n23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx23 xd ob23 n23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa24 g1 c4 g2 vss vss vdd vdd ob24 sky130_fd_sc_hd__a21oi_1
-xi24 ob24 vss vss vdd vdd on24 sky130_fd_sc_hd__inv_1
-xu24 n24 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso24 out on24 n24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx24 xd ob24 n24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa25 g1 c5 g2 vss vss vdd vdd ob25 sky130_fd_sc_hd__a21oi_1
-xi25 ob25 vss vss vdd vdd on25 sky130_fd_sc_hd__inv_1
-xu25 n25 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso25 out on25 n25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx25 xd ob25 n25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa26 g1 c6 g2 vss vss vdd vdd ob26 sky130_fd_sc_hd__a21oi_1
-xi26 ob26 vss vss vdd vdd on26 sky130_fd_sc_hd__inv_1
-xu26 n26 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso26 out on26 n26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx26 xd ob26 n26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa27 g1 vss g2 vss vss vdd vdd ob27 sky130_fd_sc_hd__a21oi_1
-xi27 ob27 vss vss vdd vdd on27 sky130_fd_sc_hd__inv_1
-xu27 n27 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso27 out on27 n27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx27 xd ob27 n27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 3: units 25..32, on while u > 8 x 3 + j (A1 = g2, B1 = g3; column 7: A2 = vss, on by its row alone)
-xa30 g2 c0 g3 vss vss vdd vdd ob30 sky130_fd_sc_hd__a21oi_1
-xi30 ob30 vss vss vdd vdd on30 sky130_fd_sc_hd__inv_1
-xu30 n30 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso30 out on30 n30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx30 xd ob30 n30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa31 g2 c1 g3 vss vss vdd vdd ob31 sky130_fd_sc_hd__a21oi_1
-xi31 ob31 vss vss vdd vdd on31 sky130_fd_sc_hd__inv_1
-xu31 n31 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso31 out on31 n31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx31 xd ob31 n31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa32 g2 c2 g3 vss vss vdd vdd ob32 sky130_fd_sc_hd__a21oi_1
-xi32 ob32 vss vss vdd vdd on32 sky130_fd_sc_hd__inv_1
-xu32 n32 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso32 out on32 n32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx32 xd ob32 n32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa33 g2 c3 g3 vss vss vdd vdd ob33 sky130_fd_sc_hd__a21oi_1
-xi33 ob33 vss vss vdd vdd on33 sky130_fd_sc_hd__inv_1
-xu33 n33 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso33 out on33 n33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx33 xd ob33 n33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa34 g2 c4 g3 vss vss vdd vdd ob34 sky130_fd_sc_hd__a21oi_1
-xi34 ob34 vss vss vdd vdd on34 sky130_fd_sc_hd__inv_1
-xu34 n34 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso34 out on34 n34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx34 xd ob34 n34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa35 g2 c5 g3 vss vss vdd vdd ob35 sky130_fd_sc_hd__a21oi_1
-xi35 ob35 vss vss vdd vdd on35 sky130_fd_sc_hd__inv_1
-xu35 n35 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso35 out on35 n35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx35 xd ob35 n35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa36 g2 c6 g3 vss vss vdd vdd ob36 sky130_fd_sc_hd__a21oi_1
-xi36 ob36 vss vss vdd vdd on36 sky130_fd_sc_hd__inv_1
-xu36 n36 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso36 out on36 n36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx36 xd ob36 n36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa37 g2 vss g3 vss vss vdd vdd ob37 sky130_fd_sc_hd__a21oi_1
-xi37 ob37 vss vss vdd vdd on37 sky130_fd_sc_hd__inv_1
-xu37 n37 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso37 out on37 n37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx37 xd ob37 n37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 4: units 33..40, on while u > 8 x 4 + j (A1 = g3, B1 = g4; column 7: A2 = vss, on by its row alone)
-xa40 g3 c0 g4 vss vss vdd vdd ob40 sky130_fd_sc_hd__a21oi_1
-xi40 ob40 vss vss vdd vdd on40 sky130_fd_sc_hd__inv_1
-xu40 n40 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso40 out on40 n40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx40 xd ob40 n40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa41 g3 c1 g4 vss vss vdd vdd ob41 sky130_fd_sc_hd__a21oi_1
-xi41 ob41 vss vss vdd vdd on41 sky130_fd_sc_hd__inv_1
-xu41 n41 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso41 out on41 n41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx41 xd ob41 n41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa42 g3 c2 g4 vss vss vdd vdd ob42 sky130_fd_sc_hd__a21oi_1
-xi42 ob42 vss vss vdd vdd on42 sky130_fd_sc_hd__inv_1
-xu42 n42 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso42 out on42 n42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx42 xd ob42 n42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa43 g3 c3 g4 vss vss vdd vdd ob43 sky130_fd_sc_hd__a21oi_1
-xi43 ob43 vss vss vdd vdd on43 sky130_fd_sc_hd__inv_1
-xu43 n43 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso43 out on43 n43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx43 xd ob43 n43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa44 g3 c4 g4 vss vss vdd vdd ob44 sky130_fd_sc_hd__a21oi_1
-xi44 ob44 vss vss vdd vdd on44 sky130_fd_sc_hd__inv_1
-xu44 n44 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso44 out on44 n44 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx44 xd ob44 n44 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa45 g3 c5 g4 vss vss vdd vdd ob45 sky130_fd_sc_hd__a21oi_1
-xi45 ob45 vss vss vdd vdd on45 sky130_fd_sc_hd__inv_1
-xu45 n45 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso45 out on45 n45 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx45 xd ob45 n45 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa46 g3 c6 g4 vss vss vdd vdd ob46 sky130_fd_sc_hd__a21oi_1
-xi46 ob46 vss vss vdd vdd on46 sky130_fd_sc_hd__inv_1
-xu46 n46 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso46 out on46 n46 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx46 xd ob46 n46 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa47 g3 vss g4 vss vss vdd vdd ob47 sky130_fd_sc_hd__a21oi_1
-xi47 ob47 vss vss vdd vdd on47 sky130_fd_sc_hd__inv_1
-xu47 n47 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso47 out on47 n47 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx47 xd ob47 n47 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 5: units 41..48, on while u > 8 x 5 + j (A1 = g4, B1 = g5; column 7: A2 = vss, on by its row alone)
-xa50 g4 c0 g5 vss vss vdd vdd ob50 sky130_fd_sc_hd__a21oi_1
-xi50 ob50 vss vss vdd vdd on50 sky130_fd_sc_hd__inv_1
-xu50 n50 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso50 out on50 n50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx50 xd ob50 n50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa51 g4 c1 g5 vss vss vdd vdd ob51 sky130_fd_sc_hd__a21oi_1
-xi51 ob51 vss vss vdd vdd on51 sky130_fd_sc_hd__inv_1
-xu51 n51 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso51 out on51 n51 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx51 xd ob51 n51 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa52 g4 c2 g5 vss vss vdd vdd ob52 sky130_fd_sc_hd__a21oi_1
-xi52 ob52 vss vss vdd vdd on52 sky130_fd_sc_hd__inv_1
-xu52 n52 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso52 out on52 n52 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx52 xd ob52 n52 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa53 g4 c3 g5 vss vss vdd vdd ob53 sky130_fd_sc_hd__a21oi_1
-xi53 ob53 vss vss vdd vdd on53 sky130_fd_sc_hd__inv_1
-xu53 n53 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso53 out on53 n53 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx53 xd ob53 n53 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa54 g4 c4 g5 vss vss vdd vdd ob54 sky130_fd_sc_hd__a21oi_1
-xi54 ob54 vss vss vdd vdd on54 sky130_fd_sc_hd__inv_1
-xu54 n54 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso54 out on54 n54 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx54 xd ob54 n54 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa55 g4 c5 g5 vss vss vdd vdd ob55 sky130_fd_sc_hd__a21oi_1
-xi55 ob55 vss vss vdd vdd on55 sky130_fd_sc_hd__inv_1
-xu55 n55 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso55 out on55 n55 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx55 xd ob55 n55 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa56 g4 c6 g5 vss vss vdd vdd ob56 sky130_fd_sc_hd__a21oi_1
-xi56 ob56 vss vss vdd vdd on56 sky130_fd_sc_hd__inv_1
-xu56 n56 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso56 out on56 n56 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx56 xd ob56 n56 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa57 g4 vss g5 vss vss vdd vdd ob57 sky130_fd_sc_hd__a21oi_1
-xi57 ob57 vss vss vdd vdd on57 sky130_fd_sc_hd__inv_1
-xu57 n57 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso57 out on57 n57 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx57 xd ob57 n57 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 6: units 49..56, on while u > 8 x 6 + j (A1 = g5, B1 = g6; column 7: A2 = vss, on by its row alone)
-xa60 g5 c0 g6 vss vss vdd vdd ob60 sky130_fd_sc_hd__a21oi_1
-xi60 ob60 vss vss vdd vdd on60 sky130_fd_sc_hd__inv_1
-xu60 n60 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso60 out on60 n60 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx60 xd ob60 n60 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa61 g5 c1 g6 vss vss vdd vdd ob61 sky130_fd_sc_hd__a21oi_1
-xi61 ob61 vss vss vdd vdd on61 sky130_fd_sc_hd__inv_1
-xu61 n61 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso61 out on61 n61 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx61 xd ob61 n61 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa62 g5 c2 g6 vss vss vdd vdd ob62 sky130_fd_sc_hd__a21oi_1
-xi62 ob62 vss vss vdd vdd on62 sky130_fd_sc_hd__inv_1
-xu62 n62 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso62 out on62 n62 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx62 xd ob62 n62 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa63 g5 c3 g6 vss vss vdd vdd ob63 sky130_fd_sc_hd__a21oi_1
-xi63 ob63 vss vss vdd vdd on63 sky130_fd_sc_hd__inv_1
-xu63 n63 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso63 out on63 n63 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx63 xd ob63 n63 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa64 g5 c4 g6 vss vss vdd vdd ob64 sky130_fd_sc_hd__a21oi_1
-xi64 ob64 vss vss vdd vdd on64 sky130_fd_sc_hd__inv_1
-xu64 n64 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso64 out on64 n64 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx64 xd ob64 n64 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa65 g5 c5 g6 vss vss vdd vdd ob65 sky130_fd_sc_hd__a21oi_1
-xi65 ob65 vss vss vdd vdd on65 sky130_fd_sc_hd__inv_1
-xu65 n65 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso65 out on65 n65 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx65 xd ob65 n65 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa66 g5 c6 g6 vss vss vdd vdd ob66 sky130_fd_sc_hd__a21oi_1
-xi66 ob66 vss vss vdd vdd on66 sky130_fd_sc_hd__inv_1
-xu66 n66 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso66 out on66 n66 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx66 xd ob66 n66 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa67 g5 vss g6 vss vss vdd vdd ob67 sky130_fd_sc_hd__a21oi_1
-xi67 ob67 vss vss vdd vdd on67 sky130_fd_sc_hd__inv_1
-xu67 n67 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso67 out on67 n67 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx67 xd ob67 n67 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* row 7: units 57..63, on while u > 8 x 7 + j (A1 = g6, B1 = vss; no column 7)
-xa70 g6 c0 vss vss vss vdd vdd ob70 sky130_fd_sc_hd__a21oi_1
-xi70 ob70 vss vss vdd vdd on70 sky130_fd_sc_hd__inv_1
-xu70 n70 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso70 out on70 n70 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx70 xd ob70 n70 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa71 g6 c1 vss vss vss vdd vdd ob71 sky130_fd_sc_hd__a21oi_1
-xi71 ob71 vss vss vdd vdd on71 sky130_fd_sc_hd__inv_1
-xu71 n71 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso71 out on71 n71 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx71 xd ob71 n71 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa72 g6 c2 vss vss vss vdd vdd ob72 sky130_fd_sc_hd__a21oi_1
-xi72 ob72 vss vss vdd vdd on72 sky130_fd_sc_hd__inv_1
-xu72 n72 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso72 out on72 n72 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx72 xd ob72 n72 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa73 g6 c3 vss vss vss vdd vdd ob73 sky130_fd_sc_hd__a21oi_1
-xi73 ob73 vss vss vdd vdd on73 sky130_fd_sc_hd__inv_1
-xu73 n73 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso73 out on73 n73 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx73 xd ob73 n73 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa74 g6 c4 vss vss vss vdd vdd ob74 sky130_fd_sc_hd__a21oi_1
-xi74 ob74 vss vss vdd vdd on74 sky130_fd_sc_hd__inv_1
-xu74 n74 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso74 out on74 n74 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx74 xd ob74 n74 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa75 g6 c5 vss vss vss vdd vdd ob75 sky130_fd_sc_hd__a21oi_1
-xi75 ob75 vss vss vdd vdd on75 sky130_fd_sc_hd__inv_1
-xu75 n75 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso75 out on75 n75 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx75 xd ob75 n75 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa76 g6 c6 vss vss vss vdd vdd ob76 sky130_fd_sc_hd__a21oi_1
-xi76 ob76 vss vss vdd vdd on76 sky130_fd_sc_hd__inv_1
-xu76 n76 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xso76 out on76 n76 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsx76 xd ob76 n76 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- row segments: segment i (i = 0..6) is 8 units on while r_i = (m > i), in the pulse; its drive is the
+* column unit's scaled by 8 in every part (nand2_8 = 8 nand2_1 fingers, inv_8 = 8 inv_1, switches and units
+* 8 in parallel, the gate wires 8 unit pitches), so its gate edges at the switches are a column unit's ----
+xar0 p r0 vss vss vdd vdd obr0 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir0 obr0 vss vss vdd vdd onr0 sky130_fd_sc_hd__inv_8                      $ onr0: 8 out-switch gates
+xur0 nr0 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor0 out onr0 nr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr0 xd obr0 nr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr0 obr0 vss 3.2f
+cw_onr0 onr0 vss 3.2f
+xar1 p r1 vss vss vdd vdd obr1 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir1 obr1 vss vss vdd vdd onr1 sky130_fd_sc_hd__inv_8                      $ onr1: 8 out-switch gates
+xur1 nr1 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor1 out onr1 nr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr1 xd obr1 nr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr1 obr1 vss 3.2f
+cw_onr1 onr1 vss 3.2f
+xar2 p r2 vss vss vdd vdd obr2 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir2 obr2 vss vss vdd vdd onr2 sky130_fd_sc_hd__inv_8                      $ onr2: 8 out-switch gates
+xur2 nr2 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor2 out onr2 nr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr2 xd obr2 nr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr2 obr2 vss 3.2f
+cw_onr2 onr2 vss 3.2f
+xar3 p r3 vss vss vdd vdd obr3 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir3 obr3 vss vss vdd vdd onr3 sky130_fd_sc_hd__inv_8                      $ onr3: 8 out-switch gates
+xur3 nr3 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor3 out onr3 nr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr3 xd obr3 nr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr3 obr3 vss 3.2f
+cw_onr3 onr3 vss 3.2f
+xar4 p r4 vss vss vdd vdd obr4 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir4 obr4 vss vss vdd vdd onr4 sky130_fd_sc_hd__inv_8                      $ onr4: 8 out-switch gates
+xur4 nr4 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor4 out onr4 nr4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr4 xd obr4 nr4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr4 obr4 vss 3.2f
+cw_onr4 onr4 vss 3.2f
+xar5 p r5 vss vss vdd vdd obr5 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir5 obr5 vss vss vdd vdd onr5 sky130_fd_sc_hd__inv_8                      $ onr5: 8 out-switch gates
+xur5 nr5 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor5 out onr5 nr5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr5 xd obr5 nr5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr5 obr5 vss 3.2f
+cw_onr5 onr5 vss 3.2f
+xar6 p r6 vss vss vdd vdd obr6 sky130_fd_sc_hd__nand2_8                   $ A = p (the top NMOS: p's edge), B = the static select
+xir6 obr6 vss vss vdd vdd onr6 sky130_fd_sc_hd__inv_8                      $ onr6: 8 out-switch gates
+xur6 nr6 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8   $ 8 units
+xsor6 out onr6 nr6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 unit switches to out
+xsxr6 xd obr6 nr6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ 8 to xd
+cw_obr6 obr6 vss 3.2f
+cw_onr6 onr6 vss 3.2f
+* ---- column units: unit j (j = 0..6) on while c_j = (l > j), in the pulse: the same stages at 1x ----
+xac0 p c0 vss vss vdd vdd obc0 sky130_fd_sc_hd__nand2_1
+xic0 obc0 vss vss vdd vdd onc0 sky130_fd_sc_hd__inv_1
+xuc0 nc0 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc0 out onc0 nc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc0 xd obc0 nc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc0 obc0 vss 0.4f
+cw_onc0 onc0 vss 0.4f
+xac1 p c1 vss vss vdd vdd obc1 sky130_fd_sc_hd__nand2_1
+xic1 obc1 vss vss vdd vdd onc1 sky130_fd_sc_hd__inv_1
+xuc1 nc1 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc1 out onc1 nc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc1 xd obc1 nc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc1 obc1 vss 0.4f
+cw_onc1 onc1 vss 0.4f
+xac2 p c2 vss vss vdd vdd obc2 sky130_fd_sc_hd__nand2_1
+xic2 obc2 vss vss vdd vdd onc2 sky130_fd_sc_hd__inv_1
+xuc2 nc2 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc2 out onc2 nc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc2 xd obc2 nc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc2 obc2 vss 0.4f
+cw_onc2 onc2 vss 0.4f
+xac3 p c3 vss vss vdd vdd obc3 sky130_fd_sc_hd__nand2_1
+xic3 obc3 vss vss vdd vdd onc3 sky130_fd_sc_hd__inv_1
+xuc3 nc3 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc3 out onc3 nc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc3 xd obc3 nc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc3 obc3 vss 0.4f
+cw_onc3 onc3 vss 0.4f
+xac4 p c4 vss vss vdd vdd obc4 sky130_fd_sc_hd__nand2_1
+xic4 obc4 vss vss vdd vdd onc4 sky130_fd_sc_hd__inv_1
+xuc4 nc4 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc4 out onc4 nc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc4 xd obc4 nc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc4 obc4 vss 0.4f
+cw_onc4 onc4 vss 0.4f
+xac5 p c5 vss vss vdd vdd obc5 sky130_fd_sc_hd__nand2_1
+xic5 obc5 vss vss vdd vdd onc5 sky130_fd_sc_hd__inv_1
+xuc5 nc5 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc5 out onc5 nc5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc5 xd obc5 nc5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc5 obc5 vss 0.4f
+cw_onc5 onc5 vss 0.4f
+xac6 p c6 vss vss vdd vdd obc6 sky130_fd_sc_hd__nand2_1
+xic6 obc6 vss vss vdd vdd onc6 sky130_fd_sc_hd__inv_1
+xuc6 nc6 ngd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsoc6 out onc6 nc6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsxc6 xd obc6 nc6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_obc6 obc6 vss 0.4f
+cw_onc6 onc6 vss 0.4f
 .ends cdac

@@ -143,11 +143,18 @@ class Schedule(unittest.TestCase):
         s = cd.schedule()
         self.assertEqual([q for _, q in s[cd.WARM:cd.WARM + len(cd.MEASURED)]], list(cd.MEASURED))
         self.assertEqual(s[-1][0], 0)
-        self.assertEqual(cd.bits(-32), [0, 0, 0, 0, 0, 1])
-        self.assertEqual(cd.bits(-1), [1, 1, 1, 1, 1, 1])
-        self.assertEqual(cd.bits(5), [1, 0, 1, 0, 0, 0])
+        # the cell's lines r0..r6, c0..c6: r_i = (m > i), c_j = (l > j), u = q + 32 = 8 m + l
+        self.assertEqual(cd.bits(-32), [0] * 14)
+        self.assertEqual(cd.bits(-1), [1, 1, 1, 0, 0, 0, 0] + [1] * 7)          # m = 3, l = 7
+        self.assertEqual(cd.bits(5), [1, 1, 1, 1, 0, 0, 0] + [1] * 5 + [0] * 2)  # m = 4, l = 5
+        self.assertEqual(cd.bits(31), [1] * 14)
+        for q in range(-32, 32):
+            b = cd.bits(q)
+            self.assertEqual(8 * sum(b[:7]) + sum(b[7:]), q + 32)
         with self.assertRaises(cd.DacError):
             cd.bits(32)
+        with self.assertRaises(cd.DacError):
+            cd.bits(2.5)
 
     def test_units(self):
         # offset binary u = q + 32 = 8 m + l
@@ -297,6 +304,12 @@ class Hold(unittest.TestCase):
         self.assertIn("it2 0 xh2.xd -2.5e-05", d)
         self.assertIn("set num_threads=1", d)
         self.assertIn("ven en 0 0", d)
+        self.assertIn("xh0 vdd 0 tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out cdac", d)
+
+    def test_transient_deck_ports(self):
+        d = cd.deck(16)
+        self.assertIn("xd0 vdd0 0 tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out0 cdac", d)
+        self.assertIn("xc6 c6_n 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1", d)
 
 
 if __name__ == "__main__":
