@@ -345,6 +345,114 @@ def figures_from_raw(folder, trim, vdd):
 
 
 # ---------------------------------------------------------------------------------------------
+# the per-code table for the model: one run of one cell, every code once
+
+TABLE_NDIV = 8               # ck2 periods a divided cycle: the shortest modulus, the pulse (F3..F7) fits
+TABLE_QDELAY = 0.4e-9        # the code changes this long after div's edge: the logic's flip-flop, early
+TABLE_WIN0 = 1.5e-9          # cycle k's charge: from div edge k + 1.5 ns to edge k + 1 + 1.5 ns (the
+                             # code settled, before the pulse at F3, about 2.35 ns after div): the
+                             # windows tile the record, so no charge falls between them
+TABLE_WARM = 2               # cycles at q = 0 before the codes (the first is not used)
+TABLE_SEED = 5               # the order of the codes: a fixed permutation (numpy default_rng(5))
+
+
+def table_order():
+    """The 64 codes, each once, in a fixed pseudo-random order: each code's predecessor is
+    uncorrelated with it, and codes of both signs follow predecessors of both signs."""
+    return [int(c) - 32 for c in np.random.default_rng(TABLE_SEED).permutation(64)]
+
+
+def table_schedule():
+    """[(en, q)]: warm-up at q = 0, the 64 codes (table_order), then en = 0 at -32."""
+    return [(1, 0)] * TABLE_WARM + [(1, q) for q in table_order()] + [(0, -32)]
+
+
+def table_from_charges(sched, charges, q_lsb):
+    """The per-code table from one run's cycle charges (C), in the schedule's order.
+
+    The memory beta is fitted over the coded cycles with the unit model of fit_units (a, w_row, w_col,
+    beta); each code's charge is its cycle's charge less beta x its predecessor's code: the charge of
+    the code held cycle after cycle (every code runs once, so beta can't come from the codes alone).
+    Returns dict codes (-32..31), charge_c (64 charges, C, by code), lsb_c, gain, inl_lsb, dnl_lsb,
+    zero_c, memory (beta), off_c (largest |charge| with en = 0), fit (fit_units' dict)."""
+    if len(sched) != len(charges):
+        raise DacError(f"{len(charges)} cycle charges for {len(sched)} scheduled cycles")
+    ch = np.asarray(charges, float)
+    if not np.all(np.isfinite(ch)):
+        raise DacError("non-finite charge")
+    fit = fit_units(sched, ch, q_lsb)
+    byq = {}
+    for k in range(1, len(sched)):
+        en, q = sched[k]
+        if not en or k < TABLE_WARM:
+            continue
+        prev = sched[k - 1][1] if sched[k - 1][0] else 0
+        if q in byq:
+            raise DacError(f"code {q} runs twice in the table's schedule")
+        byq[q] = ch[k] - fit["beta"] * prev * q_lsb
+    codes = list(range(-32, 32))
+    missing = [c for c in codes if c not in byq]
+    if missing:
+        raise DacError(f"codes {missing} missing from the table's run")
+    q = np.array([byq[c] for c in codes])
+    fig = dac_figures(codes, q, q_lsb)
+    return {"codes": codes, "charge_c": q, "lsb_c": q_lsb, "gain": fig["gain"],
+            "inl_lsb": fig["inl_lsb"], "dnl_lsb": fig["dnl_lsb"], "zero_c": fig["zero_c"],
+            "memory": fit["beta"], "off_c": float(np.max(np.abs(off_charges(sched, ch)))), "fit": fit}
+
+
+def table_deck(trim, vout):
+    """One cell, out held at vout, the table's schedule in cycles of TABLE_NDIV ck2 periods."""
+    return deck(trim, table_schedule(), vouts=(vout,), n_div=TABLE_NDIV, q_delay=TABLE_QDELAY,
+                t_extra=TABLE_WIN0 + 0.2e-9)
+
+
+def code_table(sim, trim, vout, name):
+    """Per-code characterisation of the cell at sim's corner (its header), for the model.
+
+    sim    a benches/sim.py Sim (the corner's header, a netlist holding cdac)
+    trim   the pump's trim code 0..31 (Icp = 3.125 uA x (16 + trim), tref from a copy of its diode)
+    vout   the out voltage held (V)
+    name   the run's folder name under the Sim's workdir
+    One transient run of one cell: the 64 codes once each in table_order() after a two-cycle warm-up at
+    q = 0, cycles of 8 ck2 periods at 1.2 GHz (6.67 ns), the code changed 0.4 ns after each div edge,
+    then a cycle with en = 0. Returns table_from_charges' dict (codes, charge_c, lsb_c, gain, inl_lsb,
+    dnl_lsb, zero_c, memory, off_c, fit) with wall_s, the run's wall time. Raises DacError or
+    SimError when the run fails or its record is garbled."""
+    import time
+    t0 = time.monotonic()
+    folder = Path(sim.run(name, table_deck(trim, vout), outputs=("cdac.raw",)))
+    wall = time.monotonic() - t0
+    sched = table_schedule()
+    t_ref = TABLE_NDIV * T_CK2
+    try:
+        v = read_raw(folder / "cdac.raw")
+        t = vector(v, "time")
+        edges = measured_edges(t, vector(v, "div"), len(sched))
+        ch = cycle_charges(t, vector(v, "i(vo0)"), edges, before=-TABLE_WIN0, after=t_ref + TABLE_WIN0)
+    except RawError as e:
+        raise DacError(str(e)) from e
+    res = table_from_charges(sched, ch, lsb_charge(trim))
+    res.update({"wall_s": wall, "trim": trim, "vout": vout, "folder": folder.name})
+    return res
+
+
+def report_table(r, out=sys.stdout):
+    """Print a table's figures (tag t<trim>_v<vout x 10>)."""
+    tag = f"t{r['trim']}_v{int(round(r['vout'] * 10)):02d}"
+    print(f"table_gain_{tag} = {r['gain']:.4f}", file=out)
+    print(f"table_inl_lsb_{tag} = {r['inl_lsb']:.3f}", file=out)
+    print(f"table_dnl_lsb_{tag} = {r['dnl_lsb']:.3f}", file=out)
+    print(f"table_zero_fc_{tag} = {r['zero_c'] * 1e15:.3f}", file=out)
+    print(f"table_memory_{tag} = {r['memory']:.4f}", file=out)
+    print(f"table_off_fc_{tag} = {r['off_c'] * 1e15:.4f}", file=out)
+    print(f"table_row_lsb_{tag} = {r['fit']['w_row']:.4f}", file=out)
+    print(f"table_col_lsb_{tag} = {r['fit']['w_col']:.4f}", file=out)
+    if "wall_s" in r:
+        print(f"table_wall_s_{tag} = {r['wall_s']:.1f}", file=out)
+
+
+# ---------------------------------------------------------------------------------------------
 # hold check: xd against out in DC
 
 def hold_deck(trim):
@@ -466,9 +574,10 @@ def report(results, hold=(), out=sys.stdout):
 
 
 def main(argv):
-    """char_dac.py [TRIM ...] [--vout V,V,...] [--hold-only | --no-hold]: the trims (default 0 16 31),
-    out voltages of the transient runs (default 0.5, 0.9, 1.3), and whether to run the DC hold check
-    (default: it runs first) or only it."""
+    """char_dac.py [TRIM ...] [--vout V,V,...] [--hold-only | --no-hold | --table]: the trims (default
+    0 16 31), out voltages of the transient runs (default 0.5, 0.9, 1.3), and whether to run the DC hold
+    check (default: it runs first) or only it; --table runs code_table at each trim (default 16) and out
+    voltage instead."""
     global VOUTS
     from sim import Sim, SimError
     args = list(argv[1:])
@@ -480,6 +589,18 @@ def main(argv):
             print("char_dac: --vout takes a comma-separated list of volts", file=sys.stderr)
             return 1
         del args[k:k + 2]
+    if "--table" in args:
+        args.remove("--table")
+        try:
+            trims = tuple(int(a) for a in args) or (16,)
+            sim = Sim()
+            for tr in trims:
+                for vo in VOUTS:
+                    report_table(code_table(sim, tr, vo, f"cdac_table_t{tr}_v{int(round(vo * 10)):02d}"))
+        except (SimError, DacError, OSError, ValueError) as e:
+            print(f"char_dac: {e}", file=sys.stderr)
+            return 1
+        return 0
     hold_only = "--hold-only" in args
     no_hold = "--no-hold" in args
     args = [a for a in args if a not in ("--hold-only", "--no-hold")]

@@ -312,5 +312,82 @@ class Hold(unittest.TestCase):
         self.assertIn("xc6 c6_n 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1", d)
 
 
+class Table(unittest.TestCase):
+    def _charges(self, static, beta, off=0.02 * LSB):
+        """Cycle charges of the table's schedule: static(q) (C) plus beta x the previous code (LSB)."""
+        s = cd.table_schedule()
+        ch = []
+        for k, (en, q) in enumerate(s):
+            prev = s[k - 1][1] if k and s[k - 1][0] else 0
+            ch.append(static(q) + beta * prev * LSB if en else off)
+        return s, np.array(ch)
+
+    def test_schedule(self):
+        s = cd.table_schedule()
+        coded = [q for en, q in s[cd.TABLE_WARM:] if en]
+        self.assertEqual(sorted(coded), list(range(-32, 32)))       # every code once
+        self.assertEqual(s[-1][0], 0)
+        # codes of both signs follow predecessors of both signs
+        pairs = list(zip(coded[:-1], coded[1:]))
+        for sign in (-1, 1):
+            preds = [a for a, b in pairs if b * sign > 0]
+            self.assertTrue(any(a > 0 for a in preds) and any(a < 0 for a in preds))
+
+    def test_known_answer(self):
+        # a DAC of gain 0.97, offset +0.4 LSB, one wide step 0 -> 1 (1.3 LSB), memory -0.02
+        def static(q):
+            return LSB * (0.4 - 0.97 * q - (0.3 if q >= 1 else 0.0))
+        s, ch = self._charges(static, -0.02)
+        r = cd.table_from_charges(s, ch, LSB)
+        self.assertEqual(r["codes"], list(range(-32, 32)))
+        self.assertEqual(len(r["charge_c"]), 64)
+        self.assertAlmostEqual(r["charge_c"][32 + 5] / LSB, static(5) / LSB, delta=0.03)
+        self.assertAlmostEqual(r["memory"], -0.02, delta=0.005)
+        self.assertAlmostEqual(r["zero_c"] / LSB, 0.4, delta=0.03)
+        self.assertGreater(r["gain"], 0.97)
+        self.assertLess(r["gain"], 0.99)
+        self.assertAlmostEqual(r["dnl_lsb"], 0.3 / r["gain"], delta=0.05)
+        self.assertAlmostEqual(r["off_c"], 0.02 * LSB, delta=1e-22)
+        self.assertEqual(r["lsb_c"], LSB)
+        # an ideal DAC: the model, exactly
+        s, ch = self._charges(lambda q: -q * LSB, 0.0, off=0.0)
+        r = cd.table_from_charges(s, ch, LSB)
+        self.assertTrue(np.allclose(r["charge_c"], [-c * LSB for c in range(-32, 32)], atol=1e-6 * LSB))
+        self.assertAlmostEqual(r["gain"], 1.0, places=6)
+        self.assertLess(r["dnl_lsb"], 1e-6)
+
+    def test_memory_sign(self):
+        for beta in (0.03, -0.03):
+            s, ch = self._charges(lambda q: -q * LSB, beta)
+            self.assertAlmostEqual(cd.table_from_charges(s, ch, LSB)["memory"], beta, places=6)
+
+    def test_swapped_sign_fails(self):
+        # q > 0 sourcing (the sign swapped) is refused
+        s, ch = self._charges(lambda q: q * LSB, 0.0)
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch, LSB)
+
+    def test_garbled_fails(self):
+        s, ch = self._charges(lambda q: -q * LSB, 0.0)
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch[:-1], LSB)             # a cycle short
+        bad = ch.copy()
+        bad[10] = float("nan")
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, bad, LSB)
+        s2 = list(s)
+        s2[20] = s2[21]                                        # a code twice, another missing
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s2, ch, LSB)
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch, 0.0)
+
+    def test_deck(self):
+        d = cd.table_deck(16, 0.9)
+        self.assertIn("vo0 out0 0 0.9", d)
+        self.assertNotIn("vo1", d)
+        self.assertIn("set num_threads=1", d)
+
+
 if __name__ == "__main__":
     unittest.main()
