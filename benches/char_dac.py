@@ -152,7 +152,7 @@ def deck(trim, sched=None, vouts=None, n_div=N_DIV, q_delay=None, t_extra=0.0):
     t_q = edges + q_delay
     t_end = edges[-1] + t_ref + t_extra
     s = f"* cdac characterisation, trim {trim}, out at {', '.join(str(v) for v in vouts)} V\n"
-    s += ".option method=gear\n"   # Gear: the trapezoidal rule rings in a holding source's current
+    s += ".option method=trap\n"   # trap: the trapezoid sum of its current samples is the charge exactly
 
     s += "vdd vdd 0 {vdd}\n"
     # tref: the pump's reference diode (as xn0) fed with Idac through a kit PMOS mirror
