@@ -2,8 +2,8 @@
 
 A command bench: signoff runs it at each corner with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the cell
 cdac listed in [library] cells); benches/sim.py's Sim runs each deck. The cell is the model's DAC
-(model/loop.py, class Dac): 63 thermometer-coded units of Icp/128 against a 32-unit mid-scale source,
-a pulse of 4 ck2 periods, q > 0 sinking: the charge a divided cycle is Q = -q x (Icp/128) x 4 x T_ck2
+(model/loop.py, class Dac): 63 thermometer-coded units of Icp/128 (7 row segments of 8 and 7 column
+units) against a 32-unit mid-scale source, a pulse of 4 ck2 periods, q > 0 sinking: the charge a divided cycle is Q = -q x (Icp/128) x 4 x T_ck2
 = -q x LSB, LSB = Icp T_ck2 / 32.
 
 Hold check (one DC deck a trim, first): the dummy node xd against out, out swept 0.5 to 1.3 V with en = 0
@@ -21,22 +21,22 @@ Transient decks (one a trim code, 0, 16, 31):
     clocks  ck2 at 1.2 GHz (2.4 GHz VCO) and div, one rising edge each 12 ck2 periods, low for one,
             rising 0.15 ns after a falling edge of ck2 (the mmd's delay): each from a pulse source
             through 50 ohm and two kit inverters (real edges), div with the top level's cw_div.
-    code    q[5:0] and en from piecewise-linear sources through kit inverters, changed 0.4 ns after
-            each div edge (the logic's timing); the schedule (schedule()) warms up at q = 0, runs
-            1, 7, 8, 31, -32, 0, -1, -9, 16 (offset binary u = q + 32 = 8 m + l: full rows m and
-            partial rows l of the thermometer in each combination, the row carries 7 -> 8 and
+    code    the thermometer lines r0..r6 (r_i = m > i) and c0..c6 (c_j = l > j) of u = q + 32 = 8 m + l
+            and en from piecewise-linear sources through kit inverters, changed 1.2 ns after each div
+            edge (the latest the logic's constraint allows); the schedule (schedule()) warms up at q = 0, runs
+            1, 7, 8, 31, -32, 0, -1, -9, 16 (row segments m and column units l in each combination, the row carries 7 -> 8 and
             -1 -> 0, both ends), then en = 0 at -32.
 Per reference cycle k (from 1 ns before div's rising edge to 9 ns after it) the charge Q_k into out
 is the integral of the holding source's current. fit_units fits, by least squares over the coded
 cycles, Q_k / LSB = a + w_row x 8 m_k + w_col x l_k + beta x q_(k-1): the charge of a unit switched on
-by a full row (B1 of its a21oi) and by its column (A1 and A2), the offset a and the memory beta (the
+in a row segment and as a column unit, the offset a and the memory beta (the
 share of the previous cycle's code in a cycle's charge: the dummy node's and the common nodes'
 recovery), with the largest residual printed as a check of that model (the schematic's units are equal
-devices, so a unit's charge differs only by the path that drives it); the 64 codes' charges are those
+devices, so a unit's charge differs only by the drive and switches of its segment); the 64 codes' charges are those
 of each code held cycle after cycle (static_charges).
-A trim's run (three cells, 12 cycles, 150 ns) took 42 minutes at typical on a loaded machine (run
-cdac_t16; the 63 unit drives and the decode are some 900 kit transistors a cell), which is why ten
-codes are run rather than all 64; the hold check's three DC decks take about 7 minutes.
+The decks integrate by the trapezoidal rule: the trapezoid sum of the holding source's current samples
+is then each cycle's charge exactly (the switches' charge spikes are a few samples wide).
+code_table (below) is the per-code table for the model: one cell, every code once, in one run.
 dac_figures fits a straight line to Q against q over the 64 codes: gain = -slope / LSB (1 for the
 model's DAC), INL and DNL in LSB of the fitted slope, the charge at q = 0 and with en = 0 in fC and in
 ideal LSB, and the cell's supply power (mean over the coded cycles). Each measured cycle's charge

@@ -27,17 +27,21 @@
 * Timing    (F0 = the falling edge of ck2 that launches div's rise, Fk = k periods later)
 *           the Johnson chain j0..j3 (kit flip-flops on ckb = ck2 inverted, the edges that time div
 *           in the mmd) takes div's one low sample at F0: j0 is high from F0 to F4, jk from Fk to Fk+4.
-*           q is sampled into the register at F2 (clock j2, buffered); the thermometer decode settles
-*           within the period to F3; the pulse is p = j3 and en, F3 to F7, into the row gates. In lock
-*           div lags the reference by about 1.2 ns with the MASH's swing of +-0.85 ns: the PFD's
-*           pulses end by about 2.3 ns after the reference edge, the DAC's pulse runs about 3.2 to
-*           8.1 ns after it, and ends before the next div edge at the shortest modulus (8 ck2
-*           periods, 6.7 ns). The code never changes in a pulse, and the pulse's width is 4 ck2
-*           periods whatever the modulus (case 4). Any state of the chain flushes to all-zero within
-*           8 periods.
-* Currents  offset binary u = q + 32 = 8 m + l (m = {~q5, q4, q3} rows, l = {q2, q1, q0} columns);
-*           in the pulse units 1..u sink from out (the thermometer: always the same units for the same
-*           code, one more unit a code step) and the 32-unit mid source sources into out, so out
+*           The code's lines come from the logic's register on div's rising edge, settled 1.2 ns after
+*           it (about 1.35 ns after F0) and held until after the next div edge; the pulse is p = j3 and
+*           en, F3 (2.5 ns after F0) to F7, into the A pin of every drive's nand2: the selects on the B
+*           pins are static more than 1 ns before p rises. In lock div lags the reference by about
+*           1.2 ns with the MASH's swing of +-0.85 ns: the PFD's pulses end by about 2.3 ns after the
+*           reference edge, the DAC's pulse runs about 3.2 to 8.1 ns after it, and ends before the
+*           next div edge at the shortest modulus (8 ck2 periods, 6.7 ns): p's fall reaches the
+*           switches about 0.5 ns after F7 at typical (timing arithmetic from the kit cells' delays),
+*           F0 + 6.3 ns, and the code's next change, the logic's clock-to-output after the next div
+*           edge, is later (code_table runs this case: 8-period cycles, the code changed 0.4 ns after
+*           div). The code never changes in a pulse, and the pulse's width is 4 ck2 periods whatever
+*           the modulus (case 4). Any state of the chain flushes to all-zero within 8 periods.
+* Currents  u = q + 32 = 8 m + l: in the pulse the m row segments (r_i = m > i, 8 units each) and the
+*           l column units (c_j = l > j) sink from out (the thermometer: always the same units for the
+*           same code, one more unit a code step) and the 32-unit mid source sources into out, so out
 *           receives (32 - u) units = -q. Outside the pulse every unit and the mid source run into the
 *           dummy node xd: the units never stop. The mid source's error against the units is a
 *           constant charge a cycle (a fixed lag shift that the loop absorbs), not a gain step at
@@ -59,60 +63,97 @@
 *           trim 16 and above; at low trims and cold the unit is nearer weak inversion.
 *           Mid source: 32 P (w4 l4, 16 um2 each, pfet sigma(Vt) 1.46 mV) against the 16 P of the
 *           diode and xref against xn0 (32 um2 each, 0.8 %): about 1 %, the model's DAC_SIGMA_MID.
-* Steering  each unit's drain (its own node nij) is switched by an NMOS pair (w=0.42 l=0.15) to out
-*           or to xd; the mid source's by a PMOS lvt pair. xd is held at out's voltage so that a
-*           unit's drain does not move when it changes over: no charge from its capacitance into out.
+* Segments  a row segment is 8 of the unit device in parallel (one instance, mult = m = 8), each with
+*           its own out and xd switch (8 in parallel) so that a unit's switch channel is the same in a
+*           row as in a column: the switches' charge per pulse (below) is a fixed charge a switch, so
+*           one 1x switch pair for 8 units gave a row unit 0.958 LSB against a column unit's 0.839
+*           (typical, trim 0, out 0.5 V, one-cell run of bench cdac's deck, schematic).
+* Drives    every drive is a nand2 (A = p, the top NMOS of the stack, B = the static select) and an
+*           inverter: the nand's output obX drives the xd switch, the inverter's onX the out switch.
+*           A column unit's is nand2_1 + inv_1 into one switch pair; a row segment's is nand2_8 +
+*           inv_8 (8 nand2_1 and 8 inv_1 fingers in parallel) into 8 pairs, and its gate wires are 8
+*           unit pitches (cw 3.2 fF against 0.4): drive, load and wire scaled by 8, so the edges at
+*           the switch gates are a column unit's. The mid source's drive is a row segment's (its two
+*           PMOS switch gates are about 8 unit switch gates). p (clkbuf_8 after and2_4) drives the 15
+*           A pins: each drive's edge is p's edge through identical stages.
+* Steering  each unit's drain (its segment's node nrX or ncX) is switched by an NMOS pair (w=0.42
+*           l=0.15, the kit's narrowest) to out or to xd; the mid source's by a PMOS lvt pair. xd is
+*           held at out's voltage so that a unit's drain does not move when it changes over.
 * Hold      complementary input pairs (NMOS lvt from out of about 0.6 V up, PMOS lvt up to about 1.1 V,
 *           hand estimates:
 *           the earlier cell's NMOS pair alone ran out of input range at out = 0.5 V, fast), each
 *           pair's two sides summed into two diodes (p2 = i2 + j1 sourced x6 into xd, n2 = j2 + i1
 *           sunk x6), so a starved pair gives nothing rather than an offset; the fixed 31-unit source
 *           xpf meets xd's demand between pulses (the 63 units sink from it, the mid source's 32 feed
-*           it), so the stage gives -q units in
-*           a pulse and nothing between; one high-impedance node, xd with 2 pF.
+*           it), so the stage gives -q units in a pulse and nothing between; one high-impedance node,
+*           xd with 2 pF.
 * en = 0    every switch to xd: no current into out.
 * Load on the IP's nets: tref one nfet w=8 l=4 gate (0.17 pF, a third of xn0 and xn1), ck2 one
-*           clkinv_1 input (about 2.5 fF), div one inv_1 input, q one flip-flop D pin each.
-* Figures below are of the earlier cell (63 units, own register and decode), kept until the runs of this one replace them.
-* Figures   bench cdac (benches/char_dac.py), schematic; tref from a copy of xn0 fed through a kit PMOS
-*           mirror, out held at 0.5 / 0.9 / 1.3 V, 1.2 GHz ck2 (memory: the share of the previous
-*           cycle's code in a cycle's charge; INL and DNL of the codes held cycle after cycle, from the
-*           fit of the row and column units' charges). LSB = Icp T_ck2 / 32 (2.60 fC at trim 16).
-*           Hold check (DC, en = 0, out 0.5 to 1.3 V in 0.2 V steps; runs cdac_hold_t0, _t16, _t31),
-*           worst |xd - out| at trims 0 / 16 / 31, as between pulses and with 32 units of test
-*           current into and out of xd (a full-scale pulse's demand on the stage):
+*           clkinv_1 input (about 2.5 fF), div one inv_1 input, r0..r6 one nand2_8 B pin each (8
+*           nand2_1 B inputs, about 19 fF), c0..c6 one nand2_1 B pin each (about 2.4 fF), en one and2_4
+*           input.
+* Figures   bench cdac (benches/char_dac.py), schematic, this cell (commit b072517's netlist), decks
+*           under trapezoidal integration, run through benches/sim.py's Sim with the headers and
+*           netlists that `signoff sim signoff/kutani.toml cdac --corner C` wrote (runs cdac_t0, _t16,
+*           _t31 at each corner; the hold check from that signoff run's cdac_hold_t0, _t16, _t31).
+*           tref from a copy of xn0 fed through a kit PMOS mirror, out held at 0.5 / 0.9 / 1.3 V,
+*           1.2 GHz ck2, 12-period cycles, the code's lines changed 1.2 ns after div. Gain against
+*           -q x LSB (LSB = Icp T_ck2 / 32, 2.60 fC at trim 16); INL, DNL of the 64 codes from the fit
+*           of the row-segment and column units' charges; row / col = the charge of a unit in a row
+*           segment / as a column unit, LSB; q = 0 in fC; memory the previous code's share.
+*           gain / INL / DNL (LSB) / row / col / q = 0 fC / memory, out 0.5 | 0.9 | 1.3 V:
+*           typical t0  0.862 .34 .62 .869 .793 +3.4 +.005 | 0.960 .07 .12 .961 .944 -0.4 .000 |
+*                       0.992 .08 .15 .996 .974 -2.1 +.003
+*           typical t16 0.933 .11 .20 .923 .896 +2.3 -.010 | 0.993 .02 .04 .975 .981 -1.9 -.018 |
+*                       1.003 .01 .01 .989 .988 -3.8 -.014
+*           typical t31 0.955 .04 .07 .941 .932 +1.4 -.014 | 0.996 .02 .03 .980 .985 -3.4 -.015 |
+*                       1.003 .00 .01 .987 .988 -5.6 -.016
+*           slow t0     0.867 .16 .29 .888 .851 +2.0 +.020 | 0.977 .07 .13 .986 .967 -1.8 +.008 |
+*                       0.987 .07 .12 1.001 .985 -2.8 +.014
+*           slow t16    0.928 .09 .17 .930 .908 +0.2 +.002 | 0.999 .00 .00 .985 .985 -3.9 -.015 |
+*                       0.994 .03 .06 .992 .984 -5.5 -.002
+*           slow t31    0.947 .04 .06 .942 .933 -1.2 -.005 | 1.002 .02 .03 .983 .988 -5.8 -.018 |
+*                       0.996 .00 .01 .987 .986 -8.9 -.009
+*           fast t0     0.742 .01 .02 .782 .780 +4.9 +.040 | 0.920 .15 .28 .919 .883 +1.2 -.001 |
+*                       1.007 .02 .03 .994 .999 -1.6 -.013
+*           fast t16    0.875 .05 .08 .882 .892 +4.2 +.007 | 0.973 .04 .06 .959 .950 -0.0 -.014 |
+*                       1.009 .04 .07 .992 1.001 -3.0 -.018
+*           fast t31    0.915 .05 .09 .915 .927 +3.4 +.000 | 0.979 .03 .06 .972 .965 -1.3 -.007 |
+*                       1.003 .02 .04 .992 .997 -4.4 -.011
+*           Against DNL and INL within 0.25 LSB and gain within 3 %: 17 of the 27 cases meet; all
+*           nine at out 0.5 V miss on gain (0.742 to 0.955; typical and slow trim 0 also on DNL 0.62
+*           and 0.29, INL 0.34), and trim 0 at 0.9 V misses at typical (gain 0.960) and fast (0.920,
+*           DNL 0.28). The row and column units now agree within 2.5 % at 0.9 and 1.3 V (the earlier
+*           cell: 5 % at typical 1.3 V, 11 % at fast 0.5 V); the worst disagreement is 8 % at
+*           typical trim 0, 0.5 V, where the fit's largest residual is also largest (0.60 LSB; fast
+*           trim 0 0.5 V 0.68): at low out and low trim the charge is not a sum of unit charges.
+*           Cause of the low gain at low out (one-cell runs, typical, trim 0, out 0.5 V): the charge
+*           lost is a fixed charge a switch a pulse, about 0.2 fC, not a share of the unit current:
+*           with one 1x switch pair for a row's 8 units a row unit gave 0.958 LSB and a column unit
+*           0.839. The likely cause (reasoning, not isolated by a run): the out switch's channel charge (w 0.42 x l 0.15 at about 0.75 V of
+*           overdrive, about 0.4 fC): formed from out at the pulse's start, half of it returned to
+*           the drain node and so to xd at its end; near zero at 1.3 V, where the switch barely
+*           inverts. Not yet fixed: a switch's channel charge against its unit's pulse charge is
+*           the cell's gain error at low out.
+*           fit residual at worst 0.60 / 0.22 / 0.68 LSB (typical / slow / fast, all at trim 0
+*           0.5 V), 0.19 LSB or less at trims 16 and 31 but fast 0.5 V (0.39, 0.26).
+*           en = 0 cycles: 0.11 to 1.03 fC. xd within 1.3 to 21.3 mV of out before each pulse.
+*           Supply power 355 to 673 uW (trim 0 to 31; the drives, the chain and the mirrors).
+*           Hold check (DC, en = 0, out 0.5 to 1.3 V), worst |xd - out| at trims 0 / 16 / 31 between
+*           pulses; with 32 units of test current into or out of xd:
 *             typical  6.0 / 5.9 / 6.0 mV; 43 / 51 / 57 mV
-*             fast     5.1 / 4.8 / 4.8 mV; 38 / 45 / 51 mV
 *             slow     7.9 / 8.8 / 10.0 mV; 53 / 64 / 74 mV
-*           (the earlier cell's xd sat at 0.17 to 0.22 V with out at 0.5 V, fast). The offset
-*           between pulses is the l = 1 mirrors' output conductance; a unit's drain of about 3 fF
-*           moved by 10 mV is 0.03 fC, about 1 % of an LSB at trim 16.
-*           typical, trim 16 (run cdac_t16), out 0.5 / 0.9 / 1.3 V:
-*             gain (against -q x LSB) 0.945 / 0.996 / 0.979; INL 0.07 / 0.01 / 0.19 LSB; DNL 0.12 /
-*             0.02 / 0.34 LSB (1.3 V: a unit on by its column gives 0.922 LSB, by its row 0.970, so
-*             the worst step is the row carry); q = 0 at +1.2 / -1.9 / -2.0 fC (0.46 / 0.72 /
-*             0.76 LSB); memory -0.008 / -0.017 / -0.010; fit residual 0.07 / 0.05 / 0.20 LSB;
-*             en = 0 cycles 0.6 to 0.7 fC; xd within 8.4 / 1.3 / 8.5 mV of out before each pulse;
-*             supply power 0.56 / 0.58 / 0.56 mW (the 63 unit drives and the decode at 1.2 GHz
-*             included).
-*           fast, trim 16, out 0.5 V (run cdac_t16): xd within 5.9 mV of out before each pulse (the
-*             earlier cell's fault is gone: it gave gain 1.205 and -28.6 fC at q = 0 there), but
-*             gain 0.939, q = 0 at +5.2 fC (2.0 LSB), INL 0.47 and DNL 0.86 LSB (a unit on by its
-*             row gives 0.918 LSB, by its column 1.032: the row carries are the worst steps), fit
-*             residual 0.25 LSB, memory -0.020, en = 0 cycles 0.54 fC, 0.62 mW. Open: the two drive
-*             paths' charges differ, by corner and out voltage in opposite senses.
-*           typical, trim 31, out 0.5 V (run cdac_t31): xd within 5.3 mV (the earlier cell: gain
-*             1.184, -37.4 fC at q = 0); gain 0.961, INL 0.10 and DNL 0.17 LSB (row 0.946, column
-*             0.970 LSB), q = 0 at +1.3 fC (0.35 LSB of 3.83 fC), memory -0.014, fit residual
-*             0.11 LSB, en = 0 cycles 0.70 fC, 0.66 mW.
-*           Short design run (typical, trim 16, out 0.9 V): with column 7's A2 pins on an undriven
-*           net the pulse's net current ran 4 to 5 % below the operating point's unit and mid-source
-*           currents (gain 0.94, q = 0 at -1.4 LSB): the floating net left column 7's drives half on;
-*           A2 = vss fixed it.
-*           Not yet run in transient: trim 0 at any corner, trim 31 but at typical 0.5 V, fast at
-*           0.9 and 1.3 V, and the slow corner (the decode's settling before the pulse at slow is
-*           timing arithmetic only: the register's outputs at F2 + about 0.85 ns at typical, the
-*           row gates' pulse at F3 + about 0.5 ns).
+*             fast     5.1 / 4.8 / 4.8 mV; 38 / 45 / 51 mV
+* Cost      636 device instances (39 kit cells of 569 transistors, 66 primitive devices, one MIM
+*           capacitor) against the earlier cell's 1243 (165 kit cells of 1029 transistors). One cell
+*           alone with the loop bench's options (trap, klu, reltol 1e-2, abstol 1e-10, vntol 1e-5,
+*           tran 8p ... 0 16p; bench cdac's deck at trim 16, out 0.9 V, 12 cycles, 150 ns, typical):
+*           6.6 ms a time point (70.6 s wall, ngspice's start included, 10701 points), the earlier
+*           cell on the same deck in the same hour 13.5 ms (144.3 s). The row drives (nand2_8 and
+*           inv_8, 336 of the 569 kit transistors) are most of it; one 1x drive a row segment ran in
+*           0.56 of the time on bench cdac's deck but gave unequal units (above).
+*           Not run: code_table at any corner but typical trim 16 out 0.9 V; the cell in the loop;
+*           mismatch (the units are equal devices in the schematic).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um) (single finger, end contact).
 
 .subckt cdac vdd vss tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out
