@@ -423,18 +423,24 @@ def code_table(sim, trim, vout, name):
     t0 = time.monotonic()
     folder = Path(sim.run(name, table_deck(trim, vout), outputs=("cdac.raw",)))
     wall = time.monotonic() - t0
+    res = table_from_raw(folder, trim)
+    res.update({"wall_s": wall, "trim": trim, "vout": vout, "folder": folder.name})
+    return res
+
+
+def table_from_raw(folder, trim):
+    """table_from_charges of a code_table run's folder (cdac.raw)."""
     sched = table_schedule()
     t_ref = TABLE_NDIV * T_CK2
     try:
-        v = read_raw(folder / "cdac.raw")
+        v = read_raw(Path(folder) / "cdac.raw")
         t = vector(v, "time")
-        edges = measured_edges(t, vector(v, "div"), len(sched))
+        # the record runs past the last cycle's window end, over one more div edge
+        edges = measured_edges(t, vector(v, "div"), len(sched) + 1)[:len(sched)]
         ch = cycle_charges(t, vector(v, "i(vo0)"), edges, before=-TABLE_WIN0, after=t_ref + TABLE_WIN0)
     except RawError as e:
         raise DacError(str(e)) from e
-    res = table_from_charges(sched, ch, lsb_charge(trim))
-    res.update({"wall_s": wall, "trim": trim, "vout": vout, "folder": folder.name})
-    return res
+    return table_from_charges(sched, ch, lsb_charge(trim))
 
 
 def report_table(r, out=sys.stdout):

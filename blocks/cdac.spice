@@ -152,6 +152,12 @@
 *           cell on the same deck in the same hour 13.5 ms (144.3 s). The row drives (nand2_8 and
 *           inv_8, 336 of the 569 kit transistors) are most of it; one 1x drive a row segment ran in
 *           0.56 of the time on bench cdac's deck but gave unequal units (above).
+*           code_table (one cell, every code once, 8-period cycles, the code changed 0.4 ns after div;
+*           run cdac_table_t16_v09, typical, trim 16, out 0.9 V, 197 s wall beside two other runs):
+*           gain 0.967, INL 0.34, DNL 0.36 LSB (each code's own cycle, so cycle-to-cycle scatter of up
+*           to 0.33 LSB about the unit fit is in them), q = 0 at -1.72 fC, memory -0.0003, row / col
+*           0.967 / 0.969; against the 12-period bench's 0.993 / 0.02 / 0.04: the 2.6 % lower gain at
+*           the shorter cycle is not traced.
 *           Not run: code_table at any corner but typical trim 16 out 0.9 V; the cell in the loop;
 *           mismatch (the units are equal devices in the schematic).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um) (single finger, end contact).
