@@ -10,8 +10,11 @@
 // the mode word, the published band and trim) as quasi-static values behind a toggle that crosses in two
 // flip-flops. thaw (reference side) acts asynchronously on the divided side only while the divider is
 // held, when no divided edge can come (kutani_refside).
-// q, dac_en: the MASH-error cancellation DAC's code (registered with p, for the same sample; see
-// kutani_mash2) and enable (cp_en: the DAC pulses only while the pump runs).
+// dac_row, dac_col, dac_en: the MASH-error cancellation DAC's code as the cdac takes it, two 7-bit
+// thermometers of u = q + 32 = 8 m + l (dac_row[i] = m > i, dac_col[j] = l > j), each bit a flip-flop of
+// kutani_mash2 registered with p for the same sample, with no logic between it and the port (the cdac has
+// no register or decode of its own; flow/kutani_logic.sdc has them settled 1.2 ns after clk_div's rising
+// edge); and the enable (cp_en: the DAC pulses only while the pump runs). q itself stays inside.
 // p: the MASH's modulus - 8, less one step for each of the first two divided periods after a wake (wake_step, see
 // kutani_refside); changes right after a rising edge of clk_div (the p contract, docs/architecture.md).
 // Parameters: see kutani_refside (timing constants in reference cycles) and kutani_seq.
@@ -35,7 +38,8 @@ module kutani_logic #(
   output logic [3:0] band,
   output logic [4:0] trim,
   output logic [2:0] p,
-  output logic [5:0] q,         // cancellation code (kutani_mash2's q): with p, for the cdac's pulse
+  output logic [6:0] dac_row,   // the cdac's row segments: m = (q + 32) / 8 as a thermometer, with p
+  output logic [6:0] dac_col,   // the cdac's column units: l = (q + 32) % 8 as a thermometer, with p
   output logic       dac_en,    // the cdac's enable: the pump's, so the DAC is off while the pump is off
   output logic       cp_en,
   output logic       pre,
@@ -128,6 +132,7 @@ module kutani_logic #(
   logic [3:0]  nint;
   logic [19:0] frac;
   logic [2:0]  p_mash;
+  logic [5:0]  q;              // the code; its thermometers go out (the q register is left unloaded)
 
   kutani_seq #(.N_RETRY(N_RETRY), .T_PRE(T_PRE)) u_seq (
     .clk(clk_div), .rst_n(rst_d_n), .thaw(thaw), .tick_tgl_s(tick_tgl_s), .stby_req_s(stby_req_s),
@@ -139,7 +144,7 @@ module kutani_logic #(
 
   kutani_mash2 u_mash (
     .clk(clk_div), .rst_n(rst_d_n), .en(mash_en), .nint(nint), .frac(frac), .p(p_mash), .q(q),
-    .ok(mash_ok));
+    .dac_row(dac_row), .dac_col(dac_col), .ok(mash_ok));
   assign dac_en = cp_en;
 
   assign p = (wake_step && p_mash != 3'd0) ? p_mash - 3'd1 : p_mash;

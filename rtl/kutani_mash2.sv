@@ -1,5 +1,5 @@
 // kutani_mash2: second-order (1-1) MASH sigma-delta modulator for Kutani's 8..15 multi-modulus divider,
-// with the code q of the MASH-error cancellation DAC (cdac, beside the pump).
+// with the code q of the MASH-error cancellation DAC (cdac, beside the pump) and its thermometers.
 //
 //   acc1:  {c1, s1} = s1 + frac + d           d in {-1, 0, +1}: zero-mean dither; c1 in -1..+1
 //   acc2:  {c2, s2} = s2 + s1                 fed with acc1's new sum
@@ -29,8 +29,9 @@
 // Sign: q > 0 when the divided edge is late (the pump has given q/32 step of extra up charge); the DAC
 // then removes q/32 x Icp x T_ck2 from the filter (sinks). Timing: q is registered with p on the same
 // edge, so the pair (p, q) belongs to one sample: q is the correction for the divided edge that ends the
-// period whose modulus is 8 + p, and the DAC's pulse must follow that edge (the pulse generator beside the
-// mmd takes q with the same load that takes p, and fires after the next divided edge).
+// period whose modulus is 8 + p, and the DAC's pulse must follow that edge. The cdac takes q as the two
+// thermometers below, registered on the same edge and settled 1.2 ns after it (flow/kutani_logic.sdc), for
+// its pulse from F3 to F7 after that edge (blocks/cdac.spice's timing).
 //
 // Pipelining, after M. H. Perrott, T. L. Tewksbury III and C. G. Sodini, "A 27-mW CMOS fractional-N
 // synthesizer using digital compensation for 2.5-Mb/s GFSK modulation", IEEE J. Solid-State Circuits,
@@ -72,8 +73,16 @@
 // nint outside 10..13 is clamped to 10 or 13, so the modulus stays within the divider's 8..15 with y in
 // -2..+2 and p never wraps; the product words use nint 11 and 12 (modulus 9..14).
 //
+// DAC thermometers (the cdac's segmented code, no decode between these registers and the cell): with
+// u = q + 32 = 8 m + l (1..63; u's bits are q's with the sign bit inverted), m = u[5:3] full row segments
+// and l = u[2:0] column units, dac_row[i] = (m > i) and dac_col[j] = (l > j), i, j = 0..6, so that
+// sum(dac_row) = m and sum(dac_col) = l. Each bit is a flip-flop registered on the same edge as p and q
+// from q's next value (q_n), so the pair of thermometers always equals the decode of q on the same
+// cycle. Reset: q = 0, u = 32: dac_row = 7'b0001111, dac_col = 0.
+//
 // Longest combinational path: nd_q, c1pd_q/c1nd_q, c2_q of the top slice or c2d_q through a 3-bit add
-// into p, a slice's 2-bit add with signed carry-in, or the code's 6-bit subtract; each is a few gates deep.
+// into p, a slice's 2-bit add with signed carry-in, or the code's 6-bit subtract (with the thermometers'
+// 3-bit compares after it); each is a few gates deep.
 `timescale 1ns / 1ps
 
 module kutani_mash2 (
@@ -84,6 +93,8 @@ module kutani_mash2 (
   input  logic [19:0] frac,    // fractional word, 20 bits
   output logic [2:0]  p,       // modulus - 8, registered
   output logic [5:0]  q,       // cancellation code, two's complement, 1/32 step, registered with p
+  output logic [6:0]  dac_row, // (q + 32) / 8 as a thermometer: dac_row[i] = (m > i), registered with q
+  output logic [6:0]  dac_col, // (q + 32) % 8 as a thermometer: dac_col[j] = (l > j), registered with q
   output logic        ok       // |E| <= 1/2 for the sample at p, registered with p
 );
   localparam int          W         = 20;          // accumulator width
@@ -93,6 +104,8 @@ module kutani_mash2 (
   localparam logic [14:0] LFSR_SEED = 15'h2A6D;    // any nonzero value; fixed so runs repeat
   localparam logic [14:0] LFSR_ZERO = 15'h7FFF;    // the state whose +1 becomes 0: zero sum a period
   localparam logic [2:0]  P_RESET   = 3'd4;        // modulus 12 until the first sample arrives
+  localparam logic [6:0]  ROW_RESET = 7'b0001111;  // q = 0: u = 32, m = 4
+  localparam logic [6:0]  COL_RESET = 7'b0000000;  // q = 0: l = 0
 
   logic [14:0]          lfsr_q;                    // dither LFSR, x^15 + x^14 + 1
   logic                 dp_q, dn_q;                // dither +1 / -1, captured with the word
@@ -109,6 +122,8 @@ module kutani_mash2 (
   logic [1:0]           s2h7_q;                    // s2[15], two registers (a 2-stage shift)
   logic [4:0]           t_now, tp_q;               // T = s2[19:15] of sample m, and of sample m-1
   logic [5:0]           q_n;
+  logic [5:0]           u_n;                       // q_n + 32 = 8 m + l
+  logic [6:0]           row_n, col_n;              // thermometers of m = u_n[5:3] and l = u_n[2:0]
   logic [2:0]           p_n;
 
   always_comb begin
@@ -166,6 +181,11 @@ module kutani_mash2 (
   assign p_n   = nd_q[LAT-1] + {2'b00, c1pd_q} - {2'b00, c1nd_q} + {2'b00, c2[K]} - {2'b00, c2d_q};
   assign t_now = {g_slice[K-1].s2_q, s2h8_q, s2h7_q[1]};
   assign q_n   = {1'b0, tp_q} - {1'b0, t_now};
+  assign u_n   = {~q_n[5], q_n[4:0]};             // q_n + 32 mod 64: q_n in -31..31, u_n in 1..63
+  for (genvar i = 0; i < 7; i++) begin : g_therm
+    assign row_n[i] = (u_n[5:3] > 3'(i));
+    assign col_n[i] = (u_n[2:0] > 3'(i));
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -181,6 +201,8 @@ module kutani_mash2 (
       s2h7_q  <= '0;
       tp_q    <= '0;
       q       <= '0;
+      dac_row <= ROW_RESET;
+      dac_col <= COL_RESET;
       s1b19_d <= 1'b0;
       zlow_d  <= 1'b1;
       ok      <= 1'b1;
@@ -200,6 +222,8 @@ module kutani_mash2 (
       s2h7_q  <= {s2h7_q[0], g_slice[K-3].s2_q[1]}; // s2[15] of sample m, held in cycle m+9
       tp_q    <= t_now;
       q       <= q_n;
+      dac_row <= row_n;
+      dac_col <= col_n;
     end
   end
 endmodule

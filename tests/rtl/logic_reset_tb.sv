@@ -20,19 +20,22 @@ module logic_reset_tb;
   logic [2:0] p;
   logic [1:0] psel;
   logic       cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock, cal_fail;
+  logic [6:0] dac_row, dac_col;
+  logic       dac_en;
 
   kutani_logic dut (
     .clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
     .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
-    .band(band), .trim(trim), .p(p), .cp_en(cp_en), .pre(pre), .psel(psel),
+    .band(band), .trim(trim), .p(p), .dac_row(dac_row), .dac_col(dac_col), .dac_en(dac_en),
+    .cp_en(cp_en), .pre(pre), .psel(psel),
     .bias_en(bias_en), .vco_en(vco_en), .div_rst_n(div_rst_n), .pfd_rst_n(pfd_rst_n),
     .lock(lock), .cal_fail(cal_fail));
 
-  localparam int NB = 8 + 4 + 5 + 3 + 2 + 8;     // output bits: 30
+  localparam int NB = 8 + 4 + 5 + 3 + 7 + 7 + 1 + 2 + 8;     // output bits: 45
   logic [NB-1:0] outs, ever_unknown = '0;
-  assign outs = {rdata, band, trim, p, psel, cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock,
-                 cal_fail};
-  localparam string OUT_ORDER = "rdata band trim p psel cp_en pre bias_en vco_en div_rst_n pfd_rst_n lock cal_fail";
+  assign outs = {rdata, band, trim, p, dac_row, dac_col, dac_en, psel, cp_en, pre, bias_en, vco_en,
+                 div_rst_n, pfd_rst_n, lock, cal_fail};
+  localparam string OUT_ORDER = "rdata band trim p dac_row dac_col dac_en psel cp_en pre bias_en vco_en div_rst_n pfd_rst_n lock cal_fail";
 
   `include "logic_reset_body.svh"
 endmodule

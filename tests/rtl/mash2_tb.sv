@@ -14,6 +14,10 @@
 //   (q) q equals the model's q 12 edges late (0 before the first sample), lies in -31..+31, and
 //       |E1 - q/32| < 1/32: the code follows the accumulated error within one of its steps, sign
 //       included, without the model;
+//   (t) dac_row and dac_col are the thermometers of u = q + 32 = 8 m + l: dac_row[i] = (m > i),
+//       dac_col[j] = (l > j), on every cycle (in reset, before the first sample, with en = 0 and between
+//       edges on an asynchronous reset): 7'b0001111 and 0 for q = 0; and each is a register that moves
+//       only with q (held with en = 0 by (d));
 //   (d) on an edge with en = 0, p, the model's p and every register of the RTL keep their values; the
 //       resumed sequence is checked by (c), which counts enabled edges only.
 // Over a window of M samples of one word:
@@ -30,7 +34,7 @@
 module mash2_tb;
   localparam int     LAT     = 12;                 // edges from the word's capture to p
   localparam longint ONE     = 64'd1 << 20;        // one modulus step in LSBs of frac
-  localparam int     STATE_W = 180 + 15 + 2 + 36 + 2 + 1 + 3 + 2 + 2 + 5 + 6;  // every register: 254
+  localparam int     STATE_W = 180 + 15 + 2 + 36 + 2 + 1 + 3 + 2 + 2 + 5 + 6 + 14;  // every register: 268
 
   logic        clk = 1'b0;
   logic        rst_n, en;
@@ -40,11 +44,13 @@ module mash2_tb;
   logic [5:0]  q;
   logic signed [5:0] q_ref;
   logic        ok;
+  logic [6:0]  dac_row, dac_col;
   logic signed [1:0] d_ref;
 
   always #5 clk = ~clk;                            // 100 MHz divided clock (the logic's period >= 7 ns)
 
-  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .q(q), .ok(ok));
+  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .q(q),
+                    .dac_row(dac_row), .dac_col(dac_col), .ok(ok));
   mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref), .q(q_ref),
                       .d_used(d_ref));
 
@@ -56,12 +62,27 @@ module mash2_tb;
     return {`SLICE_ST(0), `SLICE_ST(1), `SLICE_ST(2), `SLICE_ST(3), `SLICE_ST(4),
             `SLICE_ST(5), `SLICE_ST(6), `SLICE_ST(7), `SLICE_ST(8), `SLICE_ST(9),
             dut.lfsr_q, dut.dp_q, dut.dn_q, dut.nd_q, dut.c1pd_q, dut.c1nd_q, dut.c2d_q, dut.p,
-            dut.s2h8_q, dut.s2h7_q, dut.tp_q, dut.q};
+            dut.s2h8_q, dut.s2h7_q, dut.tp_q, dut.q, dut.dac_row, dut.dac_col};
   endfunction
 
   function automatic logic [STATE_W-1:0] reset_state();
-    return {180'd0, 15'h2A6D, 2'b00, {12{3'd4}}, 2'b00, 1'b0, 3'd4, 2'b00, 2'b00, 5'd0, 6'd0};
+    return {180'd0, 15'h2A6D, 2'b00, {12{3'd4}}, 2'b00, 1'b0, 3'd4, 2'b00, 2'b00, 5'd0, 6'd0, 7'b0001111,
+            7'b0000000};
   endfunction
+
+  // (t): the thermometers of q, written from the interface's definition (u = q + 32 = 8 m + l), not
+  // from the RTL's bit trick: {row, col}
+  function automatic logic [13:0] therm(input logic signed [5:0] qv);
+    int u, m, l;
+    logic [6:0] r, c;
+    u = int'(qv) + 32; m = u / 8; l = u % 8;
+    for (int i = 0; i < 7; i++) begin
+      r[i] = (m > i);
+      c[i] = (l > i);
+    end
+    return {r, c};
+  endfunction
+
 
   function automatic logic [3:0] clampn(input logic [3:0] n);
     return (n < 4'd10) ? 4'd10 : (n > 4'd13) ? 4'd13 : n;
@@ -94,6 +115,19 @@ module mash2_tb;
     end
   endfunction
 
+  // (t) on the current outputs; q_seen marks the codes met, for the coverage check at the end
+  logic [63:0] q_seen = '0;
+  function automatic void check_therm(input string when);
+    logic [13:0] e;
+    e = therm($signed(q));
+    if (!$isunknown(q)) q_seen[int'($signed(q)) + 32] = 1'b1;
+    n_checks++;
+    if ($isunknown({dac_row, dac_col}) || $isunknown(q) || {dac_row, dac_col} !== e
+        || $countones(dac_row) * 8 + $countones(dac_col) != int'($signed(q)) + 32)
+      fail($sformatf("(t) %s: q = %0d, dac_row = %b, dac_col = %b, expected %b %b", when, $signed(q),
+                     dac_row, dac_col, e[13:7], e[6:0]));
+  endfunction
+
   // ---- at the rising edge: the inputs it samples, and the state before its updates ------------------
   logic               e_en, e_rst;
   logic [3:0]         e_nint;                      // clamped
@@ -116,6 +150,7 @@ module mash2_tb;
   int         y;
 
   always @(negedge clk) begin
+    check_therm(!e_rst || !rst_n ? "in reset" : !e_en ? "en = 0" : "after an enabled edge");
     if (e_en && e_rst && rst_n) begin              // an enabled edge: sample nedge taken
       h_p[wi] = p_ref; h_x[wi] = longint'(e_frac) + longint'(d_ref); h_d[wi] = int'(d_ref); h_n[wi] = e_nint;
       h_q[wi] = q_ref; h_f[wi] = e_frac;
@@ -198,6 +233,7 @@ module mash2_tb;
     `CHECK(!$isunknown(p), $sformatf("(e) p = %b right after reset", p))
     `CHECK(p == 3'd4, $sformatf("p = %0d right after an asynchronous reset", p))
     `CHECK(dut_state() === reset_state(), "a register missed the asynchronous reset")
+    check_therm("right after an asynchronous reset");
   endtask
 
   // Reset, set the word, release after a falling edge (a synchronised release), run a mean window.
@@ -222,6 +258,7 @@ module mash2_tb;
     #1;
     `CHECK(!$isunknown(p) && p == 3'd4, $sformatf("(e) p = %b at reset, before any clock", p))
     `CHECK(dut_state() === reset_state(), "a register is not at its reset value before any clock")
+    check_therm("at reset, before any clock");
     ticks(3);
 
     // ---- word changes mid-run: 11.7 to 12.3, 12.3 to 11.3 (nint alone), then carry-chain extremes
@@ -284,6 +321,9 @@ module mash2_tb;
     run_word("12.0",           4'd12, 20'd0,      64'd1 << 16);  // the dither alone moves the states
     run_word("12.0 + 1 LSB",   4'd12, 20'd1,      64'd1 << 21);  // two periods of 2^20
 
+    // (t) coverage: every code of q's range -31..+31 met (each row and column pattern with it)
+    $display("mash2: (t) codes of q met: %0d of 63 (-31..+31)", $countones(q_seen[63:1]));
+    `CHECK(q_seen[63:1] === {63{1'b1}}, $sformatf("(t) codes of q not met: %b (bit k: q = k - 32)", ~q_seen))
     $display("mash2: %0d checks, %0d failures", n_checks, n_fail);
     $finish;
   end
