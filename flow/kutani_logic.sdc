@@ -39,17 +39,19 @@ proc kutani_ports {names {optional {}}} {
 }
 set bus_in     [kutani_ports {we addr wdata}]
 set async_in   [kutani_ports {rst_n standby}]
-# Outputs launched on the divided clock: the codes and lock; q, the cancellation DAC's code, when the
-# RTL has it.
-set div_ctrl   [kutani_ports {band trim lock} {q}]
+# Outputs launched on the divided clock: the codes and lock.
+set div_ctrl   [kutani_ports {band trim lock}]
 set p_out      [kutani_ports {p}]
+# The cancellation DAC's code: its row and column thermometers (flip-flop outputs of kutani_mash2), and q
+# too if the RTL brings it out.
+set dac_out    [kutani_ports {dac_row dac_col} {q}]
 # Outputs launched on the reference clock: the enables and releases to the analog blocks, cal_fail;
 # dac_en (the cancellation DAC's enable, a copy of cp_en) when the RTL has it.
 set ref_ctrl   [kutani_ports {cp_en pre psel bias_en vco_en div_rst_n pfd_rst_n cal_fail} {dac_en}]
 set bus_out    [kutani_ports {rdata}]
 # Every port has its budget below: a port in none of these groups stops the flow here.
-set kutani_grouped [concat [get_ports {clk_div clk_ref}] $bus_in $async_in $div_ctrl $p_out $ref_ctrl \
-                      $bus_out]
+set kutani_grouped [concat [get_ports {clk_div clk_ref}] $bus_in $async_in $div_ctrl $p_out $dac_out \
+                      $ref_ctrl $bus_out]
 foreach port [concat [all_inputs] [all_outputs]] {
   if { [lsearch -exact $kutani_grouped $port] < 0 } {
     error "kutani_logic.sdc: port [get_full_name $port] has no group and no budget"
@@ -85,6 +87,17 @@ set_output_delay -clock clk_div -min 0.0 $div_ctrl
 # launching edge on, so the hold side asks nothing beyond the edge itself (min 0).
 set_output_delay -clock clk_div -max 2.0 $p_out
 set_output_delay -clock clk_div -min 0.0 $p_out
+
+# ---- dac_row[6:0], dac_col[6:0] against the cdac's window ------------------------------------------------
+# The cdac has no register of its own: its row and column gates take these bits straight, and the code
+# set after div's rising edge k must be settled 1.2 ns after that edge (blocks/cdac.spice's window, ahead
+# of its pulse from F3 on) and held until after edge k+1. So each bit must settle 1.2 ns after the rising
+# edge of clk_div at the port, that port being the cdac's own div: an output delay of (period - 1.2 ns),
+# 5.8 ns at 7.0 ns, on clk_div. The bits may change from the launching edge on (min 0): the cdac ignores
+# them until its pulse, which begins after the settling window.
+set dac_settle 1.2
+set_output_delay -clock clk_div -max [expr {[get_property [get_clocks clk_div] period] - $dac_settle}] $dac_out
+set_output_delay -clock clk_div -min 0.0 $dac_out
 
 # ---- asynchronous inputs --------------------------------------------------------------------------------
 # rst_n asserts both domains at once and is released through kutani_rstsync in each; standby enters
