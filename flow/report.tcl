@@ -39,6 +39,9 @@ if { $::env(KUTANI_MODE) eq "sta" } {
   report_checks -path_delay max -group_path_count 4 -fields {slew cap fanout} -digits 3
   report_checks -path_delay min -group_path_count 4 -fields {slew cap fanout} -digits 3
   report_checks -path_delay max -to [get_ports {p[*]}] -digits 3
+  report_checks -path_delay max -to [get_ports {dac_row[*] dac_col[*]}] -group_path_count 14 -format end -digits 3
+  report_checks -path_delay max -to [get_ports {dac_row[0]}] -fields {slew cap fanout} -digits 3
+  report_checks -path_delay min -to [get_ports {dac_row[*] dac_col[*]}] -group_path_count 14 -format end -digits 3
 } elseif { $::env(KUTANI_MODE) eq "power" } {
   puts "== power"
   report_power -digits 6
