@@ -39,6 +39,7 @@ module loop_mash (
 
   kutani_mash2 u_mash (
     .clk    (clk),
+    .clk_dac(clk),
     .rst_n  (rst_n),
     .en     (1'b1),
     .nint   (nint),

@@ -26,3 +26,6 @@ export PLACE_DENSITY    = 0.55
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
+
+# Output ports driven by their flip-flops directly (inputs still buffered).
+export BUFFER_PORTS_ARGS = -inputs

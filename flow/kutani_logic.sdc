@@ -9,6 +9,7 @@
 create_clock -name clk_div -period 7.0 [get_ports clk_div]
 # clk_ref: the 100 MHz reference through a kit inverter.
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
+create_clock -name clk_dac -period 7.0 [get_ports clk_dac]
 
 # Setup uncertainty for the reference's and the divided clock's jitter plus margin; hold keeps a little.
 set_clock_uncertainty -setup 0.20 [all_clocks]
@@ -50,7 +51,7 @@ set dac_out    [kutani_ports {dac_row dac_col} {q}]
 set ref_ctrl   [kutani_ports {cp_en pre psel bias_en vco_en div_rst_n pfd_rst_n cal_fail} {dac_en}]
 set bus_out    [kutani_ports {rdata}]
 # Every port has its budget below: a port in none of these groups stops the flow here.
-set kutani_grouped [concat [get_ports {clk_div clk_ref}] $bus_in $async_in $div_ctrl $p_out $dac_out \
+set kutani_grouped [concat [get_ports {clk_div clk_ref clk_dac}] $bus_in $async_in $div_ctrl $p_out $dac_out \
                       $ref_ctrl $bus_out]
 foreach port [concat [all_inputs] [all_outputs]] {
   if { [lsearch -exact $kutani_grouped $port] < 0 } {
@@ -96,8 +97,8 @@ set_output_delay -clock clk_div -min 0.0 $p_out
 # 5.8 ns at 7.0 ns, on clk_div. The bits may change from the launching edge on (min 0): the cdac ignores
 # them until its pulse, which begins after the settling window.
 set dac_settle 1.2
-set_output_delay -clock clk_div -max [expr {[get_property [get_clocks clk_div] period] - $dac_settle}] $dac_out
-set_output_delay -clock clk_div -min 0.0 $dac_out
+set_output_delay -clock clk_dac -max [expr {[get_property [get_clocks clk_dac] period] - $dac_settle}] $dac_out
+set_output_delay -clock clk_dac -min 0.0 $dac_out
 
 # ---- asynchronous inputs --------------------------------------------------------------------------------
 # rst_n asserts both domains at once and is released through kutani_rstsync in each; standby enters
@@ -120,3 +121,5 @@ set_max_delay 7.0 -ignore_clock_latency -from [get_clocks clk_div] -to [get_cloc
 # No hold relation across the crossings (the receiving register samples at any phase of the sender).
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
 set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_max_delay 7.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_dac]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_dac]

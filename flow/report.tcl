@@ -17,6 +17,7 @@ if { $::env(KUTANI_MODE) eq "power" } {
   # In lock the divided clock runs at the reference's rate (2.4 GHz / 24 = 100 MHz): both clocks at
   # 10 ns for the power figure; OpenSTA's default activity (0.1 per cycle at the inputs, propagated).
   create_clock -name clk_div -period 10.0 [get_ports clk_div]
+  create_clock -name clk_dac -period 10.0 [get_ports clk_dac]
 }
 set_propagated_clock [all_clocks]
 read_spef $::env(KUTANI_SPEF)

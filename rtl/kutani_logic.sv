@@ -28,6 +28,7 @@ module kutani_logic #(
   parameter int N_RETRY   = 3      // recalibrations before cal_fail
 ) (
   input  logic       clk_div,
+  input  logic       clk_dac,   // clk_div's net again, outside: the DAC thermometers' own short clock tree
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       standby,
@@ -143,7 +144,7 @@ module kutani_logic #(
     .st_band(st_band), .st_trim(st_trim), .st_tgl(st_tgl), .ref_lost(ref_lost));
 
   kutani_mash2 u_mash (
-    .clk(clk_div), .rst_n(rst_d_n), .en(mash_en), .nint(nint), .frac(frac), .p(p_mash), .q(q),
+    .clk(clk_div), .clk_dac(clk_dac), .rst_n(rst_d_n), .en(mash_en), .nint(nint), .frac(frac), .p(p_mash), .q(q),
     .dac_row(dac_row), .dac_col(dac_col), .ok(mash_ok));
   assign dac_en = cp_en;
 

@@ -87,6 +87,7 @@
 
 module kutani_mash2 (
   input  logic        clk,     // the divided clock; p and q change right after its rising edge
+  input  logic        clk_dac, // the divided clock again (same net outside), for the thermometers alone
   input  logic        rst_n,   // asynchronous assert, the caller synchronises release
   input  logic        en,      // 1: run; 0: freeze every register (standby)
   input  logic [3:0]  nint,    // integer part of the modulus: 11 or 12 (10..13 usable, others clamped)
@@ -201,8 +202,6 @@ module kutani_mash2 (
       s2h7_q  <= '0;
       tp_q    <= '0;
       q       <= '0;
-      dac_row <= ROW_RESET;
-      dac_col <= COL_RESET;
       s1b19_d <= 1'b0;
       zlow_d  <= 1'b1;
       ok      <= 1'b1;
@@ -222,6 +221,14 @@ module kutani_mash2 (
       s2h7_q  <= {s2h7_q[0], g_slice[K-3].s2_q[1]}; // s2[15] of sample m, held in cycle m+9
       tp_q    <= t_now;
       q       <= q_n;
+    end
+  end
+
+  always_ff @(posedge clk_dac or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_row <= ROW_RESET;
+      dac_col <= COL_RESET;
+    end else if (en) begin
       dac_row <= row_n;
       dac_col <= col_n;
     end

@@ -14,6 +14,8 @@ module logic_reset_gl_tb;
   logic       standby = 1'b0, we = 1'b0;
   logic [3:0] addr = 4'h0;
   logic [7:0] wdata = 8'h00;
+  logic       clk_dac;
+  assign clk_dac = clk_div;                          // one net outside the logic
   `include "gl_ports.svh"
   logic [NB-1:0] ever_unknown = '0;
 

@@ -24,7 +24,7 @@ module logic_reset_tb;
   logic       dac_en;
 
   kutani_logic dut (
-    .clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
+    .clk_div(clk_div), .clk_dac(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
     .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
     .band(band), .trim(trim), .p(p), .dac_row(dac_row), .dac_col(dac_col), .dac_en(dac_en),
     .cp_en(cp_en), .pre(pre), .psel(psel),

@@ -49,7 +49,7 @@ module mash2_tb;
 
   always #5 clk = ~clk;                            // 100 MHz divided clock (the logic's period >= 7 ns)
 
-  kutani_mash2 dut (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .q(q),
+  kutani_mash2 dut (.clk(clk), .clk_dac(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p), .q(q),
                     .dac_row(dac_row), .dac_col(dac_col), .ok(ok));
   mash2_ref    u_ref (.clk(clk), .rst_n(rst_n), .en(en), .nint(nint), .frac(frac), .p(p_ref), .q(q_ref),
                       .d_used(d_ref));

@@ -29,7 +29,7 @@ awk '/^module kutani_logic[ (]/{f=1} f&&/^endmodule/{exit} f' "$net" \
 [ -s "$work/ports.txt" ] || { echo "reset_gl: no module kutani_logic with ports in $net"; exit 1; }
 
 # The bench drives these inputs; any other input would be left floating, so it stops the test.
-driven=" clk_div clk_ref rst_n standby we addr wdata "
+driven=" clk_div clk_dac clk_ref rst_n standby we addr wdata "
 conn="" outs="" names="" decl="" nb=0
 while read -r dir range name; do
   if [ -z "$name" ]; then name="$range"; range=""; fi
