@@ -9,6 +9,9 @@
 create_clock -name clk_div -period 7.0 [get_ports clk_div]
 # clk_ref: the 100 MHz reference through a kit inverter.
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
+# clk_dac: the divided clock again; at the chip the divider's div net drives both clk_div and clk_dac (one
+# net, two pins), so the two clocks are one: same period and edges, and the paths from the MASH's
+# registers on clk_div into the thermometer flip-flops on clk_dac are timed as single-clock paths.
 create_clock -name clk_dac -period 7.0 [get_ports clk_dac]
 
 # Setup uncertainty for the reference's and the divided clock's jitter plus margin; hold keeps a little.
@@ -90,14 +93,24 @@ set_output_delay -clock clk_div -max 2.0 $p_out
 set_output_delay -clock clk_div -min 0.0 $p_out
 
 # ---- dac_row[6:0], dac_col[6:0] against the cdac's window ------------------------------------------------
-# The cdac has no register of its own: its row and column gates take these bits straight, and the code
-# set after div's rising edge k must be settled 1.2 ns after that edge (blocks/cdac.spice's window, ahead
-# of its pulse from F3 on) and held until after edge k+1. So each bit must settle 1.2 ns after the rising
-# edge of clk_div at the port, that port being the cdac's own div: an output delay of (period - 1.2 ns),
-# 5.8 ns at 7.0 ns, on clk_div. The bits may change from the launching edge on (min 0): the cdac ignores
-# them until its pulse, which begins after the settling window.
-set dac_settle 1.2
-set_output_delay -clock clk_dac -max [expr {[get_property [get_clocks clk_dac] period] - $dac_settle}] $dac_out
+# The cdac has no register of its own: each row and column line is the B input of a nand2 whose A input is
+# the cell's pulse p (p = j3 and en, buffered), so a line must settle before p rises and hold until p falls.
+# Its clock pin clk_dac is driven at the chip by the divider's div net, the same net as clk_div (the port
+# is the cdac's own div), on a clock tree of its own: the 14 flip-flops alone.
+# p rises at F3 plus the chain's delay, F0 being the falling ck2 edge that launches div's rise; the DAC acts
+# only in lock, at 2.46 GHz at most (ck2 0.813 ns). Window = div's rise at the IP's div pin to p's rise at
+# the nand2 inputs (xip.xcdac.p), 3 x T_ck2 - (F0 to div) + (F3 to p), measured on the IP's ten-cycle
+# deck (benches/cycles.sp of the loop bench's branch cut to one 75 ns run at the lock guess, PFD held
+# clear; schematic, PFD and pump extracted; `signoff sim signoff/kutani.toml cycles`, divided edges 2-5):
+#   fast     2.419 GHz: window 2.814-2.817 ns; F0 to div 0.186 ns, F3 to p 0.521 ns
+#   typical  2.423 GHz: window 2.898-2.903 ns; F0 to div 0.231 ns, F3 to p 0.654 ns
+# At 2.46 GHz (3 ck2 periods 2.439 ns): fast 2.815 - 3 x (0.8267 - 0.8130) = 2.774 ns (the shortest),
+# typical 2.862 ns. Less 0.32 ns of margin (the wire to the cell and the nand2's B ahead of its A):
+# dac_window = 2.45 ns, so the output delay is 7.0 - 2.45 = 4.55 ns on clk_dac.
+# Hold: the code set after edge k+1 may change from that edge on (min 0): p of edge k falls at F7 + 0.52 ns
+# at fast, edge k+1 comes at F8 + 0.19 ns at the shortest modulus (8), 0.48 ns later.
+set dac_window 2.45
+set_output_delay -clock clk_dac -max [expr {[get_property [get_clocks clk_dac] period] - $dac_window}] $dac_out
 set_output_delay -clock clk_dac -min 0.0 $dac_out
 
 # ---- asynchronous inputs --------------------------------------------------------------------------------

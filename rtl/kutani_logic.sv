@@ -13,8 +13,11 @@
 // dac_row, dac_col, dac_en: the MASH-error cancellation DAC's code as the cdac takes it, two 7-bit
 // thermometers of u = q + 32 = 8 m + l (dac_row[i] = m > i, dac_col[j] = l > j), each bit a flip-flop of
 // kutani_mash2 registered with p for the same sample, with no logic between it and the port (the cdac has
-// no register or decode of its own; flow/kutani_logic.sdc has them settled 1.2 ns after clk_div's rising
-// edge); and the enable (cp_en: the DAC pulses only while the pump runs). q itself stays inside.
+// no register or decode of its own; flow/kutani_logic.sdc has them settled 2.45 ns after the clock's
+// rising edge, the cdac's measured window less a margin); and the enable (cp_en: the DAC pulses only while
+// the pump runs). q itself stays inside.
+// clk_dac: the 14 thermometer flip-flops' own clock pin, so that their clock tree is short. At the chip
+// it is driven by the divider's div net, the same net as clk_div: the two pins take one clock.
 // p: the MASH's modulus - 8, less one step for each of the first two divided periods after a wake (wake_step, see
 // kutani_refside); changes right after a rising edge of clk_div (the p contract, docs/architecture.md).
 // Parameters: see kutani_refside (timing constants in reference cycles) and kutani_seq.
@@ -28,7 +31,7 @@ module kutani_logic #(
   parameter int N_RETRY   = 3      // recalibrations before cal_fail
 ) (
   input  logic       clk_div,
-  input  logic       clk_dac,   // clk_div's net again, outside: the DAC thermometers' own short clock tree
+  input  logic       clk_dac,   // the divider's div net at the chip, as clk_div: the DAC thermometers' own clock tree
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       standby,

@@ -30,8 +30,9 @@
 // then removes q/32 x Icp x T_ck2 from the filter (sinks). Timing: q is registered with p on the same
 // edge, so the pair (p, q) belongs to one sample: q is the correction for the divided edge that ends the
 // period whose modulus is 8 + p, and the DAC's pulse must follow that edge. The cdac takes q as the two
-// thermometers below, registered on the same edge and settled 1.2 ns after it (flow/kutani_logic.sdc), for
-// its pulse from F3 to F7 after that edge (blocks/cdac.spice's timing).
+// thermometers below, registered on the same edge and settled 2.45 ns after it (flow/kutani_logic.sdc: the
+// cdac's window from div's rise to its pulse's, 2.77 ns at fast and 2.46 GHz, less a margin), for its
+// pulse from F3 to F7 after that edge (blocks/cdac.spice's timing).
 //
 // Pipelining, after M. H. Perrott, T. L. Tewksbury III and C. G. Sodini, "A 27-mW CMOS fractional-N
 // synthesizer using digital compensation for 2.5-Mb/s GFSK modulation", IEEE J. Solid-State Circuits,
@@ -87,7 +88,7 @@
 
 module kutani_mash2 (
   input  logic        clk,     // the divided clock; p and q change right after its rising edge
-  input  logic        clk_dac, // the divided clock again (same net outside), for the thermometers alone
+  input  logic        clk_dac, // the divided clock again (div's net at the chip, as clk), for the thermometers alone
   input  logic        rst_n,   // asynchronous assert, the caller synchronises release
   input  logic        en,      // 1: run; 0: freeze every register (standby)
   input  logic [3:0]  nint,    // integer part of the modulus: 11 or 12 (10..13 usable, others clamped)
@@ -224,13 +225,44 @@ module kutani_mash2 (
     end
   end
 
-  always_ff @(posedge clk_dac or negedge rst_n) begin
-    if (!rst_n) begin
-      dac_row <= ROW_RESET;
-      dac_col <= COL_RESET;
-    end else if (en) begin
-      dac_row <= row_n;
-      dac_col <= col_n;
+  // The thermometers on clk_dac. A bit that resets to 0 is a plain reset flip-flop; a bit that resets
+  // to 1 (rows 0..3) is kutani_mash2_bit1: a reset flip-flop holding its complement, read at Q_N, so that
+  // no bit is a set flip-flop (the kit's dfstp_2 rises 1.30 ns after its clock at slow, 20 fF, against
+  // dfrtp_1's 0.95 ns and dfbbp_1's Q_N 1.08 ns) and no gate stands between a flip-flop and its port.
+  logic [6:0] row_d, col_d;
+  assign row_d = en ? row_n : dac_row;
+  assign col_d = en ? col_n : dac_col;
+  for (genvar i = 0; i < 7; i++) begin : g_dac
+    if (ROW_RESET[i]) begin : g_row1
+      kutani_mash2_bit1 u_row (.clk(clk_dac), .rst_n(rst_n), .d(row_d[i]), .q(dac_row[i]));
+    end else begin : g_row0
+      always_ff @(posedge clk_dac or negedge rst_n)
+        if (!rst_n) dac_row[i] <= 1'b0;
+        else        dac_row[i] <= row_d[i];
     end
+    always_ff @(posedge clk_dac or negedge rst_n)
+      if (!rst_n) dac_col[i] <= COL_RESET[i];
+      else        dac_col[i] <= col_d[i];
   end
+endmodule
+
+// kutani_mash2_bit1: a flip-flop on the rising edge of clk that resets (rst_n low, asynchronous) to 1 and
+// otherwise takes d. In synthesis it is the kit's sky130_fd_sc_hd__dfbbp_1 reset to 0 (SET_B held high),
+// its D taking ~d and q its Q_N output: the fastest reset-to-1 output of the kit's flip-flops at slow
+// (Q_N 1.04 / 1.08 ns rise / fall at ss 100 C 1.60 V, 0.22 ns clock slew, 20 fF; dfrbp_1's Q_N 1.19 ns,
+// dfstp_2's Q 1.30 ns). Elsewhere (Icarus) its behaviour, which the gate-level reset test holds the
+// kit's model to.
+module kutani_mash2_bit1 (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dfbbp_1 u_ff (.CLK(clk), .D(~d), .RESET_B(rst_n), .SET_B(1'b1), .Q(), .Q_N(q));
+`else
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 1'b1;
+    else        q <= d;
+`endif
 endmodule

@@ -24,11 +24,13 @@ module kutani_tb #(
   logic [2:0] p;
   logic [1:0] psel;
   logic cp_en, pre, bias_en, vco_en, div_rst_n, pfd_rst_n, lock, cal_fail;
+  logic [6:0] dac_row, dac_col;   // the cdac's thermometers: not among the plant's fields
+  logic dac_en;
 
   kutani_logic #(.T_CP(T_CP), .T_VCO(T_VCO)) u_logic (
-    .clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
+    .clk_div(clk_div), .clk_dac(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .standby(standby),
     .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
-    .band(band), .trim(trim), .p(p), .cp_en(cp_en), .pre(pre), .psel(psel),
+    .band(band), .trim(trim), .p(p), .dac_row(dac_row), .dac_col(dac_col), .dac_en(dac_en), .cp_en(cp_en), .pre(pre), .psel(psel),
     .bias_en(bias_en), .vco_en(vco_en), .div_rst_n(div_rst_n), .pfd_rst_n(pfd_rst_n),
     .lock(lock), .cal_fail(cal_fail));
 
