@@ -1,7 +1,12 @@
 // logic_reset_body.svh: the stimulus, sampling and summary of Kutani's reset tests, included by
 // logic_reset_tb.sv (RTL) and logic_reset_gl_tb.sv (the routed netlist). The including module declares
 // the inputs clk_ref, clk_div, rst_n, standby, we, addr, wdata, the instance, NB (output bits), outs,
-// ever_unknown and OUT_ORDER (the outputs' names, most significant first).
+// ever_unknown and OUT_ORDER (the outputs' names, most significant first), and dac_row, dac_col.
+// The DAC's thermometers are also held to a known answer: q = 0 (u = 32: dac_row 0001111, dac_col
+// 0000000) in reset and until the MASH's first sample reaches q, at least 12 divided edges after its
+// release (kutani_mash2), so at every sample up to the 12th divided edge after div_rst_n rises. A
+// thermometer flip-flop that takes or gives its bit inverted (the reset-to-1 rows are a kit flip-flop
+// read at Q_N after the flow) changes on the first divided edge and stops the test ($fatal).
   integer samples_unknown = 0;
   real    t_rel = -1.0;
 
@@ -18,10 +23,18 @@
     end
   end
 
+  integer div_edges = 0;
+  always @(posedge clk_div) div_edges++;
+
   task automatic sample();
     for (int i = 0; i < NB; i++)
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
     if ((^outs) === 1'bx) samples_unknown++;
+    if (div_edges <= 12 && (dac_row !== 7'b0001111 || dac_col !== 7'b0000000)) begin
+      $display("reset: error: at %0.1f ns (divided edge %0d) dac_row %b dac_col %b, not q = 0's 0001111 0000000",
+               $realtime, div_edges, dac_row, dac_col);
+      $fatal(1);
+    end
   endtask
 
   initial begin
