@@ -31,6 +31,9 @@ def synth_script(lib, rtl_dir):
         if not os.path.isfile(f):
             raise FileNotFoundError(f)
     return "\n".join([
+        # the kit's cells first, as black boxes (as the stock flow reads them): the RTL instantiates one
+        # (kutani_mash2_bit1's dfbbp_1) where read_slang defines SYNTHESIS
+        "read_liberty -overwrite -setattr liberty_cell -lib %s" % lib,
         "read_slang %s --top kutani_logic" % " ".join(files),
         "synth -top kutani_logic",
         "tee -o latches.txt select -count t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*",
