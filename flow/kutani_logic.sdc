@@ -9,6 +9,10 @@
 create_clock -name clk_div -period 7.0 [get_ports clk_div]
 # clk_ref: the 100 MHz reference through a kit inverter.
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
+# clk_dac: the divided clock again; at the chip the divider's div net drives both clk_div and clk_dac (one
+# net, two pins), so the two clocks are one: same period and edges, and the paths from the MASH's
+# registers on clk_div into the thermometer flip-flops on clk_dac are timed as single-clock paths.
+create_clock -name clk_dac -period 7.0 [get_ports clk_dac]
 
 # Setup uncertainty for the reference's and the divided clock's jitter plus margin; hold keeps a little.
 set_clock_uncertainty -setup 0.20 [all_clocks]
@@ -39,17 +43,19 @@ proc kutani_ports {names {optional {}}} {
 }
 set bus_in     [kutani_ports {we addr wdata}]
 set async_in   [kutani_ports {rst_n standby}]
-# Outputs launched on the divided clock: the codes and lock; q, the cancellation DAC's code, when the
-# RTL has it.
-set div_ctrl   [kutani_ports {band trim lock} {q}]
+# Outputs launched on the divided clock: the codes and lock.
+set div_ctrl   [kutani_ports {band trim lock}]
 set p_out      [kutani_ports {p}]
+# The cancellation DAC's code: its row and column thermometers (flip-flop outputs of kutani_mash2), and q
+# too if the RTL brings it out.
+set dac_out    [kutani_ports {dac_row dac_col} {q}]
 # Outputs launched on the reference clock: the enables and releases to the analog blocks, cal_fail;
 # dac_en (the cancellation DAC's enable, a copy of cp_en) when the RTL has it.
 set ref_ctrl   [kutani_ports {cp_en pre psel bias_en vco_en div_rst_n pfd_rst_n cal_fail} {dac_en}]
 set bus_out    [kutani_ports {rdata}]
 # Every port has its budget below: a port in none of these groups stops the flow here.
-set kutani_grouped [concat [get_ports {clk_div clk_ref}] $bus_in $async_in $div_ctrl $p_out $ref_ctrl \
-                      $bus_out]
+set kutani_grouped [concat [get_ports {clk_div clk_ref clk_dac}] $bus_in $async_in $div_ctrl $p_out $dac_out \
+                      $ref_ctrl $bus_out]
 foreach port [concat [all_inputs] [all_outputs]] {
   if { [lsearch -exact $kutani_grouped $port] < 0 } {
     error "kutani_logic.sdc: port [get_full_name $port] has no group and no budget"
@@ -86,6 +92,27 @@ set_output_delay -clock clk_div -min 0.0 $div_ctrl
 set_output_delay -clock clk_div -max 2.0 $p_out
 set_output_delay -clock clk_div -min 0.0 $p_out
 
+# ---- dac_row[6:0], dac_col[6:0] against the cdac's window ------------------------------------------------
+# The cdac has no register of its own: each row and column line is the B input of a nand2 whose A input is
+# the cell's pulse p (p = j3 and en, buffered), so a line must settle before p rises and hold until p falls.
+# Its clock pin clk_dac is driven at the chip by the divider's div net, the same net as clk_div (the port
+# is the cdac's own div), on a clock tree of its own: the 14 flip-flops alone.
+# p rises at F3 plus the chain's delay, F0 being the falling ck2 edge that launches div's rise; the DAC acts
+# only in lock, at 2.46 GHz at most (ck2 0.813 ns). Window = div's rise at the IP's div pin to p's rise at
+# the nand2 inputs (xip.xcdac.p), 3 x T_ck2 - (F0 to div) + (F3 to p), measured on the IP's ten-cycle
+# deck (benches/cycles.sp of the loop bench's branch cut to one 75 ns run at the lock guess, PFD held
+# clear; schematic, PFD and pump extracted; `signoff sim signoff/kutani.toml cycles`, divided edges 2-5):
+#   fast     2.419 GHz: window 2.814-2.817 ns; F0 to div 0.186 ns, F3 to p 0.521 ns
+#   typical  2.423 GHz: window 2.898-2.903 ns; F0 to div 0.231 ns, F3 to p 0.654 ns
+# At 2.46 GHz (3 ck2 periods 2.439 ns): fast 2.815 - 3 x (0.8267 - 0.8130) = 2.774 ns (the shortest),
+# typical 2.862 ns. Less 0.32 ns of margin (the wire to the cell and the nand2's B ahead of its A):
+# dac_window = 2.45 ns, so the output delay is 7.0 - 2.45 = 4.55 ns on clk_dac.
+# Hold: the code set after edge k+1 may change from that edge on (min 0): p of edge k falls at F7 + 0.52 ns
+# at fast, edge k+1 comes at F8 + 0.19 ns at the shortest modulus (8), 0.48 ns later.
+set dac_window 2.45
+set_output_delay -clock clk_dac -max [expr {[get_property [get_clocks clk_dac] period] - $dac_window}] $dac_out
+set_output_delay -clock clk_dac -min 0.0 $dac_out
+
 # ---- asynchronous inputs --------------------------------------------------------------------------------
 # rst_n asserts both domains at once and is released through kutani_rstsync in each; standby enters
 # through kutani_sync2. Neither has a clock outside (the input delay on clk_ref only anchors the path);
@@ -107,3 +134,5 @@ set_max_delay 7.0 -ignore_clock_latency -from [get_clocks clk_div] -to [get_cloc
 # No hold relation across the crossings (the receiving register samples at any phase of the sender).
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_div]
 set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
+set_max_delay 7.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_dac]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_dac]

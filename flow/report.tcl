@@ -17,6 +17,7 @@ if { $::env(KUTANI_MODE) eq "power" } {
   # In lock the divided clock runs at the reference's rate (2.4 GHz / 24 = 100 MHz): both clocks at
   # 10 ns for the power figure; OpenSTA's default activity (0.1 per cycle at the inputs, propagated).
   create_clock -name clk_div -period 10.0 [get_ports clk_div]
+  create_clock -name clk_dac -period 10.0 [get_ports clk_dac]
 }
 set_propagated_clock [all_clocks]
 read_spef $::env(KUTANI_SPEF)
@@ -39,6 +40,9 @@ if { $::env(KUTANI_MODE) eq "sta" } {
   report_checks -path_delay max -group_path_count 4 -fields {slew cap fanout} -digits 3
   report_checks -path_delay min -group_path_count 4 -fields {slew cap fanout} -digits 3
   report_checks -path_delay max -to [get_ports {p[*]}] -digits 3
+  report_checks -path_delay max -to [get_ports {dac_row[*] dac_col[*]}] -group_path_count 14 -format end -digits 3
+  report_checks -path_delay max -to [get_ports {dac_row[0]}] -fields {slew cap fanout} -digits 3
+  report_checks -path_delay min -to [get_ports {dac_row[*] dac_col[*]}] -group_path_count 14 -format end -digits 3
 } elseif { $::env(KUTANI_MODE) eq "power" } {
   puts "== power"
   report_power -digits 6
