@@ -247,6 +247,11 @@ def _fixture(band, code, vco_en_pwl, rel_d_pwl, rel_rb_pwl, ref_on, ics, kicks):
         static["trim%d" % k] = b
     for k, b in enumerate(_bits(4, 3)):        # modulus 12 = 8 + 4: the frozen MASH's integer
         static["p%d" % k] = b
+    # the cancellation DAC's thermometers as the logic's register holds them with the MASH frozen at
+    # q = 0 (u = 32: rows 0..3 on, no column); its enable is the cp_en net (dac_en = cp_en)
+    for k in range(7):
+        static["dr%d" % k] = 1 if k < 4 else 0
+        static["dc%d" % k] = 0
     static.update({"bias_en": 1, "cp_en": 0, "pfd_rst_n": 0, "pre": 0, "psel0": 1, "psel1": 0})
     for node, bit in static.items():
         lines.append("vs_%s %s 0 %s" % (node, node, "{vdd}" if bit else "0"))
@@ -263,7 +268,8 @@ def _fixture(band, code, vco_en_pwl, rel_d_pwl, rel_rb_pwl, ref_on, ics, kicks):
               "xi_rel lck rel_d rel_rb 0 0 vddd vddd rel_q sky130_fd_sc_hd__dfrtp_1",
               "xi_drn rel_q 0 0 vddd vddd div_rst_n sky130_fd_sc_hd__buf_2",
               "xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1",
-              "+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani",
+              "+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2",
+              "+ cp_en dr0 dr1 dr2 dr3 dr4 dr5 dr6 dc0 dc1 dc2 dc3 dc4 dc5 dc6 clk_out div vctl kutani",
               "ctree clk_out 0 200f",
               "xclkb div 0 0 vddd vddd clkd sky130_fd_sc_hd__clkbuf_2"]
     if kicks:

@@ -8,16 +8,24 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *   lag,lead vctl preset at the lock voltage interpolated from k1 and k2; the reference placed so that
 *            the divided edges of the ten cycles lag it on average by the locked lag plus or minus
 *            0.5 ns; the PFD released one reference cycle before the ten cycles
-* benches/cycles_post.py reads the four records and prints count_errors (divided periods whose VCO
+* Each lag and lead run is repeated with the DAC disabled (dac_en = 0, the same code sent): the
+* cancellation DAC's charge in each cycle is the filter's charge in that cycle's window with the DAC
+* on less the same window with it off (the bench's meter: ngspice's .probe reaches only the deck's
+* own instances, not xip.xcdac inside the IP, and blocks/*.spice carry no meter).
+* benches/cycles_post.py reads the six records and prints count_errors (divided periods whose VCO
 * cycle count differs from twice the modulus sent) and correction_fc (the net pump charge over the ten
 * cycles, signed by the measured sign of Kvco so that a correcting charge is positive; the smaller of
-* the lead and the lag case).
+* the lead and the lag case), both from the runs with the DAC on, and dac_corr (the correlation over
+* the ten cycles between each cycle's DAC charge and minus the code sent; the worse of lag and lead).
 *
 * Around the IP, as in benches/loop.sp:
 *   reference   100 MHz pulse source through 50 ohm into kit inverters (the chip's input inverter)
 *   modulus     the pattern's complement at the D inputs of three kit flip-flops (dfxtp_1) clocked by
 *               div through a kit clock buffer, their Q through kit inverters (inv_2) to p0..p2: the
 *               MASH's output register and drivers (DR-15)
+*   DAC code    a fixed code pattern the same way: the row and column thermometers' complements at 14
+*               more flip-flops on the same clock, their Q through kit inverters to dr0..dr6, dc0..dc6;
+*               dac_en on with cp_en (held by a source at the gate, as cp_en)
 *   controls    band and trim held by sources at the gates; the releases through kit inverters
 *   supplies    vdda feeds the IP, vddd the kit cells
 *   load        clk_out drives the 200 fF clock tree
@@ -86,6 +94,9 @@ Vt4 trim4 0 {t4v}
 Vbias_en bias_en 0 {vdd}
 Vvco_en  vco_en  0 {vdd}
 Vcp_en   cp_en   0 {vdd}
+* the DAC's enable: on with cp_en (den = 1), off in the runs that measure the filter's charge without it
+.param den=1
+Vdac_en  dac_en  0 {den*vdd}
 Vpsel0   psel0   0 {vdd}
 Vpsel1   psel1   0 0
 * The pump is enabled from the operating point (its servo and gate lines settled there). pre = 1 at the
@@ -102,7 +113,8 @@ xirel2 clsn 0 0 vddd vddd pfd_rst_n sky130_fd_sc_hd__inv_1
 
 * ---- the IP ----
 xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
-+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2
++ dac_en dr0 dr1 dr2 dr3 dr4 dr5 dr6 dc0 dc1 dc2 dc3 dc4 dc5 dc6 clk_out div vctl kutani
 ctree clk_out 0 200f
 
 * ---- the modulus bits: kit flip-flops clocked by div, kit inverters to p ----
@@ -140,6 +152,57 @@ xip0 q0 0 0 vddd vddd p0 sky130_fd_sc_hd__inv_2
 xip1 q1 0 0 vddd vddd p1 sky130_fd_sc_hd__inv_2
 xip2 q2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 
+* ---- the DAC's code: the same register and drivers, one flip-flop a thermometer line ----
+* Code q of each divided edge (the code set after edge j runs the DAC's pulse after edge j); the ten
+* cycles are edges 4 .. 13 and carry the ten codes qc4 .. qc13 in this order: both signs, -24 to +24,
+* unequal values in no order (not a ramp), summing to -2 (5 fC over the ten cycles, against the
+* hundreds of fC that cycles_sign reads). Its correlation with itself one and two cycles later is
+* under 0.01, so a DAC that acts a cycle late reads near 0, one with the wrong sign near -1. Edges
+* 1 .. 3 carry qc11 .. qc13 and edges 14 .. 17 qc4 .. qc7 (period 10, as the modulus pattern).
+.param qc4=-2 qc5=4 qc6=-3 qc7=23 qc8=-18 qc9=24 qc10=16 qc11=-1 qc12=-24 qc13=-21
+* u = q + 32 = 8 m + l; row line i is (m > i), column line j is (l > j)
+.func thrw(c, i) {min(max(floor((c+32)/8) - i, 0), 1)}
+.func thcl(c, i) {min(max((c+32) - 8*floor((c+32)/8) - i, 0), 1)}
+.func thln(r, c, i) {r*thrw(c, i) + (1-r)*thcl(c, i)}
+* One thermometer line: D (its complement, vdh = 1) taken for edge j at dfor(j), a dfxtp_1 on the
+* logic's clock, inv_2 to the IP's pin. row = 1: row line i, row = 0: column line i.
+.subckt thline clk vddd pin row=1 i=0
+.param e1={thln(row,qc11,i)} e2={thln(row,qc12,i)}
+.param e3={thln(row,qc13,i)} e4={thln(row,qc4,i)}
+.param e5={thln(row,qc5,i)} e6={thln(row,qc6,i)}
+.param e7={thln(row,qc7,i)} e8={thln(row,qc8,i)}
+.param e9={thln(row,qc9,i)} e10={thln(row,qc10,i)}
+.param e11={thln(row,qc11,i)} e12={thln(row,qc12,i)}
+.param e13={thln(row,qc13,i)} e14={thln(row,qc4,i)}
+.param e15={thln(row,qc5,i)} e16={thln(row,qc6,i)}
+.param e17={thln(row,qc7,i)}
+Vd d 0 pwl(0 {vdh*(1-e1)} {dfor(2)} {vdh*(1-e1)} {dfor(2)+tde} {vdh*(1-e2)}
++ {dfor(3)} {vdh*(1-e2)} {dfor(3)+tde} {vdh*(1-e3)} {dfor(4)} {vdh*(1-e3)} {dfor(4)+tde} {vdh*(1-e4)}
++ {dfor(5)} {vdh*(1-e4)} {dfor(5)+tde} {vdh*(1-e5)} {dfor(6)} {vdh*(1-e5)} {dfor(6)+tde} {vdh*(1-e6)}
++ {dfor(7)} {vdh*(1-e6)} {dfor(7)+tde} {vdh*(1-e7)} {dfor(8)} {vdh*(1-e7)} {dfor(8)+tde} {vdh*(1-e8)}
++ {dfor(9)} {vdh*(1-e8)} {dfor(9)+tde} {vdh*(1-e9)} {dfor(10)} {vdh*(1-e9)} {dfor(10)+tde} {vdh*(1-e10)}
++ {dfor(11)} {vdh*(1-e10)} {dfor(11)+tde} {vdh*(1-e11)} {dfor(12)} {vdh*(1-e11)} {dfor(12)+tde} {vdh*(1-e12)}
++ {dfor(13)} {vdh*(1-e12)} {dfor(13)+tde} {vdh*(1-e13)} {dfor(14)} {vdh*(1-e13)} {dfor(14)+tde} {vdh*(1-e14)}
++ {dfor(15)} {vdh*(1-e14)} {dfor(15)+tde} {vdh*(1-e15)} {dfor(16)} {vdh*(1-e15)} {dfor(16)+tde} {vdh*(1-e16)}
++ {dfor(17)} {vdh*(1-e16)} {dfor(17)+tde} {vdh*(1-e17)})
+xff clk d 0 0 vddd vddd qn sky130_fd_sc_hd__dfxtp_1
+xinv qn 0 0 vddd vddd pin sky130_fd_sc_hd__inv_2
+.ends thline
+xtr0 clkd vddd dr0 thline row=1 i=0
+xtr1 clkd vddd dr1 thline row=1 i=1
+xtr2 clkd vddd dr2 thline row=1 i=2
+xtr3 clkd vddd dr3 thline row=1 i=3
+xtr4 clkd vddd dr4 thline row=1 i=4
+xtr5 clkd vddd dr5 thline row=1 i=5
+xtr6 clkd vddd dr6 thline row=1 i=6
+xtc0 clkd vddd dc0 thline row=0 i=0
+xtc1 clkd vddd dc1 thline row=0 i=1
+xtc2 clkd vddd dc2 thline row=0 i=2
+xtc3 clkd vddd dc3 thline row=0 i=3
+xtc4 clkd vddd dc4 thline row=0 i=4
+xtc5 clkd vddd dc5 thline row=0 i=5
+xtc6 clkd vddd dc6 thline row=0 i=6
+
 * ---- start: the filter's nodes at the preset, the flip-flops holding 12 (q = not 100), the tank
 * pushed off balance near its running swing so that it starts within a few ns. The flip-flops' state
 * is their slave latch node (a_891_413# of the kit's dfxtp_1, equal to Q): q = 1 1 0 ----
@@ -148,6 +211,7 @@ xip2 q2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
 
 .save v(xip.outp) v(xip.outn) v(ref) v(div) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2)
 + @r.xip.xlf.xr1.rbody[i] @r.xip.xlf.xr3.rbody[i] @c.xip.xlf.xc2.c1[i] v(pfd_rst_n)
++ v(dac_en) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
 
 .control
 set num_threads=1
@@ -228,7 +292,7 @@ set vlock = "$&vlock"
 set tsrc_lag = "$&tsrc"
 let tc = tr0 - 13n
 set tc_lag = "$&tc"
-let tstop = tr0 + 100n
+let tstop = tr0 + 104n
 set tstop_lag = "$&tstop"
 set tr0_lag = "$&tr0"
 let tr0 = tmean - lag0 + dphi
@@ -237,7 +301,7 @@ let tsrc = tsrc - 10n * floor(tsrc / 10n)
 set tsrc_lead = "$&tsrc"
 let tc = tr0 - 13n
 set tc_lead = "$&tc"
-let tstop = tr0 + 100n
+let tstop = tr0 + 104n
 set tstop_lead = "$&tstop"
 set tr0_lead = "$&tr0"
 * lag case: the reference edge paired with divided edge 4 sits lag0 + dphi before it on average
@@ -256,7 +320,24 @@ let vd = v(xip.outp) - v(xip.outn)
 let ir1 = @r.xip.xlf.xr1.rbody[i]
 let ir3 = @r.xip.xlf.xr3.rbody[i]
 let ic2 = @c.xip.xlf.xc2.c1[i]
-write cycles_lag.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n)
+write cycles_lag.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n) v(dac_en) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
+* lag case with the DAC off: the filter's charge without the DAC's pulses
+alterparam den = 0
+alterparam vk = $vlock
+alterparam tdref = $tsrc_lag
+alterparam tcls = $tc_lag
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p $tstop_lag 0 16p
+let ir1 = @r.xip.xlf.xr1.rbody[i]
+let ir3 = @r.xip.xlf.xr3.rbody[i]
+let ic2 = @c.xip.xlf.xc2.c1[i]
+write cycles_lag_off.raw v(div) v(ref) ir1 ir3 ic2 v(pfd_rst_n) v(dac_en) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
+alterparam den = 1
 * lead case: lag0 - dphi
 echo "lead: reference source delay $tsrc_lead, PFD released at $tc_lead, first of the ten reference edges at $tr0_lead"
 alterparam vk = $vlock
@@ -273,7 +354,24 @@ let vd = v(xip.outp) - v(xip.outn)
 let ir1 = @r.xip.xlf.xr1.rbody[i]
 let ir3 = @r.xip.xlf.xr3.rbody[i]
 let ic2 = @c.xip.xlf.xc2.c1[i]
-write cycles_lead.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n)
+write cycles_lead.raw vd v(div) v(ref) v(vctl) v(xip.cpout) v(xip.xlf.n1) v(p0) v(p1) v(p2) ir1 ir3 ic2 v(pfd_rst_n) v(dac_en) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
+* lead case with the DAC off: the filter's charge without the DAC's pulses
+alterparam den = 0
+alterparam vk = $vlock
+alterparam tdref = $tsrc_lead
+alterparam tcls = $tc_lead
+reset
+option method=trap
+option klu
+option reltol=1e-2
+option abstol=1e-10
+option vntol=1e-5
+tran 8p $tstop_lead 0 16p
+let ir1 = @r.xip.xlf.xr1.rbody[i]
+let ir3 = @r.xip.xlf.xr3.rbody[i]
+let ic2 = @c.xip.xlf.xc2.c1[i]
+write cycles_lead_off.raw v(div) v(ref) ir1 ir3 ic2 v(pfd_rst_n) v(dac_en) v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
+alterparam den = 1
 rusage all
 .endc
 .end

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Figures of the ten-cycle deck (benches/cycles.sp): the IP on transistors, ten reference cycles in lock.
 
-Reads the four binary records that the deck wrote in $SIGNOFF_DIR (or the folder given as the first
+Reads the six binary records that the deck wrote in $SIGNOFF_DIR (or the folder given as the first
 argument):
   cycles_k1.raw, cycles_k2.raw    the PFD held clear, vctl preset below and above the lock voltage:
                                   the VCO's frequency at two vctl gives Kvco and its sign (DR-15)
   cycles_lag.raw, cycles_lead.raw started in lock with the divided edges late (lag) or early (lead)
                                   against the reference by a small offset; the PFD released one
                                   reference cycle before the ten cycles
+  cycles_lag_off.raw, cycles_lead_off.raw   the same two runs with the cancellation DAC disabled
+                                  (dac_en = 0, the same code sent)
 
 Edges are crossings of half the supply ($SIGNOFF_VDD), VCO cycles rising zero crossings of
 outp - outn, interpolated linearly. Prints
@@ -17,6 +19,14 @@ outp - outn, interpolated linearly. Prints
   cycles.correction_fc  the net pump charge over the ten cycles, signed so that a correcting charge is
                         positive: the lag case wants the frequency up, so its charge counts with the sign
                         of the measured Kvco, the lead case's against it; the smaller of the two
+  cycles.dac_corr       the Pearson correlation over the ten cycles between each cycle's DAC charge and
+                        minus the code sent for it; the worse of the lag and the lead case. A cycle's
+                        code is read on the IP's thermometer pins (dr0..dr6, dc0..dc6) DAC_READ_AFTER
+                        its divided edge (q = 8 sum(dr) + sum(dc) - 32), and must follow the deck's
+                        pattern DAC_CODES; its DAC charge is the filter's charge (R1, R3, C2) from the
+                        divided edge over DAC_WINDOW (the pulse, F3 to F7, and 2 ns after it) with the
+                        DAC on less the same window's with it off. A DAC that acts a cycle late reads
+                        near 0, one of the wrong sign near -1.
 and the figures behind them (each case's charge and mean lag, Kvco, the periods counted). The pump's
 charge is what leaves the pump's output into the filter: the currents of R1 and R3 (resistor bodies)
 and of C2, integrated over ten reference cycles from 2 ns before the first reference edge after the
@@ -43,6 +53,12 @@ KVCO_WINDOW_START = 32e-9     # the VCO's frequency is taken from here to the re
 PATTERN = (12, 12, 13, 11, 13, 11, 13, 12, 12, 12)
 MIN_PERIODS_K = 3             # a k run must show at least this many complete periods
 MIN_PERIODS_CASE = 12         # a lead or lag run: the pair before the ten cycles and the ten
+# The DAC's code of each of the ten cycles (divided edges 4 .. 13 of the lag and lead runs), as the
+# deck sends it (benches/cycles.sp, qc4 .. qc13).
+DAC_CODES = (-2, 4, -3, 23, -18, 24, 16, -1, -24, -21)
+DAC_FIRST_EDGE = 4            # the ten cycles start at divided edge 4 (edge 1 first after the release)
+DAC_READ_AFTER = 1.2e-9       # the code is settled this long after div's rising edge (the interface)
+DAC_WINDOW = 7.5e-9           # a cycle's DAC charge: from its divided edge over this long
 
 
 class PostError(Exception):
@@ -192,6 +208,77 @@ def correction(q_lag, q_lead, k):
     return lag, lead, min(lag, lead)
 
 
+def thermometer_code(t, rows, cols, ts, vdd):
+    """The code q = 8 m + l - 32 read on the thermometer pins at ts; a pin mid-swing, or lines that are
+    not a thermometer (a 1 above a 0), is an error."""
+    def levels(lines):
+        bits = []
+        for v in lines:
+            x = float(np.interp(ts, t, v))
+            if abs(x - vdd / 2) < 0.3 * vdd:
+                raise PostError(f"DAC thermometer pin at {x:.2f} V, mid-swing, at {ts * 1e9:.2f} ns")
+            bits.append(1 if x > vdd / 2 else 0)
+        if any(b1 > b0 for b0, b1 in zip(bits[:-1], bits[1:])):
+            raise PostError(f"DAC lines {bits} at {ts * 1e9:.2f} ns are not a thermometer")
+        return sum(bits)
+    if len(rows) != 7 or len(cols) != 7:
+        raise PostError("seven row and seven column lines expected")
+    return 8 * levels(rows) + levels(cols) - 32
+
+
+def pearson(x, y):
+    """Pearson correlation of two equal-length sequences; a constant sequence has none (error)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 3:
+        raise PostError(f"correlation of {len(x)} and {len(y)} values")
+    dx, dy = x - x.mean(), y - y.mean()
+    den = float(np.sqrt(np.sum(dx * dx) * np.sum(dy * dy)))
+    if den == 0.0 or not np.isfinite(den):
+        raise PostError("a constant sequence has no correlation")
+    return float(np.sum(dx * dy) / den)
+
+
+def dac_cycles(on, off, vdd):
+    """The ten cycles' codes (read on the pins of the DAC-on run) and DAC charges (on less off)."""
+    t_on, t_off = get(on, "time"), get(off, "time")
+    div = crossings(t_on, get(on, "v(div)"), vdd / 2)
+    first = DAC_FIRST_EDGE - 1
+    if len(div) < first + CYCLES:
+        raise PostError(f"{len(div)} divided edges, at least {first + CYCLES} expected for the DAC")
+    en_on = float(np.median(get(on, "v(dac_en)")))
+    en_off = float(np.max(np.abs(get(off, "v(dac_en)"))))
+    if en_on < 0.9 * vdd or en_off > 0.1 * vdd:
+        raise PostError(f"dac_en at {en_on:.2f} V in the DAC-on run and up to {en_off:.2f} V in the "
+                        "DAC-off run")
+    rows = [get(on, f"v(dr{i})") for i in range(7)]
+    cols = [get(on, f"v(dc{i})") for i in range(7)]
+    rows_off = [get(off, f"v(dr{i})") for i in range(7)]
+    cols_off = [get(off, f"v(dc{i})") for i in range(7)]
+    i_on = get(on, "ir1") + get(on, "ir3") + get(on, "ic2")
+    i_off = get(off, "ir1") + get(off, "ir3") + get(off, "ic2")
+    codes, charges = [], []
+    for k in range(first, first + CYCLES):
+        a = div[k]
+        b = a + DAC_WINDOW
+        if k + 1 < len(div) and div[k + 1] < b:
+            raise PostError(f"divided edge {k + 2} at {div[k + 1] * 1e9:.2f} ns inside the DAC window "
+                            f"of edge {k + 1}")
+        q = thermometer_code(t_on, rows, cols, a + DAC_READ_AFTER, vdd)
+        if thermometer_code(t_off, rows_off, cols_off, a + DAC_READ_AFTER, vdd) != q:
+            raise PostError(f"the DAC-off run sent another code at edge {k + 1}")
+        codes.append(q)
+        charges.append(integrate(t_on, i_on, a, b) - integrate(t_off, i_off, a, b))
+    if tuple(codes) != DAC_CODES:
+        raise PostError(f"DAC codes read {codes} differ from the pattern {list(DAC_CODES)}")
+    return codes, charges
+
+
+def dac_correlation(codes, charges):
+    """Correlation between each cycle's DAC charge and minus its code."""
+    return pearson(charges, -np.asarray(codes, dtype=float))
+
+
 def load(folder, name):
     return read_in(folder, name, PostError)
 
@@ -242,6 +329,13 @@ def analyse(folder, vdd):
         res[f"charge_{case}_fc"] = q[case] * 1e15
         res[f"lag_{case}_ns"] = mean_lag(ref, div, t0 + WINDOW_LEAD, t1 + WINDOW_LEAD) * 1e9
         res[f"fvco_{case}_ghz"] = vco_frequency(t, get(v, "vd"), t0, t1) / 1e9
+        off = load(folder, f"cycles_{case}_off.raw")
+        codes, qd = dac_cycles(v, off, vdd)
+        res[f"dac_corr_{case}"] = dac_correlation(codes, qd)
+        res[f"dac_charges_{case}_fc"] = [x * 1e15 for x in qd]
+        # the DAC's gain: charge a code step, from the fit of the charges against minus the code
+        res[f"dac_fc_per_code_{case}"] = float(np.polyfit(-np.asarray(codes, float), qd, 1)[0]) * 1e15
+    res["dac_corr"] = min(res["dac_corr_lag"], res["dac_corr_lead"])
     lag, lead, worst = correction(q["lag"], q["lead"], k)
     res["correction_lag_fc"] = lag * 1e15
     res["correction_lead_fc"] = lead * 1e15
@@ -266,8 +360,12 @@ def main(argv):
         print(f"{name} = {res[name]}")
     for name in ("correction_fc", "correction_lag_fc", "correction_lead_fc", "charge_lag_fc",
                  "charge_lead_fc", "lag_lag_ns", "lag_lead_ns", "kvco_mhz_per_v", "fvco_lag_ghz",
-                 "fvco_lead_ghz"):
+                 "fvco_lead_ghz", "dac_corr", "dac_corr_lag", "dac_corr_lead", "dac_fc_per_code_lag",
+                 "dac_fc_per_code_lead"):
         print(f"{name} = {res[name]:.6g}")
+    for case in ("lag", "lead"):
+        print(f"# DAC charges, {case} (fC, cycles 1..10): "
+              + " ".join(f"{x:.2f}" for x in res[f"dac_charges_{case}_fc"]))
     return 0
 
 

@@ -63,9 +63,26 @@ Vdivr    div_rst_n 0 0
 Vp0 p0 0 0
 Vp1 p1 0 0
 Vp2 p2 0 {vdd}
+* the cancellation DAC as the chip holds it: enabled with the pump (dac_en is the cp_en net, off here)
+* and the logic's register holding the code of the MASH in reset, q = 0 (u = 32: m = 4, l = 0)
+Vdr0 dr0 0 {vdd}
+Vdr1 dr1 0 {vdd}
+Vdr2 dr2 0 {vdd}
+Vdr3 dr3 0 {vdd}
+Vdr4 dr4 0 0
+Vdr5 dr5 0 0
+Vdr6 dr6 0 0
+Vdc0 dc0 0 0
+Vdc1 dc1 0 0
+Vdc2 dc2 0 0
+Vdc3 dc3 0 0
+Vdc4 dc4 0 0
+Vdc5 dc5 0 0
+Vdc6 dc6 0 0
 
 xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
-+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2
++ cp_en dr0 dr1 dr2 dr3 dr4 dr5 dr6 dc0 dc1 dc2 dc3 dc4 dc5 dc6 clk_out div vctl kutani
 ctree clk_out 0 200f
 
 .ic v(vctl)={vlock} v(xip.cpout)={vlock} v(xip.xlf.n1)={vlock}

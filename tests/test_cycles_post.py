@@ -62,9 +62,42 @@ def k_record(f, vctl, t_end=60e-9):
             "v(p0)": p[0], "v(p1)": p[1], "v(p2)": p[2]}
 
 
-def case_record(lag, f=2.42e9, icp=100e-6, ibleed=12.5e-6, t_end=150e-9):
+def edge_code(j, shift=0):
+    """The DAC code sent for divided edge j (1-based): the pattern on edges 4 .. 13, period 10."""
+    return cp.DAC_CODES[(j - cp.DAC_FIRST_EDGE - shift) % len(cp.DAC_CODES)]
+
+
+def thermometer_pins(t, edges, dac_en=True):
+    """dr0..dr6, dc0..dc6 set 0.5 ns after each divided edge to that edge's code."""
+    pins = {f"v(d{k}{i})": np.zeros_like(t) for k in "rc" for i in range(7)}
+    for j, e in enumerate(edges, start=1):
+        u = edge_code(j) + 32
+        m, l = u // 8, u % 8
+        sel = t >= e + 0.5e-9
+        for i in range(7):
+            pins[f"v(dr{i})"][sel] = VDD * (m > i)
+            pins[f"v(dc{i})"][sel] = VDD * (l > i)
+    pins["v(dac_en)"] = np.full_like(t, VDD if dac_en else 0.0)
+    return pins
+
+
+def dac_current(t, edges, gain=2.6e-15, shift=0, noise=0.0, seed=1):
+    """The DAC's pulse after each divided edge: charge -gain x code (the code `shift` edges earlier),
+    as a current from 2.5 to 5.8 ns after the edge, plus a charge of `noise` (sigma, coulombs) a cycle."""
+    rng = np.random.default_rng(seed)
+    i = np.zeros_like(t)
+    for j, e in enumerate(edges, start=1):
+        qd = -gain * edge_code(j, shift) + noise * rng.standard_normal()
+        sel = (t >= e + 2.5e-9) & (t < e + 5.8e-9)
+        if sel.any():
+            i[sel] += qd / (np.count_nonzero(sel) * DT)
+    return i
+
+
+def case_record(lag, f=2.42e9, icp=100e-6, ibleed=12.5e-6, t_end=150e-9, dac=None):
     """A run in lock: divided edges `lag` behind reference edges on average; the pump's current is
-    Icp from each reference edge to its divided edge, less the offset current from the first up on."""
+    Icp from each reference edge to its divided edge, less the offset current from the first up on.
+    dac: None (the DAC off) or the keywords of dac_current (the DAC on)."""
     t = np.arange(0, t_end, DT)
     edges, p = divider(t, f, 14e-9, 13)
     # reference edges placed so that the divided edges 4 .. 13 lag them by `lag` on average
@@ -79,7 +112,10 @@ def case_record(lag, f=2.42e9, icp=100e-6, ibleed=12.5e-6, t_end=150e-9):
         d = edges[edges > r][0]
         i[(t >= r) & (t < d)] += icp
     i[t >= first_up] -= ibleed
-    return {"time": t, "vd": np.sin(2 * np.pi * f * t), "v(div)": square(t, edges[edges < t_end]),
+    if dac is not None:
+        i = i + dac_current(t, edges, **dac)
+    pins = thermometer_pins(t, edges, dac_en=dac is not None)
+    return {**pins, "time": t, "vd": np.sin(2 * np.pi * f * t), "v(div)": square(t, edges[edges < t_end]),
             "v(ref)": square(t, refs), "v(vctl)": np.full_like(t, 1.0),
             "v(xip.cpout)": np.full_like(t, 1.0), "v(xip.xlf.n1)": np.full_like(t, 1.0),
             "v(p0)": p[0], "v(p1)": p[1], "v(p2)": p[2],
@@ -87,9 +123,13 @@ def case_record(lag, f=2.42e9, icp=100e-6, ibleed=12.5e-6, t_end=150e-9):
             "v(pfd_rst_n)": VDD * np.clip((t - release) / 100e-12, 0, 1)}
 
 
-def write_set(folder, f1=2.41e9, f2=2.43e9, lag_lag=1.75e-9, lag_lead=0.75e-9, skip=()):
+def write_set(folder, f1=2.41e9, f2=2.43e9, lag_lag=1.75e-9, lag_lead=0.75e-9, skip=(), dac=None,
+              dac_lead=None):
+    # by default a DAC of a hundredth of the cell's gain, so that the pump's figures keep their answers
+    dac = {"gain": 0.026e-15} if dac is None else dac
     recs = {"k1": k_record(f1, 0.9), "k2": k_record(f2, 1.1),
-            "lag": case_record(lag_lag), "lead": case_record(lag_lead)}
+            "lag": case_record(lag_lag, dac=dac), "lead": case_record(lag_lead, dac=dac_lead or dac),
+            "lag_off": case_record(lag_lag), "lead_off": case_record(lag_lead)}
     for name, rec in recs.items():
         if name not in skip:
             write_raw(Path(folder) / f"cycles_{name}.raw", rec)
@@ -180,6 +220,82 @@ class TestPieces(unittest.TestCase):
         self.assertAlmostEqual(first, 51e-9)
         self.assertAlmostEqual(t0, 49e-9)
         self.assertAlmostEqual(t1, 149e-9)
+
+
+class TestDac(unittest.TestCase):
+    def test_thermometer_code(self):
+        t = np.array([0.0, 1.0])
+        for q in (-32, -24, -1, 0, 7, 8, 23, 31):
+            u = q + 32
+            rows = [np.full(2, VDD * (u // 8 > i)) for i in range(7)]
+            cols = [np.full(2, VDD * (u % 8 > i)) for i in range(7)]
+            self.assertEqual(cp.thermometer_code(t, rows, cols, 0.5, VDD), q)
+        rows = [np.full(2, VDD * (i in (0, 2))) for i in range(7)]     # not a thermometer
+        with self.assertRaises(cp.PostError):
+            cp.thermometer_code(t, rows, [np.zeros(2)] * 7, 0.5, VDD)
+        with self.assertRaises(cp.PostError):                          # a pin mid-swing
+            cp.thermometer_code(t, [np.full(2, 0.9)] + [np.zeros(2)] * 6, [np.zeros(2)] * 7, 0.5, VDD)
+
+    def test_pattern_late_and_sign(self):
+        c = np.asarray(cp.DAC_CODES, dtype=float)
+        self.assertEqual(min(c), -24)
+        self.assertEqual(max(c), 24)
+        self.assertAlmostEqual(cp.dac_correlation(c, -2.6e-15 * c), 1.0, places=9)
+        self.assertAlmostEqual(cp.dac_correlation(c, 2.6e-15 * c), -1.0, places=9)
+        self.assertLess(abs(cp.dac_correlation(c, -2.6e-15 * np.roll(c, 1))), 0.05)
+        with self.assertRaises(cp.PostError):
+            cp.pearson(c, np.ones_like(c))
+
+    def test_known_answer(self):
+        # charges -k x code plus 0.3 fC of noise a cycle: ~1, and k read back
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d, dac={"noise": 0.3e-15})
+            res = cp.analyse(d, VDD)
+        self.assertGreater(res["dac_corr"], 0.999)
+        self.assertAlmostEqual(res["dac_fc_per_code_lag"], 2.6, delta=0.05)
+        self.assertAlmostEqual(res["dac_fc_per_code_lead"], 2.6, delta=0.05)
+        # the pump's figures are the DAC-on runs' (the pattern's codes sum to -2: +5.2 fC)
+        self.assertAlmostEqual(res["charge_lag_fc"], 505, delta=6)
+
+    def test_one_cycle_late(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d, dac={"shift": 1})
+            res = cp.analyse(d, VDD)
+        self.assertLess(abs(res["dac_corr"]), 0.1)
+
+    def test_wrong_sign(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d, dac={"gain": -2.6e-15})
+            res = cp.analyse(d, VDD)
+        self.assertLess(res["dac_corr"], -0.99)
+
+    def test_worse_case_is_the_figure(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d, dac={"gain": 2.6e-15}, dac_lead={"shift": 1})
+            res = cp.analyse(d, VDD)
+        self.assertGreater(res["dac_corr_lag"], 0.999)
+        self.assertEqual(res["dac_corr"], res["dac_corr_lead"])
+
+    def test_missing_off_run_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d, skip=("lead_off",))
+            with self.assertRaises(cp.PostError):
+                cp.analyse(d, VDD)
+
+    def test_garbled_off_run_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d)
+            p = Path(d) / "cycles_lag_off.raw"
+            p.write_bytes(p.read_bytes()[:7000])
+            with self.assertRaises(cp.PostError):
+                cp.analyse(d, VDD)
+
+    def test_off_run_with_the_dac_on_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_set(d)
+            write_raw(Path(d) / "cycles_lag_off.raw", case_record(1.75e-9, dac={"gain": 2.6e-15}))
+            with self.assertRaises(cp.PostError):
+                cp.analyse(d, VDD)
 
 
 class TestWhole(unittest.TestCase):
