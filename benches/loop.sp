@@ -7,7 +7,9 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 *   reference   100 MHz pulse source through 50 ohm into a kit inverter (the chip's input inverter)
 *   logic       the MASH (rtl/kutani_mash2.sv in benches/loop_mash.sv) under d_cosim, clocked by the
 *               transistor divider's output through a kit clock buffer; its modulus bits leave through
-*               bridges and reach the divider through kit inverters (DR-15)
+*               bridges and reach the divider through kit inverters (DR-15); the cancellation DAC's
+*               row and column thermometers (kutani_mash2's dac_row, dac_col, registered with p) leave
+*               the same way to dr0..dr6 and dc0..dc6; dac_en is the cp_en net (the DAC on with the pump)
 *   controls    band, trim and enables held by sources; the releases (resets, cp_en) through kit inverters
 *   supplies    vdda feeds the IP alone (its power is the row); vddd feeds the kit cells
 *   load        clk_out drives the 200 fF clock tree
@@ -88,19 +90,36 @@ xirel3 cpen_n 0 0 vddd vddd cp_en sky130_fd_sc_hd__inv_1
 
 * ---- the IP ----
 xip vdda 0 ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1
-+ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 clk_out div vctl kutani
++ b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 p0 p1 p2
++ cp_en dr0 dr1 dr2 dr3 dr4 dr5 dr6 dc0 dc1 dc2 dc3 dc4 dc5 dc6 clk_out div vctl kutani
 ctree clk_out 0 200f
 
 * ---- the MASH: clock from the divider through a kit clock buffer, bits back through kit inverters ----
 xclkb div 0 0 vddd vddd clkd sky130_fd_sc_hd__clkbuf_2
 Vmrst mrsts 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {trel} 0 {trel+0.1n} {vdd})
 abr [clkd mrsts] [dclk drst] adcb
-amash [dclk drst] [pn2 pn1 pn0] mash
+amash [dclk drst] [pn2 pn1 pn0 rn6 rn5 rn4 rn3 rn2 rn1 rn0 cn6 cn5 cn4 cn3 cn2 cn1 cn0] mash
 .model mash d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loop_mash" "+nint=12" "+frac=104858"]
 adb [pn2 pn1 pn0] [pa2 pa1 pa0] dacb
 xip0 pa0 0 0 vddd vddd p0 sky130_fd_sc_hd__inv_2
 xip1 pa1 0 0 vddd vddd p1 sky130_fd_sc_hd__inv_2
 xip2 pa2 0 0 vddd vddd p2 sky130_fd_sc_hd__inv_2
+adt [rn6 rn5 rn4 rn3 rn2 rn1 rn0 cn6 cn5 cn4 cn3 cn2 cn1 cn0]
++ [ra6 ra5 ra4 ra3 ra2 ra1 ra0 ca6 ca5 ca4 ca3 ca2 ca1 ca0] dacb
+xidr0 ra0 0 0 vddd vddd dr0 sky130_fd_sc_hd__inv_2
+xidr1 ra1 0 0 vddd vddd dr1 sky130_fd_sc_hd__inv_2
+xidr2 ra2 0 0 vddd vddd dr2 sky130_fd_sc_hd__inv_2
+xidr3 ra3 0 0 vddd vddd dr3 sky130_fd_sc_hd__inv_2
+xidr4 ra4 0 0 vddd vddd dr4 sky130_fd_sc_hd__inv_2
+xidr5 ra5 0 0 vddd vddd dr5 sky130_fd_sc_hd__inv_2
+xidr6 ra6 0 0 vddd vddd dr6 sky130_fd_sc_hd__inv_2
+xidc0 ca0 0 0 vddd vddd dc0 sky130_fd_sc_hd__inv_2
+xidc1 ca1 0 0 vddd vddd dc1 sky130_fd_sc_hd__inv_2
+xidc2 ca2 0 0 vddd vddd dc2 sky130_fd_sc_hd__inv_2
+xidc3 ca3 0 0 vddd vddd dc3 sky130_fd_sc_hd__inv_2
+xidc4 ca4 0 0 vddd vddd dc4 sky130_fd_sc_hd__inv_2
+xidc5 ca5 0 0 vddd vddd dc5 sky130_fd_sc_hd__inv_2
+xidc6 ca6 0 0 vddd vddd dc6 sky130_fd_sc_hd__inv_2
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
