@@ -16,7 +16,8 @@ whoever builds them.
 | div2 | blocks/div2.spice | the common AC-coupled self-biased input stage from outp, TSPC /2 on nfet_01v8_lvt |
 | mmd | blocks/mmd.spice | three 2/3 cells of 9-transistor TSPC flip-flops (144 transistors), modulus 8 + p; rst_n taken on a falling ck2 edge and passed to the reset flip-flop on the next rising one, first divided edge 2 ck2 periods after the falling edge (DR-8); output retimed by ck2 |
 | buf | blocks/buf.spice | the common input stage from outn, a replica stage and a five-stage taper into the 200 fF clock tree |
-| top | blocks/top.spice | the IP: the eight cells and the wires between them |
+| cdac | blocks/cdac.spice | the MASH-error cancellation DAC beside the pump: 7 row segments of 8 units and 7 column units of Icp/128 (mirrored from the pump's tref) against a 32-unit mid-scale source, steered between out and a dummy node held at out, for 4 ck2 periods timed by a Johnson chain of kit flip-flops on ck2; its row and column thermometers come registered from the logic (no register or decode in the cell) |
+| top | blocks/top.spice | the IP: the nine cells and the wires between them |
 | MASH | rtl/kutani_mash2.sv | MASH 1-1, 20-bit accumulators pipelined every 2 bits (pipe shift, align shift), zero-mean LSB dither (d = 2b - 1, 0 in the LFSR's all-ones state), p = modulus - 8, latency 12 divided edges; q[5:0], the cancellation DAC's noise-shaped code, registered with p |
 | logic | rtl/kutani_logic.sv and its modules | kutani_regs (bus on clk_ref, shadow words, commit), kutani_refside (reset, enables, window ticks, divider and PFD release, watchdog), kutani_seq (start-up, band search, trim, close, lock, standby, wake, retries, cal_fail), kutani_bandcal, kutani_trim, kutani_lockdet, kutani_sync2, kutani_rstsync; the MASH's `ok` flag for the standby freeze; register map at the head of kutani_regs |
 | model | model/*.py | edge-by-edge loop (model/loop.py), the logic's calibration (model/cal.py), rows (model/rows.py), step responses (model/step.py); parameters only from model/params.py's record, filled at each corner by bench `model` |
@@ -27,6 +28,30 @@ a p set after div edge k sets the period that starts at edge k+1. p may change f
 period of `in` plus 0.35 ns before edge k+1 (1.2 ns at 2.4 GHz); the flow times p[2:0] to settle 2.0 ns
 before the next rising edge of div, which keeps a margin (DR-15). div is high for 7 + p periods of `in`
 and low for one; the PFD and the logic use its rising edge only.
+
+## Ports
+
+The IP (blocks/top.spice, subckt kutani), in order:
+
+    vdd vss ref pfd_rst_n div_rst_n bias_en vco_en cp_en pre psel0 psel1 b0 b1 b2 b3
+    trim0 trim1 trim2 trim3 trim4 p0 p1 p2 dac_en dr0 dr1 dr2 dr3 dr4 dr5 dr6
+    dc0 dc1 dc2 dc3 dc4 dc5 dc6 clk_out div vctl
+
+dac_en is the cancellation DAC's enable (the logic drives it with cp_en); dr0..dr6 and dc0..dc6 are the
+DAC's row and column thermometers, kutani_logic's dac_row[6:0] and dac_col[6:0]. Every logic output
+reaches the IP through kit cells.
+
+The DAC cell (blocks/cdac.spice, subckt cdac), in order:
+
+    vdd vss tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out
+
+In the IP: `xcdac vdd vss cp_tref dac_en dr0..dr6 dc0..dc6 div ck2 cpout cdac` (tref the pump's trim
+line, out the pump's output node). The code is q = -32..31 (kutani_mash2's q, q > 0 sinks),
+u = q + 32 = 8 m + l; the row line r_i = (m > i) and the column line c_j = (l > j), i, j = 0..6, each a
+flip-flop output of the logic registered on div's rising edge with p, with no logic between the
+register and the cell; settled 1.2 ns after div's rising edge k and held until after edge k + 1, that
+code's pulse runs F3 to F7 after edge k: m row segments and l column units sink from out and the
+mid-scale source sources into it, Q = -q x Icp T_ck2 / 32 a divided cycle.
 
 ## Rules the built logic keeps (and the analog blocks rely on)
 
@@ -63,10 +88,11 @@ and low for one; the PFD and the logic use its rising edge only.
   4 ck2 periods after the divided edge (never one divided period, whose length follows the modulus: 24 ps
   rms unshaped), as offset-binary thermometer-coded steered units of Icp/128 (0.48 % each, seeded draw)
   against a fixed 32-unit source; the jitter and frac_spur rows are computed with it on.
-- **The DAC cell (built, not yet in the IP; blocks/cdac.spice, bench cdac)**: mirrored from the pump's
-  port tref; the model's structure and sign: 63 thermometer units of Icp/128 steered between out and a
-  dummy node held at out's voltage, a 32-unit mid-scale source, q > 0 sinking, the decode in kit cells,
-  a Johnson counter of kit flip-flops on ck2 timing a 4-period pulse. Its row- and column-driven units
-  still differ in charge: signoff/pending (cell-cp-cancel-dac, cdac-drive-paths) holds what remains.
+- **The DAC cell (built, in the IP; blocks/cdac.spice, bench cdac)**: mirrored from the pump's port tref;
+  the model's sign and unit: 7 row segments of 8 units and 7 column units of Icp/128 steered between out
+  and a dummy node held at out's voltage, a 32-unit mid-scale source, q > 0 sinking, a Johnson counter
+  of kit flip-flops on ck2 timing a 4-period pulse; its thermometers come from the logic's register
+  (ports above). The ten-cycle deck (benches/cycles.sp) judges it in the IP on transistors (row
+  cycles_dac); signoff/pending holds what remains.
 - **The pump in the loop's configuration**: drawn and checked alone (signoff/kutani_cp.toml); every bench
   of the loop's configuration simulates its merged extraction (signoff/kutani.toml, `make extracted`).
