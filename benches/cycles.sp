@@ -36,6 +36,10 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *   typical  2.41631 at 0.75, 2.43136 at 0.95   0.799 V    0    +364 / -537 fC      364 fC      7.9 min
 *   slow     2.41806 at 0.87, 2.43179 at 1.07   0.898 V    0    +533 / -227 fC      227 fC      7.6 min
 *   fast     2.41298 at 0.79, 2.42677 at 0.99   0.892 V    0    +200 / -966 fC      200 fC      9.8 min
+* With the cancellation DAC in the IP (its segmented cell, schematic; `signoff sim` of bench cycles, six runs):
+*            lock     count  charge lag / lead   correction  dac_corr lag / lead   fC a code   time
+*   typical  0.808 V    0    +538 / -337 fC      337 fC      0.99868 / 0.99870     2.06 / 2.03  14.5 min
+* (fC a code: the fit of the ten charges against minus the code; Icp T_ck2 / 32 is 2.58 fC at trim 16.)
 * (At typical every divided edge sits on a VCO crossing, within a picosecond: benches/cycles_post.py counts
 * between the edges moved half a VCO cycle off the crossings.)
 * The VCO's start (the tank released from its kick) lifts vctl by about 45 mV for some 10 ns through the
