@@ -29,6 +29,11 @@ characterise(sim) fills one model.params.CornerParams, in this order:
             and benches/char_vco.py vco_phase_noise at the band and voltage, on F_GRID
     wake    benches/char_wake.py's runs (wake_sims) at the band, code and voltage; its figures
             (wake_figures) at the lock's lag, with the pump's ready time
+    dac     (bench `model` and the sweeps, with_dac) benches/char_dac.py code_table at that trim code
+            with out held at the lock voltage: the cancellation DAC cell's charge at each of its 64
+            codes, its LSB, memory and figures (dac_params: model.params.DacTable), from which the
+            model's DAC is built (model/rows.py chip_dac). Bench `agree` leaves it out: its settling run
+            runs no DAC, and its configuration's cells hold no cdac
 Each part's run is named in CornerParams.sources. The parameters go to SIGNOFF_DIR/corner_params.json
 (a record of the run) and the phase noise by source to SIGNOFF_DIR/phase_noise.png.
 
@@ -100,6 +105,9 @@ MODE_WORKERS = {"model": WORKERS, "agree": 1}
 STEP_ORDER = ("vco_table", "pump_table", "filter_elements", "loop_noise", "vco_phase_noise",
               "pump_ready", "wake_run")
 MEMORY_STEP = "pump_memory"     # bench `model` only
+DAC_STEP = "dac_table"          # bench `model` and the sweeps'
+DAC_RUN = "model_dac"           # the code table's run name (char_dac.code_table's name)
+DAC_KEYS = ("codes", "charge_c", "lsb_c", "gain", "inl_lsb", "dnl_lsb", "zero_c", "memory")
 
 
 class Steps:
@@ -162,9 +170,33 @@ class Steps:
         return [self.result(f) for f in futs]
 
 
-def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
+def dac_params(table, trim, vout):
+    """model.params.DacTable of char_dac.code_table's dict (codes -32..31 in any order, charge_c in C,
+    lsb_c, gain, inl_lsb, dnl_lsb, zero_c, memory); a missing key, a garbled or wrongly signed table
+    raises BenchError."""
+    from model.loop import Dac
+    from model.params import DacTable
+    if not isinstance(table, dict):
+        raise BenchError(f"code_table returned {type(table).__name__}, not a dict")
+    missing = [k for k in DAC_KEYS if k not in table]
+    if missing:
+        raise BenchError(f"code_table left no {', '.join(missing)}")
+    try:
+        lsb = float(table["lsb_c"])
+        d = Dac.from_table(table["codes"], table["charge_c"], lsb, memory=float(table["memory"]))
+        figs = {k: float(table[k]) for k in ("gain", "inl_lsb", "dnl_lsb", "zero_c")}
+    except (TypeError, ValueError) as e:
+        raise BenchError(f"DAC table: {e}") from None
+    if not all(math.isfinite(v) for v in figs.values()):
+        raise BenchError("DAC table: a figure is not finite")
+    return DacTable(codes=np.arange(-32, 32, dtype=float), charge_lsb=d.charge_lsb, memory=d.memory,
+                    trim=float(trim), vout_v=float(vout), lsb_c=lsb, **figs)
+
+
+def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) -> CornerParams:
     """One CornerParams from transistor runs at the sim's corner (see the module's text); with memory,
-    the memory run too: its figures go to sources["pump_memory_figures"]."""
+    the memory run too: its figures go to sources["pump_memory_figures"]; with with_dac, the DAC cell's
+    code table (p.dac)."""
     import char_pump
     import char_vco
     import char_wake
@@ -197,6 +229,12 @@ def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
         f_pump = steps.start("pump_table", pump_step)
         f_mem = (steps.start(MEMORY_STEP, char_pump.pump_memory_run, sim, code, v_lock, src["memory"])
                  if memory else None)
+        f_dac = None
+        if with_dac:
+            import char_dac
+            if not hasattr(char_dac, "code_table"):
+                raise BenchError("benches/char_dac.py has no code_table: the DAC cell's table cannot run")
+            f_dac = steps.start(DAC_STEP, char_dac.code_table, sim, code, v_lock, DAC_RUN)
         f_ready = steps.start("pump_ready", char_pump.pump_ready, sim, code, v_lock, src["ready"])
         f_wake = steps.start("wake_run", char_wake.wake_sims, sim, band, code, v_lock)
         f_vpn = steps.start("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
@@ -221,6 +259,9 @@ def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
                 phi_m, q_m, pump, 1.0 / F_REF, first=char_pump.MEMORY_WARM, table_hist=pump_last["hist_s"])
             if pump.memory_c_s.size != J:
                 raise BenchError("the memory fit gave the wrong number of coefficients")
+        dac = None
+        if f_dac is not None:
+            dac = dac_params(steps.result(f_dac), code, v_lock)
         clock = dict(steps.clock)
 
     sources = {"vco": "charvco_coarse_b*, charvco_table_b* (benches/char_vco.py vco_table, every band, "
@@ -240,7 +281,10 @@ def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
         sources["pump_memory_series"] = {"phi_s": [float(x) for x in phi_m], "q_c": [float(x) for x in q_m]}
     sources["wake"] = ("charwake_standby, charwake_wake (benches/char_wake.py wake_sims, wake_figures); "
                        "pump_ready_s from pump_ready")
-    order = STEP_ORDER + ((MEMORY_STEP,) if memory else ())
+    if dac is not None:
+        sources["dac"] = (f"{DAC_RUN} (benches/char_dac.py code_table, one cdac cell at trim {code}, out "
+                          f"held at {v_lock:.4f} V)")
+    order = STEP_ORDER + ((MEMORY_STEP,) if memory else ()) + ((DAC_STEP,) if with_dac else ())
     missing = [k for k in order if k not in clock]
     if missing:
         raise BenchError(f"steps without a time: {', '.join(missing)}")
@@ -248,7 +292,7 @@ def characterise(sim, log=print, workers=WORKERS, memory=False) -> CornerParams:
     p = CornerParams(corner=corner, vdd=vdd, temp_c=temp, vco=vco, pump=pump, filt=filt,
                      noise=Noise(f_hz=F_GRID.copy(), pump_a2_hz=pump_a2, bias_a2_hz=bias_a2,
                                  filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float)),
-                     wake=wake, f_ref=F_REF, sources=sources)
+                     wake=wake, f_ref=F_REF, sources=sources, dac=dac)
     check_params(p)
     return p
 
@@ -258,6 +302,10 @@ def check_params(p: CornerParams):
     def walk(x, name):
         if isinstance(x, dict):
             return
+        if x is None and name == "params.dac":       # not measured (bench agree): rows that need it fail
+            return
+        if name == "params.noise.dac_a2_hz" and np.asarray(x).size == 0:
+            return                                    # no DAC noise run: the rows say they estimate it
         if hasattr(x, "__dataclass_fields__"):
             for k in x.__dataclass_fields__:
                 walk(getattr(x, k), f"{name}.{k}")
@@ -353,7 +401,8 @@ def _main(mode):
         from sim import Sim
         sim = Sim()
         t0 = time.monotonic()
-        p = characterise(sim, log=print, workers=MODE_WORKERS[mode], memory=(mode == "model"))
+        p = characterise(sim, log=print, workers=MODE_WORKERS[mode], memory=(mode == "model"),
+                         with_dac=(mode == "model"))
         out_dir = Path(sim.workdir)
         (out_dir / "corner_params.json").write_text(to_json(p))
         t1 = time.monotonic()

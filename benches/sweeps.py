@@ -10,7 +10,7 @@ model/loop.py) over many more cases than the rows do. Figures are the model's.
     python3 benches/sweeps.py wake       (bench sweep_wake; one corner a run, the make target runs three)
     python3 benches/sweeps.py summary NAME   prints build/sweeps/NAME/summary.txt's figures from the CSVs
 
-words     frac_spur at m = +2 % and -2 % and jitter (cancellation DAC as the chip runs it: rows.DAC_CHIP)
+words     frac_spur at m = +2 % and -2 % and jitter (cancellation DAC as the chip runs it: the cell's table, rows.CHIP)
           at every word of sweep_words(): 11.7 to 12.3 in 2^-10 steps, and near every integer n in that
           range n +- k 2^-11 (k = 1..16) and n +- 2^-i (i = 5..14); words equal in their 20-bit fraction
           are run once. Worst: the strongest spur (dBc) and the largest jitter (ps).
@@ -166,7 +166,7 @@ def run_words(p, words=None, log=None):
             r[f"spur_{tag}_bound"] = int(s["frac_spur_is_bound"])
             r[f"spur_{tag}_khz"] = float(s["frac_spur_f_khz"])
         r["spur_dbc"] = max(r["spur_p2_dbc"], r["spur_m2_dbc"])
-        jw, _ = rows._jitter_worst(p, {w: c}, (w,), rows.N_RECORD, rows.DAC_CHIP)
+        jw, _ = rows._jitter_worst(p, {w: c}, (w,), rows.N_RECORD, rows.CHIP)
         r["jitter_ps"] = jw[0] * 1e12
         out.append(r)
         if log:

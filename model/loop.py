@@ -239,82 +239,117 @@ def _interp_lin(xp, fp, x):
 
 
 # ---------------------------------------------------------------------------------------------------
-# The MASH-error cancellation DAC (cdac, its own cell beside the pump; the cell is not drawn yet)
+# The MASH-error cancellation DAC (cdac, its own cell beside the pump), from the cell's measured table
 # ---------------------------------------------------------------------------------------------------
-# Interface (kutani_mash2's q[5:0], kutani_logic's dac_en):
-#   q       two's complement, -31..+31, unit 1/32 modulus step: q/32 is the accumulated error of the divided
-#           edge that ends the period of modulus 8 + p (q registered with p), within 1/32 step. q > 0: the
-#           edge is late and the pump has given extra up charge.
-#   charge  Q = -q x Icp x T_ck2 / 32 into the pump's output a reference cycle: the LSB is Icp T_ck2 / 32
-#           (26 fC at Icp = 100 uA, f_vco = 2.4 GHz), T_ck2 = 2 / f_vco the ck2 period (one modulus step).
-#   cell    offset binary u = q + 32 = {~q[5], q[4:0]} in 1..63: the cell sinks u units of Icp / 128,
-#           thermometer-coded (its decoder switches units 1..u of 63, always in one order) and sources a
-#           fixed 32 units (Idac = Icp / 4, the current of the pump's tref line) for DAC_N_CK2 = 4 ck2
-#           periods after the divided edge, so the net is
-#           -(u - 32) units: no sign-dependent gain (a kink at q = 0 would fold the MASH's noise into
-#           the band) and a source-sink mismatch shows only as a constant charge, which moves the lock
-#           phase. Units are mirrored from tref (the pump's trimmed reference), so Q follows the trim.
-#   enable  dac_en = cp_en: no pulse while the pump is off; a pulse only after a divided edge.
-# Model: Q_k = -(sum of the unit currents switched on by u_k - I_mid) x DAC_N_CK2 x T_ck2,k, with
-# T_ck2,k = 2 / f_vco at the divided edge of cycle k (the pulse is fixed in ck2 periods, not in time).
-# Mismatch: each unit is a steered current source (its mirror device always on, a small switch pair
-# steering it to the output for the pulse or to a dump), the mirror device nfet_01v8 at tref's current
-# density (W/L = 1/8 for Icp / 128): w = 2.5 l = 20. Its current is a seeded normal draw of relative sigma
-#     sigma_u = sqrt((gm/I x A_vt)^2 + A_tox^2) / sqrt(W L),   A_vt = 3.356 mV um, A_tox = 0.344 % um
-# (the kit's vth0_slope and toxe_slope for nfet_01v8), gm/I = 10 /V at its 0.2 V overdrive: 0.48 %.
-# The size is set by the fractional spur: the units' mismatch is a static nonlinearity of the code, which
-# folds the MASH's shaped error into the band as the pump's kinks do. Model runs (record_run, 655 us) on
-# the typical parameters of the clean-clone CI run of 54dbeab: at 12 - 2^-8, m = 0, three seeds, the
-# strongest line was -34.6 to -45.1 dBc with binary-weighted 2.4 % units (w = 0.5 l = 4) and -42.0 to
-# -44.6 dBc with 0.5 %, against -44.3 dBc with an exact DAC (the pump's own nonlinearity). Thermometer
-# coding keeps each code step one unit (no major-carry step at q = 0, where the code sits most): over four
-# seeds at 0.48 % the worst line of words 12 +- 2^-9, 12 + 2^-8 and 12 - 2^-7 at m = +-2 % was -41.2 to
-# -45.8 dBc thermometer-coded and -40.7 to -43.8 binary-weighted, against -43.6 exact. Smaller units
-# would need dynamic element matching.
-# The mid-scale source (one PMOS copy of tref, sigma DAC_SIGMA_MID) adds a constant only.
-# Noise: the DAC's device noise is estimated from the pump's (rows.py), per ampere-second conducted.
+# Interface (kutani_mash2's q, sent to the cell as two registered 7-bit thermometers):
+#   q       two's complement, -32..31, unit 1/32 modulus step: q/32 is the accumulated error of the divided
+#           edge that ends the period of modulus 8 + p, within 1/32 step. q > 0: the edge is late and the
+#           pump has given extra up charge.
+#   charge  ideally Q = -q x Icp x T_ck2 / 32 into the pump's output a reference cycle: the LSB is
+#           Icp T_ck2 / 32 (26 fC at Icp = 100 uA, f_vco = 2.4 GHz), T_ck2 = 2 / f_vco the ck2 period.
+#   cell    u = q + 32 = 8 m + l: m row segments of 8 units and l column units of Icp / 128 sink from out
+#           and a 32-unit mid-scale source sources into it, for DAC_N_CK2 = 4 ck2 periods after the divided
+#           edge. Units are mirrored from tref (the pump's trimmed reference), so Q follows the trim, and
+#           the pulse is fixed in ck2 periods, so Q follows the VCO's period.
+#   enable  dac_en = cp_en: no pulse while the pump is off.
+# Model: the cell's own table (benches/char_dac.py code_table at the corner, the calibrated trim and the
+# lock voltage): the charge c[u] of each code u = q + 32 held cycle after cycle, in the cell's LSB
+# Icp T_ck2 / 32 at the trim and ck2 period of that run, and the cell's memory beta (LSB a code of the
+# previous cycle, char_dac's fit_units). In the loop, cycle k's charge is
+#     Q_k = (c[q_k + 32] + beta (q_(k-1) - q_k)) x Icp(code) x T_ck2,k / 32,
+# T_ck2,k = 2 / f_vco at the divided edge of cycle k: the table in LSB carries the cell's gain, INL, DNL
+# and its constant charge (the mid source against the units, a lock-phase shift), and scales with the
+# word's trim and the VCO's period as the cell does. The table's memory: it holds each code for cycles
+# (beta q in c[u]); a cycle after a different code differs by beta (q_(k-1) - q_k).
+# Noise: the cell's device noise (the noise run, model/rows.py's dac term) is a source apart.
+# Seeded mismatch: the measured table is one schematic cell with equal devices; unit mismatch (Pelgrom,
+# DAC_SIGMA_UNIT for a unit of W L = 50 um^2) is a seeded sweep on top of it (Dac.with_mismatch,
+# benches/sweeps.py), not a row.
 DAC_MID = 32                 # units sourced: q = 0 gives no net charge
 DAC_UNITS_PER_ICP = 128      # a unit is Icp / 128
 DAC_N_CK2 = 4                # pulse length in ck2 periods: 32 units x 4 T_ck2 = Icp T_ck2 (one step)
+DAC_CODES = np.arange(-32, 32)   # the table's codes, in order
+DAC_SEG = 8                  # units in a row segment; 7 segments and 7 column units
 DAC_UNIT_WL_UM2 = 2.5 * 20.0 # the unit mirror device's W L (um^2)
 AVT_NFET = 3.356e-3          # V um, sky130_fd_pr__nfet_01v8__vth0_slope
 ATOX_NFET = 3.443e-3         # um, relative, sky130_fd_pr__nfet_01v8__toxe_slope
 GM_OVER_I = 10.0             # 1/V at the unit's overdrive
 DAC_SIGMA_UNIT = math.hypot(GM_OVER_I * AVT_NFET, ATOX_NFET) / math.sqrt(DAC_UNIT_WL_UM2)
 DAC_SIGMA_MID = 0.01         # the mid-scale source's relative error
-DAC_SEED = 0x5EED
+
+
+def check_dac_table(charge_lsb):
+    """A cell's table: 64 finite charges (codes -32..31, LSB) falling with q (q > 0 sinks)."""
+    c = np.asarray(charge_lsb, dtype=float)
+    if c.shape != (DAC_CODES.size,):
+        raise ValueError(f"DAC table: {c.shape} charges, 64 (codes -32..31) needed")
+    if not np.all(np.isfinite(c)):
+        raise ValueError("DAC table: non-finite charge")
+    slope = np.polyfit(DAC_CODES.astype(float), c, 1)[0]
+    if not slope < 0:
+        raise ValueError(f"DAC table: charge rises with q (slope {slope:.3g} LSB a code): wrong sign, "
+                         "q > 0 must sink")
+    return c
 
 
 @dataclass
 class Dac:
-    """The cancellation DAC's 63 unit currents and its mid-scale source, relative to nominal."""
-    units: np.ndarray        # 63 relative unit currents, in the order the thermometer switches them on
-    mid: float               # the mid-scale source, relative to 32 nominal units
+    """The cancellation DAC: its charge at codes -32..31 (LSB, Icp T_ck2 / 32) and its memory."""
+    charge_lsb: np.ndarray   # 64, codes -32..31 in order
+    memory: float = 0.0      # beta: LSB of charge a code of the previous cycle's q
+
+    def __post_init__(self):
+        self.charge_lsb = check_dac_table(self.charge_lsb)
+        if not math.isfinite(float(self.memory)):
+            raise ValueError("DAC: non-finite memory")
 
     @classmethod
     def ideal(cls):
-        return cls(units=np.ones(63), mid=1.0)
+        return cls(charge_lsb=-DAC_CODES.astype(float), memory=0.0)
 
     @classmethod
-    def drawn(cls, seed=DAC_SEED, sigma_unit=DAC_SIGMA_UNIT, sigma_mid=DAC_SIGMA_MID):
-        rng = np.random.default_rng(seed)
-        return cls(units=1.0 + sigma_unit * rng.standard_normal(63), mid=1.0 + sigma_mid * rng.standard_normal())
+    def from_table(cls, codes, charge_c, lsb_c, memory=0.0):
+        """From a cell's table (char_dac.code_table: codes, charges in C, the run's LSB in C)."""
+        codes = np.asarray(codes)
+        charge_c = np.asarray(charge_c, dtype=float)
+        if codes.shape != DAC_CODES.shape or charge_c.shape != DAC_CODES.shape:
+            raise ValueError(f"DAC table: {codes.shape} codes and {charge_c.shape} charges, 64 needed")
+        order = np.argsort(codes)
+        if not np.array_equal(codes[order], DAC_CODES):
+            raise ValueError("DAC table: codes are not -32..31, each once")
+        if not (math.isfinite(lsb_c) and lsb_c > 0):
+            raise ValueError(f"DAC table: LSB {lsb_c!r} is not a positive charge")
+        return cls(charge_lsb=charge_c[order] / lsb_c, memory=float(memory))
 
-    def net_units(self, q):
-        """Net units sunk for codes q (-31..31): u = q + 32 on, less the mid source; q nominally."""
+    def with_mismatch(self, rng, sigma_unit=DAC_SIGMA_UNIT, sigma_mid=DAC_SIGMA_MID):
+        """This table with a seeded draw of the segmented array's mismatch on top: 7 row segments of 8
+        units (relative sigma sigma_unit / sqrt(8) each), 7 column units (sigma_unit) and the 32-unit mid
+        source (sigma_mid). Code u = 8 m + l sinks segments 0..m-1 and columns 0..l-1: its net units
+        change by 8 sum(e_row[:m]) + sum(e_col[:l]) - 32 e_mid (more sunk: less charge)."""
+        e_row = sigma_unit / math.sqrt(DAC_SEG) * rng.standard_normal(7)
+        e_col = sigma_unit * rng.standard_normal(7)
+        e_mid = sigma_mid * rng.standard_normal()
+        u = DAC_CODES + DAC_MID
+        m, l = u // DAC_SEG, u % DAC_SEG
+        row_c = np.concatenate([[0.0], np.cumsum(DAC_SEG * e_row)])
+        col_c = np.concatenate([[0.0], np.cumsum(e_col)])
+        extra = row_c[m] + col_c[l] - DAC_MID * e_mid
+        return Dac(charge_lsb=self.charge_lsb - extra, memory=self.memory)
+
+    def charges_lsb(self, q):
+        """Each cycle's charge (LSB) for the code sequence q (-32..31); the first cycle's predecessor is
+        taken as its own code."""
         q = np.asarray(q)
-        if np.any(q < -32) or np.any(q > 31) or np.any(q != np.round(q)):
+        if q.ndim != 1 or np.any(q < -32) or np.any(q > 31) or np.any(q != np.round(q)):
             raise ValueError("DAC code outside -32..31")
-        if self.units.shape != (63,):
-            raise ValueError("DAC: need 63 unit currents")
-        u = q.astype(np.int64) + DAC_MID
-        table = np.concatenate([[0.0], np.cumsum(self.units)])     # units 1..u on
-        return table[u] - DAC_MID * self.mid
+        qi = q.astype(np.int64)
+        prev = np.concatenate([qi[:1], qi[:-1]])
+        return self.charge_lsb[qi + DAC_MID] + self.memory * (prev - qi)
 
     def current_a(self, q, icp_a):
-        """dac_a for Loop.run: the net current into the filter times the pulse length in ck2 periods (A);
-        the charge is this times T_ck2. Negative for q > 0 (the DAC sinks)."""
-        return -self.net_units(q) * (icp_a / DAC_UNITS_PER_ICP) * DAC_N_CK2
+        """dac_a for Loop.run: the charge over T_ck2 (A): Q = dac_a x T_ck2 = c x Icp T_ck2 / 32.
+        Negative for q > 0 (the DAC sinks)."""
+        return self.charges_lsb(q) * icp_a / DAC_MID
 
 
 # ---------------------------------------------------------------------------------------------------

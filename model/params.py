@@ -40,6 +40,16 @@ Parts
               pump_ready_s (as Pump.t_ready_s, from the wake run), restart_dv (vctl at the wake run's
               divider release, WAKE_RELEASE_S after vco_en, less vctl at the standby's end: what the
               VCO's restart leaves on vctl through the varactors).
+    DacTable  the cancellation DAC cell's own table at the corner (benches/char_dac.py code_table at the
+              calibrated trim with out at the lock voltage): charge_lsb at codes -32..31 in the run's LSB
+              Icp T_ck2 / 32, memory (LSB a code of the previous cycle's q), the run's trim, vout_v and
+              lsb_c, and the table's figures gain, inl_lsb, dnl_lsb, zero_c. The model scales the table
+              by the word's Icp and the VCO's period (model/loop.py's Dac). None: no table measured, and
+              every row that runs the DAC fails.
+    Noise.dac_a2_hz  the cancellation DAC's current noise into out, averaged over the reference cycle
+              (the cell's .noise with its pulse state held, gated by the pulse's duty: benches/dac_noise.py),
+              at the calibrated trim; empty where the cell's noise run is not made (the rows then take the
+              estimate from the pump's noise and say so: jitter_dac_noise_run = 0).
 """
 from __future__ import annotations
 
@@ -92,6 +102,7 @@ class Noise:
     bias_a2_hz: np.ndarray
     filter_v2_hz: np.ndarray
     vco_dbc_hz: np.ndarray
+    dac_a2_hz: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
 @dataclass
@@ -108,6 +119,20 @@ class Wake:
 
 
 @dataclass
+class DacTable:
+    codes: np.ndarray
+    charge_lsb: np.ndarray
+    memory: float
+    trim: float
+    vout_v: float
+    lsb_c: float
+    gain: float
+    inl_lsb: float
+    dnl_lsb: float
+    zero_c: float
+
+
+@dataclass
 class CornerParams:
     corner: str
     vdd: float
@@ -119,10 +144,11 @@ class CornerParams:
     wake: Wake
     f_ref: float = F_REF
     sources: dict = field(default_factory=dict)   # figure -> the simulation (deck and run) it came from
+    dac: DacTable | None = None                   # the DAC cell's table (None: not measured)
 
 
 _ARRAYS = {"bands", "vctl", "f_hz", "codes", "icp_at_codes_a", "phase_s", "q_up_c", "q_dn_c", "memory_c_s", "q_mem_c",
-           "pump_a2_hz", "bias_a2_hz", "filter_v2_hz", "vco_dbc_hz"}
+           "pump_a2_hz", "bias_a2_hz", "filter_v2_hz", "vco_dbc_hz", "dac_a2_hz", "charge_lsb"}
 
 
 def _plain(x):
@@ -149,4 +175,5 @@ def from_json(text: str) -> CornerParams:
         corner=d["corner"], vdd=d["vdd"], temp_c=d["temp_c"],
         vco=VcoTable(**arr(d["vco"])), pump=Pump(**arr(d["pump"])), filt=Filter(**d["filt"]),
         noise=Noise(**arr(d["noise"])), wake=Wake(**d["wake"]),
-        f_ref=d.get("f_ref", F_REF), sources=d.get("sources", {}))
+        f_ref=d.get("f_ref", F_REF), sources=d.get("sources", {}),
+        dac=None if d.get("dac") is None else DacTable(**arr(d["dac"])))

@@ -3,8 +3,11 @@
 
 Every word is calibrated first as the logic does (model/cal.py: band search, trim, lock voltage). A word
 is M = nint + frac / 2^20 with a 20-bit frac; the MASH's LSB dither has zero mean (model/mash.py).
-The MASH-error cancellation DAC (model/loop.py's Dac: q from kutani_mash2, the chip's seeded mismatch
-draw DAC_CHIP) runs in every record as the chip runs it; jitter is printed with it off too.
+The MASH-error cancellation DAC (model/loop.py's Dac: q from kutani_mash2, the cell's own table at the
+corner, p.dac, from benches/char_dac.py code_table in the same command) runs in every record as the chip
+runs it; jitter is printed with it off too. The table's figures print as dac_gain, dac_inl_lsb,
+dac_dnl_lsb, dac_zero_fc, dac_memory. Unit mismatch on top of the table is a seeded sweep
+(benches/sweeps.py dac), not a row. Parameters without a table fail every row that runs the DAC.
 
 frac_spur_dbc. For each word of SPUR_WORDS and each pump mismatch m = +2 % and -2 %, the edge-by-edge
 loop (model/loop.py) runs N_SETTLE cycles from lock and then records the VCO's phase at N_RECORD
@@ -26,7 +29,11 @@ JITTER_WORDS the one-sided phase spectra at the VCO (model/transfer.py)
 
     pump    S_i,pump(f) s |theta/i_n|^2      s = Icp(code) / Icp(table): the pump's noise taken as
     bias    S_i,bias(f) s |theta/i_n|^2          proportional to its current
-    dac     S_i,pump(f) s r |theta/i_n|^2    the cancellation DAC's device noise, r = dac_noise_ratio
+    dac     S_i,dac(f) s |theta/i_n|^2       the cancellation DAC's device noise: the cell's .noise with
+                                             its pulse state held, times the pulse's duty
+                                             (benches/dac_noise.py; jitter_dac_noise_run = 1); where the
+                                             parameters carry no such run, S_i,pump(f) s r with
+                                             r = dac_noise_ratio, an estimate (jitter_dac_noise_run = 0)
     filter  S_v(f) |theta/v_n|^2
     vco     2 10^(L(f)/10) |1 / (1 + G)|^2
     mash    the phase spectrum of the edge-by-edge run at m = 0 (Hann window, 655 us), which carries
@@ -172,13 +179,39 @@ def mash_codes(word, n):
     return _mash(word, n)[2]
 
 
-DAC_CHIP = Dac.drawn()      # the chip's cancellation DAC: the seeded draw of its units (model/loop.py)
+CHIP = "chip"               # dac= in the runs below: the cell's own table at the corner (chip_dac)
+
+
+def chip_dac(p):
+    """The cancellation DAC as the cell measures at the corner: p.dac's table and memory."""
+    t = p.dac
+    if t is None:
+        raise RowError("no cancellation DAC table in the parameters (char_dac.code_table not run)")
+    codes = np.asarray(t.codes)
+    if codes.shape != (64,) or not np.array_equal(codes, np.arange(-32, 32)):
+        raise RowError("DAC table: codes are not -32..31 in order")
+    try:
+        return Dac(charge_lsb=np.asarray(t.charge_lsb, dtype=float), memory=float(t.memory))
+    except ValueError as e:
+        raise RowError(str(e)) from e
+
+
+def dac_rows(p):
+    """The table's own figures (as char_dac measured them at the corner)."""
+    chip_dac(p)
+    t = p.dac
+    return {"dac_gain": float(t.gain), "dac_inl_lsb": float(t.inl_lsb), "dac_dnl_lsb": float(t.dnl_lsb),
+            "dac_zero_fc": float(t.zero_c) * 1e15, "dac_zero_lsb": float(t.zero_c) / float(t.lsb_c),
+            "dac_memory": float(t.memory), "dac_trim": int(round(float(t.trim))),
+            "dac_vout_v": float(t.vout_v)}
 
 
 def dac_currents(p, word, cal, n, dac):
     """Loop.run's dac_a for the first n periods from reset, or None with the DAC off (dac None)."""
     if dac is None:
         return None
+    if isinstance(dac, str) and dac == CHIP:
+        dac = chip_dac(p)
     return dac.current_a(mash_codes(word, n), icp_at_code(p, cal.code))
 
 
@@ -241,9 +274,9 @@ def dynamics_rows(p, cals):
 
 
 # ---------------------------------------------------------------------------------------------------
-def record_run(p, word, cal, m, n_record=N_RECORD, dac=DAC_CHIP):
+def record_run(p, word, cal, m, n_record=N_RECORD, dac=CHIP):
     """The settled loop's record over n_record reference cycles at the word (MASH running, the
-    cancellation DAC as given: DAC_CHIP as the chip runs it, None off)."""
+    cancellation DAC as given: CHIP the cell's table as the chip runs it, a Dac, None off)."""
     n = N_SETTLE + n_record
     mods, _ = mash_run(word, n)
     da = dac_currents(p, word, cal, n, dac)
@@ -252,7 +285,7 @@ def record_run(p, word, cal, m, n_record=N_RECORD, dac=DAC_CHIP):
     return loop.run(mods[N_SETTLE:n], dac_a=None if da is None else da[N_SETTLE:n])
 
 
-def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD, dac=DAC_CHIP):
+def spur_rows(p, cals, words=SPUR_WORDS, ms=SPUR_M, n_record=N_RECORD, dac=CHIP):
     worst = None
     bound = None
     rbw = None
@@ -338,11 +371,11 @@ def dac_noise_ratio(p, cal):
     return dac / pump
 
 
-def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None, dac=DAC_CHIP):
+def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None, dac=CHIP):
     """One-sided phase spectra at the VCO (rad^2/Hz) by source on a log grid from 10 kHz to 50 MHz,
     and the MASH's spectrum on its own FFT grid (the edge-by-edge record with the cancellation DAC as
-    given; None: off). With the DAC on, its device noise is a source of its own ("dac", an estimate:
-    dac_noise_ratio). The bias's noise reaches the DAC's sink and its mid-scale source alike, whose net
+    given; None: off). With the DAC on, its device noise is a source of its own ("dac": the cell's noise
+    run, noise.dac_a2_hz, at the code's scale; where there is none, the estimate dac_noise_ratio). The bias's noise reaches the DAC's sink and its mid-scale source alike, whose net
     is q units of mean zero: it is left out. Returns (f, dict of arrays, (f_mash, s_mash), f_vco)."""
     check_noise(p)
     kpd, kvco, n = loop_gains(p, cal, word)
@@ -360,7 +393,10 @@ def noise_spectra(p, word, cal, n_record=N_RECORD, rec=None, dac=DAC_CHIP):
         "vco": 2 * 10 ** (_interp_noise(nz.f_hz, nz.vco_dbc_hz, f, False) / 10) * hvco,
     }
     if dac is not None:
-        spec["dac"] = spec["pump"] * dac_noise_ratio(p, cal)
+        if dac_noise_measured(p):
+            spec["dac"] = s * _interp_noise(nz.f_hz, nz.dac_a2_hz, f, True) * hi
+        else:
+            spec["dac"] = spec["pump"] * dac_noise_ratio(p, cal)
     if rec is None:
         rec = record_run(p, word, cal, 0.0, n_record, dac=dac)
     fm, sm = spectrum.phase_psd(vco_phase_rad(rec, word), p.f_ref)
@@ -383,7 +419,17 @@ def _jitter_worst(p, cals, words, n_record, dac):
     return worst, None
 
 
-def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD, dac=DAC_CHIP):
+def dac_noise_measured(p):
+    """Whether the parameters carry the cell's noise run (noise.dac_a2_hz on noise.f_hz)."""
+    y = np.asarray(getattr(p.noise, "dac_a2_hz", np.zeros(0)), dtype=float)
+    if y.size == 0:
+        return False
+    if y.shape != np.asarray(p.noise.f_hz).shape or not np.all(np.isfinite(y)) or np.any(y < 0):
+        raise RowError("noise.dac_a2_hz garbled or not on noise.f_hz")
+    return True
+
+
+def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD, dac=CHIP):
     """jitter_ps: the worst word with the cancellation DAC as the chip runs it, by source (mash: the
     edge-by-edge record, which carries what the DAC leaves of the MASH's error, its mismatch included;
     dac: its device noise); jitter_dac_off_ps and jitter_mash_dac_off_ps: the same with the DAC off,
@@ -394,6 +440,8 @@ def jitter_rows(p, cals, words=JITTER_WORDS, n_record=N_RECORD, dac=DAC_CHIP):
     off, _ = _jitter_worst(p, cals, words, n_record, None)
     tot, w, parts, data = on
     rows = {"jitter_ps": tot * 1e12, "jitter_word": w}
+    if dac is not None:
+        rows["jitter_dac_noise_run"] = int(dac_noise_measured(p))
     for k in ("pump", "filter", "vco", "mash", "bias", "dac"):
         if k in parts:
             rows[f"jitter_{k}_ps"] = parts[k] * 1e12
@@ -555,6 +603,7 @@ def model_rows(p: CornerParams, plot_path=None, n_record=N_RECORD, memory_off_ro
     words = sorted(set(BW_WORDS) | set(SPUR_WORDS) | set(JITTER_WORDS) | set(RELOCK_WORDS))
     cals = calibrate_words(p, words)
     rows = {}
+    rows.update(dac_rows(p))
     rows.update(dynamics_rows(p, {w: cals[w] for w in BW_WORDS}))
     rows.update(spur_rows(p, cals, n_record=n_record))
     jr, data = jitter_rows(p, cals, n_record=n_record)

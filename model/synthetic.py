@@ -5,12 +5,13 @@
                 Icp phi, linear on both sides; the offset Icp / 8 locks it at phi = T_ref / 8
     filter      blocks/lf.spice's typical elements, C3 with 0.59 pF of VCO load
     noise       zero, except a VCO line L(f) that the caller may set
+    dac         the ideal cancellation DAC's table: -q LSB at each code, no memory
 """
 from __future__ import annotations
 
 import numpy as np
 
-from model.params import CornerParams, Filter, Noise, Pump, VcoTable, Wake
+from model.params import CornerParams, DacTable, Filter, Noise, Pump, VcoTable, Wake
 
 VCTL = np.array([0.5, 0.7, 0.9, 1.1, 1.3, 1.8])
 TYPICAL_FILTER = dict(r1=13.41e3, c1=120.0e-12, c2=4.01e-12, r3=10.71e3, c3=1.51e-12 + 0.59e-12)
@@ -41,10 +42,19 @@ def quiet_noise(vco_dbc=-300.0):
                  vco_dbc_hz=np.full(f.size, float(vco_dbc)))
 
 
-def params(vco=None, pump=None, filt=None, noise=None, wake=None, vdd=1.8):
+def ideal_dac_table(trim=16, vout=0.9, charge_lsb=None, memory=0.0):
+    codes = np.arange(-32, 32, dtype=float)
+    lsb = 3.125e-6 * (16 + trim) * (2 / 2.4e9) / 32
+    c = -codes if charge_lsb is None else np.asarray(charge_lsb, dtype=float)
+    return DacTable(codes=codes, charge_lsb=c, memory=memory, trim=float(trim), vout_v=vout, lsb_c=lsb,
+                    gain=1.0, inl_lsb=0.0, dnl_lsb=0.0, zero_c=float(c[32]) * lsb)
+
+
+def params(vco=None, pump=None, filt=None, noise=None, wake=None, vdd=1.8, dac="ideal"):
     return CornerParams(corner="synthetic", vdd=vdd, temp_c=27.0,
                         vco=vco if vco is not None else linear_vco(),
                         pump=pump if pump is not None else ideal_pump(),
                         filt=filt if filt is not None else Filter(**TYPICAL_FILTER),
                         noise=noise if noise is not None else quiet_noise(),
-                        wake=wake if wake is not None else Wake(0.0, 0.0, 0.0, 0.0))
+                        wake=wake if wake is not None else Wake(0.0, 0.0, 0.0, 0.0),
+                        dac=ideal_dac_table() if isinstance(dac, str) and dac == "ideal" else dac)

@@ -229,14 +229,29 @@ def fake_modules(calls):
             "char_pump": ns(pump_table=pump_table, lock_lag=lock_lag, pump_ready=pump_ready,
                             filter_elements=filter_elements, loop_noise=loop_noise,
                             pump_memory_run=pump_memory_run, MEMORY_WARM=4),
-            "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures)}
+            "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures),
+            "char_dac": fake_code_table(calls)}
 
 
-def characterise_with(modules, sim, workers, memory=False):
+def fake_code_table(calls, gain=0.98, sign=1.0):
+    """char_dac.code_table's stand-in: one run, a table of known gain and offset at the trim given."""
+    def code_table(sim, trim, vout, name):
+        calls.append(("code_table", trim, vout, name))
+        sim.run(name, "")
+        codes = np.arange(-32, 32)
+        lsb = 3.125e-6 * (16 + trim) * (1 / 1.2e9) / 32
+        return {"codes": codes[::-1].copy(), "charge_c": (sign * (0.3 - gain * codes) * lsb)[::-1].copy(),
+                "lsb_c": lsb, "gain": gain, "inl_lsb": 0.01, "dnl_lsb": 0.02, "zero_c": 0.3 * lsb,
+                "memory": 0.004}
+    return types.SimpleNamespace(code_table=code_table)
+
+
+def characterise_with(modules, sim, workers, memory=False, with_dac=False):
     env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     with mock.patch.dict(sys.modules, modules), mock.patch.dict(os.environ, env, clear=True), \
             mock.patch("model.cal.calibrate", lambda *a, **k: LOCK):
-        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers, memory=memory)
+        return mb.characterise(sim, log=lambda *a, **k: None, workers=workers, memory=memory,
+                               with_dac=with_dac)
 
 
 def without_cost(p):
@@ -244,6 +259,57 @@ def without_cost(p):
     d = json.loads(to_json(p))
     cost = d["sources"].pop("cost_s")
     return d, cost
+
+
+class DacTableTest(unittest.TestCase):
+    def test_table_in_the_parameters(self):
+        calls = []
+        mods = fake_modules(calls)
+        mods["char_dac"] = fake_code_table(calls)
+        sim = RecordingSim()
+        p = characterise_with(mods, sim, 3, with_dac=True)
+        self.assertIn(("code_table", LOCK.code, LOCK.v_lock, mb.DAC_RUN), calls)
+        np.testing.assert_allclose(p.dac.charge_lsb, 0.3 - 0.98 * np.arange(-32, 32), rtol=1e-12)
+        self.assertEqual(p.dac.trim, LOCK.code)
+        self.assertEqual(p.dac.vout_v, LOCK.v_lock)
+        self.assertAlmostEqual(p.dac.memory, 0.004)
+        self.assertIn(mb.DAC_STEP, p.sources["cost_s"])
+        self.assertIn("dac", p.sources)
+        from model import rows
+        r = rows.dac_rows(p)
+        self.assertAlmostEqual(r["dac_gain"], 0.98)
+        self.assertAlmostEqual(r["dac_zero_lsb"], 0.3)
+        # without with_dac (bench agree) no table is run and none is carried
+        p0 = characterise_with(fake_modules([]), RecordingSim(), 3)
+        self.assertIsNone(p0.dac)
+
+    def test_bad_tables_fail(self):
+        codes = np.arange(-32, 32)
+        good = {"codes": codes, "charge_c": -codes * 1e-15, "lsb_c": 1e-15, "gain": 1.0, "inl_lsb": 0.0,
+                "dnl_lsb": 0.0, "zero_c": 0.0, "memory": 0.0}
+        mb.dac_params(good, 16, 0.9)
+        for change in ({"charge_c": codes * 1e-15}, {"charge_c": -codes[:63] * 1e-15},
+                       {"charge_c": np.where(codes == 3, np.nan, -codes * 1e-15)}, {"lsb_c": -1.0},
+                       {"gain": float("nan")}, {"memory": "x"}):
+            with self.assertRaises(mb.BenchError):
+                mb.dac_params(dict(good, **change), 16, 0.9)
+        for k in mb.DAC_KEYS:
+            bad = dict(good)
+            del bad[k]
+            with self.assertRaises(mb.BenchError):
+                mb.dac_params(bad, 16, 0.9)
+        with self.assertRaises(mb.BenchError):
+            mb.dac_params(None, 16, 0.9)
+        # a wrongly signed cell stops the bench
+        mods = fake_modules([])
+        mods["char_dac"] = fake_code_table([], sign=-1.0)
+        with self.assertRaises(mb.BenchError):
+            characterise_with(mods, RecordingSim(), 3, with_dac=True)
+        # no code_table in char_dac: the bench fails rather than run without the DAC
+        mods = fake_modules([])
+        mods["char_dac"] = types.SimpleNamespace()
+        with self.assertRaises(mb.BenchError):
+            characterise_with(mods, RecordingSim(), 3, with_dac=True)
 
 
 class ParallelCharacteriseTest(unittest.TestCase):

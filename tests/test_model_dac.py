@@ -19,37 +19,74 @@ class DacCode(unittest.TestCase):
     def test_code_to_charge(self):
         d = loop.Dac.ideal()
         q = np.array([-31, -1, 0, 1, 31])
-        np.testing.assert_allclose(d.net_units(q), q)
+        np.testing.assert_allclose(d.charges_lsb(q), -q)
         i = d.current_a(q, ICP)
         # q > 0 sinks: the LSB's charge is Icp T_ck2 / 32 = 2.604 fC at 100 uA and 2.4 GHz
         np.testing.assert_allclose(i * T_CK2, -q * ICP * T_CK2 / 32, rtol=1e-12)
         self.assertAlmostEqual(i[3] * T_CK2, -2.6042e-15, delta=1e-19)
 
-    def test_thermometer_steps_one_unit_in_order(self):
-        d = loop.Dac.drawn(seed=7, sigma_unit=0.05)
-        steps = np.diff(d.net_units(np.arange(-32, 32)))    # code q-1 to q switches unit q + 32 on
-        np.testing.assert_allclose(steps, d.units, rtol=1e-12)
-        # q = 0: the 32 units sunk against the mid-scale source
-        self.assertAlmostEqual(float(d.net_units([0])[0]), d.units[:32].sum() - 32 * d.mid, places=12)
+    def test_known_table_known_current(self):
+        # a cell whose gain is 0.97 with +0.25 LSB at every code, measured at trim 0 (Icp 50 uA) in a
+        # run whose LSB is 1.3021 fC: the model at Icp = 100 uA gives (0.25 - 0.97 q) x 100 uA / 32
+        codes = np.arange(-32, 32)
+        lsb = 50e-6 * T_CK2 / 32
+        perm = np.random.default_rng(1).permutation(64)           # any order of the codes
+        d = loop.Dac.from_table(codes[perm], ((0.25 - 0.97 * codes) * lsb)[perm], lsb)
+        q = np.array([-32, -5, 0, 7, 31])
+        np.testing.assert_allclose(d.current_a(q, ICP), (0.25 - 0.97 * q) * ICP / 32, rtol=1e-12)
+        # the memory: a cycle after code q_prev carries beta (q_prev - q) LSB more
+        dm = loop.Dac.from_table(codes, -codes * lsb, lsb, memory=0.02)
+        np.testing.assert_allclose(dm.charges_lsb(np.array([0, 10, 10, -4])),
+                                   [0.0, -10 - 0.2, -10.0, 4 + 0.28], rtol=1e-12)
 
-    def test_mismatch_draw(self):
+    def test_bad_tables_fail(self):
+        codes = np.arange(-32, 32)
+        lsb = 1e-15
+        good = -codes * lsb
+        with self.assertRaises(ValueError):        # the wrong length
+            loop.Dac.from_table(codes[:63], good[:63], lsb)
+        with self.assertRaises(ValueError):
+            loop.Dac(charge_lsb=-np.arange(-31, 32.0))
+        bad = good.copy()
+        bad[5] = np.nan
+        with self.assertRaises(ValueError):        # non-finite
+            loop.Dac.from_table(codes, bad, lsb)
+        with self.assertRaises(ValueError):        # rising with q: the wrong sign
+            loop.Dac.from_table(codes, -good, lsb)
+        with self.assertRaises(ValueError):        # a code twice
+            loop.Dac.from_table(np.concatenate([codes[:-1], [0]]), good, lsb)
+        with self.assertRaises(ValueError):
+            loop.Dac.from_table(codes, good, 0.0)
+
+    def test_segmented_mismatch_draw(self):
         # Pelgrom: 10 /V x 3.356 mV um and 0.344 % um over sqrt(2.5 um x 20 um)
         self.assertAlmostEqual(loop.DAC_SIGMA_UNIT, math.hypot(10 * 3.356e-3, 3.443e-3) / math.sqrt(50.0),
                                places=12)
-        a, b = loop.Dac.drawn(seed=3), loop.Dac.drawn(seed=3)
-        np.testing.assert_array_equal(a.units, b.units)
-        self.assertFalse(np.array_equal(a.units, loop.Dac.drawn(seed=4).units))
-        u = np.concatenate([loop.Dac.drawn(seed=s, sigma_unit=0.01).units for s in range(200)])
-        self.assertAlmostEqual(float(np.std(u)), 0.01, delta=0.0005)
-        self.assertAlmostEqual(float(np.mean(u)), 1.0, delta=0.0005)
+        base = loop.Dac.ideal()
+        a = base.with_mismatch(np.random.default_rng(3), sigma_unit=0.05, sigma_mid=0.0)
+        b = base.with_mismatch(np.random.default_rng(3), sigma_unit=0.05, sigma_mid=0.0)
+        np.testing.assert_array_equal(a.charge_lsb, b.charge_lsb)
+        steps = -np.diff(a.charge_lsb)              # units switched on from code q - 1 to q
+        # within a row the steps are the column units; at each row carry (l 7 -> 0) the row segment
+        # comes on and the seven column units go off
+        u = np.arange(1, 64)
+        col_steps = steps[u % 8 != 0]
+        self.assertGreater(np.std(col_steps), 0.01)
+        # the row segment's own relative sigma is sigma / sqrt(8): 8 x 0.05 / sqrt(8) in units
+        segs = []
+        for s in range(400):
+            d = base.with_mismatch(np.random.default_rng(s), sigma_unit=0.05, sigma_mid=0.0)
+            segs.append(-(d.charge_lsb[8] - d.charge_lsb[0]) - 8)      # code -32 -> -24: segment 0
+        self.assertAlmostEqual(float(np.std(segs)), 8 * 0.05 / math.sqrt(8), delta=0.015)
+        # q = 0 (u = 32: four segments) against the mid source
+        d = base.with_mismatch(np.random.default_rng(9), sigma_unit=0.0, sigma_mid=0.01)
+        self.assertAlmostEqual(float(np.ptp(d.charge_lsb + np.arange(-32, 32))), 0.0, places=12)
 
     def test_garbled(self):
         d = loop.Dac.ideal()
         for bad in ([32], [-33], [1.5]):
             with self.assertRaises(ValueError):
-                d.net_units(bad)
-        with self.assertRaises(ValueError):
-            loop.Dac(units=np.ones(31), mid=1.0).net_units([0])
+                d.charges_lsb(np.array(bad))
 
 
 class DacInLoop(unittest.TestCase):

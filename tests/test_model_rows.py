@@ -186,6 +186,8 @@ class AllRows(unittest.TestCase):
             png = os.path.join(d, "pn.png")
             r = rows.model_rows(p, plot_path=png, n_record=2 ** 14)
             self.assertGreater(os.path.getsize(png), 1000)
+        self.assertEqual(r["jitter_dac_noise_run"], 0)
+        self.assertAlmostEqual(r["dac_gain"], 1.0)
         for name in ("frac_spur_dbc", "bandwidth_khz", "bandwidth_min_khz", "bandwidth_max_khz",
                      "phase_margin_deg", "jitter_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_vco_ps",
                      "jitter_mash_ps", "jitter_bias_ps", "jitter_dac_ps", "jitter_dac_off_ps",
@@ -213,6 +215,41 @@ class AllRows(unittest.TestCase):
         r = rows.spur_rows(p, cals, words=(w,), ms=(0.02,), n_record=rows.N_RECORD, dac=None)
         self.assertEqual(r["frac_spur_is_bound"], 1)
         self.assertTrue(np.isfinite(r["frac_spur_f_khz"]) and r["frac_spur_dbc"] < -40)
+
+
+class DacTableRows(unittest.TestCase):
+    def test_table_figures_and_missing_table(self):
+        from model import synthetic
+        p = synthetic.params(dac=synthetic.ideal_dac_table(trim=0, charge_lsb=0.5 - 0.98 * np.arange(-32, 32)))
+        r = rows.dac_rows(p)
+        self.assertEqual(r["dac_trim"], 0)
+        self.assertAlmostEqual(r["dac_zero_lsb"], 0.5, places=12)
+        self.assertAlmostEqual(float(rows.chip_dac(p).current_a(np.array([1]), 100e-6)[0]),
+                               (0.5 - 0.98) * 100e-6 / 32, places=18)
+        with self.assertRaises(rows.RowError):
+            rows.dac_rows(synthetic.params(dac=None))
+        c = calibrate(p, rows.word_mean(12.1))
+        with self.assertRaises(rows.RowError):          # a record with the DAC on needs the table
+            rows.record_run(synthetic.params(dac=None), 12.1, c, 0.0, n_record=16)
+        with self.assertRaises(rows.RowError):          # rising with q
+            rows.chip_dac(synthetic.params(dac=synthetic.ideal_dac_table(charge_lsb=np.arange(-32, 32.0))))
+
+    def test_measured_dac_noise_replaces_estimate(self):
+        # a white 1e-24 A^2/Hz DAC noise reaches the phase through the pump's transfer, times s
+        from model import synthetic
+        f = np.logspace(3, 8, 11)
+        z = np.zeros(f.size)
+        pump = np.full(f.size, 4e-24)
+        p = synthetic.params(noise=Noise(f, pump, z, z, np.full(f.size, -300.0), dac_a2_hz=np.full(f.size, 1e-24)))
+        c = calibrate(p, rows.word_mean(12.0))
+        fg, spec, _, _ = rows.noise_spectra(p, 12.0, c, n_record=2 ** 12)
+        np.testing.assert_allclose(spec["dac"], spec["pump"] / 4, rtol=1e-9)
+        q = synthetic.params(noise=Noise(f, pump, z, z, np.full(f.size, -300.0)))
+        _, spec_e, _, _ = rows.noise_spectra(q, 12.0, c, n_record=2 ** 12)
+        np.testing.assert_allclose(spec_e["dac"], spec["pump"] * rows.dac_noise_ratio(q, c), rtol=1e-9)
+        bad = synthetic.params(noise=Noise(f, pump, z, z, np.full(f.size, -300.0), dac_a2_hz=np.full(3, 1e-24)))
+        with self.assertRaises(rows.RowError):
+            rows.noise_spectra(bad, 12.0, c, n_record=2 ** 12)
 
 
 class BadParams(unittest.TestCase):
