@@ -15,7 +15,7 @@ PDK_ROOT   ?= /opt/pdk
 RTL        := rtl/kutani_mash2.sv
 
 .PHONY: setup all rtl test unit rtl-test logic signoff pending loop plots vco-plot clean dev-rtl datasheet layout extracted pair-loads flow \
-        sweeps sweep-words sweep-mismatch sweep-wake
+        sweeps sweep-words sweep-mismatch sweep-wake sweep-dac
 
 all: rtl
 
@@ -149,7 +149,7 @@ datasheet:
 # ---- The model's long sweeps (benches/sweeps.py, docs/sweeps.md); not part of make test ------------
 # Each characterises the corner's blocks in the same run, then sweeps; results in build/sweeps/NAME/.
 SWEEP_CFG := benches/sweeps.toml
-sweeps: sweep-words sweep-mismatch sweep-wake
+sweeps: sweep-words sweep-mismatch sweep-wake sweep-dac
 
 sweep-words: layout extracted
 	rm -rf $(BUILD)/sweeps/words $(BUILD)/sweeps/run-words-*
@@ -169,3 +169,10 @@ sweep-wake: layout extracted
 	  signoff sim $(SWEEP_CFG) sweep_wake --corner $$c --out $(BUILD)/sweeps/run-wake-$$c; \
 	done
 	$(PYTHON) benches/sweeps.py summary wake
+
+sweep-dac: layout extracted
+	rm -rf $(BUILD)/sweeps/dac $(BUILD)/sweeps/run-dac-*
+	set -e; for c in typical slow fast; do \
+	  signoff sim $(SWEEP_CFG) sweep_dac --corner $$c --out $(BUILD)/sweeps/run-dac-$$c; \
+	done
+	$(PYTHON) benches/sweeps.py summary dac

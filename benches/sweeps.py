@@ -8,6 +8,7 @@ model/loop.py) over many more cases than the rows do. Figures are the model's.
                                           one corner a run, the make target runs the row's three)
     python3 benches/sweeps.py mismatch   (bench sweep_mismatch)
     python3 benches/sweeps.py wake       (bench sweep_wake; one corner a run, the make target runs three)
+    python3 benches/sweeps.py dac        (bench sweep_dac; one corner a run, the make target runs three)
     python3 benches/sweeps.py summary NAME   prints build/sweeps/NAME/summary.txt's figures from the CSVs
 
 words     frac_spur at m = +2 % and -2 % and jitter (cancellation DAC as the chip runs it: the cell's table, rows.CHIP)
@@ -23,6 +24,12 @@ wake      N_WAKE_CYCLES standby/wake cycles (SEED_WAKE): cycle i at word RELOCK_
           different MASH state at each freeze) and the first divided edge's error drawn uniformly over
           the wake run's measured span (rows.first_edge_span: a different VCO restart phase); relock as
           rows.relock_one. Count over RELOCK_LIMIT_US.
+dac       N_DAC seeded draws (SEED_DAC + i) of the cancellation DAC's unit mismatch on top of the cell's
+          measured table at the corner (model/loop.py Dac.with_mismatch: 7 row segments of 8 units at
+          DAC_SIGMA_UNIT / sqrt(8) relative, 7 column units at DAC_SIGMA_UNIT, the mid source at
+          DAC_SIGMA_MID); each draw's frac_spur over DAC_WORDS at m = +2 % and -2 % and its jitter at
+          DAC_JITTER_WORD. The rows judge the measured table alone (the schematic's equal devices);
+          this sweep records what the units' mismatch adds. Count over SPUR_LIMIT_DBC.
 
 Each run writes build/sweeps/NAME/ (CORNER.csv and summary_CORNER.txt; mismatch: mismatch.csv and
 summary.txt). A sweep exits non-zero
@@ -57,6 +64,10 @@ SEED_MC = 20261221
 N_WAKE_CYCLES = 100
 SEED_WAKE = 0xC0FFEE
 R_SPAN = 4096                   # cycles over which the freeze's start is drawn
+N_DAC = 24
+SEED_DAC = 0x5EED
+DAC_WORDS = rows.SPUR_WORDS     # the row's words
+DAC_JITTER_WORD = 12 + 2 ** -10
 
 # The kit's mismatch coefficients: sky130A/libs.tech/ngspice/parameters/invariant.spice, the device's
 # relative sigma per sqrt(W L / um^2): vth0_slope (V um) and toxe_slope (relative, um).
@@ -241,6 +252,30 @@ def run_wake(p, n=N_WAKE_CYCLES, seed=SEED_WAKE, words=rows.RELOCK_WORDS, log=No
     return out
 
 
+def run_dac(p, n=N_DAC, seed=SEED_DAC, words=DAC_WORDS, log=None):
+    """One record a seeded draw: the table with the draw on top, its spur (worst of words and +-2 %)
+    and its jitter at DAC_JITTER_WORD."""
+    from model.loop import DAC_SIGMA_MID, DAC_SIGMA_UNIT
+    base = rows.chip_dac(p)
+    jw_word = DAC_JITTER_WORD
+    cals = rows.calibrate_words(p, sorted(set(words) | {jw_word}))
+    out = []
+    for i in range(n):
+        d = base.with_mismatch(np.random.default_rng(seed + i), DAC_SIGMA_UNIT, DAC_SIGMA_MID)
+        s = rows.spur_rows(p, cals, words=words, ms=rows.SPUR_M, dac=d)
+        jw, _ = rows._jitter_worst(p, {jw_word: cals[jw_word]}, (jw_word,), rows.N_RECORD, d)
+        steps = -np.diff(d.charge_lsb)
+        r = {"sample": i, "seed": seed + i, "spur_dbc": float(s["frac_spur_dbc"]),
+             "spur_word": float(s["frac_spur_word"]), "spur_m_pct": float(s.get("frac_spur_m_pct", 0.0)),
+             "spur_bound": int(s.get("frac_spur_is_bound", 0)), "cal_fail": int(s.get("frac_spur_cal_fail", 0)),
+             "jitter_ps": (1e3 if jw is None else jw[0] * 1e12),
+             "dnl_lsb": float(np.max(np.abs(steps / np.mean(steps) - 1.0)))}
+        out.append(r)
+        if log:
+            log(f"# draw {i}: {r['spur_dbc']:.2f} dBc at {r['spur_word']:.9f}, {r['jitter_ps']:.3f} ps")
+    return out
+
+
 # ---------------------------------------------------------------------------------------------------
 def write_csv(path, records, first_line):
     if not records:
@@ -297,6 +332,15 @@ def summarise(name, recs_by_corner):
                       f"{pre}_spur_worst_m_pct = {wr['m_pct']:.4f}",
                       f"{pre}_spur_worst_bleed_err_pct = {wr['bleed_err_pct']:.4f}",
                       f"{pre}_spur_over_limit = {over}"]
+        elif name == "dac":
+            bad = sum(1 for r in recs if r.get("cal_fail", 0))
+            med, wst, over = distribution([r["spur_dbc"] for r in recs], SPUR_LIMIT_DBC)
+            jmed, jwst, _ = distribution([r["jitter_ps"] for r in recs], math.inf)
+            wr = worst(recs, "spur_dbc")
+            lines += [f"{pre}_samples = {len(recs)}", f"{pre}_cal_fail = {bad}",
+                      f"{pre}_spur_median_dbc = {med:.3f}", f"{pre}_spur_worst_dbc = {wst:.3f}",
+                      f"{pre}_spur_worst_seed = {int(wr['seed'])}", f"{pre}_spur_over_limit = {over}",
+                      f"{pre}_jitter_median_ps = {jmed:.4f}", f"{pre}_jitter_worst_ps = {jwst:.4f}"]
         elif name == "wake":
             med, wst, over = distribution([r["relock_us"] for r in recs], RELOCK_LIMIT_US)
             uns = sum(1 for r in recs if not r.get("settled", 0))
@@ -329,8 +373,8 @@ def main(argv=None):
             print(f"sweeps summary: {type(e).__name__}: {e}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 1 or argv[0] not in ("words", "mismatch", "wake"):
-        print("usage: sweeps.py words|mismatch|wake | summary NAME", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("words", "mismatch", "wake", "dac"):
+        print("usage: sweeps.py words|mismatch|wake|dac | summary NAME", file=sys.stderr)
         return 2
     name = argv[0]
 
@@ -343,14 +387,14 @@ def main(argv=None):
         from model.params import to_json
         sim = Sim()
         t0 = time.monotonic()
-        p = characterise(sim, log=print)
+        p = characterise(sim, log=print, with_dac=True)
         (Path(sim.workdir) / "corner_params.json").write_text(to_json(p))
         t1 = time.monotonic()
-        fn = {"words": run_words, "mismatch": run_mismatch, "wake": run_wake}[name]
+        fn = {"words": run_words, "mismatch": run_mismatch, "wake": run_wake, "dac": run_dac}[name]
         recs = fn(p, log=log)
         t2 = time.monotonic()
         corner = p.corner or "corner"
-        per_corner = name in ("words", "wake")          # the rows' corners: every one; mismatch: typical
+        per_corner = name in ("words", "wake", "dac")          # the rows' corners: every one; mismatch: typical
         stem = corner if per_corner else name
         head = (f"generated by benches/sweeps.py {name} (model, corner {corner}, characterised in the same "
                 f"run: {sim.workdir}); characterisation {t1 - t0:.0f} s, sweep {t2 - t1:.0f} s")

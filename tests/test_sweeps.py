@@ -153,5 +153,25 @@ class WakeBase(unittest.TestCase):
         self.assertNotEqual(list(a[1][:64]), list(later[1][:64]))    # another MASH state at the freeze
 
 
+class DacSweep(unittest.TestCase):
+    def test_draws_on_the_table_recorded_and_summarised(self):
+        from model import synthetic
+        p = synthetic.params()
+        recs = sweeps.run_dac(p, n=2, words=(12.1,))
+        self.assertEqual([r["seed"] for r in recs], [sweeps.SEED_DAC, sweeps.SEED_DAC + 1])
+        for r in recs:
+            self.assertTrue(math.isfinite(r["spur_dbc"]) and r["spur_dbc"] < 0)
+            self.assertTrue(0 < r["jitter_ps"] < 100)
+            self.assertGreater(r["dnl_lsb"], 0.0)          # the draw is on: steps no longer equal
+        again = sweeps.run_dac(p, n=1, words=(12.1,))
+        self.assertEqual(again[0]["spur_dbc"], recs[0]["spur_dbc"])      # seeded
+        lines = sweeps.summarise("dac", {"typical": recs})
+        self.assertIn("dac_typical_samples = 2", lines)
+        worst = max(r["spur_dbc"] for r in recs)
+        self.assertIn(f"dac_typical_spur_worst_dbc = {worst:.3f}", lines)
+        with self.assertRaises(rows.RowError):            # no table: no sweep
+            sweeps.run_dac(synthetic.params(dac=None), n=1, words=(12.1,))
+
+
 if __name__ == "__main__":
     unittest.main()
