@@ -32,8 +32,10 @@ characterise(sim) fills one model.params.CornerParams, in this order:
     dac     (bench `model` and the sweeps, with_dac) benches/char_dac.py code_table at that trim code
             with out held at the lock voltage: the cancellation DAC cell's charge at each of its 64
             codes, its LSB, memory and figures (dac_params: model.params.DacTable), from which the
-            model's DAC is built (model/rows.py chip_dac). Bench `agree` leaves it out: its settling run
-            runs no DAC, and its configuration's cells hold no cdac
+            model's DAC is built (model/rows.py chip_dac); and benches/dac_noise.py dac_noise at the
+            same trim and voltage: the cell's current noise into out with its pulse state held by a
+            bench probe, times the pulse's duty (Noise.dac_a2_hz). Bench `agree` leaves both out: its
+            settling run runs no DAC, and its configuration's cells hold no cdac
 Each part's run is named in CornerParams.sources. The parameters go to SIGNOFF_DIR/corner_params.json
 (a record of the run) and the phase noise by source to SIGNOFF_DIR/phase_noise.png.
 
@@ -107,6 +109,7 @@ STEP_ORDER = ("vco_table", "pump_table", "filter_elements", "loop_noise", "vco_p
 MEMORY_STEP = "pump_memory"     # bench `model` only
 DAC_STEP = "dac_table"          # bench `model` and the sweeps'
 DAC_RUN = "model_dac"           # the code table's run name (char_dac.code_table's name)
+DAC_NOISE_STEP = "dac_noise"    # with the table: the cell's .noise (benches/dac_noise.py)
 DAC_KEYS = ("codes", "charge_c", "lsb_c", "gain", "inl_lsb", "dnl_lsb", "zero_c", "memory")
 
 
@@ -208,7 +211,7 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
     if not (math.isfinite(vdd) and math.isfinite(temp)):
         raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set (run through signoff)")
     corner = sim.corner or os.environ.get("SIGNOFF_CORNER", "")
-    src = {k: {} for k in ("pump", "filt", "noise", "ready", "memory")}   # one dict a step: no shared writes
+    src = {k: {} for k in ("pump", "filt", "noise", "ready", "memory", "dac_noise")}   # one dict a step: no shared writes
 
     def pump_step():
         pump = char_pump.pump_table(sim, code, v_lock, src["pump"])
@@ -229,12 +232,15 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
         f_pump = steps.start("pump_table", pump_step)
         f_mem = (steps.start(MEMORY_STEP, char_pump.pump_memory_run, sim, code, v_lock, src["memory"])
                  if memory else None)
-        f_dac = None
+        f_dac = f_dac_noise = None
         if with_dac:
             import char_dac
             if not hasattr(char_dac, "code_table"):
                 raise BenchError("benches/char_dac.py has no code_table: the DAC cell's table cannot run")
             f_dac = steps.start(DAC_STEP, char_dac.code_table, sim, code, v_lock, DAC_RUN)
+            import dac_noise
+            f_dac_noise = steps.start(DAC_NOISE_STEP, dac_noise.dac_noise, sim, code, v_lock, F_GRID,
+                                      2.0 * word_mean(WORD_CAL) * F_REF, F_REF, src["dac_noise"])
         f_ready = steps.start("pump_ready", char_pump.pump_ready, sim, code, v_lock, src["ready"])
         f_wake = steps.start("wake_run", char_wake.wake_sims, sim, band, code, v_lock)
         f_vpn = steps.start("vco_phase_noise", char_vco.vco_phase_noise, sim, band, v_lock, F_GRID)
@@ -260,8 +266,12 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
             if pump.memory_c_s.size != J:
                 raise BenchError("the memory fit gave the wrong number of coefficients")
         dac = None
+        dac_a2 = np.zeros(0)
         if f_dac is not None:
             dac = dac_params(steps.result(f_dac), code, v_lock)
+            dac_a2 = np.asarray(steps.result(f_dac_noise), dtype=float)
+            if dac_a2.shape != F_GRID.shape or not np.all(np.isfinite(dac_a2)) or np.any(dac_a2 <= 0):
+                raise BenchError("the DAC's noise run gave no spectrum on the model's grid")
         clock = dict(steps.clock)
 
     sources = {"vco": "charvco_coarse_b*, charvco_table_b* (benches/char_vco.py vco_table, every band, "
@@ -275,6 +285,7 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
                                    "charvco_pn_noise (benches/char_vco.py vco_phase_noise)")
     sources.update(src["ready"])
     sources.update(src["memory"])
+    sources.update(src["dac_noise"])
     if mem_figs is not None:
         sources["pump_memory_figures"] = mem_figs
         # the run's per-cycle series, a record of the run (nothing reads it back)
@@ -284,14 +295,15 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
     if dac is not None:
         sources["dac"] = (f"{DAC_RUN} (benches/char_dac.py code_table, one cdac cell at trim {code}, out "
                           f"held at {v_lock:.4f} V)")
-    order = STEP_ORDER + ((MEMORY_STEP,) if memory else ()) + ((DAC_STEP,) if with_dac else ())
+    order = STEP_ORDER + ((MEMORY_STEP,) if memory else ()) + ((DAC_STEP, DAC_NOISE_STEP) if with_dac else ())
     missing = [k for k in order if k not in clock]
     if missing:
         raise BenchError(f"steps without a time: {', '.join(missing)}")
     sources["cost_s"] = {k: round(clock[k], 1) for k in order}
     p = CornerParams(corner=corner, vdd=vdd, temp_c=temp, vco=vco, pump=pump, filt=filt,
                      noise=Noise(f_hz=F_GRID.copy(), pump_a2_hz=pump_a2, bias_a2_hz=bias_a2,
-                                 filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float)),
+                                 filter_v2_hz=filt_v2, vco_dbc_hz=np.asarray(vco_dbc, dtype=float),
+                                 dac_a2_hz=dac_a2),
                      wake=wake, f_ref=F_REF, sources=sources, dac=dac)
     check_params(p)
     return p

@@ -230,7 +230,17 @@ def fake_modules(calls):
                             filter_elements=filter_elements, loop_noise=loop_noise,
                             pump_memory_run=pump_memory_run, MEMORY_WARM=4),
             "char_wake": ns(wake_sims=wake_sims, wake_figures=wake_figures),
-            "char_dac": fake_code_table(calls)}
+            "char_dac": fake_code_table(calls),
+            "dac_noise": ns(dac_noise=fake_dac_noise(calls))}
+
+
+def fake_dac_noise(calls):
+    def dac_noise(sim, trim, vout, f_hz, f_vco, f_ref, sources=None):
+        calls.append(("dac_noise", trim, vout, f_vco, f_ref))
+        sim.run("model_dac_noise", "")
+        sources["noise.dac_a2_hz"] = "model_dac_noise"
+        return np.full(np.asarray(f_hz).size, 3e-25 * (16 + trim))
+    return dac_noise
 
 
 def fake_code_table(calls, gain=0.98, sign=1.0):
@@ -274,6 +284,11 @@ class DacTableTest(unittest.TestCase):
         self.assertEqual(p.dac.vout_v, LOCK.v_lock)
         self.assertAlmostEqual(p.dac.memory, 0.004)
         self.assertIn(mb.DAC_STEP, p.sources["cost_s"])
+        self.assertIn(mb.DAC_NOISE_STEP, p.sources["cost_s"])
+        self.assertIn(("dac_noise", LOCK.code, LOCK.v_lock, 2.0 * model.rows.word_mean(mb.WORD_CAL) * 100e6,
+                       100e6), calls)
+        np.testing.assert_allclose(p.noise.dac_a2_hz, 3e-25 * (16 + LOCK.code))
+        self.assertIn("noise.dac_a2_hz", p.sources)
         self.assertIn("dac", p.sources)
         from model import rows
         r = rows.dac_rows(p)
@@ -282,6 +297,7 @@ class DacTableTest(unittest.TestCase):
         # without with_dac (bench agree) no table is run and none is carried
         p0 = characterise_with(fake_modules([]), RecordingSim(), 3)
         self.assertIsNone(p0.dac)
+        self.assertEqual(p0.noise.dac_a2_hz.size, 0)
 
     def test_bad_tables_fail(self):
         codes = np.arange(-32, 32)
