@@ -96,7 +96,7 @@ def deck(trim, vout, pulse_nodes=PULSE_NODES, inst="xd"):
           + alters +
           "op\nlet i0 = i(vout)\necho \"i0 $&i0\" >> dac_op.txt\n"
           f"noise v(nm) vout dec {NOISE_DEC} {NOISE_F_LO:.6g} {NOISE_F_HI:.6g} 1\n"
-          "setplot noise1\nwrite dac_noise.raw\n.endc\n")
+          "setplot previous\nwrite dac_noise.raw\n.endc\n")   # the spectrum: the plot before the integrated one
     return s
 
 
