@@ -253,14 +253,14 @@ def _interp_lin(xp, fp, x):
 #           the pulse is fixed in ck2 periods, so Q follows the VCO's period.
 #   enable  dac_en = cp_en: no pulse while the pump is off.
 # Model: the cell's own table (benches/char_dac.py code_table at the corner, the calibrated trim and the
-# lock voltage): the charge c[u] of each code u = q + 32 held cycle after cycle, in the cell's LSB
-# Icp T_ck2 / 32 at the trim and ck2 period of that run, and the cell's memory beta (LSB a code of the
-# previous cycle, char_dac's fit_units). In the loop, cycle k's charge is
-#     Q_k = (c[q_k + 32] + beta (q_(k-1) - q_k)) x Icp(code) x T_ck2,k / 32,
+# lock voltage): the charge c[u] of each code u = q + 32 after a cycle at q = 0 (the run's cycle charge
+# less beta x its predecessor's code: char_dac's table_from_charges), in the cell's LSB Icp T_ck2 / 32
+# at the trim and ck2 period of that run, and the cell's memory beta (LSB a code of the previous cycle,
+# char_dac's fit_units). In the loop, cycle k's charge is
+#     Q_k = (c[q_k + 32] + beta q_(k-1)) x Icp(code) x T_ck2,k / 32,
 # T_ck2,k = 2 / f_vco at the divided edge of cycle k: the table in LSB carries the cell's gain, INL, DNL
 # and its constant charge (the mid source against the units, a lock-phase shift), and scales with the
-# word's trim and the VCO's period as the cell does. The table's memory: it holds each code for cycles
-# (beta q in c[u]); a cycle after a different code differs by beta (q_(k-1) - q_k).
+# word's trim and the VCO's period as the cell does.
 # Noise: the cell's device noise (the noise run, model/rows.py's dac term) is a source apart.
 # Seeded mismatch: the measured table is one schematic cell with equal devices; unit mismatch (Pelgrom,
 # DAC_SIGMA_UNIT for a unit of W L = 50 um^2) is a seeded sweep on top of it (Dac.with_mismatch,
@@ -296,7 +296,7 @@ def check_dac_table(charge_lsb):
 class Dac:
     """The cancellation DAC: its charge at codes -32..31 (LSB, Icp T_ck2 / 32) and its memory."""
     charge_lsb: np.ndarray   # 64, codes -32..31 in order
-    memory: float = 0.0      # beta: LSB of charge a code of the previous cycle's q
+    memory: float = 0.0      # beta: LSB of charge a code of the previous cycle's q (charge_lsb: after q = 0)
 
     def __post_init__(self):
         self.charge_lsb = check_dac_table(self.charge_lsb)
@@ -337,14 +337,14 @@ class Dac:
         return Dac(charge_lsb=self.charge_lsb - extra, memory=self.memory)
 
     def charges_lsb(self, q):
-        """Each cycle's charge (LSB) for the code sequence q (-32..31); the first cycle's predecessor is
-        taken as its own code."""
+        """Each cycle's charge (LSB) for the code sequence q (-32..31): c[q_k] + beta q_(k-1); the first
+        cycle's predecessor is taken as its own code."""
         q = np.asarray(q)
         if q.ndim != 1 or np.any(q < -32) or np.any(q > 31) or np.any(q != np.round(q)):
             raise ValueError("DAC code outside -32..31")
         qi = q.astype(np.int64)
         prev = np.concatenate([qi[:1], qi[:-1]])
-        return self.charge_lsb[qi + DAC_MID] + self.memory * (prev - qi)
+        return self.charge_lsb[qi + DAC_MID] + self.memory * prev
 
     def current_a(self, q, icp_a):
         """dac_a for Loop.run: the charge over T_ck2 (A): Q = dac_a x T_ck2 = c x Icp T_ck2 / 32.

@@ -34,10 +34,10 @@ class DacCode(unittest.TestCase):
         d = loop.Dac.from_table(codes[perm], ((0.25 - 0.97 * codes) * lsb)[perm], lsb)
         q = np.array([-32, -5, 0, 7, 31])
         np.testing.assert_allclose(d.current_a(q, ICP), (0.25 - 0.97 * q) * ICP / 32, rtol=1e-12)
-        # the memory: a cycle after code q_prev carries beta (q_prev - q) LSB more
+        # the memory: a cycle after code q_prev carries beta q_prev LSB more than after q = 0
         dm = loop.Dac.from_table(codes, -codes * lsb, lsb, memory=0.02)
         np.testing.assert_allclose(dm.charges_lsb(np.array([0, 10, 10, -4])),
-                                   [0.0, -10 - 0.2, -10.0, 4 + 0.28], rtol=1e-12)
+                                   [0.0, -10.0, -10 + 0.2, 4 + 0.2], rtol=1e-12)
 
     def test_bad_tables_fail(self):
         codes = np.arange(-32, 32)
