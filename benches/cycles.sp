@@ -39,6 +39,8 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 * With the cancellation DAC in the IP (its segmented cell, schematic; `signoff sim` of bench cycles, six runs):
 *            lock     count  charge lag / lead   correction  dac_corr lag / lead   fC a code   time
 *   typical  0.808 V    0    +538 / -337 fC      337 fC      0.99868 / 0.99870     2.06 / 2.03  14.5 min
+*   slow     0.909 V    0    +494 / -251 fC      251 fC      0.99976 / 0.99979     1.96 / 1.94  14.8 min
+*   fast     not yet run with the DAC
 * (fC a code: the fit of the ten charges against minus the code; Icp T_ck2 / 32 is 2.58 fC at trim 16.)
 * (At typical every divided edge sits on a VCO crossing, within a picosecond: benches/cycles_post.py counts
 * between the edges moved half a VCO cycle off the crossings.)
