@@ -1089,3 +1089,24 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   above; the model at slow -49.39 dBc, 1.27 ps (model estimates, the same CI run).
 - Left: the remaining ready time at slow (4.7 ns against the architecture's 2 ns before the PFD's
   release) is not traced past the enable lines.
+
+## The cancellation DAC in the IP (segmented, decode in the logic)
+- Cost: the earlier cell (63 units, its own register and kit-cell decode, 1,243 device instances) ran
+  at 13.5 to 15 ms a time point alone against the whole loop's 6.7 ms. Fix: 7 row segments of 8 units
+  and 7 column units, thermometers from the logic's flip-flops (636 instances). A 0.3 us cut of the loop
+  at typical still takes 15.7 ms a point against 6.35 without the DAC (schematic cell, drawn PFD and pump).
+- Timing: the thermometers were first asked to settle 1.2 ns after div (the earlier cell's sample at
+  F2); routed, -1.998 ns at slow (clock tree 1.58 ns, a set flop 1.18 ns, a buffer 0.23 ns). The cell now
+  reads them at its pulse: 2.77 ns after div at fast, 2.46 GHz (ten-cycle deck, schematic); the SDC asks
+  2.45 ns, the 14 flops sit on their own clock pin clk_dac (div's net) unbuffered, rows reset to 1 are
+  dfbbp_1 read at Q_N: +0.621 ns at slow, +1.662 at fast (flow run on the logic's branch).
+- Drive paths: one 1x switch pair for a row segment's 8 units gave a row unit 0.958 LSB against a column
+  unit's 0.839 (a fixed charge of about 0.2 fC a switch a pulse). Fix: a switch pair a unit, the row's
+  drive 8x the column's; units agree within 2.5 % at 0.9 and 1.3 V. Open: gain 0.74 to 0.955 at 0.5 V.
+- Bench cdac under Gear integration missed the switches' charge spikes by up to 1.7 LSB; the decks now
+  integrate with the trapezoidal rule.
+- The model on the cell's measured table misses frac_spur (-32.8 / -39.3 / -32.9 dBc) and jitter (3.22 ps
+  at typical), model estimates, bench model on this tree: the table's 0.3 to 0.4 LSB code-to-code scatter
+  folds the MASH error into the band. Open (signoff/pending).
+- ngspice 45's .probe reaches only the deck's top-level instances (`.probe i(xip.xcdac,N)` is ignored):
+  the ten-cycle deck takes the DAC's charge as the difference against a DAC-off twin of each run.
