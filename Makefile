@@ -149,14 +149,19 @@ datasheet:
 # ---- The model's long sweeps (benches/sweeps.py, docs/sweeps.md); not part of make test ------------
 # Each characterises the corner's blocks in the same run, then sweeps; results in build/sweeps/NAME/.
 SWEEP_CFG := benches/sweeps.toml
+# A sweep run at each corner, then summarised: $(call sweep_corners,NAME) runs bench sweep_NAME.
+define sweep_corners
+	rm -rf $(BUILD)/sweeps/$(1) $(BUILD)/sweeps/run-$(1)-*
+	set -e; for c in typical slow fast; do \
+	  signoff sim $(SWEEP_CFG) sweep_$(1) --corner $$c --out $(BUILD)/sweeps/run-$(1)-$$c; \
+	done
+	$(PYTHON) benches/sweeps.py summary $(1)
+endef
+
 sweeps: sweep-words sweep-mismatch sweep-wake sweep-dac
 
 sweep-words: layout extracted
-	rm -rf $(BUILD)/sweeps/words $(BUILD)/sweeps/run-words-*
-	set -e; for c in typical slow fast; do \
-	  signoff sim $(SWEEP_CFG) sweep_words --corner $$c --out $(BUILD)/sweeps/run-words-$$c; \
-	done
-	$(PYTHON) benches/sweeps.py summary words
+	$(call sweep_corners,words)
 
 sweep-mismatch: layout extracted
 	rm -rf $(BUILD)/sweeps/mismatch $(BUILD)/sweeps/run-mismatch
@@ -164,15 +169,7 @@ sweep-mismatch: layout extracted
 	$(PYTHON) benches/sweeps.py summary mismatch
 
 sweep-wake: layout extracted
-	rm -rf $(BUILD)/sweeps/wake $(BUILD)/sweeps/run-wake-*
-	set -e; for c in typical slow fast; do \
-	  signoff sim $(SWEEP_CFG) sweep_wake --corner $$c --out $(BUILD)/sweeps/run-wake-$$c; \
-	done
-	$(PYTHON) benches/sweeps.py summary wake
+	$(call sweep_corners,wake)
 
 sweep-dac: layout extracted
-	rm -rf $(BUILD)/sweeps/dac $(BUILD)/sweeps/run-dac-*
-	set -e; for c in typical slow fast; do \
-	  signoff sim $(SWEEP_CFG) sweep_dac --corner $$c --out $(BUILD)/sweeps/run-dac-$$c; \
-	done
-	$(PYTHON) benches/sweeps.py summary dac
+	$(call sweep_corners,dac)
