@@ -352,7 +352,7 @@ rusage all
 
 # ---------------------------------------------------------------- the runs
 
-def settling_runs(sim, p, band, code, *, step_s=0.5e-9, df_hz=3e6, start_err_s=-0.58e-9, n_lock=700,
+def settling_runs(sim, p, band, code, *, step_s=0.5e-9, df_hz=3e6, start_err_s=-0.66e-9, n_lock=700,
                   n_phase=150, n_freq=150, tmax=300e-12, reltol=2e-3):
     """Runs (a), (b) and (c) in one transient at the corner of sim's header. Returns a dict:
 
@@ -398,7 +398,9 @@ def settling_runs(sim, p, band, code, *, step_s=0.5e-9, df_hz=3e6, start_err_s=-
 
     # d_osc starts low and rises after half its period; through the inverter, div's first rising edge
     # comes one divided period after the start. The reference's first edge is placed so that this
-    # divided edge is start_err_s off the locked lag.
+    # divided edge is start_err_s off the locked lag. The model's lag misses the run's by 0.07 to 0.09 ns
+    # (clean-clone CI run of f5c6583 at an aim of -0.58 ns: -0.506 / -0.488 / -0.505 ns at typical / slow /
+    # fast), so the aim of -0.66 ns keeps the measured start about 0.07 ns past the row's 0.5 ns.
     t_div0 = N_DIV / float(np.interp(v_lock, v, f))
     t_ref0 = t_div0 - (lag + start_err_s)
     t_phase = t_ref0 + n_lock * period                 # an unmoved reference edge's time

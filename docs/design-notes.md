@@ -1120,4 +1120,6 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - Bench agree at slow, same CI run: the settling run started -0.488 ns off its lag, under the 0.5 ns it
   needs; it aims -0.58 ns and lands -0.49 to -0.51 ns at every corner, and the DAC's wire estimates on
   cpout and cp_tref (which the settling deck takes from blocks/top.spice) moved slow under the bound.
-  Planned: aim further off the lag. Open (signoff/pending).
+  Fix: the settling run aims -0.66 ns (benches/settle.py). Bench agree (signoff sim at each corner on
+  this tree, schematic): started -0.585 / -0.568 / -0.585 ns off its lag at typical / slow / fast; lock
+  3.44 / 3.09 / 0.21 ppm, agree_phase 1.23 / 2.41 / 1.09 %, agree_freq 2.62 / 5.09 / 3.37 %.
