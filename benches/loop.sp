@@ -18,23 +18,20 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 * Word 12 + 104858 / 2^20 = 12.1000003815 (the MASH's LSB dither has zero mean):
 * 2.420000076 GHz. The d_cosim line below states it to the MASH and to loop_post.py.
 * Preset codes: band 9 holds 2.42 GHz near the middle of the pump's range at this deck's steps (settled vctl
-* 0.816 V, below). Trim 16 is the nominal pump current (100 uA).
-* Settled voltage: in the loop bench at typical (clean-clone CI run of d3c7ef1, 4.0 us) vctl's mean over
-* the window was 0.8160 V (0.8164 V in this deck's run). Free-running at these steps (pump off, a 0.30 us
-* scratch copy of this deck) the VCO reaches the word's 2.4200001 GHz near 0.819 V: the pump's pulses make
-* the locked VCO about 100 ppm faster than at the same vctl, a frequency step at the close that the loop
-* also corrects. Filter preset: runs of this deck at vpre0 0.8322, 0.8335 and 0.8348 V (start -0.59 ns)
-* left 8.42, 5.93 and 2.99 ppm, VCO fast, 2.1 ppm less a mV (model: 2.2); the slow mode's null lies near
-* 0.836 V, where slow_mode_preset (model/loop_linear.py: 16.2 mV, typical elements) puts it for a settled
-* voltage of 0.820 V, the free-running one, not the locked mean. Every filter node starts at 0.8348 V.
-.param band=9 trim=16 vpre0=0.8348
-* Reference phase: sets the phase error at the close. The 0.30 us scratch copy (vpre0 0.832, trel 50 ns,
-* reference source at 0.383 ns, pump off) put the divided edges, with the MASH's own walk taken out (its
-* moduli's running sum less the word's, referred to that sum's mean over the window), 1.016 ns behind the
-* reference at 241 ns, falling 0.44 ps a ns (VCO 430 ppm fast; 6.1 ps less at 241 ns for each mV of preset
-* above 0.832 V). In lock the divided edge lags 1.112 ns (the d3c7ef1 run). The reference 0.487 ns later
-* than in that copy starts the loop with the divided edge 0.60 ns early (VCO ahead): a start error of -0.60 ns.
-.param tref=0.870n
+* 0.818 V, below). Trim 16 is the nominal pump current (100 uA).
+* Settled voltage: with the cancellation DAC in the loop, vctl's mean over the window is 0.8180 V (this
+* deck's runs at typical below). Free-running at these steps (pump off, a 0.30 us scratch copy of this
+* deck, before the DAC) the VCO reaches the word's 2.4200001 GHz near 0.819 V.
+* Reference phase and filter preset, set together on this deck with the DAC (signoff sim of bench loop at
+* typical, drawn PFD and pump, schematic DAC): at the earlier reference placement (source at 0.870 ns,
+* vpre0 0.8348 V, set on the loop without the DAC) the loop started -1.457 ns off its lag and its slow
+* mode was still settling in the window (53.07 ppm; the clean-clone CI run of f5c6583). The source at
+* 0.013 ns starts it -0.515 / -0.522 ns off its lag (the divided edge early: VCO ahead) at vpre0 0.8334 /
+* 0.8348 V, which left -2.20 / -4.68 ppm (VCO slow, 1.8 ppm a mV): the slow mode's null lies near a
+* preset 14 mV above the settled voltage for this start (model/loop_linear.py slow_mode_preset: 16.2 mV
+* at -0.6 ns, typical elements). Every filter node starts at 0.8334 V.
+.param band=9 trim=16 vpre0=0.8334
+.param tref=0.013n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
