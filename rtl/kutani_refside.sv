@@ -15,8 +15,13 @@
 // {close, psel}, a quasi-static word behind mode_tgl:
 //   close = 0:  pre = 1 at psel, cp_en = 0, PFD held in reset (at once);
 //   close = 1:  cp_en = 1 first (pre still 1: the preset holds vctl and the offset current is off);
-//               T_CP cycles later (the pump's ready time) pre = 0, and pfd_rst_n = 1 half a cycle
-//               later.
+//               T_CP cycles later (the pump's ready time) pre = 0, and pfd_rst_n = 1 a cycle and a
+//               half later (15 ns; R_CREL, then the falling edge): the drawn pump (extracted, bench
+//               cpen, trim 16, out 0.9 V) is ready (Iup and Idn within 2 %) 5.29 / 7.37 / 3.46 ns
+//               after a preset release at typical / slow / fast against 3.47 / 4.73 / 2.89 ns after
+//               cp_en, so half a cycle (5 ns) after pre = 0 let the PFD's first pair reach a pump not
+//               yet settled at typical and slow. The wake releases no preset (pre stays 0 through
+//               standby when the loop was closed, 1 when it was not): its order is unchanged.
 //
 // Standby (the pin, synchronised): cp_en = 0 and the PFD held in reset at once (half a cycle later), then stby_req to the
 // divided side, which freezes the MASH at a cycle within half a step and answers stby_ack; then
@@ -61,7 +66,9 @@
 //                    at slow, code 11 at 1.02 V): 19.7 ns, the second pair; T_CP is five times that.
 //                    The first pair carries 3 to 4 % (up) and 5 to 6 % (dn) more charge however long
 //                    the wait (the same with the PFD released 10 cycles later): the pulses' own
-//                    history, not the enable. At the wake T_VCO (20) sets the wait (T_WAKE).
+//                    history, not the enable. At the wake T_VCO (20) sets the wait (T_WAKE). At the
+//                    close the PFD waits a further 1.5 cycles after pre = 0 (the preset release's own
+//                    settling, above).
 //   T_WD      = 64   no change of dalive (4 divided edges, 30 to 60 ns) for 0.64 us: clk_div stopped
 //   T_RESTART = 64   divider held this long before a restart
 //   T_ACK     = 1024 longest wait for the divided side's standby acknowledgement (the half-step rule
@@ -112,7 +119,7 @@ module kutani_refside #(
   localparam int         T_WAKE = (T_CP > T_VCO) ? T_CP : T_VCO;    // wake: VCO restart and pump ready
 
   typedef enum logic [3:0] {
-    R_BIAS, R_VCO, R_REL, R_RUN, R_CLOSE, R_SACK, R_SSTOP, R_STBY,
+    R_BIAS, R_VCO, R_REL, R_RUN, R_CLOSE, R_CREL, R_SACK, R_SSTOP, R_STBY,
     R_WAKE, R_WDIV, R_WPFD, R_LOST, R_FAIL
   } rstate_t;
 
@@ -130,8 +137,10 @@ module kutani_refside #(
   // divider's release (rising edge k), after the mmd's second divided edge (at most about 4 ns after
   // edge k+1: the first 2.3 to 3.1 ns after edge k at slow, then a held modulus of up to 14, less a
   // step) and before reference edge k+2, so the PFD's first event is reference edge k+2 and its
-  // first pair (k+2, the third divided edge) never skips a cycle (DR-1). Half a cycle after pre = 0 at
-  // the close, and after cp_en = 0 at standby.
+  // first pair (k+2, the third divided edge) never skips a cycle (DR-1). At the close a cycle and a
+  // half after pre = 0 (pfd_en rises on the rising edge after the one that clears pre: R_CREL), so the
+  // pump has settled from the preset's release (7.37 ns at slow, extracted) before the PFD's first
+  // event; half a cycle after cp_en = 0 at standby.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) pfd_rst_n <= 1'b0;
     else        pfd_rst_n <= pfd_en;
@@ -158,7 +167,7 @@ module kutani_refside #(
       wd_cnt   <= '0;
     end else begin
       dalive_q <= dalive_s;
-      if ((dalive_s != dalive_q) || !(st == R_RUN || st == R_CLOSE)) wd_cnt <= '0;
+      if ((dalive_s != dalive_q) || !(st == R_RUN || st == R_CLOSE || st == R_CREL)) wd_cnt <= '0;
       else if (!wd_fire)                                              wd_cnt <= wd_cnt + 7'd1;
     end
   end
@@ -237,11 +246,18 @@ module kutani_refside #(
           if (wd_fire) begin
             st <= R_LOST;
           end else if (cnt >= CW'(T_CP - 1)) begin
-            pre       <= 1'b0;
+            pre     <= 1'b0;                      // the preset released; the PFD a cycle later (R_CREL)
+            retries <= '0;                        // the divided clock ran through a calibration
+            st      <= R_CREL;
+          end
+        end
+        R_CREL: begin                             // a cycle after pre = 0: pfd_rst_n = 1 on the falling
+          if (wd_fire) begin                      // edge half a cycle later, 1.5 cycles after pre = 0
+            st <= R_LOST;
+          end else begin
             pfd_en <= 1'b1;
-            closed    <= 1'b1;
-            retries   <= '0;                      // the divided clock ran through a calibration
-            st        <= R_RUN;
+            closed <= 1'b1;
+            st     <= R_RUN;
           end
         end
         R_SACK: begin                             // wait for the MASH to freeze

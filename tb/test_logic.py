@@ -24,6 +24,9 @@ W_B = 1024
 T_CP_CYCLES = 10                # the logic's T_CP default: reference cycles
 T_VCO_CYCLES = 20               # the logic's T_VCO default
 T_WAKE_CYCLES = max(T_CP_CYCLES, T_VCO_CYCLES)   # the wake's wait: restart and ready side by side
+T_PRE_PFD = 1.5                 # the close: pfd_rst_n rises this many reference cycles after pre = 0
+T_PRE_PFD_MIN = 10e-9           # at least this long: the drawn pump is ready 7.37 ns after a preset
+                                # release at slow (bench cpen, extracted, trim 16, out 0.9 V)
 ICPKV_NOM = 100e-6 * 60e6       # the nominal product Icp x Kvco, A Hz / V
 ADDR_STATUS, ADDR_BAND, ADDR_TRIM, ADDR_RESTART, ADDR_LOSSES = 0x4, 0x5, 0x6, 0x7, 0xB
 ADDR_CMD = 0x3
@@ -162,8 +165,33 @@ def check_cold_order(c):
         c.check(t_div < t_cp < t_pfd, "order div_rst_n, cp_en, pfd_rst_n broken")
         c.check(t_pfd - t_cp >= (T_CP_CYCLES - 1) * pl.T_REF,
                 "pfd released %.0f ns after cp_en (T_CP %d cycles)" % ((t_pfd - t_cp) * 1e9, T_CP_CYCLES))
-        c.check(abs(t_pfd - t_pre0 - pl.T_REF / 2) < 1e-12,
-                "PFD released %.2f ns after pre = 0, not half a cycle" % ((t_pfd - t_pre0) * 1e9))
+    check_close_order(c)
+
+
+def check_close_order(c, closes_min=1):
+    """Every close (pre 1 -> 0) in the run: cp_en = 1 at least T_CP cycles before it, the PFD held
+    (pfd_rst_n = 0) until it, and pfd_rst_n's next change a rise a cycle and a half after it, at least
+    T_PRE_PFD_MIN after it (the pump settled from the preset's release). Returns the closes' count."""
+    d = c.drv
+    falls = [t for t, v in d.changes("pre") if v == 0]
+    c.check(len(falls) >= closes_min, "%d closes (pre 1 -> 0), %d expected" % (len(falls), closes_min))
+    for k, t0 in enumerate(falls):
+        before = [o for t, o in d.history if t < t0]
+        c.check(bool(before) and before[-1]["pfd_rst_n"] == 0, "close %d: PFD running before pre = 0" % k)
+        t_cp = [t for t, v in d.changes("cp_en") if v == 1 and t < t0]
+        c.check(bool(t_cp) and t0 - t_cp[-1] >= T_CP_CYCLES * pl.T_REF - 1e-12,
+                "close %d: pre = 0 %s after cp_en, T_CP %d cycles" % (k, "%.1f ns" % ((t0 - t_cp[-1]) * 1e9)
+                                                                     if t_cp else "never", T_CP_CYCLES))
+        nxt = [(t, v) for t, v in d.changes("pfd_rst_n", t0) if t > t0]
+        if not c.check(bool(nxt) and nxt[0][1] == 1, "close %d: PFD not released after pre = 0" % k):
+            continue
+        dt = nxt[0][0] - t0
+        c.figs.setdefault("pre_to_pfd_ns", []).append(round(dt * 1e9, 3))
+        c.check(dt >= T_PRE_PFD_MIN - 1e-12,
+                "close %d: PFD released %.2f ns after pre = 0, under %.0f ns" % (k, dt * 1e9, T_PRE_PFD_MIN * 1e9))
+        c.check(abs(dt - T_PRE_PFD * pl.T_REF) < 1e-12,
+                "close %d: PFD released %.2f ns after pre = 0, not %.1f cycles" % (k, dt * 1e9, T_PRE_PFD))
+    return len(falls)
 
 
 @case
@@ -194,6 +222,33 @@ async def cold_start_12p0_slow(dut):
 async def cold_start_12p0_fast(dut):
     """Cold start at 12.0 with the fast corner's VCO table."""
     await cold_start(dut, "cold_start_12p0_fast", 12.0, corner="fast")
+
+
+@case
+async def close_order(dut):
+    """The close's order at the cold start and again after a commit's recalibration: cp_en, T_CP
+    cycles later pre = 0, and pfd_rst_n = 1 a cycle and a half (15 ns, at least 10 ns) after pre = 0,
+    once the drawn pump has settled from the preset's release (7.37 ns at slow, extracted)."""
+    c = Case(dut, "close_order")
+    await c.reset(12.0)
+    t_lock = await c.until_lock(T_COLD)
+    if not c.check(t_lock is not None, "no lock at 12.0"):
+        c.finish()
+        return
+    d, p = c.drv, c.plant
+    await c.run(2 * US)
+    t_c = p.t
+    c.word = 12.1
+    d.write_word(12.1)
+    def reclosed(dd):                                      # pre 1, then 0 again, then the PFD released
+        t1 = dd.first_change("pre", 1, t_c)
+        t0 = None if t1 is None else dd.first_change("pre", 0, t1)
+        return t0 is not None and dd.first_change("pfd_rst_n", 1, t0) is not None
+    ok = await d.run(t_c + T_COLD, reclosed)
+    c.check(ok, "no second close within %.0f us of the commit" % (T_COLD / US))
+    await c.run(0.1 * US)
+    c.figs["closes"] = check_close_order(c, closes_min=2)
+    c.finish()
 
 
 # ---- calibrations that cannot succeed -------------------------------------------------------------------
@@ -397,6 +452,10 @@ async def standby_wake(dut):
                 "divider released %.2f us after vco_en: the waits in series" % ((t_d1 - t_v1) / US))
         c.check(abs(t_p1 - t_d1 - 1.5 * pl.T_REF) < 1e-12, "PFD released %.3f ns after the divider, not a "
                 "cycle and a half" % ((t_p1 - t_d1) * 1e9))
+        # the wake releases no preset: pre stays 0 from the standby pin through the PFD's release, so
+        # the pump's ready time after cp_en (T_CP) is the wait that applies, not the preset release's
+        c.check(d.obs["pre"] == 0 and not d.changes("pre", t_s),
+                "pre changed between standby and the wake's release: %s" % d.changes("pre", t_s))
         first = [(t, lag) for t, lag in p.pairs if t >= t_p1]
         if c.check(len(first) > 0, "no PFD pair after the wake"):
             # the first pair is (reference edge k+2, the third divided edge); its lag carries the
