@@ -1123,3 +1123,54 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   Fix: the settling run aims -0.66 ns (benches/settle.py). Bench agree (signoff sim at each corner on
   this tree, schematic): started -0.585 / -0.568 / -0.585 ns off its lag at typical / slow / fast; lock
   3.44 / 3.09 / 0.21 ppm, agree_phase 1.23 / 2.41 / 1.09 %, agree_freq 2.62 / 5.09 / 3.37 %.
+
+## The close's order and the PFD's pulses at zero phase error on the drawn pump (rtl/kutani_refside.sv, tb/test_logic.py)
+
+- **At the close the PFD was released before the drawn pump had settled from the preset's release.**
+  The logic released the PFD half a reference cycle (5 ns) after pre = 0, while the drawn pump (merged
+  extraction, bench cpen, trim 16, out 0.9 V) is ready (Iup and Idn within 2 %) 5.29 / 7.37 / 3.46 ns
+  after a preset release at typical / slow / fast (3.47 / 4.73 / 2.89 ns after cp_en). Cause: the order
+  was sized on the ready time after cp_en (the wake's case, where pre stays put); a preset release has
+  its own, longer settling, not traced. Fix, in the logic's order (kutani_refside R_CREL): pfd_rst_n
+  rises a cycle and a half (15 ns) after pre = 0, a whole reference cycle later than before; the wake's
+  order is unchanged (it releases no preset: pre stays 0 through standby when the loop was closed).
+  Logic case close_order (cocotb bench, plant model) checks every close of a cold start and of a
+  commit's recalibration for cp_en at least T_CP cycles before pre = 0, the PFD held until then, and
+  pfd_rst_n rising 1.5 cycles and at least 10 ns after it; on the previous RTL it lists four misses
+  (5.00 ns at both closes), on this one none (15.0 ns). Case standby_wake now also checks that pre does
+  not change from the standby pin through the wake's release. No transistor run changes with the order:
+  the loop's and ten-cycle decks hold pre = 0 from their start and release the PFD by a source, and bench
+  cpen times the pump's currents, not the PFD's release.
+- **The PFD's pulses at zero phase error on the pump's new floor plan (input lines 3 to 7 fF, were 22 to
+  47 fF)**, re-measured: benches/char_pump.py's pump_phase deck and fixture (extracted PFD on the
+  merged extraction of the pump, Gear, reltol 1e-5, out held near vctl by 1 nF) on a denser schedule,
+  phase errors -0.3 to +0.3 ns, 25 ps apart within +-0.1 ns, three cycles a phase (the first dropped),
+  at the lock point (code 11; vctl 1.0225 V at slow, 0.8338 V at typical), Idn and the offset current
+  from pump_dc at the same point. The cells were those of a `signoff sim` bench agree run on a tree
+  with this tree's blocks and layout scripts (its pump netlist equal line for line to this tree's
+  build/extracted/cp_sim.spice). Phase errors are measured at the PFD's inputs (vdd/2 crossings); peaks
+  are the maxima of v(up) and v(dn) in the cycle's window (extracted PFD and pump).
+
+  | phase error (ns) | up peak slow / typ (V) | dn peak slow / typ (V) | net charge slow / typ (fC) |
+  |---|---|---|---|
+  | -0.085 | 1.291 / 1.400 | 1.713 / 1.818 | -12.3 / -10.8 |
+  | -0.035 | 1.413 / 1.524 | 1.650 / 1.782 | -6.0 / -3.3 |
+  | -0.010 | 1.501 / 1.619 | 1.579 / 1.722 | -2.1 / +1.2 |
+  | +0.015 | 1.589 / 1.717 | 1.486 / 1.626 | +2.1 / +5.9 |
+  | +0.040 | 1.654 / 1.777 | 1.407 / 1.542 | +6.1 / +10.0 |
+  | +0.090 | 1.714 / 1.817 | 1.322 / 1.461 | +12.8 / +16.6 |
+  | +0.165 to +0.315 | 1.732 to 1.734 / 1.824 to 1.825 | 1.283 to 1.301 / 1.438 to 1.476 | +20.7 to +32.4 / +24.1 to +36.7 |
+
+  (Typical's phase errors are those of slow within 3 ps; net charge is the pulses' charge, the offset
+  current's I T_ref added back; vdd 1.71 V at slow, 1.80 V at typical.) Interpolated to zero phase
+  error up peaks at 1.534 / 1.665 V and dn at 1.543 / 1.677 V at slow / typical (on the old floor plan up
+  peaked at 0.94 to 0.97 V at slow, 1.03 to 1.07 V at typical). Up comes within 0.1 V of vdd from about
+  +0.02 ns at slow and +0.01 ns at typical on; at zero it is 0.18 / 0.14 V short. There is no dead zone:
+  the net charge crosses zero at +2.9 ps (slow) and -18.2 ps (typical) and its slope is largest there,
+  169 fC/ns (2.50 Icp, Icp 67.8 uA) at slow and 191 fC/ns (2.25 Icp, 84.6 uA) at typical, falling to 1.1
+  to 1.5 Icp at 0.15 to 0.3 ns and to Icp beyond: both pulses are partial near zero, so a phase step
+  widens one and raises it while it narrows and lowers the other. Inside the locked lags (about 0.15 to
+  2 ns) up reaches the rail; the reset-time dn pulse peaks at 1.28 to 1.30 V at slow (1.18 to 1.23 V on
+  the old floor plan) and 1.44 to 1.48 V at typical. Left: the reset-time pulse's height, the gain peak
+  at short lags and the fast corner were not run further; a PFD change needs the PFD's own configuration
+  and the loop's rows again.
