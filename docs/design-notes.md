@@ -1134,6 +1134,9 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   its own, longer settling, not traced. Fix, in the logic's order (kutani_refside R_CREL): pfd_rst_n
   rises a cycle and a half (15 ns) after pre = 0, a whole reference cycle later than before; the wake's
   order is unchanged (it releases no preset: pre stays 0 through standby when the loop was closed).
+  Routed logic with the new order (flow/run, one thread, 15.5 minutes): setup slack 0.401 / 1.660 ns and
+  hold slack 0.175 / 0.049 ns at slow / fast, route DRC, antenna and route violations 0, power 10.90 mW
+  at typical, no unknown output in the reset test on the routed netlist.
   Logic case close_order (cocotb bench, plant model) checks every close of a cold start and of a
   commit's recalibration for cp_en at least T_CP cycles before pre = 0, the PFD held until then, and
   pfd_rst_n rising 1.5 cycles and at least 10 ns after it; on the previous RTL it lists four misses
@@ -1171,6 +1174,8 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   to 1.5 Icp at 0.15 to 0.3 ns and to Icp beyond: both pulses are partial near zero, so a phase step
   widens one and raises it while it narrows and lowers the other. Inside the locked lags (about 0.15 to
   2 ns) up reaches the rail; the reset-time dn pulse peaks at 1.28 to 1.30 V at slow (1.18 to 1.23 V on
-  the old floor plan) and 1.44 to 1.48 V at typical. Left: the reset-time pulse's height, the gain peak
-  at short lags and the fast corner were not run further; a PFD change needs the PFD's own configuration
-  and the loop's rows again.
+  the old floor plan) and 1.44 to 1.48 V at typical. At fast (same deck, code 14, vctl 0.8461 V, vdd
+  1.89 V): up 1.768 V and dn 1.784 V at zero (0.12 / 0.11 V short), up within 0.1 V of vdd from about
+  +0.005 ns, zero charge at -4.6 ps, slope 272 fC/ns (2.33 Icp, 116.8 uA) at zero and Icp from 0.19 ns,
+  the reset-time dn pulse 1.57 to 1.62 V inside the locked lags. Left: the reset-time pulse's height and
+  the gain peak at short lags; a PFD change needs the PFD's own configuration and the loop's rows again.
