@@ -58,7 +58,8 @@ mid-scale source sources into it, Q = -q x Icp T_ck2 / 32 a divided cycle.
 - The PFD is held clear (pfd_rst_n = 0) from half a reference cycle after cp_en falls until cp_en is
   back, and released at least 2 ns after cp_en rises (the pump's ready time: bench cpen, and the model
   bench's ready run in the wake's own order, 19.7 ns at slow): cp_en first, then pre = 0 on a rising
-  reference edge, then pfd_rst_n on the next falling edge.
+  reference edge, then pfd_rst_n on the falling edge a cycle and a half later (15 ns: the drawn pump is
+  ready 5.29 / 7.37 / 3.46 ns after a preset release at typical / slow / fast, bench cpen, extracted).
 - Standby: cp_en = 0, the PFD held clear half a cycle later, the MASH frozen holding the sample after
   the first whose accumulated error is at most half a step (case 2), the divider stopped on the
   acknowledgement and the VCO one cycle after; the bias stays on. Wake: vco_en and cp_en together, the

@@ -110,3 +110,15 @@ dac-model-seeded, cell-cp-cancel-dac, cdac-drive-paths).
 | R-6 | the drawn pump's down pulse short: a pair's gate lines and driver stacks unequal and long (gdo 19.5 / gdx 15.9 fF, dnx 19.4 / dnbo 17.4), 86,802 um2 and 4.57 pF of wiring from per-net spines and MIM rows | layout/cp.tcl redrawn as a floor plan: each switch pair a mirror-symmetric unit about its core, a pair's lines on one shared track, signal nets point to point, MIM over the rows; vnh and vnl decoupled as vpl (blocks/cp.spice) | `make pair-loads` (signoff's extraction): pair lines within 0.26 fF; 52,582 um2, 4.44 pF; `signoff run signoff/kutani_cp.toml` (commit 396de60): cp_pulse_match 2.40 / 2.09 / 1.81 % (was 6.19 / 12.01 / 4.90); bench model at slow on the drawn pump -49.39 dBc, 1.27 ps (model estimates, the clean-clone CI run of bbbc334; was -32.16 dBc, 2.61 ps on the old drawing) | fixed for the lines and the loop's rows; cp_pulse_match still past 2 % after three attempts on the new floor plan (signoff/pending) |
 | R-8 | the pump table held each phase for several cycles and dropped the first, so it could carry no memory of two or three cycles; the only model-against-transistor check ran at modulus 12 | bench model's memory run: the PFD and pump on the MASH's own lags (word 12 + 2^-9, 200 cycles), each cycle's charge against the table, a three-cycle memory term fitted and carried by the model (model/memory.py); table points at 0.2, 0.25 and 0.4 ns; loop_post prints the VCO edges' time interval error and benches/tie_compare.py the model's on the same case | bench model at slow and typical (the clean-clone CI run of bbbc334: pump_memory_rms_pct 0.16 / 0.29 / 0.11 % of Icp x 1 ns at typical / slow / fast on the drawn pump, transistor runs; frac_spur moved by at most 1 dB by the term, model); benches/tie_compare.py on that run's loop record at typical: loop 1.61 ps rms (extracted PFD and pump), model 1.65 ps | shown; the memory is small, the drawn pump's bend was the table's spacing on the old floor plan |
 | R-9 | the loop's configuration simulated the pump's schematic, so ref_spur, frac_spur, jitter and relock were judged on a pump that is not the drawn one | signoff/kutani.toml: the pump's layout, its schematic less the estimates and its merged extraction (`extracted`), so every bench simulates the drawn PFD and pump; the pump faults rebuild the drawing and the extraction (build = "make layout extracted"); layout/cp.tcl draws each device at its own size where a slip makes sizes differ | `signoff run signoff/kutani.toml` in the clean-clone .ci/run of commit bbbc334: every bench on the extracted PFD and pump, 25 of 26 rows met (open: cycles_dac, not built), lock_typical 1.79 ppm from -0.615 ns, ref_spur -73.56 dBc at slow, frac_spur -48.2 / -49.4 / -47.1 dBc and jitter 1.58 ps (model estimates); the pump faults caught on the redrawn pump (pump_mismatch 7.52 to 8.73 %, frac_spur -8.61 to -4.90 dBc) | fixed |
+
+## Open findings of the drawn PFD and pump and of the wake (closed on runs)
+
+Three findings that signoff/pending carried as project keys (no row of the specification fails on them),
+each closed by the run named beside it, or, where a figure stays past an architecture budget, with the
+row that the budget serves.
+
+| key | finding | fix or analysis | shown by | state |
+|---|---|---|---|---|
+| cp-ready-drawn | the drawn pump is ready (Iup and Idn within 2 %) 5.29 / 7.37 / 3.46 ns after a preset release at typical / slow / fast (bench cpen, extracted), while the close released the PFD half a reference cycle (5 ns) after pre = 0 | rtl/kutani_refside.sv: the close holds the PFD a cycle and a half (15 ns) after pre = 0 (state R_CREL); the wake releases no preset and keeps its order; the cause of the slower settling after a preset release is not traced | the logic's cocotb bench (21 cases, 0 failures; case close_order checks both closes of a cold start and a recalibration: 15.0 ns, 5.00 ns on the old RTL), make rtl-test, the routed logic (flow/run: setup +0.401 / +1.660 ns, hold +0.175 / +0.049 ns at slow / fast, 0 violations, gate-level reset 0 unknowns) | fixed in the logic's order; no transistor deck runs a close with a preset release |
+| pfd-up-dead-zone | on the pump's old floor plan the PFD's up output peaked at 0.94 to 0.97 V at zero phase error at slow, bending the drawn pump's charge table | the pump's input lines redrawn (3 to 7 fF, were 22 to 47 fF) | pump_phase runs (char_pump's deck, extracted PFD on the extracted pump, 25 ps steps within 0.1 ns of zero, docs/design-notes.md): at zero phase error up 1.534 / 1.665 / 1.768 V at slow / typical / fast (0.18 / 0.14 / 0.12 V short of vdd), no dead zone (net charge crosses zero at +2.9 / -18.2 / -4.6 ps with its largest slope there, 2.25 to 2.50 Icp); up reaches the rail inside the locked lags (0.15 to 2 ns), which the offset current keeps away from zero | no dead zone; the partial pulses near zero lie outside the locked lags and the model's pump table carries them |
+| wake-phase-budget | the wake's first pair lands -0.51 to +0.32 ns from the locked lag at slow, -0.71 to +0.12 at typical, -0.84 to -0.01 at fast (wake runs, schematic), past the architecture's 0.4 ns budget (DR-8, DR-13) | analysis: the divider is released on a ck2 edge, so the first pair's spread is one ck2 period (0.83 ns) over the VCO's phase at the release, +-0.41 ns at best about its centre, before the frozen MASH's error: the budget lies under this architecture's own step; it was a hand estimate for the relock row, which judges the result | row relock: 7.58 / 8.36 / 6.24 us at typical / slow / fast (bench model, the clean-clone CI run of bbbc334, model); `make sweep-wake`, 100 standby/wake cycles a corner: worst 7.96 / 9.25 / 6.42 us, none over 10 us (docs/sweeps.md) | the budget replaced by the wake runs' figures; the row it serves is met |
