@@ -11,17 +11,19 @@ edge-by-edge Python model, fed at each corner by block simulations, judges the l
 jitter and relock. The PFD and the charge pump are drawn in Magic from the kit's device generators
 (layout/), checked by signoff's DRC and LVS and extracted: every bench of the loop's configuration
 simulates the extracted PFD and the extracted pump (its parallel fingers merged), and each is also judged
-in its own configuration. A MASH-error cancellation DAC (blocks/cdac.spice) is characterised as a cell and
-carried by the model; it is not yet wired into the IP's netlist.
+in its own configuration. A MASH-error cancellation DAC (blocks/cdac.spice: 7 row segments of 8 units and
+7 column units against a 32-unit mid source, thermometer lines from the logic's flip-flops) sits beside
+the pump on its output node and takes the MASH's accumulated error out of each cycle's charge; the model
+takes its charge per code from a run of the cell at each corner.
 
 ```
  ref 100 MHz ──┬─> PFD ──up/dn──> CP ──icp──> LF ──vctl──> VCO ══outp/outn══╦═> BUF ──> clk_out (200 fF)
  (kit inverter)│  tri-state,    replica servo, 3rd-order   LC, 4-bit bank,  ║
                │  reset delay,  offset, trim   passive     pfet varactor    ╚═> DIV2 (TSPC /2) ──┐
-               │  rst_n                                                         1.17-1.23 GHz    │
-               │     ^                                                                           │
+               │  rst_n           ^ CDAC: -q x Icp T_ck2/32 a cycle             1.17-1.23 GHz    │
+               │     ^            │ (rows r0..6, columns c0..6, pulse from div, ck2)             │
                │     └──────── div (retimed by /2) <── MMD 2/3 x3, modulus 8-15 <────────────────┘
-               │                                         ^ p[2:0] (MASH 1-1, pipelined, dithered)
+               │                                         ^ p[2:0], q (MASH 1-1, pipelined, dithered)
                └─> logic: registers, sequencer, band search, trim, lock detection, standby/wake
                    BIAS: beta multiplier; pump reference (vdd/6)/R on res_high_po; vctl presets
 ```
