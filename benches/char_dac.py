@@ -347,13 +347,22 @@ def figures_from_raw(folder, trim, vdd):
 # ---------------------------------------------------------------------------------------------
 # the per-code table for the model: one run of one cell, every code once
 
-TABLE_NDIV = 8               # ck2 periods a divided cycle: the shortest modulus, the pulse (F3..F7) fits
-TABLE_QDELAY = 0.4e-9        # the code changes this long after div's edge: the logic's flip-flop, early
-TABLE_WIN0 = 1.5e-9          # cycle k's charge: from div edge k + 1.5 ns to edge k + 1 + 1.5 ns (the
-                             # code settled, before the pulse at F3, about 2.35 ns after div): the
-                             # windows tile the record, so no charge falls between them
+TABLE_NDIV = 12              # ck2 periods a divided cycle: the loop's (moduli 11.7 to 12.3 at 100 MHz)
+TABLE_QDELAY = 2.2e-9        # the code changes this long after div's edge at its source: settled at the
+                             # cell (one kit inverter on) by 2.45 ns, the latest the logic's SDC allows
+                             # (dac_window), just before the pulse (F3)
+TABLE_WIN_BEFORE = 1.0e-9    # cycle k's charge: from div edge k - 1 ns to edge k + 1 - 1 ns (about the
+                             # reference edge in lock, div lagging it by about 1.2 ns): the code's change
+                             # (0 to 2.45 ns after div), its pulse and the dummy node's recovery until the
+                             # next cycle's change all fall in one cycle, as the loop's reference cycle takes
+                             # them; the windows tile the record, so no charge falls between them
 TABLE_WARM = 2               # cycles at q = 0 before the codes (the first is not used)
 TABLE_SEED = 5               # the order of the codes: a fixed permutation (numpy default_rng(5))
+TABLE_LEAD_MAX = 0.002       # LSB a code: the largest share of the NEXT cycle's code that a cycle's charge
+                             # may carry (the cell can't know it: a larger one is a window that takes
+                             # the next code's change, the table a cycle out of step)
+TABLE_MEMORY_MAX = 0.1       # LSB a code: the largest memory of the previous code (the cell's is under
+                             # 0.01; a DAC acting a cycle late reads near -1)
 
 
 def table_order():
@@ -367,20 +376,52 @@ def table_schedule():
     return [(1, 0)] * TABLE_WARM + [(1, q) for q in table_order()] + [(0, -32)]
 
 
+def fit_lead(sched, charges, q_lsb):
+    """The next cycle's code's share in a cycle's charge (LSB a code), by least squares over the coded
+    cycles that a coded cycle follows, with the unit model of fit_units beside it:
+        Q_k / q_lsb = a + w_row x 8 m_k + w_col x l_k + beta x q_(k-1) + lead x q_(k+1).
+    A causal cell gives lead = 0 (within the run's numerical scatter); a window that takes in the next
+    code's change of lines books that change's charge a cycle early, and lead is its charge a code."""
+    if len(sched) != len(charges):
+        raise DacError(f"{len(charges)} cycle charges for {len(sched)} scheduled cycles")
+    rows, y = [], []
+    for k in range(1, len(sched) - 1):
+        en, q = sched[k]
+        if en and sched[k + 1][0]:
+            m, l = units(q)
+            prev = sched[k - 1][1] if sched[k - 1][0] else 0
+            rows.append([1.0, 8.0 * m, float(l), float(prev), float(sched[k + 1][1])])
+            y.append(charges[k] / q_lsb)
+    a_m, y = np.array(rows, float), np.array(y, float)
+    if len(y) < 6 or np.linalg.matrix_rank(a_m) < 5 or not np.all(np.isfinite(y)):
+        raise DacError(f"{len(y)} coded cycles do not determine the next code's share")
+    return float(np.linalg.lstsq(a_m, y, rcond=None)[0][4])
+
+
 def table_from_charges(sched, charges, q_lsb):
     """The per-code table from one run's cycle charges (C), in the schedule's order.
 
     The memory beta is fitted over the coded cycles with the unit model of fit_units (a, w_row, w_col,
-    beta); each code's charge is its cycle's charge less beta x its predecessor's code: the charge of
-    the code held cycle after cycle (every code runs once, so beta can't come from the codes alone).
+    beta); each code's charge is its cycle's charge less beta x its predecessor's code: the code's
+    charge after a cycle at q = 0, as the model's Dac takes it (c[q_k] + beta q_(k-1)). Every code runs
+    once, so beta can't come from the codes alone. Raises DacError where the record is not a causal DAC
+    acting in its own cycle: the next code's share (fit_lead) above TABLE_LEAD_MAX, or a memory above
+    TABLE_MEMORY_MAX (a charge that follows the previous cycle's code: a cycle late).
     Returns dict codes (-32..31), charge_c (64 charges, C, by code), lsb_c, gain, inl_lsb, dnl_lsb,
-    zero_c, memory (beta), off_c (largest |charge| with en = 0), fit (fit_units' dict)."""
+    zero_c, memory (beta), lead, off_c (largest |charge| with en = 0), fit (fit_units' dict)."""
     if len(sched) != len(charges):
         raise DacError(f"{len(charges)} cycle charges for {len(sched)} scheduled cycles")
     ch = np.asarray(charges, float)
     if not np.all(np.isfinite(ch)):
         raise DacError("non-finite charge")
     fit = fit_units(sched, ch, q_lsb)
+    if abs(fit["beta"]) > TABLE_MEMORY_MAX:
+        raise DacError(f"a cycle's charge carries {fit['beta']:+.3f} LSB a code of the previous cycle's "
+                       f"code (at most {TABLE_MEMORY_MAX}): the charge acts a cycle late")
+    lead = fit_lead(sched, ch, q_lsb)
+    if abs(lead) > TABLE_LEAD_MAX:
+        raise DacError(f"a cycle's charge carries {lead:+.4f} LSB a code of the NEXT cycle's code (at most "
+                       f"{TABLE_LEAD_MAX}): the windows take in the next code's change")
     byq = {}
     for k in range(1, len(sched)):
         en, q = sched[k]
@@ -398,13 +439,16 @@ def table_from_charges(sched, charges, q_lsb):
     fig = dac_figures(codes, q, q_lsb)
     return {"codes": codes, "charge_c": q, "lsb_c": q_lsb, "gain": fig["gain"],
             "inl_lsb": fig["inl_lsb"], "dnl_lsb": fig["dnl_lsb"], "zero_c": fig["zero_c"],
-            "memory": fit["beta"], "off_c": float(np.max(np.abs(off_charges(sched, ch)))), "fit": fit}
+            "memory": fit["beta"], "lead": lead, "off_c": float(np.max(np.abs(off_charges(sched, ch)))),
+            "fit": fit}
 
 
 def table_deck(trim, vout):
-    """One cell, out held at vout, the table's schedule in cycles of TABLE_NDIV ck2 periods."""
+    """One cell, out held at vout, the table's schedule in cycles of TABLE_NDIV ck2 periods, the code
+    changed TABLE_QDELAY after each div edge (at the sources); the record runs half a nanosecond past
+    the edge after the last cycle."""
     return deck(trim, table_schedule(), vouts=(vout,), n_div=TABLE_NDIV, q_delay=TABLE_QDELAY,
-                t_extra=TABLE_WIN0 + 0.2e-9)
+                t_extra=0.5e-9)
 
 
 def code_table(sim, trim, vout, name):
@@ -415,29 +459,38 @@ def code_table(sim, trim, vout, name):
     vout   the out voltage held (V)
     name   the run's folder name under the Sim's workdir
     One transient run of one cell: the 64 codes once each in table_order() after a two-cycle warm-up at
-    q = 0, cycles of 8 ck2 periods at 1.2 GHz (6.67 ns), the code changed 0.4 ns after each div edge,
-    then a cycle with en = 0. Returns table_from_charges' dict (codes, charge_c, lsb_c, gain, inl_lsb,
-    dnl_lsb, zero_c, memory, off_c, fit) with wall_s, the run's wall time. Raises DacError or
-    SimError when the run fails or its record is garbled."""
+    q = 0, cycles of 12 ck2 periods at 1.2 GHz (10 ns, the loop's), the code changed 2.2 ns after each
+    div edge (settled by the SDC's 2.45 ns), then a cycle with en = 0; each cycle's charge from div
+    edge - 1 ns to the next edge - 1 ns. Returns table_from_charges' dict (codes, charge_c, lsb_c, gain,
+    inl_lsb, dnl_lsb, zero_c, memory, lead, off_c, fit) with wall_s, the run's wall time. Raises
+    DacError or SimError when the run fails or its record is garbled."""
     import time
     t0 = time.monotonic()
     folder = Path(sim.run(name, table_deck(trim, vout), outputs=("cdac.raw",)))
     wall = time.monotonic() - t0
     res = table_from_raw(folder, trim)
-    res.update({"wall_s": wall, "trim": trim, "vout": vout, "folder": folder.name})
+    res.update({"wall_s": wall, "trim": trim, "vout": vout, "folder": folder.name, "ndiv": TABLE_NDIV,
+                "q_delay_s": TABLE_QDELAY, "win_before_s": TABLE_WIN_BEFORE})
     return res
+
+
+def table_charges(t, i, div, n, t_ref=TABLE_NDIV * T_CK2):
+    """Each of n cycles' charge (C) of a table run's record: div's rising edges at the cell (n of them
+    and the one after the last cycle), the windows from each edge - TABLE_WIN_BEFORE to the next edge -
+    TABLE_WIN_BEFORE."""
+    edges = measured_edges(t, div, n + 1)
+    if np.any(np.abs(np.diff(edges) - t_ref) > 0.05 * t_ref):
+        raise DacError(f"div's edges are not {t_ref * 1e9:.3g} ns apart")
+    return np.array([cycle_charges(t, i, [edges[k]], before=TABLE_WIN_BEFORE,
+                                   after=edges[k + 1] - edges[k] - TABLE_WIN_BEFORE)[0] for k in range(n)])
 
 
 def table_from_raw(folder, trim):
     """table_from_charges of a code_table run's folder (cdac.raw)."""
     sched = table_schedule()
-    t_ref = TABLE_NDIV * T_CK2
     try:
         v = read_raw(Path(folder) / "cdac.raw")
-        t = vector(v, "time")
-        # the record runs past the last cycle's window end, over one more div edge
-        edges = measured_edges(t, vector(v, "div"), len(sched) + 1)[:len(sched)]
-        ch = cycle_charges(t, vector(v, "i(vo0)"), edges, before=-TABLE_WIN0, after=t_ref + TABLE_WIN0)
+        ch = table_charges(vector(v, "time"), vector(v, "i(vo0)"), vector(v, "div"), len(sched))
     except RawError as e:
         raise DacError(str(e)) from e
     return table_from_charges(sched, ch, lsb_charge(trim))
@@ -451,6 +504,8 @@ def report_table(r, out=sys.stdout):
     print(f"table_dnl_lsb_{tag} = {r['dnl_lsb']:.3f}", file=out)
     print(f"table_zero_fc_{tag} = {r['zero_c'] * 1e15:.3f}", file=out)
     print(f"table_memory_{tag} = {r['memory']:.4f}", file=out)
+    print(f"table_lead_{tag} = {r['lead']:.5f}", file=out)
+    print(f"table_fit_resid_lsb_{tag} = {r['fit']['resid_lsb']:.3f}", file=out)
     print(f"table_off_fc_{tag} = {r['off_c'] * 1e15:.4f}", file=out)
     print(f"table_row_lsb_{tag} = {r['fit']['w_row']:.4f}", file=out)
     print(f"table_col_lsb_{tag} = {r['fit']['w_col']:.4f}", file=out)

@@ -196,6 +196,26 @@ def dac_params(table, trim, vout):
                     trim=float(trim), vout_v=float(vout), lsb_c=lsb, **figs)
 
 
+def dac_cycle_text(table):
+    """The table run's cycle, code timing and memory for CornerParams.sources, with the next code's share
+    and the unit fit's residual where the run gives them (char_dac.table_from_charges has already
+    refused a run whose share or memory is out of bounds)."""
+    parts = []
+    if {"ndiv", "q_delay_s", "win_before_s"} <= set(table):
+        parts.append(f"cycles of {int(table['ndiv'])} ck2 periods, the code changed "
+                     f"{float(table['q_delay_s']) * 1e9:.2f} ns after div, each cycle's charge from div - "
+                     f"{float(table['win_before_s']) * 1e9:.1f} ns to the next div - "
+                     f"{float(table['win_before_s']) * 1e9:.1f} ns")
+    parts.append(f"memory {float(table['memory']):+.4f} LSB a code")
+    if "lead" in table:
+        parts.append(f"next code's share {float(table['lead']):+.5f} LSB a code")
+    if isinstance(table.get("fit"), dict) and "resid_lsb" in table["fit"]:
+        parts.append(f"unit fit residual {float(table['fit']['resid_lsb']):.3f} LSB")
+    if "wall_s" in table:
+        parts.append(f"wall {float(table['wall_s']):.0f} s")
+    return "; ".join(parts)
+
+
 def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) -> CornerParams:
     """One CornerParams from transistor runs at the sim's corner (see the module's text); with memory,
     the memory run too: its figures go to sources["pump_memory_figures"]; with with_dac, the DAC cell's
@@ -266,9 +286,11 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
             if pump.memory_c_s.size != J:
                 raise BenchError("the memory fit gave the wrong number of coefficients")
         dac = None
+        dac_table = None
         dac_a2 = np.zeros(0)
         if f_dac is not None:
-            dac = dac_params(steps.result(f_dac), code, v_lock)
+            dac_table = steps.result(f_dac)
+            dac = dac_params(dac_table, code, v_lock)
             dac_a2 = np.asarray(steps.result(f_dac_noise), dtype=float)
             if dac_a2.shape != F_GRID.shape or not np.all(np.isfinite(dac_a2)) or np.any(dac_a2 <= 0):
                 raise BenchError("the DAC's noise run gave no spectrum on the model's grid")
@@ -294,7 +316,7 @@ def characterise(sim, log=print, workers=WORKERS, memory=False, with_dac=False) 
                        "pump_ready_s from pump_ready")
     if dac is not None:
         sources["dac"] = (f"{DAC_RUN} (benches/char_dac.py code_table, one cdac cell at trim {code}, out "
-                          f"held at {v_lock:.4f} V)")
+                          f"held at {v_lock:.4f} V; {dac_cycle_text(dac_table)})")
     order = STEP_ORDER + ((MEMORY_STEP,) if memory else ()) + ((DAC_STEP, DAC_NOISE_STEP) if with_dac else ())
     missing = [k for k in order if k not in clock]
     if missing:

@@ -387,6 +387,116 @@ class Table(unittest.TestCase):
         self.assertIn("vo0 out0 0 0.9", d)
         self.assertNotIn("vo1", d)
         self.assertIn("set num_threads=1", d)
+        # the loop's cycle: 12 ck2 periods; the code's change settled by the SDC's 2.45 ns
+        self.assertEqual(cd.TABLE_NDIV, 12)
+        self.assertIn(f"{12 * cd.T_CK2:.12g}", d)
+        self.assertLessEqual(cd.TABLE_QDELAY + 0.2e-9, 2.45e-9)
+        # the window opens before the earliest change of the code (at the div edge) and its pulse at F3
+        self.assertGreater(cd.TABLE_WIN_BEFORE, 0.0)
+
+    def test_next_code_share_fails(self):
+        # a window that takes in the next code's change of lines: 0.005 LSB a code of q_(k+1) in cycle k
+        s = cd.table_schedule()
+        nxt = [s[k + 1][1] if k + 1 < len(s) and s[k + 1][0] else 0 for k in range(len(s))]
+        _, ch = self._charges(lambda q: -q * LSB, 0.0)
+        r = cd.table_from_charges(s, ch, LSB)
+        self.assertAlmostEqual(r["lead"], 0.0, places=9)
+        for lead in (0.005, -0.005):
+            with self.assertRaises(cd.DacError):
+                cd.table_from_charges(s, ch + lead * LSB * np.array(nxt, float), LSB)
+        # within the bound it is measured, with its sign
+        r = cd.table_from_charges(s, ch + 0.001 * LSB * np.array(nxt, float), LSB)
+        self.assertAlmostEqual(r["lead"], 0.001, places=6)
+
+    def test_cycle_late_fails(self):
+        # a DAC whose charge follows the previous cycle's code (one cycle late)
+        s = cd.table_schedule()
+        ch = [(-(s[k - 1][1] if k and s[k - 1][0] else 0) * LSB if en else 0.0) for k, (en, q) in enumerate(s)]
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, np.array(ch), LSB)
+
+
+class TableRecord(unittest.TestCase):
+    """A synthetic current record of the table's run: div's edges every 12 ck2 periods; in cycle k a
+    change of lines 2.3 ns after div carrying g(q_k) - g(q_(k-1)) (a state function, g = G q), the pulse
+    -q_k LSB from 2.9 ns for 4 ck2 periods, and after it a tail of TAIL q_k LSB decaying with TAU, part of
+    which crosses into the next cycle's window."""
+    G, TAIL, TAU, DT = 0.012, 0.02, 2e-9, cd.T_CK2 / 100
+
+    def record(self, sign=1.0, spike_at=2.3e-9):
+        s = cd.table_schedule()
+        n = len(s)
+        t_ref = cd.TABLE_NDIV * cd.T_CK2
+        t = np.arange(0.0, cd.T0 + (n + 0.5) * t_ref, self.DT)
+        edges = cd.T0 + np.arange(n + 1) * t_ref
+        div = np.where(((t - cd.T0) % t_ref) < t_ref - cd.T_CK2, 1.8, 0.0)
+        div[t < cd.T0 - cd.T_CK2] = 1.8
+        i = np.zeros_like(t)
+        w = 4 * cd.T_CK2
+        for k, (en, q) in enumerate(s):
+            q = q if en else 0
+            prev = (s[k - 1][1] if s[k - 1][0] else 0) if k else 0
+            e = edges[k]
+            sp = (t >= e + spike_at) & (t < e + spike_at + 0.1e-9)
+            i[sp] += self.G * (q - prev) * LSB / (sp.sum() * self.DT)   # the trapezoid sum: exact
+            pu = (t >= e + 2.9e-9) & (t < e + 2.9e-9 + w)
+            i[pu] += sign * -q * LSB / (pu.sum() * self.DT)
+            ta = t >= e + 2.9e-9 + w
+            i[ta] += self.TAIL * q * LSB / self.TAU * np.exp(-(t[ta] - e - 2.9e-9 - w) / self.TAU)
+        return s, t, i, div, edges
+
+    def test_known_answer(self):
+        s, t, i, div, edges = self.record()
+        ch = cd.table_charges(t, i, div, len(s))
+        r = cd.table_from_charges(s, ch, LSB)
+        # the tail's share inside its own cycle's window: from the pulse's end to the next edge - 1 ns
+        t_ref = cd.TABLE_NDIV * cd.T_CK2
+        f = 1 - np.exp(-(t_ref - cd.TABLE_WIN_BEFORE - 2.9e-9 - 4 * cd.T_CK2) / self.TAU)
+        # c[q] = -q + G q + f TAIL q; beta = -G + (1 - f) TAIL
+        want_c = np.array([(-1 + self.G + f * self.TAIL) * c for c in range(-32, 32)])
+        np.testing.assert_allclose(np.array(r["charge_c"]) / LSB, want_c, atol=0.01)
+        self.assertAlmostEqual(r["memory"], -self.G + (1 - f) * self.TAIL, delta=0.001)
+        self.assertAlmostEqual(r["gain"], 1 - self.G - f * self.TAIL, delta=0.001)
+        self.assertLess(abs(r["lead"]), 2e-4)
+        self.assertLess(r["inl_lsb"], 0.02)
+
+    def test_change_in_the_previous_window_fails(self):
+        # windows opening after the change of lines (a window start 2.6 ns after div, as an SDC-late
+        # code with the old table's 1.5 ns): the change is booked a cycle early and the table refuses
+        s, t, i, div, edges = self.record()
+        old = cd.TABLE_WIN_BEFORE
+        try:
+            cd.TABLE_WIN_BEFORE = -2.6e-9
+            ch = cd.table_charges(t, i, div, len(s))
+        finally:
+            cd.TABLE_WIN_BEFORE = old
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch, LSB)
+
+    def test_wrong_sign_fails(self):
+        s, t, i, div, edges = self.record(sign=-1.0)
+        ch = cd.table_charges(t, i, div, len(s))
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch, LSB)
+
+    def test_garbled_record_fails(self):
+        s, t, i, div, edges = self.record()
+        with self.assertRaises(cd.DacError):            # a div edge missing (the record cut short)
+            m = t < edges[-1] - 1e-9
+            cd.table_charges(t[m], i[m], div[m], len(s))
+        with self.assertRaises(cd.DacError):            # one edge too many expected
+            cd.table_charges(t, i, div, len(s) + 1)
+        with self.assertRaises(cd.DacError):            # records of unequal length
+            cd.table_charges(t, i[:-5], div, len(s))
+        bad = div.copy()
+        k = np.searchsorted(t, edges[20] + 3e-9)
+        bad[k:k + 50] = 0.0                             # a glitch on div: an extra edge
+        with self.assertRaises(cd.DacError):
+            cd.table_charges(t, i, bad, len(s))
+        ch = cd.table_charges(t, i, div, len(s))
+        ch[30] = np.nan
+        with self.assertRaises(cd.DacError):
+            cd.table_from_charges(s, ch, LSB)
 
 
 if __name__ == "__main__":
