@@ -1121,3 +1121,43 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   needs; it aims -0.58 ns and lands -0.49 to -0.51 ns at every corner, and the DAC's wire estimates on
   cpout and cp_tref (which the settling deck takes from blocks/top.spice) moved slow under the bound.
   Planned: aim further off the lag. Open (signoff/pending).
+
+## The cancellation DAC's table for the model (benches/char_dac.py code_table)
+- **The model on the cell's table read a 0.3 to 0.4 LSB code-to-code scatter** (gain 0.950, INL 0.49,
+  DNL 0.48 LSB at typical, trim 11, out 0.834 V; frac_spur -32.76 dBc and jitter 3.22 ps at typical,
+  model estimates), while the loop on transistors showed the DAC cancelling (time interval error 1.14
+  against 1.61 ps). The table ran one code a cycle of 8 ck2 periods, the code changed 0.4 ns after div,
+  each cycle's charge from div + 1.5 ns.
+- Runs (schematic cdac alone, typical, trim 11, out 0.834 V; char_dac's deck() through benches/sim.py's
+  Sim with the header and cell netlist that `signoff sim signoff/kutani.toml cdac --corner typical`
+  writes; the codes in table_order(), one cell, trapezoidal integration):
+  - Each code held three cycles of 12 periods, the code changed 0.4 ns after div (915 s): the held
+    charge (third cycle) reads gain 0.9665, INL 0.061, DNL 0.022 LSB; the third cycle against the second
+    differs by 0.023 LSB rms (0.069 at worst). The first cycle of a code differs from its held charge by
+    0.218 LSB rms (0.474 at worst), and that difference is +0.0081 x (q_k - q_(k-1)) - 0.008 LSB to within
+    0.010 rms (0.031 at worst): a memory linear in the previous code, which the model's beta carries.
+  - No charge comes with the change of lines (a line is the B input of a nand2 whose A, the pulse, is
+    low then): the charge 0.2 to 2.0 ns after div is -0.0048 LSB a code of the previous pulse's code in
+    every cycle, with a change or without (fit residual 0.001 LSB): the dummy node's recovery (xd 10 to
+    22 mV off out after a 29-code pulse, 0.8457 V at the next div edge against out's 0.834).
+  - One code a cycle, as the table: 8 periods, 0.4 ns, windows from div + 1.5 ns: gain 0.950, INL 0.485,
+    DNL 0.481, unit fit residual 0.463 LSB, the figures of the table above. 10 periods (code at 2.2 ns,
+    windows from div - 1 ns): 0.950, 0.250, 0.293, residual 0.236. 12 periods: 0.955, 0.068, 0.114,
+    residual 0.064, memory -0.0128 LSB a code, the next code's share -0.0003. At 12 periods the code
+    changed 0.4 or 2.2 ns after div gives the same table within 0.002 LSB a code, and windows from div
+    - 1, + 0.2 or + 1.5 ns give INL 0.068 / 0.068 / 0.061.
+  Plot: docs/plots/dac_table_cycle.png (each code's charge about the table's line, the runs above).
+- Cause: the cycle length. The scatter grows as the time between pulses shrinks (residual 0.06 / 0.24 /
+  0.46 LSB at 12 / 10 / 8 periods): at 8 periods the pulse ends about 0.4 ns before the next div edge
+  and the next pulse starts with the dummy node far from out. The booking of the code's change in the
+  previous cycle, the first suspect, carries nothing measurable.
+- Fix: code_table runs 12-period cycles (the loop's: moduli 11.7 to 12.3 at 100 MHz), the code changed
+  2.2 ns after div at the source (settled at the cell by the SDC's 2.45 ns), each cycle's charge from div
+  - 1 ns (about the reference edge in lock) to the next div - 1 ns, so a code's change, pulse and
+  recovery fall in its own cycle; the model keeps its form c[q_k] + beta q_(k-1). The table refuses a
+  run whose cycle carries more than 0.002 LSB a code of the next cycle's code (windows that take in the
+  next change) or a memory above 0.1 LSB a code (a charge a cycle late). Run time 380 s alone at
+  typical (the 8-period table: about 200 s).
+- Left: the loop's moduli run 10 to 14 at the words (11 and 13 in 30 to 50 % of the cycles, 10 in about
+  2 %); at 10-period cycles the cell's charge differs from the 12-period one by 0.165 LSB rms (0.431 at
+  worst), which a 12-period table does not carry. The dummy node's slow recovery is the cell's.
