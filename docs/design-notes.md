@@ -1161,3 +1161,24 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
 - Left: the loop's moduli run 10 to 14 at the words (11 and 13 in 30 to 50 % of the cycles, 10 in about
   2 %); at 10-period cycles the cell's charge differs from the 12-period one by 0.165 LSB rms (0.431 at
   worst), which a 12-period table does not carry. The dummy node's slow recovery is the cell's.
+- Attempt 2 (bench model on this table, `signoff sim signoff/kutani.toml model --corner C`, one corner
+  after the other, model estimates on the schematic cells):
+
+  | corner | frac_spur dBc | jitter ps | MASH / DAC noise / VCO / pump ps | DAC off ps | table gain / INL / DNL LSB, memory | run |
+  |---|---|---|---|---|---|---|
+  | typical | -48.51 | 1.525 | 0.508 / 0.432 / 1.107 / 0.790 | 3.827 | 0.955 / 0.068 / 0.114, -0.0128 | build/m-typ |
+  | slow | -50.51 | 1.165 | 0.095 / 0.587 / 0.354 / 0.900 | 3.714 | 0.990 / 0.093 / 0.059, -0.0111 | build/m-slow |
+  | fast | -32.57 | 2.672 | 2.094 / 0.316 / 1.464 / 0.703 | 4.041 | 0.940 / 0.335 / 0.222, -0.0172 | build/m-fast |
+
+  (attempt 1: -32.76 / -39.28 / -32.92 dBc, 3.22 ps at typical.) The table ran 374 / 350 / 407 s at
+  typical / slow / fast beside the other characterisations (characterisation 598 / 500 / 626 s). At
+  fast (trim 14, out 0.846 V) the 12-period table still scatters: unit fit residual 0.300 LSB against
+  0.064 at typical and 0.095 at slow, the same with windows from div - 1 or + 0.2 ns, the dummy node
+  within 5 mV of out before each pulse.
+- The fast miss is the cell's own, not the table's: each code held three 12-period cycles at fast (trim
+  14, out 0.846 V, three runs of 22 codes side by side, code at 2.2 ns, windows from div - 1 ns; the
+  header and cells of the fast model run) reads gain 0.955, INL 0.383, DNL 0.136 LSB on the held charge,
+  a compression at the sinking end (INL +0.22 to +0.38 LSB at q = 27 to 31); the third cycle against the
+  second 0.033 LSB rms; the first cycle against the held one +0.0149 q_k - 0.0147 q_(k-1) to within 0.042
+  LSB rms (a linear memory, as at typical). The one-pass table agrees with the held charges (after q = 0)
+  within 0.073 LSB rms (0.27 at q = -32). Open: the cell's compression at large q at fast.
