@@ -1184,7 +1184,6 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   the reset-time dn pulse 1.57 to 1.62 V inside the locked lags. Left: the reset-time pulse's height and
   the gain peak at short lags; a PFD change needs the PFD's own configuration and the loop's rows again.
 
-  Planned: aim further off the lag. Open (signoff/pending).
 
 ## The cancellation DAC's table for the model (benches/char_dac.py code_table)
 - **The model on the cell's table read a 0.3 to 0.4 LSB code-to-code scatter** (gain 0.950, INL 0.49,
