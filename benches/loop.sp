@@ -26,12 +26,14 @@ Kutani loop bench: the closed loop with every analog block on transistors and th
 * typical, drawn PFD and pump, schematic DAC): at the earlier reference placement (source at 0.870 ns,
 * vpre0 0.8348 V, set on the loop without the DAC) the loop started -1.457 ns off its lag and its slow
 * mode was still settling in the window (53.07 ppm; the clean-clone CI run of f5c6583). The source at
-* 0.013 ns starts it -0.515 / -0.522 ns off its lag (the divided edge early: VCO ahead) at vpre0 0.8334 /
-* 0.8348 V, which left -2.20 / -4.68 ppm (VCO slow, 1.8 ppm a mV): the slow mode's null lies near a
-* preset 14 mV above the settled voltage for this start (model/loop_linear.py slow_mode_preset: 16.2 mV
-* at -0.6 ns, typical elements). Every filter node starts at 0.8334 V.
-.param band=9 trim=16 vpre0=0.8334
-.param tref=0.013n
+* 0.013 ns started it -0.515 / -0.522 ns off its lag (the divided edge early: VCO ahead) at vpre0 0.8334 /
+* 0.8348 V: lock -2.20 / -4.68 ppm. The source at 0.098 ns starts it -0.608 / -0.611 / -0.614 ns off at
+* vpre0 0.8336 / 0.8342 / 0.8348 V: lock +3.17 / +1.99 / +1.14 ppm (VCO fast), 1.7 ppm less a mV of preset;
+* the slow mode's null lies near a preset 17 mV above the settled voltage for this start
+* (model/loop_linear.py slow_mode_preset: 16.2 mV at -0.6 ns, typical elements). Every filter node
+* starts at 0.8348 V.
+.param band=9 trim=16 vpre0=0.8348
+.param tref=0.098n
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

@@ -1114,10 +1114,11 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   53.07 ppm against 10; the loop started -1.457 ns off its lag against -0.615 ns without the DAC at the
   same presets, so its slow mode was still settling in the window (its lag and start, read against a
   window that was still moving, are off by about 0.08 ns). Fix: the reference placed and the preset set
-  again on the loop with the DAC (benches/loop.sp: source at 0.013 ns, vpre0 0.8334 V): lock -2.20 ppm
-  from -0.515 ns, lag 1.112 ns, 14.48 mW, 58.8 minutes of ngspice time at 17.3 ms a point on a loaded
-  machine (signoff sim of bench loop at typical on this tree); vpre0 0.8348 V left -4.68 ppm from
-  -0.522 ns. The same run's time interval error over the last us is 0.86 ps rms against 1.61 ps without
+  again on the loop with the DAC (benches/loop.sp: source at 0.098 ns, vpre0 0.8348 V): lock 1.14 ppm
+  from -0.614 ns, lag 1.116 ns, 14.48 mW, 58.3 minutes of ngspice time at 17.2 ms a point on a loaded
+  machine (signoff sim of bench loop at typical on this tree; at 0.8336 / 0.8342 V 3.17 / 1.99 ppm; with
+  the source at 0.013 ns the start was only -0.515 ns). The same run's time interval error over the last
+  us is 0.83 ps rms against 1.61 ps without
   the DAC (the clean-clone CI run of bbbc334): the cancellation works on transistors, where the model on
   the measured table reads little (its MASH term 2.88 against 3.57 ps off): the table's measurement (one
   8-period cycle a code) is the first suspect.
