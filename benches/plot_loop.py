@@ -45,7 +45,7 @@ def main(argv):
     a2.set_ylabel("divided edge lag (ns)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
-    fig.suptitle("Closed loop at typical, every block on transistors (PFD and pump extracted, the rest schematic; loop bench)", fontsize=9)
+    fig.suptitle("Closed loop at typical on transistors (PFD and pump extracted; DAC and the rest schematic)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     return 0
