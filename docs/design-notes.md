@@ -1121,3 +1121,53 @@ Cases named are those of the cocotb bench (tb/test_logic.py) around the plant (t
   needs; it aims -0.58 ns and lands -0.49 to -0.51 ns at every corner, and the DAC's wire estimates on
   cpout and cp_tref (which the settling deck takes from blocks/top.spice) moved slow under the bound.
   Planned: aim further off the lag. Open (signoff/pending).
+
+## The cancellation DAC cell's per-code error (blocks/cdac.spice)
+
+Measured on the schematic cell of commit e6057c2, one cell a run, out held by a source: decks from
+benches/char_dac.py deck() with their own schedule (scratch runs outside the tree, through benches/sim.py's
+Sim with the corner headers that `signoff sim signoff/kutani.toml cdac --corner C` writes): every code held
+three 12-period cycles (1.2 GHz ck2) in a fixed order (numpy default_rng(7)), the lines changed at a fixed
+pseudo-random time 1.2 to 2.45 ns after div (default_rng(8)), cycle windows div - 1 ns to div + 9 ns. A
+code's static charge is the mean of its second and third cycles; the change part is its first cycle less
+that. Typical at trim 11, out 0.834 V (the model's lock); slow and fast at trim 16, out 0.8 V (no lock
+figures of the model bench were at hand for them). Schematic figures, LSB = Icp T_ck2 / 32.
+
+| run | corner | gain | INL | DNL | change rms / max | residual as g(new) - g(old), rms / max | c3 - c2 max |
+|---|---|---|---|---|---|---|---|
+| orig_typ  | typical | 0.967 | 0.07 | 0.05 | 0.32 / 0.72 | 0.013 / 0.039 | 0.09 |
+| orig_slow | slow    | 0.985 | 0.02 | 0.02 | 0.27 / 0.69 | 0.033 / 0.109 | 0.07 |
+| orig_fast | fast    | 0.952 | 0.52 | 0.14 | 0.40 / 1.05 | 0.044 / 0.143 | 0.07 |
+
+(g a sum of one charge for each of the 14 lines: a path through the 64 codes visited once each fits
+any g, so the test is that of a g additive over the lines.)
+
+- **The change part is a state function of the lines, about 0.01 LSB a code step** (g of row segment
+  about 0.1 LSB, of a column unit about 0.012, at every corner): a code's charge is partly delivered in the
+  next cycle's window. Cause: the hold stage's recovery of xd after the pulse (xd 21 to 24 mV off out at
+  the pulse's end for q = 31 / -32 at typical, 14.7 mV still at the next window's start) couples into out
+  through the out-side input pair's gates (xm2, xq2, w=16 l=1): -1.0 fC after a q = 31 pulse, from the
+  pulse's end to 6 ns after it (orig_typ). With the windows started at div + 2.45 ns, just before the
+  pulse, the same runs give a change part of 0.044 / 0.045 / 0.108 LSB rms (typical / slow / fast): the
+  part is mostly where the window is cut, not a charge the loop loses.
+- What is not a state function is bilinear, about k (u_new - u_old) q_old with k 0.03, 0.09, -0.12 x
+  1e-3 LSB at typical / slow / fast (residual 0.004 / 0.009 / 0.014 LSB rms with that term): xd's
+  residual before the next pulse, which the units changing over carry into out.
+- **The fast corner's INL of 0.52 LSB is mostly the integration**: all of it sits in the pulse's end edge
+  (the charge from 0.1 ns before to 0.4 ns after p falls), with a shape that did not move when the hold
+  stage was changed (run D_fast below: xd's excursion 25 % larger, the same residual to 0.01 LSB). The
+  same codes (19 of them, every fourth and 20 to 22, 31) rerun with trtol=1, reltol=1e-4 and a 5 ps
+  largest step (run N1_fast) give INL 0.11 LSB about their own line against 0.47 at the decks' default
+  tolerances, gain 0.957 against 0.953; what is left is a smooth bow, the ends 0.09 to 0.11 LSB low. At
+  typical the end edge's per-code charge at default tolerances also jumps between two values about 0.14
+  LSB apart from code to code. A per-code table made at the decks' default tolerances carries this error.
+- Tried and not taken (run D: the input pairs w=16 -> 4, xd's capacitor 2 -> 1 pF, the tails 8 -> 16
+  units; run E: the tails 8 -> 16 units alone): at typical D gave gain 0.977, INL 0.085, DNL 0.032 and E
+  0.977 / 0.090 / 0.029, and both made the change part less of a state function (residual 0.049 LSB rms
+  against 0.013; xd 39 mV off at the pulse's end in D), at a cost of about 74 units of standing current
+  (about 0.1 mW at trim 16, which the standby row also pays). At fast D took the change part from 0.40
+  to 0.12 LSB rms, with the end edge unchanged. The cell is left as it was.
+- Open: the bow of about 0.1 LSB at fast (tight integration), the 2 to 3 % gain shortfall (the pulse p is
+  3.26 ns against 4 T_ck2 = 3.33 ns at typical, p rising 2.96 ns and falling 6.22 ns after div; the unit
+  current 2 % under Idac/32 in the pulse), and the slow and fast figures at the corners' own lock trim
+  and voltage.
