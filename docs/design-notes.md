@@ -1142,8 +1142,8 @@ figures of the model bench were at hand for them). Schematic figures, LSB = Icp 
 (g a sum of one charge for each of the 14 lines: a path through the 64 codes visited once each fits
 any g, so the test is that of a g additive over the lines.)
 
-- **The change part is a state function of the lines, about 0.01 LSB a code step** (g of row segment
-  about 0.1 LSB, of a column unit about 0.012, at every corner): a code's charge is partly delivered in the
+- **The change part is a state function of the lines, about 0.01 LSB a code step** (g of a row
+  segment 0.05 to 0.18 LSB, of a column unit up to 0.03, over the three corners): a code's charge is partly delivered in the
   next cycle's window. Cause: the hold stage's recovery of xd after the pulse (xd 21 to 24 mV off out at
   the pulse's end for q = 31 / -32 at typical, 14.7 mV still at the next window's start) couples into out
   through the out-side input pair's gates (xm2, xq2, w=16 l=1): -1.0 fC after a q = 31 pulse, from the
@@ -1155,7 +1155,7 @@ any g, so the test is that of a g additive over the lines.)
   residual before the next pulse, which the units changing over carry into out.
 - **The fast corner's INL of 0.52 LSB is mostly the integration**: all of it sits in the pulse's end edge
   (the charge from 0.1 ns before to 0.4 ns after p falls), with a shape that did not move when the hold
-  stage was changed (run D_fast below: xd's excursion 25 % larger, the same residual to 0.01 LSB). The
+  stage was changed (run D_fast below: xd's excursion at p's fall 25 to 40 % larger, the same residual to 0.01 LSB). The
   same codes (19 of them, every fourth and 20 to 22, 31) rerun with trtol=1, reltol=1e-4 and a 5 ps
   largest step (run N1_fast) give INL 0.11 LSB about their own line against 0.47 at the decks' default
   tolerances, gain 0.957 against 0.953; what is left is a smooth bow, the ends 0.09 to 0.11 LSB low. At
@@ -1165,7 +1165,7 @@ any g, so the test is that of a g additive over the lines.)
   units; run E: the tails 8 -> 16 units alone): at typical D gave gain 0.977, INL 0.085, DNL 0.032 and E
   0.977 / 0.090 / 0.029, and both made the change part less of a state function (residual 0.049 LSB rms
   against 0.013; xd 39 mV off at the pulse's end in D), at a cost of about 74 units of standing current
-  (about 0.1 mW at trim 16, which the standby row also pays). At fast D took the change part from 0.40
+  (about 0.1 mW at trim 16 by hand count, which the standby row would also pay). At fast D took the change part from 0.40
   to 0.12 LSB rms, with the end edge unchanged. The cell is left as it was.
 - Open: the bow of about 0.1 LSB at fast (tight integration), the 2 to 3 % gain shortfall (the pulse p is
   3.26 ns against 4 T_ck2 = 3.33 ns at typical, p rising 2.96 ns and falling 6.22 ns after div; the unit
