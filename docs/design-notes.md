@@ -1161,6 +1161,9 @@ any g, so the test is that of a g additive over the lines.)
   tolerances, gain 0.957 against 0.953; what is left is a smooth bow, the ends 0.09 to 0.11 LSB low. At
   typical the end edge's per-code charge at default tolerances also jumps between two values about 0.14
   LSB apart from code to code. A per-code table made at the decks' default tolerances carries this error.
+  The same 19 codes under the tight integration at typical and slow (runs N1_typ, N1_slow): INL 0.033
+  and 0.022 LSB about their own line against 0.073 and 0.017 at default tolerances, gain 0.966 and 0.985.
+  The cell's static per-code error is then about 0.03 / 0.02 / 0.11 LSB at typical / slow / fast.
 - Tried and not taken (run D: the input pairs w=16 -> 4, xd's capacitor 2 -> 1 pF, the tails 8 -> 16
   units; run E: the tails 8 -> 16 units alone): at typical D gave gain 0.977, INL 0.085, DNL 0.032 and E
   0.977 / 0.090 / 0.029, and both made the change part less of a state function (residual 0.049 LSB rms
