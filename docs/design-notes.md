@@ -1144,14 +1144,14 @@ any g, so the test is that of a g additive over the lines.)
 
 - **The change part is a state function of the lines, about 0.01 LSB a code step** (g of a row
   segment 0.05 to 0.18 LSB, of a column unit up to 0.03, over the three corners): a code's charge is partly delivered in the
-  next cycle's window. Cause: the hold stage's recovery of xd after the pulse (xd 21 to 24 mV off out at
+  next cycle's window. Likely cause (reasoning on the runs' waveforms, not isolated by a run): the hold stage's recovery of xd after the pulse (xd 21 to 24 mV off out at
   the pulse's end for q = 31 / -32 at typical, 14.7 mV still at the next window's start) couples into out
   through the out-side input pair's gates (xm2, xq2, w=16 l=1): -1.0 fC after a q = 31 pulse, from the
   pulse's end to 6 ns after it (orig_typ). With the windows started at div + 2.45 ns, just before the
   pulse, the same runs give a change part of 0.044 / 0.045 / 0.108 LSB rms (typical / slow / fast): the
   part is mostly where the window is cut, not a charge the loop loses.
 - What is not a state function is bilinear, about k (u_new - u_old) q_old with k 0.03, 0.09, -0.12 x
-  1e-3 LSB at typical / slow / fast (residual 0.004 / 0.009 / 0.014 LSB rms with that term): xd's
+  1e-3 LSB at typical / slow / fast (residual 0.004 / 0.009 / 0.014 LSB rms with that term), likely xd's
   residual before the next pulse, which the units changing over carry into out.
 - **The fast corner's INL of 0.52 LSB is mostly the integration**: all of it sits in the pulse's end edge
   (the charge from 0.1 ns before to 0.4 ns after p falls), with a shape that did not move when the hold
