@@ -153,6 +153,12 @@ def deck(trim, sched=None, vouts=None, n_div=N_DIV, q_delay=None, t_extra=0.0):
     t_end = edges[-1] + t_ref + t_extra
     s = f"* cdac characterisation, trim {trim}, out at {', '.join(str(v) for v in vouts)} V\n"
     s += ".option method=trap\n"   # trap: the trapezoid sum of its current samples is the charge exactly
+    # trtol 1 (default 7): the truncation error's estimate is taken at face value, so the time step
+    # follows the pulse's end edge. At the decks' default the per-code charge at fast carried an
+    # integration error at that edge: the table at fast (trim 14, out 0.846 V, schematic) read INL 0.318,
+    # DNL 0.186 LSB at trtol 7 and 0.113 / 0.129 at trtol 1 (1.3x the run time); held codes with trtol 1,
+    # reltol 1e-4 and a 5 ps ceiling read 0.11 LSB (docs/design-notes.md).
+    s += ".option trtol=1\n"
 
     s += "vdd vdd 0 {vdd}\n"
     # tref: the pump's reference diode (as xn0) fed with Idac through a kit PMOS mirror

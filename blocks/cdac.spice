@@ -36,8 +36,7 @@
 *           next div edge at the shortest modulus (8 ck2 periods, 6.7 ns): p's fall reaches the
 *           switches about 0.5 ns after F7 at typical (timing arithmetic from the kit cells' delays),
 *           F0 + 6.3 ns, and the code's next change, the logic's clock-to-output after the next div
-*           edge, is later (code_table runs this case: 8-period cycles, the code changed 0.4 ns after
-*           div). The code never changes in a pulse, and the pulse's width is 4 ck2 periods whatever
+*           edge, is later. The code never changes in a pulse, and the pulse's width is 4 ck2 periods whatever
 *           the modulus (case 4). Any state of the chain flushes to all-zero within 8 periods.
 * Currents  u = q + 32 = 8 m + l: in the pulse the m row segments (r_i = m > i, 8 units each) and the
 *           l column units (c_j = l > j) sink from out (the thermometer: always the same units for the
@@ -152,14 +151,12 @@
 *           cell on the same deck in the same hour 13.5 ms (144.3 s). The row drives (nand2_8 and
 *           inv_8, 336 of the 569 kit transistors) are most of it; one 1x drive a row segment ran in
 *           0.56 of the time on bench cdac's deck but gave unequal units (above).
-*           code_table (one cell, every code once, 8-period cycles, the code changed 0.4 ns after div;
-*           run cdac_table_t16_v09, typical, trim 16, out 0.9 V, 197 s wall beside two other runs):
-*           gain 0.967, INL 0.34, DNL 0.36 LSB (each code's own cycle, so cycle-to-cycle scatter of up
-*           to 0.33 LSB about the unit fit is in them), q = 0 at -1.72 fC, memory -0.0003, row / col
-*           0.967 / 0.969; against the 12-period bench's 0.993 / 0.02 / 0.04: the 2.6 % lower gain at
-*           the shorter cycle is not traced.
-*           Not run: code_table at any corner but typical trim 16 out 0.9 V; the cell in the loop;
-*           mismatch (the units are equal devices in the schematic).
+*           code_table (one cell, every code once, 12-period cycles as in the loop, the code changed
+*           2.2 ns after div, trtol 1; docs/design-notes.md): the model's table at each corner's trim and
+*           lock voltage. Held three cycles a code (scratch runs, schematic): INL 0.06 / 0.02 LSB at
+*           typical / slow and 0.11 at fast under tight integration; gain 0.95 to 0.99; at 8-period
+*           cycles the dummy node's recovery adds up to 0.46 LSB of scatter. Not run: mismatch (the
+*           units are equal devices in the schematic).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 x (W + 0.29 um) (single finger, end contact).
 
 .subckt cdac vdd vss tref en r0 r1 r2 r3 r4 r5 r6 c0 c1 c2 c3 c4 c5 c6 div ck2 out

@@ -1299,3 +1299,14 @@ any g, so the test is that of a g additive over the lines.)
   3.26 ns against 4 T_ck2 = 3.33 ns at typical, p rising 2.96 ns and falling 6.22 ns after div; the unit
   current 2 % under Idac/32 in the pulse), and the slow and fast figures at the corners' own lock trim
   and voltage.
+
+## The DAC table's integration at fast (benches/char_dac.py deck)
+- At the decks' default truncation tolerance (trtol 7) the per-code charge at fast carried an error at
+  the pulse's end edge of up to 0.3 LSB a code (held codes rerun under trtol 1, reltol 1e-4 and a 5 ps
+  ceiling: INL 0.47 -> 0.11 LSB), and the model on that table missed frac_spur at fast (-32.57 dBc).
+- Fix tried: the table's decks at trtol 1 (1.3x the run time; the table at fast, a scratch run of the
+  fast model run's deck: INL 0.318 -> 0.113 LSB). Bench model at each corner on this tree (model
+  estimates): frac_spur -41.16 / -48.17 / -39.11 dBc at typical / slow / fast, jitter 1.673 ps at
+  typical; at typical the table's INL rose from 0.068 to 0.126 LSB and frac_spur from -48.51 to -41.16:
+  trtol 1 alone does not converge the end edge there. Taken as the row's third attempt (its worst
+  corner -39.11 against attempt 2's -32.57); the row stays unmet at fast (signoff/pending).
