@@ -9,7 +9,9 @@ Prints, as `name = value`: loop_post's loop_tie_rms_ps and loop_tie_pkpk_ps (eve
 loop_tie_ref_rms_ps, loop_tie_ref_pkpk_ps (at reference edges) over the record's last microsecond, the
 model's model_tie_ref_* over the same reference edges with and without the pump's memory term (from the
 deck's preset), from the model's own lock voltage plus the loop's preset offset (_offset) and from a
-locked start (_settled), the
+locked start (_settled), the same three with the cancellation DAC on (_dac, _dac_offset, _dac_settled:
+the corner's table from bench model, fed the MASH's codes aligned with the record's moduli, as the loop
+bench's DAC receives them; mash_offset_periods is that alignment), the
 record's and the model's mean lag there, the word, and how many moduli of the record the MASH's own
 sequence (model/mash.py from reset, after the pipeline's periods at the reset modulus) reproduces, and
 the model's MASH share of jitter at the word with the DAC off (bench model's way: 655 us settled record)
@@ -73,16 +75,8 @@ def loop_case(vco, ref, div, t_close):
 
 def mash_match(mods, word):
     """How many of the record's moduli the MASH's sequence from reset gives, at its best start offset."""
-    from model import mash
-    nint = int(np.floor(word))
-    frac = int(round((word - nint) * 2 ** mash.FRAC_BITS))
-    seq, *_ = mash.mash2(nint, frac, mods.size + 64)
-    best = 0
-    for off in range(0, 48):
-        m = np.asarray(seq[:mods.size - off]) if off == 0 else np.concatenate(
-            [np.full(off, nint), seq[:mods.size - off]])
-        best = max(best, int(np.count_nonzero(m == mods)))
-    return best
+    from model.tie import mash_alignment
+    return mash_alignment(mods, word)[0]
 
 
 def main(argv=None):
@@ -93,6 +87,7 @@ def main(argv=None):
     deck = os.path.join(a.loop, "run.sp")
     try:
         from model.params import from_json
+        from model.rows import RowError
         from model.tie import TieError, tie_figures
         with open(a.params) as fh:
             p = from_json(fh.read())
@@ -116,13 +111,20 @@ def main(argv=None):
         vctl = vector(v, "vctl")
         t0w, t1w = float(r_in[0]), float(r_in[-1])
         vctl_settled = float(loop_post.cycle_means(t, vctl, t0w, t1w - t0w, 1)[0])
+        # the DAC's codes as the loop's DAC received them: the MASH's q aligned with the record's moduli
+        from model.loop import icp_at_code
+        from model.rows import chip_dac
+        from model.tie import aligned_codes, mash_alignment
+        matched, offset = mash_alignment(mods, word)
+        q = aligned_codes(word, mods.size, offset)
+        dac_a = chip_dac(p).current_a(q, icp_at_code(p, trim))
         figs = tie_figures(p, band, trim, v_pre, t_prev, r, mods, r_in[0], r_in[-1], word=word,
-                           preset_offset_v=v_pre - vctl_settled)
+                           preset_offset_v=v_pre - vctl_settled, dac_a=dac_a)
         loop_lag = float(np.mean(lags[(r >= t_from) & (r <= t_end)]))
-        matched = mash_match(mods, word)
         from model.tie import mash_share_at_word
         share = mash_share_at_word(p, word)
-    except (OSError, KeyError, TypeError, ValueError, RawError, loop_post.MeasureError, TieError) as e:
+    except (OSError, KeyError, TypeError, ValueError, RawError, loop_post.MeasureError, TieError,
+            RowError) as e:
         print(f"tie_compare: error: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     print(f"word = {word:.10f}")
@@ -131,7 +133,7 @@ def main(argv=None):
     print(f"loop_tie_pkpk_ps = {tie[1] * 1e12:.4f}")
     print(f"loop_tie_ref_rms_ps = {tie_ref[0] * 1e12:.4f}")
     print(f"loop_tie_ref_pkpk_ps = {tie_ref[1] * 1e12:.4f}")
-    for tag in ("", "_no_memory", "_offset", "_settled"):
+    for tag in ("", "_no_memory", "_offset", "_settled", "_dac", "_dac_offset", "_dac_settled"):
         for k in (f"model_tie_ref{tag}_rms_ps", f"model_tie_ref{tag}_pkpk_ps", f"model_pfd_lag{tag}_ns"):
             print(f"{k} = {figs[k]:.4f}")
     print(f"loop_pfd_lag_ns = {loop_lag * 1e9:.4f}")
@@ -141,6 +143,7 @@ def main(argv=None):
     print(f"model_mash_dac_off_1m_50m_ps = {share[1e6] * 1e12:.4f}")
     print(f"moduli = {mods.size}")
     print(f"moduli_matching_mash = {matched}")
+    print(f"mash_offset_periods = {offset}")
     print(f"model_corner = {p.corner}")
     return 0
 

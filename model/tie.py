@@ -13,7 +13,10 @@ corner's parameters from bench `model`) runs the same case:
                   at the reset modulus included, is the one the transistor loop saw
     start         the model's VCO phase is zero at that last divided edge (its time from the record) and
                   the pump runs from the first reference edge after tclose (reference edges from the
-                  record); the DAC off (the loop bench has none), no mismatch
+                  record); no mismatch; the cancellation DAC off, and on (the _dac figures) with the
+                  corner's table (bench model's char_dac.code_table) fed the codes q that the MASH gives
+                  with the record's moduli (mash_alignment: the sequence from reset after the pipeline's
+                  periods at the reset modulus, q = 0 in those), as the loop bench's DAC receives them
 Printed by tie_figures: the TIE at the reference edges inside the window, the VCO's phase there less a
 least-squares straight line in time, over the mean frequency (rms and peak to peak), as loop_post's
 loop_tie_ref_* figures. A model keeps the VCO's phase at reference edges only: within-cycle ripple is not
@@ -48,14 +51,47 @@ def ref_sampled_tie(t_ref, theta, t_from, t_to):
     return float(np.sqrt(np.mean(tie ** 2))), float(np.ptp(tie)), int(t.size)
 
 
-def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True, settled_word=None):
+def mash_alignment(mods, word, max_offset=48):
+    """(matching, offset): how many of the record's moduli the MASH's sequence from reset gives at its
+    best start offset, and that offset (periods at the reset modulus before the sequence; the smaller
+    offset wins a tie)."""
+    from model import mash
+    mods = np.asarray(mods)
+    nint = int(np.floor(word))
+    frac = int(round((word - nint) * 2 ** mash.FRAC_BITS))
+    seq, *_ = mash.mash2(nint, frac, mods.size + 64)
+    best, best_off = -1, 0
+    for off in range(0, max_offset):
+        m = np.concatenate([np.full(off, nint), seq[:mods.size - off]])
+        c = int(np.count_nonzero(m == mods))
+        if c > best:
+            best, best_off = c, off
+    return best, best_off
+
+
+def aligned_codes(word, n, offset):
+    """The DAC's codes q for n periods of a record whose MASH sequence starts after `offset` periods at
+    the reset modulus (q = 0 there: kutani_mash2's reset code)."""
+    from model import mash
+    if not 0 <= offset < n:
+        raise TieError(f"offset {offset} outside the record's {n} periods")
+    nint = int(np.floor(word))
+    frac = int(round((word - nint) * 2 ** mash.FRAC_BITS))
+    *_, q = mash.mash2(nint, frac, n - offset, with_q=True)
+    return np.concatenate([np.zeros(offset, dtype=np.int64), q])
+
+
+def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True, settled_word=None,
+              dac_a=None):
     """The model's record on the loop's case (see the module's text): reference edges ref_edges (s, the
     first the first pair's), mods the divided periods from the divided edge at t_div_prev on (one a
-    reference edge)."""
+    reference edge); dac_a, the cancellation DAC's current for each period (Loop.run), or None: off."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     mods = np.asarray(mods, dtype=float)
     if ref_edges.size < 16 or mods.size != ref_edges.size:
         raise TieError(f"{ref_edges.size} reference edges and {mods.size} moduli: they must pair")
+    if dac_a is not None and np.asarray(dac_a).size != mods.size:
+        raise TieError(f"{np.asarray(dac_a).size} DAC currents for {mods.size} moduli: they must pair")
     if not (t_div_prev < ref_edges[0] and np.all(np.diff(ref_edges) > 0)):
         raise TieError("the start's divided edge must come before the first reference edge")
     if np.any(mods < 8) or np.any(mods > 17) or np.any(mods != np.round(mods)):
@@ -65,14 +101,14 @@ def model_run(p, band, code, v_pre, t_div_prev, ref_edges, mods, memory=True, se
         # locked at the word before the first pair (every filter node at the lock voltage, the
         # divided edge at the lock phase): no start transient
         loop.start_locked(float(settled_word), t0=float(ref_edges[0]))
-        return loop.run(mods, t_refs=ref_edges)
+        return loop.run(mods, t_refs=ref_edges, dac_a=dac_a)
     loop.set_x([v_pre, v_pre, v_pre])
     loop.t = float(t_div_prev)
     loop.theta = 0.0
     loop.thr = 0.0
     # the first pair's history: the loop's pump never ran before it
     loop.hist_on[:] = False
-    return loop.run(mods, t_refs=ref_edges)
+    return loop.run(mods, t_refs=ref_edges, dac_a=dac_a)
 
 
 def lock_voltage(p, band, code, word):
@@ -81,20 +117,29 @@ def lock_voltage(p, band, code, word):
 
 
 def tie_figures(p, band, code, v_pre, t_div_prev, ref_edges, mods, t_from, t_to, word=None,
-                preset_offset_v=None):
+                preset_offset_v=None, dac_a=None):
     """{model_tie_ref_rms_ps, model_tie_ref_pkpk_ps, ... no_memory ...} over [t_from, t_to] from the
     deck's preset; with word, also from a locked start (_settled) and, with preset_offset_v (the loop's
-    preset less its settled vctl), from the model's own lock voltage plus that offset (_offset)."""
+    preset less its settled vctl), from the model's own lock voltage plus that offset (_offset). With
+    dac_a (the DAC's current for each period), the same with the DAC on: _dac, _dac_settled and
+    _dac_offset."""
     out = {}
-    cases = [("", True, v_pre, None), ("_no_memory", False, v_pre, None)]
+    cases = [("", True, v_pre, None, None), ("_no_memory", False, v_pre, None, None)]
+    if dac_a is not None:
+        cases.append(("_dac", True, v_pre, None, dac_a))
     if word is not None:
-        cases.append(("_settled", True, v_pre, word))
+        cases.append(("_settled", True, v_pre, word, None))
+        if dac_a is not None:
+            cases.append(("_dac_settled", True, v_pre, word, dac_a))
         if preset_offset_v is not None:
             v_lock = lock_voltage(p, band, code, word)
             out["model_lock_v"] = v_lock
-            cases.append(("_offset", True, v_lock + preset_offset_v, None))
-    for tag, mem, v0, settled in cases:
-        rec = model_run(p, band, code, v0, t_div_prev, ref_edges, mods, memory=mem, settled_word=settled)
+            cases.append(("_offset", True, v_lock + preset_offset_v, None, None))
+            if dac_a is not None:
+                cases.append(("_dac_offset", True, v_lock + preset_offset_v, None, dac_a))
+    for tag, mem, v0, settled, da in cases:
+        rec = model_run(p, band, code, v0, t_div_prev, ref_edges, mods, memory=mem, settled_word=settled,
+                        dac_a=da)
         rms, pp, n = ref_sampled_tie(rec.t_ref, rec.theta, t_from, t_to)
         out[f"model_tie_ref{tag}_rms_ps"] = rms * 1e12
         out[f"model_tie_ref{tag}_pkpk_ps"] = pp * 1e12

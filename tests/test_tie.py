@@ -92,6 +92,51 @@ class ModelRun(unittest.TestCase):
             tie.model_run(p, 9, 16, 0.9, -5e-9, ref, np.full(100, 12.5))
 
 
+class DacOnTheLoopCase(unittest.TestCase):
+    def test_mash_alignment_finds_the_offset(self):
+        from model import mash
+        seq, *_ = mash.mash2(12, 104858, 400)
+        for off in (0, 7, 16):
+            mods = np.concatenate([np.full(off, 12), seq[:400 - off]])
+            matched, found = tie.mash_alignment(mods, 12 + 104858 / 2 ** 20)
+            self.assertEqual(found, off)
+            self.assertEqual(matched, 400)
+
+    def test_aligned_codes_zero_in_the_reset_periods(self):
+        from model import mash
+        *_, q = mash.mash2(12, 104858, 300, with_q=True)
+        c = tie.aligned_codes(12 + 104858 / 2 ** 20, 305, 5)
+        self.assertTrue(np.all(c[:5] == 0))
+        self.assertTrue(np.array_equal(c[5:], q))
+        with self.assertRaises(tie.TieError):
+            tie.aligned_codes(12.1, 10, 10)
+
+    def test_ideal_dac_cancels_and_a_wrong_sign_or_late_code_does_not(self):
+        from model import mash
+        from model.loop import Dac, Loop, icp_at_code
+        p = params()
+        n = 1200
+        word = 12 + 104858 / 2 ** 20
+        ref = 240e-9 + 1e-8 * np.arange(n)
+        v = 0.9
+        f = float(Loop(p, 9, 16).vco.f(v))
+        t_prev = ref[0] - 24.0 / f + 1.2e-9
+        mods, *_, q = mash.mash2(12, 104858, n, with_q=True)
+        dac = Dac.ideal().current_a(q, icp_at_code(p, 16))
+        late = np.concatenate([[0.0], dac[:-1]])
+        figs = {}
+        for name, da in (("off", None), ("on", dac), ("sign", -dac), ("late", late)):
+            figs[name] = tie.tie_figures(p, 9, 16, v, t_prev, ref, mods.astype(float), ref[-100], ref[-1],
+                                         word=word, dac_a=da)
+        off = figs["off"]["model_tie_ref_settled_rms_ps"]
+        self.assertLess(figs["on"]["model_tie_ref_dac_settled_rms_ps"], 0.5 * off)
+        self.assertGreater(figs["sign"]["model_tie_ref_dac_settled_rms_ps"], off)
+        self.assertGreater(figs["late"]["model_tie_ref_dac_settled_rms_ps"],
+                           figs["on"]["model_tie_ref_dac_settled_rms_ps"])
+        with self.assertRaises(tie.TieError):
+            tie.model_run(p, 9, 16, v, t_prev, ref, mods.astype(float), dac_a=dac[:-1])
+
+
 class LoopCase(unittest.TestCase):
     def test_pairs_and_moduli_from_edges(self):
         f = 2.4e9
