@@ -18,8 +18,7 @@
 *   p0..p2        modulus - 8 from the MASH (p0 = LSB)
 *   dac_en        the cancellation DAC's enable (the logic drives it with cp_en)
 *   dr0..dr6      the DAC's row thermometer from the MASH's register: dr_i = (m > i), u = q + 32 = 8 m + l
-*   dc0..dc6      the DAC's column thermometer: dc_j = (l > j); set by div's rising edge with p,
-*                 settled 1.2 ns after it (blocks/cdac.spice)
+*   dc0..dc6      the DAC's column thermometer: dc_j = (l > j); set with p by div's rising edge, settled by 2.45 ns after it
 *   clk_out       the ADC's sampling clock (the buffer drives the 200 fF tree outside this cell)
 *   div           divided clock: the logic's clock and the PFD's second input
 *   vctl          the VCO's control node (observation only)

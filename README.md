@@ -31,7 +31,7 @@ takes its charge per code from a run of the cell at each corner.
 ## Results
 
 <!-- results:begin -->
-Rows that the clean-clone .ci/run of commit bbbc334 (2026-12-22) measured, as signoff judged them. Rows of figures model.* are the
+Rows that the clean-clone .ci/run of commit 6fdbc87 (2026-12-22) measured, as signoff judged them. Rows of figures model.* are the
 model's (the edge-by-edge model on the corner's block simulations; jitter an estimate from
 sensitivities and device noise), agree.* the settling run's against the model, logic.* the
 RTL's in Icarus, flow.* the routed logic's, the others transistor simulations (schematic);
@@ -45,29 +45,30 @@ docs/datasheet.md has every row, corner and block figure:
 | adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.29 | MHz | slow | 13.29 | 23.18 | met on the schematic |
 | pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.84063 | % | fast sample 14 | 0.041719 | 0.84063 | met on the schematic |
 | reference spur (transistors): the PFD and pump in lock into the loop filter, the control ripple at 100 MHz taken through the VCO's measured gain; extracted once the PFD and pump are drawn | at most -45 | -73.56 | dBc | slow | -73.56 | -73.56 | met on the schematic |
-| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2%; the cancellation DAC as its cell measures at this corner (charge per code) | at most -40 | -47.052 | dBc | fast | -49.39 | -47.052 | met on the schematic |
+| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2%; the cancellation DAC as its cell measures at this corner (charge per code) | at most -40 | -39.112 | dBc | fast | -48.167 | -39.112 | missed on the schematic |
 | loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 403.81 | kHz | slow | 403.81 | 574.28 | met on the schematic |
 | phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 60.159 | deg | slow | 60.159 | 61.195 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop and the cancellation DAC as its cell measures (charge per code and device noise) | at most 2 | 1.5839 | ps | typical | 1.5839 | 1.5839 | met on the schematic |
-| relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 8.36 | us | slow | 6.24 | 8.36 | met on the schematic |
-| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 13.927 | mW | typical | 13.927 | 13.927 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.5839 | ps | typical | 1.5839 | 1.5839 | missed on the schematic (stretch) |
-| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.0181 | mW | fast | 1.1973 | 2.0181 | missed on the schematic (stretch) |
-| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.7851 | ppm | typical | 1.7851 | 1.7851 | met on the schematic |
-| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.9364 | ppm | slow | 0.49124 | 1.9364 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop and the cancellation DAC as its cell measures (charge per code and device noise) | at most 2 | 1.6735 | ps | typical | 1.6735 | 1.6735 | met on the schematic |
+| relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 8.3 | us | slow | 6.22 | 8.3 | met on the schematic |
+| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 14.481 | mW | typical | 14.481 | 14.481 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.6735 | ps | typical | 1.6735 | 1.6735 | missed on the schematic (stretch) |
+| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.3394 | mW | fast | 1.3855 | 2.3394 | missed on the schematic (stretch) |
+| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.1354 | ppm | typical | 1.1354 | 1.1354 | met on the schematic |
+| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.443 | ppm | typical | 0.21438 | 3.443 | met on the schematic |
 | divider margin (transistors): divided periods whose VCO-cycle count differs from twice the modulus sent, div2 and mmd driven at 2.4 GHz and at 1.2 times the top band's frequency at this corner, moduli 10 to 14, the input at the VCO's smallest measured swing at this corner through the VCO's output impedance | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | ten reference cycles on transistors alone, started in lock at a fractional word, modulus bits driven through kit cells: divided periods whose VCO cycle count differs from twice the modulus sent | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 149.41 | fC | fast | 149.41 | 326.36 | met on the schematic |
-| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 1.4518 | % | typical | 0.69881 | 1.4518 | met on the schematic |
-| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 4.2637 | % | typical | 3.1767 | 4.2637 | met on the schematic |
+| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 122.2 | fC | fast | 122.2 | 336.57 | met on the schematic |
+| ten reference cycles on transistors alone with the MASH-error cancellation DAC in the IP, its code from a fixed pattern spanning -24 to +24 driven through kit cells: the correlation over the ten cycles between each cycle's DAC charge into the pump's output and minus the code sent for that cycle (a DAC that acts a cycle late or with the wrong sign reads near 0 or near -1) | at least 0.98 | 0.99868 |  | typical | 0.99868 | 0.99976 | met on the schematic |
+| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 2.4128 | % | slow | 1.0858 | 2.4128 | met on the schematic |
+| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 5.091 | % | slow | 2.6172 | 5.091 | met on the schematic |
 | failed cases of the self-checking logic bench, which closes its loops around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
-| cases run against the model: cold start to lock at 11.7, 12.0 and 12.3; a band search that cannot converge (target past the top band); a gap between two bands; the trim with Kvco at both ends of its range; standby and wake; loss of lock and recovery; the divided clock stopping mid-search; the reference stopping while locked; a word committed while locked across an integer boundary; a register write during standby | at least 10 | 20 |  | typical | 20 | 20 | met |
+| cases run against the model: cold start to lock at 11.7, 12.0 and 12.3; a band search that cannot converge (target past the top band); a gap between two bands; the trim with Kvco at both ends of its range; standby and wake; loss of lock and recovery; the divided clock stopping mid-search; the reference stopping while locked; a word committed while locked across an integer boundary; a register write during standby | at least 10 | 21 |  | typical | 21 | 21 | met |
 | outputs that are unknown (x or z) after reset in Icarus, with the divided clock silent until the divider is released | at most 0 | 0 |  | typical | 0 | 0 | met |
-| worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.3022 | ns | typical | 0.3022 | 0.3022 | met |
-| worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0752 | ns | typical | 0.0752 | 0.0752 | met |
+| worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.4009 | ns | typical | 0.4009 | 0.4009 | met |
+| worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0487 | ns | typical | 0.0487 | 0.0487 | met |
 | detailed-routing DRC and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | the divided-clock period that the flow constrains and closes: the top band at the fast corner (at most 2.85 GHz) at modulus 10 | at most 7 | 7 | ns | typical | 7 | 7 | met |
-| power of the routed logic at 100 MHz (OpenROAD, the kit's typical Liberty), summed with the row power by the goal total_power_mw | at most 50 | 11.134 | mW | typical | 11.134 | 11.134 | met (stretch) |
+| power of the routed logic at 100 MHz (OpenROAD, the kit's typical Liberty), summed with the row power by the goal total_power_mw | at most 50 | 10.902 | mW | typical | 10.902 | 10.902 | met (stretch) |
 
 The drawn pfd, cp's own run (kutani_pfd, extracted):
 
@@ -82,41 +83,48 @@ The drawn cp's own run (kutani_cp, extracted):
 | pulse-charge mismatch of the drawn pump (extracted), before trim: the charge that a 1 ns up pulse delivers into the output against the charge that a 1 ns down pulse takes from it, each switch pair driven by complementary kit-inverter edges through the PFD's output load, each charge taken against the same window with neither input (so the offset current cancels), output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31: the largest \|Qup - Qdn\| over their mean | at most 2 | 2.4768 | % | typical | 1.96 | 2.4768 | missed |
 <!-- results:end -->
 
-That CI run (`.ci/run` on a clone of commit bbbc334 in the project's folder with an empty HOME, 8
-cores) was green in 61.6 minutes: signoff/kutani.toml SIGNOFF OPEN on its one pending row, cycles_dac
-(the cancellation DAC is not yet in the IP's netlist: signoff/pending), 25 of 26 rows met, the goal
-total_power_mw 25.06 mW, the three planted faults caught in 1568 s (cp_replica_length by pump_mismatch
-7.52 to 8.73 %, cp_offset_width by frac_spur -8.61 to -4.90 dBc, both on the pump redrawn and extracted
-from the patched schematic); signoff/kutani_pfd.toml SIGNOFF PASS; signoff/kutani_cp.toml OPEN on its one
-pending row, cp_pulse_match. The lock comparison passed in each.
+That CI run (`.ci/run` on a clone of commit 6fdbc87 with an empty HOME, 8 cores, 18:21 to 19:50) was
+green in 88.7 minutes: signoff/kutani.toml SIGNOFF OPEN, 25 of 26 rows met, its open items both on
+signoff/pending: frac_spur, unmet at fast after three recorded attempts (-39.11 dBc against -40, model
+estimate on the DAC cell's measured table), and the planted fault cp_offset_width, which frac_spur cannot
+judge while it fails at fast; the goal total_power_mw 25.38 mW; the other planted faults caught
+(cp_replica_length, cdac_rows_cols_swapped, logic_lockdet_acc). signoff/kutani_pfd.toml SIGNOFF PASS;
+signoff/kutani_cp.toml OPEN on its one pending row, cp_pulse_match (2.48 % at typical against 2, after
+three attempts). The lock comparison passed in each.
+
+Release state (`signoff run --release`, run in the project's folder on this tree's blocks, 22 December):
+signoff/kutani_pfd.toml SIGNOFF PASS (18:49 to 18:58); signoff/kutani_cp.toml SIGNOFF FAIL on
+cp_pulse_match (2.48 %, 19:11 to 19:15; release allows nothing open); signoff/kutani.toml not run with
+--release: its open items (frac_spur at fast, the fault cp_offset_width) fail it there, and a whole run
+takes about 90 minutes on 8 cores.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
-**The closed loop** (bench `loop`, benches/loop.sp; the PFD and the pump extracted, the other blocks
-schematic, typical corner; the clean-clone .ci/run of commit bbbc334): every analog cell on transistors,
-the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits through kit
-inverters, the 100 MHz reference through 50 ohm and a kit inverter. Word 12 + 104858/2^20 (2.420000076
-GHz; the MASH's dither has zero mean), band 9 and trim 16 preset; the divider released at 50 ns, the loop
-closed at 235 ns with the divided edge 0.615 ns early, a 3.0 us run. Over the last 200 reference cycles:
-lock_ppm 1.79 against the row's 10; analog power 13.9 mW (limit 50); moduli 11 to 13 with 120 changes;
-mean lag of the divided edge 1.124 ns. The time interval error of the VCO's edges over the last
-microsecond (a line fitted out, noiseless): 1.61 ps rms, 5.46 ps peak to peak; the model on the same word,
-MASH sequence and preset offset from its own lock voltage reads 1.65 ps rms, 5.13 ps (benches/
-tie_compare.py on that record; the model's MASH share with the DAC off at this word 1.55 ps over 10 kHz to
-50 MHz, 1.48 ps above 1 MHz, which is all that a 1 us window with its line fitted out sees; from the
-deck's own preset the model reads 4.07 ps, because the deck's coarse steps run its VCO 0.35 % slow and it
-locks 77 mV above the model). Cost (DR-14): 203,370 time points, 22.6 minutes of ngspice time, 6.66 ms a
-point, one core (55.9 minutes and 16.5 ms a point on the pump's schematic in the clean-clone run of
-fb343e5; a `signoff sim` of the same deck on the drawn pump's old floor plan took 22.9 minutes: the
-cause of the difference is not traced).
+**The closed loop** (bench `loop`, benches/loop.sp; the PFD and the pump extracted, the cancellation DAC
+and the other blocks schematic, typical corner; the clean-clone .ci/run of commit 6fdbc87): every analog
+cell on transistors, the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits
+and the DAC's row and column thermometers through kit inverters, the 100 MHz reference through 50 ohm and
+a kit inverter. Word 12 + 104858/2^20 (2.420000076 GHz; the MASH's dither has zero mean), band 9 and trim
+16 preset; the divider released at 50 ns, the loop closed at 235 ns with the divided edge 0.614 ns early,
+a 3.0 us run. Over the last 200 reference cycles: lock_ppm 1.14 against the row's 10; analog power
+14.48 mW (limit 50); moduli 11 to 13 with 120 changes; mean lag of the divided edge 1.116 ns. The time
+interval error of the VCO's edges over the last microsecond (a line fitted out, noiseless): 0.83 ps rms,
+3.27 ps peak to peak with the DAC, against 1.61 ps rms without it (the clean-clone run of bbbc334): the
+cancellation works on transistors. The model on the same word, MASH sequence (268 of the record's 276
+moduli reproduced) and preset offset from its own lock voltage reads 1.65 ps rms with the DAC off and
+0.14 ps with the corner's DAC table, 0.56 ps from a locked start (benches/tie_compare.py on that record,
+model): the transistor loop cancels less than the model's DAC table predicts over this window (not
+traced; the deck's coarse steps run its VCO 0.35 % slow and it locks 76 mV above the model). Cost
+(DR-14): 203,694 time points, 53.1 minutes of ngspice time, 15.6 ms a point, one core (6.66 ms a point
+without the DAC).
 
-**The logic's flow** (bench `flow`, flow/run; the same CI run): routed on sky130hd, setup slack +0.30 ns
-at the kit's slow Liberty (1.60 V, 100 C, 5 % derate) and +1.99 ns at fast, hold +0.24 / +0.075 ns, no
-routing or antenna violations, the divided clock at 7.0 ns, 11.1 mW at 100 MHz (typical Liberty); the
-gate-level reset test on the routed netlist reads no unknown output. The flow's own LVS is not run (it
-fails as installed). The flow ran on 4 threads at nice 10: it started 40 minutes into the signoff run (its
-rows come last in the limits) and took 22 minutes.
+**The logic's flow** (bench `flow`, flow/run; the same CI run): routed on sky130hd, setup slack +0.40 ns
+at the kit's slow Liberty (1.60 V, 100 C, 5 % derate) and +1.66 ns at fast, hold +0.175 / +0.049 ns, no
+routing or antenna violations, the divided clock at 7.0 ns, the DAC's 14 line flip-flops timed to the
+cell's 2.45 ns window after div, 10.9 mW at 100 MHz (typical Liberty); the gate-level reset test on the
+routed netlist reads no unknown output. The flow's own LVS is not run (it fails as installed). The flow
+ran on 4 threads at nice 10.
 
 **The drawn blocks** (signoff/kutani_pfd.toml, signoff/kutani_cp.toml, the same CI run; extracted): the PFD
 signs off, judged on its real load, the drawn pump (DRC and LVS of both, 2383.7 um2 and 248.6 fF of wiring,
@@ -133,17 +141,21 @@ bench of the loop's configuration simulates both drawn blocks.
 bench simulates the VCO's table and phase noise (impulse sensitivity from charge kicks and `.noise`), the
 pump's charge against phase error at +-2 % mismatch, the filter's elements, device noise and a
 transistor wake after 100 us of standby (three simulations side by side), then runs the edge-by-edge
-model with the logic's calibration. The settling run (transistor PFD, pump, filter and bias; an XSPICE
+model with the logic's calibration; beside them a run of the cancellation DAC's cell at the calibrated
+trim and lock voltage gives the model's DAC its charge for each of the 64 codes (12-period cycles, the
+loop's) and the cell's own `.noise` its device noise. The settling run (transistor PFD, pump, filter and bias; an XSPICE
 oscillator fitted to the corner's VCO table) agrees with the model within 0.7 to 4.3 % after a 0.5 ns
-phase step and a 3 MHz frequency step at every corner (lock 0.49 to 1.94 ppm). The ten-cycle deck (every
-block on transistors, moduli through kit flip-flops) counts every period right at every corner
-(correcting charge at least 149 fC). The logic's cocotb bench runs 20 cases around the plant model in
-Icarus. The model's rows (bench model, model on the corner's block simulations with the PFD and pump
-extracted; jitter an estimate from sensitivities and device noise): frac_spur -48.2 / -49.4 / -47.1
-dBc, bandwidth 462 / 404 / 480 kHz (least over the words), phase margin at least 60.2 deg, relock 7.58 /
-8.36 / 6.24 us at typical / slow / fast, jitter 1.58 ps at typical with the cancellation DAC (3.83 ps
-without). The cancellation DAC in the model is still a seeded draw of unit errors, not the cell's
-measured table (signoff/pending: dac-model-seeded). The pump's memory from cycle to cycle (the PFD and
+phase step and a 3 MHz frequency step at every corner (lock 0.21 to 3.44 ppm, started 0.568 to 0.585 ns
+off its lag). The ten-cycle deck (every block on transistors, the DAC among them, moduli and the DAC's
+lines through kit flip-flops) counts every period right at every corner, and each cycle's DAC charge
+follows minus the code sent for it with a correlation of 0.9987 / 0.9998 / 0.9993 at typical / slow /
+fast (row cycles_dac). The logic's cocotb bench runs 21 cases around the plant model in Icarus. The model's rows (bench model, model on the corner's block simulations with the PFD and pump
+extracted, the DAC the cell's measured table; jitter an estimate from sensitivities and device noise):
+frac_spur -41.16 / -48.17 / -39.11 dBc at typical / slow / fast, unmet at fast after three recorded
+attempts (the DAC's per-code error there: table INL 0.20 LSB; signoff/pending), bandwidth 462 / 404 /
+480 kHz (least over the words), phase margin at least 60.2 deg, relock 7.53 / 8.30 / 6.22 us, jitter
+1.67 ps at typical with the cancellation DAC (3.83 ps without; MASH 0.86, VCO 1.11, pump 0.79, DAC
+noise 0.43 ps). The pump's memory from cycle to cycle (the PFD and
 pump driven by the MASH's own lags, 200 cycles at 12 + 2^-9) lies 0.16 / 0.29 / 0.11 % of Icp x 1 ns rms
 off the held table at typical / slow / fast; the model carries a three-cycle term fitted from that run,
 which moves frac_spur by at most 1 dB. ref_spur -73.6 dBc at slow (bench spur, the PFD and pump
@@ -163,15 +175,15 @@ sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, c
 the set-up:
 
 ```
-make loop    # the main job: the closed transistor loop at typical (about 23 minutes, one core),
+make loop    # the main job: the closed transistor loop at typical (about 53 minutes, one core),
              # then docs/plots/lock_transient.png
 .ci/run      # installs the Python packages it uses, then `make test`: unit tests (the model's and the
              # logic's synthesis check among them), the Icarus tests of the MASH and of the logic's
              # reset, and `signoff run` on each configuration in signoff/ (every bench, the logic's
              # cocotb bench and the planted faults); prints signoff/pending
-             # (62 minutes on 8 cores in the last clean-clone run: the loop bench starts 3 minutes
-             # into the signoff run and takes 23; the spec checks take 35, the planted faults
-             # follow them and take 26)
+             # (89 minutes on 8 cores in the last clean-clone run: the spec checks take 56, the
+             # loop bench 53 of them on one core, with the unit tests and the drawn blocks' runs
+             # beside them; the planted faults follow and take 32)
 ```
 
 `make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench

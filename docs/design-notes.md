@@ -1310,3 +1310,14 @@ any g, so the test is that of a g additive over the lines.)
   typical; at typical the table's INL rose from 0.068 to 0.126 LSB and frac_spur from -48.51 to -41.16:
   trtol 1 alone does not converge the end edge there. Taken as the row's third attempt (its worst
   corner -39.11 against attempt 2's -32.57); the row stays unmet at fast (signoff/pending).
+
+## The loop's time interval error with the DAC against the model's (benches/tie_compare.py, model/tie.py)
+- The comparison ran the model with the DAC off only, so it could not show the cancellation beside the
+  transistor loop. Fix: the model is fed the MASH's codes aligned with the record's moduli (the offset
+  of the reset modulus's periods found from the moduli; q = 0 there) and the corner's DAC table.
+- On the clean-clone CI run of 6fdbc87's loop record at typical (model estimates beside transistors):
+  loop 0.83 ps rms at reference edges 0.84; model from the preset offset 0.14 ps with the DAC table, 1.65
+  ps without; from a locked start 0.56 / 1.75 ps; 268 of 276 moduli reproduced by the MASH from reset
+  (offset 15 periods). The transistor loop cancels less than the model predicts; not traced (candidates:
+  the eight moduli the sequence does not reproduce, the deck's VCO running 0.35 % slow at its coarse
+  steps, the DAC's charge at the loop's 11- and 13-period cycles against the 12-period table). Open.

@@ -108,6 +108,7 @@ dac-model-seeded, cell-cp-cancel-dac, cdac-drive-paths).
 | R | fault (short) | fix, carried by | shown by | state |
 |---|---|---|---|---|
 | R-6 | the drawn pump's down pulse short: a pair's gate lines and driver stacks unequal and long (gdo 19.5 / gdx 15.9 fF, dnx 19.4 / dnbo 17.4), 86,802 um2 and 4.57 pF of wiring from per-net spines and MIM rows | layout/cp.tcl redrawn as a floor plan: each switch pair a mirror-symmetric unit about its core, a pair's lines on one shared track, signal nets point to point, MIM over the rows; vnh and vnl decoupled as vpl (blocks/cp.spice) | `make pair-loads` (signoff's extraction): pair lines within 0.26 fF; 52,582 um2, 4.44 pF; `signoff run signoff/kutani_cp.toml` (commit 396de60): cp_pulse_match 2.40 / 2.09 / 1.81 % (was 6.19 / 12.01 / 4.90); bench model at slow on the drawn pump -49.39 dBc, 1.27 ps (model estimates, the clean-clone CI run of bbbc334; was -32.16 dBc, 2.61 ps on the old drawing) | fixed for the lines and the loop's rows; cp_pulse_match still past 2 % after three attempts on the new floor plan (signoff/pending) |
+| R-7 | the model's cancellation DAC was a seeded draw of unit errors, not the cell; with the cell's measured row/column pattern the worst fractional spur read -31.8 dBc; the cell was not in blocks/top.spice and q could settle 5 ns after div where the cell needed 1.2 ns | blocks/cdac.spice segmented (7 row segments of 8 units, 7 column units, each drive a nand2 of the pulse and its select then an inverter, a row's 8x a column's; thermometer lines from the logic's flip-flops, SDC window 2.45 ns after div); the cell in blocks/top.spice on the pump's output node and in every deck of the IP; bench model takes the DAC's charge per code from one run of the cell at the corner's trim and lock voltage (benches/char_dac.py code_table: 12-period cycles, trtol 1) and its device noise from the cell's .noise; benches/tie_compare.py runs the model's DAC on the loop's own case | the clean-clone .ci/run of commit 6fdbc87: row cycles_dac 0.9987 / 0.9998 / 0.9993 at typical / slow / fast (transistors, schematic cell); the planted slip cdac_rows_cols_swapped caught; the loop with the DAC: lock 1.14 ppm, time interval error 0.83 ps rms against 1.61 ps without the DAC (the run of bbbc334); the model on the same record 0.14 ps with the DAC table (0.56 ps from a locked start), 1.65 ps without (model); bench model: frac_spur -41.16 / -48.17 / -39.11 dBc, jitter 1.67 ps at typical (model estimates) | built; frac_spur unmet at fast after three recorded attempts (signoff/pending), the transistor loop cancels less than the model's table predicts (not traced) |
 | R-8 | the pump table held each phase for several cycles and dropped the first, so it could carry no memory of two or three cycles; the only model-against-transistor check ran at modulus 12 | bench model's memory run: the PFD and pump on the MASH's own lags (word 12 + 2^-9, 200 cycles), each cycle's charge against the table, a three-cycle memory term fitted and carried by the model (model/memory.py); table points at 0.2, 0.25 and 0.4 ns; loop_post prints the VCO edges' time interval error and benches/tie_compare.py the model's on the same case | bench model at slow and typical (the clean-clone CI run of bbbc334: pump_memory_rms_pct 0.16 / 0.29 / 0.11 % of Icp x 1 ns at typical / slow / fast on the drawn pump, transistor runs; frac_spur moved by at most 1 dB by the term, model); benches/tie_compare.py on that run's loop record at typical: loop 1.61 ps rms (extracted PFD and pump), model 1.65 ps | shown; the memory is small, the drawn pump's bend was the table's spacing on the old floor plan |
 | R-9 | the loop's configuration simulated the pump's schematic, so ref_spur, frac_spur, jitter and relock were judged on a pump that is not the drawn one | signoff/kutani.toml: the pump's layout, its schematic less the estimates and its merged extraction (`extracted`), so every bench simulates the drawn PFD and pump; the pump faults rebuild the drawing and the extraction (build = "make layout extracted"); layout/cp.tcl draws each device at its own size where a slip makes sizes differ | `signoff run signoff/kutani.toml` in the clean-clone .ci/run of commit bbbc334: every bench on the extracted PFD and pump, 25 of 26 rows met (open: cycles_dac, not built), lock_typical 1.79 ppm from -0.615 ns, ref_spur -73.56 dBc at slow, frac_spur -48.2 / -49.4 / -47.1 dBc and jitter 1.58 ps (model estimates); the pump faults caught on the redrawn pump (pump_mismatch 7.52 to 8.73 %, frac_spur -8.61 to -4.90 dBc) | fixed |
 
