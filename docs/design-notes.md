@@ -1321,3 +1321,8 @@ any g, so the test is that of a g additive over the lines.)
   (offset 15 periods). The transistor loop cancels less than the model predicts; not traced (candidates:
   the eight moduli the sequence does not reproduce, the deck's VCO running 0.35 % slow at its coarse
   steps, the DAC's charge at the loop's 11- and 13-period cycles against the 12-period table). Open.
+
+## The datasheet's pin table after the DAC's ports (blocks/top.spice, benches/datasheet.py)
+- benches/datasheet.py refused blocks/top.spice: the DAC's column-thermometer port comment ran over two
+  lines, which ended the '* Ports' block early, so clk_out, div and vctl read as undescribed. Fix: the
+  comment on one line (it also now states the SDC's 2.45 ns window, not the earlier 1.2 ns).
