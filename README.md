@@ -16,6 +16,11 @@ in its own configuration. A MASH-error cancellation DAC (blocks/cdac.spice: 7 ro
 the pump on its output node and takes the MASH's accumulated error out of each cycle's charge; the model
 takes its charge per code from a run of the cell at each corner.
 
+The logic calibrates after reset and after every commit of a frequency word: band search, then the
+pump-current trim, then it closes the loop. Band and trim are held from calibration while the loop is
+locked; a temperature change after calibration can take the frequency out of the held band's tuning range,
+and the loss of lock that follows restarts band search and trim.
+
 ```
  ref 100 MHz ──┬─> PFD ──up/dn──> CP ──icp──> LF ──vctl──> VCO ══outp/outn══╦═> BUF ──> clk_out (200 fF)
  (kit inverter)│  tri-state,    replica servo, 3rd-order   LC, 4-bit bank,  ║

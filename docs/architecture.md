@@ -73,6 +73,9 @@ mid-scale source sources into it, Q = -q x Icp T_ck2 / 32 a divided cycle.
   lock, and CMD bit 1 clears both.
 - Every commit of a changed word drops lock and reruns band search and trim; one written in standby takes
   effect on wake (case 3). Loss of lock accumulates divided minus reference edges after lock (case 5).
+- Band and trim are held from calibration while the loop is locked; a temperature change after
+  calibration can take the frequency out of the held band's tuning range, and the loss of lock that
+  follows restarts band search and trim (RETRY in kutani_seq).
 - Counting windows are whole ticks of 64 reference cycles; model/cal.py mirrors kutani_bandcal and
   kutani_trim to the integer (its docstring has the equations).
 
