@@ -4,7 +4,8 @@
 *          swing at this corner (half the smallest differential peak over all bands and vctl steps,
 *          vco bench's vdiff_min_v) through the VCO's single-ended output resistance at this corner,
 *          with 20 fF at the node, into div2's AC-coupled input (so its mean, vdd/2 here, does not
-*          matter); en and rst_n through kit inverters. Per-corner values below, picked by vdd.
+*          matter); en and rst_n through kit inverters. Per-corner values below, picked by vdd and,
+*          at 1.89 V, by the temperature.
 * DUT      div2 (outp -> mmd in, outn -> mmd ck2) and mmd, each on its own supply for power.
 * Loads    div drives a kit inv_2 (the PFD input's stand-in) and a kit clkbuf_2 (the logic's clock).
 * Logic    two XSPICE state machines clocked by the clkbuf_2 output, as the MASH is, read
@@ -13,12 +14,15 @@
 *          (the latest change the p contract allows); p = a or b reaches mmd through kit inverters.
 *          The period that starts at div edge j has the modulus of state j: 12 11 13 14 10 12 with
 *          early changes, then 8 15 9 14 10 with late ones (15 is set 2.0 ns before the edge that
-*          starts it), so p changes every period and every modulus appears.
-* Runs     1. 2.4 GHz, 114 ns (11 periods): every period's VCO count, the delay from the VCO
-*             edge to div for each modulus, the reset latency, the p capture instant, power.
-*          2. 1.2 x the top band's frequency at this corner (band 15, vctl at vdd, vco bench),
-*             71 input cycles: div2 must halve the input and mmd count 12 and 11. The deck writes
-*             the frequency to div_fin.txt for div_post.py.
+*          starts it), so p changes every period and every modulus appears; then each modulus 8 to
+*          15 three periods in a row with early changes (a count that alternates between two
+*          lengths at a held modulus miscounts at least one of the three), then 12.
+* Runs     1. 2.4 GHz, 346 ns (35 periods): every period's VCO count, the delay from the VCO
+*             edge to div for each modulus, the reset latency, the p capture instant, power (over
+*             20 to 110 ns, the changing moduli).
+*          2. 1.2 x the top band's frequency at this corner and temperature (band 15, vctl at
+*             vdd, vco bench), 71 input cycles: div2 must halve the input and mmd count 12 and
+*             11. The deck writes the frequency to div_fin.txt for div_post.py.
 *          3. 4.0 GHz, 18 ns: the same, for the margin only (fmax_ghz).
 *          4. 2.4 GHz, 71 ns: two periods, reset, div2 disabled for 17 ns (the clocks stop with
 *             in = 1, ck2 = 0), restart, release, two periods: every node of mmd that drives a
@@ -28,25 +32,36 @@
 * div_post.py reads div_f24.txt, div_ftop.txt, div_fin.txt, div_f40.txt, div_sb.txt and div_sb_nodes.txt and
 * prints count_errors, delay_spread_ps, the standby figures and the others; this deck prints the
 * power and mmd's standby current. rusage after runs 1 and 4 prints ngspice's cost (run 1:
-* 13,800 time points for 114 ns).
+* 41,760 time points for 346 ns, 54 to 64 s of ngspice time at the three corners).
 
-* Per-corner figures of the VCO (blocks/vco.spice, schematic), picked by the corner's vdd
-* (slow 1.71 V, typical 1.8 V, fast 1.89 V):
+* Per-corner figures of the VCO (blocks/vco.spice, schematic), picked by the corner's vdd (slow
+* 1.71 V, typical 1.8 V, fast 1.89 V) and, at 1.89 V, by the temperature: the control block reads
+* the simulation's temperature ($temp, set by the .temp line of signoff's header) and sets tsel to
+* the nearest one measured there, -40 C (tsel 0: the fast corner), 85 C (1) or 125 C (2). At 1.71
+* and 1.8 V one temperature each is measured (the slow and typical corners), used at any temperature.
 *   ain   smallest single-ended peak swing, V: vco bench vdiff_min_v / 2 at the corner
 *   rout  single-ended output resistance, Ohm: half the tank's parallel resistance from the coil's
 *         own loss, (w L)^2 / (2 Rs) at 2.4 GHz with the corner's series R (rm5, temperature); the
 *         core, varactors and bank only lower it, so this is the highest source resistance the VCO has
 *   ftop  top band's frequency, Hz: vco bench fmax_vdd_ghz at the corner
-* Values from bench vco (signoff sim ... vco --corner CORNER), blocks/vco.spice, schematic (the VCO
-* with AC-coupled varactor sections):
-*            vdiff_min_v  ain V   rout Ohm  fmax_vdd_ghz  ftop run GHz
-*   slow       0.3976     0.199     99        2.5688        3.083
-*   typical    0.8754     0.438    157        2.6736        3.208
-*   fast       1.2608     0.630    250        2.7494        3.299
+* Values from bench vco (signoff sim ... vco --corner CORNER [--at temp=T]), blocks/vco.spice,
+* schematic (the VCO with AC-coupled varactor sections); rout from the kit's rm5 (0.02339 at res
+* low) and the coil's tc1 of 3.5e-3 / K:
+*                     vdiff_min_v  ain V   rout Ohm  fmax_vdd_ghz  ftop run GHz
+*   slow                0.3976     0.199     99        2.5688        3.083
+*   typical             0.8754     0.438    157        2.6736        3.208
+*   fast (-40 C)        1.2608     0.630    250        2.7494        3.299
+*   ff 1.89 V 85 C      1.1317     0.566    159        2.7056        3.247
+*   ff 1.89 V 125 C     1.0651     0.533    142        2.6978        3.237
+* Hot at 1.89 V the VCO gives a smaller swing and a lower top band than at -40 C, and a lower source
+* resistance (the coil's series R rises with temperature).
+.param tsel=0
 .param crn={vdd < 1.755 ? 0 : (vdd > 1.845 ? 2 : 1)}
-.param ain={crn == 0 ? 0.199 : (crn == 2 ? 0.630 : 0.438)}
-.param rout={crn == 0 ? 99 : (crn == 2 ? 250 : 157)}
-.csparam ftop={crn == 0 ? 2.569e9 : (crn == 2 ? 2.749e9 : 2.674e9)}
+.param ain={crn == 0 ? 0.199 : (crn == 1 ? 0.438 : (tsel == 2 ? 0.533 : (tsel == 1 ? 0.566 : 0.630)))}
+.param rout={crn == 0 ? 99 : (crn == 1 ? 157 : (tsel == 2 ? 142 : (tsel == 1 ? 159 : 250)))}
+.csparam ftop={crn == 0 ? 2.569e9 : (crn == 1 ? 2.674e9 : (tsel == 2 ? 2.698e9 : (tsel == 1 ? 2.706e9 : 2.749e9)))}
+.csparam ainc={ain}
+.csparam routc={rout}
 .param fin=2.4e9
 
 vdv2  vd2 0 {vdd}
@@ -104,8 +119,23 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* run 1: 2.4 GHz
-tran 8.3p 114.125n 0 8.3p
+* the drive at 1.89 V: the nearest measured temperature (-40, 85 or 125 C)
+let tc = $temp
+if tc > 105
+  alterparam tsel=2
+else
+  if tc > 22.5
+    alterparam tsel=1
+  end
+end
+reset
+let drive_swing_v = ainc
+let drive_rout_ohm = routc
+let drive_ftop_ghz = ftop/1e9
+print drive_swing_v drive_rout_ohm drive_ftop_ghz
+
+* run 1: 2.4 GHz, 35 periods (41,687 steps of 8.3 ps)
+tran 8.3p 346.0021n 0 8.3p
 meas tran i_div2 avg i(vdv2) from=20n to=110n
 meas tran i_mmd avg i(vmmd) from=20n to=110n
 meas tran v_sup avg v(vd2) from=20n to=110n

@@ -8,7 +8,9 @@ v(rst_n), v(xmmd.pc). Edges are crossings of half the supply, interpolated linea
 For every divided period (from one rising edge of div to the next) the VCO cycles are counted and
 compared with twice the modulus that was sent: 8 + p, p read on the pins 0.1 ns before the edge
 that starts the period (the contract: p set after div edge k takes effect from edge k+1, so the
-value standing at edge k+1 is the one sent for that period). mmd takes rst_n on a falling ck2 edge
+value standing at edge k+1 is the one sent for that period). count_errors_mNN counts the wrong
+periods of the required runs whose sent modulus is NN (8 to 15); count_errors adds to their sum
+the periods that a run lacks. mmd takes rst_n on a falling ck2 edge
 (F0), passes it to its reset flip-flop on the next rising one, and times div's rising edge on a falling
 one; the delay and the latency (from the falling edge that takes rst_n) are measured on those edges.
 
@@ -31,7 +33,7 @@ import numpy as np
 # 2.4 GHz is the band; div_ftop.txt runs at 1.2 x the top band's frequency at the corner, which
 # the deck writes as "fin_top_ghz = X" in div_fin.txt (None here: read from that file); 4.0 GHz
 # only shows the margin and counts toward fmax alone.
-RUNS = [("div_f24.txt", 2.4, 11, True), ("div_ftop.txt", None, 2, True),
+RUNS = [("div_f24.txt", 2.4, 35, True), ("div_ftop.txt", None, 2, True),
         ("div_f40.txt", 4.0, 2, False)]
 FIN_FILE = "div_fin.txt"
 FIN_RANGE = (2.5, 4.0)        # a top-band run outside this is a garbled div_fin.txt
@@ -295,6 +297,9 @@ def figures(folder):
     out = []
     out.append(("count_errors", sum(r["count_errors"] for r in required)))
     out.append(("count_errors_2g4", main["count_errors"]))
+    for m in range(8, 16):
+        out.append((f"count_errors_m{m:02d}", sum(1 for r in required for p in r["periods"]
+                                                  if p["modulus"] == m and not p["ok"])))
     out.append(("periods_checked", sum(len(r["periods"]) for r in required)))
     out.append(("div2_errors", sum(r["div2_errors"] for r in required)))
     fmax = fmax_div2 = 0.0

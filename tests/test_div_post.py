@@ -14,7 +14,9 @@ import div_post  # noqa: E402
 VDD = 1.8
 RAMP = 20e-12
 NAMES = ["time"] + div_post.COLUMNS
-SEQ = [12, 11, 13, 14, 10, 12, 8, 15, 9, 14, 10, 12]
+# benches/div_seq.txt: eleven changing moduli, each of 8 to 15 three periods in a row, then 12
+SEQ = [12, 11, 13, 14, 10, 12, 8, 15, 9, 14, 10] + [m for m in range(8, 16) for _ in range(3)] + [12]
+MAIN_T = 346e-9                   # run 1's length: 35 periods at 2.4 GHz
 
 
 def pwl(t, edges, start):
@@ -30,11 +32,14 @@ def pwl(t, edges, start):
 
 
 def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
-             late_ck2=0, t_rst=4.0e-9, drop_ck2=None, p_delay=0.5e-9, lead=1.7e-9, high=3.3e-9):
+             late_ck2=0, t_rst=4.0e-9, drop_ck2=None, p_delay=0.5e-9, lead=1.7e-9, high=3.3e-9,
+             short=(), alternate=()):
     """Columns of one run: VCO sine, ck2 = VCO/2, div edges from the modulus sequence.
 
     As in mmd: rst_n is taken on a falling ck2 edge and div follows a falling ck2 edge by dm,
-    2 ck2 periods (plus late_ck2) after the taking edge."""
+    2 ck2 periods (plus late_ck2) after the taking edge. The periods whose index is in short, and
+    every second one of a modulus in alternate sent twice or more in a row, last 8 VCO cycles less
+    (cell 3 losing its state)."""
     T = 1e-9 / ghz
     t = np.arange(0.0, tend, T / 50)
     cols = {"time": t, "v(vd2)": np.full_like(t, VDD)}
@@ -50,9 +55,12 @@ def make_run(ghz, seq, tend, d2=150e-12, dm=200e-12, factor=2, lag=0, bump=None,
     take = min(x for x in ck2_f if x > t_rst)
     first = take + (2 + late_ck2) * 2 * T + dm
     div = [first]
+    was_short = False
     for j in range(len(seq)):
         m = seq[max(0, j - lag)]
-        div.append(div[-1] + factor * m * T)
+        cut = j in short or (m in alternate and j >= 1 and seq[j - 1] == m and not was_short)
+        was_short = cut
+        div.append(div[-1] + (factor * m - (8 if cut else 0)) * T)
     div = [x for x in div if x < tend - 0.5e-9]
     if bump:
         div = [x + (bump[1] if j >= 1 and seq[j - 1] == bump[0] else 0.0)
@@ -133,7 +141,7 @@ def write(folder, name, cols, names=NAMES):
 
 
 def make_folder(folder, main=None, f34=None, f40=None, sb=None, ftop=3.4, fin_text=None):
-    write(folder, "div_f24.txt", main or make_run(2.4, SEQ, 114e-9))
+    write(folder, "div_f24.txt", main or make_run(2.4, SEQ, MAIN_T))
     write(folder, "div_ftop.txt", f34 or make_run(ftop, [12, 11, 13], 71 / ftop * 1e-9))
     with open(os.path.join(folder, "div_fin.txt"), "w") as f:
         f.write(fin_text if fin_text is not None else "fin_top_ghz = %g\n" % ftop)
@@ -154,7 +162,9 @@ class KnownAnswers(unittest.TestCase):
         f = figs()
         self.assertEqual(f["count_errors"], 0)
         self.assertEqual(f["div2_errors"], 0)
-        self.assertEqual(f["periods_checked"], 11 + 2)
+        self.assertEqual(f["periods_checked"], 35 + 2)
+        for m in range(8, 16):
+            self.assertEqual(f[f"count_errors_m{m:02d}"], 0)
         self.assertEqual(f["fmax_ghz"], 4.0)
         self.assertAlmostEqual(f["delay_ps"], 350.0, delta=1.0)
         self.assertLess(f["delay_spread_ps"], 0.5)
@@ -170,32 +180,32 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(f["low_min_ns"], 3.367, delta=0.02)
 
     def test_low_time_of_a_long_high(self):
-        f = figs(main=make_run(2.4, SEQ, 114e-9, high=5.8e-9))
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, high=5.8e-9))
         self.assertAlmostEqual(f["high_min_ns"], 5.8, delta=0.02)
         self.assertAlmostEqual(f["low_min_ns"], 0.867, delta=0.02)
 
     def test_counts_in_vco_cycles_not_half(self):
         # a divider that counts VCO periods instead of /2 periods: every period wrong
-        f = figs(main=make_run(2.4, SEQ, 114e-9, factor=1))
-        self.assertGreaterEqual(f["count_errors_2g4"], 11)
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, factor=1))
+        self.assertGreaterEqual(f["count_errors_2g4"], 35)
 
     def test_modulus_one_period_late(self):
         # p taking effect one period late: wrong wherever the modulus changes
-        f = figs(main=make_run(2.4, SEQ, 114e-9, lag=1))
-        changes = sum(1 for a, b in zip(SEQ[:11], SEQ[1:12]) if a != b)
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, lag=1))
+        changes = sum(1 for a, b in zip(SEQ[:35], SEQ[1:36]) if a != b)
         self.assertGreaterEqual(f["count_errors_2g4"], changes - 1)
         self.assertGreater(f["count_errors_2g4"], 5)
 
     def test_spread_either_sign_and_group(self):
-        up = figs(main=make_run(2.4, SEQ, 114e-9, bump=(12, 4e-12)))
+        up = figs(main=make_run(2.4, SEQ, MAIN_T, bump=(12, 4e-12)))
         self.assertAlmostEqual(up["delay_spread_ps"], 4.0, delta=0.3)
         self.assertAlmostEqual(up["delay_m12_ps"] - up["delay_m09_ps"], 4.0, delta=0.3)
-        down = figs(main=make_run(2.4, SEQ, 114e-9, bump=(9, -6e-12)))
+        down = figs(main=make_run(2.4, SEQ, MAIN_T, bump=(9, -6e-12)))
         self.assertAlmostEqual(down["delay_spread_ps"], 6.0, delta=0.3)
         self.assertAlmostEqual(down["delay_m12_ps"] - down["delay_m09_ps"], 6.0, delta=0.3)
 
     def test_latency_one_more_cycle(self):
-        f = figs(main=make_run(2.4, SEQ, 114e-9, late_ck2=1))
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, late_ck2=1))
         self.assertEqual(f["latency_ck2"], 3.0)
 
     def test_fmax_takes_the_highest_passing(self):
@@ -210,7 +220,7 @@ class KnownAnswers(unittest.TestCase):
         f = figs(ftop=3.1)
         self.assertEqual(f["fin_top_ghz"], 3.1)
         self.assertEqual(f["count_errors"], 0)
-        self.assertEqual(f["periods_checked"], 11 + 2)
+        self.assertEqual(f["periods_checked"], 35 + 2)
         g = figs(ftop=3.1, f34=make_run(3.1, [12, 11, 13], 22.9e-9, factor=1))
         self.assertGreater(g["count_errors"], 0)
         self.assertEqual(g["fmax_ghz"], 2.4)
@@ -228,14 +238,49 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(f["div2_fmax_ghz"], 2.4)
 
     def test_dead_divider_counts_as_errors(self):
-        cols = make_run(2.4, SEQ, 114e-9)
+        cols = make_run(2.4, SEQ, MAIN_T)
         cols["v(div)"] = np.zeros_like(cols["time"])
         with tempfile.TemporaryDirectory() as d:
             make_folder(d, main=cols)
             with self.assertRaises(div_post.BenchError):
                 div_post.figures(d)       # no edge: no delay to measure, so it cannot pass
-            r = div_post.analyse(div_post.load(os.path.join(d, "div_f24.txt")), 2.4, 11)
-            self.assertEqual(r["count_errors"], 11)
+            r = div_post.analyse(div_post.load(os.path.join(d, "div_f24.txt")), 2.4, 35)
+            self.assertEqual(r["count_errors"], 35)
+
+    def test_run_one_short(self):
+        # a 2.4 GHz run that stops before its 35th period: the missing period is an error
+        f = figs(main=make_run(2.4, SEQ, 335e-9))
+        self.assertEqual(f["periods_checked"], 34 + 2)
+        self.assertEqual(f["count_errors"], 1)
+        self.assertEqual(sum(f[f"count_errors_m{m:02d}"] for m in range(8, 16)), 0)
+
+
+class PerModulus(unittest.TestCase):
+    def per_modulus(self, f):
+        return {m: f[f"count_errors_m{m:02d}"] for m in range(8, 16)}
+
+    def test_alternating_at_held_moduli(self):
+        # cell 3 losing its state every second period at the moduli with p2 = 0: of each three
+        # periods in a row the middle one is 8 VCO cycles short; 12 to 15 count right
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, alternate={8, 9, 10, 11}))
+        self.assertEqual(self.per_modulus(f), {8: 1, 9: 1, 10: 1, 11: 1, 12: 0, 13: 0, 14: 0, 15: 0})
+        self.assertEqual(f["count_errors"], 4)
+        self.assertEqual(f["count_errors_2g4"], 4)
+
+    def test_one_wrong_period_named_by_its_own_modulus(self):
+        # period 2 (modulus 13, after 11 and before 14) short: neither neighbour is named
+        f = figs(main=make_run(2.4, SEQ, MAIN_T, short={2}))
+        self.assertEqual(self.per_modulus(f), {8: 0, 9: 0, 10: 0, 11: 0, 12: 0, 13: 1, 14: 0, 15: 0})
+        # period 7 (modulus 15, set late, between 8 and 9)
+        g = figs(main=make_run(2.4, SEQ, MAIN_T, short={7}))
+        self.assertEqual(self.per_modulus(g), {8: 0, 9: 0, 10: 0, 11: 0, 12: 0, 13: 0, 14: 0, 15: 1})
+
+    def test_top_run_counts_per_modulus(self):
+        # a wrong period in the top-band run is named too (a required run)
+        f = figs(f34=make_run(3.4, [12, 11, 13], 20.88e-9, short={1}))
+        self.assertEqual(f["count_errors_m11"], 1)
+        self.assertEqual(f["count_errors_m12"], 0)
+        self.assertEqual(f["count_errors"], 1)
 
 
 class Standby(unittest.TestCase):
@@ -336,7 +381,7 @@ class BadInput(unittest.TestCase):
         # p moving 0.1 ns before the edge that ends the modulus-8 period (6.67 ns long) cannot be
         # read: the bench's stimulus is broken and the script must say so
         with tempfile.TemporaryDirectory() as d:
-            make_folder(d, main=make_run(2.4, SEQ, 114e-9, p_delay=6.567e-9))
+            make_folder(d, main=make_run(2.4, SEQ, MAIN_T, p_delay=6.567e-9))
             rc, out, _ = self.run_main(d)
             self.assertNotEqual(rc, 0)
 
