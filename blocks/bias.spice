@@ -12,8 +12,14 @@
 *          1 mV in about 6 us (typical) after a 0.4 V step.
 *  en = 0  cuts every current (core, OTA, ladder top, outputs); the ladder then sits at vss, so vpre
 *          is near 0 V and never floats high. The start-up restarts the core when en returns.
-* Typical: 0.17 mW from this cell's supply (core 2 x 10 uA, OTA 5 uA, ladder 67 uA); the 75 uA of
-* ib_cp and ib_vco are drawn from the pump's and the VCO's supplies.
+*  start   the cell has one DC state with en = 1 at every crossing of process (tt ss ff sf fs), supply
+*          (1.71 / 1.8 / 1.89 V), temperature (-40 / 27 / 125 C) and passives (typical, high, low): the
+*          start-up kicks the core with a limited current and lets go once ms3 outweighs its weak pull-up.
+*          ib_vco within 1 % of its final value 0.06 to 0.13 us after en rises (0.07 to 0.23 us after a
+*          1 ns supply step), ib_cp 0.11 to 0.27 us; the start-up draws 0.21 to 0.45 uA while running
+*          (schematic, nominal models; loads: the VCO's and the pump's diodes, 4 pF on vpre).
+* Typical: 0.17 mW from this cell's supply (core 2 x 10 uA, OTA 5 uA, ladder 67 uA, start-up 0.3 uA);
+* the 75 uA of ib_cp and ib_vco are drawn from the pump's and the VCO's supplies.
 
 .subckt bias vdd vss en ib_cp ib_vco psel0 psel1 vpre
 
@@ -30,11 +36,23 @@ xmb4 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41   
 cw_nb nb vss 5f
 cw_pb pb vss 5f
 
-* ---- start-up: st high while nb is low, ms1 then pulls pb down and lifts nb ----
-xms2 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ weak pull-up (under 1 uA), off in standby
-xms3 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ running core (nb ~0.6 V) pulls st down, far stronger than ms2
-xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds st low in standby
-xms1 pb st nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ kick device; off once nb is up and st low
+* ---- start-up: a ratioed detector (st) and a current kick out of pb, nothing that forces the core ----
+* st is pulled up by a weak, current-limited PMOS branch (0.21 to 0.45 uA) and down by ms3, whose gate is nb:
+* st is high while nb is near 0 and low once the core runs. While st is high the kick ms1 draws Ik out of pb;
+* the top mirror copies it into the NMOS diode, so I(mb1) = I(mb2) + Ik. The core's curves cross once: below
+* the running current I(mb2) > I(mb1) (4 units at no degeneration), above it I(mb1) > I(mb2). Any state with
+* the kick drawing current therefore lies at or above the running current, where nb is at least its running
+* value and ms3 sinks over 11 times the pull-up (st under 6 mV): the kick is off. With the kick off, the
+* only other state is the empty core (nb = 0), where ms3 is off and st is high. One state remains: running.
+* The kick never ties two core nodes together, so it cannot hold the core anywhere but above its running point.
+xms5 su2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56     $ pull-up current limit, with ms6: 0.5/40 sets 0.21 to 0.45 uA, the start-up's whole running current; w 0.5 since 0.42/20 has a model fault at ss (Pclm < 0)
+xms6 su vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56      $ second half of the 0.5/40 limit (one device is at most l = 20)
+xcsu su vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                $ 34 fF reservoir at vdd (29 to 40 over the cap corners): shared into st when en rises and lifted with a fast supply step, so the kick starts within ns although the pull-up is weak
+xms2 st enb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ enable switch of the pull-up: small, so enb's edge couples little into st; l 0.5 keeps its leak into st negligible in standby
+xms3 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ detector: at the running nb it sinks 4.8 to 12 uA, over 11 x the pull-up; l = 1, near the core's l = 2 (at l = 0.5 its higher Vt would leave 3.8 x at fs cold)
+xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ holds st low in standby
+cw_st st vss 2f
+xms1 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ kick: 15 to 40 uA into the empty core with st at vdd, 1.5 to 4 x the core's 10 uA, limited by its own saturation; with st under 6 mV it leaks under 0.04 nA from the running core
 
 * ---- standby clamps ----
 xmen1 pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ en = 0: PMOS gates to vdd
