@@ -1326,3 +1326,36 @@ any g, so the test is that of a g additive over the lines.)
 - benches/datasheet.py refused blocks/top.spice: the DAC's column-thermometer port comment ran over two
   lines, which ended the '* Ports' block early, so clk_out, div and vctl read as undescribed. Fix: the
   comment on one line (it also now states the SDC's 2.45 ns window, not the earlier 1.2 ns).
+
+## The bias cell's start-up cold (blocks/bias.spice, benches/bias.sp)
+- Failure: at -40 C the cell stayed in a low-current state, so the VCO never ran. ib_vco was 1.96 / 6.77 uA
+  at tt 1.71 / 1.8 V, 1.37 / 4.83 uA at ss 1.71 / 1.8 V and 2.78 / 9.38 uA at ff 1.71 / 1.8 V, alike after
+  bias_en and after supply ramps of 1 ns and 20 us, and the VCO's swing was under 1e-13 V. ss 1.89 V -40 C
+  was stuck at 15.5 uA with a VCO swing of 0.19 V. Runs: bench bias at each corner with its cold crossings
+  (signoff sim, schematic, the cell before this fix), and scratch decks. No bench had seen it: the only cold
+  corner is ff at 1.89 V, and the decks started from a DC point or initial conditions, which land in the
+  running state.
+- Cause: while st was high, the kick xms1 tied pb to nb. The PMOS diode xmb3 and the NMOS diode xmb1 then
+  stood in series across the supply at about 1 uA, with nb = pb near 0.6 V. At -40 C the detector xms3
+  (2/0.5, gate nb) was under threshold at that nb, so st stayed high and the kick never let go. A DC sweep
+  with nb forced from 0 to 1 V (scratch) found three DC states (stuck, unstable, running) at 34 of 135
+  crossings of process (tt ss ff sf fs), supply and temperature with the matching passives, all of them at
+  -40 C.
+- Fix: the kick is now a limited current out of pb (nfet 0.42/1.5 to vss) and no longer ties two core
+  nodes together. The top mirror copies that current into the NMOS diode, and the core's two curves cross
+  once, so any state with the kick on lies above the running current. There the detector (now 4/1) sinks
+  over 11 times the pull-up. The pull-up is two pfet 0.5/20 in series behind a 0.42/0.5 enable switch
+  (0.21 to 0.45 uA; the old 0.42/8 drew 1.0 to 2.0 uA), with a 34 fF MIM reservoir so that the kick starts
+  within nanoseconds.
+- Shown (schematic): the DC sweep finds one state at all 135 crossings, and all 405 starts and restarts run
+  (ib_vco 33.1 to 80.7 uA, st under 6 mV; scratch decks). The running point at psel 0 to 3 is within
+  0.0005 % of the old cell, and the cell's standby current is unchanged. ib_vco settles within 1 % 0.06 to
+  0.13 us after bias_en, and 0.07 to 0.23 us after a 1 ns supply step. Bench bias, typical / slow / fast
+  each at -40 C and 1.71 / 1.8 / 1.89 V: ib_vco 39.6 to 41.4, 33.8 to 35.5 and 48.4 to 50.6 uA, with VCO
+  swings 0.93 to 1.12, 0.53 to 0.88 and 1.25 to 1.39 V. Bench standby: 1.7908 / 1.3841 / 2.3365 mW (was
+  1.7927 / 1.3855 / 2.3394).
+- A side effect to know: the three new devices sit ahead of the pump in the netlist, so they move every
+  later device's fixed-seed mismatch draw. pump_mismatch reads 0.957 / 0.975 / 1.038 % (sample 8) against
+  0.760 / 0.757 / 0.841 % (sample 14). The old cell with three inert devices in the same places gives the
+  new figures to every printed digit (bench cp, scratch copy), so the move comes from the draws and not
+  from the circuit.
