@@ -123,3 +123,9 @@ row that the budget serves.
 | cp-ready-drawn | the drawn pump is ready (Iup and Idn within 2 %) 5.29 / 7.37 / 3.46 ns after a preset release at typical / slow / fast (bench cpen, extracted), while the close released the PFD half a reference cycle (5 ns) after pre = 0 | rtl/kutani_refside.sv: the close holds the PFD a cycle and a half (15 ns) after pre = 0 (state R_CREL); the wake releases no preset and keeps its order; the cause of the slower settling after a preset release is not traced | the logic's cocotb bench (21 cases, 0 failures; case close_order checks both closes of a cold start and a recalibration: 15.0 ns, 5.00 ns on the old RTL), make rtl-test, the routed logic (flow/run: setup +0.401 / +1.660 ns, hold +0.175 / +0.049 ns at slow / fast, 0 violations, gate-level reset 0 unknowns) | fixed in the logic's order; no transistor deck runs a close with a preset release |
 | pfd-up-dead-zone | on the pump's old floor plan the PFD's up output peaked at 0.94 to 0.97 V at zero phase error at slow, bending the drawn pump's charge table | the pump's input lines redrawn (3 to 7 fF, were 22 to 47 fF) | pump_phase runs (char_pump's deck, extracted PFD on the extracted pump, 25 ps steps within 0.1 ns of zero, docs/design-notes.md): at zero phase error up 1.534 / 1.665 / 1.768 V at slow / typical / fast (0.18 / 0.14 / 0.12 V short of vdd), no dead zone (net charge crosses zero at +2.9 / -18.2 / -4.6 ps with its largest slope there, 2.25 to 2.50 Icp); up reaches the rail inside the locked lags (0.15 to 2 ns), which the offset current keeps away from zero | no dead zone; the partial pulses near zero lie outside the locked lags and the model's pump table carries them |
 | wake-phase-budget | the wake's first pair lands -0.51 to +0.32 ns from the locked lag at slow, -0.71 to +0.12 at typical, -0.84 to -0.01 at fast (wake runs, schematic), past the architecture's 0.4 ns budget (DR-8, DR-13) | analysis: the divider is released on a ck2 edge, so the first pair's spread is one ck2 period (0.83 ns) over the VCO's phase at the release, +-0.41 ns at best about its centre, before the frozen MASH's error: the budget lies under this architecture's own step; it was a hand estimate for the relock row, which judges the result | row relock: 7.58 / 8.36 / 6.24 us at typical / slow / fast (bench model, the clean-clone CI run of bbbc334, model); `make sweep-wake`, 100 standby/wake cycles a corner: worst 7.96 / 9.25 / 6.42 us, none over 10 us (docs/sweeps.md) | the budget replaced by the wake runs' figures; the row it serves is met |
+
+## Findings at the crossings of the specification's ranges
+
+| key | row (at most 40 words) |
+|---|---|
+| bias-cold-start | At -40 C the bias start-up's kick tied pb to nb and held the core near 1 uA. It is now a limited current out of pb with a ratioed detector. Rows bias_start_cold, bias_vco_swing_cold: met (bench bias, schematic). |
