@@ -11,7 +11,7 @@
 *          for 7 + p periods of in and low for one (0.83 ns at 2.4 GHz); its rising edge is the
 *          divided edge of the PFD and the logic
 *
-* Structure (144 transistors, every flip-flop a 9-transistor TSPC with merged logic)
+* Structure (147 transistors, every flip-flop a TSPC with merged logic)
 *   cell 1  TSPC on ci (in, buffered): q1 <= not(q1 or (f and p0)), q2 <= q1, with
 *           f = mo2 and q2 (static), the decision state. z of Q1 is q1b.
 *   cell 2  TSPC on c2 = q1: q12 <= not(q12 or (mo2 and p1s)), q22 <= q12;
@@ -19,6 +19,14 @@
 *           cell 3's), glitch-free because q22 falls before mo3 can change.
 *   cell 3  TSPC on c3 = q12: q13 <= not(q13 or (mo3 and p2s)), mo3 = q23 <= q13; its mod
 *           input is high.
+*   Q12, Q13 stage 1's pull-down is q || (mo and p_s), p_s at the rail end so the latch's node is
+*           not kicked. The node between mo and p_s (a2n, a3n) is held at vss while mo is low (a2n
+*           by mo3b or q22b, a3n by mo3b): mo can rise at the edge where q falls, and x then floats
+*           low for the clock-high phase (up to 1.7 ns for c3); a charge left on that node would be
+*           shared onto x and open the evaluation nfet under the precharged y. What reaches x is
+*           the turn-on charge of mo's device: 0.20 to 0.36 V on x12 and x13 from ss 1.71 V 125 C
+*           to ff 1.89 V 150 C, y within 20 mV of vdd (one-off runs of div2 and mmd from the div
+*           bench's source, moduli 8 to 15 at 2.4 GHz, not kept as a bench).
 *   Each cell swallows one input period at its decision edge (state q1 = 0, q2 = 1) when its mod
 *   input and its p bit are both high: period = 8 + 4 p2 + 2 p1 + p0 periods of in. All three
 *   decisions of a period follow one rising edge of in, D, at which cell 1 leaves the state f:
@@ -179,6 +187,8 @@ XA2pk x12 c2 a2q vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XA2n1 x12 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lone branch, minimum
 XA2n2 x12 mo2 a2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high branch, 2x minimum
 XA2n3 a2n p1s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above; p1s at the rail end, as in the pull-up
+XA2d1 a2n mo3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds a2n at vss while mo2 = 0 (mo3b or q22b high), so no charge waits there for x12
+XA2d2 a2n q22b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XA2d1
 XA2s  x12 q12 c2 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1.26 wn3=0.6 $ q12 drives about 8 fF (Q12, Q22, c3 buffer)
 XA2r  q12 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: q12 = 0 in reset (c2 is low then, so nothing fights it)
 * Q22: q22 <= q12; z = q22b
@@ -203,6 +213,7 @@ XA3pk x13 c3 a3q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XA3n1 x13 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lone branch, minimum
 XA3n2 x13 mo3 a3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high branch, 2x minimum
 XA3n3 a3n p2s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above; p2s at the rail end
+XA3d  a3n mo3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds a3n at vss while mo3 = 0 (mo3b high), so no charge waits there for x13
 XA3s  x13 q13 c3 vdd vss mmd_t23s wy=0.84 wn2=0.84 wp3=1 wn3=0.42 $ q13 drives Q13 and Q23, about 5 fF
 XA3r  q13 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: q13 = 0 in reset
 * Q23: q23 <= q13; z = mo3b

@@ -14,7 +14,7 @@ whoever builds them.
 | lf | blocks/lf.spice | passive third-order filter of res_high_po and cap_mim_m3_1: C1 120 pF, R1 13.4 kOhm, C2 4 pF, R3 10.7 kOhm, C3 0.97 pF plus the VCO's load (1.03 pF at 0.9 V, typical) |
 | vco | blocks/vco.spice | complementary cross-coupled LC, pi-model coil (2 nH, Q 10 at 2.4 GHz), pfet MOS varactors in four sections a side, each AC-coupled and biased from its own ladder tap so the tuning no longer follows the tank's common mode (R-3), 4-bit MIM bank; frequency rises with vctl and band code |
 | div2 | blocks/div2.spice | the common AC-coupled self-biased input stage from outp, TSPC /2 on nfet_01v8_lvt |
-| mmd | blocks/mmd.spice | three 2/3 cells of 9-transistor TSPC flip-flops (144 transistors), modulus 8 + p; rst_n taken on a falling ck2 edge and passed to the reset flip-flop on the next rising one, first divided edge 2 ck2 periods after the falling edge (DR-8); output retimed by ck2 |
+| mmd | blocks/mmd.spice | three 2/3 cells of TSPC flip-flops with merged logic (147 transistors; in cells 2 and 3 the inner node of stage 1's two-high branch is held at vss while the cell's mod input is low), modulus 8 + p; rst_n taken on a falling ck2 edge and passed to the reset flip-flop on the next rising one, first divided edge 2 ck2 periods after the falling edge (DR-8); output retimed by ck2 |
 | buf | blocks/buf.spice | the common input stage from outn, a replica stage and a five-stage taper into the 200 fF clock tree |
 | cdac | blocks/cdac.spice | the MASH-error cancellation DAC beside the pump: 7 row segments of 8 units and 7 column units of Icp/128 (mirrored from the pump's tref) against a 32-unit mid-scale source, steered between out and a dummy node held at out, for 4 ck2 periods timed by a Johnson chain of kit flip-flops on ck2; its row and column thermometers come registered from the logic (no register or decode in the cell) |
 | top | blocks/top.spice | the IP: the nine cells and the wires between them |
