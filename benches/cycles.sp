@@ -40,7 +40,10 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *            lock     count  charge lag / lead   correction  dac_corr lag / lead   fC a code   time
 *   typical  0.808 V    0    +538 / -337 fC      337 fC      0.99868 / 0.99870     2.06 / 2.03  14.5 min
 *   slow     0.909 V    0    +494 / -251 fC      251 fC      0.99976 / 0.99979     1.96 / 1.94  14.8 min
-*   fast     not yet run with the DAC
+*   fast     (signoff sim at fast on the divider with cells 2 and 3's inner nodes held): count 0,
+*            correction 110.5 fC, dac_corr 0.99891
+*   ff 1.89 V 125 C (guess 1.25 V; signoff sim of bench cycles at fast --at temp=125, once):
+*            1.250 V  0    +761 / -402 fC      402 fC      0.99725 / 0.99789     3.48 / 3.49  16.3 min
 * (fC a code: the fit of the ten charges against minus the code; Icp T_ck2 / 32 is 2.58 fC at trim 16.)
 * (At typical every divided edge sits on a VCO crossing, within a picosecond: benches/cycles_post.py counts
 * between the edges moved half a VCO cycle off the crossings.)
@@ -59,6 +62,12 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *                            0.85 V, guess 0.97 V at this deck's steps
 *   fast    (1.89 V, -40 C)  band 6: 2.4175 / 2.4304 GHz at 0.7 / 0.9 V (vco bench, fast): 0.74 V;
 *                            this deck's k1 and k2 at 1.02 and 1.22 V put the lock at 0.89 V: guess 0.89 V
+*   ff 1.89 V 125 C          band 6, the calibration's pick there (the count nearer 2.42 GHz at the 0.9 V
+*                            preset: band 6 2.4088, band 7 2.4328 GHz, bench vco at fast --at temp=125,
+*                            schematic): 2.4204 GHz at 1.1 V in that table, guess 1.25 V at this deck's
+*                            steps (the fast corner's offset of 0.15 V); the control block takes it at
+*                            1.89 V when the temperature ($temp, the .temp line of signoff's header) is
+*                            over 50 C, the -40 C guess otherwise. Run once at ff 1.89 V 125 C; no row.
 * (The guesses before the VCO's tail filter, 1.01 / 1.03 / 1.12 V, left the fast run's lock below k1 and
 * k2, extrapolated; its lag and lead runs then sat 0.94 and 4.0 ns from the reference and the lag case's
 * charge came out with the wrong sign.)
@@ -227,6 +236,14 @@ set num_threads=1
 set filetype=binary
 let vh = @vdda[dc] / 2
 let vg = @vguess[dc]
+* at 1.89 V and over 50 C, the hot guess (header: the corner's presets)
+let tc = $temp
+if vh > 0.925
+  if tc > 50
+    let vg = 1.25
+  end
+end
+echo "vguess_v = $&vg"
 let fref = 100e6
 let ftgt = 2 * 12.1 * fref
 * k1 and k2: 60 ns each, the PFD held clear

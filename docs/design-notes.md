@@ -1359,3 +1359,38 @@ any g, so the test is that of a g additive over the lines.)
   0.760 / 0.757 / 0.841 % (sample 14). The old cell with three inert devices in the same places gives the
   new figures to every printed digit (bench cp, scratch copy), so the move comes from the draws and not
   from the circuit.
+
+## The divider's cells 2 and 3 at ff, 1.89 V, hot (blocks/mmd.spice, benches/div.sp)
+- Failure: at ff 1.89 V 125 C, with res and cap low, cell 3 lost its state every second period. With the
+  modulus held at 8, 9, 10 or 11 (p2 = 0), the divided periods alternated between the right count and
+  8 VCO cycles short. Bench div read count_errors 11 at 125 C and 9 at 85 C, with the VCO's drive
+  measured at that temperature (signoff sim of bench div at fast, rows div_margin_hot, commit ed8b051). The
+  ten-cycle run on the whole IP miscounted alike. No bench had run it: the locked corners put ff at -40 C
+  only, and bench div held no modulus for more than one period.
+- Cause (scratch runs of div2 and mmd from bench div's source): stage 1 of Q13 pulls x13 down through
+  q13 || (mo3 and p2s). At the c3 edge where q13 rises, mo3 falls. Hot, mo3 turns XA3n2 off before x13
+  has fallen, so the inner node a3n keeps about 0.9 V. Two edges later q13 falls and mo3 rises while x13
+  floats low for the 1.66 ns clock-high phase. a3n's charge and XA3n2's turn-on charge then lift x13 to
+  0.62 V, the evaluation nfet drains the precharged y (xa3s.y) to 0.80 V, and q13 climbs back to 1.65 V.
+  Cell 2 has the same node: x12 reached 0.61 V and y 1.31 V in its 0.85 ns phase, short of a miscount.
+  Cell 1's three-high stack conducts fully whenever x1 is low at an edge, so no inner node of it stays
+  charged. At 27 C x13 falls first and a3n follows it to 0 V.
+- Fix: minimum nfets hold a3n (gate mo3b) and a2n (gates mo3b and q22b, whose nor is mo2) at vss while
+  the cell's mod input is low, so no charge waits there for x. That makes 147 transistors; the first cell
+  stays TSPC. Tried and not taken: putting p_s in the branch's middle (mo at the rail end). It also clears
+  x (0.02 V) but bootstraps the latched p1s / p2s high level to up to 2.45 V.
+- Shown (schematic):
+  - x12 and x13 now reach 0.20 to 0.36 V (the turn-on charge of mo's device), and y stays within 20 mV
+    of vdd, from ss 1.71 V 125 C to ff 1.89 V 150 C (scratch).
+  - Bench div on the mended cells (signoff sim at typical, slow and fast; each also at 85 and 125 C):
+    count_errors 0 everywhere, ff 1.89 V 85 and 125 C among them. Delay spread 0.073 / 0.030 / 0.091 ps
+    at typical / slow / fast. The div delay is unchanged (367.9 / 498.2 / 285.8 ps), and mmd power rose
+    by about 1 uW.
+  - The p contract is unchanged: at slow a lead of 0.99 ns counts right and 0.89 ns does not, at typical
+    1.03 ns and 0.93 ns, and at ff 125 C 0.95 ns counts right (scratch).
+  - VCO-driven scratch runs at band 8 to 12 count right at tt 1.71 V -40 C, ss 1.71 V -40 C and
+    125 C, and ff 1.89 V 85 and 125 C.
+- Bench div's drive at 1.71 V is the slow corner's (ss, 125 C, 0.199 V peak) at any temperature. At ss
+  1.71 V -40 C div2 does not toggle on it, before and after the fix, though a 0.25 V sine toggles it.
+  There the VCO gives 0.53 V of swing, and bench bias counts div's edges on the real VCO at that
+  crossing (10 in 100 ns).

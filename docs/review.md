@@ -129,3 +129,4 @@ row that the budget serves.
 | key | row (at most 40 words) |
 |---|---|
 | bias-cold-start | At -40 C the bias start-up's kick tied pb to nb and held the core near 1 uA. It is now a limited current out of pb with a ratioed detector. Rows bias_start_cold, bias_vco_swing_cold: met (bench bias, schematic). |
+| mmd-hot-count | At ff 1.89 V, 85 and 125 C, mmd's cell 3 lost state: inner node a3n shared charge onto the floating x13. a2n and a3n are now held at vss while mo is low. Row div_margin_hot met (bench div, schematic). |
