@@ -42,8 +42,8 @@ Kutani ten-cycle deck: the IP on transistors, ten reference cycles in lock at a 
 *   slow     0.909 V    0    +494 / -251 fC      251 fC      0.99976 / 0.99979     1.96 / 1.94  14.8 min
 *   fast     (signoff sim at fast on the divider with cells 2 and 3's inner nodes held): count 0,
 *            correction 110.5 fC, dac_corr 0.99891
-*   ff 1.89 V 125 C (guess 1.25 V; signoff sim of bench cycles at fast --at temp=125, once):
-*            1.250 V  0    +761 / -402 fC      402 fC      0.99725 / 0.99789     3.48 / 3.49  16.3 min
+*   ff 1.89 V 125 C (guess 1.25 V, the lock voltage not printed; signoff sim at fast --at temp=125, once):
+*            --       0    +761 / -402 fC      402 fC      0.99725 / 0.99789     3.48 / 3.49  16.3 min
 * (fC a code: the fit of the ten charges against minus the code; Icp T_ck2 / 32 is 2.58 fC at trim 16.)
 * (At typical every divided edge sits on a VCO crossing, within a picosecond: benches/cycles_post.py counts
 * between the edges moved half a VCO cycle off the crossings.)
