@@ -111,7 +111,7 @@ POWER = [
 
 # What made each bench's figures: the datasheet and the README say it beside them.
 SOURCES = [
-    ("vco, cp, div, pfd, loop, cycles, spur, standby", "schematic: transistor simulations of the blocks"),
+    ("vco, cp, div, pfd, loop, cycles, spur, standby, bias", "schematic: transistor simulations of the blocks"),
     ("model", "model: the edge-by-edge loop model, its parameters from block simulations (schematic) "
               "at the same corner in the same command; jitter and phase noise are estimates from "
               "sensitivities and device noise"),
@@ -462,7 +462,7 @@ def main(argv):
         "",
         "| benches | figures are |",
         "|---|---|",
-        f"| vco, cp, div, pfd, loop, cycles, spur, standby | schematic transistor simulations of the blocks; "
+        f"| vco, cp, div, pfd, loop, cycles, spur, standby, bias | schematic transistor simulations of the blocks; "
         f"{extracted} |",
     ] + [f"| {b} | {s} |" for b, s in SOURCES[1:]] + [
         "",

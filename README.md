@@ -36,7 +36,7 @@ and the loss of lock that follows restarts band search and trim.
 ## Results
 
 <!-- results:begin -->
-Rows that the clean-clone .ci/run of commit 6fdbc87 (2026-12-22) measured, as signoff judged them. Rows of figures model.* are the
+Rows that the clean-clone .ci/run of commit 9300d64 (2026-12-23) measured, as signoff judged them. Rows of figures model.* are the
 model's (the edge-by-edge model on the corner's block simulations; jitter an estimate from
 sensitivities and device noise), agree.* the settling run's against the model, logic.* the
 RTL's in Icarus, flow.* the routed logic's, the others transistor simulations (schematic);
@@ -47,25 +47,25 @@ docs/datasheet.md has every row, corner and block figure:
 |---|---|---|---|---|---|---|---|
 | output range (transistors): lowest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at most 2.34 | 2.278 | GHz | fast | 2.0663 | 2.278 | met on the schematic |
 | output range (transistors): highest frequency that some band reaches with the control voltage anywhere in 0.5 to 1.3 V | at least 2.46 | 2.5595 | GHz | slow | 2.5595 | 2.7129 | met on the schematic |
-| adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.29 | MHz | slow | 13.29 | 23.18 | met on the schematic |
-| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 0.84063 | % | fast sample 14 | 0.041719 | 0.84063 | met on the schematic |
+| adjacent bands overlap (transistors): the smallest overlap of any two adjacent bands, each tuned over 0.5 to 1.3 V; a gap prints negative | at least 1 | 13.29 | MHz | slow | 13.29 | 23.19 | met on the schematic |
+| pump up/down mismatch before trim (transistors): the largest \|Iup - Idn\| over their mean, output held anywhere in 0.5 to 1.3 V, at trim codes 0, 16 and 31, in each fixed-seed mismatch sample | at most 2 | 1.0377 | % | fast sample 8 | 0.073986 | 1.0377 | met on the schematic |
 | reference spur (transistors): the PFD and pump in lock into the loop filter, the control ripple at 100 MHz taken through the VCO's measured gain; extracted once the PFD and pump are drawn | at most -45 | -73.56 | dBc | slow | -73.56 | -73.56 | met on the schematic |
-| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2%; the cancellation DAC as its cell measures at this corner (charge per code) | at most -40 | -39.112 | dBc | fast | -48.167 | -39.112 | missed on the schematic |
-| loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 403.81 | kHz | slow | 403.81 | 574.28 | met on the schematic |
-| phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 60.159 | deg | slow | 60.159 | 61.195 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop and the cancellation DAC as its cell measures (charge per code and device noise) | at most 2 | 1.6735 | ps | typical | 1.6735 | 1.6735 | met on the schematic |
+| worst fractional spur (model): over fractional words spanning moduli 11.7 to 12.3, near-integer words included; the model's pump is the PFD-and-pump charge against phase error from transient runs at the trimmed code, with up/down mismatch set to +2% and to -2%; the cancellation DAC as its cell measures at this corner (charge per code) | at most -40 | -39.081 | dBc | fast | -47.889 | -39.081 | missed on the schematic |
+| loop bandwidth, the open-loop unity-gain frequency, after the pump-current trim that the logic computes (model): 500 kHz within 25%, from the local VCO gain at the lock voltage, worst over the words 11.7, 12.0, 12.3 and those that lock farthest from the band's centre | at least 375, at most 625 | 404.01 | kHz | slow | 404.01 | 574.23 | met on the schematic |
+| phase margin after the pump-current trim that the logic computes (model), worst over the same words as the bandwidth | at least 50 | 60.152 | deg | slow | 60.152 | 61.197 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model): an estimate from .noise and oscillator sensitivities, not a noise transient, with the MASH's own quantization error carried through the loop and the cancellation DAC as its cell measures (charge per code and device noise) | at most 2 | 1.6364 | ps | typical | 1.6364 | 1.6364 | met on the schematic |
 | relock (model): time from wake, after 100 us of standby, until the frequency error of the wake run less that of the same run without standby (same MASH sequence), averaged over 1 us, stays within 1 ppm; droop, VCO restart and the first divided edge come from a transistor wake run at this corner | at most 10 | 8.3 | us | slow | 6.22 | 8.3 | met on the schematic |
-| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 14.481 | mW | typical | 14.481 | 14.481 | met on the schematic |
-| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.6735 | ps | typical | 1.6735 | 1.6735 | missed on the schematic (stretch) |
-| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.3394 | mW | fast | 1.3855 | 2.3394 | missed on the schematic (stretch) |
-| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.1354 | ppm | typical | 1.1354 | 1.1354 | met on the schematic |
-| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.443 | ppm | typical | 0.21438 | 3.443 | met on the schematic |
+| power in operation (transistors): mean supply power of every analog block in the closed-loop transistor run; the logic's power is the row logic_power, and the goal total_power_mw bounds their sum | at most 50 | 14.48 | mW | typical | 14.48 | 14.48 | met on the schematic |
+| integrated rms jitter from 10 kHz to 50 MHz (model), stretch | at most 1.5 | 1.6364 | ps | typical | 1.6364 | 1.6364 | missed on the schematic (stretch) |
+| standby power (transistors), stretch: pump tri-stated, codes and MASH state held | at most 1 | 2.3365 | mW | fast | 1.3841 | 2.3365 | missed on the schematic (stretch) |
+| closed loop, every analog block as transistors and the MASH running at a fractional modulus, started from preset codes and voltages with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 1.1531 | ppm | typical | 1.1531 | 1.1531 | met on the schematic |
+| the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner), started with a phase error of at least 0.5 ns: mean VCO frequency over the last 200 reference cycles against the commanded one | at most 10 | 3.1644 | ppm | slow | 0.087702 | 3.1644 | met on the schematic |
 | divider margin (transistors): divided periods whose VCO-cycle count differs from twice the modulus sent, div2 and mmd driven at 2.4 GHz and at 1.2 times the top band's frequency at this corner, moduli 10 to 14, the input at the VCO's smallest measured swing at this corner through the VCO's output impedance | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | ten reference cycles on transistors alone, started in lock at a fractional word, modulus bits driven through kit cells: divided periods whose VCO cycle count differs from twice the modulus sent | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 122.2 | fC | fast | 122.2 | 336.57 | met on the schematic |
+| ten reference cycles on transistors alone, started in lock with a small phase offset each way: net pump charge over the ten cycles, signed by the measured sign of the VCO's gain so that a correcting charge is positive; the smaller of the lead and the lag case | at least 1 | 121.86 | fC | fast | 121.86 | 336.59 | met on the schematic |
 | ten reference cycles on transistors alone with the MASH-error cancellation DAC in the IP, its code from a fixed pattern spanning -24 to +24 driven through kit cells: the correlation over the ten cycles between each cycle's DAC charge into the pump's output and minus the code sent for that cycle (a DAC that acts a cycle late or with the wrong sign reads near 0 or near -1) | at least 0.98 | 0.99868 |  | typical | 0.99868 | 0.99976 | met on the schematic |
-| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 2.4128 | % | slow | 1.0858 | 2.4128 | met on the schematic |
-| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 5.091 | % | slow | 2.6172 | 5.091 | met on the schematic |
+| model against the settling run at modulus 12 (transistor PFD, pump, filter and bias; VCO and dividers behavioural, fitted to their benches at this corner): largest difference of the phase-error response after a phase step, as a share of its peak | at most 20 | 2.2212 | % | slow | 1.2375 | 2.2212 | met on the schematic |
+| model against the same settling run: largest difference of the control-voltage response after a frequency step, as a share of its total change | at most 20 | 5.0138 | % | slow | 2.7041 | 5.0138 | met on the schematic |
 | failed cases of the self-checking logic bench, which closes its loops around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | cases run against the model: cold start to lock at 11.7, 12.0 and 12.3; a band search that cannot converge (target past the top band); a gap between two bands; the trim with Kvco at both ends of its range; standby and wake; loss of lock and recovery; the divided clock stopping mid-search; the reference stopping while locked; a word committed while locked across an integer boundary; a register write during standby | at least 10 | 21 |  | typical | 21 | 21 | met |
 | outputs that are unknown (x or z) after reset in Icarus, with the divided clock silent until the divider is released | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -74,6 +74,11 @@ docs/datasheet.md has every row, corner and block figure:
 | detailed-routing DRC and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | the divided-clock period that the flow constrains and closes: the top band at the fast corner (at most 2.85 GHz) at modulus 10 | at most 7 | 7 | ns | typical | 7 | 7 | met |
 | power of the routed logic at 100 MHz (OpenROAD, the kit's typical Liberty), summed with the row power by the goal total_power_mw | at most 50 | 10.902 | mW | typical | 10.902 | 10.902 | met (stretch) |
+| divider margin at ff, 1.89 V, 85 and 125 C (transistors): as div_margin, with every modulus 8 to 15 sent among changing moduli and then three periods in a row each, the input at the VCO's smallest measured swing at that temperature (0.566 / 0.533 V peak) through its output resistance there (159 / 142 Ohm), at 2.4 GHz and at 1.2 times the top band there (3.247 / 3.238 GHz) | at most 0 | 0 |  | fast temp=85 | 0 | 0 | met on the schematic |
+| the bias cell's start-up (transistors): the VCO's tail reference ib_vco 7 us after the start, the smallest of three starts: bias_en raised by a kit inverter 1 us after the supply (from the unique DC point with bias_en = 0) and supply ramps of 1 ns and 20 us from 0 V with bias_en following (every node at 0 V at t = 0); the cell as blocks/top.spice instances it with its real loads (the VCO's and the pump's reference diodes, 4 pF on vpre, psel = 01); half the 50 uA nominal | at least 25 | 49.922 | uA | typical | 49.922 | 52.7 | met on the schematic |
+| the VCO on this bias cell (transistors): differential peak swing 1.5 us after a 1 ns supply ramp from 0 V (every node at 0 V at t = 0, bias_en following the supply, vco_en 0.3 us after the ramp), band 8, vctl 0.9 V through the filter's output branch, div2, mmd and buf with their loads; at least the smallest swing at which bench div shows the divider counting (vdiff_min_v 0.3976 V at slow) | at least 0.4 | 0.54402 | V | slow | 0.54402 | 1.3891 | met on the schematic |
+| the bias cell's start-up as row bias_start, at -40 C and a supply of 1.71, 1.8 and 1.89 V on the typical, slow and fast corners' transistors, resistors and capacitors | at least 25 | 33.842 | uA | slow temp=-40 vdd=1.71 | 33.842 | 50.576 | met on the schematic |
+| the VCO's swing on this bias cell as row bias_vco_swing, at -40 C and a supply of 1.71, 1.8 and 1.89 V on the typical, slow and fast corners' transistors, resistors and capacitors | at least 0.4 | 0.53246 | V | slow temp=-40 vdd=1.71 | 0.53246 | 1.3891 | met on the schematic |
 
 The drawn pfd, cp's own run (kutani_pfd, extracted):
 
@@ -107,21 +112,21 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN m
 item stands on signoff/pending with its reason. The rows and parts not yet built are listed there.
 
 **The closed loop** (bench `loop`, benches/loop.sp; the PFD and the pump extracted, the cancellation DAC
-and the other blocks schematic, typical corner; the clean-clone .ci/run of commit 6fdbc87): every analog
+and the other blocks schematic, typical corner; the clean-clone .ci/run of commit 9300d64): every analog
 cell on transistors, the MASH in Icarus through d_cosim clocked by the transistor divider, its modulus bits
 and the DAC's row and column thermometers through kit inverters, the 100 MHz reference through 50 ohm and
 a kit inverter. Word 12 + 104858/2^20 (2.420000076 GHz; the MASH's dither has zero mean), band 9 and trim
 16 preset; the divider released at 50 ns, the loop closed at 235 ns with the divided edge 0.614 ns early,
-a 3.0 us run. Over the last 200 reference cycles: lock_ppm 1.14 against the row's 10; analog power
+a 3.0 us run. Over the last 200 reference cycles: lock_ppm 1.15 against the row's 10; analog power
 14.48 mW (limit 50); moduli 11 to 13 with 120 changes; mean lag of the divided edge 1.116 ns. The time
-interval error of the VCO's edges over the last microsecond (a line fitted out, noiseless): 0.83 ps rms,
-3.27 ps peak to peak with the DAC, against 1.61 ps rms without it (the clean-clone run of bbbc334): the
+interval error of the VCO's edges over the last microsecond (a line fitted out, noiseless): 0.85 ps rms,
+3.19 ps peak to peak with the DAC, against 1.61 ps rms without it (the clean-clone run of bbbc334): the
 cancellation works on transistors. The model on the same word, MASH sequence (268 of the record's 276
 moduli reproduced) and preset offset from its own lock voltage reads 1.65 ps rms with the DAC off and
-0.14 ps with the corner's DAC table, 0.56 ps from a locked start (benches/tie_compare.py on that record,
-model): the transistor loop cancels less than the model's DAC table predicts over this window (not
+0.14 ps with the corner's DAC table, 0.56 ps from a locked start (benches/tie_compare.py on the record of
+commit 6fdbc87's CI run, 0.83 ps rms there, model): the transistor loop cancels less than the model's DAC table predicts over this window (not
 traced; the deck's coarse steps run its VCO 0.35 % slow and it locks 76 mV above the model). Cost
-(DR-14): 203,694 time points, 53.1 minutes of ngspice time, 15.6 ms a point, one core (6.66 ms a point
+(DR-14): 203,741 time points, 52.2 minutes of ngspice time, 15.4 ms a point, one core (6.66 ms a point
 without the DAC).
 
 **The logic's flow** (bench `flow`, flow/run; the same CI run): routed on sky130hd, setup slack +0.40 ns
@@ -142,24 +147,28 @@ pulse-charge match is 2.48 / 2.02 / 1.96 % at typical / slow / fast (6.19 / 12.0
 floor plan), still past the row's 2 % after three attempts on this floor plan (signoff/pending). Every
 bench of the loop's configuration simulates both drawn blocks.
 
-**Corners and the model** (bench `model` and `agree`, the same run): at typical, slow and fast the model
+**Corners and the model** (bench `model`, `agree`, `cycles`, `bias` and `div`, the same run): at typical, slow and fast the model
 bench simulates the VCO's table and phase noise (impulse sensitivity from charge kicks and `.noise`), the
 pump's charge against phase error at +-2 % mismatch, the filter's elements, device noise and a
 transistor wake after 100 us of standby (three simulations side by side), then runs the edge-by-edge
 model with the logic's calibration; beside them a run of the cancellation DAC's cell at the calibrated
 trim and lock voltage gives the model's DAC its charge for each of the 64 codes (12-period cycles, the
 loop's) and the cell's own `.noise` its device noise. The settling run (transistor PFD, pump, filter and bias; an XSPICE
-oscillator fitted to the corner's VCO table) agrees with the model within 0.7 to 4.3 % after a 0.5 ns
-phase step and a 3 MHz frequency step at every corner (lock 0.21 to 3.44 ppm, started 0.568 to 0.585 ns
+oscillator fitted to the corner's VCO table) agrees with the model within 1.2 to 5.0 % after a 0.5 ns
+phase step and a 3 MHz frequency step at every corner (lock 0.09 to 3.16 ppm, started 0.568 to 0.585 ns
 off its lag). The ten-cycle deck (every block on transistors, the DAC among them, moduli and the DAC's
-lines through kit flip-flops) counts every period right at every corner, and each cycle's DAC charge
-follows minus the code sent for it with a correlation of 0.9987 / 0.9998 / 0.9993 at typical / slow /
-fast (row cycles_dac). The logic's cocotb bench runs 21 cases around the plant model in Icarus. The model's rows (bench model, model on the corner's block simulations with the PFD and pump
+lines through kit flip-flops) counts every period right at every corner (and, in one signoff sim run
+outside CI, at ff 1.89 V 125 C, with a correcting charge of 402 fC there), and each cycle's DAC charge
+follows minus the code sent for it with a correlation of 0.9987 / 0.9998 / 0.9992 at typical / slow /
+fast (row cycles_dac). The divider counts every modulus 8 to 15 right at every corner and at ff 1.89 V
+85 and 125 C (bench div, row div_margin_hot). The bias cell starts from its enable and from supply ramps
+at every corner and at -40 C with 1.71, 1.8 and 1.89 V (bench bias: ib_vco at least 33.8 uA, the VCO's
+swing on it at least 0.53 V; rows bias_start_cold and bias_vco_swing_cold). Both benches are schematic. The logic's cocotb bench runs 21 cases around the plant model in Icarus. The model's rows (bench model, model on the corner's block simulations with the PFD and pump
 extracted, the DAC the cell's measured table; jitter an estimate from sensitivities and device noise):
-frac_spur -41.16 / -48.17 / -39.11 dBc at typical / slow / fast, unmet at fast after three recorded
+frac_spur -42.12 / -47.89 / -39.08 dBc at typical / slow / fast, unmet at fast after three recorded
 attempts (the DAC's per-code error there: table INL 0.20 LSB; signoff/pending), bandwidth 462 / 404 /
-480 kHz (least over the words), phase margin at least 60.2 deg, relock 7.53 / 8.30 / 6.22 us, jitter
-1.67 ps at typical with the cancellation DAC (3.83 ps without; MASH 0.86, VCO 1.11, pump 0.79, DAC
+574 kHz (least over the words), phase margin at least 60.2 deg, relock 7.53 / 8.30 / 6.22 us, jitter
+1.64 ps at typical with the cancellation DAC (3.83 ps without; MASH 0.78, VCO 1.11, pump 0.79, DAC
 noise 0.43 ps). The pump's memory from cycle to cycle (the PFD and
 pump driven by the MASH's own lags, 200 cycles at 12 + 2^-9) lies 0.16 / 0.29 / 0.11 % of Icp x 1 ns rms
 off the held table at typical / slow / fast; the model carries a three-cycle term fitted from that run,
@@ -180,15 +189,15 @@ sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, numba, c
 the set-up:
 
 ```
-make loop    # the main job: the closed transistor loop at typical (about 53 minutes, one core),
+make loop    # the main job: the closed transistor loop at typical (about 52 minutes, one core),
              # then docs/plots/lock_transient.png
 .ci/run      # installs the Python packages it uses, then `make test`: unit tests (the model's and the
              # logic's synthesis check among them), the Icarus tests of the MASH and of the logic's
              # reset, and `signoff run` on each configuration in signoff/ (every bench, the logic's
              # cocotb bench and the planted faults); prints signoff/pending
-             # (89 minutes on 8 cores in the last clean-clone run: the spec checks take 56, the
-             # loop bench 53 of them on one core, with the unit tests and the drawn blocks' runs
-             # beside them; the planted faults follow and take 32)
+             # (92 minutes on 8 cores in the clean-clone run of commit 9300d64: the spec checks
+             # take 56, the loop bench 52 of them on one core, with the unit tests and the drawn
+             # blocks' runs beside them; the planted faults follow and take 35)
 ```
 
 `make test` alone runs the tests on a machine already set up; `make logic` runs the logic's cocotb bench
